@@ -1,0 +1,43 @@
+termination differential return loss at the die pad
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* STIMULUS
+* The TX legs carry 0.5 V ac in antiphase, 1 V differential, so gamma = 2*v(pad_p,pad_n) - 1.
+Vtx_p tx_p 0 dc {vdd-0.4} ac 0.5
+Vtx_n tx_n 0 dc {vdd-0.4} ac 0.5 180
+Rtx_p tx_p pad_p 50
+Rtx_n tx_n pad_n 50
+
+* PAD AND ESD
+Cpad_p pad_p vss 200f
+Cpad_n pad_n vss 200f
+
+* TERMINATION
+Xterm pad_p pad_n vdd vss termination
+
+* CTLE
+Ictle vdd ctle_bias 20u
+Rctle ctle_bias vss 1meg
+Xctle pad_p pad_n ctle_p ctle_n ctle_bias vdd vss ctle
+
+* LIMITER INPUT ESTIMATE
+* Limiter pair gate (40 um / 0.15 um) with Miller overlap, about 65 fF, plus 15 fF of injector drain and wiring.
+Clim_p ctle_p vss 80f
+Clim_n ctle_n vss 80f
+
+* MEASURES
+.control
+set num_threads=1
+ac dec 100 10e6 750e6
+let rl = -db(2*(v(pad_p)-v(pad_n))-1)
+let return_loss_db = -1
+meas ac return_loss_db min rl from=10e6 to=750e6
+if return_loss_db <= 0
+  echo "error: return_loss_db measure found no value"
+end
+.endc
+
+.end
