@@ -1,5 +1,3 @@
-# Runs by the sign-off tool as the command bench `lane`, or by `make lane CORNER=...` through it.
-
 set root [pwd]
 set measure_tool [file join $root build bin nitideye_measure]
 
@@ -193,80 +191,7 @@ proc ring_frequency {band fine} {
     return [expr {3.0 / ([dict get $values t_edge5] - [dict get $values t_edge2])}]
 }
 
-# RING CHARACTERISATION
 set cpu_start [children_cpu]
-
-# Band search: the largest band whose frequency at mid fine code is under the target,
-# then the next band up, keeping the nearer.
-set low 0
-set high 31
-array set band_frequency {}
-while {$low < $high} {
-    set middle [expr {($low + $high + 1) / 2}]
-    set band_frequency($middle) [ring_frequency $middle 128]
-    if {$band_frequency($middle) <= $ring_target} {
-        set low $middle
-    } else {
-        set high [expr {$middle - 1}]
-    }
-}
-set band $low
-if {![info exists band_frequency($band)]} {
-    set band_frequency($band) [ring_frequency $band 128]
-}
-if {$band < 31} {
-    set upper [expr {$band + 1}]
-    if {![info exists band_frequency($upper)]} {
-        set band_frequency($upper) [ring_frequency $upper 128]
-    }
-    if {abs($band_frequency($upper) - $ring_target) < abs($band_frequency($band) - $ring_target)} {
-        set band $upper
-    }
-}
-foreach code [lsort -integer [array names band_frequency]] {
-    puts [format "ring sweep: band %2d fine 128 -> %.2f MHz" $code [expr {$band_frequency($code) / 1e6}]]
-}
-
-# Fine code: measure the gain over 64 codes, set the computed code, correct once
-set frequency_mid $band_frequency($band)
-set frequency_up [ring_frequency $band 192]
-set fine_gain [expr {($frequency_up - $frequency_mid) / 64.0}]
-if {$fine_gain <= 0} {
-    fail "fine DAC gain is not positive at band $band"
-}
-set fine [expr {max(0, min(255, 128 + round(($ring_target - $frequency_mid) / $fine_gain)))}]
-set frequency [ring_frequency $band $fine]
-set fine [expr {max(0, min(255, $fine + round(($ring_target - $frequency) / $fine_gain)))}]
-set frequency [ring_frequency $band $fine]
-puts [format "ring sweep: band %2d fine 192 -> %.2f MHz" $band [expr {$frequency_up / 1e6}]]
-puts [format "ring sweep: band %2d fine %3d -> %.2f MHz" $band $fine [expr {$frequency / 1e6}]]
-
-# SNAPSHOT AND CLOCK DELAYS
-set period [expr {1.0 / $frequency}]
-set snap_time 6e-9
-set half [expr {$vdd / 2}]
-set control ""
-foreach net $snapshot_nets {
-    append control "meas tran snap_[string map {. _} $net] find v(xsamp.$net) at=$snap_time\n"
-}
-append control "meas tran t_tap when v(xsamp.ck_p0,xsamp.ck_n0)=0 rise=1 td=$snap_time\n"
-append control "meas tran t_clock when v(xsamp.ck0)=$half rise=1 td=$snap_time\n"
-append control "meas tran t_decision when v(xsamp.d0)=$half cross=1 td=$snap_time\n"
-set log [run_spice snapshot [clock_fixture $band $fine [expr {$snap_time + 4.0 * $period}] $control]]
-set values [figures $log]
-need $values [concat [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}] t_tap t_clock t_decision] snapshot
-set clock_phase [expr {[dict get $values t_clock] - $snap_time}]
-set t_clock [dict get $values t_clock]
-set t_tap [dict get $values t_tap]
-set t_decision [dict get $values t_decision]
-set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
-set decided_clock [expr {$t_clock + floor(($t_decision - $t_clock) / $period) * $period}]
-set slicer_delay [expr {$t_decision - $decided_clock}]
-set snapshot_ic ".ic"
-foreach net $snapshot_nets {
-    append snapshot_ic " v(xs.xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
-}
-
 
 # PATTERN
 set output [measure prbs7 --seed $prbs_seed --bits $total_bits]
@@ -321,11 +246,28 @@ foreach slicer {0 1 2 3} {
     append text "xslicer$slicer lim_p lim_n 0 q$slicer qb$slicer vdd 0 strongarm\n"
 }
 set front_wave [file join $work front_end.txt]
+
+# The delay is taken at the first edge after a run of three equal bits, past the first eight bits.
+set edge_bit 0
+for {set bit 8} {$bit < $front_bits} {incr bit} {
+    set level [string index $prbs [expr {$bit - 1}]]
+    if {[string range $prbs [expr {$bit - 3}] [expr {$bit - 1}]] eq [string repeat $level 3]
+        && [string index $prbs $bit] ne $level} {
+        set edge_bit $bit
+        break
+    }
+}
+if {$edge_bit == 0} {
+    fail "no edge after a run of three in the first $front_bits bits"
+}
+set edge_time [expr {$front_start + ($edge_bit - 0.5) * $ui}]
 append text ".control
 set num_threads=1
 tran 2p $front_stop 0 10p
-meas tran t_bump when v(bump_p,bump_n)=0 cross=1 td=$front_start
-meas tran t_slicer when v(lim_p,lim_n)=0 cross=1 td=$front_start
+let bump = v(bump_p) - v(bump_n)
+let slicer = v(lim_p) - v(lim_n)
+meas tran t_bump when bump=0 cross=1 td=$edge_time
+meas tran t_slicer when slicer=0 cross=1 td=$edge_time
 set wr_singlescale
 set wr_vecnames
 wrdata $front_wave v(lim_p) v(lim_n)
@@ -340,6 +282,81 @@ set eye [figures [measure eye --wave $front_wave --pos v(lim_p) --neg v(lim_n) -
 need $eye {eye_centre_ps eye_height_mv} "front-end eye"
 set latency [expr {fmod([dict get $eye eye_centre_ps] * 1e-12 - $front_start + 10.0 * $ui, $ui)}]
 set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latency) / $ui)}]
+
+# RING CHARACTERISATION
+
+# Band search: the largest band whose frequency at mid fine code is under the target,
+# then the next band up, keeping the nearer.
+set low 0
+set high 31
+array set band_frequency {}
+while {$low < $high} {
+    set middle [expr {($low + $high + 1) / 2}]
+    set band_frequency($middle) [ring_frequency $middle 128]
+    if {$band_frequency($middle) <= $ring_target} {
+        set low $middle
+    } else {
+        set high [expr {$middle - 1}]
+    }
+}
+set band $low
+if {![info exists band_frequency($band)]} {
+    set band_frequency($band) [ring_frequency $band 128]
+}
+if {$band < 31} {
+    set upper [expr {$band + 1}]
+    if {![info exists band_frequency($upper)]} {
+        set band_frequency($upper) [ring_frequency $upper 128]
+    }
+    if {abs($band_frequency($upper) - $ring_target) < abs($band_frequency($band) - $ring_target)} {
+        set band $upper
+    }
+}
+foreach code [lsort -integer [array names band_frequency]] {
+    puts [format "ring sweep: band %2d fine 128 -> %.2f MHz" $code [expr {$band_frequency($code) / 1e6}]]
+}
+
+# Fine code: measure the gain over 64 codes, set the computed code, correct once
+set frequency_mid $band_frequency($band)
+set frequency_up [ring_frequency $band 192]
+set fine_gain [expr {($frequency_up - $frequency_mid) / 64.0}]
+if {$fine_gain <= 0} {
+    fail "fine DAC gain is not positive at band $band"
+}
+set fine [expr {max(0, min(255, 128 + round(($ring_target - $frequency_mid) / $fine_gain)))}]
+set frequency [ring_frequency $band $fine]
+set fine [expr {max(0, min(255, $fine + round(($ring_target - $frequency) / $fine_gain)))}]
+set frequency [ring_frequency $band $fine]
+puts [format "ring sweep: band %2d fine 192 -> %.2f MHz" $band [expr {$frequency_up / 1e6}]]
+puts [format "ring sweep: band %2d fine %3d -> %.2f MHz" $band $fine [expr {$frequency / 1e6}]]
+
+# SNAPSHOT AND CLOCK DELAYS
+set period [expr {1.0 / $frequency}]
+set snap_time 6e-9
+set half [expr {$vdd / 2}]
+set control ""
+foreach net $snapshot_nets {
+    append control "meas tran snap_[string map {. _} $net] find v(xsamp.$net) at=$snap_time\n"
+}
+append control "let tap = v(xsamp.ck_p0) - v(xsamp.ck_n0)\n"
+append control "meas tran t_tap when tap=0 rise=1 td=$snap_time\n"
+append control "meas tran t_clock when v(xsamp.ck0)=$half rise=1 td=$snap_time\n"
+append control "meas tran t_decision when v(xsamp.d0)=$half cross=1 td=$snap_time\n"
+set log [run_spice snapshot [clock_fixture $band $fine [expr {$snap_time + 4.0 * $period}] $control]]
+set values [figures $log]
+need $values [concat [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}] t_tap t_clock t_decision] snapshot
+set clock_phase [expr {[dict get $values t_clock] - $snap_time}]
+set t_clock [dict get $values t_clock]
+set t_tap [dict get $values t_tap]
+set t_decision [dict get $values t_decision]
+set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
+set decided_clock [expr {$t_clock + floor(($t_decision - $t_clock) / $period) * $period}]
+set slicer_delay [expr {$t_decision - $decided_clock}]
+set snapshot_ic ".ic"
+foreach net $snapshot_nets {
+    append snapshot_ic " v(xs.xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
+}
+
 
 # TX START
 # The centre of the first compared bit meets the first data clock after the idle time.
@@ -365,7 +382,8 @@ set dout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(dout$bit)"}]
 append text ".control
 set num_threads=1
 tran 2p $stop 0 10p
-meas tran offset_int find v(xs.xfe.int_p,xs.xfe.int_n) at=0
+let integrator = v(xs.xfe.int_p) - v(xs.xfe.int_n)
+meas tran offset_int find integrator at=0
 set wr_singlescale
 set wr_vecnames
 wrdata $lane_wave v(xs.xfe.lim_p) v(xs.xfe.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] i(vslice)

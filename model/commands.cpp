@@ -1,0 +1,272 @@
+#include "commands.hpp"
+
+#include "bits.hpp"
+#include "energy.hpp"
+#include "eye.hpp"
+#include "phase.hpp"
+#include "prbs.hpp"
+#include "waveform.hpp"
+
+#include <cerrno>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <limits>
+#include <map>
+#include <ostream>
+#include <set>
+#include <sstream>
+
+namespace nitideye {
+
+namespace {
+
+constexpr double picosecond = 1e-12;
+
+const char* const usage_text =
+    "usage: nitideye_measure COMMAND OPTIONS\n"
+    "  prbs7   --seed S --bits N\n"
+    "  words   --wave F --clock NAME --bits NAME,NAME,... --threshold V --delay_ps D\n"
+    "          [--from_ps T] [--to_ps T]\n"
+    "  compare --sent BITS --received BITS --preamble P --align A --compare C\n"
+    "  eye     --wave F --pos NAME --neg NAME --ui_ps U --from_ps T0 --to_ps T1 [--phases N]\n"
+    "  energy  --wave F --current NAME --vdd V --from_ps T0 --to_ps T1 --bit_rate R\n"
+    "  phase   --wave F --clock NAME --threshold V --from_ps T --eye_centre_ps C --ui_ps U\n"
+    "          [--offset_ps D]\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(const std::vector<std::string>& args, const std::set<std::string>& known)
+    {
+        for (std::size_t i = 1; i < args.size(); i += 2) {
+            const std::string& flag = args[i];
+            if (flag.size() < 3 || flag.compare(0, 2, "--") != 0)
+                throw UsageError("expected an option, got \"" + flag + "\"");
+            std::string name = flag.substr(2);
+            if (known.count(name) == 0)
+                throw UsageError("unknown option " + flag);
+            if (i + 1 >= args.size())
+                throw UsageError(flag + " has no value");
+            if (!values_.emplace(name, args[i + 1]).second)
+                throw UsageError(flag + " is given twice");
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError("--" + name + " is required");
+        if (found->second.empty())
+            throw InputError("--" + name + " is empty");
+        return found->second;
+    }
+
+    double number(const std::string& name) const { return parse_number(text(name), "--" + name); }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    long long integer(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        bool hex = value.size() > 2 && value[0] == '0' && (value[1] == 'x' || value[1] == 'X');
+        const char* begin = value.c_str() + (hex ? 2 : 0);
+        char* end = nullptr;
+        errno = 0;
+        long long parsed = std::strtoll(begin, &end, hex ? 16 : 10);
+        if (end == begin || *end != '\0' || errno == ERANGE)
+            throw InputError("--" + name + ": \"" + value + "\" is not an integer");
+        return parsed;
+    }
+
+    std::size_t count(const std::string& name, long long minimum) const
+    {
+        long long value = integer(name);
+        if (value < minimum)
+            throw InputError("--" + name + " must be at least " + std::to_string(minimum));
+        return static_cast<std::size_t>(value);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void print(std::ostream& out, const char* name, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    out << name << " = " << text << '\n';
+}
+
+void print(std::ostream& out, const char* name, std::size_t value)
+{
+    out << name << " = " << value << '\n';
+}
+
+void print(std::ostream& out, const char* name, const std::string& value)
+{
+    out << name << " = " << value << '\n';
+}
+
+// SUB-COMMANDS
+
+void prbs7_command(const Options& options, std::ostream& out)
+{
+    long long seed = options.integer("seed");
+    if (seed <= 0 || seed > 0x7f)
+        throw InputError("--seed must be a nonzero 7-bit value");
+    std::size_t count = options.count("bits", 1);
+    if (count > 10000000)
+        throw InputError("--bits is too large");
+    print(out, "bits", format_bits(prbs7(static_cast<unsigned>(seed), count)));
+}
+
+void words_command(const Options& options, std::ostream& out)
+{
+    std::string clock_name = options.text("clock");
+    std::vector<std::string> data_names = split_column_list(options.text("bits"));
+    double threshold = options.number("threshold");
+    double delay = options.number("delay_ps") * picosecond;
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+    if (options.has("from_ps"))
+        from = options.number("from_ps") * picosecond;
+    if (options.has("to_ps"))
+        to = options.number("to_ps") * picosecond;
+
+    std::vector<std::string> columns = data_names;
+    columns.push_back(clock_name);
+    Waveform waveform = Waveform::read(options.text("wave"), columns);
+    std::vector<Trace> data;
+    for (const std::string& name : data_names)
+        data.push_back(waveform.trace(name));
+
+    SampledBits sampled = sample_bits(waveform.trace(clock_name), data, threshold, delay, from, to);
+    print(out, "bits", format_bits(sampled.bits));
+    print(out, "undecided_bits", sampled.undecided);
+}
+
+void compare_command(const Options& options, std::ostream& out)
+{
+    Bits sent = parse_bits(options.text("sent"), "--sent");
+    Bits received = parse_bits(options.text("received"), "--received");
+    BitComparison result = compare_bits(sent, received, options.count("preamble", 1),
+                                        options.count("align", 1), options.count("compare", 1));
+    print(out, "bit_errors", result.errors);
+    print(out, "bits_compared", result.compared);
+    print(out, "align_offset", result.offset);
+}
+
+void eye_command(const Options& options, std::ostream& out)
+{
+    std::string positive = options.text("pos");
+    std::string negative = options.text("neg");
+    double ui = options.number("ui_ps") * picosecond;
+    double from = options.number("from_ps") * picosecond;
+    double to = options.number("to_ps") * picosecond;
+    int phases = 64;
+    if (options.has("phases")) {
+        std::size_t bins = options.count("phases", 2);
+        if (bins > 100000)
+            throw InputError("--phases is too large");
+        phases = static_cast<int>(bins);
+    }
+
+    Waveform waveform = Waveform::read(options.text("wave"), {positive, negative});
+    Trace differential = difference(waveform.trace(positive), waveform.trace(negative));
+    Eye eye = measure_eye(differential, ui, from, to, phases);
+    print(out, "eye_height_mv", eye.height * 1e3);
+    print(out, "eye_width_ui", eye.width_ui);
+    print(out, "eye_centre_ps", eye.centre / picosecond);
+}
+
+void energy_command(const Options& options, std::ostream& out)
+{
+    std::string current = options.text("current");
+    double vdd = options.number("vdd");
+    double from = options.number("from_ps") * picosecond;
+    double to = options.number("to_ps") * picosecond;
+    double bit_rate = options.number("bit_rate");
+
+    Waveform waveform = Waveform::read(options.text("wave"), {current});
+    Energy energy = measure_energy(waveform.trace(current), vdd, from, to, bit_rate);
+    print(out, "power_mw", energy.power * 1e3);
+    print(out, "energy_pj_per_bit", energy.energy_per_bit * 1e12);
+}
+
+void phase_command(const Options& options, std::ostream& out)
+{
+    std::string clock = options.text("clock");
+    double threshold = options.number("threshold");
+    double from = options.number("from_ps") * picosecond;
+    double centre = options.number("eye_centre_ps") * picosecond;
+    double ui = options.number("ui_ps") * picosecond;
+    double offset = options.number("offset_ps", 0.0) * picosecond;
+
+    Waveform waveform = Waveform::read(options.text("wave"), {clock});
+    print(out, "start_phase_ui",
+          start_phase_ui(waveform.trace(clock), threshold, from, offset, centre, ui));
+}
+
+struct Command {
+    std::set<std::string> options;
+    std::function<void(const Options&, std::ostream&)> run;
+};
+
+const std::map<std::string, Command>& commands()
+{
+    static const std::map<std::string, Command> table = {
+        {"prbs7", {{"seed", "bits"}, prbs7_command}},
+        {"words", {{"wave", "clock", "bits", "threshold", "delay_ps", "from_ps", "to_ps"},
+                   words_command}},
+        {"compare", {{"sent", "received", "preamble", "align", "compare"}, compare_command}},
+        {"eye", {{"wave", "pos", "neg", "ui_ps", "from_ps", "to_ps", "phases"}, eye_command}},
+        {"energy", {{"wave", "current", "vdd", "from_ps", "to_ps", "bit_rate"}, energy_command}},
+        {"phase", {{"wave", "clock", "threshold", "from_ps", "eye_centre_ps", "ui_ps", "offset_ps"},
+                   phase_command}},
+    };
+    return table;
+}
+
+}  // namespace
+
+int run_measure(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.empty()) {
+        err << usage_text;
+        return 2;
+    }
+    auto command = commands().find(args[0]);
+    if (command == commands().end()) {
+        err << "nitideye_measure: unknown command \"" << args[0] << "\"\n" << usage_text;
+        return 2;
+    }
+
+    // Figures are written only once the whole command has succeeded, so a
+    // failure never leaves a partial set on stdout.
+    std::ostringstream figures;
+    try {
+        Options options(args, command->second.options);
+        command->second.run(options, figures);
+    } catch (const UsageError& error) {
+        err << "nitideye_measure " << args[0] << ": " << error.what() << '\n' << usage_text;
+        return 2;
+    } catch (const std::exception& error) {
+        err << "nitideye_measure " << args[0] << ": " << error.what() << '\n';
+        return 1;
+    }
+    out << figures.str();
+    return 0;
+}
+
+}  // namespace nitideye

@@ -1,0 +1,9 @@
+#include "commands.hpp"
+
+#include <iostream>
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    return nitideye::run_measure(args, std::cout, std::cerr);
+}
