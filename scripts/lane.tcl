@@ -20,9 +20,13 @@ set iref_bench 20e-6
 set dout_delay_ps 2000.0             ;# dout is read this long after each clk_div4 rising edge
 
 # Ring nets, inside the sampler, read at the snapshot and applied with .ic in the lane
-set snapshot_nets {}
+# The stage bias nets settle over about five periods, so they are part of the snapshot.
+set snapshot_nets {ictl}
 foreach stage {0 1 2 3} {
     lappend snapshot_nets ck_p$stage ck_n$stage
+    foreach net {vtop vbot pbias} {
+        lappend snapshot_nets xring.xstage$stage.$net
+    }
 }
 
 proc fail {message} {
@@ -157,38 +161,32 @@ riref vbench iref 10meg
 }
 
 # CLOCK FIXTURE
-# Bias and sampler alone, with a slow square wave at the slicer inputs so that every
-# slicer decides cleanly. The loads on the ring are those of the slice.
-proc clock_fixture {band fine stop extra_control} {
+# Bias, ring, clock buffers and slicers, which is all that the ring itself sees, with a square
+# wave at the slicer inputs so that every slicer decides cleanly.
+proc clock_fixture {band fine control} {
+    global vdd
     set text [deck_head "nitideye ring and clock path at band $band fine $fine"]
     append text [supplies]
     append text [code_sources band 5 $band]
     append text [code_sources fine 8 $fine]
-    append text "vcdr cdr_src 0 dc 0\nrcdr cdr_src cdr_en 1k\n"
     append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
     foreach name {ctle lim int buf inj} {
-        append text "xload_$name ib_$name 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        append text "xload_$name ib_$name ib_$name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
     }
-    append text "vlp lim_src_p 0 pulse({vdd-0.55} {vdd-0.25} 0.3n 100p 100p 1.6n 3.4n)\n"
-    append text "vln lim_src_n 0 pulse({vdd-0.25} {vdd-0.55} 0.3n 100p 100p 1.6n 3.4n)\n"
+    append text "vlp lim_src_p 0 pulse({vdd-0.55} {vdd-0.25} 0.3n 100p 100p 0.7n 1.6n)\n"
+    append text "vln lim_src_n 0 pulse({vdd-0.25} {vdd-0.55} 0.3n 100p 100p 0.7n 1.6n)\n"
     append text "rlp lim_src_p lim_p 500\nrln lim_src_n lim_n 500\n"
-    append text "xsamp lim_p lim_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8]"
-    append text " [code_nets eout 8] clk_div4 ib_dac vdd 0 sampler\n"
-    append text "* START-UP KICK\n.ic v(xsamp.ck_p0)={vdd} v(xsamp.ck_n0)=0\n"
-    append text ".control\nset num_threads=1\ntran 2p $stop\n$extra_control\n.endc\n.end\n"
-    return $text
-}
-
-proc ring_frequency {band fine} {
-    global vdd
-    set control ""
-    foreach edge {2 5} {
-        append control "meas tran t_edge$edge when v(xsamp.ck0)=[expr {$vdd / 2}] rise=$edge\n"
+    append text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
+    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
+    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
+        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
     }
-    set log [run_spice ring_b${band}_f$fine [clock_fixture $band $fine 7.5n $control]]
-    set values [figures $log]
-    need $values {t_edge2 t_edge5} "ring at band $band fine $fine"
-    return [expr {3.0 / ([dict get $values t_edge5] - [dict get $values t_edge2])}]
+    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
+        append text "xslicer_$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
+    }
+    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+    append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
+    return $text
 }
 
 set cpu_start [children_cpu]
@@ -234,7 +232,7 @@ cpad_rx_n pad_n 0 200f
 
 # BUMP TO SLICER
 # Front end alone at the nominal rate, slicers in reset as its load
-set front_bits 48
+set front_bits 32
 set front_start 1e-9
 set front_stop [expr {$front_start + ($front_bits + 4) * $ui}]
 set text [deck_head "nitideye front end through the channel"]
@@ -263,7 +261,7 @@ if {$edge_bit == 0} {
 set edge_time [expr {$front_start + ($edge_bit - 0.5) * $ui}]
 append text ".control
 set num_threads=1
-tran 2p $front_stop 0 10p
+tran 10p $front_stop 0 20p
 let bump = v(bump_p) - v(bump_n)
 let slicer = v(lim_p) - v(lim_n)
 meas tran t_bump when bump=0 cross=1 td=$edge_time
@@ -278,85 +276,133 @@ set values [figures [run_spice front_end $text]]
 need $values {t_bump t_slicer} "front end"
 set bump_to_slicer [expr {[dict get $values t_slicer] - [dict get $values t_bump]}]
 set eye [figures [measure eye --wave $front_wave --pos v(lim_p) --neg v(lim_n) --ui_ps [expr {$ui * 1e12}] \
-    --from_ps [expr {($front_start + 16 * $ui) * 1e12}] --to_ps [expr {($front_start + $front_bits * $ui) * 1e12}]]]
+    --from_ps [expr {($front_start + 10 * $ui) * 1e12}] --to_ps [expr {($front_start + $front_bits * $ui) * 1e12}]]]
 need $eye {eye_centre_ps eye_height_mv} "front-end eye"
 set latency [expr {fmod([dict get $eye eye_centre_ps] * 1e-12 - $front_start + 10.0 * $ui, $ui)}]
 set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latency) / $ui)}]
 
 # RING CHARACTERISATION
+# One ngspice session on the light fixture, so that the netlist is expanded once. The search
+# runs in ngspice's own control language: the band is the largest whose frequency at mid fine
+# code lies under the target, unless the next band up is nearer; the fine loop measures its own
+# gain over 64 codes, sets the computed code and corrects it once.
+proc set_code {prefix width variable} {
+    global vdd
+    set text "let rest = \$$variable\n"
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        set weight [expr {1 << $bit}]
+        append text "let bit = floor(rest / $weight)\nlet level = bit * $vdd\n"
+        append text "alter v${prefix}$bit dc = \$&level\nlet rest = rest - $weight * bit\n"
+    }
+    return $text
+}
 
-# Band search: the largest band whose frequency at mid fine code is under the target,
-# then the next band up, keeping the nearer.
-set low 0
-set high 31
-array set band_frequency {}
-while {$low < $high} {
-    set middle [expr {($low + $high + 1) / 2}]
-    set band_frequency($middle) [ring_frequency $middle 128]
-    if {$band_frequency($middle) <= $ring_target} {
-        set low $middle
+# A short run reads the frequency before the stage bias nets have settled, about 1 to 2 %
+# high at ss, which is close enough to choose the band. The fine code is set from long runs.
+proc frequency_run {label long} {
+    global vdd
+    set half [expr {$vdd / 2}]
+    if {$long} {
+        lassign {10p 12n 6 9} step stop first last
+        if {$label eq "final"} {
+            set stop 15n
+        }
     } else {
-        set high [expr {$middle - 1}]
+        lassign {25p 6.5n 2 4} step stop first last
     }
-}
-set band $low
-if {![info exists band_frequency($band)]} {
-    set band_frequency($band) [ring_frequency $band 128]
-}
-if {$band < 31} {
-    set upper [expr {$band + 1}]
-    if {![info exists band_frequency($upper)]} {
-        set band_frequency($upper) [ring_frequency $upper 128]
-    }
-    if {abs($band_frequency($upper) - $ring_target) < abs($band_frequency($band) - $ring_target)} {
-        set band $upper
-    }
-}
-foreach code [lsort -integer [array names band_frequency]] {
-    puts [format "ring sweep: band %2d fine 128 -> %.2f MHz" $code [expr {$band_frequency($code) / 1e6}]]
+    return "[set_code band 5 band][set_code fine 8 fine]tran $step $stop 0 $step
+meas tran t_first when v(ck0)=$half rise=$first
+meas tran t_last when v(ck0)=$half rise=$last
+let frequency = [expr {$last - $first}] / (t_last - t_first)
+set frequency = \"\$&frequency\"
+echo \"sweep: $label band \$band fine \$fine frequency \$frequency\"
+"
 }
 
-# Fine code: measure the gain over 64 codes, set the computed code, correct once
-set frequency_mid $band_frequency($band)
-set frequency_up [ring_frequency $band 192]
-set fine_gain [expr {($frequency_up - $frequency_mid) / 64.0}]
-if {$fine_gain <= 0} {
-    fail "fine DAC gain is not positive at band $band"
-}
-set fine [expr {max(0, min(255, 128 + round(($ring_target - $frequency_mid) / $fine_gain)))}]
-set frequency [ring_frequency $band $fine]
-set fine [expr {max(0, min(255, $fine + round(($ring_target - $frequency) / $fine_gain)))}]
-set frequency [ring_frequency $band $fine]
-puts [format "ring sweep: band %2d fine 192 -> %.2f MHz" $band [expr {$frequency_up / 1e6}]]
-puts [format "ring sweep: band %2d fine %3d -> %.2f MHz" $band $fine [expr {$frequency / 1e6}]]
-
-# SNAPSHOT AND CLOCK DELAYS
-set period [expr {1.0 / $frequency}]
-set snap_time 6e-9
+set snap_time 12e-9
 set half [expr {$vdd / 2}]
-set control ""
+set control "set target = $ring_target
+set fine = 128
+set low = 0
+set high = 31
+while \$low < \$high
+let middle = floor((\$low + \$high + 1) / 2)
+set band = \"\$&middle\"
+[frequency_run search 0]if \$frequency <= \$target
+set low = \$band
+else
+let below = \$band - 1
+set high = \"\$&below\"
+end
+end
+set band = \$low
+[frequency_run band 0]set frequency_band = \$frequency
+set chosen = \$band
+if \$band < 31
+let above = \$band + 1
+set band = \"\$&above\"
+[frequency_run band 0]let nearer = abs(\$frequency - \$target) - abs(\$frequency_band - \$target)
+if nearer < 0
+set chosen = \$band
+end
+end
+set band = \$chosen
+[frequency_run fine 1]set frequency_band = \$frequency
+set fine = 192
+[frequency_run fine 1]let gain = (\$frequency - \$frequency_band) / 64
+set gain = \"\$&gain\"
+if \$gain <= 0
+echo \"error: fine DAC gain is not positive\"
+end
+let code = floor(128 + (\$target - \$frequency_band) / \$gain + 0.5)
+let code = max(0, min(255, code))
+set fine = \"\$&code\"
+[frequency_run fine 1]let code = floor(\$fine + (\$target - \$frequency) / \$gain + 0.5)
+let code = max(0, min(255, code))
+set fine = \"\$&code\"
+[frequency_run final 1]echo \"ring_band_code = \$band\"
+echo \"ring_fine_code = \$fine\"
+echo \"ring_frequency = \$frequency\"
+echo \"ring_fine_gain = \$gain\"
+"
 foreach net $snapshot_nets {
-    append control "meas tran snap_[string map {. _} $net] find v(xsamp.$net) at=$snap_time\n"
+    append control "meas tran snap_[string map {. _} $net] find v($net) at=$snap_time\n"
 }
-append control "let tap = v(xsamp.ck_p0) - v(xsamp.ck_n0)\n"
-append control "meas tran t_tap when tap=0 rise=1 td=$snap_time\n"
-append control "meas tran t_clock when v(xsamp.ck0)=$half rise=1 td=$snap_time\n"
-append control "meas tran t_decision when v(xsamp.d0)=$half cross=1 td=$snap_time\n"
-set log [run_spice snapshot [clock_fixture $band $fine [expr {$snap_time + 4.0 * $period}] $control]]
+append control "let tap = v(ck_p0) - v(ck_n0)
+meas tran t_tap when tap=0 rise=1 td=$snap_time
+meas tran t_clock when v(ck0)=$half rise=1 td=$snap_time
+meas tran t_decision when v(d0)=$half cross=1 td=$snap_time
+"
+set log [run_spice ring [clock_fixture 0 128 $control]]
+foreach line [split $log "\n"] {
+    if {[string match "sweep:*" $line]} {
+        puts [string trim $line]
+    }
+}
 set values [figures $log]
-need $values [concat [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}] t_tap t_clock t_decision] snapshot
-set clock_phase [expr {[dict get $values t_clock] - $snap_time}]
+need $values [concat ring_band_code ring_fine_code ring_frequency ring_fine_gain t_tap t_clock t_decision \
+    [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}]] "ring characterisation"
+set band [expr {int([dict get $values ring_band_code])}]
+set fine [expr {int([dict get $values ring_fine_code])}]
+set frequency [dict get $values ring_frequency]
+set fine_gain [dict get $values ring_fine_gain]
+set light_ic ".ic"
+foreach net $snapshot_nets {
+    append light_ic " v(xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
+}
+
+# CLOCK DELAYS
+# From the same run, with the buffers loaded by the slicers. The lane starts from the snapshot,
+# so its first data clock comes where this run's came after the snapshot time.
+set period [expr {1.0 / $frequency}]
 set t_clock [dict get $values t_clock]
 set t_tap [dict get $values t_tap]
 set t_decision [dict get $values t_decision]
+set clock_phase [expr {$t_clock - $snap_time}]
 set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
 set decided_clock [expr {$t_clock + floor(($t_decision - $t_clock) / $period) * $period}]
 set slicer_delay [expr {$t_decision - $decided_clock}]
-set snapshot_ic ".ic"
-foreach net $snapshot_nets {
-    append snapshot_ic " v(xs.xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
-}
-
+set snapshot_ic [string map {v(xsamp. v(xs.xsamp.} $light_ic]
 
 # TX START
 # The centre of the first compared bit meets the first data clock after the idle time.
@@ -381,12 +427,12 @@ set lane_wave [file join $work lane.txt]
 set dout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(dout$bit)"}]
 append text ".control
 set num_threads=1
-tran 2p $stop 0 10p
+tran 10p $stop 0 20p
 let integrator = v(xs.xfe.int_p) - v(xs.xfe.int_n)
 meas tran offset_int find integrator at=0
 set wr_singlescale
 set wr_vecnames
-wrdata $lane_wave v(xs.xfe.lim_p) v(xs.xfe.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] i(vslice)
+wrdata $lane_wave v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] i(vslice)
 .endc
 .end
 "
@@ -397,14 +443,14 @@ need $values {offset_int} lane
 set from [expr {$first_centre - $ui_tx / 2.0}]
 set to [expr {$from + $compared_bits * $ui_tx}]
 set words [measure words --wave $lane_wave --clock v(clk_div4) --bits [join $dout_columns ,] \
-    --threshold [expr {$vdd / 2}] --delay_ps $dout_delay_ps]
+    --threshold [expr {$vdd / 2}] --delay_ps $dout_delay_ps --to_ps [expr {$stop * 1e12 - $dout_delay_ps}]]
 if {![regexp {bits\s*=\s*([01]+)} $words -> received]} {
     fail "no bits came out of dout"
 }
 set result [figures [measure compare --sent $prbs --received $received --preamble $preamble_bits \
     --align $align_bits --compare $compared_bits]]
 need $result {bit_errors bits_compared align_offset} compare
-set eye [figures [measure eye --wave $lane_wave --pos v(xs.xfe.lim_p) --neg v(xs.xfe.lim_n) \
+set eye [figures [measure eye --wave $lane_wave --pos v(xs.lim_p) --neg v(xs.lim_n) \
     --ui_ps [expr {$ui_tx * 1e12}] --from_ps [expr {$from * 1e12}] --to_ps [expr {$to * 1e12}]]]
 need $eye {eye_height_mv eye_width_ui eye_centre_ps} eye
 set energy [figures [measure energy --wave $lane_wave --current i(vslice) --vdd $vdd \

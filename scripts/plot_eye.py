@@ -20,8 +20,8 @@ def read_wave(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--wave", required=True)
-    parser.add_argument("--pos", default="v(xs.xfe.lim_p)")
-    parser.add_argument("--neg", default="v(xs.xfe.lim_n)")
+    parser.add_argument("--pos", default="v(xs.lim_p)")
+    parser.add_argument("--neg", default="v(xs.lim_n)")
     parser.add_argument("--ui_ps", type=float, required=True)
     parser.add_argument("--from_ps", type=float, required=True)
     parser.add_argument("--to_ps", type=float, required=True)

@@ -1,0 +1,15 @@
+.subckt ring band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ictl ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vdd vss
+
+* DELAY STAGES
+* The last stage is crossed back into the first, so the ring inverts once around the loop.
+xstage0 ck_n3 ck_p3 ck_p0 ck_n0 ictl vdd vss ring_stage
+xstage1 ck_p0 ck_n0 ck_p1 ck_n1 ictl vdd vss ring_stage
+xstage2 ck_p1 ck_n1 ck_p2 ck_n2 ictl vdd vss ring_stage
+xstage3 ck_p2 ck_n2 ck_p3 ck_n3 ictl vdd vss ring_stage
+
+* TUNING
+xband band4 band3 band2 band1 band0 iref ictl iscale vdd vss band_dac
+xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iscale ictl vdd vss fine_dac
+
+.ends

@@ -1,0 +1,97 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 100 0 0 {name=p1 lab=in_p}
+C {ipin.sym} -300 140 0 0 {name=p2 lab=in_n}
+C {opin.sym} -300 180 0 0 {name=p3 lab=out_p}
+C {opin.sym} -300 220 0 0 {name=p4 lab=out_n}
+C {iopin.sym} -300 260 0 0 {name=p5 lab=ictl}
+C {iopin.sym} -300 300 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 340 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MDIODE L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 170 0 0 {name=l1 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 80 200 0 0 {name=l2 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 120 230 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 200 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {ictl diode, takes a quarter of the DAC sum at about 0.75 V, leaving DAC headroom at 1.71 V} 140 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MSTARVEN L=0.5 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=vbot}
+C {lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 540 230 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 200 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {nfet starver, ratio 2 to the diode} 560 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 200 0 0 {name=MLEG L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 170 0 0 {name=l9 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 920 200 0 0 {name=l10 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 960 230 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 200 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {leg into the pfet mirror, ratio 1} 980 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=MPDIODE L=0.5 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 230 0 0 {name=l13 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1340 200 0 0 {name=l14 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1380 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {pfet mirror diode} 1400 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 200 0 0 {name=MSTARVEP L=0.5 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 230 0 0 {name=l17 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1760 200 0 0 {name=l18 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1800 170 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {pfet starver, ratio 2 to the pfet diode} 1820 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MPA L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 230 0 0 {name=l21 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2180 200 0 0 {name=l22 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 2220 170 0 0 {name=l23 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 2220 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {main inverter, wide against the starvers so the delay follows ictl (f goes as I to the 0.63 at ss)} 2240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MNA L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=l25 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 80 400 0 0 {name=l26 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 120 430 0 0 {name=l27 sig_type=std_logic lab=vbot}
+C {lab_pin.sym} 120 400 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MPB L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 430 0 0 {name=l29 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 500 400 0 0 {name=l30 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 540 370 0 0 {name=l31 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 540 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MNB L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 370 0 0 {name=l33 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 920 400 0 0 {name=l34 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 960 430 0 0 {name=l35 sig_type=std_logic lab=vbot}
+C {lab_pin.sym} 960 400 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 400 0 0 {name=MPC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 430 0 0 {name=l37 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1340 400 0 0 {name=l38 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1380 370 0 0 {name=l39 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1380 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {latch at a sixth of the main inverter, on the starved rails so its strength follows ictl} 1400 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MNC L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l41 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1760 400 0 0 {name=l42 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1800 430 0 0 {name=l43 sig_type=std_logic lab=vbot}
+C {lab_pin.sym} 1800 400 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 430 0 0 {name=l45 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2180 400 0 0 {name=l46 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2220 370 0 0 {name=l47 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 2220 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 570 0 0 {name=l49 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 80 600 0 0 {name=l50 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 120 630 0 0 {name=l51 sig_type=std_logic lab=vbot}
+C {lab_pin.sym} 120 600 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {capa.sym} 520 600 0 0 {name=CWP m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 520 570 0 0 {name=l53 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 520 630 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {wire to next stage and tap, 40 um at 0.08 fF/um} 560 540 0 0 0.2 0.2 {}
+C {capa.sym} 940 600 0 0 {name=CWN m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 940 570 0 0 {name=l55 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 940 630 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {wire to next stage and tap, 40 um at 0.08 fF/um} 980 540 0 0 0.2 0.2 {}
+C {capa.sym} 1360 600 0 0 {name=CWI m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1360 570 0 0 {name=l57 sig_type=std_logic lab=ictl}
+C {lab_pin.sym} 1360 630 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {share of the ictl trunk, 60 um} 1400 540 0 0 0.2 0.2 {}

@@ -1,0 +1,57 @@
+# nitideye
+
+nitideye is a 1.5 Gb/s NRZ receiver slice for chiplets on an organic package. It is SKY130 IP for a
+1.8 V supply (±5 %) over a junction range of -40 to 125 °C. The slice takes scrambled data from the
+package bump through a 100 Ω res_high_po termination, one CML CTLE stage and a resistor-loaded CML
+limiter into four StrongARM slicers, which sample data and edge at half rate. A four-stage ring at
+750 MHz, tuned by a band DAC, a fine DAC and the proportional current of an Alexander bang-bang
+phase detector, recovers the clock. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits at
+187.5 MHz to the logic. Continuous offset cancellation closes a loop around the amplifier chain: an
+RC network averages the limiter output into an integrator on cap_mim_m3_1, and a buffer and an
+injector feed the correction back into the CTLE loads.
+
+```
+bench TX 50 ohm/side, 800 mVppd, 100 ps edges
+  -> pad 200 fF -> 25 mm route with bumps (channel/channel.spice) -> pad 200 fF
+  -> termination -> ctle -> limiter -+-> strongarm x4 (ck0 D0, ck90 E0, ck180 D1, ck270 E1)
+        ^ offset_injector            |      -> deserializer even, odd -> dout[7:0] eout[7:0] @ clk_div4
+        offset_buffer <- offset_integrator <-+
+  ring (4 x ring_stage) <- band_dac + fine_dac + bbpd -> clock_buffer x4 -> ck0..ck270 -> divider
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a
+run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on `signoff/pending`, the list of rows and parts not met or not built yet.
+
+Besides `signoff`, the build uses ngspice 45, xschem, g++ (C++17), GNU make, Tcl 8.6, Python 3.11
+with a venv (scikit-rf, numpy, scipy, matplotlib from PyPI, pinned in `requirements.txt`) and the
+SKY130 kit (sky130A) in `$PDK_ROOT`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make lane` | builds every netlist and binary, then runs the lane at `CORNER=tt` (or `ss`, `ff`) through `signoff sim` |
+| `make test` | the measurement library's tests, the channel check, and `signoff run` on each configuration in `signoff/` |
+
+Both install what they need on first use. `.ci/run` calls `make setup` and `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells, one xschem schematic a block |
+| `spice/` | hand-written levels above the leaves: amp_chain, ring, front_end, sampler, rx_slice |
+| `benches/` | ngspice benches of the blocks |
+| `channel/` | the channel fit (`fit.py`) and its generated ladder |
+| `model/` | the C++ library (measurement code so far) |
+| `scripts/` | the lane script and plots |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | design review, design notes, offset loop analysis and plots |

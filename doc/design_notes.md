@@ -1,0 +1,86 @@
+# Design notes
+
+Each entry is a failure met while designing the first lane, with its cause and the fix. Figures come
+from schematic simulations unless an entry says otherwise.
+
+## Channel
+
+- The first ladder fit missed the target by 0.8 dB and 19° at 750 MHz at any section count. The
+  target itself was not causal: a real-only R_s·√f with constant L, and G ∝ f with constant C. We
+  wrote the skin term as R_s(1+j)√f, which adds the matching internal inductance, and the
+  dielectric as a wideband Debye model. Twelve sections then match to 0.1 dB
+  (`channel/fit.py`).
+- Moving more than about 20 % of the delay into the lossless T line cost accuracy (0.37 dB at
+  20 % without a refit, 0.86 dB at 50 %), because on a line this resistive little of the delay is
+  flat. The T line is held at 35.4 ps and the rest of the ladder is refitted around it.
+- The bump capacitors were written as `3e-14F`, which SPICE reads as femto-farad times 1e-14. The
+  target checks could not see it, so `fit.py` now also compares the netlist against its own
+  Python model of the same ladder, and writes bare numbers.
+
+## Termination and bias
+
+- A leg written as one fixed-width res_high_po instance with `m=8` simulated as a single segment,
+  eight times too high. Every segment is now its own instance with `mult=1`.
+- The first bias mirror (nfet 4/2, pfet 8/2) ran its pfet gate at 0.41 V and delivered 0.93 of
+  20 µA. Widening to 20/2 and 40/2 fixed it.
+- A `meas` whose window lies outside the sweep returns exactly 0 instead of failing, so
+  `benches/rl.sp` tests for a non-positive result and prints an error line.
+
+## Amplifier chain and offset loop
+
+- An integrator input pair at L = 30 µm gave "could not find a valid modelname" at every corner,
+  because nfet_01v8 bins stop at L = 20 µm. The pair is W 3 µm, L 20 µm (60 µm²), and the pfet
+  loads are two L = 20 µm devices in series.
+- W 0.42 µm, L 20 µm mirrors stopped ngspice at ss with "Pclm is not positive" (one BSIM4 bin).
+  W = 0.6 µm, the next bin, fixed it.
+- The first integrator (3.75 pF, 240 nA tail) crossed over at 60.5 kHz at ff against the 50 kHz
+  target, because the moderate-inversion pair gains gm at -40 °C. A tail of two devices in
+  series (135 nA) and 4.1 pF give 38 kHz at ff.
+- The first CTLE (RL 460 Ω, Rs 700 Ω, Cs 0.58 pF) peaked 5.2 dB at tt but 3.2 dB at ff, because
+  750 MHz sat on the rising slope where the resistor and capacitor corners move the zero. RL
+  330 Ω, Rs 400 Ω and Cs 1.37 pF give 4.4 to 5.6 dB at every corner.
+- The limiter with a W 20 µm pair and 300 Ω loads had only 5 dB of gain at tt. A W 40 µm pair,
+  350 Ω loads and a common 85 Ω resistor for the output common mode give 8.6 dB.
+- In the PRBS bench the integrator stayed railed, because the pattern started on its first bit
+  and the operating point saw 150 mV of DC, beyond the injector range. Bit 0 is now held at zero
+  difference, as the lane's TX is held at its common mode before the first bit.
+- Power read from device currents (`@m...[id]`) would break once amp_chain is extracted, because
+  devices are renumbered. `benches/amp_power.sp` reads each leaf from its own supply instead.
+
+## Ring, DACs and phase detector
+
+- One 4/0.5 diode put ictl at 0.94 V at every corner, too little headroom for the DAC pfets at
+  1.71 V. Each stage now has three diodes in parallel (ictl 0.72 to 0.83 V).
+- At ss the frequency flattened against current (d ln f / d ln I of 0.5 with 3/1.5 inverters),
+  so ±6 % of fine range would have needed ±12 % of current. The main inverters are now 6/0.15 and
+  3/0.15, wide against the starving devices.
+- A 2/1 cross-coupled latch stopped the ring at 200 µA at ss, 125 °C. It is 1/0.15 and 0.5/0.15
+  on the starved rails, so its strength follows ictl.
+- The band DAC was re-centred twice as the ring's load estimate was replaced by real
+  clock_buffer cells (ss -40 °C first landed at band 22, then at band 31; ff 125 °C ran at
+  1018 MHz at band 0). An output ratio of 3.6 puts the best band between 5 and 16 at every corner.
+- After re-centring, the proportional step was 0.67 % at ss. The source is now 6 iscale units,
+  0.50 % at ss.
+- Driving the bbpd clock straight from the ring tap added about 25 fF and slowed the ring by 6 %.
+  The bbpd takes ck0 from the clock buffer.
+- With minimum gates the bbpd needed D within 300 ps of its clock at ss. Larger gates and an
+  internal clock delay accept D 450 ps after its clock.
+- A string comparison in ngspice's control language never matched, so a bench ran every case
+  with the detector disabled and printed a step of 0 %. Numeric case indices fixed it.
+- Open: in a timed run, early pulses carry about 30 % more charge than late ones (held votes match
+  within 3 %). The expected effect in lock is a small static phase offset. The cause is not found.
+
+## Lane script
+
+- ngspice's `meas ... when` does not take `v(a,b)`. Differences are formed with `let` first.
+- The bump-to-slicer delay read at the first crossing after the idle time was meaningless,
+  because the differential starts at exactly zero. It is read at the first edge after a run of
+  three equal bits.
+- A lane forced to a 2 ps step ran far over its CPU budget. The netlist expansion of the kit's
+  devices also costs about 25 ms a transistor on every ngspice start, so the ring search runs in
+  one ngspice session, in ngspice's control language, on a fixture that holds only what the ring
+  sees (ring, clock buffers and slicers).
+- The slicer decision after the snapshot was measured on d0 alone, which did not always toggle in
+  the run, so the measure failed. The final run is long enough for d0 to change at least once.
+- Restarting the ring from its stage outputs alone was not periodic (first rise 67 ps late, first
+  period 3.3 % long at tt). The snapshot also holds each stage's bias nets and ictl.
