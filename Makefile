@@ -1,5 +1,3 @@
-# nitideye build and test
-
 CORNER ?= tt
 SHELL := /bin/bash
 
@@ -15,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists measure lane test test-model check-channel channel-plot clean
+.PHONY: all setup netlists measure lane eye test test-model check-channel channel-plot clean
 
 all: netlists measure
 
@@ -52,6 +50,13 @@ channel-plot: $(VENV_STAMP)
 # LANE
 lane: netlists measure
 	signoff sim signoff/nitideye.toml lane --corner $(CORNER)
+
+# The eye plot reads the waveform and figures that the lane run just left.
+LANE_RUN := build/signoff/nitideye.sim.lane/spec/lane/$(CORNER)
+
+eye: lane $(VENV_STAMP)
+	$(PY) scripts/plot_eye.py --run $(LANE_RUN) --out doc/eye_$(CORNER).png \
+	  --title "slicer input at $(CORNER), transistor lane (schematic), make eye CORNER=$(CORNER)"
 
 # TESTS
 test: netlists measure test-model check-channel

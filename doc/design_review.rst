@@ -24,8 +24,8 @@ yet, it says so, and the item stands in ``signoff/pending``.
      - Integrator input offset at most 3 mV (3 sigma) with input devices of at least 25 um2
        each, and integrator DC gain of 100 or more, so that T_DC is at least 20. The residual
        V_os,int / A_chain + V_os,raw / (1 + T_DC) is then under 2.6 mV.
-     - Row ``offset_residual`` (10 mismatch samples of the amplifier bench). The amplifier
-       mismatch bench is not built yet; the integrator sizes are in ``xschem/offset_integrator.sch``.
+     - Row ``offset_residual``: bench ``amp`` (``benches/amp_offset.sp``) over 10 mismatch
+       samples, which also prints A_chain. T_DC is printed by ``benches/amp_loopgain.sp``.
    * - 2
      - With PRBS7 present the limiter saturates, so the averaging loop corrects the duty cycle
        of the limited output, not its threshold. A 10 mV integrator offset moves each edge by
@@ -85,8 +85,8 @@ yet, it says so, and the item stands in ``signoff/pending``.
      - high
      - Band step, fine range and proportional step are set at ss, 1.71 V, 125 C, and the fine DAC
        and the proportional current take their reference from the band DAC output.
-     - Row ``ring_band`` at -40 and 125 C at every corner. The ring bench is not built yet; the
-       lane prints the fine step that it measures at its corner.
+     - Row ``ring_band`` at -40 and 125 C at every corner: bench ``ring``
+       (``benches/ring_band.sp``). The proportional step is printed by ``benches/ring_bbpd.sp``.
    * - 9
      - The fine loop cannot settle in three windows: a binary search needs eight (53 us of lock),
        and a fixed-gain update needs six at ss (42 us).

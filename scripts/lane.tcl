@@ -15,9 +15,9 @@ set flush_bits 25
 set total_bits [expr {$preamble_bits + $compared_bits + $flush_bits}]
 set tx_swing 0.8                    ;# Vppd into 100 ohm
 set tx_edge 100e-12
-set tx_idle 2e-9                    ;# least idle time at the TX common mode before the first bit
+set tx_idle 1e-9                    ;# least idle time at the TX common mode before the first bit
 set iref_bench 20e-6
-set dout_delay_ps 2000.0             ;# dout is read this long after each clk_div4 rising edge
+set dout_delay_ps 2500.0             ;# dout is read this long after each clk_div4 rising edge
 
 # Ring nets, inside the sampler, read at the snapshot and applied with .ic in the lane
 # The stage bias nets settle over about five periods, so they are part of the snapshot.
@@ -70,12 +70,16 @@ proc children_cpu {} {
 }
 
 # NGSPICE
+# Every deck of the lane loosens the time-step error tolerance from 7 to 20, which cuts the
+# time points by about a fifth. Against the default it moved ck0 edges by up to 19 ps and the
+# slicer input by up to 19 mV over 30 ns at tt.
 proc deck_head {title} {
     global header netlist levels
     set text "$title\n.include $header\n.include $netlist\n"
     foreach level $levels {
         append text ".include $level\n"
     }
+    append text ".options trtol=20\n"
     return $text
 }
 
@@ -299,11 +303,13 @@ proc set_code {prefix width variable} {
 
 # A short run reads the frequency before the stage bias nets have settled, about 1 to 2 %
 # high at ss, which is close enough to choose the band. The fine code is set from long runs.
+# These use the lane's own largest step (20 ps), because the simulated ring frequency moves by
+# about 0.1 % between 10 and 20 ps steps, and the proportional path can pull only about 0.25 %.
 proc frequency_run {label long} {
     global vdd
     set half [expr {$vdd / 2}]
     if {$long} {
-        lassign {10p 12n 6 9} step stop first last
+        lassign {20p 12n 6 9} step stop first last
         if {$label eq "final"} {
             set stop 15n
         }
@@ -325,28 +331,31 @@ set control "set target = $ring_target
 set fine = 128
 set low = 0
 set high = 31
+set frequency_low = 0
+set frequency_high = 0
 while \$low < \$high
 let middle = floor((\$low + \$high + 1) / 2)
 set band = \"\$&middle\"
 [frequency_run search 0]if \$frequency <= \$target
 set low = \$band
+set frequency_low = \$frequency
 else
 let below = \$band - 1
 set high = \"\$&below\"
+set frequency_high = \$frequency
 end
 end
 set band = \$low
-[frequency_run band 0]set frequency_band = \$frequency
-set chosen = \$band
+if \$frequency_low < 1
+[frequency_run band 0]set frequency_low = \$frequency
+end
 if \$band < 31
+let nearer = abs(\$frequency_high - \$target) - abs(\$frequency_low - \$target)
+if nearer < 0
 let above = \$band + 1
 set band = \"\$&above\"
-[frequency_run band 0]let nearer = abs(\$frequency - \$target) - abs(\$frequency_band - \$target)
-if nearer < 0
-set chosen = \$band
 end
 end
-set band = \$chosen
 [frequency_run fine 1]set frequency_band = \$frequency
 set fine = 192
 [frequency_run fine 1]let gain = (\$frequency - \$frequency_band) / 64
@@ -411,7 +420,10 @@ set first_centre [expr {$clock_phase + $data_clock * ceil(($tx_idle + $preamble_
 set tx_start [expr {$first_centre - $preamble_bits * $ui_tx - $latency}]
 
 # LANE
-set stop [expr {$tx_start + $total_bits * $ui_tx + $latency}]
+# The run ends once the last compared bit has been read at dout: a word period and the retiming
+# after it reached the slicer, plus the read delay. The flush bits behind it are still sent.
+set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
+set stop [expr {min($tx_start + $total_bits * $ui_tx + $latency, $last_centre + 12 * $ui_tx + $dout_delay_ps * 1e-12 + 1e-9)}]
 set text [deck_head "nitideye lane at $corner: PRBS7 through pads and channel"]
 append text [supplies]
 append text [tx_bench $prbs $ui_tx $tx_start]
