@@ -80,6 +80,18 @@ from schematic simulations unless an entry says otherwise.
   devices also costs about 25 ms a transistor on every ngspice start, so the ring search runs in
   one ngspice session, in ngspice's control language, on a fixture that holds only what the ring
   sees (ring, clock buffers and slicers).
+- The first lane that closed at tt (0 errors in 127 bits) cost 565 CPU seconds against 300.
+  Device evaluation is about 70 % of it, and a 30 ns cut of the lane with the two deserialisers
+  removed ran in half the time, so the deserialisers (200 transistors each) and the bbpd (98)
+  are the cells to make lean. Loosening the time-step tolerance (trtol 20) cut another fifth;
+  reltol 2e-3 gave the same gain, and vntol, abstol, a larger maximum step and Gear integration
+  gave none.
+- In that lane the crossing phase drifted by 0.33 UI over 110 ns, so the CDR was not tracking.
+  The ring ran about 0.2 % faster in the lane than in the search, because the search used 10 ps
+  steps and the lane up to 20 ps, and the simulated ring frequency moves by about 0.1 % between
+  them. The early votes then asked for more than the proportional path can pull (about 0.5 % of
+  f for half of the bits). The search now uses 20 ps steps as well, and the crossing phase holds
+  within 0.53 to 0.56 UI over the run.
 - The slicer decision after the snapshot was measured on d0 alone, which did not always toggle in
   the run, so the measure failed. The final run is long enough for d0 to change at least once.
 - Restarting the ring from its stage outputs alone was not periodic (first rise 67 ps late, first
