@@ -70,6 +70,33 @@ from schematic simulations unless an entry says otherwise.
 - Open: in a timed run, early pulses carry about 30 % more charge than late ones (held votes match
   within 3 %). The expected effect in lock is a small static phase offset. The cause is not found.
 
+## Slicers, clock buffers, divider and deserialisers
+
+- With a NAND SR latch fed straight from the StrongARM's latch nodes, a ±10 mV input always
+  resolved the same way at tt, because the NAND inputs load the two nodes differently in its two
+  states. The latch nodes are now buffered before the output stage.
+- A NOR SR latch behind those buffers resolved 10 mV in 434 ps at ss, over the 400 ps target,
+  because the rising q went through two gates and a series pfet stack. The output stage now pulls
+  q up with a pfet straight from the latch node and down with an nfet from the inverted opposite
+  node, with a weak keeper (283 ps at ss).
+- A 6 µm nfet in 3 or 4 fingers stopped ngspice at tt ("u0 at current temperature is not
+  positive"), and in 2 fingers at ff. The clock buffer's last nfet is one 6 µm finger, and every
+  size is checked at all three corners.
+- In ngspice `.control` lines, `>` and `<` are shell redirections. A bench compared voltages with
+  them, wrote a file named `half` and reported 0 errors. Comparisons use `gt`, `lt`, `eq` and `ne`.
+- The first deserialiser (a shift register on the falling clock and a word register on clk_div4,
+  200 transistors in true single-phase flops) made the lane too costly. It is now a slot demux
+  with dynamic latches, 100 transistors. Two problems were met on the way:
+  - At ss, clk_div4 moves 582 ps after ck0 rises, under 100 ps before ck0 falls, so it could not
+    be sampled in the clk domain. A latch on clk_div2 low moves it onto clk_div2's falling edge
+    first (337 ps of setup at ss).
+  - With NAND3 slot enables the hold margin of the slot-3 latch was 38 ps at ff, because two to
+    three gates lay between clk rising and the latch closing. Every slot enable is now a NOR on
+    clk with larger clock nfets (109 ps at ff).
+- Three of the four word outputs of each stream are dynamic. They float for about 4.7 ns on
+  about 10 fF, and coupling from the enable edges moves them by about ±0.1 V. They held through
+  the bench at ss, 125 °C; leakage at ff was not run.
+
 ## Lane script
 
 - ngspice's `meas ... when` does not take `v(a,b)`. Differences are formed with `let` first.
