@@ -65,7 +65,8 @@ eye: lane $(VENV_STAMP)
 test: netlists measure test-model check-channel
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build/xschem build/obj build/bin build/lib build/signoff build/channel

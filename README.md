@@ -24,9 +24,9 @@ bench TX 50 ohm/side, 800 mVppd, 100 ps edges
 Every figure below comes from transistors (schematic netlists with junction areas and estimated
 wire loads, no extracted layout yet). The lane figures are from `make lane CORNER=tt`
 (`signoff sim signoff/nitideye.toml lane --corner tt`), which sends 184 bits of PRBS7 and compares
-127 of them. A run this short proves no low error rate. The same lane also closed at ss and ff
-with 0 errors in 127 bits (`signoff sim signoff/nitideye.toml lane --corner ss`, and `ff`), with an
-inner eye of 1280 mVppd and 0.98 UI at ss.
+127 of them. A run this short proves no low error rate. In the full `signoff run` of CI the same
+lane also closed at ss and ff with 0 errors in 127 bits, with an inner eye of 1280 mVppd and
+0.98 UI at ss and 938 mVppd and 1.0 UI at ff.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -35,10 +35,10 @@ inner eye of 1280 mVppd and 0.98 UI at ss.
 | sampling phase at the first compared bit | -0.044 UI from the eye centre | within 0.1 UI | `make lane CORNER=tt` |
 | energy at tt, whole slice supply | 7.66 pJ/bit (11.5 mW) | 28 pJ/bit | `make lane CORNER=tt` |
 | ring codes found by the lane's own search, tt | band 11, fine 109, 750.17 MHz | | `make lane CORNER=tt` |
-| CPU time of the lane at tt, one thread | 273 s | 300 s | `make lane CORNER=tt` |
-| differential return loss, 10 to 750 MHz | 31.3 dB (tt), 22.2 dB (ss), 22.6 dB (ff) | 12 dB | bench `rl` (`signoff sim ... rl`) |
-| residual offset after the loop settles | at most 0.48 mV over 10 mismatch samples, tt | 5 mV | bench `amp` (`signoff sim ... amp --samples 10`) |
-| fine margin of the best ring band | 10.2 % at tt -40 °C, 10.5 % at tt 125 °C, at least 9.9 % at ss and ff | 3 % | bench `ring` (`signoff sim ... ring`) |
+| CPU time of the lane at tt, one thread | 273 s alone, 340 s while CI ran every bench at once | 300 s | `make lane CORNER=tt`, `signoff run` |
+| differential return loss, 10 to 750 MHz | 31.3 dB (tt), 22.2 dB (ss), 22.6 dB (ff) | 12 dB | bench `rl`, `signoff run` |
+| residual offset after the loop settles | at most 0.48 mV over 10 mismatch samples, tt | 5 mV | bench `amp`, `signoff run` |
+| fine margin of the best ring band | at least 10.0 % (ss, -40 °C) over every corner at -40 and 125 °C | 3 % | bench `ring`, `signoff run` |
 
 The CTLE peaks 4.4 to 5.6 dB at 750 MHz over corners, the offset loop crosses over between 13.8
 and 38.1 kHz with at least 83.6° of phase margin, and the channel loses 5.0 dB at 750 MHz
