@@ -167,12 +167,12 @@ riref vbench iref 10meg
 # CLOCK FIXTURE
 # Bias, ring, clock buffers and slicers, which is all that the ring itself sees, with a square
 # wave at the slicer inputs so that every slicer decides cleanly.
-proc clock_fixture {band fine control} {
+proc clock_fixture {control} {
     global vdd
-    set text [deck_head "nitideye ring and clock path at band $band fine $fine"]
+    set text [deck_head "nitideye ring search on the clock fixture"]
     append text [supplies]
-    append text [code_sources band 5 $band]
-    append text [code_sources fine 8 $fine]
+    append text [code_sources band 5 0]
+    append text [code_sources fine 8 128]
     append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
     foreach name {ctle lim int buf inj} {
         append text "xload_$name ib_$name ib_$name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
@@ -382,7 +382,7 @@ meas tran t_tap when tap=0 rise=1 td=$snap_time
 meas tran t_clock when v(ck0)=$half rise=1 td=$snap_time
 meas tran t_decision when v(d0)=$half cross=1 td=$snap_time
 "
-set log [run_spice ring [clock_fixture 0 128 $control]]
+set log [run_spice ring [clock_fixture $control]]
 foreach line [split $log "\n"] {
     if {[string match "sweep:*" $line]} {
         puts [string trim $line]
@@ -459,6 +459,7 @@ set words [measure words --wave $lane_wave --clock v(clk_div4) --bits [join $dou
 if {![regexp {bits\s*=\s*([01]+)} $words -> received]} {
     fail "no bits came out of dout"
 }
+need [figures $words] {undecided_bits} words
 set result [figures [measure compare --sent $prbs --received $received --preamble $preamble_bits \
     --align $align_bits --compare $compared_bits]]
 need $result {bit_errors bits_compared align_offset} compare
@@ -482,6 +483,7 @@ puts [format "tap_to_decision_ps = %.1f" [expr {($buffer_delay + $slicer_delay) 
 puts [format "bump_to_slicer_ps = %.1f" [expr {$bump_to_slicer * 1e12}]]
 puts [format "offset_int_mv = %.3f" [expr {[dict get $values offset_int] * 1e3}]]
 puts "align_offset = [dict get $result align_offset]"
+puts "undecided_bits = [dict get [figures $words] undecided_bits]"
 puts "bit_errors = [dict get $result bit_errors]"
 puts "bits_compared = [dict get $result bits_compared]"
 puts "eye_height_mv = [dict get $eye eye_height_mv]"
