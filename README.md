@@ -40,10 +40,11 @@ lane also closed at ss and ff with 0 errors in 127 bits, with an inner eye of 12
 | residual offset after the loop settles | at most 0.48 mV over 10 mismatch samples, tt | 5 mV | bench `amp`, `signoff run` |
 | fine margin of the best ring band | at least 10.0 % (ss, -40 °C) over every corner at -40 and 125 °C | 3 % | bench `ring`, `signoff run` |
 
-The CTLE peaks 4.4 to 5.6 dB at 750 MHz over corners, the offset loop crosses over between 13.8
-and 38.1 kHz with at least 83.6° of phase margin, and the channel loses 5.0 dB at 750 MHz
-(`doc/offset_loop.md`, `doc/channel_loss.png`). The eye at the slicer input at tt is in
-`doc/eye_tt.png`.
+From the block benches on the schematic at tt, ss and ff, the CTLE peaks 4.4 to 5.6 dB at
+750 MHz (`benches/amp_ac.sp`), and the offset loop crosses over between 13.8 and 38.1 kHz with at
+least 83.6° of phase margin (`benches/amp_loopgain.sp`, written up in `doc/offset_loop.md`). The
+channel model loses 5.0 dB at 750 MHz (`channel/fit.py`, `doc/channel_loss.png`). The eye at the
+slicer input at tt, from the `make lane CORNER=tt` run above, is in `doc/eye_tt.png`.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
