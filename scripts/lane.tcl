@@ -395,9 +395,9 @@ set band [expr {int([dict get $values ring_band_code])}]
 set fine [expr {int([dict get $values ring_fine_code])}]
 set frequency [dict get $values ring_frequency]
 set fine_gain [dict get $values ring_fine_gain]
-set light_ic ".ic"
+set snapshot_ic ".ic"
 foreach net $snapshot_nets {
-    append light_ic " v(xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
+    append snapshot_ic " v(xs.xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
 }
 
 # CLOCK DELAYS
@@ -411,7 +411,6 @@ set clock_phase [expr {$t_clock - $snap_time}]
 set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
 set decided_clock [expr {$t_clock + floor(($t_decision - $t_clock) / $period) * $period}]
 set slicer_delay [expr {$t_decision - $decided_clock}]
-set snapshot_ic [string map {v(xsamp. v(xs.xsamp.} $light_ic]
 
 # TX START
 # The centre of the first compared bit meets the first data clock after the idle time.
@@ -459,7 +458,8 @@ set words [measure words --wave $lane_wave --clock v(clk_div4) --bits [join $dou
 if {![regexp {bits\s*=\s*([01]+)} $words -> received]} {
     fail "no bits came out of dout"
 }
-need [figures $words] {undecided_bits} words
+set word_figures [figures $words]
+need $word_figures {undecided_bits} words
 set result [figures [measure compare --sent $prbs --received $received --preamble $preamble_bits \
     --align $align_bits --compare $compared_bits]]
 need $result {bit_errors bits_compared align_offset} compare
@@ -483,7 +483,7 @@ puts [format "tap_to_decision_ps = %.1f" [expr {($buffer_delay + $slicer_delay) 
 puts [format "bump_to_slicer_ps = %.1f" [expr {$bump_to_slicer * 1e12}]]
 puts [format "offset_int_mv = %.3f" [expr {[dict get $values offset_int] * 1e3}]]
 puts "align_offset = [dict get $result align_offset]"
-puts "undecided_bits = [dict get [figures $words] undecided_bits]"
+puts "undecided_bits = [dict get $word_figures undecided_bits]"
 puts "bit_errors = [dict get $result bit_errors]"
 puts "bits_compared = [dict get $result bits_compared]"
 puts "eye_height_mv = [dict get $eye eye_height_mv]"
