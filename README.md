@@ -35,7 +35,7 @@ lane also closed at ss and ff with 0 errors in 127 bits, with an inner eye of 12
 | sampling phase at the first compared bit | -0.044 UI from the eye centre | within 0.1 UI | `make lane CORNER=tt` |
 | energy at tt, whole slice supply | 7.66 pJ/bit (11.5 mW) | 28 pJ/bit | `make lane CORNER=tt` |
 | ring codes found by the lane's own search, tt | band 11, fine 109, 750.17 MHz | | `make lane CORNER=tt` |
-| CPU time of the lane at tt, one thread | 273 s alone; 314 s and 340 s in two full `signoff run`s, where every bench shares the machine | 300 s | `make lane CORNER=tt`, `signoff run` |
+| CPU time of the lane at tt, one thread | 273 s and 320 s in two runs alone; 314 s and 340 s in two full `signoff run`s, where every bench shares the machine | 300 s (not met reliably, on `signoff/pending`) | `make lane CORNER=tt`, `signoff run` |
 | differential return loss, 10 to 750 MHz | 31.3 dB (tt), 22.2 dB (ss), 22.6 dB (ff) | 12 dB | bench `rl`, `signoff run` |
 | residual offset after the loop settles | at most 0.48 mV over 10 mismatch samples, tt | 5 mV | bench `amp`, `signoff run` |
 | fine margin of the best ring band | at least 10.0 % (ss, -40 °C) over every corner at -40 and 125 °C | 3 % | bench `ring`, `signoff run` |

@@ -123,7 +123,7 @@ from schematic simulations unless an entry says otherwise.
   the run, so the measure failed. The final run is long enough for d0 to change at least once.
 - Restarting the ring from its stage outputs alone was not periodic (first rise 67 ps late, first
   period 3.3 % long at tt). The snapshot also holds each stage's bias nets and ictl.
-- Open: with the lean deserialiser the lane at tt costs 273 CPU seconds when it runs alone
-  (`make lane CORNER=tt`), against the 300 s budget, but 314 s and 340 s in two full `signoff run`s, where
-  the three lanes and the other benches share the machine's caches. The ring search is about a
-  quarter of it.
+- Open: with the lean deserialiser the lane at tt cost 273 and 320 CPU seconds in two runs on
+  an idle machine (`make lane CORNER=tt`), and 314 s and 340 s in two full `signoff run`s, where
+  the three lanes and the other benches share the machine. The 300 s budget is therefore not met
+  reliably. The ring search is about a quarter of the cost.
