@@ -1,0 +1,139 @@
+// Digital part of the nitideye slice: word gearing, clock-recovery integral path, bring-up and checking.
+module nitideye_logic
+  import logic_pkg::*;
+(
+  input  logic        clk_div4,     // recovered word clock, 187.5 MHz
+  input  logic        ref_clk,      // bench reference, 93.75 MHz
+  input  logic        rst_n,        // asynchronous, active low
+  input  logic [7:0]  dout,
+  input  logic [7:0]  eout,
+  output logic [4:0]  band,
+  output logic [7:0]  fine,
+  output logic        cdr_en,
+  output logic [15:0] word,         // word[0] first in time
+  output logic        word_valid,
+  output logic        locked,
+  output logic [2:0]  failure,
+  input  logic [3:0]  reg_addr,
+  input  logic        reg_write,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata
+);
+
+  logic div_rst_n;
+  logic ref_rst_n;
+
+  logic [7:0]  data_group;
+  logic [7:0]  edge_group;
+  logic [15:0] edge_word;
+
+  logic        integral_enable;
+  logic [7:0]  base_code;
+  logic        vote_activity_div;
+  logic        checker_run;
+  logic        checker_locked_div;
+  logic [15:0] error_count_div;
+
+  logic        vote_activity;
+  logic        checker_locked;
+  logic [23:0] snapshot;
+
+  logic             enable;
+  logic             restart;
+  logic             band_override_en;
+  logic [4:0]       band_override;
+  logic             fine_override_en;
+  logic [7:0]       fine_override;
+  command_t         command;
+  logic             command_start;
+  logic             abort;
+  logic             acquire_done;
+  failure_t         acquire_result;
+  sequencer_state_t state;
+  failure_t         failure_code;
+  logic [7:0]       fine_request;
+  logic             fine_load;
+  logic             fine_ready;
+
+  // RESETS
+  reset_sync div_reset (.clk(clk_div4), .rst_n(rst_n), .rst_n_sync(div_rst_n));
+  reset_sync ref_reset (.clk(ref_clk),  .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+
+  // CLK_DIV4 DOMAIN
+  gearbox gearbox (
+    .clk(clk_div4), .rst_n(div_rst_n), .dout(dout), .eout(eout),
+    .data_group(data_group), .edge_group(edge_group),
+    .data_word(word), .edge_word(edge_word), .word_valid(word_valid)
+  );
+
+  cdr_integral integral (
+    .clk(clk_div4), .rst_n(div_rst_n), .enable(integral_enable),
+    .data_group(data_group), .edge_group(edge_group), .base_code(base_code),
+    .fine(fine), .activity(vote_activity_div)
+  );
+
+  prbs7_checker word_checker (
+    .clk(clk_div4), .rst_n(div_rst_n), .run(checker_run), .word(word), .word_valid(word_valid),
+    .locked(checker_locked_div), .error_count(error_count_div)
+  );
+
+  // CROSSINGS
+  // cdr_en serves as the integral enable and the checker run level.
+  sync_bit cdr_enable_sync (
+    .clk(clk_div4), .rst_n(div_rst_n), .level(cdr_en), .level_sync(integral_enable)
+  );
+  assign checker_run = integral_enable;
+
+  sync_bit checker_locked_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .level(checker_locked_div), .level_sync(checker_locked)
+  );
+  sync_bit vote_activity_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .level(vote_activity_div), .level_sync(vote_activity)
+  );
+
+  // The base code reaches the fine register only through the handshake, and it does not move
+  // while the integral path runs, so fine never carries a half-crossed code.
+  cdc_word #(.WIDTH(8), .RESET_VALUE(8'd128)) fine_crossing (
+    .source_clk(ref_clk), .source_rst_n(ref_rst_n), .source_load(fine_load),
+    .source_data(fine_request), .source_ready(fine_ready),
+    .target_clk(clk_div4), .target_rst_n(div_rst_n), .target_data(base_code)
+  );
+
+  cdc_word #(.WIDTH(24), .RESET_VALUE({8'd128, 16'd0})) status_crossing (
+    .source_clk(clk_div4), .source_rst_n(div_rst_n), .source_load(1'b1),
+    .source_data({fine, error_count_div}), .source_ready(),
+    .target_clk(ref_clk), .target_rst_n(ref_rst_n), .target_data(snapshot)
+  );
+
+  // REF_CLK DOMAIN
+  freq_acquire acquire (
+    .clk(ref_clk), .rst_n(ref_rst_n), .div_clk(clk_div4), .div_rst_n(div_rst_n),
+    .command(command), .command_start(command_start), .abort(abort),
+    .band_override(band_override), .fine_override(fine_override),
+    .band(band), .fine_code(fine_request), .fine_load(fine_load), .fine_ready(fine_ready),
+    .done(acquire_done), .result(acquire_result)
+  );
+
+  sequencer sequencer (
+    .clk(ref_clk), .rst_n(ref_rst_n), .enable(enable), .restart(restart),
+    .band_override_en(band_override_en), .fine_override_en(fine_override_en),
+    .checker_locked(checker_locked), .vote_activity(vote_activity),
+    .command(command), .command_start(command_start), .abort(abort),
+    .acquire_done(acquire_done), .acquire_result(acquire_result),
+    .state(state), .cdr_en(cdr_en), .locked(locked), .failure(failure_code)
+  );
+
+  registers register_block (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .enable(enable), .restart(restart),
+    .band_override_en(band_override_en), .band_override(band_override),
+    .fine_override_en(fine_override_en), .fine_override(fine_override),
+    .state(state), .locked(locked), .checker_locked(checker_locked),
+    .vote_activity(vote_activity), .cdr_en(cdr_en), .failure(failure_code),
+    .error_count(snapshot[15:0]), .band(band), .fine(snapshot[23:16])
+  );
+
+  assign failure = failure_code;
+
+endmodule

@@ -1,0 +1,142 @@
+// Bring-up sequencer of the slice, with a time-out and a failure code in every state.
+module sequencer
+  import logic_pkg::*;
+(
+  input  logic             clk,                // ref_clk
+  input  logic             rst_n,
+  input  logic             enable,
+  input  logic             restart,            // one cycle
+  input  logic             band_override_en,
+  input  logic             fine_override_en,
+  input  logic             checker_locked,     // synchronised from clk_div4
+  input  logic             vote_activity,      // synchronised from clk_div4
+  output command_t         command,
+  output logic             command_start,
+  output logic             abort,
+  input  logic             acquire_done,
+  input  failure_t         acquire_result,
+  output sequencer_state_t state,
+  output logic             cdr_en,
+  output logic             locked,
+  output failure_t         failure
+);
+
+  // TIME LIMITS, REFERENCE CYCLES
+  // Each limit is about twice the normal stay: ring check 80, band search 450, fine loop 1420.
+  localparam int START_CYCLES      = 16;
+  localparam int RING_CHECK_LIMIT  = 256;
+  localparam int BAND_LIMIT        = 1024;
+  localparam int FINE_LIMIT        = 3072;
+  localparam int CDR_LIMIT         = 1024;    // 10.9 us for phase lock and the checker
+  localparam int STABLE_CYCLES     = 128;     // checker locked with votes for 1.4 us
+
+  logic [11:0] state_timer;
+  logic [7:0]  stable_count;
+  logic        lock_evidence;
+
+  assign lock_evidence = checker_locked && vote_activity;
+
+  // Both levels leave the reference domain, so they come from flops and never from a state decode.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cdr_en <= 1'b0;
+      locked <= 1'b0;
+    end else begin
+      cdr_en <= (state == STATE_CDR_ON) || (state == STATE_LOCKED);
+      locked <= (state == STATE_LOCKED);
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= STATE_START;
+      state_timer   <= '0;
+      stable_count  <= '0;
+      command       <= COMMAND_NONE;
+      command_start <= 1'b0;
+      abort         <= 1'b0;
+      failure       <= FAILURE_NONE;
+    end else begin
+      command_start <= 1'b0;
+      abort         <= 1'b0;
+      state_timer   <= state_timer + 1'b1;
+
+      if (!enable) begin
+        state       <= STATE_DISABLED;
+        abort       <= 1'b1;
+        state_timer <= '0;
+      end else if (restart || state == STATE_DISABLED) begin
+        state       <= STATE_START;
+        abort       <= 1'b1;
+        failure     <= FAILURE_NONE;
+        state_timer <= '0;
+      end else begin
+        case (state)
+          STATE_START:
+            if (state_timer == 12'(START_CYCLES - 1)) begin
+              issue(COMMAND_CHECK_RING, STATE_RING_CHECK);
+            end
+
+          STATE_RING_CHECK:
+            if (acquire_done) begin
+              if (acquire_result != FAILURE_NONE) fail(acquire_result);
+              else if (band_override_en)          issue(COMMAND_SET_BAND, STATE_BAND);
+              else                                issue(COMMAND_SEARCH, STATE_BAND);
+            end else if (state_timer == 12'(RING_CHECK_LIMIT)) begin
+              fail(FAILURE_NO_COUNT);
+            end
+
+          STATE_BAND:
+            if (acquire_done) begin
+              if (acquire_result != FAILURE_NONE) fail(acquire_result);
+              else if (fine_override_en)          issue(COMMAND_SET_FINE, STATE_FINE);
+              else                                issue(COMMAND_TUNE_FINE, STATE_FINE);
+            end else if (state_timer == 12'(BAND_LIMIT)) begin
+              fail(FAILURE_LOCK_LOST);
+            end
+
+          STATE_FINE:
+            if (acquire_done) begin
+              if (acquire_result != FAILURE_NONE) fail(acquire_result);
+              else begin
+                state        <= STATE_CDR_ON;
+                state_timer  <= '0;
+                stable_count <= '0;
+              end
+            end else if (state_timer == 12'(FINE_LIMIT)) begin
+              fail(FAILURE_LOCK_LOST);
+            end
+
+          STATE_CDR_ON: begin
+            stable_count <= lock_evidence ? stable_count + 1'b1 : '0;
+            if (lock_evidence && stable_count == 8'(STABLE_CYCLES - 1)) begin
+              state       <= STATE_LOCKED;
+              state_timer <= '0;
+            end else if (state_timer == 12'(CDR_LIMIT)) begin
+              fail(FAILURE_STATIC);
+            end
+          end
+
+          // LOCKED has no time limit, it ends only when the evidence of lock is gone.
+          STATE_LOCKED:
+            if (!lock_evidence) fail(FAILURE_LOCK_LOST);
+
+          default: state_timer <= state_timer;
+        endcase
+      end
+    end
+
+  task automatic issue(input command_t next_command, input sequencer_state_t next_state);
+    command       <= next_command;
+    command_start <= 1'b1;
+    state         <= next_state;
+    state_timer   <= '0;
+  endtask
+
+  task automatic fail(input failure_t code);
+    failure     <= code;
+    state       <= STATE_FAILED;
+    abort       <= 1'b1;
+    state_timer <= '0;
+  endtask
+
+endmodule

@@ -1,0 +1,113 @@
+# Logic
+
+The logic takes 8 data and 8 edge bits from the deserialisers on every clk_div4 cycle, gears them into 16-bit words at 93.75 MHz, closes the integral path of the clock recovery and brings the slice up from reset. It is synthesisable SystemVerilog in `rtl/`, one module a file, with `nitideye_logic` as the top.
+
+Two clocks run in it, and they are unrelated. clk_div4 (187.5 MHz at lock) is recovered from the ring, and ref_clk (93.75 MHz) comes from the bench. Reset is asserted asynchronously and released through two flops in each domain.
+
+## Word capture
+
+The deserialiser changes dout and eout from about 0.8 ns before a rising edge of clk_div4 to 0.05 ns after it, so `gearbox` captures them on the falling edge. The flops that follow on the rising edge therefore see a half-cycle path. Two captured groups make a word, the earlier one in `word[7:0]`, and `word_valid` is high every second cycle. The edge bits are geared the same way.
+
+## Crossings
+
+Every signal that changes domain goes through one of these:
+
+- the clk_div4 cycle count, as a registered Gray code sampled by two flops in ref_clk
+- the base fine code, ref_clk to clk_div4, by a toggle handshake whose acknowledgement the fine loop waits for
+- the fine code in use and the checker's error count, clk_div4 to ref_clk, by the same handshake, reloaded whenever it is free
+- cdr_en, the checker's lock and the vote activity, as two-flop synchronised levels
+
+The fine output is a clk_div4 flop and the band output a ref_clk flop. Neither is ever formed from a value caught half way across a crossing.
+
+## Bring-up sequence
+
+The sequencer runs on ref_clk. Every state has a limit in reference cycles, set at about twice its normal stay, and a failure code for it.
+
+| state | code | action | normal stay | limit | failure |
+|---|---|---|---|---|---|
+| START | 1 | wait after reset or restart | 16 | fixed | none |
+| RING_CHECK | 2 | one 64-cycle window at band 16, fine 128 | about 80 | 256 | 1 on a zero count or the limit |
+| BAND | 3 | band search, or the band override | about 450 | 1024 | 2 when 750 MHz is not bracketed, 5 at the limit |
+| FINE | 4 | fine loop, or the fine override | about 1420 | 3072 | 3 when out of range, 5 at the limit |
+| CDR_ON | 5 | cdr_en and the integral path on, wait for lock | 130 to 150 | 1024 | 4 at the limit |
+| LOCKED | 6 | `locked` asserted | | none | 5 when the lock evidence goes |
+| FAILED | 7 | codes held, `failure` set | | | |
+| DISABLED | 0 | enable cleared | | | |
+
+Lock evidence is the checker's lock together with vote activity above the floor. CDR_ON moves to LOCKED once the evidence has held for 128 reference cycles (1.4 µs). A static input gives neither votes nor a checker lock, so it ends in failure 4. A window that counts nothing in any state ends in failure 1. From reset the sequence takes about 2100 reference cycles (22.4 µs) against the 40 µs limit of the specification, made up of 1 µs of start and ring check, 4.8 µs of band search, 15.0 µs of fine loop and 1.5 µs of phase lock.
+
+## Frequency acquisition
+
+`freq_acquire` counts clk_div4 cycles over windows of reference cycles. At 750 MHz the ring gives exactly two clk_div4 cycles a reference cycle, so the target of a window is twice its length. After each code change the window waits 8 reference cycles (85 ns), which covers the ring's settling (its period settles within about 17 ns even after a start at ss) and the three-cycle lag of the counter crossing. A fine code change first completes its handshake.
+
+The band search is a 5-bit binary search at fine 128 with 64-cycle windows (0.8 % a count). A band whose count is at or under 128 is kept. A sixth window then measures the next band up, and the nearer of the two is kept. When every band counts under the target, band 31 is kept only if it counts exactly 128. When none is kept, the sixth window measures band 0, and a count over 128 there is failure 2.
+
+The fine loop measures its own gain, because the fine gain moves by 2.5 times over corners:
+
+1. Count at fine 128 (256 cycles, target 512).
+2. Count at fine 192 (256 cycles). The difference is the gain in counts over 64 codes, and a gain that is not positive is failure 3.
+3. Set the computed code, count at it (256 cycles) and correct the code from that count.
+4. Count at the corrected code over 512 cycles (target 1024, 0.1 % a count) and trim the code from it.
+
+Each new code is the old one plus round((target − count) × 64 / gain), with 32 in place of 64 for the 512-cycle window, and a serial divider of 20 cycles forms it. A code outside 0 to 255 is failure 3.
+
+## Integral path
+
+`cdr_integral` runs on clk_div4. Each captured group gives eight Alexander votes, the last one with the first data bit of the next group. A late vote raises the code. The net vote is added to a 14-bit saturating accumulator, and the fine code is the base code plus the accumulator shifted right by 6, clamped to 0 to 255, so 64 net late votes raise the code by one step. With the path disabled the accumulator is cleared and the fine code equals the base code.
+
+The vote activity is the count of data transitions over 256 clk_div4 cycles (2048 bit pairs). PRBS7 gives about 1000, and the floor is 64.
+
+## PRBS7 checker
+
+`prbs7_checker` runs on clk_div4 on the 16-bit words and predicts b[n] = b[n−7] xor b[n−6]. While searching, it reseeds its history from every received word, and an all-zero history never seeds it, so a static zero input cannot lock it. It locks after 8 consecutive words that match the prediction and each hold a transition. Once locked, the history runs from its own prediction and the error counter (16 bits, saturating) counts every received bit that disagrees. Four consecutive words with errors drop the lock.
+
+## Registers
+
+The register port is synchronous to ref_clk. A write takes effect on the clock edge with `reg_write` high, and `reg_rdata` gives the register at `reg_addr` one cycle later. Unlisted addresses read 0.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x0 | CONTROL | read, write | 0 enable (reset 1), 1 restart (write 1, reads 0), 2 band override enable, 3 fine override enable |
+| 0x1 | BAND_OVERRIDE | read, write | 4:0 band code (reset 16) |
+| 0x2 | FINE_OVERRIDE | read, write | 7:0 fine code (reset 128) |
+| 0x3 | STATUS | read | 3:0 state, 4 locked, 5 checker locked, 6 vote activity, 7 cdr_en |
+| 0x4 | FAILURE | read | 2:0 failure code |
+| 0x5 | ERROR_COUNT | read | 15:0 checker error count |
+| 0x6 | BAND | read | 4:0 band code in use |
+| 0x7 | FINE | read | 7:0 fine code in use |
+
+An override replaces its search step: the band override skips the band search and the fine override skips the fine loop. The enables are read when the sequence reaches those steps, so an override written later takes effect at the next restart.
+
+## Failure codes
+
+| code | meaning |
+|---|---|
+| 0 | none |
+| 1 | the ring gives no count |
+| 2 | the band search cannot bracket 750 MHz |
+| 3 | the fine loop is out of range or its gain is not positive |
+| 4 | static input, no vote activity or no checker lock |
+| 5 | lock lost, or a time-out in the band search or fine loop |
+
+## Benches
+
+The benches are in `tb/` and run with `tb/build.mk`.
+
+- `make rtl-check` reads the RTL with Icarus and with Yosys (read_slang) and synthesises it, failing on any error, front-end warning or latch.
+- `make logic-bench` runs `tb/logic_bench.py`, a cocotb bench on Icarus in which `tb/closed_loop.py` drives clk_div4 from the plant library's period on every cycle and applies dout and eout at the plant's launch delay. A lock case passes when `locked` is followed by 1000 words with no error from the logic's checker and none from the bench's own PRBS7 check. Each case has a simulated-time limit, and reaching it fails the case. It prints `case NAME: pass|FAIL reason`, `cases` and `failures`.
+- `tb/lock.py` runs one lock from reset at a given offset and prints `lock_time_us`, `lock_band`, `lock_fine`, `locked`, `vote_step_pct` and `failure_code`. It writes `trace.csv` (time, band, fine, cdr_en, phase and state), which `scripts/plot_train.py` draws.
+- `make reset-test` runs `tb/reset_test.sv` in Icarus with both clocks running, reads every register address after the release and prints `unknown_outputs` and `outputs_checked`.
+- `make test-logic` runs the unit tests of the lock-time measurement, the bench's checks, the reset test and the plot script.
+
+| case | plant setting | passes on |
+|---|---|---|
+| lock_0ppm, lock_plus300ppm, lock_minus300ppm | data at 0, +300, −300 ppm | lock, then 1000 error-free words |
+| stopped_ring | ring_scale 0 | failure 1 |
+| static_input | static_data 1 | failure 4 |
+| band_too_slow | band 31 put 5 % under 750 MHz by ring_scale | failure 2 |
+| band_too_fast | band 0 put 5 % over 750 MHz by ring_scale | failure 2 |
+| fine_gain_negative | every fine ratio of the plant file inverted | failure 3 |
+| nearest_band | the 0 ppm run | the searched band is the one nearest 750 MHz at fine 128 in the plant |
+| register_override | codes of the 0 ppm lock written as overrides, then restart | lock on those codes, registers read back |
+
+The band cases take their scale from the plant rather than a fixed 0.6, because a plant whose band 31 runs above 1.25 GHz still brackets 750 MHz at 0.6. Note that the nearest band is decided from 64-cycle counts that each read up to one count off, so two neighbours whose distances from 750 MHz differ by less than about 12 MHz cannot be told apart for certain.
