@@ -1,0 +1,364 @@
+#include "ami.hpp"
+
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <deque>
+#include <exception>
+#include <sstream>
+
+namespace nitideye {
+
+// DELAY AND CTLE
+
+DelayLine::DelayLine(double delay, double step)
+{
+    if (!(delay >= 0.0) || !(step > 0.0) || !std::isfinite(delay / step))
+        throw InputError("a delay line needs a delay of 0 or more and a positive step");
+    double samples = delay / step;
+    whole_ = static_cast<std::size_t>(samples);
+    fraction_ = samples - static_cast<double>(whole_);
+    history_.assign(whole_ + 2, 0.0);
+}
+
+void DelayLine::reset(double value)
+{
+    std::fill(history_.begin(), history_.end(), value);
+}
+
+// y[n] = (1 - f) x[n - m] + f x[n - m - 1] for a delay of (m + f) steps
+double DelayLine::step(double input)
+{
+    std::size_t size = history_.size();
+    head_ = (head_ + 1) % size;
+    history_[head_] = input;
+    double newer = history_[(head_ + size - whole_) % size];
+    double older = history_[(head_ + size - whole_ - 1) % size];
+    return (1.0 - fraction_) * newer + fraction_ * older;
+}
+
+CtleFilter::CtleFilter(const PlantParameters& parameters, double step)
+    : gain_(parameters.ctle_gain),
+      direct_(parameters.ctle_pole1 / parameters.ctle_zero),
+      second_pole_(parameters.ctle_pole2, step),
+      first_pole_(parameters.ctle_pole1, step),
+      delay_(parameters.ctle_delay, step)
+{
+}
+
+void CtleFilter::reset(double input)
+{
+    second_pole_.reset(input);
+    first_pole_.reset(input);
+    delay_.reset(gain_ * input);
+}
+
+double CtleFilter::step(double input)
+{
+    double low_passed = second_pole_.step(input);
+    double lead_lag = direct_ * low_passed + (1.0 - direct_) * first_pole_.step(low_passed);
+    return delay_.step(gain_ * lead_lag);
+}
+
+// CLOCK RECOVERY
+
+BangBangCdr::BangBangCdr(double bit_time, double vote_step)
+    : bit_time_(bit_time),
+      vote_step_(vote_step),
+      integral_gain_(std::fabs(vote_step) / 256.0),
+      next_time_(0.5 * bit_time)
+{
+    if (!(bit_time > 0.0))
+        throw InputError("the CDR needs a positive bit time");
+}
+
+void BangBangCdr::run(const double* values, std::size_t size, double start, double step,
+                      std::vector<double>& clock_ticks)
+{
+    if (size == 0)
+        return;
+    double end = start + static_cast<double>(size - 1) * step;
+    while (next_time_ <= end) {
+        // A sample before this block lies between the last one and values[0].
+        double position = (next_time_ - start) / step;
+        double value;
+        if (position < 0.0) {
+            double fraction = has_last_ ? std::max(0.0, 1.0 + position) : 1.0;
+            value = has_last_ ? last_value_ + fraction * (values[0] - last_value_) : values[0];
+        } else {
+            std::size_t i = std::min(static_cast<std::size_t>(position), size - 1);
+            double fraction = position - static_cast<double>(i);
+            value = i + 1 < size ? values[i] + fraction * (values[i + 1] - values[i]) : values[i];
+        }
+        int bit = value > 0.0 ? 1 : 0;
+
+        if (next_is_data_) {
+            clock_ticks.push_back(next_time_ - 0.5 * bit_time_);
+            held_vote_ = pending_vote_;
+            pending_vote_ = last_data_ < 0 ? none : alexander_vote(last_data_, last_edge_, bit);
+            integral_ = std::clamp(integral_ + integral_gain_ * pending_vote_, -0.05, 0.05);
+            last_data_ = bit;
+        } else {
+            last_edge_ = bit;
+        }
+        next_time_ += 0.5 * bit_time_ / ((1.0 + integral_) * (1.0 + held_vote_ * vote_step_));
+        next_is_data_ = !next_is_data_;
+    }
+    last_value_ = values[size - 1];
+    has_last_ = true;
+}
+
+// PARAMETER STRING
+
+namespace {
+
+class Tokens {
+public:
+    explicit Tokens(const std::string& text) : text_(text) {}
+
+    // "(" and ")" come back alone, a quoted string with its quotes.
+    std::string next()
+    {
+        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
+            ++position_;
+        if (position_ >= text_.size())
+            return "";
+        char c = text_[position_];
+        if (c == '(' || c == ')') {
+            ++position_;
+            return std::string(1, c);
+        }
+        std::size_t begin = position_;
+        if (c == '"') {
+            std::size_t close = text_.find('"', position_ + 1);
+            if (close == std::string::npos)
+                throw InputError("AMI parameters: unterminated string");
+            position_ = close + 1;
+            return text_.substr(begin, position_ - begin);
+        }
+        while (position_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[position_]))
+               && text_[position_] != '(' && text_[position_] != ')' && text_[position_] != '"')
+            ++position_;
+        return text_.substr(begin, position_ - begin);
+    }
+
+private:
+    const std::string& text_;
+    std::size_t position_ = 0;
+};
+
+bool is_name(const std::string& token)
+{
+    return !token.empty() && token != "(" && token != ")" && token[0] != '"';
+}
+
+}  // namespace
+
+AmiParameters parse_ami_parameters(const std::string& text)
+{
+    Tokens tokens(text);
+    if (tokens.next() != "(")
+        throw InputError("AMI parameters: expected \"(\" at the start");
+    std::string root = tokens.next();
+    if (root != "nitideye_rx")
+        throw InputError("AMI parameters: the root is \"" + root + "\", not nitideye_rx");
+
+    AmiParameters parameters;
+    bool have_plant_file = false;
+    while (true) {
+        std::string token = tokens.next();
+        if (token == ")")
+            break;
+        if (token != "(")
+            throw InputError("AMI parameters: expected a parameter or \")\", got \"" + token + "\"");
+        std::string name = tokens.next();
+        if (!is_name(name))
+            throw InputError("AMI parameters: a parameter has no name");
+        std::string value = tokens.next();
+        if (tokens.next() != ")")
+            throw InputError("AMI parameters: " + name + " must have exactly one value");
+        if (name != "plant_file")
+            throw InputError("AMI parameters: unknown parameter " + name);
+        if (have_plant_file)
+            throw InputError("AMI parameters: plant_file is given twice");
+        if (value.size() < 3 || value.front() != '"' || value.back() != '"')
+            throw InputError("AMI parameters: plant_file must be a quoted, non-empty path");
+        parameters.plant_file = value.substr(1, value.size() - 2);
+        have_plant_file = true;
+    }
+    std::string rest = tokens.next();
+    if (!rest.empty())
+        throw InputError("AMI parameters: \"" + rest + "\" follows the closing \")\"");
+    if (!have_plant_file)
+        throw InputError("AMI parameters: plant_file is missing");
+    return parameters;
+}
+
+// RECEIVER
+
+AmiReceiver::AmiReceiver(PlantParameters parameters, double sample_interval, double bit_time)
+    : parameters_(std::move(parameters)),
+      sample_interval_(sample_interval),
+      ctle_(parameters_, sample_interval),
+      curve_(parameters_.limiter_in, parameters_.limiter_out),
+      pole_(parameters_.limiter_pole, sample_interval),
+      limiter_delay_(parameters_.limiter_delay, sample_interval),
+      cdr_(bit_time, parameters_.vote_step)
+{
+    if (!(bit_time >= 2.0 * sample_interval))
+        throw InputError("the bit time must hold at least two samples");
+}
+
+void AmiReceiver::equalise_impulse(double* impulse, std::size_t size) const
+{
+    CtleFilter ctle(parameters_, sample_interval_);
+    ctle.reset(0.0);
+    for (std::size_t n = 0; n < size; ++n)
+        impulse[n] = ctle.step(impulse[n]);
+}
+
+void AmiReceiver::get_wave(double* wave, std::size_t size, std::vector<double>& clock_ticks)
+{
+    if (size == 0)
+        return;
+
+    // The chain starts settled at the first sample, so a waveform that does
+    // not start at 0 V gives no start-up step.
+    if (!started_) {
+        ctle_.reset(wave[0]);
+        double limited = curve_(parameters_.ctle_gain * wave[0]);
+        pole_.reset(limited);
+        limiter_delay_.reset(limited);
+        started_ = true;
+    }
+    for (std::size_t n = 0; n < size; ++n)
+        wave[n] = limiter_delay_.step(pole_.step(curve_(ctle_.step(wave[n]))));
+
+    double start = static_cast<double>(samples_done_) * sample_interval_;
+    cdr_.run(wave, size, start, sample_interval_, clock_ticks);
+    samples_done_ += static_cast<long long>(size);
+}
+
+}  // namespace nitideye
+
+// IBIS-AMI ENTRY POINTS
+
+namespace {
+
+struct AmiMemory {
+    nitideye::AmiReceiver receiver;
+    std::string parameters_out;
+    std::string message;
+    std::vector<double> ticks;
+    std::deque<double> unsent_ticks;   // ticks that did not fit a short block
+};
+
+char empty_parameters[] = "(nitideye_rx)";
+thread_local std::string init_failure;
+
+void report_failure(const std::string& text, void** handle, char** parameters_out, char** msg)
+{
+    try {
+        init_failure = "nitideye_rx: " + text;
+    } catch (...) {
+        init_failure.clear();
+    }
+    if (handle != nullptr)
+        *handle = nullptr;
+    if (parameters_out != nullptr)
+        *parameters_out = empty_parameters;
+    if (msg != nullptr)
+        *msg = init_failure.data();
+}
+
+std::string describe(const nitideye::PlantParameters& p, const std::string& path)
+{
+    std::ostringstream text;
+    text << "nitideye_rx: plant " << path << " at corner " << p.corner << ", CTLE gain "
+         << p.ctle_gain << ", zero " << p.ctle_zero << " Hz, poles " << p.ctle_pole1 << " and "
+         << p.ctle_pole2 << " Hz, proportional step " << p.vote_step * 100.0 << " %";
+    return text.str();
+}
+
+}  // namespace
+
+extern "C" {
+
+long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sample_interval,
+              double bit_time, char* AMI_parameters_in, void** AMI_memory_handle,
+              char** AMI_parameters_out, char** msg)
+{
+    try {
+        if (AMI_memory_handle == nullptr)
+            throw nitideye::InputError("no memory handle");
+        if (AMI_parameters_in == nullptr)
+            throw nitideye::InputError("no parameter string");
+        if (row_size < 1 || aggressors < 0 || impulse_matrix == nullptr)
+            throw nitideye::InputError("no impulse matrix");
+        if (!std::isfinite(sample_interval) || !(sample_interval > 0.0) || !std::isfinite(bit_time))
+            throw nitideye::InputError("sample interval and bit time must be positive");
+
+        nitideye::AmiParameters parameters = nitideye::parse_ami_parameters(AMI_parameters_in);
+        nitideye::PlantParameters plant = nitideye::read_plant_parameters(parameters.plant_file);
+        auto* memory = new AmiMemory{nitideye::AmiReceiver(plant, sample_interval, bit_time),
+                                     "(nitideye_rx)", describe(plant, parameters.plant_file), {}, {}};
+
+        // Every column, crosstalk included, passes the same CTLE.
+        for (long column = 0; column <= aggressors; ++column)
+            memory->receiver.equalise_impulse(impulse_matrix + column * row_size,
+                                              static_cast<std::size_t>(row_size));
+
+        *AMI_memory_handle = memory;
+        if (AMI_parameters_out != nullptr)
+            *AMI_parameters_out = memory->parameters_out.data();
+        if (msg != nullptr)
+            *msg = memory->message.data();
+        return 1;
+    } catch (const std::exception& error) {
+        report_failure(error.what(), AMI_memory_handle, AMI_parameters_out, msg);
+    } catch (...) {
+        report_failure("unknown error", AMI_memory_handle, AMI_parameters_out, msg);
+    }
+    return 0;
+}
+
+long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out,
+                 void* AMI_memory)
+{
+    try {
+        auto* memory = static_cast<AmiMemory*>(AMI_memory);
+        if (memory == nullptr || wave == nullptr || wave_size < 1)
+            return 0;
+        memory->ticks.clear();
+        memory->receiver.get_wave(wave, static_cast<std::size_t>(wave_size), memory->ticks);
+        memory->unsent_ticks.insert(memory->unsent_ticks.end(), memory->ticks.begin(),
+                                    memory->ticks.end());
+
+        // The tool's clock_times array holds wave_size entries, the -1 included.
+        if (clock_times == nullptr) {
+            memory->unsent_ticks.clear();
+        } else {
+            long written = 0;
+            while (written + 1 < wave_size && !memory->unsent_ticks.empty()) {
+                clock_times[written++] = memory->unsent_ticks.front();
+                memory->unsent_ticks.pop_front();
+            }
+            clock_times[written] = -1.0;
+        }
+        if (AMI_parameters_out != nullptr)
+            *AMI_parameters_out = memory->parameters_out.data();
+        return 1;
+    } catch (...) {
+        return 0;
+    }
+}
+
+long AMI_Close(void* AMI_memory)
+{
+    delete static_cast<AmiMemory*>(AMI_memory);
+    return 1;
+}
+
+}  // extern "C"

@@ -1,0 +1,519 @@
+#include "plant.hpp"
+
+#include "phase.hpp"
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace nitideye {
+
+namespace {
+
+constexpr double picosecond = 1e-12;
+constexpr double millivolt = 1e-3;
+constexpr double megahertz = 1e6;
+constexpr double pi = 3.14159265358979323846;
+constexpr int slots_a_word = 16;       // D0 E0 D1 E1 ... D7 E7
+constexpr int grid_points_a_bit = 32;
+
+// PARAMETER FILE
+
+struct Entry {
+    std::vector<std::string> values;
+    std::size_t line = 0;
+};
+
+class ParameterReader {
+public:
+    ParameterReader(std::map<std::string, Entry> entries, std::string source)
+        : entries_(std::move(entries)), source_(std::move(source))
+    {
+    }
+
+    const Entry& entry(const std::string& key) const { return entries_.at(key); }
+
+    [[noreturn]] void fail(const std::string& key, const std::string& message) const
+    {
+        throw InputError(source_ + ":" + std::to_string(entry(key).line) + ": " + key + ": "
+                         + message);
+    }
+
+    std::vector<double> list(const std::string& key, std::size_t minimum) const
+    {
+        const Entry& found = entry(key);
+        if (found.values.size() < minimum)
+            fail(key, std::to_string(found.values.size()) + " values, at least "
+                          + std::to_string(minimum) + " expected");
+        std::vector<double> numbers;
+        for (const std::string& value : found.values)
+            numbers.push_back(parse_number(value, source_ + ":" + std::to_string(found.line)
+                                                      + ": " + key));
+        return numbers;
+    }
+
+    std::vector<double> list_of(const std::string& key, std::size_t length) const
+    {
+        std::vector<double> numbers = list(key, 1);
+        if (numbers.size() != length)
+            fail(key, std::to_string(numbers.size()) + " values, " + std::to_string(length)
+                          + " expected");
+        return numbers;
+    }
+
+    double number(const std::string& key) const { return list_of(key, 1).front(); }
+
+    double positive(const std::string& key) const
+    {
+        double value = number(key);
+        if (!(value > 0.0))
+            fail(key, "must be positive");
+        return value;
+    }
+
+    double non_negative(const std::string& key) const
+    {
+        double value = number(key);
+        if (value < 0.0)
+            fail(key, "must not be negative");
+        return value;
+    }
+
+private:
+    std::map<std::string, Entry> entries_;
+    std::string source_;
+};
+
+const std::vector<std::string>& parameter_keys()
+{
+    static const std::vector<std::string> keys = {
+        "corner", "bit_time_ps", "pulse_step_ps", "pulse_start_ps", "pulse_mv",
+        "ctle_gain", "ctle_zero_hz", "ctle_pole1_hz", "ctle_pole2_hz", "ctle_delay_ps",
+        "limiter_in_mv", "limiter_out_mv", "limiter_pole_hz", "limiter_delay_ps",
+        "tap_to_decision_ps", "bump_to_slicer_ps", "ring_band_mhz", "ring_fine_codes",
+        "ring_fine_ratio", "ring_vote_step_pct", "word_launch_ps", "integrator_mv",
+    };
+    return keys;
+}
+
+std::string trim(const std::string& text)
+{
+    std::size_t first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    std::size_t last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+std::vector<double> scaled(std::vector<double> values, double unit)
+{
+    for (double& value : values)
+        value *= unit;
+    return values;
+}
+
+}  // namespace
+
+PlantParameters read_plant_parameters(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw InputError(path + ": cannot open");
+    return parse_plant_parameters(input, path);
+}
+
+PlantParameters parse_plant_parameters(std::istream& input, const std::string& source)
+{
+    // LINES
+    std::map<std::string, Entry> entries;
+    std::string line;
+    std::size_t line_number = 0;
+    const std::vector<std::string>& keys = parameter_keys();
+    while (std::getline(input, line)) {
+        ++line_number;
+        std::string text = trim(line);
+        if (text.empty() || text[0] == '#')
+            continue;
+        std::string where = source + ":" + std::to_string(line_number);
+        std::size_t equals = text.find('=');
+        if (equals == std::string::npos)
+            throw InputError(where + ": expected key = value, got \"" + text + "\"");
+        std::string key = trim(text.substr(0, equals));
+        if (std::find(keys.begin(), keys.end(), key) == keys.end())
+            throw InputError(where + ": unknown key \"" + key + "\"");
+        if (entries.count(key) != 0)
+            throw InputError(where + ": " + key + ": given twice (first on line "
+                             + std::to_string(entries[key].line) + ")");
+        Entry entry;
+        entry.line = line_number;
+        std::istringstream fields(text.substr(equals + 1));
+        std::string field;
+        while (fields >> field)
+            entry.values.push_back(field);
+        if (entry.values.empty())
+            throw InputError(where + ": " + key + ": no value");
+        entries.emplace(key, std::move(entry));
+    }
+    std::string missing;
+    for (const std::string& key : keys)
+        if (entries.count(key) == 0)
+            missing += (missing.empty() ? "" : ", ") + key;
+    if (!missing.empty())
+        throw InputError(source + ": missing " + missing);
+
+    ParameterReader reader(std::move(entries), source);
+    PlantParameters p;
+
+    // CORNER AND FRONT END
+    const Entry& corner = reader.entry("corner");
+    if (corner.values.size() != 1
+        || (corner.values[0] != "tt" && corner.values[0] != "ss" && corner.values[0] != "ff"))
+        reader.fail("corner", "must be one of tt, ss, ff");
+    p.corner = corner.values[0];
+
+    p.bit_time = reader.positive("bit_time_ps") * picosecond;
+    p.pulse_step = reader.positive("pulse_step_ps") * picosecond;
+    p.pulse_start = reader.number("pulse_start_ps") * picosecond;
+    p.pulse = scaled(reader.list("pulse_mv", 2), millivolt);
+    p.ctle_gain = reader.positive("ctle_gain");
+    p.ctle_zero = reader.positive("ctle_zero_hz");
+    p.ctle_pole1 = reader.positive("ctle_pole1_hz");
+    p.ctle_pole2 = reader.positive("ctle_pole2_hz");
+    p.ctle_delay = reader.non_negative("ctle_delay_ps") * picosecond;
+
+    // LIMITER
+    p.limiter_in = scaled(reader.list("limiter_in_mv", 2), millivolt);
+    p.limiter_out = scaled(reader.list_of("limiter_out_mv", p.limiter_in.size()), millivolt);
+    for (std::size_t i = 1; i < p.limiter_in.size(); ++i)
+        if (!(p.limiter_in[i] > p.limiter_in[i - 1]))
+            reader.fail("limiter_in_mv", "does not increase at value " + std::to_string(i + 1));
+    for (std::size_t i = 1; i < p.limiter_out.size(); ++i)
+        if (p.limiter_out[i] < p.limiter_out[i - 1])
+            reader.fail("limiter_out_mv", "falls at value " + std::to_string(i + 1));
+    if (!(p.limiter_out.back() > p.limiter_out.front()))
+        reader.fail("limiter_out_mv", "does not increase");
+    p.limiter_pole = reader.positive("limiter_pole_hz");
+    p.limiter_delay = reader.non_negative("limiter_delay_ps") * picosecond;
+    p.tap_to_decision = reader.number("tap_to_decision_ps") * picosecond;
+    p.bump_to_slicer = reader.number("bump_to_slicer_ps") * picosecond;
+
+    // RING
+    std::vector<double> bands = reader.list_of("ring_band_mhz", ring_bands);
+    for (int band = 0; band < ring_bands; ++band) {
+        if (!(bands[band] > 0.0))
+            reader.fail("ring_band_mhz", "band " + std::to_string(band) + " is not positive");
+        p.ring_band[band] = bands[band] * megahertz;
+    }
+    std::vector<double> codes = reader.list("ring_fine_codes", 2);
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        double code = codes[i];
+        if (code != std::floor(code) || code < 0 || code >= fine_codes)
+            reader.fail("ring_fine_codes", "value " + std::to_string(i + 1)
+                                               + " is not a code from 0 to 255");
+        if (i > 0 && !(code > codes[i - 1]))
+            reader.fail("ring_fine_codes", "does not increase at value " + std::to_string(i + 1));
+        p.ring_fine_codes.push_back(static_cast<int>(code));
+    }
+    auto mid = std::find(p.ring_fine_codes.begin(), p.ring_fine_codes.end(), fine_mid_code);
+    if (mid == p.ring_fine_codes.end())
+        reader.fail("ring_fine_codes", "does not contain 128");
+    p.ring_fine_ratio = reader.list_of("ring_fine_ratio", codes.size());
+    for (double ratio : p.ring_fine_ratio)
+        if (!(ratio > 0.0))
+            reader.fail("ring_fine_ratio", "must be positive");
+    if (std::fabs(p.ring_fine_ratio[mid - p.ring_fine_codes.begin()] - 1.0) > 1e-6)
+        reader.fail("ring_fine_ratio", "must be 1 at code 128");
+    RingOscillator extended(p);
+    if (!(extended.fine_ratio(0) > 0.0) || !(extended.fine_ratio(fine_codes - 1) > 0.0))
+        reader.fail("ring_fine_ratio", "extends to a frequency that is not positive at code 0 or 255");
+
+    double step = reader.number("ring_vote_step_pct");
+    if (!(std::fabs(step) < 100.0))
+        reader.fail("ring_vote_step_pct", "must lie between -100 and 100");
+    p.vote_step = step / 100.0;
+    p.word_launch = reader.number("word_launch_ps") * picosecond;
+    p.integrator = reader.number("integrator_mv") * millivolt;
+    return p;
+}
+
+// FRONT END
+
+PulseResponse::PulseResponse(std::vector<double> samples, double start, double step)
+    : samples_(std::move(samples)), start_(start), step_(step), rate_(1.0 / step)
+{
+    if (samples_.size() < 2 || !(step_ > 0.0))
+        throw InputError("a pulse response needs 2 samples and a positive step");
+}
+
+double PulseResponse::at(double t) const
+{
+    double position = (t - start_) * rate_;
+    if (position < 0.0)
+        return 0.0;
+    double last = static_cast<double>(samples_.size() - 1);
+    if (position > last)
+        return 0.0;
+    if (position == last)
+        return samples_.back();
+    std::size_t i = static_cast<std::size_t>(position);
+    double fraction = position - static_cast<double>(i);
+    return samples_[i] + fraction * (samples_[i + 1] - samples_[i]);
+}
+
+Transmitter::Transmitter(unsigned seed) : prbs_(seed)
+{
+}
+
+Transmitter Transmitter::pattern(std::vector<double> levels)
+{
+    Transmitter transmitter(0x7f);
+    transmitter.pattern_ = true;
+    transmitter.levels_ = std::move(levels);
+    return transmitter;
+}
+
+const double* Transmitter::levels_through(long long last)
+{
+    std::size_t size = static_cast<std::size_t>(std::max<long long>(last, 0)) + 1;
+    while (levels_.size() < size) {
+        if (pattern_)
+            levels_.push_back(0.0);
+        else
+            levels_.push_back(prbs_.next() == 1 && !static_ ? 1.0 : -1.0);
+    }
+    return levels_.data();
+}
+
+double front_end_signal(const PulseResponse& pulse, double bit_time, double t,
+                        Transmitter& transmitter)
+{
+    long long first = std::max<long long>(
+        0, static_cast<long long>(std::ceil((t - pulse.stop()) / bit_time)));
+    long long last = static_cast<long long>(std::floor((t - pulse.start()) / bit_time));
+    if (last < first)
+        return 0.0;
+    const double* level = transmitter.levels_through(last);
+    double sum = 0.0;
+    for (long long k = first; k <= last; ++k)
+        sum += level[k] * pulse.at(t - static_cast<double>(k) * bit_time);
+    return sum;
+}
+
+LimiterCurve::LimiterCurve(std::vector<double> input, std::vector<double> output)
+    : input_(std::move(input)), output_(std::move(output))
+{
+    if (input_.size() < 2 || input_.size() != output_.size())
+        throw InputError("a limiter curve needs 2 points and equal lengths");
+}
+
+double LimiterCurve::operator()(double x) const
+{
+    if (x <= input_.front())
+        return output_.front();
+    if (x >= input_.back())
+        return output_.back();
+    std::size_t i = static_cast<std::size_t>(
+        std::upper_bound(input_.begin(), input_.end(), x) - input_.begin());
+    double fraction = (x - input_[i - 1]) / (input_[i] - input_[i - 1]);
+    return output_[i - 1] + fraction * (output_[i] - output_[i - 1]);
+}
+
+FirstOrderLowPass::FirstOrderLowPass(double pole_hz, double step)
+{
+    if (!(pole_hz > 0.0) || !(step > 0.0))
+        throw InputError("a low-pass needs a positive pole and step");
+    double tau = 1.0 / (2.0 * pi * pole_hz);
+    decay_ = std::exp(-step / tau);
+    ramp_ = (1.0 - decay_) * tau / step;
+}
+
+void FirstOrderLowPass::reset(double value)
+{
+    input_ = value;
+    output_ = value;
+}
+
+double FirstOrderLowPass::step(double input)
+{
+    output_ = decay_ * output_ + input - decay_ * input_ - ramp_ * (input - input_);
+    input_ = input;
+    return output_;
+}
+
+double peak_time(const std::vector<double>& samples, double start, double step)
+{
+    std::size_t i = static_cast<std::size_t>(
+        std::max_element(samples.begin(), samples.end()) - samples.begin());
+    double offset = 0.0;
+    if (i > 0 && i + 1 < samples.size()) {
+        double curvature = samples[i - 1] - 2.0 * samples[i] + samples[i + 1];
+        if (curvature < 0.0)
+            offset = 0.5 * (samples[i - 1] - samples[i + 1]) / curvature;
+    }
+    return start + (static_cast<double>(i) + offset) * step;
+}
+
+// CLOCK RECOVERY
+
+RingOscillator::RingOscillator(const PlantParameters& parameters)
+    : band_(parameters.ring_band),
+      codes_(parameters.ring_fine_codes),
+      ratio_(parameters.ring_fine_ratio),
+      vote_step_(parameters.vote_step)
+{
+    if (codes_.size() < 2 || codes_.size() != ratio_.size())
+        throw InputError("the fine table needs 2 codes and a ratio for each");
+}
+
+double RingOscillator::fine_ratio(int fine) const
+{
+    std::size_t upper = static_cast<std::size_t>(
+        std::upper_bound(codes_.begin(), codes_.end(), fine) - codes_.begin());
+    upper = std::clamp<std::size_t>(upper, 1, codes_.size() - 1);
+    double fraction = static_cast<double>(fine - codes_[upper - 1])
+                      / static_cast<double>(codes_[upper] - codes_[upper - 1]);
+    return ratio_[upper - 1] + fraction * (ratio_[upper] - ratio_[upper - 1]);
+}
+
+double RingOscillator::frequency(int band, int fine, int vote) const
+{
+    if (band < 0 || band >= ring_bands)
+        throw InputError("band code " + std::to_string(band) + " lies outside 0 to 31");
+    if (fine < 0 || fine >= fine_codes)
+        throw InputError("fine code " + std::to_string(fine) + " lies outside 0 to 255");
+    return band_[band] * fine_ratio(fine) * (1.0 + vote * vote_step_) * scale_;
+}
+
+Vote alexander_vote(int a, int e, int b)
+{
+    if (a == b)
+        return none;
+    return e == b ? late : early;
+}
+
+// PLANT
+
+Plant::Plant(PlantParameters parameters, double data_ppm, unsigned seed)
+    : parameters_(std::move(parameters)),
+      pulse_(parameters_.pulse, parameters_.pulse_start, parameters_.pulse_step),
+      curve_(parameters_.limiter_in, parameters_.limiter_out),
+      ring_(parameters_),
+      pole_(parameters_.limiter_pole, parameters_.bit_time / grid_points_a_bit),
+      transmitter_(seed == 0 ? 0x7fu : seed)
+{
+    if (!std::isfinite(data_ppm) || !(std::fabs(data_ppm) < 1e5))
+        throw InputError("data offset must be a finite number of ppm under 100000");
+    data_bit_time_ = parameters_.bit_time / (1.0 + data_ppm * 1e-6);
+    grid_step_ = parameters_.bit_time / grid_points_a_bit;
+
+    // The eye centre is the main cursor as the slicer sees it, so the pulse
+    // goes through the output pole and delay. The static curve is left out
+    // because it only flattens the top of an isolated bit.
+    FirstOrderLowPass pulse_pole(parameters_.limiter_pole, parameters_.pulse_step);
+    pulse_pole.reset(0.0);
+    double tau = 1.0 / (2.0 * pi * parameters_.limiter_pole);
+    std::size_t tail = static_cast<std::size_t>(std::ceil(10.0 * tau / parameters_.pulse_step));
+    std::vector<double> filtered;
+    for (std::size_t j = 0; j < parameters_.pulse.size() + tail; ++j)
+        filtered.push_back(pulse_pole.step(j < parameters_.pulse.size() ? parameters_.pulse[j] : 0.0));
+    eye_centre_ = peak_time(filtered, parameters_.pulse_start, parameters_.pulse_step)
+                  + parameters_.limiter_delay;
+
+    // Enough bits go out before the first sample that the pulse history is
+    // whole and the pole has settled from its starting value.
+    double settled = pulse_.stop() + parameters_.limiter_delay + 10.0 * tau + grid_step_;
+    preroll_bits_ = std::max<long long>(
+        2, static_cast<long long>(std::ceil((settled - eye_centre_) / data_bit_time_)) + 1);
+    place_first_sample(0.25);
+}
+
+void Plant::place_first_sample(double phase_ui)
+{
+    first_sample_ = eye_centre_ + (static_cast<double>(preroll_bits_) + fold_ui(phase_ui))
+                                      * data_bit_time_;
+    next_sample_ = first_sample_;
+}
+
+void Plant::set_ring_scale(double scale)
+{
+    if (!std::isfinite(scale) || scale < 0.0)
+        throw InputError("ring_scale must be finite and not negative");
+    ring_.set_scale(scale);
+}
+
+void Plant::set_start_phase(double phase_ui)
+{
+    if (started_)
+        throw InputError("start_phase_ui can only be set before the first word");
+    if (!std::isfinite(phase_ui))
+        throw InputError("start_phase_ui must be finite");
+    place_first_sample(phase_ui);
+}
+
+double Plant::slicer_input(double t)
+{
+    auto signal_at = [this](long long index) {
+        return front_end_signal(pulse_, data_bit_time_, static_cast<double>(index) * grid_step_,
+                                transmitter_);
+    };
+    double target = t - parameters_.limiter_delay;
+    if (!started_) {
+        started_ = true;
+        grid_index_ = static_cast<long long>(std::ceil(pulse_.stop() / grid_step_));
+        grid_current_ = curve_(signal_at(grid_index_));
+        grid_previous_ = grid_current_;
+        pole_.reset(grid_current_);
+    }
+    while (static_cast<double>(grid_index_) * grid_step_ < target) {
+        ++grid_index_;
+        grid_previous_ = grid_current_;
+        grid_current_ = pole_.step(curve_(signal_at(grid_index_)));
+    }
+    double fraction = 1.0 - (static_cast<double>(grid_index_) * grid_step_ - target) / grid_step_;
+    fraction = std::clamp(fraction, 0.0, 1.0);
+    return grid_previous_ + fraction * (grid_current_ - grid_previous_);
+}
+
+bool Plant::next_word(int band, int fine, bool cdr_enable, PlantWord& word)
+{
+    ring_.frequency(band, fine, none);
+    if (ring_.scale() == 0.0)
+        return false;
+
+    PlantWord result;
+    double begin = next_sample_;
+    for (int slot = 0; slot < slots_a_word; ++slot) {
+        int bit = slicer_input(next_sample_) > 0.0 ? 1 : 0;
+        if (slot % 2 == 0) {
+            result.dout |= static_cast<unsigned>(bit) << (slot / 2);
+            held_vote_ = pending_vote_;
+            pending_vote_ = last_data_ < 0 ? none : alexander_vote(last_data_, last_edge_, bit);
+            last_data_ = bit;
+        } else {
+            result.eout |= static_cast<unsigned>(bit) << (slot / 2);
+            last_edge_ = bit;
+        }
+        Vote vote = cdr_enable ? held_vote_ : none;
+        next_sample_ += 0.25 / ring_.frequency(band, fine, vote);
+    }
+    result.period = next_sample_ - begin;
+    word = result;
+    return true;
+}
+
+double Plant::phase_ui() const
+{
+    return fold_ui((next_sample_ - eye_centre_) / data_bit_time_);
+}
+
+double Plant::word_launch() const
+{
+    double period = 8.0 * parameters_.bit_time;
+    double launch = std::fmod(parameters_.word_launch, period);
+    return launch < 0.0 ? launch + period : launch;
+}
+
+}  // namespace nitideye

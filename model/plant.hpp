@@ -1,0 +1,209 @@
+#pragma once
+
+#include "prbs.hpp"
+
+#include <array>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+namespace nitideye {
+
+constexpr int ring_bands = 32;
+constexpr int fine_codes = 256;
+constexpr int fine_mid_code = 128;
+
+// The characterised slice at one corner, in SI units (s, V, Hz). The file
+// holds ps, mV and MHz and is converted on reading.
+struct PlantParameters {
+    std::string corner;
+    double bit_time = 0.0;
+    double pulse_step = 0.0;
+    double pulse_start = 0.0;        // of pulse[0], after the start edge of the TX bit
+    std::vector<double> pulse;       // response to one isolated +400 mV TX bit
+    double ctle_gain = 0.0;
+    double ctle_zero = 0.0;
+    double ctle_pole1 = 0.0;
+    double ctle_pole2 = 0.0;
+    double ctle_delay = 0.0;
+    std::vector<double> limiter_in;
+    std::vector<double> limiter_out;
+    double limiter_pole = 0.0;
+    double limiter_delay = 0.0;
+    double tap_to_decision = 0.0;
+    double bump_to_slicer = 0.0;
+    std::array<double, ring_bands> ring_band{};   // Hz at fine 128, no vote
+    std::vector<int> ring_fine_codes;
+    std::vector<double> ring_fine_ratio;
+    double vote_step = 0.0;          // relative, +0.005 for +0.5 %
+    double word_launch = 0.0;
+    double integrator = 0.0;
+};
+
+PlantParameters read_plant_parameters(const std::string& path);
+PlantParameters parse_plant_parameters(std::istream& input, const std::string& source);
+
+// FRONT END
+
+// Samples of a response at start + j * step, linear between samples and 0
+// outside them.
+class PulseResponse {
+public:
+    PulseResponse(std::vector<double> samples, double start, double step);
+
+    double at(double t) const;
+    double start() const { return start_; }
+    double stop() const { return start_ + step_ * static_cast<double>(samples_.size() - 1); }
+
+private:
+    std::vector<double> samples_;
+    double start_;
+    double step_;
+    double rate_;     // 1 / step
+};
+
+// Bit levels in time order, +1 or -1. PRBS7 unless a fixed pattern is
+// given, after which the TX idles at level 0. Holding static data sends -1
+// (a constant 0 bit) from then on.
+class Transmitter {
+public:
+    explicit Transmitter(unsigned seed);
+    static Transmitter pattern(std::vector<double> levels);
+
+    void hold_static(bool hold) { static_ = hold; }
+    double level(long long bit) { return bit < 0 ? 0.0 : levels_through(bit)[bit]; }
+
+    // Levels of bits 0 to last, sent on demand.
+    const double* levels_through(long long last);
+
+private:
+    Prbs7 prbs_;
+    bool pattern_ = false;
+    bool static_ = false;
+    std::vector<double> levels_;
+};
+
+// signal(t) = sum_k b_k p(t - k * bit_time), bit 0 starting at t = 0 and
+// no bit before it.
+double front_end_signal(const PulseResponse& pulse, double bit_time, double t,
+                        Transmitter& transmitter);
+
+// Static transfer curve, linear between points and clamped beyond the ends.
+class LimiterCurve {
+public:
+    LimiterCurve(std::vector<double> input, std::vector<double> output);
+
+    double operator()(double x) const;
+
+private:
+    std::vector<double> input_;
+    std::vector<double> output_;
+};
+
+// First-order low-pass y' = (u - y) / tau on a uniform grid, discretised
+// exactly for an input that is linear between grid points.
+class FirstOrderLowPass {
+public:
+    FirstOrderLowPass(double pole_hz, double step);
+
+    void reset(double value);
+    double step(double input);
+    double value() const { return output_; }
+
+private:
+    double decay_;
+    double ramp_;      // (1 - decay) * tau / step
+    double input_ = 0.0;
+    double output_ = 0.0;
+};
+
+// Time at which a response first reaches its largest value, refined by a
+// parabola through the three samples around the largest sample.
+double peak_time(const std::vector<double>& samples, double start, double step);
+
+// CLOCK RECOVERY
+
+// f(band, fine, vote) = F[band] * R(fine) * (1 + vote * step) * scale, with
+// R interpolated linearly in the fine table and extended beyond its ends
+// along the end segments.
+class RingOscillator {
+public:
+    explicit RingOscillator(const PlantParameters& parameters);
+
+    double frequency(int band, int fine, int vote) const;
+    double fine_ratio(int fine) const;
+    void set_scale(double scale) { scale_ = scale; }
+    double scale() const { return scale_; }
+
+private:
+    std::array<double, ring_bands> band_;
+    std::vector<int> codes_;
+    std::vector<double> ratio_;
+    double vote_step_;
+    double scale_ = 1.0;
+};
+
+enum Vote : int { early = -1, none = 0, late = 1 };
+
+// Alexander vote on data a, edge e, data b (each 0 or 1). With a != b an
+// edge equal to b means the clock samples late.
+Vote alexander_vote(int a, int e, int b);
+
+// PLANT
+
+struct PlantWord {
+    unsigned dout = 0;     // bit i is the i-th data sample in time
+    unsigned eout = 0;     // bit i lies between dout bits i and i + 1
+    double period = 0.0;   // s, one clk_div4 period
+};
+
+// Transmitter, channel and front end, slicers, detector, ring and
+// deserialiser. Time 0 is the first sample of the first word.
+class Plant {
+public:
+    Plant(PlantParameters parameters, double data_ppm, unsigned seed);
+
+    void set_ring_scale(double scale);
+    void set_static_data(bool hold) { transmitter_.hold_static(hold); }
+    void set_start_phase(double phase_ui);
+
+    // Returns false, with the word unchanged, while the ring is stopped.
+    bool next_word(int band, int fine, bool cdr_enable, PlantWord& word);
+
+    double phase_ui() const;
+    double time() const { return next_sample_ - first_sample_; }
+    double frequency(int band, int fine) const { return ring_.frequency(band, fine, none); }
+    double word_launch() const;
+    double data_bit_time() const { return data_bit_time_; }
+    double eye_centre_offset() const { return eye_centre_; }
+
+private:
+    double slicer_input(double t);
+    void place_first_sample(double phase_ui);
+
+    PlantParameters parameters_;
+    PulseResponse pulse_;
+    LimiterCurve curve_;
+    RingOscillator ring_;
+    FirstOrderLowPass pole_;
+    Transmitter transmitter_;
+
+    double data_bit_time_;
+    double eye_centre_;          // of bit k, after its start edge k * data_bit_time_
+    double grid_step_;
+    long long preroll_bits_;     // bits sent before the first sample
+
+    bool started_ = false;
+    long long grid_index_ = 0;
+    double grid_previous_ = 0.0;
+    double grid_current_ = 0.0;
+
+    double first_sample_ = 0.0;
+    double next_sample_ = 0.0;
+    int last_data_ = -1;         // D sample before the next word, -1 before the first
+    int last_edge_ = 0;
+    Vote pending_vote_ = none;   // decided at the last D sample
+    Vote held_vote_ = none;      // acts from the last D sample to the next
+};
+
+}  // namespace nitideye

@@ -1,0 +1,44 @@
+#ifndef NITIDEYE_PLANT_C_H
+#define NITIDEYE_PLANT_C_H
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+typedef struct nitideye_plant nitideye_plant;
+
+/* Message of the last failed call on this thread. */
+const char* nitideye_plant_error(void);
+
+/* NULL on error. A seed of 0 gives the PRBS7 seed 0x7f. */
+nitideye_plant* nitideye_plant_open(const char* parameter_path, double data_ppm, unsigned seed);
+
+/* Options: "ring_scale" (0 stops the ring), "static_data" (0 or 1),
+   "start_phase_ui" (before the first word only). 0 ok, -1 on error. */
+int nitideye_plant_set(nitideye_plant* plant, const char* option, double value);
+
+/* One clk_div4 period. 0 with the word and its period, 1 while the ring is
+   stopped (period 0, bits unchanged), -1 on a bad argument. */
+int nitideye_plant_word(nitideye_plant* plant, int band, int fine, int cdr_en,
+                        unsigned* dout, unsigned* eout, double* period_ps);
+
+/* Phase of the next ck0 sample against the eye centre, in [-0.5, 0.5).
+   NaN on a null plant, as for the time and the launch. */
+double nitideye_plant_phase_ui(const nitideye_plant* plant);
+
+/* Time from the first sample of the first word to the end of the last word. */
+double nitideye_plant_time_ps(const nitideye_plant* plant);
+
+/* Ring frequency with no vote, ring_scale included. -1 on a bad argument. */
+double nitideye_plant_frequency_hz(const nitideye_plant* plant, int band, int fine);
+
+/* Launch delay of dout and eout after a clk_div4 rise, in [0, 8 UI). */
+double nitideye_plant_word_launch_ps(const nitideye_plant* plant);
+
+void nitideye_plant_close(nitideye_plant* plant);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

@@ -1,0 +1,472 @@
+#include "check.hpp"
+#include "model/phase.hpp"
+#include "model/plant.hpp"
+#include "model/plant_c.h"
+
+#include <cstring>
+#include <string>
+
+using nitideye::FirstOrderLowPass;
+using nitideye::LimiterCurve;
+using nitideye::Plant;
+using nitideye::PlantParameters;
+using nitideye::PlantWord;
+using nitideye::PulseResponse;
+using nitideye::RingOscillator;
+using nitideye::Transmitter;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double mv = 1e-3;
+constexpr double mhz = 1e6;
+constexpr double pi = 3.14159265358979323846;
+constexpr double ui = 666.667 * ps;
+constexpr double pulse_step = 83.333375 * ps;   // an eighth of the UI
+
+PlantParameters ideal()
+{
+    return nitideye::read_plant_parameters(check::case_file("plant_ideal.txt"));
+}
+
+PulseResponse ideal_pulse()
+{
+    PlantParameters p = ideal();
+    return PulseResponse(p.pulse, p.pulse_start, p.pulse_step);
+}
+
+// Runs words at band 15, fine 128 (750 MHz) and returns the last phase.
+double run_words(Plant& plant, int words, bool cdr_enable)
+{
+    PlantWord word;
+    for (int n = 0; n < words; ++n)
+        CHECK(plant.next_word(15, 128, cdr_enable, word));
+    return plant.phase_ui();
+}
+
+std::string parameter_error(const std::string& name)
+{
+    try {
+        nitideye::read_plant_parameters(check::case_file(name));
+    } catch (const nitideye::InputError& error) {
+        return error.what();
+    }
+    check::fail(__FILE__, __LINE__, "no InputError from " + name);
+}
+
+void check_refused(const std::string& name, const std::string& key)
+{
+    std::string message = parameter_error(name);
+    if (message.find(name) == std::string::npos || message.find(key) == std::string::npos)
+        check::fail(__FILE__, __LINE__, "message \"" + message + "\" lacks " + name + " or " + key);
+}
+
+}  // namespace
+
+// PARAMETER FILE
+
+TEST_CASE(plant_parameters_in_si_units)
+{
+    PlantParameters p = ideal();
+    CHECK_EQUAL(p.corner, std::string("tt"));
+    CHECK_NEAR(p.bit_time, ui, 1e-18);
+    CHECK_EQUAL(p.pulse.size(), std::size_t(17));
+    CHECK_NEAR(p.pulse[8], 300 * mv, 1e-12);
+    CHECK_NEAR(p.pulse_step, pulse_step, 1e-20);
+    CHECK_NEAR(p.ctle_zero, 250e6, 1e-3);
+    CHECK_NEAR(p.ctle_delay, 30 * ps, 1e-18);
+    CHECK_NEAR(p.limiter_out[0], -650 * mv, 1e-12);
+    CHECK_NEAR(p.ring_band[15], 750 * mhz, 1e-3);
+    CHECK_EQUAL(p.ring_fine_codes[4], 255);
+    CHECK_NEAR(p.vote_step, 0.005, 1e-15);
+    CHECK_NEAR(p.integrator, -12.5 * mv, 1e-15);
+}
+
+TEST_CASE(plant_parameter_errors_name_file_and_key)
+{
+    check_refused("plant_missing_key.txt", "ring_vote_step_pct");
+    check_refused("plant_duplicate_key.txt", "ctle_gain");
+    check_refused("plant_unknown_key.txt", "ctle_gian");
+    check_refused("plant_not_finite.txt", "limiter_pole_hz");
+    check_refused("plant_nan_in_list.txt", "pulse_mv");
+    check_refused("plant_garbled_number.txt", "ctle_delay_ps");
+    check_refused("plant_short_band_list.txt", "ring_band_mhz");
+    check_refused("plant_ratio_length.txt", "ring_fine_ratio");
+    check_refused("plant_limiter_length.txt", "limiter_out_mv");
+    check_refused("plant_no_mid_code.txt", "ring_fine_codes");
+    check_refused("plant_limiter_not_increasing.txt", "limiter_in_mv");
+    check_refused("plant_limiter_falls.txt", "limiter_out_mv");
+    check_refused("plant_band_not_positive.txt", "ring_band_mhz");
+    check_refused("plant_no_equals.txt", "word_launch_ps");
+    check_refused("plant_bad_corner.txt", "corner");
+    CHECK_INPUT_ERROR(nitideye::read_plant_parameters(check::case_file("plant_absent.txt")));
+    CHECK_INPUT_ERROR(nitideye::read_plant_parameters(check::case_file("empty.txt")));
+}
+
+// FRONT END
+
+TEST_CASE(isolated_bit_returns_the_pulse)
+{
+    PulseResponse pulse = ideal_pulse();
+    Transmitter isolated = Transmitter::pattern({0, 0, 0, 1});
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, 3 * ui + 8 * pulse_step, isolated), 300 * mv, 1e-9);
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, 3 * ui + 4.5 * pulse_step, isolated),
+               178.7015 * mv, 1e-9);
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, 3 * ui + 13 * pulse_step, isolated), 92.597 * mv, 1e-9);
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, 3 * ui - 1 * ps, isolated), 0.0, 1e-15);
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, 3 * ui + 17 * pulse_step, isolated), 0.0, 1e-15);
+
+    Transmitter negative = Transmitter::pattern({-1});
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, 6 * pulse_step, negative), -256.066 * mv, 1e-9);
+}
+
+TEST_CASE(bits_superpose)
+{
+    PulseResponse pulse = ideal_pulse();
+    Transmitter same = Transmitter::pattern({1, 1});
+    Transmitter opposite = Transmitter::pattern({1, -1});
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, ui + 4 * pulse_step, same), 300 * mv, 1e-9);
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, ui + 4 * pulse_step, opposite), 0.0, 1e-9);
+    CHECK_NEAR(nitideye::front_end_signal(pulse, ui, ui + 2 * pulse_step, opposite),
+               (256.066 - 43.934) * mv, 1e-9);
+}
+
+TEST_CASE(transmitter_sends_prbs7_in_time_order)
+{
+    Transmitter prbs(0x7f);
+    for (int k = 0; k < 7; ++k)
+        CHECK_EQUAL(prbs.level(k), 1.0);
+    CHECK_EQUAL(prbs.level(7), -1.0);
+    CHECK_EQUAL(prbs.level(13), 1.0);
+    CHECK_EQUAL(prbs.level(-1), 0.0);
+    prbs.hold_static(true);
+    CHECK_EQUAL(prbs.level(20), -1.0);
+    CHECK_EQUAL(prbs.level(13), 1.0);
+}
+
+TEST_CASE(pole_step_reaches_one_minus_one_over_e_at_tau)
+{
+    double tau = 100 * ps;
+    FirstOrderLowPass pole(1.0 / (2 * pi * tau), 1 * ps);
+    pole.reset(0.0);
+    for (int n = 0; n < 100; ++n)
+        pole.step(1.0);
+    // The sampled step rises over its first picosecond, so it lags by half of one.
+    CHECK_NEAR(pole.value(), 1.0 - std::exp(-1.0), 2e-3);
+    for (int n = 0; n < 100; ++n)
+        pole.step(1.0);
+    CHECK_NEAR(pole.value(), 1.0 - std::exp(-2.0), 2e-3);
+}
+
+TEST_CASE(pole_is_exact_for_a_ramp)
+{
+    // u = t / tau gives y = t / tau - (1 - exp(-t / tau)).
+    double tau = 100 * ps;
+    double step = 5 * ps;
+    FirstOrderLowPass pole(1.0 / (2 * pi * tau), step);
+    pole.reset(0.0);
+    for (int n = 1; n <= 20; ++n)
+        pole.step(n * step / tau);
+    CHECK_NEAR(pole.value(), std::exp(-1.0), 1e-12);
+}
+
+TEST_CASE(curve_interpolates_and_clamps_at_both_ends)
+{
+    LimiterCurve curve({-0.2, -0.05, 0.05, 0.2}, {-0.7, -0.6, 0.6, 0.65});
+    CHECK_NEAR(curve(-1.0), -0.7, 1e-15);
+    CHECK_NEAR(curve(-0.2), -0.7, 1e-15);
+    CHECK_NEAR(curve(1.0), 0.65, 1e-15);
+    CHECK_NEAR(curve(0.0), 0.0, 1e-15);
+    CHECK_NEAR(curve(0.025), 0.3, 1e-12);
+    CHECK_NEAR(curve(0.1), 0.6 + 0.05 / 3.0, 1e-12);
+    CHECK_NEAR(curve(-0.125), -0.65, 1e-12);
+}
+
+TEST_CASE(peak_time_is_refined_between_samples)
+{
+    // Samples of -(t - 2.3)^2 at t = 0..4.
+    std::vector<double> samples;
+    for (int j = 0; j < 5; ++j)
+        samples.push_back(-(j - 2.3) * (j - 2.3));
+    CHECK_NEAR(nitideye::peak_time(samples, 10.0, 1.0), 12.3, 1e-12);
+}
+
+// CLOCK RECOVERY
+
+TEST_CASE(ring_frequency_at_known_codes)
+{
+    RingOscillator ring(ideal());
+    CHECK_NEAR(ring.frequency(15, 128, 0), 750 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 64, 0), 731.25 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 32, 0), 721.875 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 224, 0), 750 * (1.03 + 0.03 * 32.0 / 63.0) * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(0, 255, 0), 636 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(31, 0, 0), 864.5 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 128, 1), 753.75 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 128, -1), 746.25 * mhz, 1e-3);
+    ring.set_scale(0.5);
+    CHECK_NEAR(ring.frequency(15, 128, 0), 375 * mhz, 1e-3);
+    CHECK_INPUT_ERROR(ring.frequency(32, 128, 0));
+    CHECK_INPUT_ERROR(ring.frequency(-1, 128, 0));
+    CHECK_INPUT_ERROR(ring.frequency(15, 256, 0));
+    CHECK_INPUT_ERROR(ring.frequency(15, -1, 0));
+}
+
+TEST_CASE(fine_table_extends_along_its_end_segments)
+{
+    PlantParameters p = ideal();
+    p.ring_fine_codes = {64, 128, 192};
+    p.ring_fine_ratio = {0.97, 1.0, 1.03};
+    RingOscillator ring(p);
+    CHECK_NEAR(ring.fine_ratio(0), 0.94, 1e-12);
+    CHECK_NEAR(ring.fine_ratio(255), 1.03 + 0.03 * 63.0 / 64.0, 1e-12);
+    CHECK_NEAR(ring.fine_ratio(160), 1.015, 1e-12);
+}
+
+TEST_CASE(alexander_votes)
+{
+    CHECK_EQUAL(nitideye::alexander_vote(0, 1, 1), nitideye::late);
+    CHECK_EQUAL(nitideye::alexander_vote(1, 0, 0), nitideye::late);
+    CHECK_EQUAL(nitideye::alexander_vote(0, 0, 1), nitideye::early);
+    CHECK_EQUAL(nitideye::alexander_vote(1, 1, 0), nitideye::early);
+    CHECK_EQUAL(nitideye::alexander_vote(1, 0, 1), nitideye::none);
+    CHECK_EQUAL(nitideye::alexander_vote(0, 1, 0), nitideye::none);
+}
+
+// PLANT
+
+TEST_CASE(plant_starts_at_the_given_phase)
+{
+    Plant plant(ideal(), 0.0, 0);
+    CHECK_NEAR(plant.phase_ui(), 0.25, 1e-12);
+    plant.set_start_phase(0.15);
+    CHECK_NEAR(plant.phase_ui(), 0.15, 1e-12);
+    plant.set_start_phase(-0.4);
+    CHECK_NEAR(plant.phase_ui(), -0.4, 1e-12);
+    CHECK_NEAR(plant.time(), 0.0, 1e-18);
+    run_words(plant, 1, false);
+    CHECK_INPUT_ERROR(plant.set_start_phase(0.1));
+}
+
+TEST_CASE(eye_centre_is_the_main_cursor_at_the_slicer)
+{
+    PlantParameters p = ideal();
+    p.limiter_pole = 1e14;
+    CHECK_NEAR(Plant(p, 0.0, 0).eye_centre_offset(), (666.667 + 20) * ps, 0.5 * ps);
+    // The 5 GHz pole delays a smooth peak by about its time constant (32 ps).
+    double shift = Plant(ideal(), 0.0, 0).eye_centre_offset() - (666.667 + 20) * ps;
+    CHECK(shift > 15 * ps && shift < 40 * ps);
+}
+
+TEST_CASE(late_start_pulls_in_with_a_positive_step)
+{
+    Plant plant(ideal(), 0.0, 0);
+    plant.set_start_phase(0.15);
+    double early_phase = run_words(plant, 4, true);
+    CHECK(early_phase < 0.13 && early_phase > 0.0);
+    CHECK(std::fabs(run_words(plant, 56, true)) < 0.03);
+}
+
+TEST_CASE(late_start_pushes_away_with_a_negative_step)
+{
+    Plant plant(nitideye::read_plant_parameters(check::case_file("plant_swapped_step.txt")), 0.0, 0);
+    plant.set_start_phase(0.15);
+    double early_phase = run_words(plant, 4, true);
+    CHECK(early_phase > 0.16);
+    CHECK(std::fabs(run_words(plant, 56, true)) > 0.4);
+}
+
+TEST_CASE(proportional_path_acts_only_while_enabled)
+{
+    Plant plant(ideal(), 0.0, 0);
+    plant.set_start_phase(0.15);
+    CHECK_NEAR(run_words(plant, 60, false), 0.15, 1e-3);
+}
+
+TEST_CASE(vote_acts_one_bit_after_its_decision_for_one_bit)
+{
+    // Sampling late, every transition is a late vote. The vote on bits
+    // m - 2 and m - 1, decided at bit m - 1, sets the interval from bit m to m + 1.
+    Plant plant(ideal(), 0.0, 0);
+    plant.set_start_phase(0.25);
+    std::vector<int> data;
+    std::vector<double> periods;
+    PlantWord word;
+    for (int n = 0; n < 3; ++n) {
+        CHECK(plant.next_word(15, 128, true, word));
+        for (int i = 0; i < 8; ++i)
+            data.push_back(static_cast<int>((word.dout >> i) & 1u));
+        periods.push_back(word.period);
+    }
+    int votes = 0;
+    for (int n = 0; n < 3; ++n) {
+        double expected = 0.0;
+        for (int m = 8 * n; m < 8 * n + 8; ++m) {
+            bool late = m >= 2 && data[m - 2] != data[m - 1];
+            votes += late;
+            expected += (0.5 / (750 * mhz)) / (late ? 1.005 : 1.0);
+        }
+        CHECK_NEAR(periods[n], expected, 1e-18);
+    }
+    CHECK(votes >= 6);
+}
+
+TEST_CASE(data_offset_moves_the_phase_with_its_sign)
+{
+    // Each bit the ring keeps 2 slots of 1 / (4 * 750 MHz) against a data bit of UI / 1.0003.
+    for (double ppm : {300.0, -300.0}) {
+        Plant plant(ideal(), ppm, 0);
+        plant.set_start_phase(0.15);
+        double slip = (0.5 / (750 * mhz)) / (ui / (1.0 + ppm * 1e-6)) - 1.0;
+        CHECK_NEAR(run_words(plant, 100, false), nitideye::fold_ui(0.15 + 800 * slip), 1e-9);
+        CHECK_NEAR(plant.data_bit_time(), ui / (1.0 + ppm * 1e-6), 1e-20);
+    }
+}
+
+TEST_CASE(word_period_follows_the_codes)
+{
+    Plant plant(ideal(), 0.0, 0);
+    PlantWord word;
+    CHECK(plant.next_word(15, 128, false, word));
+    CHECK_NEAR(word.period, 4.0 / (750 * mhz), 1e-18);
+    CHECK(plant.next_word(15, 64, false, word));
+    CHECK_NEAR(word.period, 4.0 / (731.25 * mhz), 1e-18);
+    CHECK_NEAR(plant.time(), 4.0 / (750 * mhz) + 4.0 / (731.25 * mhz), 1e-18);
+}
+
+TEST_CASE(word_bits_come_out_in_time_order)
+{
+    // Sampling a quarter bit late puts every edge sample on the next data
+    // bit, and a quarter bit early on the previous one.
+    for (double phase : {0.25, -0.25}) {
+        Plant plant(ideal(), 0.0, 0);
+        plant.set_start_phase(phase);
+        nitideye::Bits data;
+        std::vector<int> edges;
+        PlantWord word;
+        for (int n = 0; n < 60; ++n) {
+            CHECK(plant.next_word(15, 128, false, word));
+            for (int i = 0; i < 8; ++i) {
+                data.push_back(static_cast<std::uint8_t>((word.dout >> i) & 1u));
+                edges.push_back(static_cast<int>((word.eout >> i) & 1u));
+            }
+        }
+        int changes = 0;
+        for (std::size_t i = 0; i + 1 < data.size(); ++i) {
+            CHECK_EQUAL(edges[i], static_cast<int>(phase > 0 ? data[i + 1] : data[i]));
+            changes += data[i] != data[i + 1];
+        }
+        CHECK(changes > 150);
+
+        // The stream must be PRBS7 at some offset, which a reversed word never is.
+        nitideye::Bits reference = nitideye::prbs7(0x7f, 127 + data.size());
+        bool found = false;
+        for (std::size_t offset = 0; offset < 127 && !found; ++offset)
+            found = std::equal(data.begin(), data.end(), reference.begin() + offset);
+        CHECK(found);
+    }
+}
+
+TEST_CASE(static_data_gives_zero_words_and_no_votes)
+{
+    Plant plant(ideal(), 0.0, 0);
+    plant.set_start_phase(0.15);
+    plant.set_static_data(true);
+    PlantWord word;
+    for (int n = 0; n < 20; ++n) {
+        CHECK(plant.next_word(15, 128, true, word));
+        CHECK_EQUAL(word.dout, 0u);
+        CHECK_EQUAL(word.eout, 0u);
+    }
+    CHECK_NEAR(plant.phase_ui(), 0.15, 1e-3);
+}
+
+TEST_CASE(stopped_ring_gives_no_word)
+{
+    Plant plant(ideal(), 0.0, 0);
+    run_words(plant, 2, false);
+    double time = plant.time();
+    plant.set_ring_scale(0.0);
+    PlantWord word;
+    word.dout = 0xa5;
+    CHECK(!plant.next_word(15, 128, false, word));
+    CHECK_EQUAL(word.dout, 0xa5u);
+    CHECK_EQUAL(plant.time(), time);
+    CHECK_EQUAL(plant.frequency(15, 128), 0.0);
+    plant.set_ring_scale(1.0);
+    CHECK(plant.next_word(15, 128, false, word));
+    CHECK_INPUT_ERROR(plant.set_ring_scale(-1.0));
+}
+
+TEST_CASE(word_launch_folds_into_one_period)
+{
+    CHECK_NEAR(Plant(ideal(), 0.0, 0).word_launch(), (5500 - 8 * 666.667) * ps, 1e-18);
+    PlantParameters p = ideal();
+    p.word_launch = -100 * ps;
+    CHECK_NEAR(Plant(p, 0.0, 0).word_launch(), (8 * 666.667 - 100) * ps, 1e-18);
+}
+
+// C INTERFACE
+
+TEST_CASE(c_interface_runs_a_plant)
+{
+    std::string path = check::case_file("plant_ideal.txt");
+    nitideye_plant* plant = nitideye_plant_open(path.c_str(), 0.0, 0);
+    CHECK(plant != nullptr);
+    CHECK_EQUAL(nitideye_plant_set(plant, "start_phase_ui", 0.15), 0);
+    CHECK_NEAR(nitideye_plant_phase_ui(plant), 0.15, 1e-12);
+    CHECK_NEAR(nitideye_plant_frequency_hz(plant, 15, 64), 731.25e6, 1e-3);
+    CHECK_NEAR(nitideye_plant_word_launch_ps(plant), 5500 - 8 * 666.667, 1e-6);
+
+    unsigned dout = 0;
+    unsigned eout = 0;
+    double period = 0.0;
+    for (int n = 0; n < 60; ++n)
+        CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
+    CHECK(std::fabs(nitideye_plant_phase_ui(plant)) < 0.03);
+    CHECK(period > 5300 && period < 5370);
+    CHECK(dout <= 0xffu && eout <= 0xffu);
+    CHECK(nitideye_plant_time_ps(plant) > 60 * 5300.0);
+
+    CHECK_EQUAL(nitideye_plant_set(plant, "ring_scale", 0.0), 0);
+    dout = 7;
+    CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 1);
+    CHECK_EQUAL(period, 0.0);
+    CHECK_EQUAL(dout, 7u);
+    nitideye_plant_close(plant);
+}
+
+TEST_CASE(c_interface_refuses_bad_calls)
+{
+    std::string path = check::case_file("plant_ideal.txt");
+    CHECK(nitideye_plant_open(check::case_file("plant_absent.txt").c_str(), 0.0, 0) == nullptr);
+    CHECK(std::strstr(nitideye_plant_error(), "plant_absent.txt") != nullptr);
+    CHECK(nitideye_plant_open(check::case_file("plant_short_band_list.txt").c_str(), 0.0, 0) == nullptr);
+    CHECK(std::strstr(nitideye_plant_error(), "ring_band_mhz") != nullptr);
+    CHECK(nitideye_plant_open(nullptr, 0.0, 0) == nullptr);
+    CHECK(nitideye_plant_open(path.c_str(), 0.0, 0x80) == nullptr);
+    CHECK(nitideye_plant_open(path.c_str(), std::nan(""), 0) == nullptr);
+
+    nitideye_plant* plant = nitideye_plant_open(path.c_str(), 0.0, 5);
+    CHECK(plant != nullptr);
+    unsigned dout = 0;
+    unsigned eout = 0;
+    double period = 0.0;
+    CHECK_EQUAL(nitideye_plant_word(plant, 32, 128, 1, &dout, &eout, &period), -1);
+    CHECK(std::strstr(nitideye_plant_error(), "band") != nullptr);
+    CHECK_EQUAL(nitideye_plant_word(plant, 15, 256, 1, &dout, &eout, &period), -1);
+    CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, nullptr, &eout, &period), -1);
+    CHECK_EQUAL(nitideye_plant_word(nullptr, 15, 128, 1, &dout, &eout, &period), -1);
+    CHECK_EQUAL(nitideye_plant_set(plant, "ring_speed", 1.0), -1);
+    CHECK(std::strstr(nitideye_plant_error(), "ring_speed") != nullptr);
+    CHECK_EQUAL(nitideye_plant_set(plant, nullptr, 1.0), -1);
+    CHECK_EQUAL(nitideye_plant_set(plant, "static_data", 0.5), -1);
+    CHECK_EQUAL(nitideye_plant_set(plant, "ring_scale", -0.5), -1);
+    CHECK_EQUAL(nitideye_plant_set(plant, "start_phase_ui", std::nan("")), -1);
+    CHECK_EQUAL(nitideye_plant_frequency_hz(plant, 15, 300), -1.0);
+    CHECK(std::isnan(nitideye_plant_phase_ui(nullptr)));
+    CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
+    CHECK_EQUAL(nitideye_plant_set(plant, "start_phase_ui", 0.1), -1);
+    nitideye_plant_close(plant);
+    nitideye_plant_close(nullptr);
+}

@@ -1,0 +1,53 @@
+# Plant and AMI model
+
+The plant is the slice as the logic sees it: the transmitter and channel, the front end, four slicers, the Alexander detector, the ring and the deserialiser. Its parameters come from block simulations at one corner (the plant parameter file). The logic's cocotb bench drives it through the C interface in `plant_c.h`, one `clk_div4` period a call, and the IBIS-AMI entry points in `ami.hpp` run the same front end on an EDA tool's waveforms. Both are built into `build/lib/libnitideye_plant.so` by `make plant-lib`.
+
+## Plant equations
+
+We write T for `bit_time_ps` and T_d = T / (1 + ppm * 1e-6) for the bit time of the data.
+
+- Transmitter. Bit k starts at t_k = k T_d and has the level b_k = +1 or -1 (PRBS7, seed 0x7f unless another is given). With `static_data` set, every later bit is -1.
+- Front end. The limiter input is x(t) = sum_k b_k p(t - t_k), where p is `pulse_mv`, linear between its samples and 0 outside them.
+- Limiter. y = curve(x), linear between the points of `limiter_in_mv` and `limiter_out_mv` and clamped beyond the ends. The output node is z' = (y - z) / tau with tau = 1 / (2 pi `limiter_pole_hz`), and the slicers see z(t - `limiter_delay_ps`).
+- Slicers. A sample reads 1 when the slicer input is above 0.
+- Ring. f = F[band] R(fine) (1 + v s) `ring_scale`, where F is `ring_band_mhz`, s is `ring_vote_step_pct` / 100 and v is the vote in force (+1 late, -1 early, 0 none). R is linear between the codes of the fine table and extended along its end segments beyond them. Samples follow each other a quarter ring period apart in the order D0 E0 D1 E1, so the data samples are one bit apart.
+- Detector. At data sample D_m the vote on D_(m-1), E_(m-1), D_m is decided. It is in force from D_(m+1) to D_(m+2), that is one bit after the decision for one bit, and only while `cdr_en` is set.
+- Deserialiser. A word is 16 samples. dout[i] is the i-th data sample in time and eout[i] the edge sample that follows it, so eout[7] lies between dout[7] and the next word's dout[0]. The period returned is the sum of the 16 sample intervals at the codes of that call.
+
+The pole is stepped on a grid of T / 32 with the discretisation that is exact for an input linear between grid points:
+
+z[n+1] = a z[n] + y[n+1] - a y[n] - (1 - a)(tau / h)(y[n+1] - y[n]), with a = exp(-h / tau) and h = T / 32.
+
+The slicer input between grid points is interpolated linearly.
+
+## Phase and time
+
+The eye centre of bit k lies at t_k + c, where c is the time of the peak of p after the output pole, plus `limiter_delay_ps`. The static curve is left out of c because it only flattens the top of an isolated bit. `nitideye_plant_phase_ui` returns the phase of the next ck0 sample (the first data sample of the next word), (t - t_k - c) / T_d folded into [-0.5, 0.5). The first sample of the first word is placed at `start_phase_ui`, which can be set only before that word.
+
+Enough bits are sent before the first sample that the pulse history is whole and the pole has settled from its starting value. Plant time 0 is the first sample of the first word.
+
+`word_launch_ps` is returned modulo 8 T, the nominal `clk_div4` period, into [0, 8 T). With `ring_scale` at 0 a call returns 1, no time passes and the bits are left as they were.
+
+## AMI path
+
+`AMI_Init` reads `(nitideye_rx (plant_file "PATH"))`, refuses any other form, and runs every column of the impulse matrix through the CTLE
+
+H(s) = A (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
+
+with its delay `ctle_delay_ps`. We run H as a low-pass at wp2 followed by the lead-lag k + (1 - k) / (1 + s/wp1) with k = wp1 / wz, each section discretised as the limiter pole is, so equal poles need no special case.
+
+`AMI_GetWave` takes the differential pad waveform and returns the slicer input: CTLE, limiter curve, output pole and delay, all on the tool's sample interval. The chain starts settled at the first sample of the first call, and every state carries across calls. The CDR samples the result as the plant's slicers do. Its data samples are spaced T / ((1 + I)(1 + v s)), with the vote held as in the plant, and the integral term I moves by |s| / 256 for each vote, within ±5 %. `clock_times` receives each data sample time less T / 2 (the clock tick of the IBIS-AMI convention), in seconds from the start of the first call, followed by -1. The array is taken to hold `wave_size` entries, and ticks that do not fit a short block go out with the next one.
+
+## Agreement command
+
+`nitideye_model agreement` resamples the pad waveform of an ngspice wrdata file to a uniform step (2 ps unless `--step_ps` is given), runs it through `AMI_Init` and `AMI_GetWave` in blocks of 1024 samples and measures the eye of the result with 64 phase bins. It exits 0 with its figures, 1 on a bad input and 2 on a bad command line.
+
+| figure | meaning |
+|---|---|
+| `model_eye_height_mv` | eye height of the model's slicer input over the window |
+| `model_eye_width_ui` | eye width of the same, in UI |
+| `eye_model_error_pct` | 100 abs(model - H) / H, with H from `--eye_mv` |
+
+## Parameter file checks
+
+Reading a parameter file fails, naming the file and the key, on a missing, repeated or unknown key, a line without `=`, a number that does not parse or is not finite, a list of the wrong length, a corner other than tt, ss or ff, a limiter input that does not increase or an output that falls, a band frequency that is not positive, a fine table without code 128, a fine ratio that is not 1 at 128 or that extends to a frequency at or below 0, and a proportional step outside ±100 %.
