@@ -5,6 +5,7 @@
 #include "eye.hpp"
 #include "phase.hpp"
 #include "prbs.hpp"
+#include "timing.hpp"
 #include "waveform.hpp"
 
 #include <cerrno>
@@ -32,6 +33,10 @@ const char* const usage_text =
     "  eye     --wave F --pos NAME --neg NAME --ui_ps U --from_ps T0 --to_ps T1 [--phases N]\n"
     "  energy  --wave F --current NAME --vdd V --from_ps T0 --to_ps T1 --bit_rate R\n"
     "  phase   --wave F --clock NAME --threshold V --from_ps T --eye_centre_ps C --ui_ps U\n"
+    "          [--offset_ps D]\n"
+    "  words_timing --wave F --clock NAME --bits NAME,NAME,... --threshold V\n"
+    "          --edge falling|rising --from_ps T0 --to_ps T1\n"
+    "  phase_at --wave F --clock NAME --threshold V --at_ps T --eye_centre_ps C --ui_ps U\n"
     "          [--offset_ps D]\n";
 
 class UsageError : public std::runtime_error {
@@ -218,6 +223,44 @@ void phase_command(const Options& options, std::ostream& out)
           start_phase_ui(waveform.trace(clock), threshold, from, offset, centre, ui));
 }
 
+void words_timing_command(const Options& options, std::ostream& out)
+{
+    std::string clock_name = options.text("clock");
+    std::vector<std::string> bit_names = split_column_list(options.text("bits"));
+    double threshold = options.number("threshold");
+    const std::string& edge = options.text("edge");
+    if (edge != "falling" && edge != "rising")
+        throw UsageError("--edge must be falling or rising, not \"" + edge + "\"");
+    double from = options.number("from_ps") * picosecond;
+    double to = options.number("to_ps") * picosecond;
+
+    std::vector<std::string> columns = bit_names;
+    columns.push_back(clock_name);
+    Waveform waveform = Waveform::read(options.text("wave"), columns);
+    std::vector<Trace> bits;
+    for (const std::string& name : bit_names)
+        bits.push_back(waveform.trace(name));
+
+    WordTiming timing = measure_word_timing(waveform.trace(clock_name), bits, threshold,
+                                            edge == "falling" ? Edge::falling : Edge::rising, from, to);
+    print(out, "word_setup_ns", timing.setup * 1e9);
+    print(out, "word_hold_ns", timing.hold * 1e9);
+    print(out, "word_transitions", timing.transitions);
+}
+
+void phase_at_command(const Options& options, std::ostream& out)
+{
+    std::string clock = options.text("clock");
+    double threshold = options.number("threshold");
+    double at = options.number("at_ps") * picosecond;
+    double centre = options.number("eye_centre_ps") * picosecond;
+    double ui = options.number("ui_ps") * picosecond;
+    double offset = options.number("offset_ps", 0.0) * picosecond;
+
+    Waveform waveform = Waveform::read(options.text("wave"), {clock});
+    print(out, "phase_ui", phase_at_ui(waveform.trace(clock), threshold, at, offset, centre, ui));
+}
+
 struct Command {
     std::set<std::string> options;
     std::function<void(const Options&, std::ostream&)> run;
@@ -234,6 +277,11 @@ const std::map<std::string, Command>& commands()
         {"energy", {{"wave", "current", "vdd", "from_ps", "to_ps", "bit_rate"}, energy_command}},
         {"phase", {{"wave", "clock", "threshold", "from_ps", "eye_centre_ps", "ui_ps", "offset_ps"},
                    phase_command}},
+        {"words_timing",
+         {{"wave", "clock", "bits", "threshold", "edge", "from_ps", "to_ps"}, words_timing_command}},
+        {"phase_at",
+         {{"wave", "clock", "threshold", "at_ps", "eye_centre_ps", "ui_ps", "offset_ps"},
+          phase_at_command}},
     };
     return table;
 }

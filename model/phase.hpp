@@ -12,4 +12,10 @@ double fold_ui(double phase_ui);
 double start_phase_ui(const Trace& clock, double threshold, double from, double decision_delay,
                       double eye_centre, double ui);
 
+// Phase of the rising clock crossing nearest to `at` (the earlier one on a
+// tie), plus the offset, against the eye centre, folded into [-0.5, 0.5) UI.
+// Positive is late. `at` must lie within the trace.
+double phase_at_ui(const Trace& clock, double threshold, double at, double offset, double eye_centre,
+                   double ui);
+
 }  // namespace nitideye

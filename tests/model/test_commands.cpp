@@ -3,6 +3,7 @@
 #include "model/prbs.hpp"
 #include "synthetic.hpp"
 
+#include <fstream>
 #include <map>
 
 namespace {
@@ -64,6 +65,34 @@ std::string write_eye_file()
     }
     std::string path = check::scratch_file("eye.txt");
     check::write_wave(path, {"v(xs.lim_p)", "v(xs.lim_n)"}, v.time(), {positive, negative});
+    return path;
+}
+
+// clk_div4 with 1500 ps high and 2500 ps low, falling through 0.9 V at 2500,
+// 6500 and 10500 ps. dout0 rises at 3100 ps and falls at 9300 ps, and dout1
+// rises at 5200 ps. Each transition is a 40 ps ramp.
+std::string write_word_file(const std::string& name)
+{
+    const std::vector<double> breaks{0,    990,  1010, 2490, 2510, 3080, 3120, 4990, 5010, 5180, 5220,
+                                     6490, 6510, 8990, 9010, 9280, 9320, 10490, 10510, 12000};
+    std::vector<double> time;
+    std::vector<double> clock;
+    std::vector<double> dout0;
+    std::vector<double> dout1;
+    auto ramp = [](double t, double start, double stop) {
+        return t <= start ? 0.0 : t >= stop ? 1.8 : 1.8 * (t - start) / (stop - start);
+    };
+    for (double t : breaks) {
+        time.push_back(t * ps);
+        double up = 0.0;
+        for (double rise : {1000.0, 5000.0, 9000.0})
+            up += ramp(t, rise - 10, rise + 10) - ramp(t, rise + 1490, rise + 1510);
+        clock.push_back(up);
+        dout0.push_back(ramp(t, 3080, 3120) - ramp(t, 9280, 9320));
+        dout1.push_back(ramp(t, 5180, 5220));
+    }
+    std::string path = check::scratch_file(name);
+    check::write_wave(path, {"v(clk_div4)", "v(dout0)", "v(dout1)"}, time, {clock, dout0, dout1});
     return path;
 }
 
@@ -181,6 +210,102 @@ TEST_CASE(command_phase)
                          "640", "--offset_ps", "100"});
     CHECK_EQUAL(result.status, 0);
     CHECK_NEAR(figure(result, "start_phase_ui"), -0.125, 1e-6);
+}
+
+// Falling capture: setups 3400, 1200 and 1300 ps, holds 600, 2800 and
+// 2700 ps. The file has no rising edge after 9000 ps, so the fall at 9300 ps
+// can only be timed against the falling edges. Up to 9000 ps the rising
+// capture gives setups of 1900 and 3800 ps and holds of 2100 and 200 ps.
+TEST_CASE(command_words_timing)
+{
+    std::string path = write_word_file("word_timing.txt");
+    std::vector<std::string> args{"words_timing", "--wave", path, "--clock", "v(clk_div4)", "--bits",
+                                  "v(dout0),v(dout1)", "--threshold", "0.9", "--edge", "falling",
+                                  "--from_ps", "0", "--to_ps", "12000"};
+    Result result = run(args);
+    CHECK_EQUAL(result.status, 0);
+    CHECK_NEAR(figure(result, "word_setup_ns"), 1.2, 1e-6);
+    CHECK_NEAR(figure(result, "word_hold_ns"), 0.6, 1e-6);
+    CHECK_NEAR(figure(result, "word_transitions"), 3.0, 0.0);
+
+    args[10] = "rising";
+    check_refused(args, 1);
+    args[14] = "9000";
+    result = run(args);
+    CHECK_EQUAL(result.status, 0);
+    CHECK_NEAR(figure(result, "word_setup_ns"), 1.9, 1e-6);
+    CHECK_NEAR(figure(result, "word_hold_ns"), 0.2, 1e-6);
+
+    args[10] = "both";
+    check_refused(args, 2);
+}
+
+TEST_CASE(command_words_timing_refusals)
+{
+    std::string path = write_word_file("word_timing.txt");
+    auto call = [&](const std::string& wave, const std::string& bits, const std::string& from,
+                    const std::string& to) {
+        return std::vector<std::string>{"words_timing", "--wave", wave, "--clock", "v(clk_div4)",
+                                        "--bits", bits, "--threshold", "0.9", "--edge", "falling",
+                                        "--from_ps", from, "--to_ps", to};
+    };
+    check_refused(call(path, "v(dout0),v(dout2)", "0", "12000"), 1);
+    check_refused(call(path, "v(dout0)", "9500", "12000"), 1);
+    check_refused(call(path, "v(dout0)", "12000", "0"), 1);
+    check_refused(call(path, "v(dout0)", "2600", "6400"), 1);
+    check_refused(call(path, "v(dout0)", "0", "later"), 1);
+
+    // A row cut short halfway through the file.
+    std::string text;
+    {
+        std::ifstream input(path);
+        std::string line;
+        int number = 0;
+        while (std::getline(input, line)) {
+            if (++number == 10)
+                line = line.substr(0, line.rfind(' ', line.find_last_not_of(' ')));
+            text += line + "\n";
+        }
+    }
+    std::string garbled = check::scratch_file("word_timing_garbled.txt");
+    std::ofstream(garbled) << text;
+    check_refused(call(garbled, "v(dout0)", "0", "12000"), 1);
+    for (const char* name : {"bad_number.txt", "nan_field.txt", "empty.txt", "no_such_file.txt"})
+        check_refused({"words_timing", "--wave", check::case_file(name), "--clock", "v(xs.lim_p)",
+                       "--bits", "v(xs.lim_n)", "--threshold", "1.3", "--edge", "rising",
+                       "--from_ps", "0", "--to_ps", "500"},
+                      1);
+}
+
+// clock_edges.txt rises through 0.9 V at 1300 and 1900 ps and falls at 1100
+// and 1625 ps. At 1700 ps the nearest rising crossing is 1900 ps.
+TEST_CASE(command_phase_at)
+{
+    std::vector<std::string> args{"phase_at", "--wave", check::case_file("clock_edges.txt"), "--clock",
+                                  "v(xs.ck0)", "--threshold", "0.9", "--at_ps", "1700",
+                                  "--eye_centre_ps", "1804", "--ui_ps", "640"};
+    Result result = run(args);
+    CHECK_EQUAL(result.status, 0);
+    CHECK_NEAR(figure(result, "phase_ui"), 0.15, 1e-6);
+
+    args[10] = "1996";
+    CHECK_NEAR(figure(run(args), "phase_ui"), -0.15, 1e-6);
+
+    args.insert(args.end(), {"--offset_ps", "96"});
+    CHECK_NEAR(figure(run(args), "phase_ui"), 0.0, 1e-6);
+
+    check_refused({"phase_at", "--wave", check::case_file("clock_edges.txt"), "--clock", "v(xs.ck90)",
+                   "--threshold", "0.9", "--at_ps", "1700", "--eye_centre_ps", "1804", "--ui_ps", "640"},
+                  1);
+    check_refused({"phase_at", "--wave", check::case_file("clock_edges.txt"), "--clock", "v(xs.ck0)",
+                   "--threshold", "0.9", "--at_ps", "99999", "--eye_centre_ps", "1804", "--ui_ps", "640"},
+                  1);
+    check_refused({"phase_at", "--wave", check::case_file("bad_number.txt"), "--clock", "v(xs.lim_p)",
+                   "--threshold", "1.3", "--at_ps", "50", "--eye_centre_ps", "0", "--ui_ps", "640"},
+                  1);
+    check_refused({"phase_at", "--wave", check::case_file("clock_edges.txt"), "--clock", "v(xs.ck0)",
+                   "--threshold", "0.9", "--eye_centre_ps", "1804", "--ui_ps", "640"},
+                  2);
 }
 
 // REFUSALS

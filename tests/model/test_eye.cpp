@@ -89,6 +89,68 @@ TEST_CASE(eye_worst_excursion_first_or_last)
     }
 }
 
+// A SINGLE SAMPLE ON THE WRONG SIDE
+
+namespace {
+
+constexpr double notch_phase = 200 * ps;   // bin 20 of 64, well before the reference
+
+// PRBS7 at +-0.3 V with 40 ps ramps, and one bit in the middle of a run of
+// three equal bits given a 10 ps notch to `level` at the notch phase.
+Trace notched_trace(bool one, double level, bool notched)
+{
+    std::vector<double> levels = synthetic::prbs_levels(254, 0.3, 0.0);
+    Trace base = synthetic::nrz(levels, ui, 40 * ps, 5 * ps);
+    if (!notched)
+        return base;
+    std::size_t k = 100;
+    while ((levels[k - 1] > 0) != one || (levels[k] > 0) != one || (levels[k + 1] > 0) != one)
+        ++k;
+    double centre = static_cast<double>(k) * ui + notch_phase;
+    double flat = levels[k];
+
+    std::vector<double> time;
+    std::vector<double> value;
+    for (std::size_t i = 0; i < base.time().size(); ++i) {
+        if (base.time()[i] > centre && time.back() < centre) {
+            for (double offset : {-15.0, -5.0, 5.0, 15.0}) {
+                time.push_back(centre + offset * ps);
+                value.push_back(std::fabs(offset) < 10.0 ? level : flat);
+            }
+        }
+        time.push_back(base.time()[i]);
+        value.push_back(base.value()[i]);
+    }
+    return Trace(time, value, "notched");
+}
+
+void check_notch_closes_its_bin(bool one, double level)
+{
+    Eye clean = nitideye::measure_eye(notched_trace(one, level, false), ui, 0.0, 254 * ui, 64);
+    Eye notched = nitideye::measure_eye(notched_trace(one, level, true), ui, 0.0, 254 * ui, 64);
+    CHECK(notched.reference_phase > 300 * ps);
+    CHECK(clean.opening[20] > 0.5);
+    CHECK_EQUAL(notched.opening[20], 0.0);
+    CHECK(notched.opening[19] > 0.0);
+    CHECK(notched.opening[21] > 0.0);
+    CHECK_NEAR(notched.height, clean.height, 1e-9);
+    CHECK(notched.width_ui < clean.width_ui);
+}
+
+}  // namespace
+
+// Without the rule for ones, the notch at -0.05 V would still leave the bin
+// open by 0.25 V, because every 0 there lies at -0.3 V.
+TEST_CASE(eye_one_on_wrong_side_closes_bin)
+{
+    check_notch_closes_its_bin(true, -0.05);
+}
+
+TEST_CASE(eye_zero_on_wrong_side_closes_bin)
+{
+    check_notch_closes_its_bin(false, 0.05);
+}
+
 // OPEN RUNS
 
 TEST_CASE(open_run_rules)
