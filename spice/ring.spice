@@ -3,10 +3,12 @@
 
 * DELAY STAGES
 * The last stage is crossed back into the first, so the ring inverts once around the loop.
-xstage0 ck_n3 ck_p3 ck_p0 ck_n0 ictl vdd vss ring_stage
-xstage1 ck_p0 ck_n0 ck_p1 ck_n1 ictl vdd vss ring_stage
-xstage2 ck_p1 ck_n1 ck_p2 ck_n2 ictl vdd vss ring_stage
-xstage3 ck_p2 ck_n2 ck_p3 ck_n3 ictl vdd vss ring_stage
+* The four stages share one start net, so they kick and release together. With a net for each
+* stage the releases drifted apart and the ring kept re-kicking itself at about 235 MHz (tt, 125 C).
+xstage0 ck_n3 ck_p3 ck_p0 ck_n0 ictl vdd vss start ring_stage
+xstage1 ck_p0 ck_n0 ck_p1 ck_n1 ictl vdd vss start ring_stage
+xstage2 ck_p1 ck_n1 ck_p2 ck_n2 ictl vdd vss start ring_stage
+xstage3 ck_p2 ck_n2 ck_p3 ck_n3 ictl vdd vss start ring_stage
 
 * TUNING
 xband band4 band3 band2 band1 band0 iref ictl iscale vdd vss band_dac

@@ -11,6 +11,7 @@ C {opin.sym} -300 220 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -300 260 0 0 {name=p5 lab=ictl}
 C {iopin.sym} -300 300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 340 0 0 {name=p7 lab=vss}
+C {iopin.sym} -300 380 0 0 {name=p8 lab=start}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MDIODE L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l1 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 80 200 0 0 {name=l2 sig_type=std_logic lab=ictl}
@@ -95,3 +96,60 @@ C {capa.sym} 1360 600 0 0 {name=CWI m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1360 570 0 0 {name=l57 sig_type=std_logic lab=ictl}
 C {lab_pin.sym} 1360 630 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {share of the ictl trunk, 60 um} 1400 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MSENSEA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 770 0 0 {name=l59 sig_type=std_logic lab=start}
+C {lab_pin.sym} 80 800 0 0 {name=l60 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 120 830 0 0 {name=l61 sig_type=std_logic lab=stacka}
+C {lab_pin.sym} 120 800 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {pulls start low while out_p and out_n are both high, minimum size because its gate loads the ring} 140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MSENSEB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 770 0 0 {name=l63 sig_type=std_logic lab=stacka}
+C {lab_pin.sym} 500 800 0 0 {name=l64 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 540 830 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 800 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 940 800 0 0 {name=MSENSEC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 770 0 0 {name=l67 sig_type=std_logic lab=start}
+C {lab_pin.sym} 920 800 0 0 {name=l68 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 960 830 0 0 {name=l69 sig_type=std_logic lab=stackb}
+C {lab_pin.sym} 960 800 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {second stack in the opposite order, so out_p and out_n carry the same load} 980 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 800 0 0 {name=MSENSED L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 770 0 0 {name=l71 sig_type=std_logic lab=stackb}
+C {lab_pin.sym} 1340 800 0 0 {name=l72 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1380 830 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 800 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 800 0 0 {name=MPULL L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 830 0 0 {name=l75 sig_type=std_logic lab=start}
+C {lab_pin.sym} 1760 800 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 770 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 800 0 0 {name=l78 sig_type=std_logic lab=vdd}
+T {weak pull-up of about 5 uA, a seventh of one stack with both gates high, so the short overlaps of a running ring never pull start down} 1820 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MCAP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 800 0 0 {name=l80 sig_type=std_logic lab=start}
+C {lab_pin.sym} 2220 830 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 800 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {about 9 fF a stage, so the kick holds for 1 to 3 ns} 2240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=MINVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 970 0 0 {name=l83 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 80 1000 0 0 {name=l84 sig_type=std_logic lab=start}
+C {lab_pin.sym} 120 1030 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1000 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {kick inverter} 140 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MINVP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 0 {name=l87 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 500 1000 0 0 {name=l88 sig_type=std_logic lab=start}
+C {lab_pin.sym} 540 970 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1000 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1000 0 0 {name=MKICKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 970 0 0 {name=l91 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 920 1000 0 0 {name=l92 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 960 1030 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 1000 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {holds out_n low during the kick, stronger than the starved pull-up} 980 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1000 0 0 {name=MKICKP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 970 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 1000 0 0 {name=l96 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1380 1030 0 0 {name=l97 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1380 1000 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {nfet follower holds out_p high, the same diffusion on out_p as MKICKN on out_n} 1400 940 0 0 0.2 0.2 {}
