@@ -1,16 +1,13 @@
 #include "model_commands.hpp"
 
 #include "ami.hpp"
+#include "cli.hpp"
 #include "eye.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <functional>
-#include <map>
 #include <ostream>
-#include <set>
-#include <sstream>
 
 namespace nitideye {
 
@@ -24,57 +21,6 @@ const char* const usage_text =
     "usage: nitideye_model COMMAND OPTIONS\n"
     "  agreement --plant F --wave W --pos NAME --neg NAME --ui_ps U --from_ps T0 --to_ps T1\n"
     "            --eye_mv H [--step_ps 2]\n";
-
-class UsageError : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-class Options {
-public:
-    Options(const std::vector<std::string>& args, const std::set<std::string>& known)
-    {
-        for (std::size_t i = 1; i < args.size(); i += 2) {
-            const std::string& flag = args[i];
-            if (flag.size() < 3 || flag.compare(0, 2, "--") != 0)
-                throw UsageError("expected an option, got \"" + flag + "\"");
-            std::string name = flag.substr(2);
-            if (known.count(name) == 0)
-                throw UsageError("unknown option " + flag);
-            if (i + 1 >= args.size())
-                throw UsageError(flag + " has no value");
-            if (!values_.emplace(name, args[i + 1]).second)
-                throw UsageError(flag + " is given twice");
-        }
-    }
-
-    const std::string& text(const std::string& name) const
-    {
-        auto found = values_.find(name);
-        if (found == values_.end())
-            throw UsageError("--" + name + " is required");
-        if (found->second.empty())
-            throw InputError("--" + name + " is empty");
-        return found->second;
-    }
-
-    double number(const std::string& name) const { return parse_number(text(name), "--" + name); }
-
-    double number(const std::string& name, double fallback) const
-    {
-        return values_.count(name) != 0 ? number(name) : fallback;
-    }
-
-private:
-    std::map<std::string, std::string> values_;
-};
-
-void print(std::ostream& out, const char* name, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    out << name << " = " << text << '\n';
-}
 
 // SUB-COMMANDS
 
@@ -139,14 +85,9 @@ void agreement_command(const Options& options, std::ostream& out)
     print(out, "eye_model_error_pct", 100.0 * std::fabs(height - reference) / reference);
 }
 
-struct Command {
-    std::set<std::string> options;
-    std::function<void(const Options&, std::ostream&)> run;
-};
-
-const std::map<std::string, Command>& commands()
+const CommandTable& commands()
 {
-    static const std::map<std::string, Command> table = {
+    static const CommandTable table = {
         {"agreement", {{"plant", "wave", "pos", "neg", "ui_ps", "from_ps", "to_ps", "eye_mv", "step_ps"},
                        agreement_command}},
     };
@@ -157,29 +98,7 @@ const std::map<std::string, Command>& commands()
 
 int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty()) {
-        err << usage_text;
-        return 2;
-    }
-    auto command = commands().find(args[0]);
-    if (command == commands().end()) {
-        err << "nitideye_model: unknown command \"" << args[0] << "\"\n" << usage_text;
-        return 2;
-    }
-
-    std::ostringstream figures;
-    try {
-        Options options(args, command->second.options);
-        command->second.run(options, figures);
-    } catch (const UsageError& error) {
-        err << "nitideye_model " << args[0] << ": " << error.what() << '\n' << usage_text;
-        return 2;
-    } catch (const std::exception& error) {
-        err << "nitideye_model " << args[0] << ": " << error.what() << '\n';
-        return 1;
-    }
-    out << figures.str();
-    return 0;
+    return run_command("nitideye_model", usage_text, commands(), args, out, err);
 }
 
 }  // namespace nitideye
