@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -356,6 +357,37 @@ double peak_time(const std::vector<double>& samples, double start, double step)
     return start + (static_cast<double>(i) + offset) * step;
 }
 
+double transition_centre(const PulseResponse& pulse, double bit_time, double step)
+{
+    if (!(bit_time > 0.0) || !(step > 0.0))
+        throw InputError("transition centre needs a positive bit time and step");
+    auto transition = [&](double t) {
+        double sum = 0.0;
+        for (double shifted = t; shifted >= pulse.start(); shifted -= bit_time)
+            sum += pulse.at(shifted);
+        for (double shifted = t + bit_time; shifted <= pulse.stop(); shifted += bit_time)
+            sum -= pulse.at(shifted);
+        return sum;
+    };
+
+    std::vector<double> samples;
+    for (double t = pulse.start(); t <= pulse.stop(); t += step)
+        samples.push_back(pulse.at(t));
+    double peak = peak_time(samples, pulse.start(), step);
+
+    double crossing = std::numeric_limits<double>::quiet_NaN();
+    double previous = transition(pulse.start() - bit_time);
+    for (double t = pulse.start() - bit_time + step; t <= peak; t += step) {
+        double value = transition(t);
+        if (previous < 0.0 && value >= 0.0)
+            crossing = t - step * value / (value - previous);
+        previous = value;
+    }
+    if (std::isnan(crossing))
+        throw InputError("the pulse response gives no rising transition before its peak");
+    return crossing + 0.5 * bit_time;
+}
+
 // CLOCK RECOVERY
 
 RingOscillator::RingOscillator(const PlantParameters& parameters)
@@ -409,9 +441,9 @@ Plant::Plant(PlantParameters parameters, double data_ppm, unsigned seed)
     data_bit_time_ = parameters_.bit_time / (1.0 + data_ppm * 1e-6);
     grid_step_ = parameters_.bit_time / grid_points_a_bit;
 
-    // The eye centre is the main cursor as the slicer sees it, so the pulse
-    // goes through the output pole and delay. The static curve is left out
-    // because it only flattens the top of an isolated bit.
+    // The eye centre is taken from the pulse as the slicer sees it, so the
+    // pulse goes through the output pole and delay. The static curve is left
+    // out because it is odd and keeps the crossings where they are.
     FirstOrderLowPass pulse_pole(parameters_.limiter_pole, parameters_.pulse_step);
     pulse_pole.reset(0.0);
     double tau = 1.0 / (2.0 * pi * parameters_.limiter_pole);
@@ -419,7 +451,8 @@ Plant::Plant(PlantParameters parameters, double data_ppm, unsigned seed)
     std::vector<double> filtered;
     for (std::size_t j = 0; j < parameters_.pulse.size() + tail; ++j)
         filtered.push_back(pulse_pole.step(j < parameters_.pulse.size() ? parameters_.pulse[j] : 0.0));
-    eye_centre_ = peak_time(filtered, parameters_.pulse_start, parameters_.pulse_step)
+    PulseResponse slicer_pulse(filtered, parameters_.pulse_start, parameters_.pulse_step);
+    eye_centre_ = transition_centre(slicer_pulse, parameters_.bit_time, parameters_.pulse_step)
                   + parameters_.limiter_delay;
 
     // Enough bits go out before the first sample that the pulse history is

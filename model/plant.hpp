@@ -121,6 +121,13 @@ private:
 // parabola through the three samples around the largest sample.
 double peak_time(const std::vector<double>& samples, double start, double step);
 
+// Eye centre of NRZ data through a pulse response: half a bit after the
+// zero crossing of a lone rising transition, sum over k >= 0 of p(t - kT)
+// less the sum over k >= 1 of p(t + kT), taken as the last rising crossing
+// before the pulse's peak. This is where a bang-bang detector holds its
+// data samples, so the plant's phase reads 0 in lock.
+double transition_centre(const PulseResponse& pulse, double bit_time, double step);
+
 // CLOCK RECOVERY
 
 // f(band, fine, vote) = F[band] * R(fine) * (1 + vote * step) * scale, with

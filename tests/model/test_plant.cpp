@@ -3,6 +3,7 @@
 #include "model/plant.hpp"
 #include "model/plant_c.h"
 
+#include <algorithm>
 #include <cstring>
 #include <string>
 
@@ -246,6 +247,47 @@ TEST_CASE(plant_starts_at_the_given_phase)
     CHECK_NEAR(plant.time(), 0.0, 1e-18);
     run_words(plant, 1, false);
     CHECK_INPUT_ERROR(plant.set_start_phase(0.1));
+}
+
+// A symmetric triangle of base 2T peaks at 10T. A lone transition crosses 0
+// half a bit before the peak, so the centre is the peak.
+TEST_CASE(transition_centre_of_a_symmetric_pulse_is_its_peak)
+{
+    const double bit = 100.0;
+    std::vector<double> samples;
+    for (int j = 0; j <= 200; ++j) {
+        double t = j * 1.0;
+        samples.push_back(std::max(0.0, 1.0 - std::fabs(t - 100.0) / bit));
+    }
+    PulseResponse pulse(samples, 900.0, 1.0);
+    CHECK_NEAR(nitideye::transition_centre(pulse, bit, 1.0), 1000.0, 0.5);
+}
+
+// A rectangle of one bit from 0 to T with a pre-cursor of 0.5 over the bit
+// before it, both with ramps of T/10. Across the ramp at 0 the transition
+// sum runs from -0.5 to +1.5, so it crosses 0 a quarter of the way up, at
+// -T/40, and the centre is T/2 - T/40.
+TEST_CASE(transition_centre_of_a_pulse_with_a_pre_cursor)
+{
+    const double bit = 100.0;
+    auto ramp = [](double x) { return std::clamp(x, 0.0, 1.0); };
+    std::vector<double> samples;
+    for (int j = 0; j <= 600; ++j) {
+        double t = -150.0 + j * 0.5;
+        double pre = 0.5 * (ramp((t + 105.0) / 10.0) - ramp((t + 5.0) / 10.0));
+        double main = ramp((t + 5.0) / 10.0) - ramp((t - 95.0) / 10.0);
+        samples.push_back(pre + main);
+    }
+    PulseResponse pulse(samples, -150.0, 0.5);
+    CHECK_NEAR(nitideye::transition_centre(pulse, bit, 0.5), -2.5 + 50.0, 0.6);
+}
+
+TEST_CASE(transition_centre_needs_a_rising_transition)
+{
+    std::vector<double> samples(50, 0.0);
+    PulseResponse pulse(samples, 0.0, 1.0);
+    CHECK_INPUT_ERROR(nitideye::transition_centre(pulse, 10.0, 1.0));
+    CHECK_INPUT_ERROR(nitideye::transition_centre(pulse, 0.0, 1.0));
 }
 
 TEST_CASE(eye_centre_is_the_main_cursor_at_the_slicer)
