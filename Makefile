@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists measure lane eye test test-model check-channel channel-plot clean
+.PHONY: all setup netlists measure model plant-case lane lane-open eye train test test-model check-channel channel-plot clean
 
-all: netlists measure
+all: netlists measure plant-lib model-front-end
 
 # SET-UP
 setup: $(VENV_STAMP)
@@ -35,8 +35,11 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# MEASUREMENT LIBRARY
+# MODEL, LOGIC AND FIT
 include model/build.mk
+include rtl/build.mk
+include tb/build.mk
+include scripts/fit.mk
 
 measure: build/bin/nitideye_measure
 
@@ -47,26 +50,48 @@ check-channel: $(VENV_STAMP)
 channel-plot: $(VENV_STAMP)
 	$(PY) channel/fit.py --check-only --plot --work build/channel
 
-# LANE
-# signoff sim also exits non-zero for rows that stand pending, so the lane counts as run when its
+# MODEL AND LANE
+# signoff sim also exits non-zero for rows that stand pending, so a bench counts as run when its
 # figures were printed.
-lane: netlists measure
+BENCH_DEPS := netlists measure plant-lib model-front-end $(VENV_STAMP)
+
+model: $(BENCH_DEPS)
+	signoff sim signoff/nitideye.toml model --corner $(CORNER) | tee build/model_$(CORNER).log
+	grep -q '^lock_time_us = ' $(MODEL_RUN)/command.log
+
+lane: $(BENCH_DEPS)
 	signoff sim signoff/nitideye.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
-	grep -q '^lane $(CORNER): .*bit_errors=' build/lane_$(CORNER).log
+	grep -q '^bit_errors = ' $(LANE_RUN)/command.log
 
-# The eye plot reads the waveform and figures that the lane run just left.
+# The logic bench's plant, characterised at tt and committed
+plant-case: CORNER = tt
+plant-case: model
+	cp $(MODEL_RUN)/plant.txt tests/cases/model/plant_tt.txt
+
+# The lane with cdr_en held low, a bench control whose figures go into the design notes
+lane-open: $(BENCH_DEPS)
+	NITIDEYE_CDR=off signoff sim signoff/nitideye.toml lane --corner $(CORNER) --out build/signoff/lane_open \
+	  | tee build/lane_open_$(CORNER).log
+	grep -q '^cdr_enabled = 0' build/signoff/lane_open/spec/lane/$(CORNER)/command.log
+
+# The plots read the waveform, figures and trace that the run just left.
 LANE_RUN := build/signoff/nitideye.sim.lane/spec/lane/$(CORNER)
+MODEL_RUN := build/signoff/nitideye.sim.model/spec/model/$(CORNER)
 
-eye: lane $(VENV_STAMP)
+eye: lane
 	$(PY) scripts/plot_eye.py --run $(LANE_RUN) --out doc/eye_$(CORNER).png \
 	  --title "slicer input at $(CORNER), transistor lane (schematic), make eye CORNER=$(CORNER)"
 
+train: model
+	$(PY) scripts/plot_train.py --trace $(MODEL_RUN)/lock_300/trace.csv --out doc/train_$(CORNER).png \
+	  --title "lock from reset at +300 ppm, logic on the model at $(CORNER), make train CORNER=$(CORNER)"
+
 # TESTS
-test: netlists measure test-model check-channel
+test: netlists measure plant-lib model-front-end test-model test-fit test-logic rtl-check check-channel
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf build/xschem build/obj build/bin build/lib build/signoff build/channel
+	rm -rf build/xschem build/obj build/bin build/lib build/signoff build/channel build/rtl build/logic

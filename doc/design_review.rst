@@ -59,8 +59,8 @@ yet, it says so, and the item stands in ``signoff/pending``.
        drops 754 MHz, and the fine loop spends up to 4.8 % of its 6 % range.
      - medium
      - A sixth window measures the next band up and the nearer band is kept.
-     - The lane script's own search measures the next band up and keeps the nearer one. The
-       logic bench case against the plant is not built yet.
+     - Logic bench case ``nearest_band`` against the plant (row ``logic_bench``), and the band
+       search of ``rtl/freq_acquire.sv`` that the model bench runs at every corner.
    * - 6
      - The PRBS7 checker locks on a static input. A reset while the far TX holds 0 gives all-zero
        data, which b[n-7] xor b[n-6] predicts without error, so lock asserts and never re-acquires.
@@ -68,7 +68,8 @@ yet, it says so, and the item stands in ``signoff/pending``.
      - Seed only from a nonzero state, and lock after error-free words that each hold a
        transition. Lock also needs vote activity above a floor, so a static input ends in a
        failure code.
-     - Logic bench case with a static-zero input. The logic and its bench are not built yet.
+     - Logic bench case ``static_input``, which must end in failure code 4 (row
+       ``logic_bench``).
    * - 7
      - Routh-Hurwitz shows stability, not margin. K/(s(1+s/p)^2) with the averaging poles at 1.5
        times crossover passes with 22.6 degrees of phase margin and 8 dB of peaking.
@@ -93,8 +94,8 @@ yet, it says so, and the item stands in ``signoff/pending``.
      - high
      - The fine loop measures its own gain (count at mid code, step 64 codes, set the computed
        code, correct once), about 24 us of lock.
-     - Row ``lock_time`` (model), not built yet. The lane script's own code search uses the same
-       sequence on the transistor ring.
+     - Row ``lock_time`` (model) at every corner, from the logic in Icarus on the plant that the
+       model bench characterises at that corner.
    * - 10
      - The planted termination slip is barely caught: a leg that leaves out its heads fails
        ``return_loss`` only at ss by 0.9 dB with three segments, and never with four.
@@ -103,3 +104,174 @@ yet, it says so, and the item stands in ``signoff/pending``.
        100 ohm +18 %/-16 % with return loss of 21 dB or more.
      - ``[[fault]]`` with ``fails = "spec:return_loss"`` in ``signoff/nitideye.toml``; row
        ``return_loss`` at every corner.
+
+
+Review of the first lane
+========================
+
+The first transistor lane was reviewed as it landed, from its netlists, benches and the waveforms
+of a full sign-off run at tt, ss and ff. Each finding below was checked against the design, and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Clock recovery did not hold phase at ss. The ring search timed the ring before its period
+       had settled and read it about 0.35 % fast, so the lane's ring ran 0.2 % slow and the clock
+       walked from +0.07 to +0.33 UI over the compared bits.
+     - high
+     - The ring is characterised settled (25 ns after its start) on the slice's loads, with both
+       deserialisers, the divider and the bbpd. The lane starts 0.15 UI late and must pull in.
+     - Rows ``phase_initial`` and ``phase_end`` at every corner (bench ``lane``).
+   * - L2
+     - A dead proportional path passed the lane, because at tt and ff the searched ring lay within
+       73 and 163 ppm of the data and the phase was read once, at the first compared bit.
+     - high
+     - The TX runs 0.1 % faster than twice the ring frequency that the lane's own snapshot run
+       measures, the sampling starts 0.15 UI late, and the phase is read again at the last
+       compared bit.
+     - Rows ``phase_initial`` and ``phase_end``; the run with ``cdr_en`` held low at each corner
+       (``make lane-open``), recorded in ``doc/design_notes.md``.
+   * - L3
+     - Word timing at the logic was undefined. dout and eout change near the rising edge of
+       clk_div4 (about 0.8 ns before it to 0.05 ns after it), so a rising-edge capture misses
+       setup at ss and hold at tt and ff.
+     - high
+     - The logic captures dout and eout on the falling edge of clk_div4 (``rtl/gearbox.sv``),
+       and the lane measures setup and hold around that edge.
+     - Rows ``word_setup`` and ``word_hold`` at every corner.
+   * - L4
+     - The ring had a stable dead state with p equal to n on every stage, and nothing detected a
+       stopped ring.
+     - medium
+     - The stages share a start net that kicks every stage while any stage has both outputs
+       high. The sequencer reports a zero count as failure code 1.
+     - Row ``ring_start`` of the project's own configuration at every corner (bench
+       ``ring_kick``); logic bench case ``stopped_ring``.
+   * - L5
+     - The offset injector covers only about 3 sigma of the raw chain offset at ff.
+     - high
+     - Comes with the repair of the amplifier chain before its layout.
+     - Not built yet (``amp_chain_layout`` in ``signoff/pending``).
+   * - L6
+     - The CTLE and limiter loads are short res_high_po of widths that Magic cannot draw, and
+       head mismatch sets most of the raw offset.
+     - medium
+     - Comes with the repair of the amplifier chain before its layout.
+     - Not built yet (``amp_chain_layout``).
+   * - L7
+     - The offset loop's figures were simulated without the kit's ngspice mode, and the AC and
+       loop-gain decks are in no bench.
+     - medium
+     - The decks become the bench ``loop`` with the amplifier chain's repair.
+     - Rows ``offset_corner`` and ``offset_phase_margin``, on ``signoff/pending`` until then.
+   * - L8
+     - The raw slicer offset is never measured.
+     - low
+     - Measured in the amplifier mismatch run with the amplifier chain's repair.
+     - Stretch row ``slicer_offset``, not measured yet.
+   * - L9
+     - The deserialiser's word outputs 0 to 2 are dynamic, and at ff and 125 C leakage sags the
+       held levels. Neither lane corner is both fast and hot.
+     - medium
+     - The bench ``deser_hold`` holds every dynamic node for its longest float at both ends of
+       the temperature range. It also showed that the slot-3 enable was too weak at ss, -40 C,
+       which was repaired.
+     - Rows ``deser_word_errors`` and ``deser_held_margin`` of the project's own configuration
+       at every corner, at -40 and 125 C.
+   * - L10
+     - The eye measurement's tests passed with the wrong-side rule for ones alone, or for zeros
+       alone, deleted.
+     - low
+     - A test for each rule.
+     - ``eye_one_on_wrong_side_closes_bin`` and ``eye_zero_on_wrong_side_closes_bin`` in
+       ``tests/model/test_eye.cpp``.
+   * - L11
+     - The documents disagreed with the runs on the lane's CPU time, and the eye plot was drawn
+       by hand.
+     - low
+     - Every figure quotes its named run, and every plot has its make target.
+     - ``README.md`` against the CI log; ``make eye`` and ``make train``.
+
+Review of the revised lane sequence
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With frozen codes the gap between ring and data is left to chance. A fine code one step
+       high at ff carries the phase from 0.15 to 0 UI with no loop, and a count error after the
+       fine loop can leave the ring 0.27 % slow, more than a live path can pull.
+     - high
+     - The lane's TX runs 0.1 % faster than twice the ring frequency that its own settled snapshot
+       measures at the logic's codes, so a dead path ends 0.3 UI late or more.
+     - Rows ``phase_initial`` and ``phase_end``; the recorded ``cdr_en`` low runs.
+   * - R2
+     - Settled characterisation on the slice's loads costs 1.0 to 1.8 CPU s a simulated ns, so
+       ten settled search points would overrun the bench budgets.
+     - high
+     - The light fixture keeps the band and fine tables, and one settled run on the slice's loads
+       calibrates them, with held votes from bench sources at the bbpd's inputs and one fine step.
+     - The CPU figures that the ``model`` and ``lane`` benches print, quoted in ``README.md``.
+   * - R3
+     - A planted fault whose bench exits non-zero is scored as no catch.
+     - high
+     - A bench exits non-zero only when a simulation fails. The model bench prints the vote step
+       with its sign and ``lock_time_us`` as the simulated limit when lock never comes, and every
+       cocotb case has a time limit that counts as a failed case.
+     - The faults ``bbpd_early_late_swapped`` (row ``lock_time``) and ``sequencer_timeout`` (row
+       ``logic_bench``).
+   * - R4
+     - Input delays copied from one lane figure would let the routed logic fail against a later
+       slice that meets the locked word window.
+     - medium
+     - The flow's SDC takes the locked window (-min 1.0 ns, -max 4.33 ns against the capture
+       edge).
+     - The flow's slack rows, not built yet (``flow`` in ``signoff/pending``).
+   * - R5
+     - The new measurements had no tests.
+     - medium
+     - Known-answer, both-orders and garbled-input tests for each.
+     - ``tests/model/test_timing.cpp``, ``tests/model/test_phase.cpp``, ``tests/model/test_plant.cpp``,
+       ``tests/model/test_ami.cpp``, ``tb/test_lock_time.py``.
+
+Cases from the second reading of the plan
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The lane passes with a dead proportional path, because 300 ppm drifts only 0.055 UI over
+       the whole run.
+     - high
+     - As R1: the lane starts 0.15 UI late with the TX 0.1 % fast, and the phase at the last
+       compared bit must lie within 0.1 UI.
+     - Rows ``phase_initial`` and ``phase_end``; the recorded ``cdr_en`` low runs.
+   * - C2
+     - The timing of dout and eout against clk_div4 is checked on neither side, so a capture on
+       the rising edge after the logic's clock tree mixes old and new bits.
+     - high
+     - The logic captures on the falling edge of clk_div4, and the lane measures setup and hold
+       around it at the slice's pins at every corner.
+     - Rows ``word_setup`` and ``word_hold``; the flow's input delays when the flow is built.

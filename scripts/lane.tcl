@@ -1,12 +1,20 @@
 set root [pwd]
 set measure_tool [file join $root build bin nitideye_measure]
+set model_tool [file join $root build bin nitideye_model]
+set python [file join $root build venv bin python]
+
+set mode [lindex $argv 0]
+if {$mode ni {model lane}} {
+    puts stderr "usage: tclsh scripts/lane.tcl model|lane"
+    exit 2
+}
 
 # PARAMETERS
 set bit_rate 1.5e9
 set ui [expr {1.0 / $bit_rate}]
-set ppm_fast 300.0
-set ui_tx [expr {$ui / (1.0 + $ppm_fast * 1e-6)}]
 set ring_target [expr {$bit_rate / 2.0}]
+set tx_fast 1e-3                    ;# TX bit rate over twice the ring's measured frequency
+set late_start_ui 0.15              ;# sampling phase after the eye centre at the first preamble bit
 set prbs_seed 0x5b
 set preamble_bits 32
 set align_bits 16
@@ -17,26 +25,17 @@ set tx_swing 0.8                    ;# Vppd into 100 ohm
 set tx_edge 100e-12
 set tx_idle 1e-9                    ;# least idle time at the TX common mode before the first bit
 set iref_bench 20e-6
-set dout_delay_ps 2500.0             ;# dout is read this long after each clk_div4 rising edge
-
-# Ring nets, inside the sampler, read at the snapshot and applied with .ic in the lane
-# The stage bias nets settle over about five periods, so they are part of the snapshot.
-set snapshot_nets {ictl}
-foreach stage {0 1 2 3} {
-    lappend snapshot_nets ck_p$stage ck_n$stage
-    foreach net {vtop vbot pbias} {
-        lappend snapshot_nets xring.xstage$stage.$net
-    }
-}
+set settle_time 25e-9               ;# ring bias nets settle over about 17 ns at ss
+set lock_ppm {300 -300}
 
 proc fail {message} {
-    puts stderr "lane: $message"
+    puts stderr "$::mode: $message"
     exit 1
 }
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; run the lane through signoff (make lane)"
+        fail "$name is not set; run the bench through signoff (make lane, make model)"
     }
 }
 set header $env(SIGNOFF_HEADER)
@@ -44,7 +43,16 @@ set netlist $env(SIGNOFF_NETLIST)
 set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
-foreach path [list $header $netlist $measure_tool] {
+set half [expr {$vdd / 2.0}]
+
+# The run with the proportional path held off is a bench control for the design notes.
+set cdr_on 1
+if {[info exists env(NITIDEYE_CDR)] && $env(NITIDEYE_CDR) eq "off"} {
+    set cdr_on 0
+}
+
+foreach path [list $header $netlist $measure_tool $model_tool $python \
+                  [file join $root scripts plant_fit.py] [file join $root tb lock.py]] {
     if {![file exists $path]} {
         fail "missing $path"
     }
@@ -69,10 +77,22 @@ proc children_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
+set cpu_start [children_cpu]
+set cpu_steps {}
+proc cpu_mark {name} {
+    global cpu_last cpu_start cpu_steps
+    if {![info exists cpu_last]} {
+        set cpu_last $cpu_start
+    }
+    set now [children_cpu]
+    lappend cpu_steps $name [expr {$now - $cpu_last}]
+    set cpu_last $now
+}
+
 # NGSPICE
-# Every deck of the lane loosens the time-step error tolerance from 7 to 20, which cuts the
-# time points by about a fifth. Against the default it moved ck0 edges by up to 19 ps and the
-# slicer input by up to 19 mV over 30 ns at tt.
+# Every deck loosens the time-step error tolerance from 7 to 20, which cuts the time points by
+# about a fifth. Against the default it moved ck0 edges by up to 19 ps and the slicer input by up
+# to 19 mV over 30 ns at tt.
 proc deck_head {title} {
     global header netlist levels
     set text "$title\n.include $header\n.include $netlist\n"
@@ -84,7 +104,7 @@ proc deck_head {title} {
 }
 
 # Runs one deck and returns its log; any error line, a missing output or a failed
-# measure that the caller needs is a failed lane.
+# measure that the caller needs is a failed bench.
 proc run_spice {name body} {
     global work
     set deck [file join $work $name.sp]
@@ -106,6 +126,7 @@ proc run_spice {name body} {
             fail "ngspice on $name: $line"
         }
     }
+    cpu_mark $name
     return $text
 }
 
@@ -113,7 +134,7 @@ proc run_spice {name body} {
 proc figures {text} {
     set result [dict create]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
             dict set result $name $value
         }
     }
@@ -128,14 +149,19 @@ proc need {values names context} {
     }
 }
 
-proc measure {args} {
-    global measure_tool
-    if {[catch {exec $measure_tool {*}$args 2>@1} output]} {
-        fail "nitideye_measure [lindex $args 0] failed: $output"
+proc tool {program args} {
+    if {[catch {exec $program {*}$args 2>@1} output]} {
+        fail "[file tail $program] [lindex $args 0] failed: $output"
     }
     return $output
 }
 
+proc measure {args} {
+    global measure_tool
+    return [tool $measure_tool {*}$args]
+}
+
+# Static code levels, each through 1 kohm of driver resistance
 proc code_sources {prefix width code} {
     set text ""
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
@@ -164,36 +190,23 @@ riref vbench iref 10meg
 "
 }
 
-# CLOCK FIXTURE
-# Bias, ring, clock buffers and slicers, which is all that the ring itself sees, with a square
-# wave at the slicer inputs so that every slicer decides cleanly.
-proc clock_fixture {control} {
-    global vdd
-    set text [deck_head "nitideye ring search on the clock fixture"]
-    append text [supplies]
-    append text [code_sources band 5 0]
-    append text [code_sources fine 8 128]
-    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
-    foreach name {ctle lim int buf inj} {
+# Bias outputs that a fixture leaves unused, each into a diode as its block would be
+proc bias_loads {names} {
+    set text ""
+    foreach name $names {
         append text "xload_$name ib_$name ib_$name 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
     }
-    append text "vlp lim_src_p 0 pulse({vdd-0.55} {vdd-0.25} 0.3n 100p 100p 0.7n 1.6n)\n"
-    append text "vln lim_src_n 0 pulse({vdd-0.25} {vdd-0.55} 0.3n 100p 100p 0.7n 1.6n)\n"
-    append text "rlp lim_src_p lim_p 500\nrln lim_src_n lim_n 500\n"
-    append text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
-    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
-    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
-        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
-    }
-    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
-        append text "xslicer_$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
-    }
-    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
-    append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
     return $text
 }
 
-set cpu_start [children_cpu]
+# Square waves at the slicer inputs, unrelated to the ring, so that every slicer decides cleanly
+proc slicer_drive {} {
+    return "vlp lim_src_p 0 pulse({vdd-0.55} {vdd-0.25} 0.3n 100p 100p 0.7n 1.6n)
+vln lim_src_n 0 pulse({vdd-0.25} {vdd-0.55} 0.3n 100p 100p 0.7n 1.6n)
+rlp lim_src_p lim_p 500
+rln lim_src_n lim_n 500
+"
+}
 
 # PATTERN
 set output [measure prbs7 --seed $prbs_seed --bits $total_bits]
@@ -201,25 +214,32 @@ if {![regexp {bits\s*=\s*([01]+)} $output -> prbs] || [string length $prbs] != $
     fail "prbs7 gave no pattern of $total_bits bits"
 }
 
-# Bench TX: 50 ohm a side, 100 ps edges, idle at the common mode until `start`, then the pads and channel
-proc tx_bench {bits bit_time start} {
+# Bench TX: 50 ohm a side, 100 ps edges, idle at the common mode between segments, then the pads
+# and channel. Each segment is {start bit_time bits back_to_idle}.
+proc tx_bench {segments} {
     global tx_swing tx_edge vdd
     set common [expr {$vdd - 0.4}]
     set amplitude [expr {$tx_swing / 2.0}]
     set points_p [format "0 %.6f" $common]
     set points_n [format "0 %.6f" $common]
     set previous 0.0
-    set time $start
-    foreach bit [split $bits ""] {
-        set level [expr {$bit ? $amplitude : -$amplitude}]
-        if {$level != $previous} {
-            append points_p [format " %.6e %.6f %.6e %.6f" $time [expr {$common + $previous}] \
-                [expr {$time + $tx_edge}] [expr {$common + $level}]]
-            append points_n [format " %.6e %.6f %.6e %.6f" $time [expr {$common - $previous}] \
-                [expr {$time + $tx_edge}] [expr {$common - $level}]]
-            set previous $level
+    foreach segment $segments {
+        lassign $segment start bit_time bits back_to_idle
+        set time $start
+        set levels [lmap bit [split $bits ""] {expr {$bit ? $amplitude : -$amplitude}}]
+        if {$back_to_idle} {
+            lappend levels 0.0
         }
-        set time [expr {$time + $bit_time}]
+        foreach level $levels {
+            if {$level != $previous} {
+                append points_p [format " %.6e %.6f %.6e %.6f" $time [expr {$common + $previous}] \
+                    [expr {$time + $tx_edge}] [expr {$common + $level}]]
+                append points_n [format " %.6e %.6f %.6e %.6f" $time [expr {$common - $previous}] \
+                    [expr {$time + $tx_edge}] [expr {$common - $level}]]
+                set previous $level
+            }
+            set time [expr {$time + $bit_time}]
+        }
     }
     return "* BENCH TX AND CHANNEL
 vtxp tx_src_p 0 pwl($points_p)
@@ -234,16 +254,19 @@ cpad_rx_n pad_n 0 200f
 "
 }
 
-# BUMP TO SLICER
-# Front end alone at the nominal rate, slicers in reset as its load
-set front_bits 32
-set front_start 1e-9
+# FRONT END
+# One isolated bit for the pulse response, then PRBS7 at the nominal rate, with the slicers in
+# reset as the limiter's load.
+set pulse_start 1e-9
+set front_bits 48
+set front_start [expr {$pulse_start + 20 * $ui}]
 set front_stop [expr {$front_start + ($front_bits + 4) * $ui}]
 set text [deck_head "nitideye front end through the channel"]
 append text [supplies]
-append text [tx_bench [string range $prbs 0 [expr {$front_bits - 1}]] $ui $front_start]
+append text [tx_bench [list [list $pulse_start $ui 1 1] \
+                           [list $front_start $ui [string range $prbs 0 [expr {$front_bits - 1}]] 0]]]
 append text "xfe pad_p pad_n lim_p lim_n iref ib_dac vdd 0 front_end\n"
-append text "xdac_load ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+append text [bias_loads dac]
 foreach slicer {0 1 2 3} {
     append text "xslicer$slicer lim_p lim_n 0 q$slicer qb$slicer vdd 0 strongarm\n"
 }
@@ -270,191 +293,523 @@ let bump = v(bump_p) - v(bump_n)
 let slicer = v(lim_p) - v(lim_n)
 meas tran t_bump when bump=0 cross=1 td=$edge_time
 meas tran t_slicer when slicer=0 cross=1 td=$edge_time
+meas tran int_p find v(xfe.int_p) at=0
+meas tran int_n find v(xfe.int_n) at=0
+let pad = v(pad_p) - v(pad_n)
+let ctle = v(xfe.xamp.ctle_p) - v(xfe.xamp.ctle_n)
+let lim = v(lim_p) - v(lim_n)
 set wr_singlescale
 set wr_vecnames
-wrdata $front_wave v(lim_p) v(lim_n)
+wrdata $front_wave pad ctle lim v(lim_p) v(lim_n)
 .endc
 .end
 "
 set values [figures [run_spice front_end $text]]
-need $values {t_bump t_slicer} "front end"
+need $values {t_bump t_slicer int_p int_n} "front end"
 set bump_to_slicer [expr {[dict get $values t_slicer] - [dict get $values t_bump]}]
+set integrator_p [dict get $values int_p]
+set integrator_n [dict get $values int_n]
 set eye [figures [measure eye --wave $front_wave --pos v(lim_p) --neg v(lim_n) --ui_ps [expr {$ui * 1e12}] \
     --from_ps [expr {($front_start + 10 * $ui) * 1e12}] --to_ps [expr {($front_start + $front_bits * $ui) * 1e12}]]]
 need $eye {eye_centre_ps eye_height_mv} "front-end eye"
+
+# Latency from the start edge of a TX bit to its eye centre at the slicer input
 set latency [expr {fmod([dict get $eye eye_centre_ps] * 1e-12 - $front_start + 10.0 * $ui, $ui)}]
 set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latency) / $ui)}]
 
-# RING CHARACTERISATION
-# One ngspice session on the light fixture, so that the netlist is expanded once. The search
-# runs in ngspice's own control language: the band is the largest whose frequency at mid fine
-# code lies under the target, unless the next band up is nearer; the fine loop measures its own
-# gain over 64 codes, sets the computed code and corrects it once.
-proc set_code {prefix width variable} {
+# LIMITER CURVE
+# The chain swept at DC with the offset loop opened: the injector is held by the buffer at the
+# integrator voltage of the operating point, so the loop does not cancel the swept input.
+set text [deck_head "nitideye limiter transfer curve"]
+append text [supplies]
+append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
+append text [bias_loads {int dac}]
+append text "vdm dm 0 dc 0
+btxp tx_p 0 v = {vdd} - 0.4 + v(dm) / 2
+btxn tx_n 0 v = {vdd} - 0.4 - v(dm) / 2
+rtxp tx_p in_p 50
+rtxn tx_n in_n 50
+xterm in_p in_n vdd 0 termination
+xamp in_p in_n lim_p lim_n ctl_p ctl_n ib_ctle ib_lim ib_inj vdd 0 amp_chain
+vintp int_p 0 dc [format %.6f $integrator_p]
+vintn int_n 0 dc [format %.6f $integrator_n]
+xbuf int_p int_n ctl_p ctl_n ib_buf vdd 0 offset_buffer
+"
+foreach slicer {0 1 2 3} {
+    append text "xslicer$slicer lim_p lim_n 0 q$slicer qb$slicer vdd 0 strongarm\n"
+}
+set limiter_wave [file join $work limiter_dc.txt]
+append text ".control
+set num_threads=1
+dc vdm -1.6 1.6 0.08
+let ctle = v(xamp.ctle_p) - v(xamp.ctle_n)
+let lim = v(lim_p) - v(lim_n)
+set wr_singlescale
+set wr_vecnames
+wrdata $limiter_wave ctle lim
+.endc
+.end
+"
+run_spice limiter_dc $text
+
+# FRONT-END FIT
+set front_fit [file join $work front_fit.txt]
+set fit [figures [tool $python [file join $root scripts plant_fit.py] --tran $front_wave --dc $limiter_wave \
+    --pulse_ps [expr {$pulse_start * 1e12}] --prbs_ps [expr {$front_start * 1e12}] --ui_ps [expr {$ui * 1e12}] \
+    --bits $front_bits --out $front_fit]]
+need $fit {ctle_fit_rms_mv limiter_fit_rms_mv pulse_peak_mv ctle_peaking_db} "front-end fit"
+cpu_mark fit
+
+# RING ON THE LIGHT FIXTURE
+# Bias, ring, clock buffers and slicers, which is all that the ring itself sees. One ngspice
+# session holds every point so that the netlist is expanded once. Short runs read the frequency
+# before the stage bias nets settle, about 1 to 2 % high at ss, which the settled calibration on the
+# lane's loads removes; the relative table is what this fixture is for. Every run uses the lane's
+# own largest step (20 ps), because the simulated ring frequency moves by about 0.1 % between
+# 10 and 20 ps steps.
+proc clock_fixture {control} {
     global vdd
-    set text "let rest = \$$variable\n"
+    set text [deck_head "nitideye ring table on the light fixture"]
+    append text [supplies]
+    append text [code_sources band 5 0]
+    append text [code_sources fine 8 128]
+    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
+    append text [bias_loads {ctle lim int buf inj}]
+    append text [slicer_drive]
+    append text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
+    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
+    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
+        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
+    }
+    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
+        append text "xslicer_$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
+    }
+    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+    append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
+    return $text
+}
+
+proc set_code {prefix width code} {
+    set text ""
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        set weight [expr {1 << $bit}]
-        append text "let bit = floor(rest / $weight)\nlet level = bit * $vdd\n"
-        append text "alter v${prefix}$bit dc = \$&level\nlet rest = rest - $weight * bit\n"
+        set level [expr {(($code >> $bit) & 1) ? $::vdd : 0}]
+        append text "alter v${prefix}$bit dc = $level\n"
     }
     return $text
 }
 
-# A short run reads the frequency before the stage bias nets have settled, about 1 to 2 %
-# high at ss, which is close enough to choose the band. The fine code is set from long runs.
-# These use the lane's own largest step (20 ps), because the simulated ring frequency moves by
-# about 0.1 % between 10 and 20 ps steps, and the proportional path can pull only about 0.25 %.
-proc frequency_run {label long} {
-    global vdd
-    set half [expr {$vdd / 2}]
+proc frequency_point {label band fine long} {
     if {$long} {
-        lassign {20p 12n 6 9} step stop first last
-        if {$label eq "final"} {
-            set stop 15n
-        }
+        lassign {20p 16n 6 10} step stop first last
     } else {
-        lassign {25p 6.5n 2 4} step stop first last
+        lassign {25p 10n 2 5} step stop first last
     }
-    return "[set_code band 5 band][set_code fine 8 fine]tran $step $stop 0 $step
-meas tran t_first when v(ck0)=$half rise=$first
-meas tran t_last when v(ck0)=$half rise=$last
+    return "[set_code band 5 $band][set_code fine 8 $fine]tran $step $stop 0 $step
+meas tran t_first when v(ck0)=$::half rise=$first
+meas tran t_last when v(ck0)=$::half rise=$last
 let frequency = [expr {$last - $first}] / (t_last - t_first)
-set frequency = \"\$&frequency\"
-echo \"sweep: $label band \$band fine \$fine frequency \$frequency\"
+echo \"$label band $band fine $fine frequency = \$&frequency\"
 "
 }
 
-set snap_time 12e-9
-set half [expr {$vdd / 2}]
-set control "set target = $ring_target
-set fine = 128
-set low = 0
-set high = 31
-set frequency_low = 0
-set frequency_high = 0
-while \$low < \$high
-let middle = floor((\$low + \$high + 1) / 2)
-set band = \"\$&middle\"
-[frequency_run search 0]if \$frequency <= \$target
-set low = \$band
-set frequency_low = \$frequency
-else
-let below = \$band - 1
-set high = \"\$&below\"
-set frequency_high = \$frequency
-end
-end
-set band = \$low
-if \$frequency_low < 1
-[frequency_run band 0]set frequency_low = \$frequency
-end
-if \$band < 31
-let nearer = abs(\$frequency_high - \$target) - abs(\$frequency_low - \$target)
-if nearer < 0
-let above = \$band + 1
-set band = \"\$&above\"
-end
-end
-[frequency_run fine 1]set frequency_band = \$frequency
-set fine = 192
-[frequency_run fine 1]let gain = (\$frequency - \$frequency_band) / 64
-set gain = \"\$&gain\"
-if \$gain <= 0
-echo \"error: fine DAC gain is not positive\"
-end
-let code = floor(128 + (\$target - \$frequency_band) / \$gain + 0.5)
-let code = max(0, min(255, code))
-set fine = \"\$&code\"
-[frequency_run fine 1]let code = floor(\$fine + (\$target - \$frequency) / \$gain + 0.5)
-let code = max(0, min(255, code))
-set fine = \"\$&code\"
-[frequency_run final 1]echo \"ring_band_code = \$band\"
-echo \"ring_fine_code = \$fine\"
-echo \"ring_frequency = \$frequency\"
-echo \"ring_fine_gain = \$gain\"
-"
-foreach net $snapshot_nets {
-    append control "meas tran snap_[string map {. _} $net] find v($net) at=$snap_time\n"
+proc read_points {log label} {
+    set points [dict create]
+    foreach line [split $log "\n"] {
+        if {[regexp "^$label band (\\d+) fine (\\d+) frequency = (\\S+)" $line -> band fine frequency]} {
+            if {![string is double -strict $frequency] || $frequency <= 0} {
+                fail "$label point at band $band fine $fine has no frequency"
+            }
+            dict set points [list $band $fine] $frequency
+        }
+    }
+    return $points
 }
-append control "let tap = v(ck_p0) - v(ck_n0)
-meas tran t_tap when tap=0 rise=1 td=$snap_time
-meas tran t_clock when v(ck0)=$half rise=1 td=$snap_time
-meas tran t_decision when v(d0)=$half cross=1 td=$snap_time
-"
-set log [run_spice ring [clock_fixture $control]]
-foreach line [split $log "\n"] {
-    if {[string match "sweep:*" $line]} {
-        puts [string trim $line]
+
+# Band table at fine 128, every eighth code and both ends
+set table_bands {0 8 16 24 31}
+set control ""
+foreach band $table_bands {
+    append control [frequency_point band $band 128 0]
+}
+set band_points [read_points [run_spice ring_bands [clock_fixture $control]] band]
+if {[dict size $band_points] != [llength $table_bands]} {
+    fail "the band table has [dict size $band_points] of [llength $table_bands] points"
+}
+
+# Quadratic interpolation on the frequency's logarithm through the three nearest measured bands.
+# Against a table of every fourth code it is within 0.2 % at tt, ss and ff, where linear
+# interpolation was 0.9 % low.
+proc band_table {points} {
+    set known [lsort -integer [lmap key [dict keys $points] {lindex $key 0}]]
+    set table {}
+    for {set band 0} {$band < 32} {incr band} {
+        set nearest [lrange [lsort -command [list apply {{band a b} {
+            expr {abs($a - $band) - abs($b - $band)}
+        }} $band] $known] 0 2]
+        set sum 0.0
+        foreach i $nearest {
+            set weight 1.0
+            foreach j $nearest {
+                if {$j != $i} {
+                    set weight [expr {$weight * double($band - $j) / ($i - $j)}]
+                }
+            }
+            set sum [expr {$sum + $weight * log([dict get $points [list $i 128]])}]
+        }
+        lappend table [expr {exp($sum)}]
+    }
+    return $table
+}
+set light_table [band_table $band_points]
+
+proc nearest_band {table target} {
+    set best 0
+    for {set band 1} {$band < 32} {incr band} {
+        if {abs([lindex $table $band] - $target) < abs([lindex $table $best] - $target)} {
+            set best $band
+        }
+    }
+    return $best
+}
+set cal_band [nearest_band $light_table $ring_target]
+
+# Relative fine table at that band, in long runs. The plant extends it along its end segments,
+# and the fine DAC is linear within 0.3 % over the whole code range at ss.
+set fine_codes {128 192}
+set control ""
+foreach fine $fine_codes {
+    append control [frequency_point fine $cal_band $fine 1]
+}
+set fine_points [read_points [run_spice ring_fine [clock_fixture $control]] fine]
+set light_128 [dict get $fine_points [list $cal_band 128]]
+set fine_ratio [lmap fine $fine_codes {expr {[dict get $fine_points [list $cal_band $fine]] / $light_128}}]
+for {set i 1} {$i < [llength $fine_ratio]} {incr i} {
+    if {[lindex $fine_ratio $i] <= [lindex $fine_ratio [expr {$i - 1}]]} {
+        fail "the ring frequency does not rise with the fine code at band $cal_band: $fine_ratio"
     }
 }
-set values [figures $log]
-need $values [concat ring_band_code ring_fine_code ring_frequency ring_fine_gain t_tap t_clock t_decision \
-    [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}]] "ring characterisation"
-set band [expr {int([dict get $values ring_band_code])}]
-set fine [expr {int([dict get $values ring_fine_code])}]
-set frequency [dict get $values ring_frequency]
-set fine_gain [dict get $values ring_fine_gain]
+
+# SLICE'S LOADS
+# Ring, clock buffers, slicers, both deserialisers, the divider and the bbpd, as in the sampler.
+# With `votes` the bbpd inputs come from bench sources instead of the slicers.
+proc loaded_ring {band fine enable votes} {
+    global vdd
+    set text [supplies]
+    append text [code_sources band 5 $band]
+    append text [code_sources fine 8 $fine]
+    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
+    append text [bias_loads {ctle lim int buf inj}]
+    append text [slicer_drive]
+    if {$votes eq ""} {
+        append text "ven en_src 0 dc [expr {$enable ? {{vdd}} : 0}]\nren en_src cdr_en 1k\n"
+        append text "xsamp lim_p lim_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8]"
+        append text " [code_nets eout 8] clk_div4 ib_dac vdd 0 sampler\n"
+        return $text
+    }
+    append text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
+    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
+    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
+        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
+    }
+    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
+        append text "xs$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
+    }
+    append text "xdiv ck0 clk_div2 clk_div4 vdd 0 divider
+xdeven d0 e0 ck0 clk_div2 clk_div4 dout6 dout4 dout2 dout0 eout6 eout4 eout2 eout0 vdd 0 deserializer
+xdodd d1 e1 ck180 clk_div2 clk_div4 dout7 dout5 dout3 dout1 eout7 eout5 eout3 eout1 vdd 0 deserializer
+xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vdd 0 bbpd
+ven en_src 0 dc [expr {$enable ? {{vdd}} : 0}]
+ren en_src cdr_en 1k
+$votes"
+    return $text
+}
+
+# CALIBRATION ON THE SLICE'S LOADS
+# One settled run at the calibration band and fine 128: no vote, then held late votes, then held
+# early votes. Held levels stand for alternating data: late has each edge sample equal to the bit
+# after it (D0 1, E0 0, D1 0, E1 1), early equal to the bit before it (D0 1, E0 1, D1 0, E1 0).
+# A vote settles within 4 ns. The fine step is left to the light fixture, because a fine step
+# on these loads overshoots by about 5 % and settles over some 20 ns at ss, which would double
+# the run, while the light fixture's step from 128 to 192 agreed with the settled one within
+# 0.1 % there.
+set vote_settle 3e-9
+set window 5.6e-9
+set t_late [expr {$settle_time + $window}]
+set t_early [expr {$t_late + $vote_settle + $window}]
+set cal_stop [expr {$t_early + $vote_settle + $window}]
+proc vote_source {name levels times} {
+    set points "0 0"
+    set previous 0
+    foreach level $levels time $times {
+        set value [expr {$level ? $::vdd : 0}]
+        if {$value != $previous} {
+            append points [format " %.4e %g %.4e %g" $time $previous [expr {$time + 50e-12}] $value]
+            set previous $value
+        }
+    }
+    return "v$name ${name}_src 0 pwl($points)\nr$name ${name}_src $name 1k\n"
+}
+set vote_times [list $t_late $t_early]
+set votes ""
+append votes [vote_source vd0 {1 1} $vote_times]
+append votes [vote_source ve0 {0 1} $vote_times]
+append votes [vote_source vd1 {0 0} $vote_times]
+append votes [vote_source ve1 {1 0} $vote_times]
+
+set text [deck_head "nitideye ring calibration on the slice's loads"]
+append text [loaded_ring $cal_band 128 1 $votes]
+append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+set cal_wave [file join $work calibration.txt]
+set windows [list none $settle_time late [expr {$t_late + $vote_settle}] early [expr {$t_early + $vote_settle}]]
+set control ""
+foreach {name from} $windows {
+    append control "meas tran ${name}_first when v(ck0)=$half rise=1 td=[format %.4e $from]\n"
+    append control "meas tran ${name}_last when v(ck0)=$half rise=4 td=[format %.4e $from]\n"
+}
+set reference [format %.4e $settle_time]
+append control "let tap = v(ck_p0) - v(ck_n0)
+meas tran t_tap when tap=0 rise=1 td=$reference
+meas tran t_clock when v(ck0)=$half rise=1 td=$reference
+meas tran t_decision when v(d0)=$half cross=1 td=$reference
+"
+append text ".control
+set num_threads=1
+tran 10p [format %.4e $cal_stop] 0 20p
+$control
+set wr_singlescale
+set wr_vecnames
+wrdata $cal_wave v(clk_div4) [join [lmap bit {0 1 2 3 4 5 6 7} {string cat v(dout$bit)}] { }] [join [lmap bit {0 1 2 3 4 5 6 7} {string cat v(eout$bit)}] { }]
+.endc
+.end
+"
+set values [figures [run_spice calibration $text]]
+need $values [concat t_tap t_clock t_decision {*}[lmap {name from} $windows {list ${name}_first ${name}_last}]] calibration
+foreach {name from} $windows {
+    set f_$name [expr {3.0 / ([dict get $values ${name}_last] - [dict get $values ${name}_first])}]
+}
+
+# Tap to decision, with the buffers loaded by the slicers
+set cal_period [expr {1.0 / $f_none}]
+set t_clock [dict get $values t_clock]
+set buffer_delay [expr {fmod($t_clock - [dict get $values t_tap] + 10.0 * $cal_period, $cal_period)}]
+set decided_clock [expr {$t_clock + floor(([dict get $values t_decision] - $t_clock) / $cal_period) * $cal_period}]
+set tap_to_decision [expr {$buffer_delay + [dict get $values t_decision] - $decided_clock}]
+set vote_late_pct [expr {100.0 * ($f_late / $f_none - 1.0)}]
+set vote_early_pct [expr {100.0 * ($f_early / $f_none - 1.0)}]
+set vote_step_pct [expr {($vote_late_pct - $vote_early_pct) / 2.0}]
+
+# The light table is scaled onto the settled frequency at the calibration band.
+set scale [expr {$f_none / [lindex $light_table $cal_band]}]
+set ring_table [lmap frequency $light_table {expr {$frequency * $scale}}]
+
+# Word launch after a clk_div4 rising edge, the earliest change of any word bit
+set word_columns [concat [lmap bit {0 1 2 3 4 5 6 7} {string cat v(dout$bit)}] \
+                         [lmap bit {0 1 2 3 4 5 6 7} {string cat v(eout$bit)}]]
+set launch [figures [measure words_timing --wave $cal_wave --clock v(clk_div4) --bits [join $word_columns ,] \
+    --threshold $half --edge rising --from_ps [expr {$settle_time * 1e12}] --to_ps [expr {($cal_stop - 6e-9) * 1e12}]]]
+need $launch {word_hold_ns} "word launch"
+set word_launch [expr {[dict get $launch word_hold_ns] * 1e-9}]
+
+# PLANT FILE
+set plant_file [file join $work plant.txt]
+set handle [open $front_fit]
+set fragment [read $handle]
+close $handle
+set handle [open $plant_file w]
+puts $handle "# Written by scripts/lane.tcl at corner $corner from the slice's schematic netlists."
+puts $handle "corner = $corner"
+puts $handle [format "bit_time_ps = %.4f" [expr {$ui * 1e12}]]
+puts -nonewline $handle $fragment
+puts $handle [format "tap_to_decision_ps = %.2f" [expr {$tap_to_decision * 1e12}]]
+puts $handle [format "bump_to_slicer_ps = %.2f" [expr {$bump_to_slicer * 1e12}]]
+puts $handle "ring_band_mhz = [join [lmap frequency $ring_table {format %.4f [expr {$frequency / 1e6}]}] { }]"
+puts $handle "ring_fine_codes = [join $fine_codes { }]"
+puts $handle "ring_fine_ratio = [join [lmap ratio $fine_ratio {format %.6f $ratio}] { }]"
+puts $handle [format "ring_vote_step_pct = %.4f" $vote_step_pct]
+puts $handle [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
+puts $handle [format "integrator_mv = %.4f" [expr {($integrator_p - $integrator_n) * 1e3}]]
+close $handle
+
+# LOGIC ON THE MODEL
+# From reset at both offsets; lock is the sequencer's locked status followed by error-free words.
+set lock_times {}
+foreach ppm $lock_ppm {
+    set run [file join $work lock_$ppm]
+    set result [figures [tool $python [file join $root tb lock.py] --plant $plant_file --ppm $ppm --work $run]]
+    need $result {lock_time_us lock_band lock_fine locked} "logic on the model at $ppm ppm"
+    dict set locks $ppm $result
+    lappend lock_times [dict get $result lock_time_us]
+}
+cpu_mark logic
+set lock_time [tcl::mathfunc::max {*}$lock_times]
+set lock_band [expr {int([dict get $locks 300 lock_band])}]
+set lock_fine [expr {int([dict get $locks 300 lock_fine])}]
+
+proc model_figures {} {
+    global lock_time locks vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
+        fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine
+    puts [format "lock_time_us = %.3f" $lock_time]
+    foreach ppm {300 -300} label {p300 m300} {
+        puts [format "lock_time_${label}_us = %.3f" [dict get $locks $ppm lock_time_us]]
+        puts "locked_$label = [dict get $locks $ppm locked]"
+    }
+    puts "lock_band = $lock_band"
+    puts "lock_fine = $lock_fine"
+    puts [format "vote_step_pct = %.4f" $vote_step_pct]
+    puts [format "vote_late_pct = %.4f" $vote_late_pct]
+    puts [format "vote_early_pct = %.4f" $vote_early_pct]
+    puts "calibration_band = $cal_band"
+    puts [format "calibration_freq_mhz = %.3f" [expr {$f_none / 1e6}]]
+    puts [format "fine_step_ppm = %.1f" [expr {([lindex $fine_ratio end] - 1.0) / 64.0 * 1e6}]]
+    puts [format "band_low_mhz = %.2f" [expr {[lindex $ring_table 0] / 1e6}]]
+    puts [format "band_high_mhz = %.2f" [expr {[lindex $ring_table 31] / 1e6}]]
+    foreach name {ctle_fit_rms_mv limiter_fit_rms_mv pulse_peak_mv ctle_peaking_db} {
+        puts "$name = [dict get $fit $name]"
+    }
+    puts [format "bump_to_slicer_ps = %.1f" [expr {$bump_to_slicer * 1e12}]]
+    puts [format "slicer_latency_ps = %.1f" [expr {$latency * 1e12}]]
+    puts [format "integrator_mv = %.3f" [expr {($integrator_p - $integrator_n) * 1e3}]]
+    puts [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
+}
+
+proc cpu_figures {prefix} {
+    global cpu_steps cpu_start
+    foreach {name seconds} $cpu_steps {
+        puts [format "cpu_%s_seconds = %.1f" $name $seconds]
+    }
+    puts [format "cpu_seconds = %.1f" [expr {[children_cpu] - $cpu_start}]]
+}
+
+if {$mode eq "model"} {
+    model_figures
+    cpu_figures model
+    exit 0
+}
+
+# RING SNAPSHOT AT THE LOGIC'S CODES
+# A settled run on the slice's loads with cdr_en low. Its ring frequency sets the TX rate, and the
+# lane restarts from every ring net at the snapshot time. The stage bias nets settle over about
+# five periods, so they are part of the snapshot.
+proc ring_stage_nets {} {
+    set handle [open [file join $::root build xschem ring_stage.spice]]
+    set text [read $handle]
+    close $handle
+    set nets {}
+    set ports {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.subckt\s+ring_stage\s+(.*)$} $line -> names]} {
+            set ports $names
+        } elseif {[regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b c d]} {
+            foreach net [list $a $b $c $d] {
+                if {$net ni $ports && $net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+    }
+    if {$ports eq "" || $nets eq ""} {
+        fail "no internal nets found in the ring_stage netlist"
+    }
+    return $nets
+}
+# The stages' shared start net is part of the ring too.
+set snapshot_nets {ictl xring.start}
+set stage_nets [ring_stage_nets]
+foreach stage {0 1 2 3} {
+    lappend snapshot_nets ck_p$stage ck_n$stage
+    foreach net $stage_nets {
+        lappend snapshot_nets xring.xstage$stage.$net
+    }
+}
+
+set snap_time [expr {$settle_time + 7e-9}]
+set text [deck_head "nitideye ring snapshot on the slice's loads"]
+append text [loaded_ring $lock_band $lock_fine 0 ""]
+append text "* RING START\n.ic v(xsamp.ck_p0)=$vdd v(xsamp.ck_n0)=0\n"
+set control ""
+foreach net $snapshot_nets {
+    append control "meas tran snap_[string map {. _} $net] find v(xsamp.$net) at=$snap_time\n"
+}
+append control "let tap = v(xsamp.ck_p0) - v(xsamp.ck_n0)
+meas tran t_first when v(xsamp.ck0)=$half rise=1 td=$settle_time
+meas tran t_last when v(xsamp.ck0)=$half rise=6 td=$settle_time
+meas tran t_clock when v(xsamp.ck0)=$half rise=1 td=$snap_time
+meas tran t_tap when tap=0 rise=1 td=$snap_time
+meas tran t_decision when v(xsamp.d0)=$half cross=1 td=$settle_time
+"
+append text ".control\nset num_threads=1\ntran 10p [format %.4e [expr {$snap_time + 2e-9}]] 0 20p\n$control.endc\n.end\n"
+set values [figures [run_spice snapshot $text]]
+need $values [concat t_first t_last t_clock t_tap t_decision \
+    [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}]] "ring snapshot"
+set frequency [expr {5.0 / ([dict get $values t_last] - [dict get $values t_first])}]
 set snapshot_ic ".ic"
 foreach net $snapshot_nets {
     append snapshot_ic " v(xs.xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
 }
+append snapshot_ic " v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
 
 # CLOCK DELAYS
 # From the same run, with the buffers loaded by the slicers. The lane starts from the snapshot,
-# so its first data clock comes where this run's came after the snapshot time.
+# so its first data clock comes where this run's came after the snapshot time. The decision is
+# read from 25 ns on, because d0 can hold for a few periods when its square wave beats with ck0.
 set period [expr {1.0 / $frequency}]
 set t_clock [dict get $values t_clock]
 set t_tap [dict get $values t_tap]
 set t_decision [dict get $values t_decision]
 set clock_phase [expr {$t_clock - $snap_time}]
 set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
-set decided_clock [expr {$t_clock + floor(($t_decision - $t_clock) / $period) * $period}]
+set t_first [dict get $values t_first]
+set decided_clock [expr {$t_first + floor(($t_decision - $t_first) / $period) * $period}]
 set slicer_delay [expr {$t_decision - $decided_clock}]
 
-# TX START
-# The centre of the first compared bit meets the first data clock after the idle time.
+# TX RATE AND START
+# The TX runs a known step faster than the ring, and the centre of the first preamble bit reaches
+# the slicer a set fraction of a UI before a data clock, so the clock recovery must pull in.
+set ui_tx [expr {1.0 / (2.0 * $frequency * (1.0 + $tx_fast))}]
 set data_clock [expr {$period / 2.0}]
-set first_centre [expr {$clock_phase + $data_clock * ceil(($tx_idle + $preamble_bits * $ui_tx + $latency - $clock_phase) / $data_clock)}]
-set tx_start [expr {$first_centre - $preamble_bits * $ui_tx - $latency}]
+set first_clock [expr {$clock_phase + $data_clock * ceil(($tx_idle + $latency + $late_start_ui * $ui_tx - $clock_phase) / $data_clock)}]
+set preamble_centre [expr {$first_clock - $late_start_ui * $ui_tx}]
+set tx_start [expr {$preamble_centre - $latency}]
+set first_centre [expr {$preamble_centre + $preamble_bits * $ui_tx}]
+set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
 
 # LANE
 # The run ends once the last compared bit has been read at dout: a word period and the retiming
-# after it reached the slicer, plus the read delay. The flush bits behind it are still sent.
-set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
-set stop [expr {min($tx_start + $total_bits * $ui_tx + $latency, $last_centre + 12 * $ui_tx + $dout_delay_ps * 1e-12 + 1e-9)}]
+# after it reached the slicer, then the capture edge half a word period after a rising edge. The
+# flush bits behind it are still sent.
+set word_period [expr {4.0 * $period}]
+set capture_delay [expr {$word_period / 2.0}]
+set stop [expr {min($tx_start + $total_bits * $ui_tx + $latency, $last_centre + 12 * $ui_tx + $capture_delay + 1e-9)}]
 set text [deck_head "nitideye lane at $corner: PRBS7 through pads and channel"]
 append text [supplies]
-append text [tx_bench $prbs $ui_tx $tx_start]
+append text [tx_bench [list [list $tx_start $ui_tx $prbs 0]]]
 append text "* CODES\n"
-append text [code_sources band 5 $band]
-append text [code_sources fine 8 $fine]
-append text "vcdr cdr_src 0 dc {vdd}\nrcdr cdr_src cdr_en 1k\n"
+append text [code_sources band 5 $lock_band]
+append text [code_sources fine 8 $lock_fine]
+append text "vcdr cdr_src 0 dc [expr {$cdr_on ? {{vdd}} : 0}]\nrcdr cdr_src cdr_en 1k\n"
 append text "* SLICE\n"
 append text "xs pad_p pad_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8] [code_nets eout 8]"
 append text " clk_div4 iref vdd 0 rx_slice\n"
-append text "* RING SNAPSHOT\n$snapshot_ic\n"
+append text "* RING SNAPSHOT AND INTEGRATOR\n$snapshot_ic\n"
 set lane_wave [file join $work lane.txt]
 set dout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(dout$bit)"}]
+set eout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(eout$bit)"}]
 append text ".control
 set num_threads=1
 tran 10p $stop 0 20p
-let integrator = v(xs.xfe.int_p) - v(xs.xfe.int_n)
-meas tran offset_int find integrator at=0
 set wr_singlescale
 set wr_vecnames
-wrdata $lane_wave v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] i(vslice)
+wrdata $lane_wave v(pad_p) v(pad_n) v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] [join $eout_columns { }] i(vslice)
 .endc
 .end
 "
-set values [figures [run_spice lane $text]]
-need $values {offset_int} lane
+run_spice lane $text
 
 # MEASURES
 set from [expr {$first_centre - $ui_tx / 2.0}]
 set to [expr {$from + $compared_bits * $ui_tx}]
 set words [measure words --wave $lane_wave --clock v(clk_div4) --bits [join $dout_columns ,] \
-    --threshold [expr {$vdd / 2}] --delay_ps $dout_delay_ps --to_ps [expr {$stop * 1e12 - $dout_delay_ps}]]
+    --threshold $half --delay_ps [expr {$capture_delay * 1e12}] --to_ps [expr {($stop - $capture_delay) * 1e12}]]
 if {![regexp {bits\s*=\s*([01]+)} $words -> received]} {
     fail "no bits came out of dout"
 }
@@ -467,32 +822,59 @@ set eye [figures [measure eye --wave $lane_wave --pos v(xs.lim_p) --neg v(xs.lim
     --ui_ps [expr {$ui_tx * 1e12}] --from_ps [expr {$from * 1e12}] --to_ps [expr {$to * 1e12}]]]
 need $eye {eye_height_mv eye_width_ui eye_centre_ps} eye
 set energy [figures [measure energy --wave $lane_wave --current i(vslice) --vdd $vdd \
-    --from_ps [expr {$from * 1e12}] --to_ps [expr {$to * 1e12}] --bit_rate $bit_rate]]
+    --from_ps [expr {$from * 1e12}] --to_ps [expr {$to * 1e12}] --bit_rate [expr {1.0 / $ui_tx}]]]
 need $energy {power_mw energy_pj_per_bit} energy
-set phase [figures [measure phase --wave $lane_wave --clock v(xs.xsamp.ck0) --threshold [expr {$vdd / 2}] \
-    --from_ps [expr {$from * 1e12}] --eye_centre_ps [dict get $eye eye_centre_ps] --ui_ps [expr {$ui_tx * 1e12}]]]
-need $phase {start_phase_ui} phase
+
+proc phase_near {time} {
+    global lane_wave half eye ui_tx
+    set values [figures [measure phase_at --wave $lane_wave --clock v(xs.xsamp.ck0) --threshold $half \
+        --at_ps [expr {$time * 1e12}] --eye_centre_ps [dict get $eye eye_centre_ps] --ui_ps [expr {$ui_tx * 1e12}]]]
+    need $values {phase_ui} "phase at [expr {$time * 1e9}] ns"
+    return [dict get $values phase_ui]
+}
+set initial_phase [phase_near $preamble_centre]
+set end_phase [phase_near $last_centre]
+
+# Word timing at the slice's pins around the logic's capture edge, the falling edge of clk_div4.
+# The window keeps a word period clear of both ends, so every transition has a capture edge on
+# each side.
+set timing [figures [measure words_timing --wave $lane_wave --clock v(clk_div4) \
+    --bits [join [concat $dout_columns $eout_columns] ,] --threshold $half --edge falling \
+    --from_ps [expr {max($preamble_centre, $word_period) * 1e12}] --to_ps [expr {($stop - $word_period) * 1e12}]]]
+need $timing {word_setup_ns word_hold_ns word_transitions} "word timing"
+
+# Model against transistors on the same pattern, from the pad waveform
+set agreement [figures [tool $model_tool agreement --plant $plant_file --wave $lane_wave --pos v(pad_p) \
+    --neg v(pad_n) --ui_ps [expr {$ui_tx * 1e12}] --from_ps [expr {$from * 1e12}] --to_ps [expr {$to * 1e12}] \
+    --eye_mv [dict get $eye eye_height_mv]]]
+need $agreement {model_eye_height_mv eye_model_error_pct} "model agreement"
+cpu_mark measures
 
 # FIGURES
-set cpu [expr {[children_cpu] - $cpu_start}]
-puts "ring_band_code = $band"
-puts "ring_fine_code = $fine"
+model_figures
+puts "cdr_enabled = $cdr_on"
+puts "ring_band_code = $lock_band"
+puts "ring_fine_code = $lock_fine"
 puts [format "ring_freq_mhz = %.3f" [expr {$frequency / 1e6}]]
-puts [format "ring_fine_step_ppm = %.1f" [expr {$fine_gain / $frequency * 1e6}]]
 puts [format "tap_to_decision_ps = %.1f" [expr {($buffer_delay + $slicer_delay) * 1e12}]]
-puts [format "bump_to_slicer_ps = %.1f" [expr {$bump_to_slicer * 1e12}]]
-puts [format "offset_int_mv = %.3f" [expr {[dict get $values offset_int] * 1e3}]]
+puts [format "offset_int_mv = %.3f" [expr {($integrator_p - $integrator_n) * 1e3}]]
 puts "align_offset = [dict get $result align_offset]"
 puts "undecided_bits = [dict get $word_figures undecided_bits]"
 puts "bit_errors = [dict get $result bit_errors]"
 puts "bits_compared = [dict get $result bits_compared]"
 puts "eye_height_mv = [dict get $eye eye_height_mv]"
 puts "eye_width_ui = [dict get $eye eye_width_ui]"
-puts "start_phase_ui = [dict get $phase start_phase_ui]"
+puts "initial_phase_ui = $initial_phase"
+puts "end_phase_ui = $end_phase"
+puts "word_setup_ns = [dict get $timing word_setup_ns]"
+puts "word_hold_ns = [dict get $timing word_hold_ns]"
+puts "word_transitions = [dict get $timing word_transitions]"
+puts "model_eye_height_mv = [dict get $agreement model_eye_height_mv]"
+puts "eye_model_error_pct = [dict get $agreement eye_model_error_pct]"
 puts [format "eye_centre_ps = %.2f" [dict get $eye eye_centre_ps]]
 puts [format "eye_from_ps = %.2f" [expr {$from * 1e12}]]
 puts [format "eye_to_ps = %.2f" [expr {$to * 1e12}]]
 puts [format "ui_tx_ps = %.4f" [expr {$ui_tx * 1e12}]]
 puts "power_mw = [dict get $energy power_mw]"
 puts "energy_pj_per_bit = [dict get $energy energy_pj_per_bit]"
-puts [format "cpu_seconds = %.1f" $cpu]
+cpu_figures lane

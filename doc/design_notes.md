@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing the first lane, with its cause and the fix. Figures come
+Each entry is a failure met while designing the slice, with its cause and the fix. Figures come
 from schematic simulations unless an entry says otherwise.
 
 ## Channel
@@ -67,6 +67,26 @@ from schematic simulations unless an entry says otherwise.
   internal clock delay accept D 450 ps after its clock.
 - A string comparison in ngspice's control language never matched, so a bench ran every case
   with the detector disabled and printed a step of 0 %. Numeric case indices fixed it.
+- The ring had a stable dead state. With every stage at p equal to n, a 10 mV kick died out at
+  tt, ss and ff (`ring_kick.start_ns` printed its 100 ns limit at every corner). When a stage's
+  inputs are both low, its 6/0.15 main pfets are fully on and tie `out_p` to `out_n` through vtop
+  (the nfets do the same through vbot when both are high), and the latch, a sixth of the main
+  inverters, cannot split them. Three repairs were rejected on the way, each at tt, band 10:
+  - A 2/1 latch started in 21 to 23 ns but slowed the ring from 751.5 to 596.6 MHz, and a 3/1.5
+    latch gave 13 to 14 ns at 496.9 MHz.
+  - Separate starving devices for each half left the ring dead at 607.5 MHz.
+  - A self-timed pull-down on `out_n` did not start at ss 125 °C band 10 or at ff 125 °C band 31,
+    and it conducts at every crossing.
+  - A detector and held kick in each stage released the stages at different times, so the ring
+    kept kicking itself (235.7 MHz at tt, 125 °C).
+
+  The four stages now share one `start` net. Each stage pulls it low while both its outputs are
+  high, and a low `start` holds `out_n` low and `out_p` high in every stage until the ring runs.
+  `signoff sim signoff/nitideye.toml ring_kick` printed a start of 4.07 ns at tt, 4.81 ns at ss
+  and 3.60 ns at ff from the worst of three dead states. The ring is about 4 to 6 % slower at mid
+  code, and bench `ring` printed a worst fine margin of 8.22 % (ss, -40 °C, band 19).
+- A dead ring could not print its limit, because signoff stops a bench whose `meas` finds no
+  crossing. `benches/ring_kick.sp` counts crossings from the samples instead.
 - Open: in a timed run, early pulses carry about 30 % more charge than late ones (held votes match
   within 3 %). The expected effect in lock is a small static phase offset. The cause is not found.
 
@@ -96,6 +116,20 @@ from schematic simulations unless an entry says otherwise.
 - Three of the four word outputs of each stream are dynamic. They float for about 4.7 ns on
   about 10 fF, and coupling from the enable edges moves them by about ±0.1 V. They held through
   the bench at ss, 125 °C; leakage at ff was not run.
+
+- `benches/deser_hold.sp` holds every dynamic node of the deserialiser high and low for its
+  longest float and reads the words at the falling edge of clk_div4. At ff the held 0 on a slot
+  node rises to 0.314 V at 125 °C, which leaves 0.631 V of margin from vdd/2, and the held 1 sags
+  only to 1.849 V. The same bench found that at ss, -40 °C the slot-3 enable, a NOR3 with three
+  1.26 µm pfets in series into the eight word latches, ramps to only 1.51 V, so the word outputs
+  were left at about 0.62 V for a 1 and 32 word bits were read wrong. Neither lane corner is slow
+  and cold, so the lane never showed it.
+  We moved the six word-latch nfets, with their 5 fF route, to a new net wen3 driven from enb3 by
+  a 1.26/0.42 inverter, so en3 carries only the two slot-3 latches and the enb3 inverter and
+  reaches 1.84 V. A held 1 then still reached only 1.21 V through the two 0.84 µm pfets of each
+  word latch, so those twelve pfets are now 1.26 µm. The cell went from 100 to 102 transistors,
+  and `signoff sim signoff/nitideye.toml deser_hold --corner C --at temp=-40,125` printed no
+  word error and a held margin of at least 0.698 V (ff, 125 °C) at every corner and temperature.
 
 ## Lane script
 
@@ -127,3 +161,47 @@ from schematic simulations unless an entry says otherwise.
   an idle machine (`make lane CORNER=tt`), and 314 s and 340 s in two full `signoff run`s, where
   the three lanes and the other benches share the machine. The 300 s budget is therefore not met
   reliably. The ring search is about a quarter of the cost.
+
+## Characterisation and model
+
+- The settled calibration on the slice's loads first read the fine step 4 ns after it, and gave
+  +6.8 % from fine 128 to 192 at ss against +5.4 % on the light fixture. A period-by-period read
+  showed why: a fine step overshoots to 816 MHz and settles towards 775 MHz with a time constant
+  of about 8 ns, while a held vote settles within 4 ns. The fine step is now the last segment of
+  the run and is read 20 ns after it.
+- The long fixture runs of the fine table (12 ns, rises 6 to 9) ran out of interval at fine 0 at
+  ss, where the ring runs at 655 MHz, and the short band runs (6.5 ns) did the same at band 0 at
+  tt. They are now 16 ns (rises 6 to 10) and 10 ns (rises 2 to 5).
+- The limiter's DC sweep first covered ±0.8 V at the TX, which drove the limiter input only to
+  ±348 mV at ss while the PRBS in the transient reached ±442 mV. The curve was held at its ends,
+  the model's tops were cut at 710 mV, and the limiter fit left 24 mV rms. The sweep now covers
+  ±1.6 V.
+- The word timing measure refuses a transition without a capture edge on each side, and the
+  lane's window first ran to the end of the run. It now keeps a word period clear of both ends.
+- The first full lane bench on the characterised model cost 1142 CPU s at ff (`signoff sim
+  signoff/nitideye.toml lane --corner tt,ss,ff -j 3`), of which 480 s was the model's part,
+  against budgets of 900 s and 300 s. The ring's light fixture and the settled calibration cost
+  three times as much a simulated ns at ff as at tt (1.5 and 3.3 CPU s a ns on the fixture and
+  the slice's loads). We cut the band table from nine codes to five (0, 8, 16, 24, 31) with
+  quadratic interpolation on the frequency's logarithm, which stays within 0.2 % of the
+  nine-code table at ff, took the fine table at 128 and 192 only, moved the fine step out of the
+  calibration, and read three periods a window. The lane bench then cost 871 s at ff with the
+  calibration still reading four periods (`signoff sim signoff/nitideye.toml lane --corner tt,ff
+  -j 2`), 313 s of it the model's part; the CI run's figures are in `README.md`.
+
+## Clock recovery held off
+
+With `cdr_en` held low (`make lane-open`, which sets NITIDEYE_CDR=off for the lane script), the
+lane starts at the same phase and codes, and the clock walks away from the eye centre because
+the TX runs 0.1 % fast. Every corner ends outside the 0.1 UI of row `phase_end`, so the
+proportional path is what holds the phase in the signed-off lane.
+
+| corner | initial_phase_ui | end_phase_ui, cdr_en low | end_phase_ui, cdr_en high | run |
+|---|---|---|---|---|
+| tt | 0.148 | 0.194 | -0.018 | `NITIDEYE_CDR=off signoff sim signoff/nitideye.toml lane --corner tt,ff -j 2`, and the same without NITIDEYE_CDR |
+| ss | 0.145 | 0.302 | -0.046 | the same with `--corner tt,ss,ff -j 3` |
+| ff | 0.151 | 0.273 | 0.006 | as tt |
+
+The walk at tt is 0.046 UI over 158 bits, not the 0.158 UI that the 0.1 % gap predicts, so the
+ring in the whole slice ran about 0.07 % faster than in its snapshot on the sampler alone. Every
+lane with `cdr_en` low still compared 127 bits without error, because the eye is 0.97 UI wide.
