@@ -5,48 +5,93 @@ nitideye is a 1.5 Gb/s NRZ receiver slice for chiplets on an organic package. It
 package bump through a 100 Ω res_high_po termination, one CML CTLE stage and a resistor-loaded CML
 limiter into four StrongARM slicers, which sample data and edge at half rate. A four-stage ring at
 750 MHz, tuned by a band DAC, a fine DAC and the proportional current of an Alexander bang-bang
-phase detector, recovers the clock. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits at
-187.5 MHz to the logic. Continuous offset cancellation closes a loop around the amplifier chain: an
-RC network averages the limiter output into an integrator on cap_mim_m3_1, and a buffer and an
-injector feed the correction back into the CTLE loads.
+phase detector, recovers the clock. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits to
+the logic on clk_div4 (187.5 MHz), which captures them on its falling edge, gears them into 16-bit
+words at 93.75 MHz, closes the integral path of the clock recovery and brings the slice up from
+reset. Continuous offset cancellation closes a loop around the amplifier chain: an RC network
+averages the limiter output into an integrator on cap_mim_m3_1, and a buffer and an injector feed
+the correction back into the CTLE loads.
 
 ```
 bench TX 50 ohm/side, 800 mVppd, 100 ps edges
   -> pad 200 fF -> 25 mm route with bumps (channel/channel.spice) -> pad 200 fF
   -> termination -> ctle -> limiter -+-> strongarm x4 (ck0 D0, ck90 E0, ck180 D1, ck270 E1)
         ^ offset_injector            |      -> deserializer even, odd -> dout[7:0] eout[7:0] @ clk_div4
-        offset_buffer <- offset_integrator <-+
-  ring (4 x ring_stage) <- band_dac + fine_dac + bbpd -> clock_buffer x4 -> ck0..ck270 -> divider
+        offset_buffer <- offset_integrator <-+                                   |
+  ring (4 x ring_stage, shared start net) <- band_dac + fine_dac + bbpd          v
+        -> clock_buffer x4 -> ck0..ck270 -> divider        logic (rtl/): gearbox, cdr_integral,
+                                                           freq_acquire, sequencer, prbs7_checker,
+  band[4:0] fine[7:0] cdr_en  <------------------------   registers -> word[15:0] @ 93.75 MHz
 ```
+
+The logic is described, with its register map, in `doc/logic.md`, and the model's equations in
+`model/plant.md`.
 
 ## Results
 
-Every figure below comes from transistors (schematic netlists with junction areas and estimated
-wire loads, no extracted layout yet). The lane figures are from `make lane CORNER=tt`
-(`signoff sim signoff/nitideye.toml lane --corner tt`), which sends 184 bits of PRBS7 and compares
-127 of them. A run this short proves no low error rate. In the full `signoff run` of CI the same
-lane also closed at ss and ff with 0 errors in 127 bits, with an inner eye of 1280 mVppd and
-0.98 UI at ss and 938 mVppd and 1.0 UI at ff.
+Every transistor figure below comes from the schematic netlists (junction areas and estimated
+wire loads, no extracted layout yet), and every model figure from the C++ plant with the logic in
+Icarus. All of them are from one `signoff run signoff/nitideye.toml` on a clean clone (`.ci/run`,
+23 min 48 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
+no low error rate.
 
-| figure | value | limit | run |
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | schematic, bench `lane` |
+| inner eye at the slicer input | 1104 mVppd, 0.98 UI | 1282 mVppd, 0.97 UI | 938 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | schematic, `lane` |
+| sampling phase at the first preamble bit | 0.148 UI late | 0.147 UI late | 0.152 UI late | at least 0.12 UI late | schematic, `lane` |
+| sampling phase at the last compared bit | -0.018 UI | -0.046 UI | 0.006 UI | within 0.1 UI | schematic, `lane` |
+| least setup of dout and eout before the falling edge of clk_div4 | 2.67 ns | 2.68 ns | 2.66 ns | 1.0 ns | schematic, `lane` |
+| least hold of dout and eout after it | 1.80 ns | 1.74 ns | 1.86 ns | 1.0 ns | schematic, `lane` |
+| model eye height against the transistors | 0.39 % | 0.18 % | 0.73 % | 20 % | model and schematic, `lane` |
+| energy, whole slice supply | 7.69 pJ/bit (11.6 mW) | 7.26 pJ/bit | 8.20 pJ/bit | 28 pJ/bit at tt | schematic, `lane` |
+| lock from reset, worse of +300 and -300 ppm | 22.39 µs | 22.33 µs | 22.38 µs | 40 µs | model with the RTL, bench `model` |
+| codes held at lock (+300 ppm), band and fine | 12, 131 | 11, 126 | 12, 122 | | model with the RTL, `model` |
+| ring at those codes on the slice's loads | 750.55 MHz | 750.23 MHz | 747.90 MHz | | schematic, `lane` |
+| proportional step, held votes, with its sign | +0.546 % | +0.532 % | +0.584 % | | schematic, `model` |
+| ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
+| CPU of the `model` bench, one thread | 161.2 s | 151.3 s | 283.4 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 493.5 s | 465.1 s | 864.0 s | 900 s (plan) | `lane` |
+
+| figure | value | limit | source |
 |---|---|---|---|
-| bit errors at tt | 0 of 127 compared | 0 of at least 127 | `make lane CORNER=tt` |
-| inner eye at the slicer input, tt | 1104 mVppd, 0.98 UI | (160 mVppd, 0.5 UI at ss) | `make lane CORNER=tt` |
-| sampling phase at the first compared bit | -0.044 UI from the eye centre | within 0.1 UI | `make lane CORNER=tt` |
-| energy at tt, whole slice supply | 7.66 pJ/bit (11.5 mW) | 28 pJ/bit | `make lane CORNER=tt` |
-| ring codes found by the lane's own search, tt | band 11, fine 109, 750.17 MHz | | `make lane CORNER=tt` |
-| CPU time of the lane at tt, one thread | 273 s and 320 s in two runs alone; 314 s and 340 s in two full `signoff run`s, where every bench shares the machine | 300 s (not met reliably, on `signoff/pending`) | `make lane CORNER=tt`, `signoff run` |
-| differential return loss, 10 to 750 MHz | 31.3 dB (tt), 22.2 dB (ss), 22.6 dB (ff) | 12 dB | bench `rl`, `signoff run` |
-| residual offset after the loop settles | at most 0.48 mV over 10 mismatch samples, tt | 5 mV | bench `amp`, `signoff run` |
-| fine margin of the best ring band | at least 10.0 % (ss, -40 °C) over every corner at -40 and 125 °C | 3 % | bench `ring`, `signoff run` |
+| logic bench around the plant at tt | 10 cases, 0 failures | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
+| reset test | 0 unknown of 51 output bits | 0 unknown | RTL in Icarus, bench `reset` |
+| planted faults caught | 3 of 3 | every one | `signoff run`, faults |
+| differential return loss, 10 to 750 MHz | at least 22.2 dB (ss) | 12 dB | schematic, bench `rl` |
+| residual offset after the loop settles, 10 mismatch samples at tt | at most 0.48 mV | 5 mV | schematic, bench `amp` |
+| fine margin of the best ring band, -40 and 125 °C | at least 8.22 % (ss, -40 °C) | 3 % | schematic, bench `ring` |
+| deserialiser held levels, -40 and 125 °C | margin at least 0.698 V (ff, 125 °C), 0 word errors | 0.5 V, 0 errors (own rows) | schematic, bench `deser_hold` |
 
-From the block benches on the schematic at tt, ss and ff, the CTLE peaks 4.4 to 5.6 dB at
-750 MHz (`benches/amp_ac.sp`), and the offset loop crosses over between 13.8 and 38.1 kHz with at
-least 83.6° of phase margin (`benches/amp_loopgain.sp`, written up in `doc/offset_loop.md`). The
-channel model loses 5.0 dB at 750 MHz (`channel/fit.py`, `doc/channel_loss.png`). The eye at the
-slicer input at tt, from the `make lane CORNER=tt` run above, is in `doc/eye_tt.png`.
+The lane with `cdr_en` held low ends 0.19, 0.30 and 0.27 UI late at tt, ss and ff (`make
+lane-open`, in `doc/design_notes.md`), so the proportional path is what holds the phase. The
+eye at tt is in `doc/eye_tt.png` (`make eye CORNER=tt`) and the training trace at tt, band, fine
+code and phase against time, in `doc/train_tt.png` (`make train CORNER=tt`). The channel model
+loses 5.0 dB at 750 MHz (`channel/fit.py`, `doc/channel_loss.png`). The CTLE that the `model`
+bench fits from the front end's transient peaks 5.05, 5.66 and 4.31 dB at 750 MHz at tt, ss and
+ff, within 1.06, 1.50 and 0.74 mV rms of the transistors. The offset loop is written up in
+`doc/offset_loop.md` from decks that are not yet benches of the sign-off.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## How the lane is run
+
+The `model` and `lane` benches are one script, `scripts/lane.tcl`. At each corner it characterises
+the blocks on their schematic netlists: the front end's pulse response, CTLE and limiter from one
+transient and one DC sweep (`scripts/plant_fit.py`), the ring's band and fine tables on a light
+fixture of ring, clock buffers and slicers, and one settled run on the slice's own loads (both
+deserialisers, the divider and the bbpd) that calibrates the band table and measures the
+proportional step and its sign with held votes from bench sources. It writes the plant's
+parameter file and runs the logic from reset on the model at +300 and -300 ppm in Icarus under
+cocotb (`tb/lock.py`). `lock_time_us` is the worse of the two.
+
+The `lane` bench goes on to the transistor slice at the band and fine codes that the logic held at
+lock in its +300 ppm run, with the integrator started at the model's value. A settled snapshot of
+the ring at those codes sets the TX rate 0.1 % above twice the ring frequency, and the TX start
+puts the sampling 0.15 UI late at the first preamble bit, so the clock recovery must pull in. A
+dead proportional path then ends 0.3 UI late or more. The pattern is 184 bits of PRBS7 (32
+preamble, 127 compared, 25 flush), aligned on the last 16 preamble bits seen at dout. The same
+pad waveform goes through `AMI_GetWave` for the model's eye.
 
 ## Tools
 
@@ -54,18 +99,24 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, the list of rows and parts not met or not built yet.
 
-Besides `signoff`, the build uses ngspice 45, xschem, g++ (C++17), GNU make, Tcl 8.6, Python 3.11
-with a venv (scikit-rf, numpy, scipy, matplotlib from PyPI, pinned in `requirements.txt`) and the
-SKY130 kit (sky130A) in `$PDK_ROOT`.
+Besides `signoff`, the build uses ngspice 45, xschem, Icarus Verilog 13, Yosys with `read_slang`,
+g++ (C++17), GNU make, Tcl 8.6, Python 3.11 with a venv (scikit-rf, numpy, scipy, matplotlib and
+cocotb from PyPI, pinned in `requirements.txt`) and the SKY130 kit (sky130A) in `$PDK_ROOT`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make lane` | builds every netlist and binary, then runs the lane at `CORNER=tt` (or `ss`, `ff`) through `signoff sim` |
-| `make test` | the measurement library's tests, the channel check, and `signoff run` on each configuration in `signoff/` |
+| `make model CORNER=ss` | characterises the blocks at the corner and runs the logic on the model; prints `lock_time_us` |
+| `make lane CORNER=ss` | the model bench, then the transistor lane from the logic's codes; prints bits, eye, phases, word timing and the model's eye error |
+| `make lane-open CORNER=ss` | the lane with `cdr_en` held low, a bench control for the design notes |
+| `make eye CORNER=ss` | the lane, then `doc/eye_ss.png` |
+| `make train CORNER=ss` | the model bench, then `doc/train_ss.png` (band, fine code and phase against time) |
+| `make plant-case` | the model bench at tt, then `tests/cases/model/plant_tt.txt`, the logic bench's plant |
+| `make logic-bench`, `make reset-test`, `make rtl-check` | the cocotb logic bench, the Icarus reset test, Icarus and Yosys on the RTL |
+| `make test` | the unit tests (`test-model`, `test-fit`, `test-logic`), `rtl-check`, the channel check, and `signoff run` on each configuration in `signoff/` |
 
-Both install what they need on first use. `.ci/run` calls `make setup` and `make test`.
+Each installs what it needs on first use. `.ci/run` calls `make setup` and `make test`.
 
 ## Layout of the repository
 
@@ -75,8 +126,10 @@ Both install what they need on first use. `.ci/run` calls `make setup` and `make
 | `spice/` | hand-written levels above the leaves: amp_chain, ring, front_end, sampler, rx_slice |
 | `benches/` | ngspice benches of the blocks |
 | `channel/` | the channel fit (`fit.py`) and its generated ladder |
-| `model/` | the C++ library (measurement code so far) |
-| `scripts/` | the lane script and plots |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `tb/` | the cocotb bench around the plant, the lock runner and the reset test |
+| `model/` | the C++ library: measurements, the plant, its C interface and the AMI path |
+| `scripts/` | the lane script, the front-end fit and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review, design notes, offset loop analysis and plots |
+| `doc/` | design review, design notes, the logic, the offset loop analysis and plots |

@@ -178,6 +178,9 @@ from schematic simulations unless an entry says otherwise.
   ±1.6 V.
 - The word timing measure refuses a transition without a capture edge on each side, and the
   lane's window first ran to the end of the run. It now keeps a word period clear of both ends.
+- A snapshot run cut to 2.5 ns after the snapshot failed at tt and ff, because d0 can hold for a
+  few periods while its square wave beats with ck0, so no decision came in time. The decision
+  is now read from 25 ns on and referred to the ck0 edge before it.
 - The first full lane bench on the characterised model cost 1142 CPU s at ff (`signoff sim
   signoff/nitideye.toml lane --corner tt,ss,ff -j 3`), of which 480 s was the model's part,
   against budgets of 900 s and 300 s. The ring's light fixture and the settled calibration cost
