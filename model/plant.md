@@ -22,7 +22,7 @@ The slicer input between grid points is interpolated linearly.
 
 ## Phase and time
 
-The eye centre of bit k lies at t_k + c, where c is the time of the peak of p after the output pole, plus `limiter_delay_ps`. The static curve is left out of c because it only flattens the top of an isolated bit. `nitideye_plant_phase_ui` returns the phase of the next ck0 sample (the first data sample of the next word), (t - t_k - c) / T_d folded into [-0.5, 0.5). The first sample of the first word is placed at `start_phase_ui`, which can be set only before that word.
+The eye centre of bit k lies at t_k + c. We take c from the pulse as the slicer sees it, p after the output pole: a lone rising transition, the sum of p(t - jT) over j >= 0 less the sum of p(t + jT) over j >= 1, crosses 0 at its last rising crossing before the peak of p, and c is half a bit after that crossing, plus `limiter_delay_ps`. This is where the Alexander detector holds its data samples, so the phase reads about 0 in lock. The static curve is left out of c because it is odd and keeps the crossings where they are. `nitideye_plant_phase_ui` returns the phase of the next ck0 sample (the first data sample of the next word), (t - t_k - c) / T_d folded into [-0.5, 0.5). The first sample of the first word is placed at `start_phase_ui`, which can be set only before that word.
 
 Enough bits are sent before the first sample that the pulse history is whole and the pole has settled from its starting value. Plant time 0 is the first sample of the first word.
 
