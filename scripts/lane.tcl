@@ -524,11 +524,20 @@ $votes"
     return $text
 }
 
+# Delay from a ring tap crossing through the clock buffer to the slicer decision, from one tap
+# crossing, the ck0 rise after it and one decision of d0, with the ring's period
+proc tap_to_decision {t_tap t_clock t_decision period} {
+    set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
+    set decided_clock [expr {$t_clock + floor(($t_decision - $t_clock) / $period) * $period}]
+    return [expr {$buffer_delay + $t_decision - $decided_clock}]
+}
+
 # CALIBRATION ON THE SLICE'S LOADS
 # One settled run at the calibration band and fine 128: no vote, then held late votes, then held
 # early votes. Held levels stand for alternating data: late has each edge sample equal to the bit
 # after it (D0 1, E0 0, D1 0, E1 1), early equal to the bit before it (D0 1, E0 1, D1 0, E1 0).
-# A vote settles within 4 ns. The fine step is left to the light fixture, because a fine step
+# A held vote settles over about 4 ns, so each window opens 3 ns after the change and its three
+# periods end some 7 ns after it. The fine step is left to the light fixture, because a fine step
 # on these loads overshoots by about 5 % and settles over some 20 ns at ss, which would double
 # the run, while the light fixture's step from 128 to 192 agreed with the settled one within
 # 0.1 % there.
@@ -589,11 +598,8 @@ foreach {name from} $windows {
 }
 
 # Tap to decision, with the buffers loaded by the slicers
-set cal_period [expr {1.0 / $f_none}]
-set t_clock [dict get $values t_clock]
-set buffer_delay [expr {fmod($t_clock - [dict get $values t_tap] + 10.0 * $cal_period, $cal_period)}]
-set decided_clock [expr {$t_clock + floor(([dict get $values t_decision] - $t_clock) / $cal_period) * $cal_period}]
-set tap_to_decision [expr {$buffer_delay + [dict get $values t_decision] - $decided_clock}]
+set tap_delay [tap_to_decision [dict get $values t_tap] [dict get $values t_clock] \
+    [dict get $values t_decision] [expr {1.0 / $f_none}]]
 set vote_late_pct [expr {100.0 * ($f_late / $f_none - 1.0)}]
 set vote_early_pct [expr {100.0 * ($f_early / $f_none - 1.0)}]
 set vote_step_pct [expr {($vote_late_pct - $vote_early_pct) / 2.0}]
@@ -620,7 +626,7 @@ puts $handle "# Written by scripts/lane.tcl at corner $corner from the slice's s
 puts $handle "corner = $corner"
 puts $handle [format "bit_time_ps = %.4f" [expr {$ui * 1e12}]]
 puts -nonewline $handle $fragment
-puts $handle [format "tap_to_decision_ps = %.2f" [expr {$tap_to_decision * 1e12}]]
+puts $handle [format "tap_to_decision_ps = %.2f" [expr {$tap_delay * 1e12}]]
 puts $handle [format "bump_to_slicer_ps = %.2f" [expr {$bump_to_slicer * 1e12}]]
 puts $handle "ring_band_mhz = [join [lmap frequency $ring_table {format %.4f [expr {$frequency / 1e6}]}] { }]"
 puts $handle "ring_fine_codes = [join $fine_codes { }]"
@@ -753,14 +759,9 @@ append snapshot_ic " v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n
 # so its first data clock comes where this run's came after the snapshot time. The decision is
 # read from 25 ns on, because d0 can hold for a few periods when its square wave beats with ck0.
 set period [expr {1.0 / $frequency}]
-set t_clock [dict get $values t_clock]
-set t_tap [dict get $values t_tap]
-set t_decision [dict get $values t_decision]
-set clock_phase [expr {$t_clock - $snap_time}]
-set buffer_delay [expr {fmod($t_clock - $t_tap + 10.0 * $period, $period)}]
-set t_first [dict get $values t_first]
-set decided_clock [expr {$t_first + floor(($t_decision - $t_first) / $period) * $period}]
-set slicer_delay [expr {$t_decision - $decided_clock}]
+set clock_phase [expr {[dict get $values t_clock] - $snap_time}]
+set lane_tap_delay [tap_to_decision [dict get $values t_tap] [dict get $values t_clock] \
+    [dict get $values t_decision] $period]
 
 # TX RATE AND START
 # The TX runs a known step faster than the ring, and the centre of the first preamble bit reaches
@@ -856,7 +857,7 @@ puts "cdr_enabled = $cdr_on"
 puts "ring_band_code = $lock_band"
 puts "ring_fine_code = $lock_fine"
 puts [format "ring_freq_mhz = %.3f" [expr {$frequency / 1e6}]]
-puts [format "tap_to_decision_ps = %.1f" [expr {($buffer_delay + $slicer_delay) * 1e12}]]
+puts [format "tap_to_decision_ps = %.1f" [expr {$lane_tap_delay * 1e12}]]
 puts [format "offset_int_mv = %.3f" [expr {($integrator_p - $integrator_n) * 1e3}]]
 puts "align_offset = [dict get $result align_offset]"
 puts "undecided_bits = [dict get $word_figures undecided_bits]"
