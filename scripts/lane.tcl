@@ -78,12 +78,10 @@ proc children_cpu {} {
 }
 
 set cpu_start [children_cpu]
+set cpu_last $cpu_start
 set cpu_steps {}
 proc cpu_mark {name} {
-    global cpu_last cpu_start cpu_steps
-    if {![info exists cpu_last]} {
-        set cpu_last $cpu_start
-    }
+    global cpu_last cpu_steps
     set now [children_cpu]
     lappend cpu_steps $name [expr {$now - $cpu_last}]
     set cpu_last $now
@@ -367,23 +365,36 @@ cpu_mark fit
 # lane's loads removes; the relative table is what this fixture is for. Every run uses the lane's
 # own largest step (20 ps), because the simulated ring frequency moves by about 0.1 % between
 # 10 and 20 ps steps.
-proc clock_fixture {control} {
-    global vdd
-    set text [deck_head "nitideye ring table on the light fixture"]
-    append text [supplies]
-    append text [code_sources band 5 0]
-    append text [code_sources fine 8 128]
+# Supplies, codes, the bias block and the square waves at the slicer inputs, which every ring
+# fixture shares
+proc fixture_supplies {band fine} {
+    set text [supplies]
+    append text [code_sources band 5 $band]
+    append text [code_sources fine 8 $fine]
     append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
     append text [bias_loads {ctle lim int buf inj}]
     append text [slicer_drive]
-    append text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
+    return $text
+}
+
+# Ring, clock buffers and slicers, on nets named as in the sampler
+proc clock_path {} {
+    set text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
     append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
     foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
         append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
     }
     foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
-        append text "xslicer_$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
+        append text "xs$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
     }
+    return $text
+}
+
+proc clock_fixture {control} {
+    global vdd
+    set text [deck_head "nitideye ring table on the light fixture"]
+    append text [fixture_supplies 0 128]
+    append text [clock_path]
     append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
     append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
     return $text
@@ -493,33 +504,18 @@ for {set i 1} {$i < [llength $fine_ratio]} {incr i} {
 # Ring, clock buffers, slicers, both deserialisers, the divider and the bbpd, as in the sampler.
 # With `votes` the bbpd inputs come from bench sources instead of the slicers.
 proc loaded_ring {band fine enable votes} {
-    global vdd
-    set text [supplies]
-    append text [code_sources band 5 $band]
-    append text [code_sources fine 8 $fine]
-    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
-    append text [bias_loads {ctle lim int buf inj}]
-    append text [slicer_drive]
+    set text [fixture_supplies $band $fine]
+    append text "ven en_src 0 dc [expr {$enable ? {{vdd}} : 0}]\nren en_src cdr_en 1k\n"
     if {$votes eq ""} {
-        append text "ven en_src 0 dc [expr {$enable ? {{vdd}} : 0}]\nren en_src cdr_en 1k\n"
         append text "xsamp lim_p lim_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8]"
         append text " [code_nets eout 8] clk_div4 ib_dac vdd 0 sampler\n"
         return $text
     }
-    append text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
-    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
-    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
-        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
-    }
-    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
-        append text "xs$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
-    }
+    append text [clock_path]
     append text "xdiv ck0 clk_div2 clk_div4 vdd 0 divider
 xdeven d0 e0 ck0 clk_div2 clk_div4 dout6 dout4 dout2 dout0 eout6 eout4 eout2 eout0 vdd 0 deserializer
 xdodd d1 e1 ck180 clk_div2 clk_div4 dout7 dout5 dout3 dout1 eout7 eout5 eout3 eout1 vdd 0 deserializer
 xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vdd 0 bbpd
-ven en_src 0 dc [expr {$enable ? {{vdd}} : 0}]
-ren en_src cdr_en 1k
 $votes"
     return $text
 }
@@ -678,7 +674,7 @@ proc model_figures {} {
     puts [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
 }
 
-proc cpu_figures {prefix} {
+proc cpu_figures {} {
     global cpu_steps cpu_start
     foreach {name seconds} $cpu_steps {
         puts [format "cpu_%s_seconds = %.1f" $name $seconds]
@@ -688,7 +684,7 @@ proc cpu_figures {prefix} {
 
 if {$mode eq "model"} {
     model_figures
-    cpu_figures model
+    cpu_figures
     exit 0
 }
 
@@ -878,4 +874,4 @@ puts [format "eye_to_ps = %.2f" [expr {$to * 1e12}]]
 puts [format "ui_tx_ps = %.4f" [expr {$ui_tx * 1e12}]]
 puts "power_mw = [dict get $energy power_mw]"
 puts "energy_pj_per_bit = [dict get $energy energy_pj_per_bit]"
-cpu_figures lane
+cpu_figures
