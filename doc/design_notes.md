@@ -71,7 +71,8 @@ from schematic simulations unless an entry says otherwise.
   tt, ss and ff (`ring_kick.start_ns` printed its 100 ns limit at every corner). When a stage's
   inputs are both low, its 6/0.15 main pfets are fully on and tie `out_p` to `out_n` through vtop
   (the nfets do the same through vbot when both are high), and the latch, a sixth of the main
-  inverters, cannot split them. Three repairs were rejected on the way, each at tt, band 10:
+  inverters, cannot split them. Four repairs were rejected on the way, each at tt, band 10, in
+  plain ngspice runs on the kit's models rather than through signoff:
   - A 2/1 latch started in 21 to 23 ns but slowed the ring from 751.5 to 596.6 MHz, and a 3/1.5
     latch gave 13 to 14 ns at 496.9 MHz.
   - Separate starving devices for each half left the ring dead at 607.5 MHz.
@@ -121,7 +122,8 @@ from schematic simulations unless an entry says otherwise.
   longest float and reads the words at the falling edge of clk_div4. At ff the held 0 on a slot
   node rises to 0.314 V at 125 °C, which leaves 0.631 V of margin from vdd/2, and the held 1 sags
   only to 1.849 V. The same bench found that at ss, -40 °C the slot-3 enable, a NOR3 with three
-  1.26 µm pfets in series into the eight word latches, ramps to only 1.51 V, so the word outputs
+  1.26 µm pfets in series into the eight word latches, ramps to only 1.51 V (node voltages read
+  from the bench's waveforms), so the word outputs
   were left at about 0.62 V for a 1 and 32 word bits were read wrong. Neither lane corner is slow
   and cold, so the lane never showed it.
   We moved the six word-latch nfets, with their 5 fF route, to a new net wen3 driven from enb3 by
@@ -165,8 +167,9 @@ from schematic simulations unless an entry says otherwise.
 ## Characterisation and model
 
 - The settled calibration on the slice's loads first read the fine step 4 ns after it, and gave
-  +6.8 % from fine 128 to 192 at ss against +5.4 % on the light fixture. A period-by-period read
-  showed why: a fine step overshoots to 816 MHz and settles towards 775 MHz with a time constant
+  +6.8 % from fine 128 to 192 at ss against +5.4 % on the light fixture (the lane script run by
+  hand with signoff's ss header and netlist, not through signoff). A period-by-period read of the
+  same deck in plain ngspice showed why: a fine step overshoots to 816 MHz and settles towards 775 MHz with a time constant
   of about 8 ns, while a held vote settles within 4 ns. The fine step is now the last segment of
   the run and is read 20 ns after it.
 - The long fixture runs of the fine table (12 ns, rises 6 to 9) ran out of interval at fine 0 at
