@@ -32,7 +32,7 @@ The logic is described, with its register map, in `doc/logic.md`, and the model'
 Every transistor figure below comes from the schematic netlists (junction areas and estimated
 wire loads, no extracted layout yet), and every model figure from the C++ plant with the logic in
 Icarus. All of them are from one `signoff run signoff/nitideye.toml` on a clean clone (`.ci/run`,
-23 min 8 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
+18 min 33 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate.
 
 | figure | tt | ss | ff | limit | source |
@@ -50,8 +50,8 @@ no low error rate.
 | ring at those codes on the slice's loads | 750.55 MHz | 750.23 MHz | 747.90 MHz | | schematic, `lane` |
 | proportional step, held votes, with its sign | +0.546 % | +0.532 % | +0.584 % | | schematic, `model` |
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
-| CPU of the `model` bench, one thread | 184.6 s | 165.1 s | 285.2 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 500.9 s | 461.7 s | 860.1 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 165.9 s | 145.2 s | 260.9 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 445.4 s | 448.4 s | 667.9 s | 900 s (plan) | `lane` |
 
 | figure | value | limit | source |
 |---|---|---|---|
