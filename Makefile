@@ -40,6 +40,8 @@ include model/build.mk
 include rtl/build.mk
 include tb/build.mk
 include scripts/fit.mk
+include layout/build.mk
+include scripts/mismatch.mk
 
 measure: build/bin/nitideye_measure
 
@@ -87,11 +89,12 @@ train: model
 	  --title "lock from reset at +300 ppm, logic on the model at $(CORNER), make train CORNER=$(CORNER)"
 
 # TESTS
-test: netlists measure plant-lib model-front-end test-model test-fit test-logic rtl-check check-channel
+test: netlists build/layout/amp_chain.gds build/lvs/amp_chain.spice measure plant-lib model-front-end test-model test-fit test-logic test-mismatch rtl-check check-channel
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf build/xschem build/obj build/bin build/lib build/signoff build/channel build/rtl build/logic
+	rm -rf build/xschem build/obj build/bin build/lib build/signoff build/channel build/rtl build/logic \
+	  build/layout build/lvs build/extracted build/layout.log build/tests

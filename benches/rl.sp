@@ -18,15 +18,21 @@ Cpad_n pad_n vss 200f
 * TERMINATION
 Xterm pad_p pad_n vdd vss termination
 
-* CTLE
-Ictle vdd ctle_bias 20u
-Rctle ctle_bias vss 1meg
-Xctle pad_p pad_n ctle_p ctle_n ctle_bias vdd vss ctle
+* AMPLIFIER CHAIN
+* The whole chain loads the pad, so the ctle sees its real limiter, injector and wiring.
+Ictle vdd bias_ctle 20u
+Rctle bias_ctle vss 1meg
+Ilim vdd bias_lim 20u
+Rlim bias_lim vss 1meg
+Iinj vdd bias_inj 20u
+Rinj bias_inj vss 1meg
+Vctl ctl 0 {0.6*vdd}
+Xchain pad_p pad_n out_p out_n ctl ctl bias_ctle bias_lim bias_inj vdd vss amp_chain
+.include $ROOT/spice/amp_chain.spice
 
-* LIMITER INPUT ESTIMATE
-* Limiter pair gate (40 um / 0.15 um) with Miller overlap, about 65 fF, plus 15 fF of injector drain and wiring.
-Clim_p ctle_p vss 80f
-Clim_n ctle_n vss 80f
+* SLICER INPUTS
+Cslicer_p out_p vss 80f
+Cslicer_n out_n vss 80f
 
 * MEASURES
 .control

@@ -57,9 +57,17 @@ foreach path [list $header $netlist $measure_tool $model_tool $python \
         fail "missing $path"
     }
 }
+# A level that the sign-off netlist already defines (the drawn amp_chain) is not included again.
+set handle [open $netlist]
+set netlist_text [read $handle]
+close $handle
 set levels {}
 foreach level {spice/amp_chain.spice spice/ring.spice spice/front_end.spice spice/sampler.spice
                spice/rx_slice.spice channel/channel.spice} {
+    set cell [file rootname [file tail $level]]
+    if {[regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist_text]} {
+        continue
+    }
     set path [file join $root $level]
     if {![file exists $path]} {
         fail "missing $path"
