@@ -25,7 +25,7 @@ yet, it says so, and the item stands in ``signoff/pending``.
        each, and integrator DC gain of 100 or more, so that T_DC is at least 20. The residual
        V_os,int / A_chain + V_os,raw / (1 + T_DC) is then under 2.6 mV.
      - Row ``offset_residual``: bench ``amp`` (``benches/amp_offset.sp``) over 10 mismatch
-       samples, which also prints A_chain. T_DC is printed by ``benches/amp_loopgain.sp``.
+       samples, which also prints A_chain. T_DC is printed by the bench ``loop``.
    * - 2
      - With PRBS7 present the limiter saturates, so the averaging loop corrects the duty cycle
        of the limited output, not its threshold. A 10 mV integrator offset moves each edge by
@@ -77,8 +77,9 @@ yet, it says so, and the item stands in ``signoff/pending``.
      - The phase margin is computed from the open-loop gain at crossover at each corner, and
        both averaging poles sit at four or more times the crossover of the highest-gain corner
        (about 62 degrees).
-     - ``doc/offset_loop.md`` from the amplifier benches at each corner (schematic). The model
-       bench that prints it at every corner is not built yet.
+     - Row ``offset_phase_margin`` (bench ``loop``, extracted chain, every corner), which also
+       prints the Routh-Hurwitz ratios and the first averaging pole over the crossover;
+       ``doc/offset_loop.md``.
    * - 8
      - Ring band margin at ss, 125 C. A current-starved stage has a fixed delay part, so with
        fixed DAC currents the fine range and band step shrink at ss and leave 2.2 % against the
@@ -158,25 +159,32 @@ no limit was eased.
    * - L5
      - The offset injector covers only about 3 sigma of the raw chain offset at ff.
      - high
-     - Comes with the repair of the amplifier chain before its layout.
-     - Not built yet (``amp_chain_layout`` in ``signoff/pending``).
+     - The raw offset was cut instead (L6). Over 60 samples on the repaired schematic the raw
+       sigma is 5.96 mV at ff and 6.47 mV at ss, so the unchanged injector range of 41.1 mV at
+       ff and 60.5 mV at ss covers 6.9 and 9.3 sigma.
+     - Row ``offset_residual`` (bench ``amp``, 10 samples, extracted chain); ``make mismatch``
+       (60 samples at ss and ff) records its table in ``doc/mismatch.md``.
    * - L6
      - The CTLE and limiter loads are short res_high_po of widths that Magic cannot draw, and
        head mismatch sets most of the raw offset.
      - medium
-     - Comes with the repair of the amplifier chain before its layout.
-     - Not built yet (``amp_chain_layout``).
+     - Every chain resistor is a set of res_high_po segments at the kit's 1.41 um width, with
+       bodies 3.2 to 5.3 times longer than wide, and each value within 1 % of the old one. The
+       loads are interdigitated with end dummies in the drawn chain.
+     - Row ``offset_residual``; DRC and LVS of the drawn chain and its row ``ctle_peaking`` at
+       every corner (``signoff/amp_chain.toml``).
    * - L7
      - The offset loop's figures were simulated without the kit's ngspice mode, and the AC and
        loop-gain decks are in no bench.
      - medium
-     - The decks become the bench ``loop`` with the amplifier chain's repair.
-     - Rows ``offset_corner`` and ``offset_phase_margin``, on ``signoff/pending`` until then.
+     - The decks are one bench, ``loop``, of the sign-off configuration, on the extracted
+       chain. ``doc/offset_loop.md`` quotes its printed figures.
+     - Rows ``offset_corner`` and ``offset_phase_margin`` at every corner.
    * - L8
      - The raw slicer offset is never measured.
      - low
-     - Measured in the amplifier mismatch run with the amplifier chain's repair.
-     - Stretch row ``slicer_offset``, not measured yet.
+     - The amplifier mismatch run also finds each sample's StrongARM offset.
+     - Stretch row ``slicer_offset`` (bench ``amp``); ``doc/mismatch.md``.
    * - L9
      - The deserialiser's word outputs 0 to 2 are dynamic, and at ff and 125 C leakage sags the
        held levels. Neither lane corner is both fast and hot.

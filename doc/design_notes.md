@@ -46,6 +46,56 @@ from schematic simulations unless an entry says otherwise.
   difference, as the lane's TX is held at its common mode before the first bit.
 - Power read from device currents (`@m...[id]`) would break once amp_chain is extracted, because
   devices are renumbered. `benches/amp_power.sp` reads each leaf from its own supply instead.
+- The short W 2 µm loads carried about half their resistance in the poly heads, and head
+  mismatch set most of the raw chain offset (σ 14.0 mV at ff and 17.5 mV at ss over 60 samples,
+  against an injector range of ±41.7 mV at ff, 3.0 σ). Every chain resistor is now a set of
+  res_high_po segments at the kit's 1.41 µm width, with bodies 3.2 to 5.3 times longer than wide
+  and each value within 1 % of the old one. The raw σ fell to 5.96 mV at ff and 6.47 mV at ss, so
+  the injector covers 6.9 σ and 9.3 σ (`signoff sim signoff/nitideye.toml amp --corner ss,ff
+  --samples 60` on the schematic). Transistors now set the raw offset: with resistor mismatch off
+  σ is still 5.50 mV at ff.
+- The first repair gave each load one instance with `mult=4`, and the chain lost 22 dB of gain
+  with its CTLE output common mode at 0.5 V at tt. The kit's fixed-width resistor passes `mult`
+  only into its mismatch term and calls the scalable resistor without `m`, and ngspice then
+  drops the multiplier two subcircuit levels down, so a 330 Ω load simulated as one 1.32 kΩ
+  segment. Each segment is now its own instance.
+- In the first redraw of the limiter the shared load node touched only vector instances, so
+  xschem made it a bus and wrapped the 16 common-load segments onto four nets. The split loads
+  are drawn segment by segment. xschem also orders a subcircuit's pins as the pin symbols lie in
+  the file, which once put vdd first. A netlist comparison against the size-only schematics
+  (devices, sizes, nets and the `.subckt` line) caught both.
+
+- The first `loop` bench was voided at ff. Its DC sweep of the input offset started saturated at
+  -0.4 V and overflowed in gmin stepping ("out of range for ^" in the buffer). Each side is now
+  swept out from zero.
+- The same sweep then read an injector range of 12 mV at tt. Under the kit's ngspice mode every
+  point of the sweep falls back to gmin stepping, and a few land on solutions with a node far
+  outside the rails (ctl_p at 159 V). The bench drops such points and any whose residual exceeds
+  the applied offset, interpolates across them, and prints their count as
+  `range_points_rejected` (2 or 3 a corner, none next to the 1 mV crossing).
+- Each sample of the extracted chain first took about 95 s in the `amp` bench, against about 10 s
+  on the schematic, because Magic extracts every finger as its own device (273 transistors for
+  the schematic's 14). `scripts/merge_extracted.tcl` merges fingers that share their nets and
+  size into one device with `mult` and drops shorted dummies, which signoff accepts as the
+  project's extraction (53 devices and 11 ports match). Loop and amp at three corners with 10
+  samples then ran in 106 s on 8 cores.
+
+## Amplifier chain layout
+
+- The first LVS of the drawn chain found 20 nets in the layout against 19 in the schematic, with
+  the MIM top plate alone. Its metal2 lead stopped 0.25 µm short of the via2 and via3 landing.
+  The lead now covers the landing.
+- Magic's full rules gave 15 met3.6 (minimum area) markers on the channel columns of nets that
+  have a single track, which were 0.5 µm by 0.4 µm. Every column is now at least 1.2 µm long.
+- The layout script stopped with "the tracks of source_n and source_p meet", then with "ctle_p
+  and tail meet", from its own check of where the two stacks' tracks enter the channel. The
+  columns are now ordered left-only nets, shared nets, then right-only nets.
+- The extracted chain peaked 6.04 dB at 750 MHz at ss against the 6 dB top of the CTLE's target,
+  as did the repaired schematic with its wire estimates (6.04 dB). The repair moved more of each
+  resistor into its body, which follows the resistor corner more than the heads. Cs went from
+  26 µm to 25 µm square (1.37 to 1.27 pF), and the extracted chain peaks 4.46 to 5.88 dB over the
+  corners (`signoff run signoff/amp_chain.toml`). The smaller Cs moved the limiter rows down, so
+  they start 1 µm higher to keep the limiter's gate tracks clear of the ctle pair's.
 
 ## Ring, DACs and phase detector
 
@@ -132,6 +182,17 @@ from schematic simulations unless an entry says otherwise.
   word latch, so those twelve pfets are now 1.26 µm. The cell went from 100 to 102 transistors,
   and `signoff sim signoff/nitideye.toml deser_hold --corner C --at temp=-40,125` printed no
   word error and a held margin of at least 0.698 V (ff, 125 °C) at every corner and temperature.
+
+- The StrongARM's threshold follows its last decision. In the `amp` bench the thresholds after a
+  low and after a high decision lie 7.0 to 8.2 mV apart at tt, 1.6 to 2.0 mV at ss and 16.4 to
+  18.0 mV at ff (`slicer_hysteresis_mv`). Runs on a copy with the output stage and keepers
+  removed lost the effect, so the held outputs couple back onto the regeneration nodes. The bench
+  searches from both sides and reports the centre. Buffering the regeneration nodes before the
+  output stage is left for the drawn slicers.
+- The raw slicer offset has a sigma of 14.2 mV at ss and 18.1 mV at ff over 60 samples (`make
+  mismatch`), about twice the estimate for the 3 µm by 0.15 µm input pair alone, with a worst
+  sample at -48.4 mV. It lies outside the offset loop. The eye at the slicer input is 943 mVppd
+  or more at every corner, so it does not threaten the lane, but the cause was not diagnosed.
 
 ## Lane script
 
