@@ -89,7 +89,15 @@ train: model
 	  --title "lock from reset at +300 ppm, logic on the model at $(CORNER), make train CORNER=$(CORNER)"
 
 # TESTS
-test: netlists build/layout/amp_chain.gds build/lvs/amp_chain.spice measure plant-lib model-front-end test-model test-fit test-logic test-mismatch rtl-check check-channel
+# The builds and unit tests do not depend on one another, so they run in parallel ahead of the
+# sign-off runs, which use every core themselves.
+TEST_JOBS ?= 8
+TEST_PARTS := netlists build/layout/amp_chain.gds build/lvs/amp_chain.spice \
+              build/extracted/amp_chain_merged.spice measure plant-lib model-front-end \
+              test-model test-fit test-logic test-mismatch test-merge rtl-check check-channel
+
+test:
+	$(MAKE) --no-print-directory -j $(TEST_JOBS) $(TEST_PARTS)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

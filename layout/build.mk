@@ -37,9 +37,7 @@ build/extracted/amp_chain_merged.spice: build/extracted/amp_chain.spice scripts/
 	tclsh scripts/merge_extracted.tcl $< $@
 
 # The benches simulate the merged netlist, which signoff takes as it is, so it is rebuilt first.
-model lane lane-open test: build/extracted/amp_chain_merged.spice
+model lane lane-open: build/extracted/amp_chain_merged.spice
 
 test-merge:
 	tclsh tests/extracted/test_merge.tcl build/tests/extracted
-
-test: test-merge
