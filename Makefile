@@ -82,7 +82,7 @@ MODEL_RUN := build/signoff/nitideye.sim.model/spec/model/$(CORNER)
 
 eye: lane
 	$(PY) scripts/plot_eye.py --run $(LANE_RUN) --out doc/eye_$(CORNER).png \
-	  --title "slicer input at $(CORNER), transistor lane (schematic), make eye CORNER=$(CORNER)"
+	  --title "slicer input at $(CORNER), lane with the extracted chain, make eye CORNER=$(CORNER)"
 
 train: model
 	$(PY) scripts/plot_train.py --trace $(MODEL_RUN)/lock_300/trace.csv --out doc/train_$(CORNER).png \

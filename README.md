@@ -29,55 +29,76 @@ The logic is described, with its register map, in `doc/logic.md`, and the model'
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists (junction areas and estimated
-wire loads, no extracted layout yet), and every model figure from the C++ plant with the logic in
-Icarus. All of them are from one `signoff run signoff/nitideye.toml` on a clean clone (`.ci/run`,
-18 min 33 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
+The amplifier chain (ctle, limiter and offset injector) is drawn in Magic (`layout/amp_chain.tcl`,
+`doc/amp_chain_layout.png`). Every bench and the lane simulate its extracted netlist, capacitance
+only, with Magic's parallel fingers merged into counted devices. The other blocks are schematic
+netlists with junction areas and estimated wire loads, and every model figure comes from the C++
+plant with the logic in Icarus. All figures below are from one `.ci/run` on a clean clone with an
+empty HOME, which runs `signoff run` on `signoff/amp_chain.toml` and `signoff/nitideye.toml`
+(25 min 14 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | schematic, bench `lane` |
-| inner eye at the slicer input | 1104 mVppd, 0.98 UI | 1282 mVppd, 0.97 UI | 938 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | schematic, `lane` |
-| sampling phase at the first preamble bit | 0.148 UI late | 0.147 UI late | 0.152 UI late | at least 0.12 UI late | schematic, `lane` |
-| sampling phase at the last compared bit | -0.018 UI | -0.046 UI | 0.006 UI | within 0.1 UI | schematic, `lane` |
-| least setup of dout and eout before the falling edge of clk_div4 | 2.67 ns | 2.68 ns | 2.66 ns | 1.0 ns | schematic, `lane` |
-| least hold of dout and eout after it | 1.80 ns | 1.74 ns | 1.86 ns | 1.0 ns | schematic, `lane` |
-| model eye height against the transistors | 0.39 % | 0.18 % | 0.73 % | 20 % | model and schematic, `lane` |
-| energy, whole slice supply | 7.69 pJ/bit (11.6 mW) | 7.26 pJ/bit | 8.20 pJ/bit | 28 pJ/bit at tt | schematic, `lane` |
+| bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | extracted chain, bench `lane` |
+| inner eye at the slicer input | 1112 mVppd, 0.98 UI | 1311 mVppd, 0.97 UI | 943 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain, `lane` |
+| sampling phase at the first preamble bit | 0.141 UI late | 0.144 UI late | 0.153 UI late | at least 0.12 UI late | extracted chain, `lane` |
+| sampling phase at the last compared bit | -0.011 UI | -0.040 UI | -0.004 UI | within 0.1 UI | extracted chain, `lane` |
+| least setup of dout and eout before the falling edge of clk_div4 | 2.67 ns | 2.68 ns | 2.66 ns | 1.0 ns | extracted chain, `lane` |
+| least hold of dout and eout after it | 1.80 ns | 1.74 ns | 1.86 ns | 1.0 ns | extracted chain, `lane` |
+| model eye height against the transistors | 0.29 % | 0.52 % | 0.40 % | 20 % | model and extracted chain, `lane` |
+| energy, whole slice supply | 7.69 pJ/bit (11.6 mW) | 7.23 pJ/bit | 8.25 pJ/bit | 28 pJ/bit at tt | extracted chain, `lane` |
 | lock from reset, worse of +300 and -300 ppm | 22.39 µs | 22.33 µs | 22.38 µs | 40 µs | model with the RTL, bench `model` |
-| codes held at lock (+300 ppm), band and fine | 12, 131 | 11, 126 | 12, 122 | | model with the RTL, `model` |
-| ring at those codes on the slice's loads | 750.55 MHz | 750.23 MHz | 747.90 MHz | | schematic, `lane` |
+| codes held at lock (+300 ppm), band and fine | 12, 132 | 11, 126 | 12, 122 | | model with the RTL, `model` |
+| ring at those codes on the slice's loads | 751.05 MHz | 750.23 MHz | 747.90 MHz | | schematic, `lane` |
 | proportional step, held votes, with its sign | +0.546 % | +0.532 % | +0.584 % | | schematic, `model` |
+| closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
+| phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
+| CTLE peaking at 750 MHz against DC | 5.20 dB | 5.88 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
-| CPU of the `model` bench, one thread | 165.9 s | 145.2 s | 260.9 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 445.4 s | 448.4 s | 667.9 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 195.6 s | 188.5 s | 329.9 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 588.3 s | 545.5 s | 977.5 s | 900 s (plan) | `lane` |
 
 | figure | value | limit | source |
 |---|---|---|---|
+| DRC of the drawn chain, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | layout, `signoff/amp_chain.toml` |
+| LVS of the drawn chain | match, 11 ports | match | layout, `signoff/amp_chain.toml` |
+| area of the drawn chain | 10,171 µm² (113.6 µm by 89.6 µm) | | layout |
 | logic bench around the plant at tt | 10 cases, 0 failures | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
 | reset test | 0 unknown of 51 output bits | 0 unknown | RTL in Icarus, bench `reset` |
-| planted faults caught | 3 of 3 | every one | `signoff run`, faults |
-| differential return loss, 10 to 750 MHz | at least 22.2 dB (ss) | 12 dB | schematic, bench `rl` |
-| residual offset after the loop settles, 10 mismatch samples at tt | at most 0.48 mV | 5 mV | schematic, bench `amp` |
+| planted faults caught | 4 of 4 (3 in the slice, 1 in the layout) | every one | `signoff run`, faults |
+| residual offset after the loop settles, 10 mismatch samples at tt | at most 0.54 mV | 5 mV | extracted chain, bench `amp` |
+| raw slicer offset in the same samples (reported) | -45.9 to 25.8 mV | none (stretch row) | schematic slicer, `amp` |
+| differential return loss, 10 to 750 MHz | at least 22.1 dB (ss) | 12 dB | extracted chain, bench `rl` |
 | fine margin of the best ring band, -40 and 125 °C | at least 8.22 % (ss, -40 °C) | 3 % | schematic, bench `ring` |
 | deserialiser held levels, -40 and 125 °C | margin at least 0.698 V (ff, 125 °C), 0 word errors | 0.5 V, 0 errors (own rows) | schematic, bench `deser_hold` |
 
-The lane with `cdr_en` held low ends 0.19, 0.30 and 0.27 UI late at tt, ss and ff (`make
-lane-open`, in `doc/design_notes.md`), so the proportional path is what holds the phase. The
-eye at tt is in `doc/eye_tt.png` (`make eye CORNER=tt`) and the training trace at tt, band, fine
-code and phase against time, in `doc/train_tt.png` (`make train CORNER=tt`). The channel model
-loses 5.0 dB at 750 MHz (`channel/fit.py`, `doc/channel_loss.png`). The CTLE that the `model`
-bench fits from the front end's transient peaks 5.05, 5.66 and 4.31 dB at 750 MHz at tt, ss and
-ff, within 1.06, 1.50 and 0.74 mV rms of the transistors. The offset loop is written up in
-`doc/offset_loop.md` from decks that are not yet benches of the sign-off.
+At ff both benches are over the plan's CPU budgets, the `model` bench by 10 % and the `lane`
+bench by 9 %. The CPU figures are read under the full load of the sign-off run. The same bench run
+alone on this machine at tt before the chain was drawn (`signoff sim signoff/nitideye.toml model
+--corner tt`, schematic chain) took 123.5 s, and its ring steps, which hold no part of the
+amplifier chain, took 1.8 times longer in the sign-off run.
+
+The 60-sample sweep of `make mismatch` (extracted chain, recorded in `doc/mismatch.md`) gives a
+raw chain offset of 6.90 mV sigma at ss and 6.60 mV at ff, so the injector range of ±60.1 and
+±41.9 mV covers 8.7 and 6.3 sigma, and a worst residual of 0.79 mV. The raw slicer offset there
+has a sigma of 14.2 and 18.1 mV. The lane with `cdr_en` held low ended 0.19, 0.30 and 0.27 UI late
+at tt, ss and ff on the schematic chain (`make lane-open`, in `doc/design_notes.md`), so the
+proportional path is what holds the phase. The eye at tt is in `doc/eye_tt.png` (`make eye
+CORNER=tt`) and the training trace at tt, band, fine code and phase against time, in
+`doc/train_tt.png` (`make train CORNER=tt`). Both were drawn with the extracted chain by those
+targets on the final code, in runs of their own outside CI. The channel model loses 5.0 dB at 750 MHz (`channel/fit.py`, `doc/channel_loss.png`). The
+CTLE that the `model` bench fits from the front end's transient peaks 4.97, 5.56 and 4.26 dB at
+750 MHz at tt, ss and ff, within 0.85, 1.26 and 0.60 mV rms of the extracted chain. The offset
+loop is written up in `doc/offset_loop.md` from the `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## How the lane is run
 
 The `model` and `lane` benches are one script, `scripts/lane.tcl`. At each corner it characterises
-the blocks on their schematic netlists: the front end's pulse response, CTLE and limiter from one
+the blocks on the netlists that signoff supplies (the extracted amplifier chain and the other
+blocks' schematics): the front end's pulse response, CTLE and limiter from one
 transient and one DC sweep (`scripts/plant_fit.py`), the ring's band and fine tables on a light
 fixture of ring, clock buffers and slicers, and one settled run on the slice's own loads (both
 deserialisers, the divider and the bbpd) that calibrates the band table and measures the
@@ -99,9 +120,10 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, the list of rows and parts not met or not built yet.
 
-Besides `signoff`, the build uses ngspice 45, xschem, Icarus Verilog 13, Yosys with `read_slang`,
-g++ (C++17), GNU make, Tcl 8.6, Python 3.11 with a venv (scikit-rf, numpy, scipy, matplotlib and
-cocotb from PyPI, pinned in `requirements.txt`) and the SKY130 kit (sky130A) in `$PDK_ROOT`.
+Besides `signoff`, the build uses ngspice 45, xschem, Magic 8.3 (the layout script), Netgen and
+KLayout (which `signoff` runs for LVS and DRC), Icarus Verilog 13, Yosys with `read_slang`, g++
+(C++17), GNU make, Tcl 8.6, Python 3.11 with a venv (scikit-rf, numpy, scipy, matplotlib, cocotb
+and klayout from PyPI, pinned in `requirements.txt`) and the SKY130 kit (sky130A) in `$PDK_ROOT`.
 
 ## Commands
 
@@ -112,9 +134,11 @@ cocotb from PyPI, pinned in `requirements.txt`) and the SKY130 kit (sky130A) in 
 | `make lane-open CORNER=ss` | the lane with `cdr_en` held low, a bench control for the design notes |
 | `make eye CORNER=ss` | the lane, then `doc/eye_ss.png` |
 | `make train CORNER=ss` | the model bench, then `doc/train_ss.png` (band, fine code and phase against time) |
+| `make layout` | the amp_chain layout from `layout/amp_chain.tcl` into `build/layout/`, its extraction into `build/extracted/` (Magic's netlist and the merged one that the benches simulate), and `doc/amp_chain_layout.png` |
+| `make mismatch` | the `amp` bench over 60 mismatch samples at ss and ff and the `loop` bench at both, then `doc/mismatch.md` |
 | `make plant-case` | the model bench at tt, then `tests/cases/model/plant_tt.txt`, the logic bench's plant |
 | `make logic-bench`, `make reset-test`, `make rtl-check` | the cocotb logic bench, the Icarus reset test, Icarus and Yosys on the RTL |
-| `make test` | the unit tests (`test-model`, `test-fit`, `test-logic`), `rtl-check`, the channel check, and `signoff run` on each configuration in `signoff/` |
+| `make test` | the layout, the unit tests (`test-model`, `test-fit`, `test-logic`, `test-mismatch`, `test-merge`), `rtl-check`, the channel check, and `signoff run` on each configuration in `signoff/` |
 
 Each installs what it needs on first use. `.ci/run` calls `make setup` and `make test`.
 
@@ -124,12 +148,13 @@ Each installs what it needs on first use. `.ci/run` calls `make setup` and `make
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic a block |
 | `spice/` | hand-written levels above the leaves: amp_chain, ring, front_end, sampler, rx_slice |
+| `layout/` | the Magic script of the drawn amp_chain and its make rules |
 | `benches/` | ngspice benches of the blocks |
 | `channel/` | the channel fit (`fit.py`) and its generated ladder |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `tb/` | the cocotb bench around the plant, the lock runner and the reset test |
 | `model/` | the C++ library: measurements, the plant, its C interface and the AMI path |
-| `scripts/` | the lane script, the front-end fit and the plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the lane script, the front-end fit, the extracted-netlist merge, the mismatch table and the plots |
+| `signoff/` | the slice's sign-off configuration, the drawn chain's analog configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | design review, design notes, the logic, the offset loop analysis and plots |

@@ -224,6 +224,12 @@ from schematic simulations unless an entry says otherwise.
   an idle machine (`make lane CORNER=tt`), and 314 s and 340 s in two full `signoff run`s, where
   the three lanes and the other benches share the machine. The 300 s budget is therefore not met
   reliably. The ring search is about a quarter of the cost.
+- With the drawn chain the `lane` bench took 977.5 CPU seconds at ff and the `model` bench 329.9 s
+  in the clean-clone sign-off run (25 min 14 s in all), over the plan's 900 s and 300 s. Magic's
+  own netlist, with every finger a device, had cost the front end's transient about twice as
+  much as the merged one. The rest is load: the model bench's ring steps, which hold no part of
+  the chain, took 1.8 times as long in the sign-off run as in a lone run at tt. Both budgets stay
+  open at ff.
 
 ## Characterisation and model
 
