@@ -36,8 +36,5 @@ build/extracted/amp_chain.spice: build/layout/amp_chain.gds build/lvs/amp_chain.
 build/extracted/amp_chain_merged.spice: build/extracted/amp_chain.spice scripts/merge_extracted.tcl
 	tclsh scripts/merge_extracted.tcl $< $@
 
-# The benches simulate the merged netlist, which signoff takes as it is, so it is rebuilt first.
-model lane lane-open: build/extracted/amp_chain_merged.spice
-
 test-merge:
 	tclsh tests/extracted/test_merge.tcl build/tests/extracted
