@@ -159,9 +159,9 @@ no limit was eased.
    * - L5
      - The offset injector covers only about 3 sigma of the raw chain offset at ff.
      - high
-     - The raw offset was cut instead (L6). Over 60 samples on the repaired schematic the raw
-       sigma is 5.96 mV at ff and 6.47 mV at ss, so the unchanged injector range of 41.1 mV at
-       ff and 60.5 mV at ss covers 6.9 and 9.3 sigma.
+     - The raw offset was cut instead (L6). Over 60 samples on the extracted chain (``make
+       mismatch``) the raw sigma is 6.60 mV at ff and 6.90 mV at ss, so the unchanged injector
+       range of 41.9 mV at ff and 60.1 mV at ss covers 6.3 and 8.7 sigma.
      - Row ``offset_residual`` (bench ``amp``, 10 samples, extracted chain); ``make mismatch``
        (60 samples at ss and ff) records its table in ``doc/mismatch.md``.
    * - L6

@@ -63,7 +63,7 @@ no low error rate.
 |---|---|---|---|
 | DRC of the drawn chain, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | layout, `signoff/amp_chain.toml` |
 | LVS of the drawn chain | match, 11 ports | match | layout, `signoff/amp_chain.toml` |
-| area of the drawn chain | 10,171 µm² (113.6 µm by 89.6 µm) | | layout |
+| area of the drawn chain | 10,171 µm² | | layout |
 | logic bench around the plant at tt | 10 cases, 0 failures | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
 | reset test | 0 unknown of 51 output bits | 0 unknown | RTL in Icarus, bench `reset` |
 | planted faults caught | 4 of 4 (3 in the slice, 1 in the layout) | every one | `signoff run`, faults |

@@ -52,8 +52,8 @@ from schematic simulations unless an entry says otherwise.
   res_high_po segments at the kit's 1.41 µm width, with bodies 3.2 to 5.3 times longer than wide
   and each value within 1 % of the old one. The raw σ fell to 5.96 mV at ff and 6.47 mV at ss, so
   the injector covers 6.9 σ and 9.3 σ (`signoff sim signoff/nitideye.toml amp --corner ss,ff
-  --samples 60` on the schematic). Transistors now set the raw offset: with resistor mismatch off
-  σ is still 5.50 mV at ff.
+  --samples 60` on the schematic). Transistors now set the raw offset: the same run at ff on a
+  copy with resistor mismatch switched off still gave σ = 5.50 mV.
 - The first repair gave each load one instance with `mult=4`, and the chain lost 22 dB of gain
   with its CTLE output common mode at 0.5 V at tt. The kit's fixed-width resistor passes `mult`
   only into its mismatch term and calls the scalable resistor without `m`, and ngspice then
@@ -73,12 +73,14 @@ from schematic simulations unless an entry says otherwise.
   outside the rails (ctl_p at 159 V). The bench drops such points and any whose residual exceeds
   the applied offset, interpolates across them, and prints their count as
   `range_points_rejected` (2 or 3 a corner, none next to the 1 mV crossing).
-- Each sample of the extracted chain first took about 95 s in the `amp` bench, against about 10 s
-  on the schematic, because Magic extracts every finger as its own device (273 transistors for
-  the schematic's 14). `scripts/merge_extracted.tcl` merges fingers that share their nets and
-  size into one device with `mult` and drops shorted dummies, which signoff accepts as the
-  project's extraction (53 devices and 11 ports match). Loop and amp at three corners with 10
-  samples then ran in 106 s on 8 cores.
+- Magic extracts every finger as its own device, 273 transistors for the schematic's 14, and the
+  extracted chain made the benches that hold it slower. In `signoff sim
+  signoff/nitideye.toml lane --corner ff` the front end's transient took 24.5 CPU s on Magic's
+  netlist. `scripts/merge_extracted.tcl` merges fingers that share their nets and size into one
+  device with `mult` and drops shorted dummies, and the same run on the merged netlist took
+  10.8 s for that step. signoff's LVS matched the merged netlist against the schematic (53
+  devices and 11 ports) in a trial configuration, and it is the project's extraction in every
+  bench.
 
 ## Amplifier chain layout
 
@@ -90,8 +92,9 @@ from schematic simulations unless an entry says otherwise.
 - The layout script stopped with "the tracks of source_n and source_p meet", then with "ctle_p
   and tail meet", from its own check of where the two stacks' tracks enter the channel. The
   columns are now ordered left-only nets, shared nets, then right-only nets.
-- The extracted chain peaked 6.04 dB at 750 MHz at ss against the 6 dB top of the CTLE's target,
-  as did the repaired schematic with its wire estimates (6.04 dB). The repair moved more of each
+- The extracted chain peaked 6.04 dB at 750 MHz at ss against the 6 dB top of the CTLE's target
+  (`signoff run signoff/amp_chain.toml`, Cs 26 µm), as did the repaired schematic with its wire
+  estimates in a scratch configuration (6.04 dB). The repair moved more of each
   resistor into its body, which follows the resistor corner more than the heads. Cs went from
   26 µm to 25 µm square (1.37 to 1.27 pF), and the extracted chain peaks 4.46 to 5.88 dB over the
   corners (`signoff run signoff/amp_chain.toml`). The smaller Cs moved the limiter rows down, so
@@ -225,11 +228,14 @@ from schematic simulations unless an entry says otherwise.
   the three lanes and the other benches share the machine. The 300 s budget is therefore not met
   reliably. The ring search is about a quarter of the cost.
 - With the drawn chain the `lane` bench took 977.5 CPU seconds at ff and the `model` bench 329.9 s
-  in the clean-clone sign-off run (25 min 14 s in all), over the plan's 900 s and 300 s. Magic's
-  own netlist, with every finger a device, had cost the front end's transient about twice as
-  much as the merged one. The rest is load: the model bench's ring steps, which hold no part of
-  the chain, took 1.8 times as long in the sign-off run as in a lone run at tt. Both budgets stay
-  open at ff.
+  in the clean-clone sign-off run (25 min 14 s in all), over the plan's 900 s and 300 s. The
+  merged netlist already halves the chain's share (the entry above). The rest is load: the model
+  bench's ring steps, which hold no part of the chain, took 33.9 s at tt in the sign-off run and
+  18.8 s in a lone `signoff sim signoff/nitideye.toml model --corner tt`. Both budgets stay open
+  at ff (`cpu_budget_ff` in `signoff/pending`).
+- The first clean-clone run of the drawn chain took 30 min 2 s, over the 30 minutes that CI aims
+  at, because the builds and unit tests ran one after another ahead of the sign-off. `make test`
+  now runs them in parallel (`make -j 8`), and the run took 25 min 14 s.
 
 ## Characterisation and model
 
