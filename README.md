@@ -35,7 +35,7 @@ only, with Magic's parallel fingers merged into counted devices. The other block
 netlists with junction areas and estimated wire loads, and every model figure comes from the C++
 plant with the logic in Icarus. All figures below are from one `.ci/run` on a clean clone with an
 empty HOME, which runs `signoff run` on `signoff/amp_chain.toml` and `signoff/nitideye.toml`
-(25 min 14 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
+(25 min 56 s on 8 cores). Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves
 no low error rate.
 
 | figure | tt | ss | ff | limit | source |
@@ -56,8 +56,8 @@ no low error rate.
 | phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
 | CTLE peaking at 750 MHz against DC | 5.20 dB | 5.88 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
-| CPU of the `model` bench, one thread | 195.6 s | 188.5 s | 329.9 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 588.3 s | 545.5 s | 977.5 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 187.2 s | 170.6 s | 325.7 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 566.2 s | 552.6 s | 974.3 s | 900 s (plan) | `lane` |
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -73,11 +73,11 @@ no low error rate.
 | fine margin of the best ring band, -40 and 125 °C | at least 8.22 % (ss, -40 °C) | 3 % | schematic, bench `ring` |
 | deserialiser held levels, -40 and 125 °C | margin at least 0.698 V (ff, 125 °C), 0 word errors | 0.5 V, 0 errors (own rows) | schematic, bench `deser_hold` |
 
-At ff both benches are over the plan's CPU budgets, the `model` bench by 10 % and the `lane`
-bench by 9 %. The CPU figures are read under the full load of the sign-off run. The same bench run
+At ff both benches are over the plan's CPU budgets, the `model` bench by 9 % and the `lane`
+bench by 8 %. The CPU figures are read under the full load of the sign-off run. The same bench run
 alone on this machine at tt before the chain was drawn (`signoff sim signoff/nitideye.toml model
 --corner tt`, schematic chain) took 123.5 s, and its ring steps, which hold no part of the
-amplifier chain, took 1.8 times longer in the sign-off run.
+amplifier chain, took 1.9 times longer in the sign-off run (35.6 s against 18.8 s).
 
 The 60-sample sweep of `make mismatch` (extracted chain, recorded in `doc/mismatch.md`) gives a
 raw chain offset of 6.90 mV sigma at ss and 6.60 mV at ff, so the injector range of ±60.1 and

@@ -227,15 +227,15 @@ from schematic simulations unless an entry says otherwise.
   an idle machine (`make lane CORNER=tt`), and 314 s and 340 s in two full `signoff run`s, where
   the three lanes and the other benches share the machine. The 300 s budget is therefore not met
   reliably. The ring search is about a quarter of the cost.
-- With the drawn chain the `lane` bench took 977.5 CPU seconds at ff and the `model` bench 329.9 s
-  in the clean-clone sign-off run (25 min 14 s in all), over the plan's 900 s and 300 s. The
+- With the drawn chain the `lane` bench took 974.3 CPU seconds at ff and the `model` bench 325.7 s
+  in the clean-clone sign-off run (25 min 56 s in all), over the plan's 900 s and 300 s. The
   merged netlist already halves the chain's share (the entry above). The rest is load: the model
-  bench's ring steps, which hold no part of the chain, took 33.9 s at tt in the sign-off run and
+  bench's ring steps, which hold no part of the chain, took 35.6 s at tt in the sign-off run and
   18.8 s in a lone `signoff sim signoff/nitideye.toml model --corner tt`. Both budgets stay open
   at ff (`cpu_budget_ff` in `signoff/pending`).
 - The first clean-clone run of the drawn chain took 30 min 2 s, over the 30 minutes that CI aims
   at, because the builds and unit tests ran one after another ahead of the sign-off. `make test`
-  now runs them in parallel (`make -j 8`), and the run took 25 min 14 s.
+  now runs them in parallel (`make -j 8`), and the run took 25 min 56 s.
 
 ## Characterisation and model
 
