@@ -6,8 +6,9 @@ namespace eval datasheet {
     # sources that no cell list shows
     variable bench_kinds {model model flow {routed logic}}
 
+    # Signs are written as \u escapes, because tclsh reads a script in the caller's encoding.
     variable slice_ports {
-        in_p     {input  "data from the package bump, positive side, terminated on chip in 100 Ω"}
+        in_p     {input  "data from the package bump, positive side, terminated on chip in 100 \u03a9"}
         in_n     {input  "data from the package bump, negative side"}
         band     {input  "ring band code from the logic"}
         fine     {input  "ring fine code from the logic"}
@@ -15,7 +16,7 @@ namespace eval datasheet {
         dout     {output "data bits of the deserialisers, captured by the logic on the falling edge of clk_div4"}
         eout     {output "edge bits of the deserialisers, timed as dout"}
         clk_div4 {output "recovered word clock, a quarter of the ring frequency (187.5 MHz at lock)"}
-        iref     {input  "bias reference current from the bench (20 µA)"}
+        iref     {input  "bias reference current from the bench (20 \u00b5A)"}
         vdd      {supply "supply"}
         vss      {supply "ground"}
     }
@@ -677,7 +678,7 @@ proc datasheet::rows_phrase {names plural singular} {
 }
 
 proc datasheet::place {where} {
-    return [regsub -all {\s*temp=(\S+)} $where {, \1 °C}]
+    return [regsub -all {\s*temp=(\S+)} $where ", \\1 \u00b0C"]
 }
 
 proc datasheet::limit_text {row} {
@@ -1052,9 +1053,9 @@ proc datasheet::conditions {config} {
     set sentence "The slice runs from a single supply of [figure $low] to [figure $high] V"
     if {$nominal ne ""} {
         set spread [expr {100.0 * max($high - $nominal, $nominal - $low) / $nominal}]
-        append sentence " ([figure $nominal] V ±[figure $spread] %)"
+        append sentence " ([figure $nominal] V \u00b1[figure $spread] %)"
     }
-    append sentence " over a junction range of [figure [tcl::mathfunc::min {*}$temperatures]] to [figure [tcl::mathfunc::max {*}$temperatures]] °C. Every row is judged at these corners unless it names fewer."
+    append sentence " over a junction range of [figure [tcl::mathfunc::min {*}$temperatures]] to [figure [tcl::mathfunc::max {*}$temperatures]] \u00b0C. Every row is judged at these corners unless it names fewer."
     lappend lines $sentence ""
     lappend lines "| corner | process | vdd | temperature | resistors and capacitors |" "|---|---|---|---|---|"
     foreach corner $corners {
@@ -1062,10 +1063,10 @@ proc datasheet::conditions {config} {
         if {[get $corner cap typical] ne $parasitics} {
             set parasitics "res [get $corner res typical], cap [get $corner cap typical]"
         }
-        lappend lines "| [get $corner name] | [get $corner process] | [figure [get $corner vdd]] V | [figure [get $corner temp]] °C | $parasitics |"
+        lappend lines "| [get $corner name] | [get $corner process] | [figure [get $corner vdd]] V | [figure [get $corner temp]] \u00b0C | $parasitics |"
     }
     dict for {points names} $swept {
-        lappend lines "" "[rows_phrase $names run runs] at $points °C at every corner, in place of the corner's own temperature."
+        lappend lines "" "[rows_phrase $names run runs] at $points \u00b0C at every corner, in place of the corner's own temperature."
     }
     return $lines
 }
@@ -1134,7 +1135,7 @@ proc datasheet::chain_lines {config report values run_dir} {
     }
     foreach key [lsort [dict keys [dict get $report figures]]] {
         if {[regexp {^(\w+)\.area_um2$} $key -> cell]} {
-            lappend lines "| area of `$cell` | [figure [report_figure $report $key]] µm² | reported |"
+            lappend lines "| area of `$cell` | [figure [report_figure $report $key]] \u00b5m\u00b2 | reported |"
         }
     }
     lappend lines ""

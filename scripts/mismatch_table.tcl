@@ -20,6 +20,7 @@ proc mismatch::read_text {path} {
         fail "$path is missing"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -260,6 +261,7 @@ proc mismatch::table {summaries corners samples limit source command loop_comman
         {"slicer offset, worst" slicer_worst at}
         {"slicer hysteresis, mean" hysteresis_mean mv}
     }
+    # The sign is written as a \u escape, because tclsh reads a script in the caller's encoding.
     foreach row $rows {
         lassign $row label key style
         set line "| $label |"
@@ -268,7 +270,7 @@ proc mismatch::table {summaries corners samples limit source command loop_comman
             switch -- $style {
                 at {set text [at_sample $value]}
                 mv {set text [mv $value]}
-                range {set text "±[mv $value]"}
+                range {set text "\u00b1[mv $value]"}
                 ratio {set text [format "%.2f" $value]}
                 default {set text $value}
             }
@@ -328,6 +330,7 @@ proc mismatch::main {argv} {
         [dict get $options --command] [dict get $options --loop-command]]
     set out [dict get $options --out]
     set channel [open $out.new w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
     file rename -force $out.new $out

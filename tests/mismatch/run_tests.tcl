@@ -13,6 +13,7 @@ set work [makeDirectory mismatch_tests]
 proc write {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -239,6 +240,83 @@ test table-6 {a missing or foreign cells file writes no table} -body {
 test table-4 {an unknown option is refused} -body {
     refused {mismatch::main {--amp a --corner ss}}
 } -result refused
+
+# LOCALE
+# Runs a script in a tclsh of its own, with LANG set to lang or, when lang is empty, with no
+# locale variable at all
+proc run_in_locale {lang args} {
+    set names {LANG LC_ALL LC_CTYPE}
+    set saved [dict create]
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    if {$lang ne ""} {
+        set ::env(LANG) $lang
+    }
+    try {
+        exec [info nameofexecutable] {*}$args
+    } finally {
+        foreach name $names {
+            unset -nocomplain ::env($name)
+        }
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
+    }
+}
+
+proc bytes {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+# Whether the bytes hold each character in UTF-8, and whether they hold it encoded twice
+proc encodings {data characters} {
+    set once [lmap character $characters {
+        expr {[string first [encoding convertto utf-8 $character] $data] >= 0}
+    }]
+    set twice [lmap character $characters {
+        expr {[string first [encoding convertto utf-8 [encoding convertto utf-8 $character]] $data] >= 0}
+    }]
+    return [list $once $twice]
+}
+
+test locale-1 {the table is the same with no locale and in C.UTF-8, its sign encoded once} -body {
+    set base [make_run locale ss $known 10]
+    set plain [file join $base plain.md]
+    set utf8 [file join $base utf8.md]
+    set script [file join $::root scripts mismatch_table.tcl]
+    run_in_locale "" $script {*}[table_options $base $plain]
+    run_in_locale C.UTF-8 $script {*}[table_options $base $utf8]
+    set data [bytes $plain]
+    list [expr {$data eq [bytes $utf8]}] {*}[encodings $data [list \u00b1]]
+} -result {1 1 0}
+
+test locale-2 {with no locale the script reads its table back as the text that was written} -body {
+    set base [make_run readback ss $known 10]
+    set out [file join $base mismatch.md]
+    mismatch::main [table_options $base $out]
+    set check [file join $base check.tcl]
+    write $check {
+        lassign $argv script path
+        source $script
+        puts [string first "| \u00b110.00 mV |" [mismatch::read_text $path]]
+    }
+    expr {[run_in_locale "" $check [file join $::root scripts mismatch_table.tcl] $out] >= 0}
+} -result 1
+
+# A literal sign in a script is read in the caller's encoding, so the signs are written as escapes.
+test locale-3 {the script and its tests are plain ASCII} -body {
+    lmap path {scripts/mismatch_table.tcl tests/mismatch/run_tests.tcl} {
+        regexp {[\u0080-\u00ff]} [bytes [file join $::root $path]]
+    }
+} -result {0 0}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

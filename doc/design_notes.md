@@ -362,3 +362,18 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
 - The first model runs with the `.noise` step failed, because ngspice's `dec 20` sweep stops at its
   last grid point below 20 GHz and the integral did not cover the band. The band now ends at
   10 GHz, a point of the grid.
+
+## Generated documents
+
+- `make datasheet` in a shell without LANG wrote "1.8 V Â±5 %", "125 Â°C", "100 Î©" and "20 ÂµA".
+  tclsh reads a script in the system encoding (ISO 8859-1 when no locale is set), so each sign of
+  the script's own text became two characters, which the UTF-8 output channel then encoded twice.
+  The signs in `scripts/datasheet.tcl` and `scripts/mismatch_table.tcl` are now `\u` escapes, and
+  every channel that reads or writes document text is set to UTF-8. Running tclsh with
+  `-encoding utf-8` from the make rules would not cover the test suites, which `source` the
+  scripts. The test `locale-1` of `make test-datasheet` showed it, with the sheet generated with
+  LANG, LC_ALL and LC_CTYPE unset and with LANG=C.UTF-8.
+- The mismatch table came out right without a locale before the fix, because its source and its
+  output channel both used the system encoding and the two errors cancelled. Its reader still
+  decoded a UTF-8 file as ISO 8859-1 (test `locale-2` of `make test-mismatch`), and fixing only
+  one of the two would have broken the table, so `locale-1` guards the pair.
