@@ -276,14 +276,29 @@ Transmitter Transmitter::pattern(std::vector<double> levels)
     return transmitter;
 }
 
+void Transmitter::set_payload(int order)
+{
+    if (order != 7 && order != 31)
+        throw InputError("payload must be 7 or 31 (PRBS7 or PRBS31), got " + std::to_string(order));
+    payload_ = order;
+}
+
 const double* Transmitter::levels_through(long long last)
 {
     std::size_t size = static_cast<std::size_t>(std::max<long long>(last, 0)) + 1;
     while (levels_.size() < size) {
-        if (pattern_)
+        if (pattern_) {
+            levels_.push_back(0.0);
+            continue;
+        }
+        std::uint8_t bit = prbs_.next();
+        std::uint8_t long_bit = prbs31_.next();
+        if (payload_ == 31)
+            bit = long_bit;
+        if (idle_)
             levels_.push_back(0.0);
         else
-            levels_.push_back(prbs_.next() == 1 && !static_ ? 1.0 : -1.0);
+            levels_.push_back(bit == 1 && !static_ ? 1.0 : -1.0);
     }
     return levels_.data();
 }
@@ -533,7 +548,7 @@ void Plant::set_ring_scale(double scale)
 
 void Plant::set_start_phase(double phase_ui)
 {
-    if (started_)
+    if (clocked_)
         throw InputError("start_phase_ui can only be set before the first word");
     if (!std::isfinite(phase_ui))
         throw InputError("start_phase_ui must be finite");
@@ -542,9 +557,42 @@ void Plant::set_start_phase(double phase_ui)
 
 void Plant::set_sinusoidal_jitter(double amplitude_ui, double frequency, double phase)
 {
-    if (started_)
+    if (clocked_)
         throw InputError("sinusoidal jitter can only be set before the first word");
     clock_.set_sinusoid(amplitude_ui, frequency, phase);
+}
+
+void Plant::inject_errors(long long count)
+{
+    if (count < 0)
+        throw InputError("inject_errors must not be negative");
+    errors_left_ = count;
+}
+
+void Plant::stop_ring(double duration)
+{
+    if (!std::isfinite(duration) || !(duration > 0.0))
+        throw InputError("ring_stop_us must be finite and positive");
+
+    // Round up, with a little slack so that an exact number of words given
+    // in microseconds does not gain a word from rounding.
+    double words = std::max(1.0, std::ceil(duration / stopped_wait() - 1e-9));
+    constexpr double most = static_cast<double>(std::numeric_limits<long long>::max() / 2);
+    stopped_words_ = static_cast<long long>(std::min(words, most));
+}
+
+void Plant::set_slicer_offset(Slicer slicer, double offset)
+{
+    if (!std::isfinite(offset))
+        throw InputError("slicer offset must be finite");
+    slicer_offsets_[static_cast<std::size_t>(slicer)] = offset;
+}
+
+void Plant::set_signal_detect_threshold(double peak_to_peak)
+{
+    if (!std::isfinite(peak_to_peak) || peak_to_peak < 0.0)
+        throw InputError("sd_threshold_mvppd must be finite and not negative");
+    sd_threshold_ = peak_to_peak;
 }
 
 double Plant::jittered_signal(double t)
@@ -562,15 +610,15 @@ double Plant::jittered_signal(double t)
     return sum;
 }
 
-double Plant::slicer_input(double t)
+void Plant::advance_grid(double target)
 {
     auto signal_at = [this](long long index) {
         double time = static_cast<double>(index) * grid_step_;
-        if (clock_.jittered())
-            return jittered_signal(time);
-        return front_end_signal(pulse_, data_bit_time_, time, transmitter_);
+        double signal = clock_.jittered() ? jittered_signal(time)
+                                          : front_end_signal(pulse_, data_bit_time_, time, transmitter_);
+        word_peak_ = std::max(word_peak_, std::fabs(signal));
+        return signal;
     };
-    double target = t - parameters_.limiter_delay;
     if (!started_) {
         started_ = true;
         grid_index_ = static_cast<long long>(std::ceil(pulse_.stop() / grid_step_));
@@ -583,6 +631,12 @@ double Plant::slicer_input(double t)
         grid_previous_ = grid_current_;
         grid_current_ = pole_.step(curve_(signal_at(grid_index_)));
     }
+}
+
+double Plant::slicer_input(double t)
+{
+    double target = t - parameters_.limiter_delay;
+    advance_grid(target);
     double fraction = 1.0 - (static_cast<double>(grid_index_) * grid_step_ - target) / grid_step_;
     fraction = std::clamp(fraction, 0.0, 1.0);
     return grid_previous_ + fraction * (grid_current_ - grid_previous_);
@@ -591,13 +645,26 @@ double Plant::slicer_input(double t)
 bool Plant::next_word(int band, int fine, bool cdr_enable, PlantWord& word)
 {
     ring_.frequency(band, fine, none);
-    if (ring_.scale() == 0.0)
-        return false;
+    clocked_ = true;
 
+    // STOPPED RING
+    // The front end is stepped through the stop so that a setting made
+    // during it acts on the bits of its own time.
+    if (stopped_words_ > 0 || ring_.scale() == 0.0) {
+        if (stopped_words_ > 0)
+            --stopped_words_;
+        next_sample_ += stopped_wait();
+        advance_grid(next_sample_ - parameters_.limiter_delay);
+        word.period = stopped_wait();
+        return false;
+    }
+
+    // SAMPLES
     PlantWord result;
     double begin = next_sample_;
+    word_peak_ = 0.0;
     for (int slot = 0; slot < slots_a_word; ++slot) {
-        int bit = slicer_input(next_sample_) > 0.0 ? 1 : 0;
+        int bit = slicer_input(next_sample_) > slicer_offsets_[static_cast<std::size_t>(slot % 4)] ? 1 : 0;
         if (slot % 2 == 0) {
             data_times_[static_cast<std::size_t>(slot / 2)] = next_sample_;
             result.dout |= static_cast<unsigned>(bit) << (slot / 2);
@@ -612,6 +679,17 @@ bool Plant::next_word(int band, int fine, bool cdr_enable, PlantWord& word)
         next_sample_ += 0.25 / ring_.frequency(band, fine, vote);
     }
     result.period = next_sample_ - begin;
+    signal_detect_ = word_peak_ > 0.5 * sd_threshold_;
+
+    // ERROR INJECTION
+    if (error_spacing_ > 0) {
+        --error_spacing_;
+    } else if (errors_left_ > 0) {
+        result.dout ^= 1u << 3;
+        --errors_left_;
+        error_spacing_ = 7;
+    }
+
     word = result;
     return true;
 }

@@ -62,15 +62,20 @@ private:
     double rate_;     // 1 / step
 };
 
-// Bit levels in time order, +1 or -1. PRBS7 unless a fixed pattern is
-// given, after which the TX idles at level 0. Holding static data sends -1
-// (a constant 0 bit) from then on.
+// Bit levels in time order, +1 or -1. The payload is PRBS7 or PRBS31 unless
+// a fixed pattern is given, after which the TX idles at level 0. Holding
+// static data sends -1 (a constant 0 bit) and an idle TX sends 0, from the
+// next bit generated on. Both sequences advance on every bit, so a payload
+// change or a release picks a sequence up where it would be had it run all
+// along.
 class Transmitter {
 public:
     explicit Transmitter(unsigned seed);
     static Transmitter pattern(std::vector<double> levels);
 
     void hold_static(bool hold) { static_ = hold; }
+    void set_payload(int order);      // 7 or 31
+    void set_idle(bool idle) { idle_ = idle; }
     double level(long long bit) { return bit < 0 ? 0.0 : levels_through(bit)[bit]; }
 
     // Levels of bits 0 to last, sent on demand.
@@ -78,8 +83,11 @@ public:
 
 private:
     Prbs7 prbs_;
+    Prbs31 prbs31_;
+    int payload_ = 7;
     bool pattern_ = false;
     bool static_ = false;
+    bool idle_ = false;
     std::vector<double> levels_;
 };
 
@@ -152,6 +160,9 @@ private:
 
 enum Vote : int { early = -1, none = 0, late = 1 };
 
+// The four slicers in sampling order, so slot s of a word uses slicer s % 4.
+enum class Slicer : int { d0, e0, d1, e1 };
+
 // Alexander vote on data a, edge e, data b (each 0 or 1). With a != b an
 // edge equal to b means the clock samples late.
 Vote alexander_vote(int a, int e, int b);
@@ -195,13 +206,32 @@ public:
 
     void set_ring_scale(double scale);
     void set_static_data(bool hold) { transmitter_.hold_static(hold); }
+    void set_payload(int order) { transmitter_.set_payload(order); }
+    void set_zero_input(bool idle) { transmitter_.set_idle(idle); }
     void set_start_phase(double phase_ui);
 
     // Sinusoidal jitter of the TX bits, off until set, and only before the first word.
     void set_sinusoidal_jitter(double amplitude_ui, double frequency, double phase);
 
-    // Returns false, with the word unchanged, while the ring is stopped.
+    // Bit 3 of dout is flipped after its vote in the next count words that
+    // are at least 8 words after the last flip. A new count replaces the old.
+    void inject_errors(long long count);
+
+    // Stops the ring from the next word for the duration rounded up to whole
+    // nominal words (8 bit times).
+    void stop_ring(double duration);
+
+    void set_slicer_offset(Slicer slicer, double offset);
+    void set_signal_detect_threshold(double peak_to_peak);
+
+    // Returns false while the ring is stopped, with dout and eout unchanged
+    // and the period set to the wait of one nominal word, by which the plant's
+    // time advances.
     bool next_word(int band, int fine, bool cdr_enable, PlantWord& word);
+
+    // Of the last word, kept while the ring is stopped, false before the first.
+    bool signal_detect() const { return signal_detect_; }
+    double stopped_wait() const { return 8.0 * parameters_.bit_time; }
 
     double phase_ui() const;
     double time() const { return next_sample_ - first_sample_; }
@@ -216,6 +246,7 @@ public:
     const std::array<double, 8>& data_times() const { return data_times_; }
 
 private:
+    void advance_grid(double target);
     double slicer_input(double t);
     double jittered_signal(double t);
     void place_first_sample(double phase_ui);
@@ -233,6 +264,7 @@ private:
     double grid_step_;
     long long preroll_bits_;     // bits sent before the first sample
 
+    bool clocked_ = false;       // next_word has been called
     bool started_ = false;
     long long grid_index_ = 0;
     double grid_previous_ = 0.0;
@@ -245,6 +277,14 @@ private:
     Vote pending_vote_ = none;   // decided at the last D sample
     Vote held_vote_ = none;      // acts from the last D sample to the next
     std::array<double, 8> data_times_{};
+
+    std::array<double, 4> slicer_offsets_{};   // V, indexed by Slicer
+    double sd_threshold_ = 0.0;                // V, peak to peak differential
+    double word_peak_ = 0.0;                   // largest |limiter input| in the word so far
+    bool signal_detect_ = false;
+    long long errors_left_ = 0;
+    int error_spacing_ = 0;                    // words to go before the next flip may fall
+    long long stopped_words_ = 0;
 };
 
 }  // namespace nitideye

@@ -1,9 +1,11 @@
 #include "plant_c.h"
 
 #include "plant.hpp"
+#include "waveform.hpp"
 
 #include <cmath>
 #include <exception>
+#include <map>
 #include <new>
 #include <string>
 
@@ -14,6 +16,8 @@ struct nitideye_plant {
 namespace {
 
 constexpr double picosecond = 1e-12;
+constexpr double microsecond = 1e-6;
+constexpr double millivolt = 1e-3;
 
 thread_local std::string last_error;
 
@@ -51,6 +55,32 @@ bool valid(const nitideye_plant* plant)
     return true;
 }
 
+bool flag(const std::string& name, double value)
+{
+    if (value != 0.0 && value != 1.0)
+        throw nitideye::InputError(name + " must be 0 or 1");
+    return value == 1.0;
+}
+
+// Counts above 2^53 would not survive the double, so they are refused.
+long long whole_number(const std::string& name, double value)
+{
+    if (!std::isfinite(value) || value < 0.0 || value != std::floor(value) || value > 9007199254740992.0)
+        throw nitideye::InputError(name + " must be a whole number from 0 to 2^53");
+    return static_cast<long long>(value);
+}
+
+const std::map<std::string, nitideye::Slicer>& slicer_options()
+{
+    static const std::map<std::string, nitideye::Slicer> options = {
+        {"slicer_offset_d0_mv", nitideye::Slicer::d0},
+        {"slicer_offset_e0_mv", nitideye::Slicer::e0},
+        {"slicer_offset_d1_mv", nitideye::Slicer::d1},
+        {"slicer_offset_e1_mv", nitideye::Slicer::e1},
+    };
+    return options;
+}
+
 }  // namespace
 
 extern "C" {
@@ -82,16 +112,27 @@ int nitideye_plant_set(nitideye_plant* plant, const char* option, double value)
         if (!valid(plant))
             return -1;
         std::string name = option == nullptr ? "" : option;
+        auto slicer = slicer_options().find(name);
         if (name == "ring_scale") {
             plant->plant.set_ring_scale(value);
         } else if (name == "static_data") {
-            if (value != 0.0 && value != 1.0) {
-                set_error("static_data must be 0 or 1");
-                return -1;
-            }
-            plant->plant.set_static_data(value == 1.0);
+            plant->plant.set_static_data(flag(name, value));
         } else if (name == "start_phase_ui") {
             plant->plant.set_start_phase(value);
+        } else if (name == "payload") {
+            if (value != 7.0 && value != 31.0)
+                throw nitideye::InputError("payload must be 7 or 31 (PRBS7 or PRBS31)");
+            plant->plant.set_payload(static_cast<int>(value));
+        } else if (name == "zero_input") {
+            plant->plant.set_zero_input(flag(name, value));
+        } else if (name == "inject_errors") {
+            plant->plant.inject_errors(whole_number(name, value));
+        } else if (name == "ring_stop_us") {
+            plant->plant.stop_ring(value * microsecond);
+        } else if (slicer != slicer_options().end()) {
+            plant->plant.set_slicer_offset(slicer->second, value * millivolt);
+        } else if (name == "sd_threshold_mvppd") {
+            plant->plant.set_signal_detect_threshold(value * millivolt);
         } else {
             set_error("unknown option \"" + name + "\"");
             return -1;
@@ -112,7 +153,7 @@ int nitideye_plant_word(nitideye_plant* plant, int band, int fine, int cdr_en,
         }
         nitideye::PlantWord word;
         if (!plant->plant.next_word(band, fine, cdr_en != 0, word)) {
-            *period_ps = 0.0;
+            *period_ps = word.period / picosecond;
             return 1;
         }
         *dout = word.dout;
@@ -120,6 +161,11 @@ int nitideye_plant_word(nitideye_plant* plant, int band, int fine, int cdr_en,
         *period_ps = word.period / picosecond;
         return 0;
     });
+}
+
+int nitideye_plant_signal_detect(const nitideye_plant* plant)
+{
+    return guarded(-1, [&]() { return valid(plant) ? (plant->plant.signal_detect() ? 1 : 0) : -1; });
 }
 
 double nitideye_plant_phase_ui(const nitideye_plant* plant)

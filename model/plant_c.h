@@ -13,20 +13,30 @@ const char* nitideye_plant_error(void);
 /* NULL on error. A seed of 0 gives the PRBS7 seed 0x7f. */
 nitideye_plant* nitideye_plant_open(const char* parameter_path, double data_ppm, unsigned seed);
 
-/* Options: "ring_scale" (0 stops the ring), "static_data" (0 or 1),
-   "start_phase_ui" (before the first word only). 0 ok, -1 on error. */
+/* Options, described in model/plant.md: "ring_scale" (0 stops the ring),
+   "ring_stop_us", "static_data", "zero_input", "payload" (7 or 31),
+   "inject_errors", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
+   "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_threshold_mvppd", and
+   "start_phase_ui" (before the first nitideye_plant_word call only). 0 ok,
+   -1 on error. */
 int nitideye_plant_set(nitideye_plant* plant, const char* option, double value);
 
 /* One clk_div4 period. 0 with the word and its period, 1 while the ring is
-   stopped (period 0, bits unchanged), -1 on a bad argument. */
+   stopped (bits unchanged, and the period is the wait before the next call,
+   8 UI, by which the plant's time advances), -1 on a bad argument. */
 int nitideye_plant_word(nitideye_plant* plant, int band, int fine, int cdr_en,
                         unsigned* dout, unsigned* eout, double* period_ps);
+
+/* Signal detect of the last word, 0 or 1, kept while the ring is stopped and
+   0 before the first word. -1 on a null plant. */
+int nitideye_plant_signal_detect(const nitideye_plant* plant);
 
 /* Phase of the next ck0 sample against the eye centre, in [-0.5, 0.5).
    NaN on a null plant, as for the time and the launch. */
 double nitideye_plant_phase_ui(const nitideye_plant* plant);
 
-/* Time from the first sample of the first word to the end of the last word. */
+/* Time from the first sample of the first word to the next sample, stopped
+   time included. */
 double nitideye_plant_time_ps(const nitideye_plant* plant);
 
 /* Ring frequency with no vote, ring_scale included. -1 on a bad argument. */

@@ -50,4 +50,27 @@ Bits prbs7(unsigned seed, std::size_t count)
     return bits;
 }
 
+Prbs31::Prbs31(std::uint32_t seed) : state_(seed)
+{
+    if (seed == 0 || seed > 0x7fffffffu)
+        throw InputError("PRBS31 seed must be a nonzero 31-bit value, got " + std::to_string(seed));
+}
+
+std::uint8_t Prbs31::next()
+{
+    std::uint8_t out = (state_ >> 30) & 1u;
+    std::uint32_t feedback = ((state_ >> 30) ^ (state_ >> 27)) & 1u;
+    state_ = ((state_ << 1) | feedback) & 0x7fffffffu;
+    return out;
+}
+
+Bits prbs31(std::uint32_t seed, std::size_t count)
+{
+    Prbs31 generator(seed);
+    Bits bits(count);
+    for (std::uint8_t& bit : bits)
+        bit = generator.next();
+    return bits;
+}
+
 }  // namespace nitideye

@@ -31,4 +31,22 @@ private:
 
 Bits prbs7(unsigned seed, std::size_t count);
 
+constexpr std::uint32_t prbs31_seed = 0x7fffffffu;
+
+// PRBS31, x^31 + x^28 + 1, period 2^31 - 1, in the bit order of Prbs7: the
+// seed is the first 31 bits, most significant bit first, and every later
+// bit is b[n] = b[n-31] xor b[n-28].
+class Prbs31 {
+public:
+    explicit Prbs31(std::uint32_t seed = prbs31_seed);
+
+    std::uint8_t next();
+    std::uint32_t state() const { return state_; }
+
+private:
+    std::uint32_t state_;
+};
+
+Bits prbs31(std::uint32_t seed, std::size_t count);
+
 }  // namespace nitideye

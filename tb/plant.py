@@ -22,6 +22,7 @@ def _load(path):
         "nitideye_plant_set": (ctypes.c_int, [plant_pointer, ctypes.c_char_p, ctypes.c_double]),
         "nitideye_plant_word": (ctypes.c_int, [plant_pointer, ctypes.c_int, ctypes.c_int, ctypes.c_int,
                                                unsigned_pointer, unsigned_pointer, double_pointer]),
+        "nitideye_plant_signal_detect": (ctypes.c_int, [plant_pointer]),
         "nitideye_plant_phase_ui": (ctypes.c_double, [plant_pointer]),
         "nitideye_plant_time_ps": (ctypes.c_double, [plant_pointer]),
         "nitideye_plant_frequency_hz": (ctypes.c_double, [plant_pointer, ctypes.c_int, ctypes.c_int]),
@@ -61,7 +62,8 @@ class Plant:
             raise PlantError(f"option {option} = {value}: {self._message()}")
 
     def word(self, band, fine, cdr_en):
-        """One clk_div4 period: (dout, eout, period_ps), or None while the ring is stopped."""
+        """One clk_div4 period: (dout, eout, period_ps), or None while the ring is stopped, when
+        period_ps() gives the wait before the next call."""
         status = self._library.nitideye_plant_word(self._handle, int(band), int(fine), int(cdr_en),
                                                    ctypes.byref(self._dout), ctypes.byref(self._eout),
                                                    ctypes.byref(self._period))
@@ -70,6 +72,16 @@ class Plant:
         if status == 1:
             return None
         return self._dout.value, self._eout.value, self._period.value
+
+    def period_ps(self):
+        """Period of the last word call, or the wait after a call that gave no word."""
+        return self._period.value
+
+    def signal_detect(self):
+        value = self._library.nitideye_plant_signal_detect(self._handle)
+        if value < 0:
+            raise PlantError(f"signal detect: {self._message()}")
+        return value
 
     def phase_ui(self):
         return self._library.nitideye_plant_phase_ui(self._handle)

@@ -433,7 +433,8 @@ TEST_CASE(stopped_ring_gives_no_word)
     word.dout = 0xa5;
     CHECK(!plant.next_word(15, 128, false, word));
     CHECK_EQUAL(word.dout, 0xa5u);
-    CHECK_EQUAL(plant.time(), time);
+    CHECK_NEAR(word.period, 8 * ui, 1e-20);
+    CHECK_NEAR(plant.time(), time + 8 * ui, 1e-20);
     CHECK_EQUAL(plant.frequency(15, 128), 0.0);
     plant.set_ring_scale(1.0);
     CHECK(plant.next_word(15, 128, false, word));
@@ -473,7 +474,7 @@ TEST_CASE(c_interface_runs_a_plant)
     CHECK_EQUAL(nitideye_plant_set(plant, "ring_scale", 0.0), 0);
     dout = 7;
     CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 1);
-    CHECK_EQUAL(period, 0.0);
+    CHECK_NEAR(period, 8 * 666.667, 1e-9);
     CHECK_EQUAL(dout, 7u);
     nitideye_plant_close(plant);
 }

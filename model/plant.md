@@ -6,10 +6,10 @@ The plant is the slice as the logic sees it: the transmitter and channel, the fr
 
 We write T for `bit_time_ps` and T_d = T / (1 + ppm * 1e-6) for the bit time of the data.
 
-- Transmitter. Bit k starts at t_k = k T_d and has the level b_k = +1 or -1 (PRBS7, seed 0x7f unless another is given). With `static_data` set, every later bit is -1. Sinusoidal jitter, off unless set before the first word, moves the start of bit k to t_k = k T_d + A T sin(2 pi f t_k + theta), with A in UI peak (`model/statistics.md`).
+- Transmitter. Bit k starts at t_k = k T_d and has the level b_k = +1 or -1 (PRBS7, seed 0x7f unless another is given, or PRBS31). With `static_data` set every later bit is -1, and with `zero_input` set it is 0. Sinusoidal jitter, off unless set before the first word, moves the start of bit k to t_k = k T_d + A T sin(2 pi f t_k + theta), with A in UI peak (`model/statistics.md`).
 - Front end. The limiter input is x(t) = sum_k b_k p(t - t_k), where p is `pulse_mv`, linear between its samples and 0 outside them.
 - Limiter. y = curve(x), linear between the points of `limiter_in_mv` and `limiter_out_mv` and clamped beyond the ends. The output node is z' = (y - z) / tau with tau = 1 / (2 pi `limiter_pole_hz`), and the slicers see z(t - `limiter_delay_ps`).
-- Slicers. A sample reads 1 when the slicer input is above 0.
+- Slicers. A sample reads 1 when the slicer input is above the offset of its slicer, which is 0 unless set.
 - Ring. f = F[band] R(fine) (1 + v s) `ring_scale`, where F is `ring_band_mhz`, s is `ring_vote_step_pct` / 100 and v is the vote in force (+1 late, -1 early, 0 none). R is linear between the codes of the fine table and extended along its end segments beyond them. Samples follow each other a quarter ring period apart in the order D0 E0 D1 E1, so the data samples are one bit apart.
 - Detector. At data sample D_m the vote on D_(m-1), E_(m-1), D_m is decided. It is in force from D_(m+1) to D_(m+2), that is one bit after the decision for one bit, and only while `cdr_en` is set.
 - Deserialiser. A word is 16 samples. dout[i] is the i-th data sample in time and eout[i] the edge sample that follows it, so eout[7] lies between dout[7] and the next word's dout[0]. The period returned is the sum of the 16 sample intervals at the codes of that call.
@@ -22,11 +22,37 @@ The slicer input between grid points is interpolated linearly.
 
 ## Phase and time
 
-The eye centre of bit k lies at t_k + c. We take c from the pulse as the slicer sees it, p after the output pole: a lone rising transition, the sum of p(t - jT) over j >= 0 less the sum of p(t + jT) over j >= 1, crosses 0 at its last rising crossing before the peak of p, and c is half a bit after that crossing, plus `limiter_delay_ps`. This is where the Alexander detector holds its data samples, so the phase reads about 0 in lock. The static curve is left out of c because it is odd and keeps the crossings where they are. `nitideye_plant_phase_ui` returns the phase of the next ck0 sample (the first data sample of the next word), (t - t_k - c) / T_d folded into [-0.5, 0.5). The first sample of the first word is placed at `start_phase_ui`, which can be set only before that word.
+The eye centre of bit k lies at t_k + c. We take c from the pulse as the slicer sees it, p after the output pole: a lone rising transition, the sum of p(t - jT) over j >= 0 less the sum of p(t + jT) over j >= 1, crosses 0 at its last rising crossing before the peak of p, and c is half a bit after that crossing, plus `limiter_delay_ps`. This is where the Alexander detector holds its data samples, so the phase reads about 0 in lock. The static curve is left out of c because it is odd and keeps the crossings where they are. `nitideye_plant_phase_ui` returns the phase of the next ck0 sample (the first data sample of the next word), (t - t_k - c) / T_d folded into [-0.5, 0.5). The first sample of the first word is placed at `start_phase_ui`, which can be set only before the first call for a word.
 
 Enough bits are sent before the first sample that the pulse history is whole and the pole has settled from its starting value. Plant time 0 is the first sample of the first word.
 
-`word_launch_ps` is returned modulo 8 T, the nominal `clk_div4` period, into [0, 8 T). With `ring_scale` at 0 a call returns 1, no time passes and the bits are left as they were.
+`word_launch_ps` is returned modulo 8 T, the nominal `clk_div4` period, into [0, 8 T).
+
+## Settings
+
+The bench changes the plant with `nitideye_plant_set` (`Plant.set` in `tb/plant.py`). Every option but `start_phase_ui` can be set at any time. An option of the transmitter acts from the next bit that the TX generates, and the others act from the next word. A value outside the range in the table is refused with a message and changes nothing. With no option set the plant is the one of the parameter file.
+
+| option | value | effect |
+|---|---|---|
+| `payload` | 7 or 31 | PRBS7, or PRBS31 (x^31 + x^28 + 1, seed 0x7fffffff), both in the bit order of `prbs.hpp`. The default is 7 |
+| `static_data` | 0 or 1 | every bit is -1 while set |
+| `zero_input` | 0 or 1 | every bit is 0, both legs at the common mode, while set. It takes precedence over `static_data` |
+| `inject_errors` | whole number, 0 to 2^53 | the next N words that may carry an error each get one. A new count replaces what is left |
+| `ring_stop_us` | finite, above 0 | the ring stops for ceil(value / 8 T) calls from the next one |
+| `ring_scale` | finite, 0 or above | every ring frequency is scaled, and 0 stops the ring until another scale is set |
+| `slicer_offset_d0_mv`, `slicer_offset_e0_mv`, `slicer_offset_d1_mv`, `slicer_offset_e1_mv` | finite | offset of the slicer, referred to its input (the limiter output) |
+| `sd_threshold_mvppd` | finite, 0 or above | signal detect threshold at the limiter input, peak-to-peak differential. The default is 0 |
+| `start_phase_ui` | finite | phase of the first sample, before the first call for a word only |
+
+The PRBS7 and PRBS31 generators both advance on every bit, whatever the payload. A change of payload, or the release of static data or zero input, therefore continues each sequence where it would have been had it been sent all along. Bits already generated are sent as they were, so the data at the slicers change within about two bits of the setting.
+
+Data samples 0, 2, 4 and 6 of a word are taken by D0 and samples 1, 3, 5 and 7 by D1. The edge sample after data sample i is taken by E0 for an even i and by E1 for an odd one.
+
+An injected error flips bit 3 of dout after the vote on that sample has been taken, so the clock recovery runs exactly as it would without it. After a flip the next 7 words carry none, so two errors never fall into consecutive 16-bit words of the logic. The spacing holds across a new count, and a count of 0 cancels the errors left. Only words that the plant produces are counted.
+
+While the ring is stopped, `nitideye_plant_word` returns 1, leaves dout and eout as they were and sets the period to 8 T, the time the caller waits before calling again. The plant's time advances by the same 8 T on every such call, and the TX and the front end run on through the stop. The first word after the stop therefore holds bits that are later by the stopped time, and a setting made during the stop acts on the bits of its own time. The detector's last bits and votes are held across the stop, as the flops of a stopped clock hold them. A duration within 1e-9 of a whole number of words counts as that number. A stop that ends while `ring_scale` is 0 leaves the ring stopped.
+
+A word's signal detect is 1 when the largest absolute limiter input x over the grid points (T / 32 apart) stepped for that word's samples exceeds half of `sd_threshold_mvppd`. `nitideye_plant_signal_detect` returns it for the last word, 0 before the first word, and keeps it while the ring is stopped because the input is still there. With the default threshold a zero input reads 0 once the pulse of the last bit has passed, and any signal reads 1.
 
 ## AMI path
 
