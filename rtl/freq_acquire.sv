@@ -19,7 +19,8 @@ module freq_acquire
   output logic       fine_load,
   input  logic       fine_ready,
   output logic       done,
-  output failure_t   result
+  output failure_t   result,
+  output logic [COUNT_BITS-1:0] cycle_count    // synchronised count of clk_div4 cycles
 );
 
   // WINDOWS
@@ -87,6 +88,8 @@ module freq_acquire
       for (int i = COUNT_BITS - 1; i >= 0; i--)
         count_now[i] <= ^(gray_sync >> i);
     end
+
+  assign cycle_count = count_now;
 
   // DIVIDER
   serial_divider #(.DIVIDEND_BITS(20), .DIVISOR_BITS(COUNT_BITS)) divider_unit (

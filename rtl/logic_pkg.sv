@@ -10,13 +10,16 @@ package logic_pkg;
     COMMAND_SET_FINE   = 3'd5
   } command_t;
 
-  typedef enum logic [2:0] {
-    FAILURE_NONE       = 3'd0,
-    FAILURE_NO_COUNT   = 3'd1,
-    FAILURE_NO_BRACKET = 3'd2,
-    FAILURE_FINE_RANGE = 3'd3,
-    FAILURE_STATIC     = 3'd4,
-    FAILURE_LOCK_LOST  = 3'd5
+  typedef enum logic [3:0] {
+    FAILURE_NONE       = 4'd0,
+    FAILURE_NO_COUNT   = 4'd1,
+    FAILURE_NO_BRACKET = 4'd2,
+    FAILURE_FINE_RANGE = 4'd3,
+    FAILURE_STATIC     = 4'd4,
+    FAILURE_TIME_OUT   = 4'd5,
+    FAILURE_CLOCK      = 4'd6,
+    FAILURE_NO_SIGNAL  = 4'd7,
+    FAILURE_CHECKER    = 4'd8
   } failure_t;
 
   typedef enum logic [3:0] {

@@ -7,13 +7,14 @@ module nitideye_logic
   input  logic        rst_n,        // asynchronous, active low
   input  logic [7:0]  dout,
   input  logic [7:0]  eout,
+  input  logic        sd,           // signal detect, asynchronous
   output logic [4:0]  band,
   output logic [7:0]  fine,
   output logic        cdr_en,
   output logic [15:0] word,         // word[0] first in time
   output logic        word_valid,
   output logic        locked,
-  output logic [2:0]  failure,
+  output logic [3:0]  failure,
   input  logic [3:0]  reg_addr,
   input  logic        reg_write,
   input  logic [15:0] reg_wdata,
@@ -32,14 +33,23 @@ module nitideye_logic
   logic        vote_activity_div;
   logic        checker_run;
   logic        checker_locked_div;
-  logic [15:0] error_count_div;
+  logic [15:0] error_total_div;
 
   logic        vote_activity;
   logic        checker_locked;
   logic [23:0] snapshot;
 
+  logic             signal_present;
+  logic [11:0]      cycle_count;
+  logic             watchdog_run;
+  logic             watchdog_fault;
+  logic [11:0]      watchdog_count;
+
   logic             enable;
   logic             restart;
+  logic             check_mode;
+  logic             auto_restart;
+  logic             clear;
   logic             band_override_en;
   logic [4:0]       band_override;
   logic             fine_override_en;
@@ -51,6 +61,10 @@ module nitideye_logic
   failure_t         acquire_result;
   sequencer_state_t state;
   failure_t         failure_code;
+  failure_t         first_failure;
+  logic             loss;
+  logic [7:0]       loss_count;
+  logic [7:0]       attempts;
   logic [7:0]       fine_request;
   logic             fine_load;
   logic             fine_ready;
@@ -74,7 +88,7 @@ module nitideye_logic
 
   prbs7_checker word_checker (
     .clk(clk_div4), .rst_n(div_rst_n), .run(checker_run), .word(word), .word_valid(word_valid),
-    .locked(checker_locked_div), .error_count(error_count_div)
+    .locked(checker_locked_div), .error_total(error_total_div)
   );
 
   // CROSSINGS
@@ -101,7 +115,7 @@ module nitideye_logic
 
   cdc_word #(.WIDTH(24), .RESET_VALUE({8'd128, 16'd0})) status_crossing (
     .source_clk(clk_div4), .source_rst_n(div_rst_n), .source_load(1'b1),
-    .source_data({fine, error_count_div}), .source_ready(),
+    .source_data({fine, error_total_div}), .source_ready(),
     .target_clk(ref_clk), .target_rst_n(ref_rst_n), .target_data(snapshot)
   );
 
@@ -111,16 +125,32 @@ module nitideye_logic
     .command(command), .command_start(command_start), .abort(abort),
     .band_override(band_override), .fine_override(fine_override),
     .band(band), .fine_code(fine_request), .fine_load(fine_load), .fine_ready(fine_ready),
-    .done(acquire_done), .result(acquire_result)
+    .done(acquire_done), .result(acquire_result), .cycle_count(cycle_count)
+  );
+
+  // The watchdog reads the same Gray count as the acquisition, which stands still when clk_div4
+  // stops, while the levels synchronised from clk_div4 would hold their last values.
+  assign watchdog_run = (state == STATE_CDR_ON) || (state == STATE_LOCKED);
+
+  clock_watchdog watchdog (
+    .clk(ref_clk), .rst_n(ref_rst_n), .run(watchdog_run), .cycle_count(cycle_count),
+    .fault(watchdog_fault), .window_count(watchdog_count)
+  );
+
+  signal_filter signal_detect (
+    .clk(ref_clk), .rst_n(ref_rst_n), .sd(sd), .present(signal_present)
   );
 
   sequencer sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n), .enable(enable), .restart(restart),
+    .check_mode(check_mode), .auto_restart(auto_restart), .clear(clear),
     .band_override_en(band_override_en), .fine_override_en(fine_override_en),
-    .checker_locked(checker_locked), .vote_activity(vote_activity),
+    .signal_present(signal_present), .checker_locked(checker_locked),
+    .vote_activity(vote_activity), .watchdog_fault(watchdog_fault),
     .command(command), .command_start(command_start), .abort(abort),
     .acquire_done(acquire_done), .acquire_result(acquire_result),
-    .state(state), .cdr_en(cdr_en), .locked(locked), .failure(failure_code)
+    .state(state), .cdr_en(cdr_en), .locked(locked), .failure(failure_code),
+    .first_failure(first_failure), .loss(loss), .loss_count(loss_count), .attempts(attempts)
   );
 
   registers register_block (
@@ -129,9 +159,12 @@ module nitideye_logic
     .enable(enable), .restart(restart),
     .band_override_en(band_override_en), .band_override(band_override),
     .fine_override_en(fine_override_en), .fine_override(fine_override),
+    .check_mode(check_mode), .auto_restart(auto_restart), .clear(clear),
     .state(state), .locked(locked), .checker_locked(checker_locked),
-    .vote_activity(vote_activity), .cdr_en(cdr_en), .failure(failure_code),
-    .error_count(snapshot[15:0]), .band(band), .fine(snapshot[23:16])
+    .vote_activity(vote_activity), .signal_present(signal_present), .cdr_en(cdr_en),
+    .failure(failure_code), .first_failure(first_failure), .loss(loss),
+    .loss_count(loss_count), .attempts(attempts), .error_total(snapshot[15:0]),
+    .watchdog_count(watchdog_count), .band(band), .fine(snapshot[23:16])
   );
 
   assign failure = failure_code;

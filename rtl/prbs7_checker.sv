@@ -9,7 +9,7 @@ module prbs7_checker #(
   input  logic [15:0] word,         // word[0] first in time
   input  logic        word_valid,
   output logic        locked,
-  output logic [15:0] error_count   // saturating
+  output logic [15:0] error_total   // running count of errors in lock, wraps
 );
 
   // history[0] is the newest bit, history[6] the bit seven back
@@ -32,7 +32,6 @@ module prbs7_checker #(
   logic        has_transition;
   logic [$clog2(LOCK_WORDS+1)-1:0] good_words;
   logic [$clog2(LOSS_WORDS+1)-1:0] bad_words;
-  logic [16:0] error_sum;
 
   // PREDICTION
   // Returns the 16 predicted bits and, above them, the history after the word.
@@ -151,11 +150,10 @@ module prbs7_checker #(
       add_errors  <= count_errors;
     end
 
-  assign error_sum = error_count + word_errors;
-
+  // The register block keeps the increase of this count while the slice is LOCKED, so the count
+  // itself is never cleared and simply wraps.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)          error_count <= '0;
-    else if (!run)       error_count <= '0;
-    else if (add_errors) error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
+    if (!rst_n)          error_total <= '0;
+    else if (add_errors) error_total <= error_total + 16'(word_errors);
 
 endmodule

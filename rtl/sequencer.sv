@@ -1,4 +1,4 @@
-// Bring-up sequencer of the slice, with a time-out and a failure code in every state.
+// Bring-up sequencer of the slice, with a time-out and a failure code in every state and a restart after a loss.
 module sequencer
   import logic_pkg::*;
 (
@@ -6,10 +6,15 @@ module sequencer
   input  logic             rst_n,
   input  logic             enable,
   input  logic             restart,            // one cycle
+  input  logic             check_mode,         // the checker's lock gates LOCKED too
+  input  logic             auto_restart,
+  input  logic             clear,              // one cycle, clears the counts and the first failure
   input  logic             band_override_en,
   input  logic             fine_override_en,
+  input  logic             signal_present,     // filtered signal detect
   input  logic             checker_locked,     // synchronised from clk_div4
   input  logic             vote_activity,      // synchronised from clk_div4
+  input  logic             watchdog_fault,     // one cycle
   output command_t         command,
   output logic             command_start,
   output logic             abort,
@@ -18,7 +23,11 @@ module sequencer
   output sequencer_state_t state,
   output logic             cdr_en,
   output logic             locked,
-  output failure_t         failure
+  output failure_t         failure,            // cause of the last failure, until the next lock
+  output failure_t         first_failure,      // first cause since the last clear
+  output logic             loss,               // one cycle, as LOCKED ends on lost evidence
+  output logic [7:0]       loss_count,
+  output logic [7:0]       attempts            // bring-ups started since the last clear
 );
 
   // TIME LIMITS, REFERENCE CYCLES
@@ -27,14 +36,24 @@ module sequencer
   localparam int RING_CHECK_LIMIT  = 256;
   localparam int BAND_LIMIT        = 1024;
   localparam int FINE_LIMIT        = 3072;
-  localparam int CDR_LIMIT         = 1024;    // 10.9 us for phase lock and the checker
-  localparam int STABLE_CYCLES     = 128;     // checker locked with votes for 1.4 us
+  localparam int CDR_LIMIT         = 1024;    // 10.9 us for phase lock and the evidence
+  localparam int STABLE_CYCLES     = 128;     // evidence held for 1.4 us
+  localparam int HOLD_CYCLES       = 256;     // four watchdog windows before a restart
 
   logic [11:0] state_timer;
   logic [7:0]  stable_count;
   logic        lock_evidence;
+  logic        failed_now;         // the cycle after a failure is taken
+  failure_t    missing;
 
-  assign lock_evidence = checker_locked && vote_activity;
+  assign lock_evidence = signal_present && vote_activity && (checker_locked || !check_mode);
+
+  // The first piece of evidence missing names the failure.
+  always_comb
+    if (!signal_present)                    missing = FAILURE_NO_SIGNAL;
+    else if (!vote_activity)                missing = FAILURE_STATIC;
+    else if (check_mode && !checker_locked) missing = FAILURE_CHECKER;
+    else                                    missing = FAILURE_NONE;
 
   // Both levels leave the reference domain, so they come from flops and never from a state decode.
   always_ff @(posedge clk or negedge rst_n)
@@ -46,6 +65,23 @@ module sequencer
       locked <= (state == STATE_LOCKED);
     end
 
+  // EVIDENCE COUNTS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      attempts      <= '0;
+      loss_count    <= '0;
+      first_failure <= FAILURE_NONE;
+    end else if (clear) begin
+      attempts      <= '0;
+      loss_count    <= '0;
+      first_failure <= FAILURE_NONE;
+    end else begin
+      if (state == STATE_START && state_timer == '0 && attempts != '1) attempts <= attempts + 1'b1;
+      if (loss && loss_count != '1)                                     loss_count <= loss_count + 1'b1;
+      if (failed_now && first_failure == FAILURE_NONE)                  first_failure <= failure;
+    end
+
+  // SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= STATE_START;
@@ -55,9 +91,13 @@ module sequencer
       command_start <= 1'b0;
       abort         <= 1'b0;
       failure       <= FAILURE_NONE;
+      failed_now    <= 1'b0;
+      loss          <= 1'b0;
     end else begin
       command_start <= 1'b0;
       abort         <= 1'b0;
+      failed_now    <= 1'b0;
+      loss          <= 1'b0;
       state_timer   <= state_timer + 1'b1;
 
       if (!enable) begin
@@ -91,7 +131,7 @@ module sequencer
               else if (fine_override_en)          issue(COMMAND_SET_FINE, STATE_FINE);
               else                                issue(COMMAND_TUNE_FINE, STATE_FINE);
             end else if (state_timer == 12'(BAND_LIMIT)) begin
-              fail(FAILURE_LOCK_LOST);
+              fail(FAILURE_TIME_OUT);
             end
 
           STATE_FINE:
@@ -103,22 +143,37 @@ module sequencer
                 stable_count <= '0;
               end
             end else if (state_timer == 12'(FINE_LIMIT)) begin
-              fail(FAILURE_LOCK_LOST);
+              fail(FAILURE_TIME_OUT);
             end
 
           STATE_CDR_ON: begin
             stable_count <= lock_evidence ? stable_count + 1'b1 : '0;
-            if (lock_evidence && stable_count == 8'(STABLE_CYCLES - 1)) begin
+            if (watchdog_fault) begin
+              fail(FAILURE_CLOCK);
+            end else if (lock_evidence && stable_count == 8'(STABLE_CYCLES - 1)) begin
               state       <= STATE_LOCKED;
               state_timer <= '0;
+              failure     <= FAILURE_NONE;
             end else if (state_timer == 12'(CDR_LIMIT)) begin
-              fail(FAILURE_STATIC);
+              fail(failure_t'(missing == FAILURE_NONE ? FAILURE_TIME_OUT : missing));
             end
           end
 
           // LOCKED has no time limit, it ends only when the evidence of lock is gone.
           STATE_LOCKED:
-            if (!lock_evidence) fail(FAILURE_LOCK_LOST);
+            if (watchdog_fault || !lock_evidence) begin
+              fail(failure_t'(watchdog_fault ? FAILURE_CLOCK : missing));
+              loss <= 1'b1;
+            end
+
+          // A failure is held for a few watchdog windows, then the bring-up starts again unless
+          // automatic restart is off.
+          STATE_FAILED:
+            if (auto_restart && state_timer >= 12'(HOLD_CYCLES - 1)) begin
+              state       <= STATE_START;
+              abort       <= 1'b1;
+              state_timer <= '0;
+            end
 
           default: state_timer <= state_timer;
         endcase
@@ -134,6 +189,7 @@ module sequencer
 
   task automatic fail(input failure_t code);
     failure     <= code;
+    failed_now  <= 1'b1;
     state       <= STATE_FAILED;
     abort       <= 1'b1;
     state_timer <= '0;

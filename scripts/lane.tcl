@@ -690,14 +690,30 @@ close $handle
 
 # LOGIC ON THE MODEL
 # From reset at both offsets; lock is the sequencer's locked status followed by error-free words.
+# The +300 ppm run goes on through 5 us of static input to its relock. The other offset runs
+# beside it, one thread each, so the relock costs the bench no wall time.
 set lock_times {}
+set relock_ppm [lindex $lock_ppm 0]
 foreach ppm $lock_ppm {
-    set run [file join $work lock_$ppm]
-    set result [figures [tool $python [file join $root tb lock.py] --plant $plant_file --ppm $ppm --work $run]]
+    set command [list $python [file join $root tb lock.py] --plant $plant_file --ppm $ppm \
+        --work [file join $work lock_$ppm]]
+    if {$ppm == $relock_ppm} {
+        lappend command --relock
+    }
+    set lock_pipes($ppm) [open |[list {*}$command 2>@1]]
+}
+foreach ppm $lock_ppm {
+    set output [read $lock_pipes($ppm)]
+    if {[catch {close $lock_pipes($ppm)} message]} {
+        fail "lock.py at $ppm ppm failed: $output $message"
+    }
+    set result [figures $output]
     need $result {lock_time_us lock_band lock_fine locked} "logic on the model at $ppm ppm"
     dict set locks $ppm $result
     lappend lock_times [dict get $result lock_time_us]
 }
+need [dict get $locks $relock_ppm] {relock_time_us relock_loss_code} "relock on the model"
+set relock [dict get $locks $relock_ppm]
 cpu_mark logic
 set lock_time [tcl::mathfunc::max {*}$lock_times]
 set lock_band [expr {int([dict get $locks 300 lock_band])}]
@@ -719,10 +735,12 @@ need $tolerance {jtol_uipp jtol_capped} "jitter tolerance at $jtol_mhz MHz"
 cpu_mark jtol
 
 proc model_figures {} {
-    global lock_time locks vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
+    global lock_time locks relock vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
         noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz
     puts [format "lock_time_us = %.3f" $lock_time]
+    puts [format "relock_time_us = %.3f" [dict get $relock relock_time_us]]
+    puts "relock_loss_code = [dict get $relock relock_loss_code]"
     foreach ppm {300 -300} label {p300 m300} {
         puts [format "lock_time_${label}_us = %.3f" [dict get $locks $ppm lock_time_us]]
         puts "locked_$label = [dict get $locks $ppm locked]"

@@ -11,12 +11,16 @@ from cocotb.utils import get_sim_time
 
 from lock_time import REQUIRED_WORDS
 from plant import Plant
-from prbs7_monitor import Prbs7Monitor
+from prbs7_monitor import Prbs31Monitor, Prbs7Monitor
 
 REF_HALF_PERIOD_PS = 1e12 / 93.75e6 / 2
-STOPPED_RING_WAIT_PS = 1e12 / 187.5e6   # poll interval while the plant gives no clk_div4 edge
 RESET_RELEASE_PS = 100_000
 STATE_FINE = 4                           # sequencer state of the fine loop
+STATE_LOCKED = 6
+REGISTER_COUNT = 14
+PLANT_OPTIONS = ("ring_scale", "static_data", "start_phase_ui", "payload", "zero_input",
+                 "inject_errors", "ring_stop_us", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
+                 "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_threshold_mvppd")
 
 
 def now_ps():
@@ -30,7 +34,7 @@ async def wait_until(time_ps):
 
 
 def code(signal):
-    """Integer value of an output, or None when any bit is x or z."""
+    """Integer value of a signal, or None when any bit is x or z."""
     value = signal.value
     return int(value) if value.is_resolvable else None
 
@@ -47,22 +51,70 @@ class Run:
     def __init__(self, dut, settings):
         self.dut = dut
         self.plant = Plant(settings["plant"], settings["ppm"], settings.get("seed", 0))
-        for option in ("ring_scale", "static_data", "start_phase_ui"):
+        for option in PLANT_OPTIONS:
             if option in settings:
                 self.plant.set(option, settings[option])
         self.limit_ps = RESET_RELEASE_PS + settings["limit_us"] * 1e6
+        self.finish = settings.get("finish", "lock")
+        self.finish_attempts = settings.get("attempts", 2)
+        self.actions = [dict(action) for action in settings.get("actions", [])]
         self.words = []              # (time_us, locked, errors) from reset release
         self.trace = []
+        self.states = []             # (time_us, state, failure) at every change
         self.finished = False
+        self.stopping = False        # finish condition met, registers being read
         self.outcome = "limit"
         self.unknown_output = None
         self.monitor = Prbs7Monitor()
+        self.monitor31 = Prbs31Monitor()
+        self.words31 = []            # (time_us, errors) against PRBS31
         self.checker_errors = 0
         self.lock_codes = None
+        self.first_lock_us = None
+        self.first_lock_band = None
+        self.first_lock_fine = None
+        self.loss_us = None
+        self.loss_snapshot = None
+        self.relock_us = None
         self.band_at_fine_start = None
-        self.failure_seen_ps = None
         self.good_words_after_lock = 0
         self.clock_periods = 0
+        self.last_state = None
+
+    def snapshot(self):
+        """Evidence held in the logic, peeked without the register port."""
+        dut = self.dut
+        return {
+            "error_count": code(dut.register_block.error_count),
+            "loss_count": code(dut.sequencer.loss_count),
+            "attempts": code(dut.sequencer.attempts),
+            "first_failure": code(dut.sequencer.first_failure),
+            "failure": code(dut.failure),
+        }
+
+    def due_actions(self, time_us):
+        """Actions whose time has come, each taken once."""
+        due = []
+        for action in self.actions:
+            if action.get("done"):
+                continue
+            if action["after"] == "reset":
+                start = 0.0
+            elif action["after"] == "lock":
+                start = self.first_lock_us
+            else:
+                raise ValueError(f"action trigger {action['after']!r} is neither reset nor lock")
+            if start is not None and time_us >= start + action["delay_us"]:
+                action["done"] = True
+                due.append(action)
+        return due
+
+    def take(self, action):
+        for option, value in action.get("plant", {}).items():
+            self.plant.set(option, value)
+        if "write" in action:
+            address, value = action["write"]
+            cocotb.start_soon(register_writes(self.dut, [[0.0, address, value]], immediate=True))
 
     def sample(self):
         """Read the outputs just before a rising edge of clk_div4."""
@@ -78,42 +130,69 @@ class Run:
         state = code(dut.sequencer.state)
         time_us = (now_ps() - RESET_RELEASE_PS) / 1e6
 
+        if now_ps() > RESET_RELEASE_PS and (state, values["failure"]) != self.last_state:
+            self.states.append((time_us, state, values["failure"]))
+            if self.last_state is not None and self.last_state[0] == STATE_LOCKED \
+                    and state != STATE_LOCKED and self.loss_us is None:
+                self.loss_us = time_us
+                self.loss_snapshot = self.snapshot()
+            if state == STATE_LOCKED and self.loss_us is not None and self.relock_us is None:
+                self.relock_us = time_us
+                if self.finish == "relock_state":
+                    self.stop("relocked")
+            self.last_state = (state, values["failure"])
+
         if values["word_valid"] and now_ps() > RESET_RELEASE_PS:
             errors = self.monitor.errors(values["word"])
-            count = code(dut.word_checker.error_count)
+            self.words31.append((time_us, self.monitor31.errors(values["word"])))
+            count = code(dut.register_block.error_count)
             errors += max(0, (count or 0) - self.checker_errors)
             self.checker_errors = count or 0
             self.words.append((time_us, values["locked"], errors))
             if values["locked"]:
+                if self.first_lock_us is None:
+                    self.first_lock_us = time_us
+                    self.first_lock_band = values["band"]
+                    self.first_lock_fine = values["fine"]
                 if self.lock_codes is None:
                     self.lock_codes = (values["band"], values["fine"])
                 self.good_words_after_lock = self.good_words_after_lock + 1 if errors == 0 else 0
                 if self.good_words_after_lock >= REQUIRED_WORDS:
-                    self.finished = True
-                    self.outcome = "locked"
+                    if self.finish == "lock" or (self.finish == "relock" and self.relock_us is not None):
+                        self.stop("locked")
             else:
                 self.lock_codes = None
                 self.good_words_after_lock = 0
 
+        if self.finish == "attempts" and (code(dut.sequencer.attempts) or 0) >= self.finish_attempts:
+            self.stop("attempts")
+
         if state == STATE_FINE and self.band_at_fine_start is None:
             self.band_at_fine_start = values["band"]
-        if values["failure"]:
-            if self.failure_seen_ps is None:
-                self.failure_seen_ps = now_ps()
-            elif now_ps() - self.failure_seen_ps > 1e6:
-                self.finished = True
-                self.outcome = "failure"
+
+        for action in self.due_actions(time_us):
+            self.take(action)
 
         if self.clock_periods % 2 == 0 and now_ps() >= RESET_RELEASE_PS:
             self.trace.append((time_us, values["band"], values["fine"], values["cdr_en"],
                                self.plant.phase_ui(), state))
         return values
 
+    def stop(self, outcome):
+        if not self.stopping:
+            self.stopping = True
+            self.outcome = outcome
+
     async def word_clock(self):
+        """Drives clk_div4 and the slice's outputs until the run ends.
+
+        The clock keeps running while the registers are read at the end, because the watchdog
+        would otherwise end a lock that the case is about to read back.
+        """
         dut = self.dut
         launch_ps = self.plant.word_launch_ps()
         edge_ps = float(now_ps())
-        while not self.finished and edge_ps < self.limit_ps:
+        while not self.finished and edge_ps < self.limit_ps + (1e6 if self.stopping else 0.0):
             values = self.sample()
             if values is None:
                 break
@@ -122,8 +201,9 @@ class Run:
             fine = values["fine"] if values["fine"] is not None else 128
             cdr_en = values["cdr_en"] or 0
             result = self.plant.word(band, fine, cdr_en)
+            dut.sd.value = self.plant.signal_detect()
             if result is None:
-                edge_ps += STOPPED_RING_WAIT_PS
+                edge_ps += self.plant.period_ps()
                 await wait_until(edge_ps)
                 continue
             dout, eout, period_ps = result
@@ -138,13 +218,16 @@ class Run:
                     dut.clk_div4.value = 0
             edge_ps += period_ps
             await wait_until(edge_ps)
+            if edge_ps >= self.limit_ps:
+                self.stop(self.outcome)
         self.finished = True
 
 
-async def register_writes(dut, writes):
+async def register_writes(dut, writes, immediate=False):
     """Writes (time_us from reset release, address, value) on the register port."""
     for time_us, address, value in sorted(writes):
-        await wait_until(RESET_RELEASE_PS + time_us * 1e6)
+        if not immediate:
+            await wait_until(RESET_RELEASE_PS + time_us * 1e6)
         await FallingEdge(dut.ref_clk)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
@@ -172,6 +255,7 @@ async def closed_loop(dut):
     dut.ref_clk.value = 0
     dut.dout.value = 0
     dut.eout.value = 0
+    dut.sd.value = 0
     dut.reg_addr.value = 0
     dut.reg_write.value = 0
     dut.reg_wdata.value = 0
@@ -183,9 +267,14 @@ async def closed_loop(dut):
     if settings.get("writes"):
         cocotb.start_soon(register_writes(dut, settings["writes"]))
 
-    await clock
+    # The registers are read with the clock still running, then the clock stops.
+    while not run.stopping and not run.finished:
+        await FallingEdge(dut.ref_clk)
     end_us = (now_ps() - RESET_RELEASE_PS) / 1e6
-    registers = [await register_read(dut, address) for address in range(8)]
+    end_snapshot = run.snapshot()
+    registers = [await register_read(dut, address) for address in range(REGISTER_COUNT)]
+    run.finished = True
+    await clock
 
     # RESULTS
     failure = code(dut.failure)
@@ -214,6 +303,17 @@ async def closed_loop(dut):
         "checker_errors": run.checker_errors,
         "words": len(run.words),
         "registers": registers,
+        "states": run.states,
+        "first_lock_us": run.first_lock_us,
+        "first_lock_band": run.first_lock_band,
+        "first_lock_fine": run.first_lock_fine,
+        "loss_us": run.loss_us,
+        "loss_snapshot": run.loss_snapshot,
+        "relock_us": run.relock_us,
+        "end_snapshot": end_snapshot,
+        "prbs31_words": run.words31,
+        "actions": [{key: value for key, value in action.items() if key != "done"}
+                    | {"taken": bool(action.get("done"))} for action in run.actions],
     }
     (work / "result.json").write_text(json.dumps(result, indent=1))
     run.plant.close()

@@ -3,7 +3,7 @@
 
 module reset_test;
 
-  localparam int OUTPUT_BITS  = 5 + 8 + 1 + 16 + 1 + 1 + 3 + 16;
+  localparam int OUTPUT_BITS  = 5 + 8 + 1 + 16 + 1 + 1 + 4 + 16;
   localparam int CHECK_CYCLES = 256;   // reference cycles checked after release
 
   logic        clk_div4 = 1'b0;
@@ -11,6 +11,7 @@ module reset_test;
   logic        rst_n    = 1'b0;
   logic [7:0]  dout     = 8'h00;
   logic [7:0]  eout     = 8'h00;
+  logic        sd       = 1'b1;
   logic [3:0]  reg_addr = 4'h0;
   logic        reg_write = 1'b0;
   logic [15:0] reg_wdata = 16'h0000;
@@ -21,7 +22,7 @@ module reset_test;
   logic [15:0] word;
   logic        word_valid;
   logic        locked;
-  logic [2:0]  failure;
+  logic [3:0]  failure;
   logic [15:0] reg_rdata;
 
   logic [OUTPUT_BITS-1:0] outputs;

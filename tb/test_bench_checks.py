@@ -1,7 +1,9 @@
 import unittest
 
-from logic_bench import judge_failure, judge_lock, judge_nearest_band
-from prbs7_monitor import Prbs7Monitor
+from logic_bench import (CLOCK, NO_SIGNAL, STATIC, judge_errors, judge_failure, judge_lock,
+                         judge_loss, judge_nearest_band, judge_payload, judge_stays_failed)
+from lock import relock_figures
+from prbs7_monitor import Prbs31Monitor, Prbs7Monitor
 
 WORD_US = 16 / 1500.0
 
@@ -27,6 +29,31 @@ def record(lock_from, words=2000):
     return [((index + 1) * WORD_US, int(index >= lock_from), 0) for index in range(words)]
 
 
+def prbs31_bits(count):
+    bits = [1] * 31
+    while len(bits) < count:
+        bits.append(bits[-31] ^ bits[-28])
+    return bits[:count]
+
+
+def registers(**values):
+    """Read-back of the 14 registers, zero except where named."""
+    names = ["control", "band_override", "fine_override", "status", "failure", "error_count",
+             "band", "fine", "first_failure", "loss_count", "attempts", "loss_band", "loss_fine",
+             "watchdog_count"]
+    return [values.get(name, 0) for name in names]
+
+
+def relock_result(cause, held=7, final=7, **register_values):
+    """A run that locked in band 12, lost the lock at 30 us and locked again at 55 us."""
+    defaults = dict(first_failure=cause, loss_count=1, attempts=2, loss_band=12, error_count=final,
+                    status=0x16)
+    defaults.update(register_values)
+    return {"loss_us": 30.0, "relock_us": 55.0, "outcome": "locked", "first_lock_band": 12,
+            "loss_snapshot": {"error_count": held}, "registers": registers(**defaults),
+            "word_record": record(300)}
+
+
 class Monitor(unittest.TestCase):
 
     def test_clean_stream(self):
@@ -49,6 +76,19 @@ class Monitor(unittest.TestCase):
             with self.subTest(word=word), self.assertRaises(ValueError):
                 Prbs7Monitor().errors(word)
 
+    def test_prbs31_clean_and_one_wrong_bit(self):
+        bits = prbs31_bits(3200)
+        monitor = Prbs31Monitor()
+        self.assertEqual(sum(monitor.errors(word) for word in words_of(bits)), 0)
+        bits[1000] ^= 1
+        monitor = Prbs31Monitor()
+        self.assertEqual(sum(monitor.errors(word) for word in words_of(bits)), 3)
+
+    def test_prbs7_reads_prbs31_as_errors(self):
+        monitor = Prbs7Monitor()
+        errors = sum(monitor.errors(word) for word in words_of(prbs31_bits(3200)))
+        self.assertGreater(errors, 600)
+
 
 class Judges(unittest.TestCase):
 
@@ -68,11 +108,77 @@ class Judges(unittest.TestCase):
         self.assertFalse(judge_lock(result, 60.0)[0])
         self.assertFalse(judge_failure(dict(result, simulated_us=60.0), 60.0, 4)[0])
 
-    def test_failure_code(self):
-        result = {"word_record": record(5000), "outcome": "failure", "simulated_us": 30.0}
-        self.assertTrue(judge_failure(dict(result, failure_code=4), 60.0, 4)[0])
-        self.assertFalse(judge_failure(dict(result, failure_code=5), 60.0, 4)[0])
-        self.assertFalse(judge_failure(dict(result, failure_code=4, word_record=record(100)), 60.0, 4)[0])
+    def test_failure_code_and_attempts(self):
+        result = {"word_record": record(5000), "outcome": "attempts", "simulated_us": 30.0,
+                  "failure_code": 4, "registers": registers(failure=4, first_failure=4, attempts=3)}
+        self.assertTrue(judge_failure(result, 60.0, 4, 3)[0])
+        self.assertFalse(judge_failure(result, 60.0, 4, 4)[0])
+        self.assertFalse(judge_failure(dict(result, failure_code=5), 60.0, 4, 3)[0])
+        self.assertFalse(judge_failure(dict(result, word_record=record(100)), 60.0, 4, 3)[0])
+        wrong_first = dict(result, registers=registers(failure=4, first_failure=1, attempts=3))
+        self.assertFalse(judge_failure(wrong_first, 60.0, 4, 3)[0])
+        unread = dict(result, registers=registers(failure=4, first_failure=4, attempts=3)[:8])
+        with self.assertRaises(ValueError):
+            judge_failure(unread, 60.0, 4, 3)
+
+    def test_payload_held(self):
+        switch = 20.0 + 1.0
+        words = [(switch + 0.01 * index, 0) for index in range(3000)]
+        result = {"first_lock_us": 20.0, "loss_us": None, "simulated_us": 45.0, "prbs31_words": words,
+                  "registers": registers(status=0x16)}
+        self.assertTrue(judge_payload(result, 1.0, 20.0)[0])
+        self.assertFalse(judge_payload(dict(result, simulated_us=40.0), 1.0, 20.0)[0])
+        self.assertFalse(judge_payload(dict(result, loss_us=30.0), 1.0, 20.0)[0])
+        self.assertFalse(judge_payload(dict(result, first_lock_us=None), 1.0, 20.0)[0])
+        errored = list(words)
+        errored[500] = (errored[500][0], 3)
+        self.assertFalse(judge_payload(dict(result, prbs31_words=errored), 1.0, 20.0)[0])
+        # errors before the payload has settled are not held against it
+        early = [(switch + 0.5, 40)] + words
+        self.assertTrue(judge_payload(dict(result, prbs31_words=early), 1.0, 20.0)[0])
+
+    def test_loss_with_its_cause_and_held_count(self):
+        self.assertTrue(judge_loss(relock_result(STATIC), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC), CLOCK)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, held=7, final=0), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, held=0, final=0), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, loss_count=2), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, loss_band=13), STATIC)[0])
+        self.assertFalse(judge_loss(dict(relock_result(STATIC), relock_us=None, outcome="limit"), STATIC)[0])
+        self.assertFalse(judge_loss(dict(relock_result(STATIC), loss_us=None), STATIC)[0])
+        # a clock loss may hold no error at all
+        self.assertTrue(judge_loss(relock_result(CLOCK, held=0, final=0), CLOCK)[0])
+
+    def test_error_count_exact(self):
+        self.assertTrue(judge_errors(relock_result(CLOCK, held=5, final=5), 5)[0])
+        self.assertFalse(judge_errors(relock_result(CLOCK, held=5, final=5), 8)[0])
+        self.assertFalse(judge_errors(relock_result(CLOCK, held=10, final=10), 5)[0])
+        self.assertFalse(judge_errors(relock_result(CLOCK, held=5, final=0), 5)[0])
+        self.assertFalse(judge_errors(relock_result(NO_SIGNAL, held=5, final=5), 5)[0])
+
+    def test_stays_failed(self):
+        states = [(20.0, 6, 0), (30.0, 7, STATIC)]
+        result = {"loss_us": 30.0, "relock_us": None, "states": states, "simulated_us": 45.0,
+                  "registers": registers(status=0x07, failure=STATIC, first_failure=STATIC,
+                                         attempts=1, loss_count=1, control=0b1)}
+        self.assertTrue(judge_stays_failed(result, STATIC, 10.0)[0])
+        self.assertFalse(judge_stays_failed(result, CLOCK, 10.0)[0])
+        self.assertFalse(judge_stays_failed(dict(result, simulated_us=35.0), STATIC, 10.0)[0])
+        restarted = dict(result, states=states + [(33.0, 1, STATIC)])
+        self.assertFalse(judge_stays_failed(restarted, STATIC, 10.0)[0])
+        self.assertFalse(judge_stays_failed(dict(result, loss_us=None), STATIC, 10.0)[0])
+        auto = dict(result, registers=registers(status=0x07, failure=STATIC, first_failure=STATIC,
+                                                attempts=1, loss_count=1, control=0b100001))
+        self.assertFalse(judge_stays_failed(auto, STATIC, 10.0)[0])
+
+    def test_relock_time(self):
+        # lock at 20 us, static from 31 to 36 us, LOCKED again at 58.5 us
+        result = {"first_lock_us": 20.0, "relock_us": 58.5, "simulated_us": 58.6,
+                  "registers": registers(first_failure=STATIC)}
+        self.assertEqual(relock_figures(result), (22.5, STATIC))
+        never = dict(result, relock_us=None, simulated_us=120.0)
+        self.assertEqual(relock_figures(never), (84.0, STATIC))
+        self.assertEqual(relock_figures(dict(result, first_lock_us=None)), (None, None))
 
     def test_nearest_band_in_both_orders(self):
         below = [700e6 + 10e6 * band for band in range(32)]   # band 5 at 750 MHz

@@ -19,12 +19,12 @@ class ResetTest(unittest.TestCase):
 
     def test_design_has_every_output_known(self):
         figures = reset_test.run(reset_test.design_sources(), self.work)
-        self.assertEqual(figures, {"unknown_outputs": 0, "outputs_checked": 51})
+        self.assertEqual(figures, {"unknown_outputs": 0, "outputs_checked": 52})
 
     def test_known_count_of_unknown_bits(self):
-        # 8 unreset bits of fine, 3 floating bits of failure, word_valid x only after release
+        # 8 unreset bits of fine, 4 floating bits of failure, word_valid x only after release
         figures = reset_test.run([CASES / "unknown_outputs_stub.sv"], self.work)
-        self.assertEqual(figures, {"unknown_outputs": 12, "outputs_checked": 51})
+        self.assertEqual(figures, {"unknown_outputs": 13, "outputs_checked": 52})
 
     def test_garbled_source_fails(self):
         with self.assertRaises(RuntimeError):
@@ -38,7 +38,7 @@ class ResetTest(unittest.TestCase):
         # failure[0] comes from a toggle flop with no reset in the kit's cell models
         sources, defines = reset_test.netlist_sources(FLOW_CASES / "reset_netlist_stub.v")
         figures = reset_test.run(sources, self.work, defines)
-        self.assertEqual(figures, {"unknown_outputs": 1, "outputs_checked": 51})
+        self.assertEqual(figures, {"unknown_outputs": 1, "outputs_checked": 52})
 
     def test_missing_netlist_fails(self):
         sources, defines = reset_test.netlist_sources(FLOW_CASES / "no_such_netlist.v")

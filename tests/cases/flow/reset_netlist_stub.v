@@ -4,6 +4,7 @@ module nitideye_logic (clk_div4,
     rst_n,
     dout,
     eout,
+    sd,
     band,
     fine,
     cdr_en,
@@ -20,13 +21,14 @@ module nitideye_logic (clk_div4,
  input rst_n;
  input [7:0] dout;
  input [7:0] eout;
+ input sd;
  output [4:0] band;
  output [7:0] fine;
  output cdr_en;
  output [15:0] word;
  output word_valid;
  output locked;
- output [2:0] failure;
+ output [3:0] failure;
  input [3:0] reg_addr;
  input reg_write;
  input [15:0] reg_wdata;
@@ -74,6 +76,7 @@ module nitideye_logic (clk_div4,
  sky130_fd_sc_hd__buf_1 out_buf_31 (.A(toggle), .X(failure[0]));
  sky130_fd_sc_hd__buf_1 out_buf_32 (.A(zero), .X(failure[1]));
  sky130_fd_sc_hd__buf_1 out_buf_33 (.A(zero), .X(failure[2]));
+ sky130_fd_sc_hd__buf_1 out_buf_33a (.A(zero), .X(failure[3]));
  sky130_fd_sc_hd__buf_1 out_buf_34 (.A(zero), .X(reg_rdata[0]));
  sky130_fd_sc_hd__buf_1 out_buf_35 (.A(zero), .X(reg_rdata[1]));
  sky130_fd_sc_hd__buf_1 out_buf_36 (.A(zero), .X(reg_rdata[2]));

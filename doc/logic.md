@@ -14,10 +14,11 @@ Every signal that changes domain goes through one of these:
 
 - the clk_div4 cycle count, as a registered Gray code sampled by two flops in ref_clk
 - the base fine code, ref_clk to clk_div4, by a toggle handshake whose acknowledgement the fine loop waits for
-- the fine code in use and the checker's error count, clk_div4 to ref_clk, by the same handshake, reloaded whenever it is free
+- the fine code in use and the checker's running error count, clk_div4 to ref_clk, by the same handshake, reloaded whenever it is free
 - cdr_en, the checker's lock and the vote activity, as two-flop synchronised levels
+- the signal detect `sd` from the front end, an asynchronous level, by two flops in ref_clk
 
-The fine output is a clk_div4 flop and the band output a ref_clk flop. Neither is ever formed from a value caught half way across a crossing.
+The fine output is a clk_div4 flop and the band output a ref_clk flop. Neither is ever formed from a value caught half way across a crossing. A level synchronised from clk_div4 holds its last value when the recovered clock stops, so no lock decision rests on such a level alone. The Gray count stands still instead, which the clock watchdog reads as a window of zero counts.
 
 ## Bring-up sequence
 
@@ -25,16 +26,36 @@ The sequencer runs on ref_clk. Every state has a limit in reference cycles, set 
 
 | state | code | action | normal stay | limit | failure |
 |---|---|---|---|---|---|
-| START | 1 | wait after reset or restart | 16 | fixed | none |
+| START | 1 | wait after reset or restart, count the attempt | 16 | fixed | none |
 | RING_CHECK | 2 | one 64-cycle window at band 16, fine 128 | about 80 | 256 | 1 on a zero count or the limit |
 | BAND | 3 | band search, or the band override | about 450 | 1024 | 2 when 750 MHz is not bracketed, 5 at the limit |
 | FINE | 4 | fine loop, or the fine override | about 1420 | 3072 | 3 when out of range, 5 at the limit |
-| CDR_ON | 5 | cdr_en and the integral path on, wait for lock | 130 to 150 | 1024 | 4 at the limit |
-| LOCKED | 6 | `locked` asserted | | none | 5 when the lock evidence goes |
-| FAILED | 7 | codes held, `failure` set | | | |
+| CDR_ON | 5 | cdr_en and the integral path on, wait for the lock evidence | 128 to 150 | 1024 | 6 on a watchdog window out of range, else the missing evidence at the limit |
+| LOCKED | 6 | `locked` asserted | | none | 6 on a watchdog window out of range, else the evidence that went |
+| FAILED | 7 | codes held, `failure` set, restart after 256 cycles | 256 | | |
 | DISABLED | 0 | enable cleared | | | |
 
-Lock evidence is the checker's lock together with vote activity above the floor. CDR_ON moves to LOCKED once the evidence has held for 128 reference cycles (1.4 µs). A static input gives neither votes nor a checker lock, so it ends in failure 4. A window that counts nothing in any state ends in failure 1. From reset the sequence takes about 2100 reference cycles (22.4 µs) against the 40 µs limit of the specification, made up of 1 µs of start and ring check, 4.8 µs of band search, 15.0 µs of fine loop and 1.5 µs of phase lock.
+The evidence of lock depends on the mode in CONTROL:
+
+- mission mode (the reset mode): the filtered signal detect and vote activity above the floor, with the clock watchdog running
+- check mode: the same, and the PRBS7 checker's lock
+
+CDR_ON moves to LOCKED once the evidence has held for 128 reference cycles (1.4 µs). In mission mode the slice locks on any scrambled payload, because nothing in the evidence depends on the pattern. The PRBS7 checker runs in both modes. When evidence is missing at the CDR_ON limit, or goes in LOCKED, the first missing piece in the order signal, vote activity, checker names the failure (7, 4 or 8). A static input asserts the amplitude detector, so it ends in failure 4 on its vote activity. A far end that is idle leaves the signal detect low and ends in failure 7, even where the slicers' offsets make `dout` toggle.
+
+The clock watchdog counts clk_div4 against the reference in 64-cycle windows through CDR_ON and LOCKED. It reads the Gray count of the frequency acquisition, and a window outside 128 ± 4 counts ends the state with failure 6 at once. A stopped ring therefore ends the lock within two windows (1.4 µs), while the levels synchronised from its dead domain would have kept their last values.
+
+After any failure the sequencer holds FAILED for 256 reference cycles (2.7 µs, four watchdog windows) and then starts the bring-up again from START, with no register write, while automatic restart is set in CONTROL (its reset value). With automatic restart cleared it stays in FAILED, as it did before. `failure` keeps the cause of the last failure through the restarted bring-up and clears when LOCKED is reached again. A host restart (CONTROL bit 1) clears it at once.
+
+A loss of lock is recorded as follows:
+
+- FIRST_FAILURE keeps the first failure code since it was last cleared
+- LOSS_COUNT counts every LOCKED that ended on lost evidence, and ATTEMPTS counts every bring-up started (the first one after reset included)
+- LOSS_BAND and LOSS_FINE keep the band and fine codes in use when the lock ended
+- ERROR_COUNT keeps the checker's errors counted while LOCKED
+
+Only a write of CONTROL bit 6 clears these five, so neither the restart nor the next CDR_ON erases the evidence of a loss.
+
+From reset the sequence takes about 2100 reference cycles (22.4 µs) against the 40 µs limit of the specification, made up of 1 µs of start and ring check, 4.8 µs of band search, 15.0 µs of fine loop and 1.4 µs of lock evidence. After 5 µs of static input the relock is timed from the return of the data (row `relock_time`).
 
 ## Frequency acquisition
 
@@ -59,7 +80,9 @@ The vote activity is the count of data transitions over 256 clk_div4 cycles (204
 
 ## PRBS7 checker
 
-`prbs7_checker` runs on clk_div4 on the 16-bit words and predicts b[n] = b[n−7] xor b[n−6]. While searching, it reseeds its history from every received word, and an all-zero history never seeds it, so a static zero input cannot lock it. It locks after 8 consecutive words that match the prediction and each hold a transition. Once locked, the history runs from its own prediction and the error counter (16 bits, saturating) counts every received bit that disagrees. Four consecutive words with errors drop the lock. Each word is compared with its prediction at word_valid and judged on the next cycle, before the next word, and its errors reach the counter two cycles after the judgement.
+`prbs7_checker` runs on clk_div4 on the 16-bit words and predicts b[n] = b[n−7] xor b[n−6]. While searching, it reseeds its history from every received word, and an all-zero history never seeds it, so a static zero input cannot lock it. It locks after 8 consecutive words that match the prediction and each hold a transition. Once locked, the history runs from its own prediction and every received bit that disagrees is added to a running 16-bit count, which wraps. Four consecutive words with errors drop the lock. Each word is compared with its prediction at word_valid and judged on the next cycle, before the next word, and its errors reach the count two cycles after the judgement.
+
+The running count crosses to ref_clk with the fine code. The register block adds its increase to ERROR_COUNT (16 bits, saturating) only while the sequencer is LOCKED, so the words of a clock that resumes after a stop are never counted. ERROR_COUNT clears only by a write of CONTROL bit 6.
 
 ## Registers
 
@@ -67,14 +90,20 @@ The register port is synchronous to ref_clk. A write takes effect on the clock e
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x0 | CONTROL | read, write | 0 enable (reset 1), 1 restart (write 1, reads 0), 2 band override enable, 3 fine override enable |
+| 0x0 | CONTROL | read, write | 0 enable (reset 1), 1 restart (write 1, reads 0), 2 band override enable, 3 fine override enable, 4 check mode (reset 0), 5 automatic restart (reset 1), 6 clear the evidence (write 1, reads 0) |
 | 0x1 | BAND_OVERRIDE | read, write | 4:0 band code (reset 16) |
 | 0x2 | FINE_OVERRIDE | read, write | 7:0 fine code (reset 128) |
-| 0x3 | STATUS | read | 3:0 state, 4 locked, 5 checker locked, 6 vote activity, 7 cdr_en |
-| 0x4 | FAILURE | read | 2:0 failure code |
-| 0x5 | ERROR_COUNT | read | 15:0 checker error count |
+| 0x3 | STATUS | read | 3:0 state, 4 locked, 5 checker locked, 6 vote activity, 7 cdr_en, 8 signal present |
+| 0x4 | FAILURE | read | 3:0 failure code of the last failure, until the next lock |
+| 0x5 | ERROR_COUNT | read | 15:0 checker errors counted while LOCKED, saturating |
 | 0x6 | BAND | read | 4:0 band code in use |
 | 0x7 | FINE | read | 7:0 fine code in use |
+| 0x8 | FIRST_FAILURE | read | 3:0 first failure code since the last clear |
+| 0x9 | LOSS_COUNT | read | 7:0 losses of lock since the last clear, saturating |
+| 0xa | ATTEMPTS | read | 7:0 bring-ups started since the last clear, saturating |
+| 0xb | LOSS_BAND | read | 4:0 band code at the last loss |
+| 0xc | LOSS_FINE | read | 7:0 fine code at the last loss |
+| 0xd | WATCHDOG_COUNT | read | 11:0 clk_div4 count of the last watchdog window (128 at lock) |
 
 An override replaces its search step: the band override skips the band search and the fine override skips the fine loop. The enables are read when the sequence reaches those steps, so an override written later takes effect at the next restart.
 
@@ -86,28 +115,40 @@ An override replaces its search step: the band override skips the band search an
 | 1 | the ring gives no count |
 | 2 | the band search cannot bracket 750 MHz |
 | 3 | the fine loop is out of range or its gain is not positive |
-| 4 | static input, no vote activity or no checker lock |
-| 5 | lock lost, or a time-out in the band search or fine loop |
+| 4 | no vote activity (static input) |
+| 5 | time-out in the band search, the fine loop or CDR_ON with all evidence present |
+| 6 | a clock watchdog window outside 128 ± 4 counts |
+| 7 | no signal from the signal detect |
+| 8 | the PRBS7 checker is not locked, in check mode |
 
 ## Benches
 
 The benches are in `tb/` and run with `tb/build.mk`.
 
 - `make rtl-check` reads the RTL with Icarus and with Yosys (read_slang) and synthesises it, failing on any error, front-end warning or latch.
-- `make logic-bench` runs `tb/logic_bench.py`, a cocotb bench on Icarus in which `tb/closed_loop.py` drives clk_div4 from the plant library's period on every cycle and applies dout and eout at the plant's launch delay. A lock case passes when `locked` is followed by 1000 words with no error from the logic's checker and none from the bench's own PRBS7 check. Each case has a simulated-time limit, and reaching it fails the case. It prints `case NAME: pass|FAIL reason`, `cases` and `failures`.
-- `tb/lock.py` runs one lock from reset at a given offset and prints `lock_time_us`, `lock_band`, `lock_fine`, `locked`, `vote_step_pct` and `failure_code`. It writes `trace.csv` (time, band, fine, cdr_en, phase and state), which `scripts/plot_train.py` draws.
+- `make logic-bench` runs `tb/logic_bench.py`, a cocotb bench on Icarus in which `tb/closed_loop.py` drives clk_div4 from the plant library's period on every cycle and applies dout and eout at the plant's launch delay. A lock case passes when `locked` is followed by 1000 words with no error from the logic's checker and none from the bench's own PRBS7 check. Each case has a simulated-time limit, and reaching it fails the case. It prints `case NAME: pass|FAIL|MISS reason`, `cases`, `listed_misses` and `failures`.
+- `tb/lock.py` runs one lock from reset at a given offset and prints `lock_time_us`, `lock_band`, `lock_fine`, `locked`, `vote_step_pct` and `failure_code`. With `--relock` the run goes on after the lock has shown its 1000 error-free words, with 5 µs of static input, and prints `relock_time_us` from the return of the data to LOCKED (the time to the end of the run, 120 µs, when it never relocks) and `relock_loss_code`. It writes `trace.csv` (time, band, fine, cdr_en, phase and state), which `scripts/plot_train.py` draws.
 - `make reset-test` runs `tb/reset_test.sv` in Icarus with both clocks running, reads every register address after the release and prints `unknown_outputs` and `outputs_checked`.
 - `make test-logic` runs the unit tests of the lock-time measurement, the bench's checks, the reset test and the plot script.
 
 | case | plant setting | passes on |
 |---|---|---|
 | lock_0ppm, lock_plus300ppm, lock_minus300ppm | data at 0, +300, −300 ppm | lock, then 1000 error-free words |
-| stopped_ring | ring_scale 0 | failure 1 |
-| static_input | static_data 1 | failure 4 |
-| band_too_slow | band 31 put 5 % under 750 MHz by ring_scale | failure 2 |
-| band_too_fast | band 0 put 5 % over 750 MHz by ring_scale | failure 2 |
-| fine_gain_negative | every fine ratio of the plant file inverted | failure 3 |
+| stopped_ring | ring_scale 0 | failure 1 and 3 attempts, never locked |
+| static_input | static_data 1 | failure 4 and 2 attempts |
+| band_too_slow | band 31 put 5 % under 750 MHz by ring_scale | failure 2 and 3 attempts |
+| band_too_fast | band 0 put 5 % over 750 MHz by ring_scale | failure 2 and 3 attempts |
+| fine_gain_negative | every fine ratio of the plant file inverted | failure 3 and 3 attempts |
+| zero_input_split | idle far end, D0 at +20 mV and D1, E0, E1 at −20 mV, so `dout` reads 1010 | failure 7 and 2 attempts, never locked |
+| zero_input_same | idle far end, every slicer at +20 mV | failure 7 and 2 attempts, never locked |
+| prbs31_payload | PRBS31 from 1 µs after lock, +300 ppm | lock held to the end (at least 20 µs), no PRBS31 error from 1 µs after the switch, loss count 0 |
+| static_after_lock | 5 µs of static input from 1 µs after lock | failure 4 first, loss count 1, 2 attempts, band at the loss, error count held, relock and 1000 error-free words with no write |
+| ring_stop_after_lock | ring stopped for 3 µs from 1 µs after lock | the same with failure 6 |
+| no_auto_restart | automatic restart cleared, then a static input | FAILED with failure 4 for at least 10 µs after the loss, 1 attempt, loss count 1 |
+| error_count_5, error_count_8 | check mode, 5 or 8 single-bit errors after lock, then a 2 µs ring stop | ERROR_COUNT exactly 5 or 8 at the loss and after the relock, failure 6 first |
 | nearest_band | the 0 ppm run | the searched band is the one nearest 750 MHz at fine 128 in the plant |
 | register_override | codes of the 0 ppm lock written as overrides, then restart | lock on those codes, registers read back |
+
+Every case drives `sd` from the plant's signal detect at 80 mVppd at the limiter input. The cases run four at a time, each in its own Icarus process and folder. A case that fails and cannot be mended at once stays in as a listed miss: the bench prints it as `MISS` apart from `failures`, and `signoff/pending` names it. No case is listed at present.
 
 The band cases take their scale from the plant rather than a fixed 0.6, because a plant whose band 31 runs above 1.25 GHz still brackets 750 MHz at 0.6. Note that the nearest band is decided from 64-cycle counts that each read up to one count off, so two neighbours whose distances from 750 MHz differ by less than about 12 MHz cannot be told apart for certain.
