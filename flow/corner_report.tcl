@@ -44,3 +44,13 @@ report_checks -path_delay max -group_path_count 1 -format full_clock_expanded \
 section "report_checks -path_delay min"
 report_checks -path_delay min -group_path_count 1 -format full_clock_expanded \
   -fields {slew cap input net fanout} -digits 3 >> $report
+
+# BOUNDED CROSSINGS
+# The SDC leaves the endpoints of its max-delay crossings in bounded_endpoints. The reader
+# checks that each of them shows a path in this list.
+section "bounded crossings"
+set channel [open $report a]
+puts $channel "bounded endpoints [llength $bounded_endpoints]"
+close $channel
+report_checks -path_delay max -path_group [list "path delay"] -format end \
+  -group_path_count 100000 -endpoint_path_count 1 -digits 3 >> $report

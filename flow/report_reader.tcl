@@ -76,6 +76,66 @@ proc flow_report::worst_slack {path corner check} {
   return $worst
 }
 
+# BOUNDED CROSSINGS
+# The worst slack and the count of the max-delay crossings, from the endpoint list that the
+# corner report writes under the count of endpoints that the constraints bound. Every bound
+# endpoint must appear exactly once. A line that is neither a known header nor a whole endpoint
+# line fails, and so does a slack that differs from the required less the actual delay.
+proc flow_report::crossing_slack {path corner} {
+  set declared {}
+  set endpoints [dict create]
+  set worst {}
+  foreach line [section $path "$corner bounded crossings"] {
+    set text [string trim $line]
+    if {$text eq {} || [regexp {^-+$} $text]
+        || $text eq "max_delay/setup group path delay"
+        || [regexp {^Required\s+Actual$} $text]
+        || [regexp {^Endpoint\s+Delay\s+Delay\s+Slack$} $text]} {
+      continue
+    }
+    if {$text eq "No paths found."} {
+      error "report $path has no bounded crossing at corner $corner"
+    }
+    if {[regexp {^bounded endpoints (\d+)$} $text -> count]} {
+      if {$declared ne {}} {
+        error "report $path gives the count of bounded endpoints twice"
+      }
+      set declared $count
+      continue
+    }
+    if {![regexp {^(\S+) \([^()]+\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$} $text \
+            -> endpoint required actual value verdict]
+        || ![string is double -strict $required] || ![string is double -strict $actual]
+        || ![string is double -strict $value]} {
+      error "garbled crossing line in $path: '$text'"
+    }
+    if {($verdict eq "MET") != ($value >= 0)} {
+      error "crossing slack $value marked $verdict in $path"
+    }
+    if {abs($required - $actual - $value) > 0.0015} {
+      error "crossing slack $value of $endpoint in $path is not $required less $actual"
+    }
+    if {[dict exists $endpoints $endpoint]} {
+      error "crossing endpoint $endpoint appears twice in $path"
+    }
+    dict set endpoints $endpoint $value
+    if {$worst eq {} || $value < $worst} {
+      set worst $value
+    }
+  }
+  if {$declared eq {}} {
+    error "report $path gives no count of bounded endpoints at corner $corner"
+  }
+  set found [dict size $endpoints]
+  if {$found == 0} {
+    error "report $path has no bounded crossing at corner $corner"
+  }
+  if {$found != $declared} {
+    error "report $path shows $found bounded crossings at corner $corner, and the constraints bound $declared"
+  }
+  return [list $worst $found]
+}
+
 # ROUTE VIOLATIONS
 # The detailed router prints a count after every iteration. The last one is what was left.
 proc flow_report::route_violations {path} {

@@ -80,7 +80,14 @@ if {[catch {
         [flow_report::worst_slack $reports/7_$corner.rpt $corner $check]
     }
     lappend derates [flow_report::derate_pct $reports/7_$corner.rpt $corner]
+    lassign [flow_report::crossing_slack $reports/7_$corner.rpt $corner] slack count
+    lappend figures crossing_slack_${corner}_ns $slack
+    lappend crossing_counts $count
   }
+  if {[lindex $crossing_counts 0] != [lindex $crossing_counts 1]} {
+    error "the corners show [join $crossing_counts { and }] bounded crossings"
+  }
+  lappend figures crossing_paths [lindex $crossing_counts 0]
   lappend figures route_violations [flow_report::route_violations $logs/5_2_route.log]
   lappend figures derate_pct [tcl::mathfunc::min {*}$derates]
   lassign [flow_report::design_area $logs/6_report.log] area utilisation

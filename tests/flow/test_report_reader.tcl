@@ -45,6 +45,63 @@ test missing_report_fails {} -body {
   flow_report::worst_slack $cases/no_such_report.rpt slow setup
 } -returnCodes error -match glob -result {report * does not exist}
 
+# BOUNDED CROSSINGS
+test crossing_worst_and_count_are_read {} -body {
+  flow_report::crossing_slack $cases/crossing_known.rpt slow
+} -result {3.559 4}
+
+test crossing_worst_first_is_picked {} -body {
+  flow_report::crossing_slack $cases/crossing_worst_first.rpt fast
+} -result {3.819 2}
+
+test crossing_worst_last_is_picked {} -body {
+  flow_report::crossing_slack $cases/crossing_worst_last.rpt fast
+} -result {3.819 2}
+
+test negative_crossing_slack_keeps_sign {} -body {
+  flow_report::crossing_slack $cases/crossing_negative.rpt slow
+} -result {-0.311 3}
+
+test missing_crossing_section_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_missing.rpt slow
+} -returnCodes error -match glob -result {*has no section 'slow bounded crossings'}
+
+test crossing_of_other_corner_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_known.rpt fast
+} -returnCodes error -match glob -result {*has no section 'fast bounded crossings'}
+
+test crossing_section_without_paths_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_no_paths.rpt slow
+} -returnCodes error -match glob -result {*has no bounded crossing at corner slow}
+
+test crossing_section_without_lines_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_empty.rpt slow
+} -returnCodes error -match glob -result {*has no bounded crossing at corner slow}
+
+test garbled_crossing_line_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_garbled.rpt slow
+} -returnCodes error -match glob -result {garbled crossing line*}
+
+test missing_crossing_endpoints_fail {} -body {
+  flow_report::crossing_slack $cases/crossing_short.rpt slow
+} -returnCodes error -match glob -result {*shows 3 bounded crossings*bound 44}
+
+test crossing_without_count_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_no_count.rpt slow
+} -returnCodes error -match glob -result {*gives no count of bounded endpoints*}
+
+test crossing_slack_against_delays_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_sum_mismatch.rpt slow
+} -returnCodes error -match glob -result {crossing slack 4.868 of *is not 5.186 less 1.318}
+
+test crossing_endpoint_twice_fails {} -body {
+  flow_report::crossing_slack $cases/crossing_twice.rpt slow
+} -returnCodes error -match glob -result {crossing endpoint * appears twice*}
+
+test missing_crossing_report_fails {} -body {
+  flow_report::crossing_slack $cases/no_such_report.rpt slow
+} -returnCodes error -match glob -result {report * does not exist}
+
 # ROUTE VIOLATIONS
 test last_violation_count_is_read {} -body {
   list [flow_report::route_violations $cases/route_clean.log] \

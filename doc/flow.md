@@ -11,7 +11,24 @@ The logic (`nitideye_logic`, `rtl/`) is placed and routed on sky130hd by the sto
 | clk_div4 | clk_div4 | 187.5 MHz | 5.333 ns |
 | ref_clk | ref_clk | 93.75 MHz | 10.667 ns |
 
-The two clocks are unrelated, so they are placed in asynchronous clock groups. Every signal that changes domain passes through `sync_bit`, `reset_sync`, the toggle handshake of `cdc_word` or the registered Gray count of `gray_counter`, and the groups only cut crossings that these synchronisers already make safe. Note that the groups also leave the path delay of the Gray bits and of the handshake's held word unbounded. The flow does not check that they arrive within one period of the receiving clock.
+The two clocks are unrelated. Every signal that changes domain passes through `sync_bit`, `reset_sync`, the toggle handshake of `cdc_word` or the registered Gray count of `gray_counter`, and each kind has its own constraint.
+
+| crossing | launched by | endpoints | constraint | bound |
+|---|---|---|---|---|
+| first stage of every `sync_bit` and `reset_sync` | the other clock, rst_n or sd | `*.stage$*/D` | false path | none |
+| Gray count into `freq_acquire` | clk_div4 | `*.gray_stage[*/D` | max and min delay, clock latency ignored | 5.333 ns, 0 |
+| held word of every `cdc_word` | `*.held[*`, `*.held$*` | `*.target_data[*/D`, `*.target_data$*/D` | max and min delay, clock latency ignored | 5.333 ns, 0 |
+| any other path between the domains | either clock | register pins and output ports of the other domain | false path | none |
+
+The flattened netlist keeps the register names of the RTL (`cdr_enable_sync.stage$_DFF_PN0_`), so the constraints find every instance of `sync_bit`, `reset_sync` and `cdc_word` by name, and a new instance is covered without an edit. A pattern that finds nothing stops the flow in its first OpenROAD step.
+
+- The Gray count moves one bit every clk_div4 cycle. A ref_clk sample reads one code or its neighbour only while the spread of the bit delays stays under one code period and under one sampling period. The spread is at most the bound, so the bound is the shorter period. Synthesis merges the top Gray bit with the top binary bit of the counter, so these paths start at the clock and not at the `gray` registers.
+- The target of `cdc_word` loads the held word at least two target cycles after the request toggles (the two flops of its `sync_bit`, then the load), so the word must arrive within two target cycles, 10.667 ns into clk_div4 and 21.333 ns into ref_clk. One period of the faster clock serves both directions and leaves a target cycle for the skew inside the target domain, which the bound does not see.
+- The min delay of 0 stands in for the hold check, which would otherwise be timed against an edge pair of two unrelated clocks.
+
+The clocks are not placed in asynchronous groups. In OpenSTA a clock group outranks `set_max_delay`, and with the groups in place the bounded paths were reported as unconstrained. The false paths of the last row take the place of the groups and leave out the bounded endpoints.
+
+The corner report lists every bounded endpoint with its slack, under the number of endpoints that the constraints bound. The bench prints the worst of them at each corner (`crossing_slack_slow_ns`, `crossing_slack_fast_ns`) and their number (`crossing_paths`), and it fails when the list is missing, empty, garbled or shorter than that number. The bounded paths also count in the worst setup and hold slack.
 
 The deserialiser's words are captured on the falling edge of clk_div4 in `gearbox`, and the rising-edge flops behind the capture see a half-cycle path (2.667 ns), which the timer checks like any other.
 
@@ -27,8 +44,9 @@ The input delays of the words are taken from the specification's rows word_setup
 | band, cdr_en, locked, failure (outputs) | ref_clk, rising | 0 | 3.2 ns | DAC codes, switches and status from ref_clk flops |
 | fine, word, word_valid (outputs) | clk_div4, rising | 0 | 1.6 ns | DAC code and words from clk_div4 flops |
 | rst_n | none | | | false path |
+| sd | none | | | false path |
 
-rst_n is asserted asynchronously and released through `reset_sync` in each domain, so its port path is cut. The synchronised resets are timed for recovery and removal in their own domain, including the half-cycle recovery to the falling-edge capture flops.
+rst_n is asserted asynchronously and released through `reset_sync` in each domain, so its port path is cut. The signal detect (sd) comes from the front end with no clock and passes through a `sync_bit` in ref_clk, so its port path is cut too, wherever the netlist has the port. The synchronised resets are timed for recovery and removal in their own domain, including the half-cycle recovery to the falling-edge capture flops.
 
 ## Derate and corners
 
