@@ -30,7 +30,7 @@ Rterm in_p in_n 100
 * LOOP
 * Rclose is a wire while the loop is closed. For the open-loop reading it is altered to 1 Tohm
 * and Rhold ties both ctl pins to the settled ctl common mode instead.
-Xchain in_p in_n out_p out_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
+Xchain in_p in_n out_p out_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
 Xintegrator out_p out_n int_p int_n bias_int vdd vss offset_integrator
 Xbuffer int_p int_n buffer_p buffer_n bias_buf vdd vss offset_buffer
 Rclose_p buffer_p ctl_p 1m

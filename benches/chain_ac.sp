@@ -29,7 +29,7 @@ Rsn src_n in_n 50
 Rterm in_p in_n 100
 
 * CHAIN
-Xchain in_p in_n out_p out_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
+Xchain in_p in_n out_p out_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
 
 * LOAD
 * Four StrongARM input pairs at about 15 fF a side each, plus 20 fF of route.
@@ -40,13 +40,13 @@ Cslicer_n out_n 0 80f
 .control
 set num_threads=1
 op
-let ctle_cm_v = (v(xchain.ctle_p)+v(xchain.ctle_n))/2
+let ctle_cm_v = (v(ctle_p)+v(ctle_n))/2
 let out_cm_v = (v(out_p)+v(out_n))/2
 print ctle_cm_v out_cm_v
 
 ac dec 40 1e3 1e10
-let ctle_db = db((v(xchain.ctle_p)-v(xchain.ctle_n))/(v(in_p)-v(in_n)))
-let limiter_db = db((v(out_p)-v(out_n))/(v(xchain.ctle_p)-v(xchain.ctle_n)))
+let ctle_db = db((v(ctle_p)-v(ctle_n))/(v(in_p)-v(in_n)))
+let limiter_db = db((v(out_p)-v(out_n))/(v(ctle_p)-v(ctle_n)))
 let chain_db = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
 meas ac ctle_dc_db find ctle_db at=1e3
 meas ac ctle_750_db find ctle_db at=750e6

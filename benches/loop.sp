@@ -32,7 +32,7 @@ Rterm in_p in_n 100
 * limiter out -> integrator in, int -> buffer in, buffer out -> ctl, all _p to _p.
 * The test sources carry no DC, so every analysis runs on the closed loop's operating point.
 * The buffer input is a gate, so -v(int)/v(test) is the return ratio.
-Xchain in_p in_n out_p out_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
+Xchain in_p in_n out_p out_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
 Xintegrator out_p out_n int_p int_n bias_int vdd vss offset_integrator
 Vtest_p test_p int_p dc 0 ac 0
 Vtest_n test_n int_n dc 0 ac 0

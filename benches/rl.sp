@@ -27,7 +27,7 @@ Rlim bias_lim vss 1meg
 Iinj vdd bias_inj 20u
 Rinj bias_inj vss 1meg
 Vctl ctl 0 {0.6*vdd}
-Xchain pad_p pad_n out_p out_n ctl ctl bias_ctle bias_lim bias_inj vdd vss amp_chain
+Xchain pad_p pad_n out_p out_n ctle_p ctle_n ctl ctl bias_ctle bias_lim bias_inj vdd vss amp_chain
 .include $ROOT/spice/amp_chain.spice
 
 * SLICER INPUTS

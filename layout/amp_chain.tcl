@@ -445,7 +445,7 @@ foreach {key width} $columns {
 
 # PORTS
 set index 1
-foreach port {in_p in_n out_p out_n ctl_p ctl_n ibias_ctle ibias_lim ibias_inj vdd vss} {
+foreach port {in_p in_n out_p out_n ctle_p ctle_n ctl_p ctl_n ibias_ctle ibias_lim ibias_inj vdd vss} {
     set key [expr {$port in {vss vdd} ? "$port:left" : $port}]
     lassign $column($key) x1 x2
     set x [snapped [expr {($x1 + $x2) / 2.0}]]
@@ -454,15 +454,6 @@ foreach port {in_p in_n out_p out_n ctl_p ctl_n ibias_ctle ibias_lim ibias_inj v
     label $port c metal3
     port make $index
     incr index
-}
-
-# The ctle outputs are labelled too, for the benches that probe them.
-foreach net {ctle_p ctle_n} {
-    lassign $column($net) x1 x2
-    set x [snapped [expr {($x1 + $x2) / 2.0}]]
-    set y [snapped [expr {$top_of($net) - 0.3}]]
-    box ${x}um ${y}um ${x}um ${y}um
-    label $net c metal3
 }
 
 # OUTPUT

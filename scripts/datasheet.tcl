@@ -16,6 +16,7 @@ namespace eval datasheet {
         dout     {output "data bits of the deserialisers, captured by the logic on the falling edge of clk_div4"}
         eout     {output "edge bits of the deserialisers, timed as dout"}
         clk_div4 {output "recovered word clock, a quarter of the ring frequency (187.5 MHz at lock)"}
+        sd       {output "signal detect, high while data above its threshold reaches the limiter input"}
         iref     {input  "bias reference current from the bench (20 \u00b5A)"}
         vdd      {supply "supply"}
         vss      {supply "ground"}

@@ -282,7 +282,7 @@ set text [deck_head "nitideye front end through the channel"]
 append text [supplies]
 append text [tx_bench [list [list $pulse_start $ui 1 1] \
                            [list $front_start $ui [string range $prbs 0 [expr {$front_bits - 1}]] 0]]]
-append text "xfe pad_p pad_n lim_p lim_n iref ib_dac vdd 0 front_end\n"
+append text "xfe pad_p pad_n lim_p lim_n sd iref ib_dac vdd 0 front_end\n"
 append text [bias_loads dac]
 foreach slicer {0 1 2 3} {
     append text "xslicer$slicer lim_p lim_n 0 q$slicer qb$slicer vdd 0 strongarm\n"
@@ -313,7 +313,7 @@ meas tran t_slicer when slicer=0 cross=1 td=$edge_time
 meas tran int_p find v(xfe.int_p) at=0
 meas tran int_n find v(xfe.int_n) at=0
 let pad = v(pad_p) - v(pad_n)
-let ctle = v(xfe.xamp.ctle_p) - v(xfe.xamp.ctle_n)
+let ctle = v(xfe.ctle_p) - v(xfe.ctle_n)
 let lim = v(lim_p) - v(lim_n)
 set wr_singlescale
 set wr_vecnames
@@ -342,8 +342,8 @@ set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latenc
 # passive source, so their noise is that of their 50 ohm a side, and the pads carry their 200 fF.
 set text [deck_head "nitideye limiter transfer curve"]
 append text [supplies]
-append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
-append text [bias_loads {int dac}]
+append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
+append text [bias_loads {int dac sd}]
 append text "vdm dm 0 dc 0 ac 1
 btxp tx_p 0 v = {vdd} - 0.4 + v(dm) / 2
 btxn tx_n 0 v = {vdd} - 0.4 - v(dm) / 2
@@ -352,7 +352,7 @@ rtxn tx_n in_n 50
 cpad_p in_p 0 [format %g $pad_cap]
 cpad_n in_n 0 [format %g $pad_cap]
 xterm in_p in_n vdd 0 termination
-xamp in_p in_n lim_p lim_n ctl_p ctl_n ib_ctle ib_lim ib_inj vdd 0 amp_chain
+xamp in_p in_n lim_p lim_n ctle_p ctle_n ctl_p ctl_n ib_ctle ib_lim ib_inj vdd 0 amp_chain
 vintp int_p 0 dc [format %.6f $integrator_p]
 vintn int_n 0 dc [format %.6f $integrator_n]
 xbuf int_p int_n ctl_p ctl_n ib_buf vdd 0 offset_buffer
@@ -367,7 +367,7 @@ set sweep [format "dec 20 %g %g" $band_low $band_high]
 append text ".control
 set num_threads=1
 dc vdm -1.6 1.6 0.08
-let ctle = v(xamp.ctle_p) - v(xamp.ctle_n)
+let ctle = v(ctle_p) - v(ctle_n)
 let lim = v(lim_p) - v(lim_n)
 set wr_singlescale
 set wr_vecnames
@@ -376,10 +376,10 @@ noise v(lim_p, lim_n) vdm $sweep
 echo \"noise_total_slicer = \$&onoise_total\"
 setplot noise1
 wrdata $noise_spectrum onoise_spectrum
-noise v(xamp.ctle_p, xamp.ctle_n) vdm $sweep
+noise v(ctle_p, ctle_n) vdm $sweep
 echo \"noise_total_ctle = \$&onoise_total\"
 ac $sweep
-let gain = mag(v(lim_p) - v(lim_n)) / mag(v(xamp.ctle_p) - v(xamp.ctle_n))
+let gain = mag(v(lim_p) - v(lim_n)) / mag(v(ctle_p) - v(ctle_n))
 meas ac limiter_gain find gain at=[format %g $nyquist]
 .endc
 .end
@@ -427,8 +427,8 @@ proc fixture_supplies {band fine} {
     set text [supplies]
     append text [code_sources band 5 $band]
     append text [code_sources fine 8 $fine]
-    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac vdd 0 bias\n"
-    append text [bias_loads {ctle lim int buf inj}]
+    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
+    append text [bias_loads {ctle lim int buf inj sd}]
     append text [slicer_drive]
     return $text
 }
@@ -891,7 +891,7 @@ append text [code_sources fine 8 $lock_fine]
 append text "vcdr cdr_src 0 dc [expr {$cdr_on ? {{vdd}} : 0}]\nrcdr cdr_src cdr_en 1k\n"
 append text "* SLICE\n"
 append text "xs pad_p pad_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8] [code_nets eout 8]"
-append text " clk_div4 iref vdd 0 rx_slice\n"
+append text " clk_div4 sd iref vdd 0 rx_slice\n"
 append text "* RING SNAPSHOT AND INTEGRATOR\n$snapshot_ic\n"
 set lane_wave [file join $work lane.txt]
 set dout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(dout$bit)"}]
@@ -902,10 +902,13 @@ tran 10p $stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata $lane_wave v(pad_p) v(pad_n) v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] [join $eout_columns { }] i(vslice)
+meas tran sd_low min v(sd) from=[format %.6e [expr {$first_centre - $ui_tx / 2.0}]] to=[format %.6e [expr {$last_centre + $ui_tx / 2.0}]]
+echo \"sd_min_v = \$&sd_low\"
 .endc
 .end
 "
-run_spice lane $text
+set detect [figures [run_spice lane $text]]
+need $detect {sd_min_v} "signal detect"
 
 # MEASURES
 set from [expr {$first_centre - $ui_tx / 2.0}]
@@ -964,6 +967,8 @@ puts "align_offset = [dict get $result align_offset]"
 puts "undecided_bits = [dict get $word_figures undecided_bits]"
 puts "bit_errors = [dict get $result bit_errors]"
 puts "bits_compared = [dict get $result bits_compared]"
+puts "sd_min_v = [dict get $detect sd_min_v]"
+puts "sd_asserted = [expr {[dict get $detect sd_min_v] > $half}]"
 puts "eye_height_mv = [dict get $eye eye_height_mv]"
 puts "eye_width_ui = [dict get $eye eye_width_ui]"
 puts "initial_phase_ui = $initial_phase"

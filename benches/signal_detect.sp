@@ -1,0 +1,170 @@
+signal detect at the limiter input: PRBS7 threshold, idle line, assert and release
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* The detector and its bias have a supply source of their own, so that their current reads alone.
+Vdd_sd vdd_sd 0 {vdd}
+
+* BIAS
+* Each block takes 20 uA into its ibias pin, from a source with 10 Mohm shunt.
+Ictle vdd bias_ctle 20u
+Rctle vdd bias_ctle 10meg
+Ilim vdd bias_lim 20u
+Rlim vdd bias_lim 10meg
+Iinj vdd bias_inj 20u
+Rinj vdd bias_inj 10meg
+Isd vdd_sd bias_sd 20u
+Rsd vdd_sd bias_sd 10meg
+
+* CHAIN
+* The chain idles at the TX common mode behind the termination, so the CTLE's loads are the
+* detector's source impedance and set its common mode, and the limiter, the injector and the
+* drawn wiring load the ctle nodes as in the slice. Both ctl pins sit at the offset buffer's
+* output common mode, as in the chain's own bench, and the slicers load the limiter.
+Vcm cm 0 {vdd-0.4}
+Rsp cm in_p 50
+Rsn cm in_n 50
+Rterm in_p in_n 100
+Vctl_p ctl_p 0 {0.65*vdd}
+Vctl_n ctl_n 0 {0.65*vdd}
+Xchain in_p in_n out_p out_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
+Cslicer_p out_p 0 80f
+Cslicer_n out_n 0 80f
+
+* DETECTOR
+Xsd ctle_p ctle_n sd bias_sd vdd_sd vss signal_detect
+
+* STIMULUS
+* A differential current into the ctle nodes beside the CTLE's own, with the TX's 100 ps edges.
+* The deck first measures drive_ohm, the differential resistance that the current sees at DC, so
+* that amplitude is the settled PRBS7 level at the limiter input in Vppd and offset a DC level in V.
+.param amplitude=0 offset=0 burst=0 drive_ohm=1 calibrate=0
+Bdrive ctle_n ctle_p i = ({offset} + {calibrate} + {amplitude} / 2
++ * ((1 - {burst}) * v(prbs_pattern) + {burst} * v(burst_pattern))) / {drive_ohm}
+
+* PATTERNS
+* PRBS7 of the lane's seed from 1 ns, repeated every 127 bits at 1.5 Gb/s, and a burst of 78 of
+* its bits, a run of 31 ones (the longest run of PRBS31) and 24 bits more, which ends at 89.67 ns.
+Vprbs prbs_pattern 0 pwl(0 0 1.0000n 0 1.1000n 1 1.6667n 1 1.7667n -1 2.3333n -1 2.4333n 1
++ 3.6667n 1 3.7667n -1 4.3333n -1 4.4333n 1 7.0000n 1 7.1000n -1 7.6667n -1 7.7667n 1 9.0000n 1
++ 9.1000n -1 11.0000n -1 11.1000n 1 12.3333n 1 12.4333n -1 13.0000n -1 13.1000n 1 13.6667n 1
++ 13.7667n -1 15.0000n -1 15.1000n 1 15.6667n 1 15.7667n -1 16.3333n -1 16.4333n 1 18.3333n 1
++ 18.4333n -1 19.0000n -1 19.1000n 1 21.0000n 1 21.1000n -1 22.3333n -1 22.4333n 1 23.6667n 1
++ 23.7667n -1 25.0000n -1 25.1000n 1 25.6667n 1 25.7667n -1 26.3333n -1 26.4333n 1 27.0000n 1
++ 27.1000n -1 27.6667n -1 27.7667n 1 28.3333n 1 28.4333n -1 29.0000n -1 29.1000n 1 33.6667n 1
++ 33.7667n -1 37.6667n -1 37.7667n 1 38.3333n 1 38.4333n -1 41.6667n -1 41.7667n 1 43.0000n 1
++ 43.1000n -1 45.6667n -1 45.7667n 1 46.3333n 1 46.4333n -1 47.0000n -1 47.1000n 1 47.6667n 1
++ 47.7667n -1 49.6667n -1 49.7667n 1 52.3333n 1 52.4333n -1 53.6667n -1 53.7667n 1 54.3333n 1
++ 54.4333n -1 56.3333n -1 56.4333n 1 57.0000n 1 57.1000n -1 57.6667n -1 57.7667n 1 59.0000n 1
++ 59.1000n -1 60.3333n -1 60.4333n 1 62.3333n 1 62.4333n -1 63.0000n -1 63.1000n 1 63.6667n 1
++ 63.7667n -1 64.3333n -1 64.4333n 1 65.0000n 1 65.1000n -1 66.3333n -1 66.4333n 1 69.6667n 1
++ 69.7667n -1 70.3333n -1 70.4333n 1 71.0000n 1 71.1000n -1 73.6667n -1 73.7667n 1 75.6667n 1
++ 75.7667n -1 77.6667n -1 77.7667n 1 78.3333n 1 78.4333n -1 79.6667n -1 79.7667n 1 80.3333n 1
++ 80.4333n -1 81.6667n -1 81.7667n 1 83.0000n 1 83.1000n -1 83.6667n -1 83.7667n 1 85.0000n 1
++ 85.1000n -1 85.6667n -1 85.7667n 1 r=1.1n)
+Vburst burst_pattern 0 pwl(0 0 1.0000n 0 1.1000n 1 1.6667n 1 1.7667n -1 2.3333n -1 2.4333n 1
++ 3.6667n 1 3.7667n -1 4.3333n -1 4.4333n 1 7.0000n 1 7.1000n -1 7.6667n -1 7.7667n 1 9.0000n 1
++ 9.1000n -1 11.0000n -1 11.1000n 1 12.3333n 1 12.4333n -1 13.0000n -1 13.1000n 1 13.6667n 1
++ 13.7667n -1 15.0000n -1 15.1000n 1 15.6667n 1 15.7667n -1 16.3333n -1 16.4333n 1 18.3333n 1
++ 18.4333n -1 19.0000n -1 19.1000n 1 21.0000n 1 21.1000n -1 22.3333n -1 22.4333n 1 23.6667n 1
++ 23.7667n -1 25.0000n -1 25.1000n 1 25.6667n 1 25.7667n -1 26.3333n -1 26.4333n 1 27.0000n 1
++ 27.1000n -1 27.6667n -1 27.7667n 1 28.3333n 1 28.4333n -1 29.0000n -1 29.1000n 1 33.6667n 1
++ 33.7667n -1 37.6667n -1 37.7667n 1 38.3333n 1 38.4333n -1 41.6667n -1 41.7667n 1 43.0000n 1
++ 43.1000n -1 45.6667n -1 45.7667n 1 46.3333n 1 46.4333n -1 47.0000n -1 47.1000n 1 47.6667n 1
++ 47.7667n -1 49.6667n -1 49.7667n 1 52.3333n 1 52.4333n -1 53.0000n -1 53.1000n 1 73.6667n 1
++ 73.7667n -1 74.3333n -1 74.4333n 1 75.0000n 1 75.1000n -1 77.0000n -1 77.1000n 1 77.6667n 1
++ 77.7667n -1 78.3333n -1 78.4333n 1 79.6667n 1 79.7667n -1 81.0000n -1 81.1000n 1 83.0000n 1
++ 83.1000n -1 83.6667n -1 83.7667n 1 84.3333n 1 84.4333n -1 85.0000n -1 85.1000n 1 85.6667n 1
++ 85.7667n -1 87.0000n -1 87.1000n 1 89.6667n 1 89.7667n 0)
+Rprbs prbs_pattern 0 1meg
+Rburst burst_pattern 0 1meg
+
+* MEASURES
+.control
+set num_threads=1
+let half = 0
+let zero = 0
+let drive = 0
+let low = 0.01
+let high = 0.25
+let trial = 0
+let step = 0
+let flag = 0
+
+* DRIVE
+op
+let half = v(vdd) / 2
+let zero = v(ctle_p) - v(ctle_n)
+let ctle_cm_v = (v(ctle_p) + v(ctle_n)) / 2
+let current_ua = -1e6 * i(vdd_sd)
+print ctle_cm_v current_ua
+alterparam calibrate = 1e-4
+reset
+op
+let drive = (v(ctle_p) - v(ctle_n) - zero) / 1e-4
+echo "drive_ohm = $&drive"
+alterparam calibrate = 0
+alterparam drive_ohm = $&drive
+
+* THRESHOLD
+* Bisection on the amplitude, 8 steps from 10 to 250 mVppd, so the least asserting amplitude is
+* found within 1 mVppd. A trial asserts when sd stays above vdd/2 over a whole pattern period
+* from 60 ns after the data starts.
+while step lt 8
+  let trial = (low + high) / 2
+  alterparam amplitude = $&trial
+  reset
+  tran 20p 146n
+  meas tran sd_least min v(sd) from=61n to=146n
+  if sd_least gt half
+    let high = trial
+  else
+    let low = trial
+  end
+  let step = step + 1
+end
+let threshold_mvppd = 1000 * high
+print threshold_mvppd
+
+* IDLE LINE
+* Both legs at the common mode with a stated 20 mV of DC between them, against the 4.4 mV that
+* the 5 mV of residual offset makes through the CTLE's DC gain
+alterparam amplitude = 0
+alterparam offset = 0.02
+reset
+tran 20p 100n
+meas tran idle_sd_v max v(sd) from=1n to=100n
+let idle_line = v(ctle_p) - v(ctle_n)
+meas tran idle_input avg idle_line from=1n to=100n
+let idle_input_mv = 1000 * (idle_input - zero)
+let idle_asserted = idle_sd_v gt half
+print idle_input_mv idle_asserted
+
+* BURST
+* At the row's upper limit, 150 mVppd, on the idle line's offset. Each time measure is checked
+* against its old value, so a detector that never switches prints flags, not stale times.
+alterparam amplitude = 0.15
+alterparam burst = 1
+reset
+tran 20p 250n
+let sd_rise = 0
+let sd_fall = 0
+meas tran sd_rise when v(sd)=$&half rise=1
+meas tran sd_fall when v(sd)=$&half fall=1 td=89.67n
+meas tran run_sd_min_v min v(sd) from=53n to=78.67n
+let flag = sd_rise gt 0
+echo "burst_asserted = $&flag"
+if sd_rise gt 0
+  let assert_ns = 1e9 * sd_rise - 1
+  print assert_ns
+end
+let flag = sd_fall gt 0
+echo "burst_released = $&flag"
+if sd_fall gt 0
+  let release_ns = 1e9 * sd_fall - 89.67
+  print release_ns
+end
+.endc
+
+.end
