@@ -34,16 +34,22 @@ module cdr_integral #(
   logic        [SHIFT-1:0]          accumulator_low;    // accumulator = high * 2^SHIFT + low
   logic signed [HIGH_BITS-1:0]      accumulator_high;
   logic signed [SHIFT+1:0]          low_sum;
+  logic signed [4:0]                edge_sum;           // low three bits and the vote
   logic                             carry_up;
   logic                             carry_down;
+  logic signed [HIGH_BITS-1:0]      high_up;            // accumulator_high + 1, kept beside it
+  logic signed [HIGH_BITS-1:0]      high_down;          // accumulator_high - 1
+  logic                             at_max;             // accumulator_high == HIGH_MAX
+  logic                             at_min;             // accumulator_high == HIGH_MIN
   logic        [4:0]                sum_low;            // low halves of base and high, with carry
   logic        [3:0]                base_upper;
   logic signed [HIGH_BITS-5:0]      high_upper;
   logic signed [HIGH_BITS+2:0]      code_sum;
 
   logic [$clog2(ACTIVITY_WINDOW)-1:0] activity_cycle;
-  logic [$clog2(ACTIVITY_WINDOW*8+1)-1:0] activity_count;
-  logic [$clog2(ACTIVITY_WINDOW*8+1)-1:0] activity_total;    // count of the last window
+  logic [$clog2(ACTIVITY_FLOOR+9)-1:0]    activity_count;    // stops once it reaches the floor
+  logic [$clog2(ACTIVITY_FLOOR+9)-1:0]    activity_next;
+  logic                                    activity_reached;  // the last window reached the floor
   logic                                    window_done;
 
   // VOTES
@@ -110,25 +116,49 @@ module cdr_integral #(
   // the low part by 8 at most, so it carries at most one into the high part, and the high part is
   // the fine code's offset. The saturation at the ends of the 14-bit range is exactly that of a
   // single saturating register, with a short carry path in place of a 16-bit sum in the loop.
+  // A carry needs the low part within 8 of an end, so it is decided from the three low bits and
+  // the vote alone, which keeps the full sum out of the carry's path.
   assign low_sum    = $signed({2'b00, accumulator_low}) + net_vote;
-  assign carry_up   = !low_sum[SHIFT+1] && low_sum[SHIFT];
-  assign carry_down = low_sum[SHIFT+1];
+  assign edge_sum   = $signed({2'b00, accumulator_low[2:0]}) + net_vote;
+  assign carry_up   = (accumulator_low[SHIFT-1:3] == '1) && !edge_sum[4] && edge_sum[3];
+  assign carry_down = (accumulator_low[SHIFT-1:3] == '0) && edge_sum[4];
 
+  // The high part's neighbours and its end flags are kept in registers of their own, so the carry
+  // only selects among them and no incrementer or comparison follows it in the loop.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       accumulator_low  <= '0;
       accumulator_high <= '0;
+      high_up          <= HIGH_ONE;
+      high_down        <= -HIGH_ONE;
+      at_max           <= 1'b0;
+      at_min           <= 1'b0;
     end else if (!enable) begin
       accumulator_low  <= '0;
       accumulator_high <= '0;
-    end else if (carry_up && accumulator_high == HIGH_MAX) begin
+      high_up          <= HIGH_ONE;
+      high_down        <= -HIGH_ONE;
+      at_max           <= 1'b0;
+      at_min           <= 1'b0;
+    end else if (carry_up && at_max) begin
       accumulator_low  <= '1;
-    end else if (carry_down && accumulator_high == HIGH_MIN) begin
+    end else if (carry_down && at_min) begin
       accumulator_low  <= '0;
     end else begin
-      accumulator_low  <= low_sum[SHIFT-1:0];
-      if (carry_up)        accumulator_high <= accumulator_high + HIGH_ONE;
-      else if (carry_down) accumulator_high <= accumulator_high - HIGH_ONE;
+      accumulator_low <= low_sum[SHIFT-1:0];
+      if (carry_up) begin
+        accumulator_high <= high_up;
+        high_up          <= high_up + HIGH_ONE;
+        high_down        <= accumulator_high;
+        at_max           <= high_up == HIGH_MAX;
+        at_min           <= 1'b0;
+      end else if (carry_down) begin
+        accumulator_high <= high_down;
+        high_up          <= accumulator_high;
+        high_down        <= high_down - HIGH_ONE;
+        at_max           <= 1'b0;
+        at_min           <= high_down == HIGH_MIN;
+      end
     end
 
   // FINE CODE
@@ -156,24 +186,28 @@ module cdr_integral #(
     else                                  fine <= code_sum[7:0];
 
   // VOTE ACTIVITY
-  // The window's total is compared one cycle after the window ends.
+  // Only the floor is ever compared, so the count stops adding once it gets there and needs no
+  // more bits than the floor and one group. The window's result is taken one cycle after it ends.
+  assign activity_next = (activity_count >= ($clog2(ACTIVITY_FLOOR+9))'(ACTIVITY_FLOOR))
+                       ? activity_count : activity_count + ($clog2(ACTIVITY_FLOOR+9))'(transitions);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      activity_cycle <= '0;
-      activity_count <= '0;
-      activity_total <= '0;
-      window_done    <= 1'b0;
-      activity       <= 1'b0;
+      activity_cycle   <= '0;
+      activity_count   <= '0;
+      activity_reached <= 1'b0;
+      window_done      <= 1'b0;
+      activity         <= 1'b0;
     end else begin
       activity_cycle <= activity_cycle + 1'b1;
       window_done    <= activity_cycle == '1;
       if (activity_cycle == '1) begin
-        activity_total <= activity_count + transitions;
-        activity_count <= '0;
+        activity_reached <= activity_next >= ($clog2(ACTIVITY_FLOOR+9))'(ACTIVITY_FLOOR);
+        activity_count   <= '0;
       end else begin
-        activity_count <= activity_count + transitions;
+        activity_count <= activity_next;
       end
-      if (window_done) activity <= activity_total >= ACTIVITY_FLOOR;
+      if (window_done) activity <= activity_reached;
     end
 
 endmodule

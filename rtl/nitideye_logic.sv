@@ -33,11 +33,11 @@ module nitideye_logic
   logic        vote_activity_div;
   logic        checker_run;
   logic        checker_locked_div;
-  logic [15:0] error_total_div;
+  logic [7:0]  error_total_div;
 
   logic        vote_activity;
   logic        checker_locked;
-  logic [23:0] snapshot;
+  logic [15:0] snapshot;
 
   logic             signal_present;
   logic [11:0]      cycle_count;
@@ -113,7 +113,7 @@ module nitideye_logic
     .target_clk(clk_div4), .target_rst_n(div_rst_n), .target_data(base_code)
   );
 
-  cdc_word #(.WIDTH(24), .RESET_VALUE({8'd128, 16'd0})) status_crossing (
+  cdc_word #(.WIDTH(16), .RESET_VALUE({8'd128, 8'd0})) status_crossing (
     .source_clk(clk_div4), .source_rst_n(div_rst_n), .source_load(1'b1),
     .source_data({fine, error_total_div}), .source_ready(),
     .target_clk(ref_clk), .target_rst_n(ref_rst_n), .target_data(snapshot)
@@ -163,8 +163,8 @@ module nitideye_logic
     .state(state), .locked(locked), .checker_locked(checker_locked),
     .vote_activity(vote_activity), .signal_present(signal_present), .cdr_en(cdr_en),
     .failure(failure_code), .first_failure(first_failure), .loss(loss),
-    .loss_count(loss_count), .attempts(attempts), .error_total(snapshot[15:0]),
-    .watchdog_count(watchdog_count), .band(band), .fine(snapshot[23:16])
+    .loss_count(loss_count), .attempts(attempts), .error_total(snapshot[7:0]),
+    .watchdog_count(watchdog_count), .band(band), .fine(snapshot[15:8])
   );
 
   assign failure = failure_code;

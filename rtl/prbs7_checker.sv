@@ -9,7 +9,7 @@ module prbs7_checker #(
   input  logic [15:0] word,         // word[0] first in time
   input  logic        word_valid,
   output logic        locked,
-  output logic [15:0] error_total   // running count of errors in lock, wraps
+  output logic [7:0]  error_total   // running count of errors in lock, wraps
 );
 
   // history[0] is the newest bit, history[6] the bit seven back
@@ -151,9 +151,10 @@ module prbs7_checker #(
     end
 
   // The register block keeps the increase of this count while the slice is LOCKED, so the count
-  // itself is never cleared and simply wraps.
+  // itself is never cleared and simply wraps. The status handshake reloads within about five
+  // words, which bring at most 80 errors, so eight bits never wrap twice between two reloads.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)          error_total <= '0;
-    else if (add_errors) error_total <= error_total + 16'(word_errors);
+    else if (add_errors) error_total <= error_total + 8'(word_errors);
 
 endmodule

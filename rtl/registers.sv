@@ -28,7 +28,7 @@ module registers
   input  logic             loss,
   input  logic [7:0]       loss_count,
   input  logic [7:0]       attempts,
-  input  logic [15:0]      error_total,        // checker's running count, wraps
+  input  logic [7:0]       error_total,        // checker's running count, wraps
   input  logic [11:0]      watchdog_count,
   input  logic [4:0]       band,
   input  logic [7:0]       fine
@@ -51,8 +51,8 @@ module registers
   localparam logic [3:0] ADDRESS_WATCHDOG_COUNT = 4'hd;
 
   logic [15:0] error_count;
-  logic [15:0] total_seen;
-  logic [15:0] total_delta;
+  logic [7:0]  total_seen;
+  logic [7:0]  total_delta;
   logic [16:0] error_sum;
   logic [4:0]  loss_band;
   logic [7:0]  loss_fine;
@@ -94,7 +94,7 @@ module registers
   // The checker's running count crosses from clk_div4 and only its increase while LOCKED is kept,
   // so neither a restart nor the words of a clock that resumes after a stop change the count.
   assign total_delta = error_total - total_seen;
-  assign error_sum   = {1'b0, error_count} + {1'b0, total_delta};
+  assign error_sum   = {1'b0, error_count} + {9'd0, total_delta};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

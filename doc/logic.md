@@ -80,7 +80,7 @@ The vote activity is the count of data transitions over 256 clk_div4 cycles (204
 
 ## PRBS7 checker
 
-`prbs7_checker` runs on clk_div4 on the 16-bit words and predicts b[n] = b[n−7] xor b[n−6]. While searching, it reseeds its history from every received word, and an all-zero history never seeds it, so a static zero input cannot lock it. It locks after 8 consecutive words that match the prediction and each hold a transition. Once locked, the history runs from its own prediction and every received bit that disagrees is added to a running 16-bit count, which wraps. Four consecutive words with errors drop the lock. Each word is compared with its prediction at word_valid and judged on the next cycle, before the next word, and its errors reach the count two cycles after the judgement.
+`prbs7_checker` runs on clk_div4 on the 16-bit words and predicts b[n] = b[n−7] xor b[n−6]. While searching, it reseeds its history from every received word, and an all-zero history never seeds it, so a static zero input cannot lock it. It locks after 8 consecutive words that match the prediction and each hold a transition. Once locked, the history runs from its own prediction and every received bit that disagrees is added to a running 8-bit count, which wraps. The status handshake reloads within about five words, which bring at most 80 errors, so the count never wraps twice between two reloads. Four consecutive words with errors drop the lock. Each word is compared with its prediction at word_valid and judged on the next cycle, before the next word, and its errors reach the count two cycles after the judgement.
 
 The running count crosses to ref_clk with the fine code. The register block adds its increase to ERROR_COUNT (16 bits, saturating) only while the sequencer is LOCKED, so the words of a clock that resumes after a stop are never counted. ERROR_COUNT clears only by a write of CONTROL bit 6.
 
