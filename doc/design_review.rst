@@ -284,3 +284,161 @@ Cases from the second reading of the plan
        around it at the slice's pins at every corner.
      - Rows ``word_setup`` and ``word_hold``, and the flow's input delays against the falling edge
        (rows ``flow_setup_slow`` to ``flow_hold_fast``).
+
+Review of the signed-off slice
+==============================
+
+The slice was reviewed once every part of the specification was built and both sign-off
+configurations passed, from the netlists, the RTL, the model and the waveforms of a clean-clone
+run. Lines marked "not built yet" stand in ``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A ring stopped after lock still reads LOCKED, because the lock evidence is two levels
+       synchronised from the dead clock domain.
+     - high
+     - A clock watchdog counts clk_div4 against the reference through CDR_ON and LOCKED, from
+       the Gray count, which stands still with the clock. A window outside 128 ± 4 counts ends
+       the lock with failure 6.
+     - Logic bench cases ``ring_stop_after_lock``, ``error_count_5`` and ``error_count_8``; the
+       fault ``watchdog_any_count`` (row ``logic_bench``).
+   * - V2
+     - Lock needs PRBS7 for ever: a PRBS31 payload ends in FAILED within 100 ns, and a lost lock
+       never comes back.
+     - high
+     - Mission mode locks on the signal detect, the vote activity and the watchdog; the checker
+       gates LOCKED only in check mode. After any failure the sequencer holds for 256 reference
+       cycles and restarts the bring-up by itself while automatic restart is set.
+     - Cases ``prbs31_payload`` and ``static_after_lock``; row ``relock_time`` (bench ``model``,
+       at every corner).
+   * - V3
+     - The registers erase the evidence of a loss: the error count clears with ``cdr_en`` and the
+       fine code falls back to its base.
+     - medium
+     - FIRST_FAILURE, LOSS_COUNT, ATTEMPTS, LOSS_BAND and LOSS_FINE, and an ERROR_COUNT that
+       takes the checker's errors only while LOCKED. Only a write of CONTROL bit 6 clears them.
+     - Cases ``static_after_lock``, ``ring_stop_after_lock``, ``error_count_5``,
+       ``error_count_8`` and ``no_auto_restart``.
+   * - V4
+     - No case exercises the loss path or the error count, so slips in either pass all ten cases.
+     - medium
+     - Cases that inject N errors in check mode, send a PRBS31 payload, stop the data or the ring
+       after lock, and clear automatic restart.
+     - The six new cases above, and ``zero_input_split`` and ``zero_input_same``; the ten old
+       cases now also expect the retry and its attempt count.
+   * - V5
+     - The clock crossings are unconstrained inside the asynchronous clock groups.
+     - low
+     - False paths into the first stage of each synchroniser, and a bounded data-path delay on
+       the Gray bits and the handshake's held word.
+     - Bench ``flow`` (``flow/constraint.sdc``), whose report must hold those paths at both
+       corners; rows ``flow_setup_slow`` to ``flow_hold_fast``.
+   * - V6
+     - AMI_Init's eye exceeds what the limiter can produce.
+     - high
+     - Init and GetWave at the limiter input, in the unit-step convention.
+     - Not built yet: row ``ami_consistency``.
+   * - V7
+     - The model's ring is 0.34 % off the transistors at ff in the band that the logic locks in,
+       and the lane hides it.
+     - medium
+     - The settled calibration covers the predicted band and both neighbours.
+     - Not built yet: row ``ring_model``.
+   * - V8
+     - The eye agreement sees only the limiter's clipped swing, so a plant without CTLE peaking
+       passes.
+     - medium
+     - Agreement on the eye at the limiter input and on the limiter output's zero crossings.
+     - Not built yet: rows ``ctle_eye_agreement`` and ``crossing_agreement``.
+   * - V9
+     - The AMI package declares none of the receiver's noise, jitter or slicer offset.
+     - medium
+     - The IBIS reserved parameters for them, referred to the limiter input.
+     - Not built yet: it comes with row ``ami_consistency``.
+   * - V10
+     - The lane's TX gap is set from a snapshot that is not the lane's own ring.
+     - medium
+     - The gap is timed in the lane's own deck over an idle with ``cdr_en`` low.
+     - Not built yet: row ``lane_tx_gap``.
+   * - V11
+     - The StrongARM's threshold follows its last decision (18.1 mV of hysteresis at ff).
+     - medium
+     - The output pull-ups are driven through inverters.
+     - Not built yet: row ``slicer_hysteresis``.
+   * - V12
+     - The raw slicer offset comes from the latch nfets as much as from the input pair.
+     - low
+     - Longer latch devices and a larger input pair.
+     - Not built yet: it comes with the slicer repair under row ``slicer_hysteresis``; the stretch
+       row ``slicer_offset`` reports the offset.
+   * - V13
+     - The bbpd's charge a vote depends on the vote pattern.
+     - medium
+     - Dummy switches, idle branches held at the ``ictl`` level, a duty-corrected clock.
+     - Not built yet: row ``bbpd_pattern``.
+   * - V14
+     - The ring moves 2.3 % per 100 mV of supply.
+     - medium
+     - A regulator for the ring and a supply line in the jitter budget.
+     - Not built yet: row ``ring_supply``.
+   * - V15
+     - The generated documents are garbled outside a UTF-8 locale.
+     - low
+     - The scripts' signs are written as escapes, and every channel of document text is UTF-8.
+     - ``make test-datasheet`` (test ``locale-1``, the sheet generated with no locale and with
+       LANG=C.UTF-8) and ``make test-mismatch`` (tests ``locale-1`` and ``locale-2``).
+
+Review of the plan revised for the link modes, the model's comparison and the ring's supply
+===========================================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - An idle far end passes for data: each slicer resolves on its own offset, so about half of
+       all dies read 1010 at ``dout`` with full vote activity and a watchdog count of 128.
+     - high
+     - A signal detect on the limiter input is part of the lock evidence in mission mode.
+     - Row ``signal_detect`` (bench ``signal_detect``, with the idle line); cases
+       ``zero_input_split`` and ``zero_input_same``; the lane prints ``sd`` over its compared
+       bits.
+   * - R7
+     - A regulated ring alone still moves 0.63 % per 100 mV at ss through the mirrors of the
+       ``ictl`` path.
+     - high
+     - The regulator supplies, or the design cascodes, every current source on that path.
+     - Not built yet: row ``ring_supply``.
+   * - R8
+     - The automatic restart erases the evidence of a loss.
+     - medium
+     - Only a register write clears the count, the checker counts only in LOCKED, and the codes
+       at the loss have registers of their own.
+     - Cases ``error_count_5`` and ``error_count_8``, which read the count after a loss and a
+       relock.
+   * - R9
+     - ``lane_tx_gap`` is either true by construction or cannot be resolved.
+     - medium
+     - A 20 ns idle with ``cdr_en`` low, timed over its last ten periods in the lane's own deck.
+     - Not built yet: row ``lane_tx_gap``.
+   * - R10
+     - The CPU table misses serial work at ff.
+     - medium
+     - One settled run before the logic calibrates three bands, and each addition to the lane
+       bench is paid for where it is made.
+     - The relock runs beside the other lock run in the ``model`` stage; the CPU figures of the
+       ``model`` and ``lane`` benches in ``README.md``. The three-band calibration is not built
+       yet (row ``ring_model``).

@@ -20,10 +20,11 @@ set results $work/results/$stage_path
 set reports $work/reports/$stage_path
 set logs $work/logs/$stage_path
 
-# Two cores keep the flow light beside the transistor benches of the sign-off run. Make runs in
-# the work folder because some steps write scratch files into their working directory.
+# Four threads bring the detailed route, the longest step, under the lane benches of the sign-off
+# run, which take one core each. Make runs in the work folder because some steps write scratch
+# files into their working directory.
 set flow_make [list make -C $work -f $::env(FLOW_HOME)/Makefile \
-  DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=2]
+  DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=4]
 set ::env(TMPDIR) /tmp
 
 proc flow_variable {name} {

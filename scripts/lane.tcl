@@ -110,28 +110,44 @@ proc cpu_mark {name} {
 # Every deck loosens the time-step error tolerance from 7 to 20, which cuts the time points by
 # about a fifth. Against the default it moved ck0 edges by up to 19 ps and the slicer input by up
 # to 19 mV over 30 ns at tt.
-proc deck_head {title} {
+# A deck that holds the signal detect starts its operating point with gmin stepping. At ss the
+# first plain Newton step from zero overflowed the voltage coefficient of its res_xhigh_po bodies
+# (an error line that ngspice recovers from, but that this script refuses).
+proc deck_head {title {options ""}} {
     global header netlist levels
     set text "$title\n.include $header\n.include $netlist\n"
     foreach level $levels {
         append text ".include $level\n"
     }
-    append text ".options trtol=20\n"
+    append text ".options trtol=20$options\n"
     return $text
 }
 
 # Runs one deck and returns its log; any error line, a missing output or a failed
 # measure that the caller needs is a failed bench.
 proc run_spice {name body} {
-    global work
+    start_spice $name $body
+    return [finish_spice $name]
+}
+
+# A deck started here runs beside the script, one thread, until finish_spice waits for it.
+proc start_spice {name body} {
+    global work spice_runs
     set deck [file join $work $name.sp]
     set log [file join $work $name.log]
     set handle [open $deck w]
     puts $handle $body
     close $handle
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set spice_runs($name) [open |[list sh -c {exec ngspice -b "$1" > "$2" 2>&1} sh $deck $log]]
+}
+
+proc finish_spice {name} {
+    global work spice_runs
+    set log [file join $work $name.log]
+    if {[catch {close $spice_runs($name)} message]} {
         fail "ngspice failed on $name: see $log"
     }
+    unset spice_runs($name)
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -271,6 +287,93 @@ cpad_rx_n pad_n 0 200f
 "
 }
 
+# RING ON THE LIGHT FIXTURE
+# The band table runs beside the front end's decks, which do not depend on it.
+# Bias, ring, clock buffers and slicers, which is all that the ring itself sees. One ngspice
+# session holds every point so that the netlist is expanded once. Short runs read the frequency
+# before the stage bias nets settle, about 1 to 2 % high at ss, which the settled calibration on the
+# lane's loads removes; the relative table is what this fixture is for. Every run uses the lane's
+# own largest step (20 ps), because the simulated ring frequency moves by about 0.1 % between
+# 10 and 20 ps steps.
+# Supplies, codes, the bias block and the square waves at the slicer inputs, which every ring
+# fixture shares
+proc fixture_supplies {band fine} {
+    set text [supplies]
+    append text [code_sources band 5 $band]
+    append text [code_sources fine 8 $fine]
+    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
+    append text [bias_loads {ctle lim int buf inj sd}]
+    append text [slicer_drive]
+    return $text
+}
+
+# Ring, clock buffers and slicers, on nets named as in the sampler
+proc clock_path {} {
+    set text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
+    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
+    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
+        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
+    }
+    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
+        append text "xs$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
+    }
+    return $text
+}
+
+proc clock_fixture {control} {
+    global vdd
+    set text [deck_head "nitideye ring table on the light fixture"]
+    append text [fixture_supplies 0 128]
+    append text [clock_path]
+    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+    append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
+    return $text
+}
+
+proc set_code {prefix width code} {
+    set text ""
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        set level [expr {(($code >> $bit) & 1) ? $::vdd : 0}]
+        append text "alter v${prefix}$bit dc = $level\n"
+    }
+    return $text
+}
+
+proc frequency_point {label band fine long} {
+    if {$long} {
+        lassign {20p 16n 6 10} step stop first last
+    } else {
+        lassign {25p 10n 2 5} step stop first last
+    }
+    return "[set_code band 5 $band][set_code fine 8 $fine]tran $step $stop 0 $step
+meas tran t_first when v(ck0)=$::half rise=$first
+meas tran t_last when v(ck0)=$::half rise=$last
+let frequency = [expr {$last - $first}] / (t_last - t_first)
+echo \"$label band $band fine $fine frequency = \$&frequency\"
+"
+}
+
+proc read_points {log label} {
+    set points [dict create]
+    foreach line [split $log "\n"] {
+        if {[regexp "^$label band (\\d+) fine (\\d+) frequency = (\\S+)" $line -> band fine frequency]} {
+            if {![string is double -strict $frequency] || $frequency <= 0} {
+                fail "$label point at band $band fine $fine has no frequency"
+            }
+            dict set points [list $band $fine] $frequency
+        }
+    }
+    return $points
+}
+
+# Band table at fine 128, every eighth code and both ends
+set table_bands {0 8 16 24 31}
+set control ""
+foreach band $table_bands {
+    append control [frequency_point band $band 128 0]
+}
+start_spice ring_bands [clock_fixture $control]
+
 # FRONT END
 # One isolated bit for the pulse response, then PRBS7 at the nominal rate, with the slicers in
 # reset as the limiter's load.
@@ -278,7 +381,7 @@ set pulse_start 1e-9
 set front_bits 48
 set front_start [expr {$pulse_start + 20 * $ui}]
 set front_stop [expr {$front_start + ($front_bits + 4) * $ui}]
-set text [deck_head "nitideye front end through the channel"]
+set text [deck_head "nitideye front end through the channel" " noopiter"]
 append text [supplies]
 append text [tx_bench [list [list $pulse_start $ui 1 1] \
                            [list $front_start $ui [string range $prbs 0 [expr {$front_bits - 1}]] 0]]]
@@ -414,91 +517,7 @@ set fit [figures [tool $python [file join $root scripts plant_fit.py] --tran $fr
 need $fit {ctle_fit_rms_mv limiter_fit_rms_mv pulse_peak_mv ctle_peaking_db} "front-end fit"
 cpu_mark fit
 
-# RING ON THE LIGHT FIXTURE
-# Bias, ring, clock buffers and slicers, which is all that the ring itself sees. One ngspice
-# session holds every point so that the netlist is expanded once. Short runs read the frequency
-# before the stage bias nets settle, about 1 to 2 % high at ss, which the settled calibration on the
-# lane's loads removes; the relative table is what this fixture is for. Every run uses the lane's
-# own largest step (20 ps), because the simulated ring frequency moves by about 0.1 % between
-# 10 and 20 ps steps.
-# Supplies, codes, the bias block and the square waves at the slicer inputs, which every ring
-# fixture shares
-proc fixture_supplies {band fine} {
-    set text [supplies]
-    append text [code_sources band 5 $band]
-    append text [code_sources fine 8 $fine]
-    append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
-    append text [bias_loads {ctle lim int buf inj sd}]
-    append text [slicer_drive]
-    return $text
-}
-
-# Ring, clock buffers and slicers, on nets named as in the sampler
-proc clock_path {} {
-    set text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
-    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
-    foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
-        append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
-    }
-    foreach clock {ck0 ck90 ck180 ck270} name {d0 e0 d1 e1} {
-        append text "xs$name lim_p lim_n $clock $name ${name}b vdd 0 strongarm\n"
-    }
-    return $text
-}
-
-proc clock_fixture {control} {
-    global vdd
-    set text [deck_head "nitideye ring table on the light fixture"]
-    append text [fixture_supplies 0 128]
-    append text [clock_path]
-    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
-    append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
-    return $text
-}
-
-proc set_code {prefix width code} {
-    set text ""
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        set level [expr {(($code >> $bit) & 1) ? $::vdd : 0}]
-        append text "alter v${prefix}$bit dc = $level\n"
-    }
-    return $text
-}
-
-proc frequency_point {label band fine long} {
-    if {$long} {
-        lassign {20p 16n 6 10} step stop first last
-    } else {
-        lassign {25p 10n 2 5} step stop first last
-    }
-    return "[set_code band 5 $band][set_code fine 8 $fine]tran $step $stop 0 $step
-meas tran t_first when v(ck0)=$::half rise=$first
-meas tran t_last when v(ck0)=$::half rise=$last
-let frequency = [expr {$last - $first}] / (t_last - t_first)
-echo \"$label band $band fine $fine frequency = \$&frequency\"
-"
-}
-
-proc read_points {log label} {
-    set points [dict create]
-    foreach line [split $log "\n"] {
-        if {[regexp "^$label band (\\d+) fine (\\d+) frequency = (\\S+)" $line -> band fine frequency]} {
-            if {![string is double -strict $frequency] || $frequency <= 0} {
-                fail "$label point at band $band fine $fine has no frequency"
-            }
-            dict set points [list $band $fine] $frequency
-        }
-    }
-    return $points
-}
-
-# Band table at fine 128, every eighth code and both ends
-set table_bands {0 8 16 24 31}
-set control ""
-foreach band $table_bands {
-    append control [frequency_point band $band 128 0]
-}
-set band_points [read_points [run_spice ring_bands [clock_fixture $control]] band]
+set band_points [read_points [finish_spice ring_bands] band]
 if {[dict size $band_points] != [llength $table_bands]} {
     fail "the band table has [dict size $band_points] of [llength $table_bands] points"
 }
@@ -691,13 +710,17 @@ close $handle
 # LOGIC ON THE MODEL
 # From reset at both offsets; lock is the sequencer's locked status followed by error-free words.
 # The +300 ppm run goes on through 5 us of static input to its relock. The other offset runs
-# beside it, one thread each, so the relock costs the bench no wall time.
+# beside it, one thread each, so the relock costs the bench no wall time. The lane needs only the
+# codes of the +300 ppm lock, so it runs that alone and without the relock.
 set lock_times {}
 set relock_ppm [lindex $lock_ppm 0]
+if {$mode ne "model"} {
+    set lock_ppm [list $relock_ppm]
+}
 foreach ppm $lock_ppm {
     set command [list $python [file join $root tb lock.py] --plant $plant_file --ppm $ppm \
         --work [file join $work lock_$ppm]]
-    if {$ppm == $relock_ppm} {
+    if {$ppm == $relock_ppm && $mode eq "model"} {
         lappend command --relock
     }
     set lock_pipes($ppm) [open |[list {*}$command 2>@1]]
@@ -712,8 +735,10 @@ foreach ppm $lock_ppm {
     dict set locks $ppm $result
     lappend lock_times [dict get $result lock_time_us]
 }
-need [dict get $locks $relock_ppm] {relock_time_us relock_loss_code} "relock on the model"
-set relock [dict get $locks $relock_ppm]
+if {$mode eq "model"} {
+    need [dict get $locks $relock_ppm] {relock_time_us relock_loss_code} "relock on the model"
+    set relock [dict get $locks $relock_ppm]
+}
 cpu_mark logic
 set lock_time [tcl::mathfunc::max {*}$lock_times]
 set lock_band [expr {int([dict get $locks 300 lock_band])}]
@@ -729,21 +754,27 @@ set stat [figures [tool $model_tool stat_eye --plant $plant_file {*}$jitter \
 need $stat {stat_eye_height_mv stat_eye_width_ui ber_log10 centre_ps} "statistical eye"
 cpu_mark stat_eye
 
-set tolerance [figures [tool $model_tool jtol --plant $plant_file {*}$jitter --band $lock_band --fine $lock_fine \
-    --mhz $jtol_mhz]]
-need $tolerance {jtol_uipp jtol_capped} "jitter tolerance at $jtol_mhz MHz"
-cpu_mark jtol
+# The lane keeps the statistical eye for its plot, and the jitter tolerance is a model figure.
+if {$mode eq "model"} {
+    set tolerance [figures [tool $model_tool jtol --plant $plant_file {*}$jitter --band $lock_band \
+        --fine $lock_fine --mhz $jtol_mhz]]
+    need $tolerance {jtol_uipp jtol_capped} "jitter tolerance at $jtol_mhz MHz"
+    cpu_mark jtol
+}
 
 proc model_figures {} {
     global lock_time locks relock vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
-        noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz
-    puts [format "lock_time_us = %.3f" $lock_time]
-    puts [format "relock_time_us = %.3f" [dict get $relock relock_time_us]]
-    puts "relock_loss_code = [dict get $relock relock_loss_code]"
-    foreach ppm {300 -300} label {p300 m300} {
-        puts [format "lock_time_${label}_us = %.3f" [dict get $locks $ppm lock_time_us]]
-        puts "locked_$label = [dict get $locks $ppm locked]"
+        noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz mode
+    # The lane runs the +300 ppm lock alone, so the lock times are the model bench's figures.
+    if {$mode eq "model"} {
+        puts [format "lock_time_us = %.3f" $lock_time]
+        puts [format "relock_time_us = %.3f" [dict get $relock relock_time_us]]
+        puts "relock_loss_code = [dict get $relock relock_loss_code]"
+        foreach ppm {300 -300} label {p300 m300} {
+            puts [format "lock_time_${label}_us = %.3f" [dict get $locks $ppm lock_time_us]]
+            puts "locked_$label = [dict get $locks $ppm locked]"
+        }
     }
     puts "lock_band = $lock_band"
     puts "lock_fine = $lock_fine"
@@ -775,8 +806,10 @@ proc model_figures {} {
         puts "$name = [dict get $stat $name]"
     }
     puts "stat_centre_ps = [dict get $stat centre_ps]"
-    puts "jtol_${jtol_mhz}mhz_uipp = [dict get $tolerance jtol_uipp]"
-    puts "jtol_${jtol_mhz}mhz_capped = [dict get $tolerance jtol_capped]"
+    if {$mode eq "model"} {
+        puts "jtol_${jtol_mhz}mhz_uipp = [dict get $tolerance jtol_uipp]"
+        puts "jtol_${jtol_mhz}mhz_capped = [dict get $tolerance jtol_capped]"
+    }
 }
 
 proc cpu_figures {} {
@@ -882,7 +915,7 @@ set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
 set word_period [expr {4.0 * $period}]
 set capture_delay [expr {$word_period / 2.0}]
 set stop [expr {min($tx_start + $total_bits * $ui_tx + $latency, $last_centre + 12 * $ui_tx + $capture_delay + 1e-9)}]
-set text [deck_head "nitideye lane at $corner: PRBS7 through pads and channel"]
+set text [deck_head "nitideye lane at $corner: PRBS7 through pads and channel" " noopiter"]
 append text [supplies]
 append text [tx_bench [list [list $tx_start $ui_tx $prbs 0]]]
 append text "* CODES\n"
@@ -896,12 +929,15 @@ append text "* RING SNAPSHOT AND INTEGRATOR\n$snapshot_ic\n"
 set lane_wave [file join $work lane.txt]
 set dout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(dout$bit)"}]
 set eout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(eout$bit)"}]
-append text ".control
+set lane_vectors [concat v(pad_p) v(pad_n) v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) \
+    $dout_columns $eout_columns i(vslice)]
+append text ".save [join $lane_vectors { }] v(sd)
+.control
 set num_threads=1
 tran 10p $stop 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata $lane_wave v(pad_p) v(pad_n) v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) [join $dout_columns { }] [join $eout_columns { }] i(vslice)
+wrdata $lane_wave [join $lane_vectors { }]
 meas tran sd_low min v(sd) from=[format %.6e [expr {$first_centre - $ui_tx / 2.0}]] to=[format %.6e [expr {$last_centre + $ui_tx / 2.0}]]
 echo \"sd_min_v = \$&sd_low\"
 .endc

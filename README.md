@@ -10,18 +10,30 @@ the logic on clk_div4 (187.5 MHz), which captures them on its falling edge, gear
 words at 93.75 MHz, closes the integral path of the clock recovery and brings the slice up from
 reset. Continuous offset cancellation closes a loop around the amplifier chain: an RC network
 averages the limiter output into an integrator on cap_mim_m3_1, and a buffer and an injector feed
-the correction back into the CTLE loads.
+the correction back into the CTLE loads. A signal detect on the limiter input tells data from an
+idle far end.
+
+The slice locks on any scrambled payload. In mission mode, the reset mode, the lock evidence is the
+signal detect, the vote activity and a clock watchdog that counts clk_div4 against the reference.
+PRBS7 is a check mode, in which the logic's checker must also be locked. After a loss or a failed
+bring-up the logic restarts by itself, and its registers keep the first failure code, the counts
+of losses and attempts, the codes at the loss and the errors counted while locked until the host
+clears them.
 
 ```
 bench TX 50 ohm/side, 800 mVppd, 100 ps edges
   -> pad 200 fF -> 25 mm route with bumps (channel/channel.spice) -> pad 200 fF
-  -> termination -> ctle -> limiter -+-> strongarm x4 (ck0 D0, ck90 E0, ck180 D1, ck270 E1)
-        ^ offset_injector            |      -> deserializer even, odd -> dout[7:0] eout[7:0] @ clk_div4
-        offset_buffer <- offset_integrator <-+                                   |
-  ring (4 x ring_stage, shared start net) <- band_dac + fine_dac + bbpd          v
-        -> clock_buffer x4 -> ck0..ck270 -> divider        logic (rtl/): gearbox, cdr_integral,
-                                                           freq_acquire, sequencer, prbs7_checker,
-  band[4:0] fine[7:0] cdr_en  <------------------------   registers -> word[15:0] @ 93.75 MHz
+  -> termination -> ctle --------> limiter ---+--> strongarm x4 (ck0 D0, ck90 E0, ck180 D1, ck270 E1)
+          ^            |                      |      -> deserializer even, odd -> dout[7:0] eout[7:0]
+   offset_injector     +--> signal_detect     |         @ clk_div4 -> logic
+          ^                   -> sd -> logic  |
+   offset_buffer <- offset_integrator <-------+
+
+  ring (4 x ring_stage, shared start net) <- band_dac + fine_dac + bbpd
+    -> clock_buffer x4 -> ck0..ck270 -> divider
+
+  logic (rtl/): gearbox, cdr_integral, freq_acquire, clock_watchdog, sequencer, prbs7_checker,
+    registers -> word[15:0] @ 93.75 MHz, and band[4:0] fine[7:0] cdr_en back to the ring and bbpd
 ```
 
 The logic is described, with its register map, in `doc/logic.md`, and its flow in `doc/flow.md`.
@@ -157,10 +169,13 @@ sweep (`scripts/plant_fit.py`), the chain's noise from a `.noise` run in the sam
 DC sweep, the ring's band and fine tables on a light fixture of ring, clock buffers and slicers,
 and one settled run on the slice's own loads (both deserialisers, the divider and the bbpd) that
 calibrates the band table and measures the proportional step and its sign with held votes from
-bench sources. It writes the plant's parameter file and runs the logic from reset on the model at
-+300 and -300 ppm in Icarus under cocotb (`tb/lock.py`). `lock_time_us` is the worse of the two.
-The statistical eye, the estimated error ratio and the jitter tolerance at 10 MHz then come from
-`nitideye_model` on the same plant file.
+bench sources. The band table runs beside the front end's decks. The script writes the plant's
+parameter file and runs the logic from reset on the model at +300 and -300 ppm in Icarus under
+cocotb (`tb/lock.py`), the two runs side by side. `lock_time_us` is the worse of the two. The +300 ppm
+run goes on after its lock with 5 µs of static input, and `relock_time_us` is the time from the
+return of the data to LOCKED again. The statistical eye, the estimated error ratio and the jitter
+tolerance at 10 MHz then come from `nitideye_model` on the same plant file. The `lane` bench runs
+the +300 ppm lock alone, without the relock, and skips the jitter tolerance.
 
 The `lane` bench goes on to the transistor slice at the band and fine codes that the logic held at
 lock in its +300 ppm run, with the integrator started at the model's value. A settled snapshot of

@@ -377,3 +377,70 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
   output channel both used the system encoding and the two errors cancelled. Its reader still
   decoded a UTF-8 file as ISO 8859-1 (test `locale-2` of `make test-mismatch`), and fixing only
   one of the two would have broken the table, so `locale-1` guards the pair.
+
+## Clock crossings in the flow
+
+- With the two clocks in asynchronous groups, the `set_max_delay` bounds on the Gray bits and the
+  held words had no effect. In OpenSTA an asynchronous clock group outranks a path delay, and in a
+  session on the synthesised netlist `report_checks` gave the held words as unconstrained and found
+  no Gray path at all. The groups are replaced by
+  false paths from each clock to the register pins and output ports of the other domain, with the
+  bounded endpoints left out. The bench run `signoff sim signoff/nitideye.toml flow` then listed all
+  44 bounded endpoints with their slack at both corners.
+- On the RTL with the signal detect and the clock watchdog, the same bench run missed setup at the
+  slow corner by 0.36 ns. The five failing endpoints are bits of `integral.accumulator_high`, at the
+  end of the accumulator's one-cycle loop in `cdr_integral`: `net_vote` into `low_sum`, the carry
+  out of the low part, then the increment or decrement of the high part. The module did not change,
+  and on the routed database of the bench run before the change the same endpoint kept 0.31 ns, so
+  the loop lost its margin in the placement of the larger netlist (4,287 cells against 3,601). No
+  crossing is on the path. The high part's two neighbours and its end flags are now registers of
+  their own, so the carry only selects among them. The same bench run then met setup at the slow
+  corner with 0.168 ns. To win margin beyond that, the carry is decided from the low three bits and
+  the vote, the vote activity counts only up to its floor, and the checker's running error count
+  is 8 bits wide. Each of these keeps the module's outputs as they were: an Icarus run of the old
+  and new `cdr_integral` side by side over 160,000 cycles of random and sparse votes, which reached
+  both ends of the accumulator and moved the activity 49 times, found no difference (run by hand,
+  not in CI), and the logic bench passed its 18 cases.
+
+## Signal detect
+
+- The first cut was DC-coupled: a preamplifier into two followers and a reference that shared one
+  pfet-diode load. At ff the followers' drains sat close to their sources at zero signal, because
+  the pfet diode needs a large gate drive when cold. The followers now drain to vdd, only the
+  reference's current is compared, with a mirrored threshold current as its load.
+  `signoff sim signoff/nitideye.toml signal_detect --corner ss` reads 107.5 mVppd.
+- With its hysteresis, the DC-coupled detector could hold sd asserted on a DC input of the size of
+  the preamplifier's own offset plus the residual offset after the CTLE, so on such a die an idle
+  line after data would never release sd. The preamplifier now drives the followers through
+  0.52 pF, with 258 kΩ to its own common mode (a 1.2 MHz corner), so no DC level asserts or holds
+  sd, and its pair shrank to 4/0.15, which loads each CTLE output with less gate. The bench's idle
+  line carries 20 mV of DC and leaves sd at or below 11 µV at every corner (`signoff sim
+  signoff/nitideye.toml signal_detect --corner tt`, and the same at ss and ff).
+- Drawing the 8 µm reference and both tails as two 4 µm fingers lowered the threshold, because the
+  reference then behaves as two followers. The threshold current's mirror went from 6/8 to 5.5/8,
+  and the bench reads 80.3, 107.5 and 56.9 mVppd at tt, ss and ff.
+- In the bench, `let flag = sd_rise > 0` wrote `sd_rise` into a file named `0`, because `>` in an
+  ngspice control line is output redirection. Every comparison in the deck is now written with
+  `gt` or `lt`. `meas tran ... avg v(ctle_p, ctle_n)` was refused as bad syntax, so the
+  difference is formed as a vector first (`signoff sim signoff/nitideye.toml signal_detect
+  --corner tt`).
+- At ff, sd had not released 40 ns after the burst's last bit. The run of 31 equal bits leaves a
+  charge on the coupling capacitors that decays over 134 ns and holds the followers apart once
+  the line is idle. The burst run now goes on for 160 ns after the last bit, and sd releases 47 ns
+  after it at ff, 33 ns at ss and 38 ns at tt (`signoff sim signoff/nitideye.toml signal_detect
+  --corner ff`).
+
+## Link modes on the model
+
+- The first model bench at ss with the signal detect in the slice stopped in its front-end deck
+  with `Error: 2.41307e+192, 2 out of range for ^` on `xfe.xsd.xr6`. The first plain Newton step of
+  the operating point, from zero, drove a coupling node of the detector so far that the voltage
+  coefficient of its res_xhigh_po body overflowed. ngspice recovered by gmin stepping, but the lane
+  script refuses every error line. The front-end deck and the lane deck, the two that hold the
+  detector, now start their operating point with gmin stepping (`.options noopiter`), and
+  `signoff sim signoff/nitideye.toml model --corner ss` ran through with a relock of 22.019 µs.
+- The signal detect adds devices to every transistor lane, so it adds CPU to the lane bench at
+  every corner, most at ff. To pay for it, the `lane` bench now runs only the +300 ppm lock, whose codes
+  it needs, and leaves the -300 ppm lock, the relock and the jitter tolerance to the `model` bench.
+  The lane deck saves only the vectors that the lane reads, and both benches run the band table of
+  the light fixture beside the front end's decks, which do not depend on it.

@@ -67,7 +67,7 @@ The flow repairs both corners at once (CORNERS = slow fast). With both loaded in
 - `SYNTH_ARGS = -noabc` and an empty `ADDER_MAP_FILE`. With the kit's full and half adder cells the counters and the vote sum became ripple chains of fa_1 and ha_1 cells, and in trial syntheses outside signoff the worst clk_div4 path before placement at the slow corner was far longer with the adder map than without it.
 - `CORNERS = slow fast`, `HOLD_SLACK_MARGIN = 0.1` and `SETUP_SLACK_MARGIN = 0.05`.
 - `CORE_UTILIZATION = 40` and `PLACE_DENSITY = 0.60`.
-- `NUM_CORES = 2` and `TMPDIR = /tmp`.
+- `NUM_CORES = 4` and `TMPDIR = /tmp`.
 
 The flow's `make lvs` is not used, because it fails as installed.
 
