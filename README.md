@@ -50,48 +50,54 @@ netlists with junction areas and estimated wire loads. Every model figure comes 
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
 the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml` and `signoff/nitideye.toml`
-(21 min 42 s on 8 cores). Both configurations ended SIGNOFF PASS. Each lane sends 184 bits of PRBS7 and compares 127 of them, so it proves no
-low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
+(29 min 10 s on 8 cores). `signoff/amp_chain.toml` ended SIGNOFF PASS and `signoff/nitideye.toml`
+SIGNOFF OPEN, with 37 of its 46 rows met and the other nine standing in `signoff/pending`. Each lane
+sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | extracted chain, bench `lane` |
-| inner eye at the slicer input | 1112 mVppd, 0.98 UI | 1311 mVppd, 0.97 UI | 944 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain, `lane` |
-| sampling phase at the first preamble bit | 0.141 UI late | 0.144 UI late | 0.151 UI late | at least 0.12 UI late | extracted chain, `lane` |
-| sampling phase at the last compared bit | -0.011 UI | -0.040 UI | -0.002 UI | within 0.1 UI | extracted chain, `lane` |
-| least setup of dout and eout before the falling edge of clk_div4 | 2.67 ns | 2.68 ns | 2.67 ns | 1.0 ns | extracted chain, `lane` |
+| inner eye at the slicer input | 1112 mVppd, 0.97 UI | 1312 mVppd, 0.97 UI | 944 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain, `lane` |
+| sampling phase at the first preamble bit | 0.141 UI late | 0.144 UI late | 0.153 UI late | at least 0.12 UI late | extracted chain, `lane` |
+| sampling phase at the last compared bit | -0.004 UI | -0.037 UI | -0.006 UI | within 0.1 UI | extracted chain, `lane` |
+| least setup of dout and eout before the falling edge of clk_div4 | 2.66 ns | 2.68 ns | 2.66 ns | 1.0 ns | extracted chain, `lane` |
 | least hold of dout and eout after it | 1.80 ns | 1.74 ns | 1.86 ns | 1.0 ns | extracted chain, `lane` |
-| model eye height against the transistors | 0.29 % | 0.52 % | 0.45 % | 20 % | model and extracted chain, `lane` |
-| energy, whole slice supply | 7.69 pJ/bit (11.6 mW) | 7.23 pJ/bit | 8.26 pJ/bit | 28 pJ/bit at tt | extracted chain, `lane` |
-| lock from reset, worse of +300 and -300 ppm | 22.40 µs | 22.33 µs | 22.38 µs | 40 µs | model with the RTL, bench `model` |
-| codes held at lock (+300 ppm), band and fine | 12, 132 | 11, 126 | 12, 121 | | model with the RTL, `model` |
-| ring at those codes on the slice's loads | 751.05 MHz | 750.23 MHz | 747.25 MHz | | schematic, `lane` |
+| model eye height against the transistors | 0.26 % | 0.46 % | 0.46 % | 20 % | model and extracted chain, `lane` |
+| energy, whole slice supply | 7.84 pJ/bit (11.8 mW) | 7.37 pJ/bit | 8.40 pJ/bit | 28 pJ/bit at tt | extracted chain, `lane` |
+| signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain, `lane` |
+| lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.20 µs | 22.26 µs | 40 µs | model with the RTL, bench `model` |
+| relock from the return of data after 5 µs of static input | 22.07 µs | 22.02 µs | 22.00 µs | 40 µs | model with the RTL, `model` |
+| codes held at lock (+300 ppm), band and fine | 12, 131 | 11, 126 | 12, 122 | | model with the RTL, `model` |
+| ring at those codes on the slice's loads | 750.55 MHz | 750.23 MHz | 747.90 MHz | | schematic, `lane` |
 | proportional step, held votes, with its sign | +0.546 % | +0.532 % | +0.584 % | | schematic, `model` |
 | noise at the limiter input, chain simulated and slicer stated | 0.66 mV rms | 0.73 mV rms | 0.63 mV rms | | extracted chain `.noise`, `model` |
-| statistical eye at the limiter input at 1e-12 | 450 mV, 0.88 UI | 521 mV, 0.87 UI | 385 mV, 0.89 UI | | model estimate, `model` |
+| statistical eye at the limiter input at 1e-12 | 450 mV, 0.88 UI | 522 mV, 0.87 UI | 385 mV, 0.89 UI | | model estimate, `model` |
 | estimated BER at the eye centre | below 1e-50 | below 1e-50 | below 1e-50 | 1e-12 (stretch) | model estimate, `model` |
 | sinusoidal jitter tolerance at 10 MHz | 0.714 UIpp | 0.724 UIpp | 0.744 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
 | closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
 | phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
 | CTLE peaking at 750 MHz against DC | 5.20 dB | 5.88 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
-| CPU of the `model` bench, one thread | 135.8 s | 128.6 s | 228.4 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 444.6 s | 431.0 s | 734.9 s | 900 s (plan) | `lane` |
+| least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
+| signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
+| CPU of the `model` bench, one thread | 227.9 s | 209.2 s | 352.2 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 651.1 s | 589.0 s | 1113.1 s | 900 s (plan) | `lane` |
 
 | figure | value | limit | source |
 |---|---|---|---|
 | DRC of the drawn chain, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | layout, `signoff/amp_chain.toml` |
-| LVS of the drawn chain | match, 11 ports | match | layout, `signoff/amp_chain.toml` |
+| LVS of the drawn chain | match, 13 ports | match | layout, `signoff/amp_chain.toml` |
 | area of the drawn chain | 10,171 µm² | | layout |
-| logic bench around the plant at tt | 10 cases, 0 failures | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
-| reset test | 0 unknown of 51 output bits | 0 unknown | RTL in Icarus, bench `reset` |
-| worst setup slack, slow and fast corners, 5 % derate | 0.099 ns, 0.863 ns | 0 | routed logic, bench `flow` |
-| worst hold slack, slow and fast corners, 5 % derate | 0.320 ns, 0.157 ns | 0 | routed logic, `flow` |
+| logic bench around the plant at tt | 18 cases, 0 failures, no listed miss | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
+| reset test | 0 unknown of 52 output bits | 0 unknown | RTL in Icarus, bench `reset` |
+| worst setup slack, slow and fast corners, 5 % derate | 0.159 ns, 0.842 ns | 0 | routed logic, bench `flow` |
+| worst hold slack, slow and fast corners, 5 % derate | 0.281 ns, 0.138 ns | 0 | routed logic, `flow` |
+| worst slack of the 36 bounded crossings, slow and fast corners | 3.584 ns, 4.837 ns | 0 (own rows) | routed logic, `flow` |
 | detailed-route DRC markers, derate applied | 0, 5.00 % | 0, at least 5 % | routed logic, `flow` |
-| reset test on the routed netlist with the kit's cell models | 0 unknown of 51 output bits | 0 unknown (own row) | routed logic in Icarus, `flow` |
-| routed logic: cells without fill and tap, flip-flops, area | 3,601, 666, 38,539 µm² at 47 % | | routed logic, `flow` |
-| planted faults caught | 4 of 4 (3 in the slice, 1 in the layout) | every one | `signoff run`, faults |
+| reset test on the routed netlist with the kit's cell models | 0 unknown of 52 output bits | 0 unknown (own row) | routed logic in Icarus, `flow` |
+| routed logic: cells without fill and tap, flip-flops, area | 4,119, 751, 43,759 µm² at 46 % | | routed logic, `flow` |
+| planted faults caught | 5 of 5 (2 in the circuits, 2 in the logic, 1 in the layout) | every one | `signoff run`, faults |
 | residual offset after the loop settles, 10 mismatch samples at tt | at most 0.54 mV | 5 mV | extracted chain, bench `amp` |
 | raw slicer offset in the same samples (reported) | -45.9 to 25.8 mV | none (stretch row) | schematic slicer, `amp` |
 | differential return loss, 10 to 750 MHz | at least 22.1 dB (ss) | 12 dB | extracted chain, bench `rl` |
@@ -100,7 +106,7 @@ low error rate. The error ratio below is an estimate of the model, with the nois
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 98 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse and statistical eye agree with the model library's own functions, `AMI_GetWave` returns increasing clock times, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers read the .ibs and .ami files (57 checks).
 
-The CPU figures of this run are under the plan's budgets at every corner. They move with the machine's load: the run before the logic was pipelined, on the same analog design, read 974.3 s for the lane and 325.7 s for the model bench at ff.
+At ff the `lane` and `model` benches took 1113.1 and 352.2 CPU s in this run, over the plan's budgets of 900 and 300 s, and they stand in `signoff/pending` as `cpu_budget_ff`. The figures move with the machine's load: the clean-clone run before the signal detect and the link modes read 734.9 and 228.4 s on a lane deck with fewer devices, and the transistor lane deck alone, its largest step, took 622.6 s here.
 
 The 60-sample sweep of `make mismatch` (extracted chain, recorded in `doc/mismatch.md`) gives a
 raw chain offset of 6.90 mV sigma at ss and 6.60 mV at ff, so the injector range of ±60.1 and
@@ -123,12 +129,13 @@ The plots were drawn by make targets in runs of their own outside CI:
   see `doc/flow.md`) and `doc/channel_loss.png` (`make channel-plot`, `channel/fit.py`).
 
 The channel model loses 5.0 dB at 750 MHz. The CTLE that the `model` bench fits from the front
-end's transient peaks 4.97, 5.56 and 4.26 dB at 750 MHz at tt, ss and ff, within 0.85, 1.26 and
-0.60 mV rms of the extracted chain. The offset loop is written up in `doc/offset_loop.md` from the
+end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within 0.90, 1.28 and
+0.64 mV rms of the extracted chain. The offset loop is written up in `doc/offset_loop.md` from the
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It now
-holds one line of the design review that is not built, the model's edge-shift figure.
+holds the nine rows of the model's comparison, the slicer and bbpd repairs and the ring's regulator,
+which are not built yet, and the CPU budget at ff.
 
 ## From a fresh clone
 

@@ -77,19 +77,21 @@ The figures below were printed by the bench `flow` in the clean-clone sign-off r
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow | 0.099 ns | 0 |
-| worst hold slack, slow | 0.320 ns | 0 |
-| worst setup slack, fast | 0.863 ns | 0 |
-| worst hold slack, fast | 0.157 ns | 0 |
+| worst setup slack, slow | 0.159 ns | 0 |
+| worst hold slack, slow | 0.281 ns | 0 |
+| worst setup slack, fast | 0.842 ns | 0 |
+| worst hold slack, fast | 0.138 ns | 0 |
+| worst slack of the bounded crossings, slow and fast | 3.584 ns, 4.837 ns | 0 |
+| bounded crossing endpoints found at each corner | 36 | |
 | detailed-route DRC markers | 0 | 0 |
 | derate applied | 5.00 % | 5 % |
-| standard cells without fill and tap | 3,601 | |
-| of which flip-flops | 666 | |
-| design area, core utilisation | 38,539 µm², 47 % | |
-| output bits unknown after reset, routed netlist | 0 of 51 | 0 |
-| flow wall time, two cores | 712 s | |
+| standard cells without fill and tap | 4,119 | |
+| of which flip-flops | 751 | |
+| design area, core utilisation | 43,759 µm², 46 % | |
+| output bits unknown after reset, routed netlist | 0 of 52 | 0 |
+| flow wall time, four threads | 933 s | |
 
-The first RTL missed setup at the slow corner by 3.92 ns in the integral path and the PRBS7 checker. Both are now pipelined, as `doc/logic.md` describes, and the design notes keep the steps that closed them. The setup slack at the slow corner is thin, and it moves by about 0.1 ns between placements of netlists that differ by a signal that synthesis removes (0.200 ns in the sign-off run before the last RTL edit). Pin access runs twice, in global routing and again in detailed routing, and it takes most of the flow's time.
+The first RTL missed setup at the slow corner by 3.92 ns in the integral path and the PRBS7 checker. Both are now pipelined, as `doc/logic.md` describes, and the design notes keep the steps that closed them. The setup slack at the slow corner is thin, and it moves by about 0.1 ns between placements of netlists that differ by a signal that synthesis removes. The link modes made the netlist larger, and the placement then cost the accumulator loop of `cdr_integral` its margin, which the design notes describe with its repair. Pin access runs twice, in global routing and again in detailed routing, and it takes most of the flow's time.
 
 ## Layout
 
