@@ -15,7 +15,7 @@ reset-test: $(VENV_STAMP)
 	$(LOGIC_PYTHON) tb/reset_test.py --work $(LOGIC_WORK)/reset
 
 # UNIT TESTS
-test-logic: $(VENV_STAMP)
+test-logic: plant-lib $(VENV_STAMP)
 	$(LOGIC_PYTHON) -m unittest discover -s tb -p 'test_*.py'
 
 .DEFAULT_GOAL := $(tb_default_goal)

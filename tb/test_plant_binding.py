@@ -10,10 +10,11 @@ LIBRARY = Path(os.environ.get("NITIDEYE_PLANT_LIBRARY") or DEFAULT_LIBRARY)
 STOPPED_WORD_PS = 8 * 666.667
 
 
-@unittest.skipUnless(LIBRARY.is_file(), "plant library not built (make plant-lib)")
 class PlantBinding(unittest.TestCase):
 
+    # A missing library fails every test here, because make test-logic builds it first.
     def setUp(self):
+        self.assertTrue(LIBRARY.is_file(), f"plant library {LIBRARY} is not built (make plant-lib)")
         self.plant = Plant(IDEAL)
 
     def tearDown(self):
