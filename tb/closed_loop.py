@@ -57,6 +57,7 @@ class Run:
         self.limit_ps = RESET_RELEASE_PS + settings["limit_us"] * 1e6
         self.finish = settings.get("finish", "lock")
         self.finish_attempts = settings.get("attempts", 2)
+        self.lock_limit_us = settings.get("lock_limit_us")   # a run that has not locked by then ends
         self.actions = [dict(action) for action in settings.get("actions", [])]
         self.words = []              # (time_us, locked, errors) from reset release
         self.trace = []
@@ -166,6 +167,8 @@ class Run:
 
         if self.finish == "attempts" and (code(dut.sequencer.attempts) or 0) >= self.finish_attempts:
             self.stop("attempts")
+        if self.lock_limit_us is not None and self.first_lock_us is None and time_us > self.lock_limit_us:
+            self.stop("limit")
 
         if state == STATE_FINE and self.band_at_fine_start is None:
             self.band_at_fine_start = values["band"]

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import SimulationError, build, run_case   # noqa: E402
 from lock_time import lock_time_us                   # noqa: E402
+from logic_bench import FIRST_FAILURE                # noqa: E402
 from plant import Plant, PlantError                  # noqa: E402
 
 # RELOCK
@@ -35,8 +36,8 @@ def relock_figures(result):
         return None, None
     data_back = result["first_lock_us"] + STATIC_START_US + STATIC_US
     if result["relock_us"] is not None and result["relock_us"] >= data_back:
-        return result["relock_us"] - data_back, result["registers"][8]
-    return max(0.0, result["simulated_us"] - data_back), result["registers"][8]
+        return result["relock_us"] - data_back, result["registers"][FIRST_FAILURE]
+    return max(0.0, result["simulated_us"] - data_back), result["registers"][FIRST_FAILURE]
 
 
 def main():
@@ -55,6 +56,7 @@ def main():
                 "sd_threshold_mvppd": SD_THRESHOLD_MVPPD}
     if arguments.relock:
         settings.update(limit_us=max(arguments.limit_us, RELOCK_LIMIT_US), finish="relock_state",
+                        lock_limit_us=arguments.limit_us,
                         actions=[{"after": "lock", "delay_us": STATIC_START_US, "plant": {"static_data": 1}},
                                  {"after": "lock", "delay_us": STATIC_START_US + STATIC_US,
                                   "plant": {"static_data": 0}}])

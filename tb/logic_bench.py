@@ -146,7 +146,7 @@ def judge_failure(result, limit_us, expected, attempts=1):
     code = result["failure_code"]
     if result["outcome"] == "limit":
         return False, f"time-out at {limit_us:g} us, failure code {code} (expected {expected})"
-    if result["outcome"] not in ("attempts", "failure"):
+    if result["outcome"] != "attempts":
         return False, f"ended by {result['outcome']}, failure code {code} (expected {expected})"
     if ever_locked(result):
         return False, f"locked before failure code {code}"

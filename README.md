@@ -145,7 +145,7 @@ runs `make setup` and `make test`.
 
 | command | what it runs | what it prints or writes |
 |---|---|---|
-| `make lane CORNER=ss` | the `model` bench (block characterisation, the logic on the model), then the transistor lane from the logic's codes through pads and channel | `bit_errors`, `bits_compared`, the eye at the slicer input, the phases, the word setup and hold, the model's eye error and the energy, each as `name = value`; the run is in `build/signoff/nitideye.sim.lane/` |
+| `make lane CORNER=ss` | the `model` bench's characterisation and the logic's +300 ppm lock on the model, then the transistor lane from the logic's codes through pads and channel | `bit_errors`, `bits_compared`, the level of `sd`, the eye at the slicer input, the phases, the word setup and hold, the model's eye error and the energy, each as `name = value`; the run is in `build/signoff/nitideye.sim.lane/` |
 | `make eye CORNER=ss` | `make lane`, then the plot | `doc/eye_ss.png`: the lane's eye beside the model's statistical eye and bathtub at the same corner |
 | `make ami` | the IBIS-AMI library from the model's C++ sources | `build/ami/` with `nitideye.ibs`, `nitideye_rx.ami`, `nitideye_rx.so` and the plant data of tt, ss and ff; `make test-ami` loads it with `dlopen` as a channel tool does |
 | `make layout` | the amp_chain layout script in Magic, its extraction and the merge of its fingers | `build/layout/amp_chain.gds`, `build/extracted/`, and `doc/amp_chain_layout.png` |
@@ -157,7 +157,7 @@ Other targets:
 
 | command | what it does |
 |---|---|
-| `make model CORNER=ss` | the `model` bench alone; prints `lock_time_us`, the noise, the statistical eye, `ber_log10` and `jtol_10mhz_uipp` |
+| `make model CORNER=ss` | the `model` bench alone; prints `lock_time_us`, `relock_time_us`, the noise, the statistical eye, `ber_log10` and `jtol_10mhz_uipp` |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, each corner timed alone, then the reset test on the routed netlist; prints the slacks, the route violations and the derate |
 | `make logic-layout` | `doc/logic_layout.png` from the last `make flow` |
 | `make train CORNER=ss` | the `model` bench, then `doc/train_ss.png` (band, fine code and phase against time) |
