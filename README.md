@@ -50,7 +50,7 @@ netlists with junction areas and estimated wire loads. Every model figure comes 
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
 the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml` and `signoff/nitideye.toml`
-(29 min 10 s on 8 cores). `signoff/amp_chain.toml` ended SIGNOFF PASS and `signoff/nitideye.toml`
+(27 min 35 s on 8 cores). `signoff/amp_chain.toml` ended SIGNOFF PASS and `signoff/nitideye.toml`
 SIGNOFF OPEN, with 37 of its 46 rows met and the other nine standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
@@ -81,8 +81,8 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
 | least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
 | signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread | 227.9 s | 209.2 s | 352.2 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 651.1 s | 589.0 s | 1113.1 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 215.1 s | 202.0 s | 361.0 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 639.5 s | 592.7 s | 1080.9 s | 900 s (plan) | `lane` |
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -106,7 +106,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 98 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse and statistical eye agree with the model library's own functions, `AMI_GetWave` returns increasing clock times, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers read the .ibs and .ami files (57 checks).
 
-At ff the `lane` and `model` benches took 1113.1 and 352.2 CPU s in this run, over the plan's budgets of 900 and 300 s, and they stand in `signoff/pending` as `cpu_budget_ff`. The figures move with the machine's load: the clean-clone run before the signal detect and the link modes read 734.9 and 228.4 s on a lane deck with fewer devices, and the transistor lane deck alone, its largest step, took 622.6 s here.
+At ff the `lane` and `model` benches took 1080.9 and 361.0 CPU s in this run, over the plan's budgets of 900 and 300 s, and they stand in `signoff/pending` as `cpu_budget_ff`. The figures move with the machine's load: the clean-clone run before the signal detect and the link modes read 734.9 and 228.4 s on a lane deck with fewer devices, and the transistor lane deck alone, its largest step, took 590.1 s here.
 
 The 60-sample sweep of `make mismatch` (extracted chain, recorded in `doc/mismatch.md`) gives a
 raw chain offset of 6.90 mV sigma at ss and 6.60 mV at ff, so the injector range of ±60.1 and

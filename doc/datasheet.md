@@ -220,4 +220,4 @@ These rows of the run are not met yet and stand pending:
 
 These parts of the project are also open:
 
-- `cpu_budget_ff`: at ff the lane bench took 1113.1 CPU s and the model bench 352.2 s in the clean-clone sign-off run, over the plan's budgets of 900 s and 300 s; the lane deck alone took 622.6 s of the lane bench under the run's load.
+- `cpu_budget_ff`: at ff the lane bench took 1080.9 CPU s and the model bench 361.0 s in the clean-clone sign-off run, over the plan's budgets of 900 s and 300 s; the lane deck alone took 590.1 s of the lane bench under the run's load.

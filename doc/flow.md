@@ -89,7 +89,7 @@ The figures below were printed by the bench `flow` in the clean-clone sign-off r
 | of which flip-flops | 751 | |
 | design area, core utilisation | 43,759 µm², 46 % | |
 | output bits unknown after reset, routed netlist | 0 of 52 | 0 |
-| flow wall time, four threads | 933 s | |
+| flow wall time, four threads | 882 s | |
 
 The first RTL missed setup at the slow corner by 3.92 ns in the integral path and the PRBS7 checker. Both are now pipelined, as `doc/logic.md` describes, and the design notes keep the steps that closed them. The setup slack at the slow corner is thin, and it moves by about 0.1 ns between placements of netlists that differ by a signal that synthesis removes. The link modes made the netlist larger, and the placement then cost the accumulator loop of `cdr_integral` its margin, which the design notes describe with its repair. Pin access runs twice, in global routing and again in detailed routing, and it takes most of the flow's time.
 
