@@ -110,12 +110,12 @@ class Run:
                 due.append(action)
         return due
 
-    def take(self, action):
+    def take(self, action, time_us):
         for option, value in action.get("plant", {}).items():
             self.plant.set(option, value)
         if "write" in action:
             address, value = action["write"]
-            cocotb.start_soon(register_writes(self.dut, [[0.0, address, value]], immediate=True))
+            cocotb.start_soon(register_writes(self.dut, [[time_us, address, value]]))
 
     def sample(self):
         """Read the outputs just before a rising edge of clk_div4."""
@@ -174,7 +174,7 @@ class Run:
             self.band_at_fine_start = values["band"]
 
         for action in self.due_actions(time_us):
-            self.take(action)
+            self.take(action, time_us)
 
         if self.clock_periods % 2 == 0 and now_ps() >= RESET_RELEASE_PS:
             self.trace.append((time_us, values["band"], values["fine"], values["cdr_en"],
@@ -226,11 +226,10 @@ class Run:
         self.finished = True
 
 
-async def register_writes(dut, writes, immediate=False):
+async def register_writes(dut, writes):
     """Writes (time_us from reset release, address, value) on the register port."""
     for time_us, address, value in sorted(writes):
-        if not immediate:
-            await wait_until(RESET_RELEASE_PS + time_us * 1e6)
+        await wait_until(RESET_RELEASE_PS + time_us * 1e6)
         await FallingEdge(dut.ref_clk)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
@@ -274,7 +273,6 @@ async def closed_loop(dut):
     while not run.stopping and not run.finished:
         await FallingEdge(dut.ref_clk)
     end_us = (now_ps() - RESET_RELEASE_PS) / 1e6
-    end_snapshot = run.snapshot()
     registers = [await register_read(dut, address) for address in range(REGISTER_COUNT)]
     run.finished = True
     await clock
@@ -313,7 +311,6 @@ async def closed_loop(dut):
         "loss_us": run.loss_us,
         "loss_snapshot": run.loss_snapshot,
         "relock_us": run.relock_us,
-        "end_snapshot": end_snapshot,
         "prbs31_words": run.words31,
         "actions": [{key: value for key, value in action.items() if key != "done"}
                     | {"taken": bool(action.get("done"))} for action in run.actions],
