@@ -59,7 +59,8 @@ channel-plot: $(VENV_STAMP)
 # MODEL AND LANE
 # signoff sim also exits non-zero for rows that stand pending, so a bench counts as run when its
 # figures were printed. signoff takes the merged amp_chain netlist as it is, so it is rebuilt here.
-BENCH_DEPS := netlists build/extracted/amp_chain_merged.spice measure plant-lib model-front-end $(VENV_STAMP)
+BENCH_DEPS := netlists build/extracted/amp_chain_merged.spice measure plant-lib model-front-end $(VENV_STAMP) \
+              $(MODEL_AMI_CHECK) $(AMI_PACKAGE) $(AMI_IMPULSE)
 
 model: $(BENCH_DEPS)
 	signoff sim signoff/nitideye.toml model --corner $(CORNER) | tee build/model_$(CORNER).log

@@ -56,6 +56,7 @@ RMS_LIMIT_PCT = 1.0
 
 # IMPULSE
 TX_LEVEL = 0.8             # V behind the 50 ohm sources, differential, for one bench TX level
+TX_SWING = 2 * TX_LEVEL    # the step between the two TX levels
 IMPULSE_WINDOW = 40e-9       # 60 UI, the skin branches leave a long tail beyond it
 IMPULSE_SPAN = 2e-6          # inverse FFT grid, long enough that the tail does not wrap
 PAD_LIMIT_DB = 0.01
@@ -510,13 +511,15 @@ def impulse_main(arguments, work, r_skin):
     figures.update(more)
     failures += more_failures
 
-    impulse = TX_LEVEL * ladder_impulse(ladder, step, PAD_C)
+    # A channel tool takes the impulse as the response to a unit step and
+    # drives it with bits of +-0.5, so the TX swing is folded into it.
+    impulse = TX_SWING * ladder_impulse(ladder, step, PAD_C)
     pulse = np.convolve(impulse, np.ones(int(round(BIT / step))))[:len(impulse)] * step
     figures["impulse_points"] = len(impulse)
     figures["impulse_step_ps"] = arguments.step_ps
     dc_gain = ladder_response(np.zeros(1), ladder, PAD_C)[0].real
-    figures["impulse_window_dc_pct"] = 100 * impulse.sum() * step / (TX_LEVEL * dc_gain)
-    figures["impulse_pulse_peak_mv"] = 1e3 * pulse.max()
+    figures["impulse_window_dc_pct"] = 100 * impulse.sum() * step / (TX_SWING * dc_gain)
+    figures["impulse_bit_peak_mv"] = 1e3 * 0.5 * pulse.max()
     for name, value in figures.items():
         print(("%s = %d" if isinstance(value, int) else "%s = %.4g") % (name, value))
     for failure in failures:
@@ -567,8 +570,9 @@ def main():
     parser.add_argument("--impulse", metavar="FILE",
                         help="write the differential impulse response (V/s) from the bench TX source to the "
                              "receiver pad, with 50 ohm a side at the source, 100 ohm differential at the load "
-                             "and 200 fF at each end, scaled to one TX level (0.8 V behind the sources, "
-                             "800 mVppd into 100 ohm), over 40 ns from t = 0; one value a line, or "
+                             "and 200 fF at each end, as the response to a unit step scaled to the TX swing "
+                             "(1.6 V behind the sources between the two levels, 800 mVppd into 100 ohm), so "
+                             "that a bit is +-0.5 of its pulse, over 40 ns from t = 0; one value a line, or "
                              "time_s,impulse_v_per_s rows under a header when FILE ends in .csv")
     parser.add_argument("--step_ps", type=float, help="sample step of --impulse in ps")
     arguments = parser.parse_args()

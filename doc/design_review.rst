@@ -31,9 +31,11 @@ yet, it says so, and the item stands in ``signoff/pending``.
        of the limited output, not its threshold. A 10 mV integrator offset moves each edge by
        about 0.045 UI, and a residual bench run with data reads the 64/63 imbalance as about 7 mV.
      - medium
-     - The edge shift is a line of the eye-width budget (at most 0.04 UI), taken from
-       ``AMI_GetWave``. The residual bench holds both inputs at the TX common mode with no data.
-     - Row ``eye_width`` on the lane at ss. The model's edge-shift figure is not built yet.
+     - The edge shift is a line of the eye-width budget (at most 0.04 UI), taken from the
+       model's own front end with PRBS7 and the integrator at ±3 mV. The residual bench holds
+       both inputs at the TX common mode with no data.
+     - Row ``edge_shift`` (bench ``model``, ``nitideye_model edge_shift``) and row ``eye_width``
+       on the lane at ss.
    * - 3
      - Lane too short. With 160 bits, up to 12 compared bits are still inside the 1:4 tree when
        the run ends, so ``bits_compared`` reads 115 to 126, and the first 10 UI of ``dout`` are
@@ -344,30 +346,38 @@ run. Lines marked "not built yet" stand in ``signoff/pending`` under the row nam
    * - V6
      - AMI_Init's eye exceeds what the limiter can produce.
      - high
-     - Init and GetWave at the limiter input, in the unit-step convention.
-     - Not built yet: row ``ami_consistency``.
+     - Init and GetWave at the limiter input, in the unit-step convention, with GetWave's clock
+       times referred to that node.
+     - Row ``ami_consistency`` (bench ``model``, ``nitideye_ami_check`` on the shipped library
+       through ``dlopen``); ``make test-ami``, whose host checks that a unit step gives a bit of
+       exactly ±0.5 of its pulse.
    * - V7
      - The model's ring is 0.34 % off the transistors at ff in the band that the logic locks in,
        and the lane hides it.
      - medium
      - The settled calibration covers the predicted band and both neighbours.
-     - Not built yet: row ``ring_model``.
+     - Row ``ring_model`` (bench ``lane``, the ring timed in the lane's idle time against
+       ``nitideye_model ring`` at the lock codes).
    * - V8
      - The eye agreement sees only the limiter's clipped swing, so a plant without CTLE peaking
        passes.
      - medium
      - Agreement on the eye at the limiter input and on the limiter output's zero crossings.
-     - Not built yet: rows ``ctle_eye_agreement`` and ``crossing_agreement``.
+     - Rows ``ctle_eye_agreement`` and ``crossing_agreement`` (bench ``lane``); ``make
+       test-model``, whose recorded ff case fails both rows without the CTLE's peaking and the
+       crossing row with 100 ps of extra delay.
    * - V9
      - The AMI package declares none of the receiver's noise, jitter or slicer offset.
      - medium
      - The IBIS reserved parameters for them, referred to the limiter input.
-     - Not built yet: it comes with row ``ami_consistency``.
+     - ``ibis/nitideye_rx.ami`` (written by ``scripts/ami_file.tcl`` from the sign-off run):
+       ``Rx_Receiver_Sensitivity``, ``Rx_GaussianNoise``, ``Rx_Clock_Recovery_Rj`` and
+       ``Rx_DCD``, each per corner; ``make test-ami`` parses them with pyibis-ami.
    * - V10
      - The lane's TX gap is set from a snapshot that is not the lane's own ring.
      - medium
      - The gap is timed in the lane's own deck over an idle with ``cdr_en`` low.
-     - Not built yet: row ``lane_tx_gap``.
+     - Row ``lane_tx_gap`` (bench ``lane``).
    * - V11
      - The StrongARM's threshold follows its last decision (18.1 mV of hysteresis at ff).
      - medium
@@ -433,12 +443,13 @@ Review of the plan revised for the link modes, the model's comparison and the ri
      - ``lane_tx_gap`` is either true by construction or cannot be resolved.
      - medium
      - A 20 ns idle with ``cdr_en`` low, timed over its last ten periods in the lane's own deck.
-     - Not built yet: row ``lane_tx_gap``.
+     - Row ``lane_tx_gap`` (bench ``lane``).
    * - R10
      - The CPU table misses serial work at ff.
      - medium
      - One settled run before the logic calibrates three bands, and each addition to the lane
        bench is paid for where it is made.
      - The relock runs beside the other lock run in the ``model`` stage; the CPU figures of the
-       ``model`` and ``lane`` benches in ``README.md``. The three-band calibration is not built
-       yet (row ``ring_model``).
+       ``model`` and ``lane`` benches in ``README.md``. The settled calibration before the logic
+       covers three bands (row ``ring_model``), and KLU runs every transient deck but the
+       limiter's, which pays for the lane's idle time.

@@ -17,6 +17,12 @@
 
 namespace nitideye {
 
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+}  // namespace
+
 // DELAY AND CTLE
 
 DelayLine::DelayLine(double delay, double step)
@@ -343,6 +349,7 @@ AmiReceiver::AmiReceiver(PlantParameters parameters, double sample_interval, dou
       limiter_gain_(limiter_small_signal_gain(parameters_)),
       pole_(parameters_.limiter_pole, sample_interval),
       limiter_delay_(parameters_.limiter_delay, sample_interval),
+      clock_shift_(parameters_.limiter_delay + 1.0 / (2.0 * pi * parameters_.limiter_pole)),
       cdr_(bit_time, parameters_.vote_step)
 {
     if (!(bit_time >= 2.0 * sample_interval))
@@ -352,13 +359,9 @@ AmiReceiver::AmiReceiver(PlantParameters parameters, double sample_interval, dou
 void AmiReceiver::equalise_impulse(double* impulse, std::size_t size) const
 {
     CtleFilter ctle(parameters_, sample_interval_);
-    FirstOrderLowPass pole(parameters_.limiter_pole, sample_interval_);
-    DelayLine delay(parameters_.limiter_delay, sample_interval_);
     ctle.reset(0.0);
-    pole.reset(0.0);
-    delay.reset(0.0);
     for (std::size_t n = 0; n < size; ++n)
-        impulse[n] = delay.step(pole.step(limiter_gain_ * ctle.step(impulse[n])));
+        impulse[n] = ctle.step(impulse[n]);
 }
 
 void AmiReceiver::get_wave(double* wave, std::size_t size, std::vector<double>& clock_ticks)
@@ -375,11 +378,21 @@ void AmiReceiver::get_wave(double* wave, std::size_t size, std::vector<double>& 
         limiter_delay_.reset(limited);
         started_ = true;
     }
-    for (std::size_t n = 0; n < size; ++n)
-        wave[n] = limiter_delay_.step(pole_.step(curve_(ctle_.step(wave[n]))));
+    slicer_input_.resize(size);
+    for (std::size_t n = 0; n < size; ++n) {
+        wave[n] = ctle_.step(wave[n]);
+        slicer_input_[n] = limiter_delay_.step(pole_.step(curve_(wave[n])));
+    }
 
+    // TICKS AT THE LIMITER INPUT
+    std::size_t first = clock_ticks.size();
     double start = static_cast<double>(samples_done_) * sample_interval_;
-    cdr_.run(wave, size, start, sample_interval_, clock_ticks);
+    cdr_.run(slicer_input_.data(), size, start, sample_interval_, clock_ticks);
+    for (std::size_t i = first; i < clock_ticks.size(); ++i)
+        clock_ticks[i] -= clock_shift_;
+    clock_ticks.erase(std::remove_if(clock_ticks.begin() + static_cast<long>(first), clock_ticks.end(),
+                                     [](double tick) { return tick < 0.0; }),
+                      clock_ticks.end());
     samples_done_ += static_cast<long long>(size);
 }
 
@@ -391,6 +404,7 @@ namespace {
 
 constexpr double picosecond = 1e-12;
 constexpr double millivolt = 1e-3;
+constexpr double bit_amplitude = 0.5;     // of a bit, against its pulse of a unit-step impulse
 
 struct AmiMemory {
     nitideye::AmiReceiver receiver;
@@ -481,20 +495,22 @@ long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sam
         double gain = memory->receiver.limiter_gain();
         memory->message = describe(plant, path, parameters, gain);
 
-        // Every column, crosstalk included, passes the same linear chain.
+        // Every column, crosstalk included, passes the same CTLE.
         std::size_t rows = static_cast<std::size_t>(row_size);
         for (long column = 0; column <= aggressors; ++column)
             memory->receiver.equalise_impulse(impulse_matrix + column * row_size, rows);
 
-        // The eye lies at the limiter's small-signal output, so the noise
-        // stated at its input is scaled by the same gain.
+        // The tool's impulse answers a unit step, so a bit of +-0.5 moves
+        // the limiter input by half the pulse of the equalised impulse.
         nitideye::StatisticalEyeSettings settings;
-        settings.noise_rms = parameters.noise_mv * millivolt * gain;
+        settings.noise_rms = parameters.noise_mv * millivolt;
         settings.jitter.random_rms_ui = parameters.rj_ps * picosecond / bit_time;
         settings.jitter.deterministic_pp_ui = parameters.dj_ps * picosecond / bit_time;
         settings.target_ber = parameters.target_ber;
         std::vector<double> pulse =
             nitideye::pulse_from_impulse(impulse_matrix, rows, sample_interval, bit_time);
+        for (double& sample : pulse)
+            sample *= bit_amplitude;
         nitideye::StatisticalEye eye =
             nitideye::statistical_eye(pulse, sample_interval, bit_time, settings);
         double ber_log10 = std::max(eye.ber_log10, nitideye::lowest_ber_log10);
@@ -502,7 +518,7 @@ long AMI_Init(double* impulse_matrix, long row_size, long aggressors, double sam
                                  + ") (eye_width_ui " + format_number(eye.width_ui) + ") (ber_log10 "
                                  + format_number(ber_log10) + "))";
         memory->message += ", statistical eye " + format_number(eye.height / millivolt) + " mV by "
-                           + format_number(eye.width_ui) + " UI";
+                           + format_number(eye.width_ui) + " UI at the limiter input";
 
         if (AMI_parameters_out != nullptr)
             *AMI_parameters_out = memory->parameters_out.data();

@@ -93,15 +93,22 @@ AmiParameters parse_ami_parameters(const std::string& text);
 // just above 0 when a curve point lies there.
 double limiter_small_signal_gain(const PlantParameters& parameters);
 
-// Front end of the plant on the EDA tool's grid: CTLE, limiter curve,
-// output pole and delay, then the CDR.
+// Front end of the plant on the EDA tool's grid. The model hands out the
+// limiter input (the CTLE output, the last linear node), while its CDR
+// decides on the slicer input behind the limiter curve, output pole and delay.
 class AmiReceiver {
 public:
     AmiReceiver(PlantParameters parameters, double sample_interval, double bit_time);
 
-    // CTLE, then the limiter linearised at 0 V with its output pole and delay.
-    void equalise_impulse(double* impulse, std::size_t size) const;
+    void equalise_impulse(double* impulse, std::size_t size) const;   // CTLE alone
     double limiter_gain() const { return limiter_gain_; }
+
+    // Limiter delay plus the output pole's low-frequency group delay, by
+    // which every clock tick is moved back onto the limiter input.
+    double clock_shift() const { return clock_shift_; }
+
+    // Replaces the pad waveform by the limiter input and appends its clock
+    // ticks. A tick that would fall before the first sample is dropped.
     void get_wave(double* wave, std::size_t size, std::vector<double>& clock_ticks);
 
 private:
@@ -112,7 +119,9 @@ private:
     double limiter_gain_;
     FirstOrderLowPass pole_;
     DelayLine limiter_delay_;
+    double clock_shift_;
     BangBangCdr cdr_;
+    std::vector<double> slicer_input_;
     bool started_ = false;
     long long samples_done_ = 0;
 };

@@ -10,12 +10,14 @@ MODEL_MEASURE := $(MODEL_BUILD)/bin/nitideye_measure
 MODEL_TESTS := $(MODEL_BUILD)/bin/model_tests
 MODEL_FRONT_END := $(MODEL_BUILD)/bin/nitideye_model
 MODEL_PLANT_LIBRARY := $(MODEL_BUILD)/lib/libnitideye_plant.so
+MODEL_AMI_CHECK := $(MODEL_BUILD)/bin/nitideye_ami_check
 
-MODEL_MAINS := model/measure_main.cpp model/model_main.cpp
+MODEL_MAINS := model/measure_main.cpp model/model_main.cpp model/ami_check_main.cpp
 MODEL_SOURCES := $(filter-out $(MODEL_MAINS),$(wildcard model/*.cpp))
 MODEL_OBJECTS := $(patsubst %.cpp,$(MODEL_BUILD)/obj/%.o,$(MODEL_SOURCES))
 MODEL_MAIN_OBJECT := $(MODEL_BUILD)/obj/model/measure_main.o
 MODEL_FRONT_END_OBJECT := $(MODEL_BUILD)/obj/model/model_main.o
+MODEL_AMI_CHECK_OBJECT := $(MODEL_BUILD)/obj/model/ami_check_main.o
 MODEL_TEST_OBJECTS := $(patsubst %.cpp,$(MODEL_BUILD)/obj/%.o,$(wildcard tests/model/*.cpp))
 
 .PHONY: test-model plant-lib model-front-end
@@ -35,6 +37,10 @@ $(MODEL_FRONT_END): $(MODEL_FRONT_END_OBJECT) $(MODEL_LIBRARY)
 	$(MODEL_CXX) -o $@ $^
 
 model-front-end: $(MODEL_FRONT_END)
+
+$(MODEL_AMI_CHECK): $(MODEL_AMI_CHECK_OBJECT) $(MODEL_LIBRARY)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) -o $@ $^ -ldl
 
 # PLANT AND AMI SHARED LIBRARY
 $(MODEL_PLANT_LIBRARY): $(MODEL_OBJECTS)
@@ -65,7 +71,7 @@ $(MODEL_BUILD)/obj/tests/model/%.o: tests/model/%.cpp
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -I. -c -o $@ $<
 
 -include $(MODEL_OBJECTS:.o=.d) $(MODEL_MAIN_OBJECT:.o=.d) $(MODEL_FRONT_END_OBJECT:.o=.d) \
-  $(MODEL_TEST_OBJECTS:.o=.d)
+  $(MODEL_AMI_CHECK_OBJECT:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)
 
 # IBIS-AMI PACKAGE
 include ibis/build.mk

@@ -1,7 +1,9 @@
 #include "model_commands.hpp"
 
-#include "ami.hpp"
+#include "chain.hpp"
 #include "cli.hpp"
+#include "crossings.hpp"
+#include "edge_shift.hpp"
 #include "eye.hpp"
 #include "jitter_tolerance.hpp"
 #include "plant.hpp"
@@ -22,13 +24,16 @@ constexpr double picosecond = 1e-12;
 constexpr double millivolt = 1e-3;
 constexpr double megahertz = 1e6;
 constexpr int contour_levels = 81;
-constexpr std::size_t ami_block = 1024;       // samples a GetWave call, as a tool would split them
+constexpr int eye_phases = 64;
 constexpr double most_samples = 5e7;
 
 const char* const usage_text =
     "usage: nitideye_model COMMAND OPTIONS\n"
-    "  agreement --plant F --wave W --pos NAME --neg NAME --ui_ps U --from_ps T0 --to_ps T1\n"
-    "            --eye_mv H [--step_ps 2]\n"
+    "  agreement --plant F --wave W --pad_pos NAME --pad_neg NAME --ctle_pos NAME --ctle_neg NAME\n"
+    "            --lim_pos NAME --lim_neg NAME --ui_ps U --from_ps T0 --to_ps T1 --eye_mv H\n"
+    "            [--step_ps 2]\n"
+    "  edge_shift --plant F --offset_mv M\n"
+    "  ring --plant F --band B --fine F\n"
     "  stat_eye --plant F --noise_mv N --rj_ps R --dj_ps D [--ber 1e-12] [--bathtub FILE]\n"
     "           [--contour FILE]\n"
     "  jtol --plant F --noise_mv N --rj_ps R --dj_ps D --band B --fine F --mhz F1[,F2,...]\n"
@@ -36,11 +41,29 @@ const char* const usage_text =
 
 // SUB-COMMANDS
 
+struct AgreementColumns {
+    std::string pad_positive, pad_negative;
+    std::string ctle_positive, ctle_negative;
+    std::string lim_positive, lim_negative;
+};
+
+// Opening of an eye at a phase within [0, ui), linear between bins.
+double opening_at(const Eye& eye, double phase, double ui)
+{
+    std::size_t bins = eye.opening.size();
+    double position = phase / ui * static_cast<double>(bins);
+    double lower = std::floor(position);
+    double fraction = position - lower;
+    std::size_t first = static_cast<std::size_t>(lower) % bins;
+    return (1.0 - fraction) * eye.opening[first] + fraction * eye.opening[(first + 1) % bins];
+}
+
 void agreement_command(const Options& options, std::ostream& out)
 {
     std::string plant_file = options.text("plant");
-    std::string positive = options.text("pos");
-    std::string negative = options.text("neg");
+    AgreementColumns names{options.text("pad_pos"), options.text("pad_neg"),
+                           options.text("ctle_pos"), options.text("ctle_neg"),
+                           options.text("lim_pos"), options.text("lim_neg")};
     double ui = options.number("ui_ps") * picosecond;
     double from = options.number("from_ps") * picosecond;
     double to = options.number("to_ps") * picosecond;
@@ -50,12 +73,21 @@ void agreement_command(const Options& options, std::ostream& out)
         throw InputError("--eye_mv must be positive");
     if (!(step > 0.0))
         throw InputError("--step_ps must be positive");
-    if (plant_file.find('"') != std::string::npos)
-        throw InputError("--plant must not contain a quote");
+    if (!(ui >= 2.0 * step))
+        throw InputError("--ui_ps must hold at least two steps");
+    if (!(to > from))
+        throw InputError("the window from --from_ps to --to_ps is empty");
+    PlantParameters plant = read_plant_parameters(plant_file);
+
+    // LANE WAVEFORMS
+    Waveform waveform = Waveform::read(options.text("wave"),
+                                       {names.pad_positive, names.pad_negative, names.ctle_positive,
+                                        names.ctle_negative, names.lim_positive, names.lim_negative});
+    Trace pad = difference(waveform.trace(names.pad_positive), waveform.trace(names.pad_negative));
+    Trace lane_ctle = difference(waveform.trace(names.ctle_positive), waveform.trace(names.ctle_negative));
+    Trace lane_lim = difference(waveform.trace(names.lim_positive), waveform.trace(names.lim_negative));
 
     // UNIFORM PAD WAVEFORM
-    Waveform waveform = Waveform::read(options.text("wave"), {positive, negative});
-    Trace pad = difference(waveform.trace(positive), waveform.trace(negative));
     double span = (pad.stop() - pad.start()) / step;
     if (span > most_samples)
         throw InputError("the waveform needs more than 5e7 samples at --step_ps");
@@ -69,32 +101,64 @@ void agreement_command(const Options& options, std::ostream& out)
         wave[n] = pad.at(std::min(time[n], pad.stop()));
     }
 
-    // AMI MODEL
-    std::vector<double> impulse(256, 0.0);
-    impulse[0] = 1.0 / step;
-    std::string parameters = "(nitideye_rx (plant_file \"" + plant_file + "\"))";
-    void* memory = nullptr;
-    char* parameters_out = nullptr;
-    char* message = nullptr;
-    if (AMI_Init(impulse.data(), static_cast<long>(impulse.size()), 0, step, ui, parameters.data(),
-                 &parameters_out, &memory, &message) != 1)
-        throw InputError(message != nullptr ? message : "AMI_Init failed");
-    std::vector<double> clock_times(ami_block);
-    for (std::size_t begin = 0; begin < count; begin += ami_block) {
-        long size = static_cast<long>(std::min(ami_block, count - begin));
-        if (AMI_GetWave(wave.data() + begin, size, clock_times.data(), &parameters_out, memory) != 1) {
-            AMI_Close(memory);
-            throw InputError("AMI_GetWave failed");
-        }
-    }
-    AMI_Close(memory);
+    // MODEL CHAIN
+    ChainWaves model = FrontEndChain(plant, step).run(wave);
+    Trace model_ctle(time, model.limiter_input, "limiter input");
+    Trace model_lim(time, model.slicer_input, "slicer input");
 
-    // EYE
-    Eye eye = measure_eye(Trace(time, wave, "slicer input"), ui, from, to, 64);
-    double height = eye.height * 1e3;
+    // SLICER EYE
+    Eye eye = measure_eye(model_lim, ui, from, to, eye_phases);
+    double height = eye.height / millivolt;
+
+    // LIMITER INPUT EYE
+    // Both openings are read at the centre of the lane's eye, so that a
+    // model whose eye is as tall but sits elsewhere in the bit is not
+    // credited with the lane's height.
+    Eye lane_eye = measure_eye(lane_ctle, ui, from, to, eye_phases);
+    Eye model_eye = measure_eye(model_ctle, ui, from, to, eye_phases);
+    double lane_height = opening_at(lane_eye, lane_eye.centre, ui) / millivolt;
+    double model_height = opening_at(model_eye, lane_eye.centre, ui) / millivolt;
+    if (!(lane_height > 0.0))
+        throw InputError("the lane's eye at the limiter input is closed at its centre");
+
+    // LIMITER OUTPUT CROSSINGS
+    CrossingComparison crossings = compare_crossings(lane_lim, model_lim, ui, from, to);
+
     print(out, "model_eye_height_mv", height);
     print(out, "model_eye_width_ui", eye.width_ui);
     print(out, "eye_model_error_pct", 100.0 * std::fabs(height - reference) / reference);
+    print(out, "lane_ctle_eye_height_mv", lane_height);
+    print(out, "model_ctle_eye_height_mv", model_height);
+    print(out, "ctle_eye_model_error_pct", 100.0 * std::fabs(model_height - lane_height) / lane_height);
+    print(out, "crossing_model_error_ps", crossings.rms / picosecond);
+    print(out, "crossing_mean_ps", crossings.mean / picosecond);
+    print(out, "crossings_compared", crossings.compared);
+    print(out, "crossings_unmatched", crossings.unmatched);
+}
+
+void edge_shift_command(const Options& options, std::ostream& out)
+{
+    std::string plant_file = options.text("plant");
+    double offset = options.number("offset_mv") * millivolt;
+    if (!std::isfinite(offset) || offset < 0.0)
+        throw InputError("--offset_mv must be finite and not negative");
+    PlantParameters plant = read_plant_parameters(plant_file);
+    EdgeShift shift = edge_shift(plant, prbs7_levels(), offset);
+    print(out, "edge_shift_ui", shift.shift_ui);
+    print(out, "edge_correction_mv", shift.correction / millivolt);
+}
+
+void ring_command(const Options& options, std::ostream& out)
+{
+    std::string plant_file = options.text("plant");
+    long long band = options.integer("band");
+    long long fine = options.integer("fine");
+    if (band < 0 || band >= ring_bands)
+        throw InputError("--band must lie between 0 and 31");
+    if (fine < 0 || fine >= fine_codes)
+        throw InputError("--fine must lie between 0 and 255");
+    RingOscillator ring(read_plant_parameters(plant_file));
+    print(out, "ring_mhz", ring.frequency(static_cast<int>(band), static_cast<int>(fine), none) / megahertz);
 }
 
 std::string csv_number(double value)
@@ -235,8 +299,11 @@ void jtol_command(const Options& options, std::ostream& out)
 const CommandTable& commands()
 {
     static const CommandTable table = {
-        {"agreement", {{"plant", "wave", "pos", "neg", "ui_ps", "from_ps", "to_ps", "eye_mv", "step_ps"},
+        {"agreement", {{"plant", "wave", "pad_pos", "pad_neg", "ctle_pos", "ctle_neg", "lim_pos", "lim_neg",
+                        "ui_ps", "from_ps", "to_ps", "eye_mv", "step_ps"},
                        agreement_command}},
+        {"edge_shift", {{"plant", "offset_mv"}, edge_shift_command}},
+        {"ring", {{"plant", "band", "fine"}, ring_command}},
         {"stat_eye", {{"plant", "noise_mv", "rj_ps", "dj_ps", "ber", "bathtub", "contour"}, stat_eye_command}},
         {"jtol", {{"plant", "noise_mv", "rj_ps", "dj_ps", "band", "fine", "mhz", "ber", "bits", "table"},
                   jtol_command}},

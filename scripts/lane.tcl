@@ -1,6 +1,9 @@
 set root [pwd]
 set measure_tool [file join $root build bin nitideye_measure]
 set model_tool [file join $root build bin nitideye_model]
+set ami_check_tool [file join $root build bin nitideye_ami_check]
+set ami_library [file join $root build ami nitideye_rx.so]
+set ami_impulse [file join $root build ami_test impulse.csv]
 set python [file join $root build venv bin python]
 
 set mode [lindex $argv 0]
@@ -23,9 +26,12 @@ set flush_bits 25
 set total_bits [expr {$preamble_bits + $compared_bits + $flush_bits}]
 set tx_swing 0.8                    ;# Vppd into 100 ohm
 set tx_edge 100e-12
-set tx_idle 1e-9                    ;# least idle time at the TX common mode before the first bit
+set idle_time 20e-9                 ;# TX at its common mode and cdr_en low from the lane's start
+set idle_periods 10                 ;# ck0 periods timed at the end of the idle time
 set iref_bench 20e-6
-set settle_time 25e-9               ;# ring bias nets settle over about 17 ns at ss
+# The ring's bias nets settle after the start kick within 12 ns at ff. At tt and ss its frequency
+# still creeps by about 0.01 % in 5 ns at 25 ns, which the lane's gap cannot afford.
+set settle_times {tt 35e-9 ss 35e-9 ff 12e-9}
 set lock_ppm {300 -300}
 
 # NOISE AND JITTER
@@ -38,6 +44,7 @@ set tx_rj 2e-12                     ;# s rms, stated for the bench TX
 set tx_dj 30e-12                    ;# s pp dual-Dirac, stated for the bench TX, ISI excluded
 set target_ber 1e-12
 set jtol_mhz 10
+set integrator_offset 3e-3          ;# V, 3 sigma input offset of the offset integrator
 
 proc fail {message} {
     puts stderr "$::mode: $message"
@@ -62,8 +69,12 @@ if {[info exists env(NITIDEYE_CDR)] && $env(NITIDEYE_CDR) eq "off"} {
     set cdr_on 0
 }
 
-foreach path [list $header $netlist $measure_tool $model_tool $python \
-                  [file join $root scripts plant_fit.py] [file join $root tb lock.py]] {
+set inputs [list $header $netlist $measure_tool $model_tool $python \
+    [file join $root scripts plant_fit.py] [file join $root tb lock.py]]
+if {$mode eq "model"} {
+    lappend inputs $ami_check_tool $ami_library $ami_impulse
+}
+foreach path $inputs {
     if {![file exists $path]} {
         fail "missing $path"
     }
@@ -107,19 +118,34 @@ proc cpu_mark {name} {
 }
 
 # NGSPICE
-# Every deck loosens the time-step error tolerance from 7 to 20, which cuts the time points by
-# about a fifth. Against the default it moved ck0 edges by up to 19 ps and the slicer input by up
-# to 19 mV over 30 ns at tt.
+# At tt and ss every deck loosens the time-step error tolerance from 7 to 20, which cuts the time
+# points by about a fifth. Against the default it moved ck0 edges by up to 19 ps and the slicer
+# input by up to 19 mV over 30 ns at tt. At ff the decks keep the default, because there the
+# longer steps cost the clock buffers' cross-coupled pair so many more Newton iterations a time
+# point that the light fixture ran about a third slower and the slice's decks a tenth slower.
+# Every deck of one corner shares the same numerics, which the ring's frequency depends on.
+set trtols {tt 20 ss 20 ff 7}
+if {![dict exists $settle_times $corner] || ![dict exists $trtols $corner]} {
+    fail "no settle time or time-step tolerance for corner $corner"
+}
+set settle_time [dict get $settle_times $corner]
+set trtol [dict get $trtols $corner]
+
 # A deck that holds the signal detect starts its operating point with gmin stepping. At ss the
 # first plain Newton step from zero overflowed the voltage coefficient of its res_xhigh_po bodies
 # (an error line that ngspice recovers from, but that this script refuses).
-proc deck_head {title {options ""}} {
-    global header netlist levels
+# Transient decks solve with KLU, which ran the ff lane about a third faster than the default
+# sparse solver. A deck that runs .noise passes solver "" because KLU gives wrong noise spectra.
+# A run that stops at a time on the 10 ps grid, to which the PWL corners align its time points,
+# can end with a time step too small at its last point, so such a stop is moved off the grid.
+set grid_offset 5e-12
+proc deck_head {title {options ""} {solver " klu"}} {
+    global header netlist levels trtol
     set text "$title\n.include $header\n.include $netlist\n"
     foreach level $levels {
         append text ".include $level\n"
     }
-    append text ".options trtol=20$options\n"
+    append text ".options trtol=$trtol$solver$options\n"
     return $text
 }
 
@@ -194,12 +220,34 @@ proc measure {args} {
     return [tool $measure_tool {*}$args]
 }
 
-# Static code levels, each through 1 kohm of driver resistance
+# Logic levels that change at the given times with 50 ps edges, as the points of a PWL source.
+# The first level holds from time 0.
+proc logic_pwl {levels times} {
+    set previous [expr {[lindex $levels 0] ? $::vdd : 0}]
+    set points "0 $previous"
+    foreach level [lrange $levels 1 end] time [lrange $times 1 end] {
+        set value [expr {$level ? $::vdd : 0}]
+        if {$value != $previous} {
+            append points [format " %.4e %g %.4e %g" $time $previous [expr {$time + 50e-12}] $value]
+            set previous $value
+        }
+    }
+    return "pwl($points)"
+}
+
+# Code levels, each through 1 kohm of driver resistance. A code given as a list of time and code
+# pairs steps at those times, starting from time 0.
 proc code_sources {prefix width code} {
     set text ""
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        set level [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
-        append text "v${prefix}$bit ${prefix}_src$bit 0 dc $level\n"
+        if {[llength $code] == 1} {
+            set level [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
+            append text "v${prefix}$bit ${prefix}_src$bit 0 dc $level\n"
+        } else {
+            set levels [lmap {time step} $code {expr {($step >> $bit) & 1}}]
+            set times [lmap {time step} $code {set time}]
+            append text "v${prefix}$bit ${prefix}_src$bit 0 [logic_pwl $levels $times]\n"
+        }
         append text "r${prefix}$bit ${prefix}_src$bit ${prefix}$bit 1k\n"
     }
     return $text
@@ -232,10 +280,11 @@ proc bias_loads {names} {
     return $text
 }
 
-# Square waves at the slicer inputs, unrelated to the ring, so that every slicer decides cleanly
-proc slicer_drive {} {
-    return "vlp lim_src_p 0 pulse({vdd-0.55} {vdd-0.25} 0.3n 100p 100p 0.7n 1.6n)
-vln lim_src_n 0 pulse({vdd-0.25} {vdd-0.55} 0.3n 100p 100p 0.7n 1.6n)
+# Square waves at the slicer inputs, unrelated to the ring, so that every slicer decides cleanly.
+# Given a count of periods, they stop after it and hold lim_n above lim_p.
+proc slicer_drive {{periods ""}} {
+    return "vlp lim_src_p 0 pulse({vdd-0.55} {vdd-0.25} 0.3n 100p 100p 0.7n 1.6n $periods)
+vln lim_src_n 0 pulse({vdd-0.25} {vdd-0.55} 0.3n 100p 100p 0.7n 1.6n $periods)
 rlp lim_src_p lim_p 500
 rln lim_src_n lim_n 500
 "
@@ -297,13 +346,13 @@ cpad_rx_n pad_n 0 200f
 # 10 and 20 ps steps.
 # Supplies, codes, the bias block and the square waves at the slicer inputs, which every ring
 # fixture shares
-proc fixture_supplies {band fine} {
+proc fixture_supplies {band fine {drive_periods ""}} {
     set text [supplies]
     append text [code_sources band 5 $band]
     append text [code_sources fine 8 $fine]
     append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
     append text [bias_loads {ctle lim int buf inj sd}]
-    append text [slicer_drive]
+    append text [slicer_drive $drive_periods]
     return $text
 }
 
@@ -443,7 +492,7 @@ set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latenc
 # The same session runs .noise at that operating point. The loop stays open there, which only
 # matters below its corner, under the band's start. The channel and bench TX are a matched
 # passive source, so their noise is that of their 50 ohm a side, and the pads carry their 200 fF.
-set text [deck_head "nitideye limiter transfer curve"]
+set text [deck_head "nitideye limiter transfer curve" "" ""]
 append text [supplies]
 append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
 append text [bias_loads {int dac sd}]
@@ -576,16 +625,12 @@ for {set i 1} {$i < [llength $fine_ratio]} {incr i} {
 }
 
 # SLICE'S LOADS
-# Ring, clock buffers, slicers, both deserialisers, the divider and the bbpd, as in the sampler.
-# With `votes` the bbpd inputs come from bench sources instead of the slicers.
-proc loaded_ring {band fine enable votes} {
-    set text [fixture_supplies $band $fine]
-    append text "ven en_src 0 dc [expr {$enable ? {{vdd}} : 0}]\nren en_src cdr_en 1k\n"
-    if {$votes eq ""} {
-        append text "xsamp lim_p lim_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8]"
-        append text " [code_nets eout 8] clk_div4 ib_dac vdd 0 sampler\n"
-        return $text
-    }
+# Ring, clock buffers, slicers, both deserialisers, the divider and the bbpd, as in the sampler,
+# with cdr_en high and the bbpd inputs from bench sources instead of the slicers. The band code
+# may step, as code_sources takes it.
+proc loaded_ring {band drive_periods votes} {
+    set text [fixture_supplies $band 128 $drive_periods]
+    append text "ven en_src 0 dc {vdd}\nren en_src cdr_en 1k\n"
     append text [clock_path]
     append text "xdiv ck0 clk_div2 clk_div4 vdd 0 divider
 xdeven d0 e0 ck0 clk_div2 clk_div4 dout6 dout4 dout2 dout0 eout6 eout4 eout2 eout0 vdd 0 deserializer
@@ -604,57 +649,80 @@ proc tap_to_decision {t_tap t_clock t_decision period} {
 }
 
 # CALIBRATION ON THE SLICE'S LOADS
-# One settled run at the calibration band and fine 128: no vote, then held late votes, then held
-# early votes. Held levels stand for alternating data: late has each edge sample equal to the bit
-# after it (D0 1, E0 0, D1 0, E1 1), early equal to the bit before it (D0 1, E0 1, D1 0, E1 0).
-# A held vote settles over about 4 ns, so each window opens 3 ns after the change and its three
-# periods end some 7 ns after it. The fine step is left to the light fixture, because a fine step
-# on these loads overshoots by about 5 % and settles over some 20 ns at ss, which would double
-# the run, while the light fixture's step from 128 to 192 agreed with the settled one within
-# 0.1 % there.
+# One settled run at fine 128 covers the predicted band and both its neighbours, so the band that
+# the logic locks in is calibrated whichever of the three it is. It starts at the lower neighbour,
+# steps to the predicted band for no vote, held late votes and held early votes, and ends at the
+# upper neighbour. Held levels stand for alternating data: late has each edge sample equal to the
+# bit after it (D0 1, E0 0, D1 0, E1 1), early equal to the bit before it (D0 1, E0 1, D1 0, E1 0).
+# A held vote settles over about 4 ns, so each vote window opens 3 ns after the change. A band
+# step settles far slower, because the band DAC's reference node and the stages' bias nets follow
+# it, slowest at ss, so a neighbour's window opens 15 ns after its step.
+# The slicer inputs toggle only over the first 10 ns, where the tap delay and the word launch are
+# read, and hold still through every window, as in the lane's idle time. While they toggle, the
+# ring's period beats with the square wave, and a window of a few periods reads it off by up to
+# about 0.1 %. Each window times four periods, because the divider's load makes alternate periods
+# unequal at some bands.
+# The fine step is left to the light fixture, because a fine step on these loads overshoots by
+# about 5 % and settles over some 20 ns at ss, while the light fixture's step from 128 to 192
+# agreed with the settled one within 0.1 % there.
 set vote_settle 3e-9
-set window 5.6e-9
-set t_late [expr {$settle_time + $window}]
-set t_early [expr {$t_late + $vote_settle + $window}]
-set cal_stop [expr {$t_early + $vote_settle + $window}]
-proc vote_source {name levels times} {
-    set points "0 0"
-    set previous 0
-    foreach level $levels time $times {
-        set value [expr {$level ? $::vdd : 0}]
-        if {$value != $previous} {
-            append points [format " %.4e %g %.4e %g" $time $previous [expr {$time + 50e-12}] $value]
-            set previous $value
-        }
-    }
-    return "v$name ${name}_src 0 pwl($points)\nr$name ${name}_src $name 1k\n"
+set band_settle 15e-9
+set window 7e-9
+set drive_periods 6
+set early_reads {5e-9 25e-9}        ;# tap delay from its start, word launch over it
+set cal_low [expr {max($cal_band - 1, 0)}]
+set cal_high [expr {min($cal_band + 1, 31)}]
+
+# Band steps and windows, each window as {name band opening}
+set band_steps [list 0 $cal_low]
+set windows {}
+set opening $settle_time
+if {$cal_low != $cal_band} {
+    lappend windows [list low $cal_low $opening]
+    set t_band [expr {$opening + $window}]
+    lappend band_steps $t_band $cal_band
+    set opening [expr {$t_band + $band_settle}]
 }
-set vote_times [list $t_late $t_early]
+set t_late [expr {$opening + $window}]
+set t_early [expr {$t_late + $vote_settle + $window}]
+set t_quiet [expr {$t_early + $vote_settle + $window}]
+lappend windows [list none $cal_band $opening] [list late $cal_band [expr {$t_late + $vote_settle}]] \
+    [list early $cal_band [expr {$t_early + $vote_settle}]]
+set cal_stop $t_quiet
+if {$cal_high != $cal_band} {
+    lappend band_steps $t_quiet $cal_high
+    lappend windows [list high $cal_high [expr {$t_quiet + $band_settle}]]
+    set cal_stop [expr {$t_quiet + $band_settle + $window}]
+}
+
+proc vote_source {name levels times} {
+    return "v$name ${name}_src 0 [logic_pwl [list 0 {*}$levels] [list 0 {*}$times]]\nr$name ${name}_src $name 1k\n"
+}
+set vote_times [list $t_late $t_early $t_quiet]
 set votes ""
-append votes [vote_source vd0 {1 1} $vote_times]
-append votes [vote_source ve0 {0 1} $vote_times]
-append votes [vote_source vd1 {0 0} $vote_times]
-append votes [vote_source ve1 {1 0} $vote_times]
+append votes [vote_source vd0 {1 1 0} $vote_times]
+append votes [vote_source ve0 {0 1 0} $vote_times]
+append votes [vote_source vd1 {0 0 0} $vote_times]
+append votes [vote_source ve1 {1 0 0} $vote_times]
 
 set text [deck_head "nitideye ring calibration on the slice's loads"]
-append text [loaded_ring $cal_band 128 1 $votes]
+append text [loaded_ring $band_steps $drive_periods $votes]
 append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
 set cal_wave [file join $work calibration.txt]
-set windows [list none $settle_time late [expr {$t_late + $vote_settle}] early [expr {$t_early + $vote_settle}]]
 set control ""
-foreach {name from} $windows {
+foreach entry $windows {
+    lassign $entry name band from
     append control "meas tran ${name}_first when v(ck0)=$half rise=1 td=[format %.4e $from]\n"
-    append control "meas tran ${name}_last when v(ck0)=$half rise=4 td=[format %.4e $from]\n"
+    append control "meas tran ${name}_last when v(ck0)=$half rise=5 td=[format %.4e $from]\n"
 }
-set reference [format %.4e $settle_time]
 append control "let tap = v(ck_p0) - v(ck_n0)
-meas tran t_tap when tap=0 rise=1 td=$reference
-meas tran t_clock when v(ck0)=$half rise=1 td=$reference
-meas tran t_decision when v(d0)=$half cross=1 td=$reference
+meas tran t_tap when tap=0 rise=1 td=[lindex $early_reads 0]
+meas tran t_clock when v(ck0)=$half rise=1 td=[lindex $early_reads 0]
+meas tran t_decision when v(d0)=$half cross=1 td=[lindex $early_reads 0]
 "
 append text ".control
 set num_threads=1
-tran 10p [format %.4e $cal_stop] 0 20p
+tran 10p [format %.5e [expr {$cal_stop + $grid_offset}]] 0 20p
 $control
 set wr_singlescale
 set wr_vecnames
@@ -663,9 +731,15 @@ wrdata $cal_wave v(clk_div4) [join [lmap bit {0 1 2 3 4 5 6 7} {string cat v(dou
 .end
 "
 set values [figures [run_spice calibration $text]]
-need $values [concat t_tap t_clock t_decision {*}[lmap {name from} $windows {list ${name}_first ${name}_last}]] calibration
-foreach {name from} $windows {
-    set f_$name [expr {3.0 / ([dict get $values ${name}_last] - [dict get $values ${name}_first])}]
+need $values [concat t_tap t_clock t_decision {*}[lmap entry $windows {
+    list [lindex $entry 0]_first [lindex $entry 0]_last}]] calibration
+set calibrated [dict create]
+foreach entry $windows {
+    lassign $entry name band
+    set f_$name [expr {4.0 / ([dict get $values ${name}_last] - [dict get $values ${name}_first])}]
+    if {$name in {low none high}} {
+        dict set calibrated $band [set f_$name]
+    }
 }
 
 # Tap to decision, with the buffers loaded by the slicers
@@ -675,15 +749,21 @@ set vote_late_pct [expr {100.0 * ($f_late / $f_none - 1.0)}]
 set vote_early_pct [expr {100.0 * ($f_early / $f_none - 1.0)}]
 set vote_step_pct [expr {($vote_late_pct - $vote_early_pct) / 2.0}]
 
-# The light table is scaled onto the settled frequency at the calibration band.
-set scale [expr {$f_none / [lindex $light_table $cal_band]}]
-set ring_table [lmap frequency $light_table {expr {$frequency * $scale}}]
+# Each band takes the settled frequency of the nearest calibrated band, scaled along the light
+# table, so the three calibrated bands keep their own.
+set ring_table {}
+for {set band 0} {$band < 32} {incr band} {
+    set nearest [expr {min(max($band, $cal_low), $cal_high)}]
+    lappend ring_table [expr {[lindex $light_table $band] * [dict get $calibrated $nearest] \
+        / [lindex $light_table $nearest]}]
+}
 
 # Word launch after a clk_div4 rising edge, the earliest change of any word bit
 set word_columns [concat [lmap bit {0 1 2 3 4 5 6 7} {string cat v(dout$bit)}] \
                          [lmap bit {0 1 2 3 4 5 6 7} {string cat v(eout$bit)}]]
 set launch [figures [measure words_timing --wave $cal_wave --clock v(clk_div4) --bits [join $word_columns ,] \
-    --threshold $half --edge rising --from_ps [expr {$settle_time * 1e12}] --to_ps [expr {($cal_stop - 6e-9) * 1e12}]]]
+    --threshold $half --edge rising --from_ps [expr {[lindex $early_reads 0] * 1e12}] \
+    --to_ps [expr {[lindex $early_reads 1] * 1e12}]]]
 need $launch {word_hold_ns} "word launch"
 set word_launch [expr {[dict get $launch word_hold_ns] * 1e-9}]
 
@@ -693,7 +773,7 @@ set handle [open $front_fit]
 set fragment [read $handle]
 close $handle
 set handle [open $plant_file w]
-puts $handle "# Written by scripts/lane.tcl at corner $corner from the slice's schematic netlists."
+puts $handle "# Written by scripts/lane.tcl at corner $corner from the netlists that signoff supplied (the drawn amp_chain extracted, the other cells schematic)."
 puts $handle "corner = $corner"
 puts $handle [format "bit_time_ps = %.4f" [expr {$ui * 1e12}]]
 puts -nonewline $handle $fragment
@@ -760,12 +840,23 @@ if {$mode eq "model"} {
         --fine $lock_fine --mhz $jtol_mhz]]
     need $tolerance {jtol_uipp jtol_capped} "jitter tolerance at $jtol_mhz MHz"
     cpu_mark jtol
+
+    # Crossings of the limited output with data present and the integrator at its input offset
+    set shift [figures [tool $model_tool edge_shift --plant $plant_file \
+        --offset_mv [format %g [expr {$integrator_offset * 1e3}]]]]
+    need $shift {edge_shift_ui edge_correction_mv} "edge shift"
+
+    # The shipped package loaded as a channel tool loads it, Init's eye against GetWave's
+    set ami [figures [tool $ami_check_tool --library $ami_library --plant $plant_file --impulse $ami_impulse]]
+    need $ami {ami_init_eye_mv ami_getwave_eye_mv ami_eye_error_pct} "AMI consistency"
+    cpu_mark model_checks
 }
 
 proc model_figures {} {
     global lock_time locks relock vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
-        noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz mode
+        noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
+        calibrated cal_low cal_high
     # The lane runs the +300 ppm lock alone, so the lock times are the model bench's figures.
     if {$mode eq "model"} {
         puts [format "lock_time_us = %.3f" $lock_time]
@@ -783,6 +874,10 @@ proc model_figures {} {
     puts [format "vote_early_pct = %.4f" $vote_early_pct]
     puts "calibration_band = $cal_band"
     puts [format "calibration_freq_mhz = %.3f" [expr {$f_none / 1e6}]]
+    puts "calibration_band_below = $cal_low"
+    puts [format "calibration_below_mhz = %.3f" [expr {[dict get $calibrated $cal_low] / 1e6}]]
+    puts "calibration_band_above = $cal_high"
+    puts [format "calibration_above_mhz = %.3f" [expr {[dict get $calibrated $cal_high] / 1e6}]]
     puts [format "fine_step_ppm = %.1f" [expr {([lindex $fine_ratio end] - 1.0) / 64.0 * 1e6}]]
     puts [format "band_low_mhz = %.2f" [expr {[lindex $ring_table 0] / 1e6}]]
     puts [format "band_high_mhz = %.2f" [expr {[lindex $ring_table 31] / 1e6}]]
@@ -809,6 +904,11 @@ proc model_figures {} {
     if {$mode eq "model"} {
         puts "jtol_${jtol_mhz}mhz_uipp = [dict get $tolerance jtol_uipp]"
         puts "jtol_${jtol_mhz}mhz_capped = [dict get $tolerance jtol_capped]"
+        puts "edge_shift_ui = [dict get $shift edge_shift_ui]"
+        puts "edge_correction_mv = [dict get $shift edge_correction_mv]"
+        foreach name {ami_eye_error_pct ami_init_eye_mv ami_getwave_eye_mv} {
+            puts "$name = [dict get $ami $name]"
+        }
     }
 }
 
@@ -827,9 +927,10 @@ if {$mode eq "model"} {
 }
 
 # RING SNAPSHOT AT THE LOGIC'S CODES
-# A settled run on the slice's loads with cdr_en low. Its ring frequency sets the TX rate, and the
-# lane restarts from every ring net at the snapshot time. The stage bias nets settle over about
-# five periods, so they are part of the snapshot.
+# A settled run of the lane's own circuit and numerics: the whole slice with the bench TX idle at
+# its common mode, cdr_en low, the lock codes and the integrator at its operating point. Its ring
+# frequency sets the TX rate, and the lane restarts from every ring net at the snapshot time. The
+# stage bias nets settle over about five periods, so they are part of the snapshot.
 proc ring_stage_nets {} {
     set handle [open [file join $::root build xschem ring_stage.spice]]
     set text [read $handle]
@@ -862,76 +963,93 @@ foreach stage {0 1 2 3} {
     }
 }
 
-set snap_time [expr {$settle_time + 7e-9}]
-set text [deck_head "nitideye ring snapshot on the slice's loads"]
-append text [loaded_ring $lock_band $lock_fine 0 ""]
-append text "* RING START\n.ic v(xsamp.ck_p0)=$vdd v(xsamp.ck_n0)=0\n"
+# Bench TX and channel, lock codes, cdr_en and the slice, which the snapshot and the lane share
+proc lane_circuit {segments cdr} {
+    global lock_band lock_fine
+    set text [supplies]
+    append text [tx_bench $segments]
+    append text "* CODES\n"
+    append text [code_sources band 5 $lock_band]
+    append text [code_sources fine 8 $lock_fine]
+    append text "vcdr cdr_src 0 $cdr\nrcdr cdr_src cdr_en 1k\n"
+    append text "* SLICE\n"
+    append text "xs pad_p pad_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8] [code_nets eout 8]"
+    append text " clk_div4 sd iref vdd 0 rx_slice\n"
+    return $text
+}
+set integrator_ic "v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
+
+# With the TX idle the slicers decide on a near-zero input, and the deserialisers' activity that
+# follows moves single periods by a few hundredths of a percent, so the ring is timed over as many
+# periods as in the lane's idle time.
+set snap_time [expr {$settle_time + ($idle_periods + 1) / $ring_target}]
+set text [deck_head "nitideye ring snapshot in the lane's circuit" " noopiter"]
+append text [lane_circuit {} "dc 0"]
+append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=$vdd v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
 set control ""
 foreach net $snapshot_nets {
-    append control "meas tran snap_[string map {. _} $net] find v(xsamp.$net) at=$snap_time\n"
+    append control "meas tran snap_[string map {. _} $net] find v(xs.xsamp.$net) at=$snap_time\n"
 }
-append control "let tap = v(xsamp.ck_p0) - v(xsamp.ck_n0)
-meas tran t_first when v(xsamp.ck0)=$half rise=1 td=$settle_time
-meas tran t_last when v(xsamp.ck0)=$half rise=6 td=$settle_time
-meas tran t_clock when v(xsamp.ck0)=$half rise=1 td=$snap_time
+append control "let tap = v(xs.xsamp.ck_p0) - v(xs.xsamp.ck_n0)
+meas tran t_first when v(xs.xsamp.ck0)=$half rise=1 td=$settle_time
+meas tran t_last when v(xs.xsamp.ck0)=$half rise=[expr {$idle_periods + 1}] td=$settle_time
+meas tran t_clock when v(xs.xsamp.ck0)=$half rise=1 td=$snap_time
 meas tran t_tap when tap=0 rise=1 td=$snap_time
-meas tran t_decision when v(xsamp.d0)=$half cross=1 td=$settle_time
 "
-append text ".control\nset num_threads=1\ntran 10p [format %.4e [expr {$snap_time + 2e-9}]] 0 20p\n$control.endc\n.end\n"
+append text ".save v(xs.xsamp.ck0) [join [lmap net $snapshot_nets {string cat v(xs.xsamp.$net)}] { }]\n"
+append text ".control\nset num_threads=1\ntran 10p [format %.5e [expr {$snap_time + 2e-9 + $grid_offset}]] 0 20p\n$control.endc\n.end\n"
 set values [figures [run_spice snapshot $text]]
-need $values [concat t_first t_last t_clock t_tap t_decision \
+need $values [concat t_first t_last t_clock t_tap \
     [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}]] "ring snapshot"
-set frequency [expr {5.0 / ([dict get $values t_last] - [dict get $values t_first])}]
+set frequency [expr {$idle_periods / ([dict get $values t_last] - [dict get $values t_first])}]
 set snapshot_ic ".ic"
 foreach net $snapshot_nets {
     append snapshot_ic " v(xs.xsamp.$net)=[dict get $values snap_[string map {. _} $net]]"
 }
-append snapshot_ic " v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
+append snapshot_ic " $integrator_ic"
 
-# CLOCK DELAYS
-# From the same run, with the buffers loaded by the slicers. The lane starts from the snapshot,
-# so its first data clock comes where this run's came after the snapshot time. The decision is
-# read from 25 ns on, because d0 can hold for a few periods when its square wave beats with ck0.
+# The lane starts from the snapshot, so its ck0 rises come where this run's came after the
+# snapshot time.
 set period [expr {1.0 / $frequency}]
 set clock_phase [expr {[dict get $values t_clock] - $snap_time}]
-set lane_tap_delay [tap_to_decision [dict get $values t_tap] [dict get $values t_clock] \
-    [dict get $values t_decision] $period]
 
 # TX RATE AND START
-# The TX runs a known step faster than the ring, and the centre of the first preamble bit reaches
+# The TX runs a known step faster than the ring. It idles at its common mode with cdr_en low
+# while the lane times its own ring over the last periods of the idle time, and cdr_en rises at
+# the end of it, before the first bit leaves the TX. The centre of the first preamble bit reaches
 # the slicer a set fraction of a UI before a data clock, so the clock recovery must pull in.
 set ui_tx [expr {1.0 / (2.0 * $frequency * (1.0 + $tx_fast))}]
 set data_clock [expr {$period / 2.0}]
-set first_clock [expr {$clock_phase + $data_clock * ceil(($tx_idle + $latency + $late_start_ui * $ui_tx - $clock_phase) / $data_clock)}]
+set first_clock [expr {$clock_phase + $data_clock * ceil(($idle_time + $latency + $late_start_ui * $ui_tx - $clock_phase) / $data_clock)}]
 set preamble_centre [expr {$first_clock - $late_start_ui * $ui_tx}]
 set tx_start [expr {$preamble_centre - $latency}]
 set first_centre [expr {$preamble_centre + $preamble_bits * $ui_tx}]
 set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
+set idle_from [expr {$idle_time - ($idle_periods + 1) * $period}]
+if {$cdr_on} {
+    set cdr_source [logic_pwl {0 1} [list 0 $idle_time]]
+} else {
+    set cdr_source "dc 0"
+}
 
 # LANE
 # The run ends once the last compared bit has been read at dout: a word period and the retiming
 # after it reached the slicer, then the capture edge half a word period after a rising edge. The
-# flush bits behind it are still sent.
+# flush bits behind it are still sent. The tap and d0 are kept for the delay from a ring tap to
+# the decision, read once the data has reached the slicers.
 set word_period [expr {4.0 * $period}]
 set capture_delay [expr {$word_period / 2.0}]
 set stop [expr {min($tx_start + $total_bits * $ui_tx + $latency, $last_centre + 12 * $ui_tx + $capture_delay + 1e-9)}]
 set text [deck_head "nitideye lane at $corner: PRBS7 through pads and channel" " noopiter"]
-append text [supplies]
-append text [tx_bench [list [list $tx_start $ui_tx $prbs 0]]]
-append text "* CODES\n"
-append text [code_sources band 5 $lock_band]
-append text [code_sources fine 8 $lock_fine]
-append text "vcdr cdr_src 0 dc [expr {$cdr_on ? {{vdd}} : 0}]\nrcdr cdr_src cdr_en 1k\n"
-append text "* SLICE\n"
-append text "xs pad_p pad_n [code_nets band 5] [code_nets fine 8] cdr_en [code_nets dout 8] [code_nets eout 8]"
-append text " clk_div4 sd iref vdd 0 rx_slice\n"
+append text [lane_circuit [list [list $tx_start $ui_tx $prbs 0]] $cdr_source]
 append text "* RING SNAPSHOT AND INTEGRATOR\n$snapshot_ic\n"
 set lane_wave [file join $work lane.txt]
 set dout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(dout$bit)"}]
 set eout_columns [lmap bit {0 1 2 3 4 5 6 7} {string cat "v(eout$bit)"}]
-set lane_vectors [concat v(pad_p) v(pad_n) v(xs.lim_p) v(xs.lim_n) v(xs.xsamp.ck0) v(clk_div4) \
-    $dout_columns $eout_columns i(vslice)]
-append text ".save [join $lane_vectors { }] v(sd)
+set lane_vectors [concat v(pad_p) v(pad_n) v(xs.xfe.ctle_p) v(xs.xfe.ctle_n) v(xs.lim_p) v(xs.lim_n) \
+    v(xs.xsamp.ck0) v(clk_div4) $dout_columns $eout_columns i(vslice)]
+set decision_from [format %.6e $first_centre]
+append text ".save [join $lane_vectors { }] v(sd) v(xs.xsamp.ck_p0) v(xs.xsamp.ck_n0) v(xs.xsamp.d0)
 .control
 set num_threads=1
 tran 10p $stop 0 20p
@@ -940,11 +1058,26 @@ set wr_vecnames
 wrdata $lane_wave [join $lane_vectors { }]
 meas tran sd_low min v(sd) from=[format %.6e [expr {$first_centre - $ui_tx / 2.0}]] to=[format %.6e [expr {$last_centre + $ui_tx / 2.0}]]
 echo \"sd_min_v = \$&sd_low\"
+meas tran idle_first when v(xs.xsamp.ck0)=$half rise=1 td=[format %.6e $idle_from]
+meas tran idle_last when v(xs.xsamp.ck0)=$half rise=[expr {$idle_periods + 1}] td=[format %.6e $idle_from]
+let tap = v(xs.xsamp.ck_p0) - v(xs.xsamp.ck_n0)
+meas tran t_tap when tap=0 rise=1 td=$decision_from
+meas tran t_clock when v(xs.xsamp.ck0)=$half rise=1 td=$decision_from
+meas tran t_decision when v(xs.xsamp.d0)=$half cross=1 td=$decision_from
 .endc
 .end
 "
-set detect [figures [run_spice lane $text]]
-need $detect {sd_min_v} "signal detect"
+set lane_values [figures [run_spice lane $text]]
+need $lane_values {sd_min_v idle_first idle_last t_tap t_clock t_decision} "lane deck"
+
+# Ring of the idle time, gap to the TX, and the model's ring at the same codes
+set ring_lane [expr {$idle_periods / ([dict get $lane_values idle_last] - [dict get $lane_values idle_first])}]
+set tx_gap_pct [expr {100.0 * (1.0 / (2.0 * $ui_tx * $ring_lane) - 1.0)}]
+set model_ring [figures [tool $model_tool ring --plant $plant_file --band $lock_band --fine $lock_fine]]
+need $model_ring {ring_mhz} "model ring at the lock codes"
+set ring_model_error_pct [expr {100.0 * ($ring_lane / ([dict get $model_ring ring_mhz] * 1e6) - 1.0)}]
+set lane_tap_delay [tap_to_decision [dict get $lane_values t_tap] [dict get $lane_values t_clock] \
+    [dict get $lane_values t_decision] [expr {1.0 / $ring_lane}]]
 
 # MEASURES
 set from [expr {$first_centre - $ui_tx / 2.0}]
@@ -984,11 +1117,15 @@ set timing [figures [measure words_timing --wave $lane_wave --clock v(clk_div4) 
     --from_ps [expr {max($preamble_centre, $word_period) * 1e12}] --to_ps [expr {($stop - $word_period) * 1e12}]]]
 need $timing {word_setup_ns word_hold_ns word_transitions} "word timing"
 
-# Model against transistors on the same pattern, from the pad waveform
-set agreement [figures [tool $model_tool agreement --plant $plant_file --wave $lane_wave --pos v(pad_p) \
-    --neg v(pad_n) --ui_ps [expr {$ui_tx * 1e12}] --from_ps [expr {$from * 1e12}] --to_ps [expr {$to * 1e12}] \
-    --eye_mv [dict get $eye eye_height_mv]]]
-need $agreement {model_eye_height_mv eye_model_error_pct} "model agreement"
+# Model against transistors on the same pattern, from the pad waveform, at the limiter input and
+# at the slicer input
+set agreement_figures {model_eye_height_mv eye_model_error_pct lane_ctle_eye_height_mv model_ctle_eye_height_mv
+    ctle_eye_model_error_pct crossing_model_error_ps crossing_mean_ps crossings_compared crossings_unmatched}
+set agreement [figures [tool $model_tool agreement --plant $plant_file --wave $lane_wave \
+    --pad_pos v(pad_p) --pad_neg v(pad_n) --ctle_pos v(xs.xfe.ctle_p) --ctle_neg v(xs.xfe.ctle_n) \
+    --lim_pos v(xs.lim_p) --lim_neg v(xs.lim_n) --ui_ps [expr {$ui_tx * 1e12}] --from_ps [expr {$from * 1e12}] \
+    --to_ps [expr {$to * 1e12}] --eye_mv [dict get $eye eye_height_mv]]]
+need $agreement $agreement_figures "model agreement"
 cpu_mark measures
 
 # FIGURES
@@ -997,14 +1134,18 @@ puts "cdr_enabled = $cdr_on"
 puts "ring_band_code = $lock_band"
 puts "ring_fine_code = $lock_fine"
 puts [format "ring_freq_mhz = %.3f" [expr {$frequency / 1e6}]]
+puts [format "ring_lane_mhz = %.4f" [expr {$ring_lane / 1e6}]]
+puts [format "tx_gap_pct = %.4f" $tx_gap_pct]
+puts "ring_model_mhz = [dict get $model_ring ring_mhz]"
+puts [format "ring_model_error_pct = %.4f" $ring_model_error_pct]
 puts [format "tap_to_decision_ps = %.1f" [expr {$lane_tap_delay * 1e12}]]
 puts [format "offset_int_mv = %.3f" [expr {($integrator_p - $integrator_n) * 1e3}]]
 puts "align_offset = [dict get $result align_offset]"
 puts "undecided_bits = [dict get $word_figures undecided_bits]"
 puts "bit_errors = [dict get $result bit_errors]"
 puts "bits_compared = [dict get $result bits_compared]"
-puts "sd_min_v = [dict get $detect sd_min_v]"
-puts "sd_asserted = [expr {[dict get $detect sd_min_v] > $half}]"
+puts "sd_min_v = [dict get $lane_values sd_min_v]"
+puts "sd_asserted = [expr {[dict get $lane_values sd_min_v] > $half}]"
 puts "eye_height_mv = [dict get $eye eye_height_mv]"
 puts "eye_width_ui = [dict get $eye eye_width_ui]"
 puts "initial_phase_ui = $initial_phase"
@@ -1012,8 +1153,9 @@ puts "end_phase_ui = $end_phase"
 puts "word_setup_ns = [dict get $timing word_setup_ns]"
 puts "word_hold_ns = [dict get $timing word_hold_ns]"
 puts "word_transitions = [dict get $timing word_transitions]"
-puts "model_eye_height_mv = [dict get $agreement model_eye_height_mv]"
-puts "eye_model_error_pct = [dict get $agreement eye_model_error_pct]"
+foreach name $agreement_figures {
+    puts "$name = [dict get $agreement $name]"
+}
 puts [format "eye_centre_ps = %.2f" [dict get $eye eye_centre_ps]]
 puts [format "eye_from_ps = %.2f" [expr {$from * 1e12}]]
 puts [format "eye_to_ps = %.2f" [expr {$to * 1e12}]]

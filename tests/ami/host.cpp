@@ -14,6 +14,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -46,6 +47,7 @@ struct Impulse {
 
 constexpr double picosecond = 1e-12;
 constexpr double millivolt = 1e-3;
+constexpr double pi = 3.14159265358979323846;
 constexpr std::size_t block_sizes[] = {1024, 1, 2, 3, 517, 4};   // samples a GetWave call, in turn
 constexpr std::size_t largest_block = 1024;
 constexpr std::size_t guard_size = 16;        // entries past wave_size that must stay untouched
@@ -180,16 +182,11 @@ long ignore_bits(const std::string& ami_path)
 std::vector<double> expected_column(const nitideye::PlantParameters& plant, const double* channel,
                                     std::size_t rows, double step)
 {
-    double gain = nitideye::limiter_small_signal_gain(plant);
     nitideye::CtleFilter ctle(plant, step);
-    nitideye::FirstOrderLowPass pole(plant.limiter_pole, step);
-    nitideye::DelayLine delay(plant.limiter_delay, step);
     ctle.reset(0.0);
-    pole.reset(0.0);
-    delay.reset(0.0);
     std::vector<double> column(rows);
     for (std::size_t n = 0; n < rows; ++n)
-        column[n] = delay.step(pole.step(gain * ctle.step(channel[n])));
+        column[n] = ctle.step(channel[n]);
     return column;
 }
 
@@ -212,7 +209,8 @@ double area(const double* values, std::size_t size, double step)
     return sum;
 }
 
-// PRBS7 at the pad, sum of b_k p(t - k T) with the channel's own pulse.
+// PRBS7 at the pad, sum of (b_k - 0.5) p(t - k T) with the pulse of the
+// channel's unit-step impulse.
 std::vector<double> prbs_wave(const std::vector<double>& pulse, double step, double bit_time,
                               const nitideye::Bits& bits)
 {
@@ -224,7 +222,7 @@ std::vector<double> prbs_wave(const std::vector<double>& pulse, double step, dou
         long last = std::min(static_cast<long>(bits.size()) - 1, static_cast<long>(std::floor(t / bit_time)));
         long first = std::max(0L, static_cast<long>(std::ceil((t - response.stop()) / bit_time)));
         for (long k = first; k <= last; ++k)
-            wave[n] += (bits[static_cast<std::size_t>(k)] ? 1.0 : -1.0)
+            wave[n] += (bits[static_cast<std::size_t>(k)] ? 0.5 : -0.5)
                        * response.at(t - static_cast<double>(k) * bit_time);
     }
     return wave;
@@ -278,7 +276,6 @@ void check_model(const Model& model, const Options& options, const Impulse& impu
     expect(std::string(buffer.data()) == parameters, "AMI_Init left AMI_parameters_in unchanged");
 
     // RETURNED IMPULSE
-    double gain = nitideye::limiter_small_signal_gain(plant);
     std::vector<double> through = expected_column(plant, channel.data(), rows, step);
     std::vector<double> crosstalk = expected_column(plant, channel.data() + rows, rows, step);
     double through_error = largest_difference(matrix.data(), through);
@@ -288,16 +285,20 @@ void check_model(const Model& model, const Options& options, const Impulse& impu
                                         + std::to_string(crosstalk_error));
     double dc_in = area(channel.data(), rows, step);
     double dc_out = area(matrix.data(), rows, step);
-    expect(near(dc_out, dc_in * plant.ctle_gain * gain, 0.01), "DC gain of the returned impulse is "
-                                                                  + std::to_string(dc_out / dc_in));
+    expect(near(dc_out, dc_in * plant.ctle_gain, 0.01), "DC gain of the returned impulse is "
+                                                           + std::to_string(dc_out / dc_in) + ", the CTLE's "
+                                                           + std::to_string(plant.ctle_gain));
 
     // REPORTED EYE
+    // A bit is +-0.5 of the pulse, and the noise is stated at the limiter input, the node of the pulse.
     nitideye::StatisticalEyeSettings settings;
-    settings.noise_rms = noise_mv * millivolt * gain;
+    settings.noise_rms = noise_mv * millivolt;
     settings.jitter.random_rms_ui = rj_ps * picosecond / bit_time;
     settings.jitter.deterministic_pp_ui = dj_ps * picosecond / bit_time;
     settings.target_ber = target_ber;
     std::vector<double> pulse = nitideye::pulse_from_impulse(through.data(), rows, step, bit_time);
+    for (double& sample : pulse)
+        sample *= 0.5;
     nitideye::StatisticalEye eye = nitideye::statistical_eye(pulse, step, bit_time, settings);
     double height = 0.0;
     double width = 0.0;
@@ -315,8 +316,7 @@ void check_model(const Model& model, const Options& options, const Impulse& impu
     expect(near(ber_log10, std::max(eye.ber_log10, nitideye::lowest_ber_log10), 1e-5),
            "ber_log10 " + std::to_string(ber_log10));
     expect(height > 0.0 && width > 0.0, "the statistical eye is open");
-    std::printf("limiter_gain = %.6g\neye_height_mv = %.6g\neye_width_ui = %.6g\nber_log10 = %.6g\n", gain,
-                height, width, ber_log10);
+    std::printf("eye_height_mv = %.6g\neye_width_ui = %.6g\nber_log10 = %.6g\n", height, width, ber_log10);
 
     // GETWAVE
     nitideye::Bits bits = nitideye::prbs7(0x7f, options.bits);
@@ -385,7 +385,100 @@ void check_model(const Model& model, const Options& options, const Impulse& impu
     std::printf("ignore_bits = %ld\nbits_compared = %zu\nbit_errors = %zu\nlast_error_tick = %ld\n", ignored,
                 compared, errors, last_error);
 
+    // The ticks sit on the zero crossings of the returned node, not on those
+    // of the slicer input behind the limiter's delay and pole.
+    std::vector<double> crossings;
+    for (std::size_t n = 1; n < wave.size(); ++n)
+        if ((wave[n - 1] < 0.0) != (wave[n] < 0.0))
+            crossings.push_back(step * (static_cast<double>(n - 1) + wave[n - 1] / (wave[n - 1] - wave[n])));
+    double offset_sum = 0.0;
+    std::size_t offsets = 0;
+    for (std::size_t i = static_cast<std::size_t>(ignored); i < ticks.size(); ++i) {
+        auto after = std::lower_bound(crossings.begin(), crossings.end(), ticks[i]);
+        double nearest = std::numeric_limits<double>::infinity();
+        if (after != crossings.end())
+            nearest = *after - ticks[i];
+        if (after != crossings.begin() && ticks[i] - *(after - 1) < std::fabs(nearest))
+            nearest = *(after - 1) - ticks[i];
+        if (std::fabs(nearest) < 0.25 * bit_time) {
+            offset_sum -= nearest;
+            ++offsets;
+        }
+    }
+    double tick_offset_ui = offsets > 0 ? offset_sum / static_cast<double>(offsets) / bit_time : 1.0;
+    double shift_ui = (plant.limiter_delay + 1.0 / (2.0 * pi * plant.limiter_pole)) / bit_time;
+    std::printf("tick_offset_ui = %.6g\nlimiter_shift_ui = %.6g\n", tick_offset_ui, shift_ui);
+    expect(offsets > compared / 4 && std::fabs(tick_offset_ui) < 0.3 * shift_ui,
+           "clock ticks lie " + std::to_string(tick_offset_ui) + " UI from the crossings of the returned wave, "
+               "the limiter path delays by " + std::to_string(shift_ui) + " UI");
+
     expect(model.close(memory) == 1, "AMI_Close returns 1");
+}
+
+// The corner's plant with the CTLE made a wire (gain 1, its zero on its first
+// pole, its second pole far out, no delay), written beside the impulse file.
+std::string identity_plant(const Options& options)
+{
+    std::string folder = std::filesystem::path(options.library).parent_path().string();
+    std::string source = folder + "/plant_" + options.corner + ".txt";
+    std::istringstream lines(text_of(source));
+    std::string zero;
+    std::vector<std::string> kept;
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("ctle_pole1_hz = ", 0) == 0)
+            zero = line.substr(16);
+        if (line.rfind("ctle_", 0) != 0)
+            kept.push_back(line);
+    }
+    if (zero.empty())
+        cannot_run(source + ": no ctle_pole1_hz");
+    std::string path = std::filesystem::path(options.impulse).parent_path().string() + "/plant_identity_"
+                       + options.corner + ".txt";
+    std::ofstream file(path);
+    for (const std::string& kept_line : kept)
+        file << kept_line << "\n";
+    file << "ctle_gain = 1\nctle_zero_hz = " << zero << "\nctle_pole1_hz = " << zero
+         << "\nctle_pole2_hz = 1e16\nctle_delay_ps = 0\n";
+    if (!file)
+        cannot_run("cannot write " + path);
+    return path;
+}
+
+// A unit step answered by a step of area A, through a CTLE that passes it
+// unchanged, gives bits of +-A/2 and so an ISI-free eye of exactly A.
+void check_unit_step(const Model& model, const Options& options, double step, double bit_time)
+{
+    std::string plant = identity_plant(options);
+    constexpr double area = 0.3;
+    constexpr std::size_t rows = 2048;
+    constexpr std::size_t delta_at = 10;
+    std::vector<double> impulse(rows, 0.0);
+    impulse[delta_at] = area / step;
+    std::vector<double> sent = impulse;
+    std::string parameters = "(nitideye_rx (plant_file \"" + plant + "\") (noise_mv 0) (rj_ps 0) (dj_ps 0))";
+    std::vector<char> buffer(parameters.begin(), parameters.end());
+    buffer.push_back('\0');
+    char* out = nullptr;
+    void* memory = nullptr;
+    char* message = nullptr;
+    long status = model.init(impulse.data(), static_cast<long>(rows), 0, step, bit_time, buffer.data(), &out,
+                             &memory, &message);
+    expect(status == 1 && memory != nullptr,
+           "AMI_Init on the identity CTLE: " + std::string(message != nullptr ? message : "(no message)"));
+    if (status != 1 || memory == nullptr)
+        return;
+    double difference = largest_difference(impulse.data(), sent);
+    expect(difference < 1e-4, "the identity CTLE returns the impulse within " + std::to_string(difference));
+    double height = 0.0;
+    std::string reported = out != nullptr ? out : "";
+    bool parsed = std::sscanf(reported.c_str(), "(nitideye_rx (eye_height_mv %lf)", &height) == 1;
+    expect(parsed && near(height, area / millivolt, 1e-3),
+           "a unit-step impulse of area " + std::to_string(area) + " gives an eye of " + std::to_string(height)
+               + " mV, not " + std::to_string(area / millivolt));
+    std::printf("identity_eye_height_mv = %.6g\n", height);
+    expect(model.close(memory) == 1, "AMI_Close returns 1");
+    std::filesystem::remove(plant);
 }
 
 void check_refusals(const Model& model, const Options& options, double step, double bit_time)
@@ -445,6 +538,7 @@ int main(int argc, char** argv)
         Model model = load(options.library);
         std::cout << "corner = " << options.corner << "\n";
         check_model(model, options, impulse);
+        check_unit_step(model, options, impulse.step, 666.6667 * picosecond);
         check_refusals(model, options, impulse.step, 666.6667 * picosecond);
     } catch (const std::exception& error) {
         std::cout << "ami_host cannot run: " << error.what() << "\n";

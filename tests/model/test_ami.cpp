@@ -1,12 +1,14 @@
 #include "check.hpp"
 #include "model/ami.hpp"
-#include "model/eye.hpp"
-#include "model/model_commands.hpp"
 #include "model/phase.hpp"
+#include "model/stat_eye.hpp"
 #include "synthetic.hpp"
 
 #include <algorithm>
 #include <cstring>
+#include <fstream>
+#include <map>
+#include <sstream>
 #include <string>
 
 namespace {
@@ -18,6 +20,56 @@ constexpr double ui = 666.667 * ps;
 std::string parameter_string(const std::string& case_name)
 {
     return "(nitideye_rx (plant_file \"" + check::case_file(case_name) + "\"))";
+}
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// plant_linear.txt with some keys set otherwise, written to the scratch folder
+std::string plant_variant(const std::string& name, const std::map<std::string, std::string>& changes)
+{
+    std::istringstream lines(text_of(check::case_file("plant_linear.txt")));
+    std::string path = check::scratch_file(name);
+    std::ofstream file(path);
+    std::size_t changed = 0;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::size_t equals = line.find(" = ");
+        auto found = equals == std::string::npos ? changes.end() : changes.find(line.substr(0, equals));
+        if (found != changes.end()) {
+            line = found->first + " = " + found->second;
+            ++changed;
+        }
+        file << line << "\n";
+    }
+    if (changed != changes.size())
+        check::fail(__FILE__, __LINE__, "plant_linear.txt lacks a key of " + name);
+    return path;
+}
+
+// A CTLE that passes its input unchanged, behind a limiter of gain 5
+std::string identity_plant()
+{
+    return plant_variant("plant_identity.txt", {{"ctle_gain", "1"}, {"ctle_pole2_hz", "1e16"},
+                                                {"ctle_delay_ps", "0"}, {"limiter_in_mv", "-400 400"}});
+}
+
+std::string plant_string(const std::string& path, const std::string& rest = "")
+{
+    return "(nitideye_rx (plant_file \"" + path + "\")" + rest + ")";
+}
+
+double eye_height_mv(const char* parameters_out)
+{
+    double height = -1.0;
+    CHECK(parameters_out != nullptr);
+    CHECK(std::sscanf(parameters_out, "(nitideye_rx (eye_height_mv %lf)", &height) == 1);
+    return height;
 }
 
 struct Session {
@@ -89,30 +141,6 @@ void check_refused(const std::string& parameters, const char* expected)
     CHECK(session.message != nullptr);
     if (std::strstr(session.message, expected) == nullptr)
         check::fail(__FILE__, __LINE__, std::string("message \"") + session.message + "\" lacks " + expected);
-}
-
-// PRBS7 NRZ of +-100 mV at the pad, written as two single-ended columns.
-std::string write_pad_wave(const std::string& name)
-{
-    nitideye::Trace nrz = synthetic::nrz(synthetic::prbs_levels(300, 0.1, 0.0), ui, 20 * ps, 0.0);
-    std::vector<double> positive;
-    std::vector<double> negative;
-    for (double v : nrz.value()) {
-        positive.push_back(0.9 + 0.5 * v);
-        negative.push_back(0.9 - 0.5 * v);
-    }
-    std::string path = check::scratch_file(name);
-    check::write_wave(path, {"v(pad_p)", "v(pad_n)"}, nrz.time(), {positive, negative});
-    return path;
-}
-
-int run(const std::vector<std::string>& args, std::string& out)
-{
-    std::ostringstream output;
-    std::ostringstream errors;
-    int status = nitideye::run_model(args, output, errors);
-    out = output.str();
-    return status;
 }
 
 }  // namespace
@@ -221,8 +249,8 @@ TEST_CASE(ami_init_refuses_bad_arguments)
 TEST_CASE(ami_init_applies_the_ctle_to_every_impulse_column)
 {
     // A unit-area impulse at 20 ps: the area becomes the DC gain and the
-    // shape the derivative of the step response, 50 ps later (CTLE and
-    // limiter delays, the limiter linear with its pole far out).
+    // shape the derivative of the step response, 30 ps later (the CTLE's
+    // delay, while the limiter's 20 ps stay out of the impulse).
     double step = 1 * ps;
     std::size_t rows = 20000;
     std::vector<double> impulse(2 * rows, 0.0);
@@ -237,9 +265,10 @@ TEST_CASE(ami_init_applies_the_ctle_to_every_impulse_column)
         area += impulse[n] * step;
     CtleAnswer answer;
     CHECK_NEAR(area, answer.a, 1e-3);
-    CHECK_EQUAL(impulse[65], 0.0);
-    for (double t : {80.0, 120.0, 320.0, 1020.0}) {
-        double expected = answer.impulse((t - 70.0) * ps);
+    CHECK_EQUAL(impulse[45], 0.0);
+    CHECK(impulse[52] > 0.5 * answer.impulse(2.0 * ps));
+    for (double t : {60.0, 100.0, 300.0, 1000.0}) {
+        double expected = answer.impulse((t - 50.0) * ps);
         CHECK_NEAR(impulse[static_cast<std::size_t>(t)], expected, 0.01 * std::fabs(expected));
     }
     CHECK_EQUAL(impulse[rows + 300], impulse[300]);
@@ -248,17 +277,19 @@ TEST_CASE(ami_init_applies_the_ctle_to_every_impulse_column)
 TEST_CASE(ami_getwave_ctle_dc_and_high_frequency_gain)
 {
     // The step rises over the sample before 100 ps, so it is centred on
-    // 99.5 ps, and the CTLE and limiter delays add 50 ps.
+    // 99.5 ps, and the CTLE adds 30 ps. The limiter's delay is not in the
+    // returned wave.
     std::vector<double> wave = ctle_step_response(700);
     CtleAnswer answer;
     double peak = *std::max_element(wave.begin(), wave.end());
     CHECK(peak > 0.4 * 10 * answer.a * 10e-3);
-    for (double t : {170.0, 200.0, 300.0, 500.0, 1000.0, 3000.0, 10000.0}) {
-        double expected = 10e-3 * answer.step((t - 149.5) * ps);
+    for (double t : {150.0, 180.0, 280.0, 480.0, 980.0, 2980.0, 9980.0}) {
+        double expected = 10e-3 * answer.step((t - 129.5) * ps);
         CHECK_NEAR(wave[static_cast<std::size_t>(t)], expected, 2e-3 * peak);
     }
     CHECK_NEAR(wave.back(), answer.a * 10e-3, 1e-6);
-    CHECK_EQUAL(wave[149], 0.0);
+    CHECK_EQUAL(wave[129], 0.0);
+    CHECK(wave[131] > 0.0);
 }
 
 TEST_CASE(ami_getwave_keeps_its_state_across_calls)
@@ -271,19 +302,19 @@ TEST_CASE(ami_getwave_keeps_its_state_across_calls)
 
 // CLOCK RECOVERY
 
-TEST_CASE(ami_clock_ticks_lock_to_the_crossings)
+// Ticks of GetWave on PRBS7 of +-100 mV at the pad with transitions at k UI,
+// in blocks of 1000 samples, and the tick count of each block
+std::vector<double> recovered_ticks(const std::string& plant, double rise, std::vector<std::size_t>& counts)
 {
-    // Pad transitions at k UI come out 50 ps later, and the IBIS-AMI tick
-    // lies half a bit before the data sample, so on the crossing.
     double step = 5 * ps;
-    nitideye::Trace nrz = synthetic::nrz(synthetic::prbs_levels(1200, 0.1, 0.0), ui, 20 * ps, 0.0);
+    nitideye::Trace nrz = synthetic::nrz(synthetic::prbs_levels(1200, 0.1, 0.0), ui, rise, 0.0);
     std::size_t count = static_cast<std::size_t>(nrz.stop() / step);
     std::vector<double> wave(count);
     for (std::size_t n = 0; n < count; ++n)
         wave[n] = nrz.at(static_cast<double>(n) * step);
 
     std::vector<double> impulse(64, 0.0);
-    Session session(parameter_string("plant_linear.txt"), impulse, 0, step);
+    Session session(plant_string(plant), impulse, 0, step);
     CHECK_EQUAL(session.status, 1L);
     std::vector<double> ticks;
     std::vector<double> block(1000);
@@ -293,77 +324,111 @@ TEST_CASE(ami_clock_ticks_lock_to_the_crossings)
         std::size_t n = 0;
         for (; block[n] != -1.0; ++n)
             ticks.push_back(block[n]);
-        CHECK(n >= 7 && n <= 8);
+        counts.push_back(n);
     }
+    return ticks;
+}
+
+TEST_CASE(ami_clock_ticks_lock_to_the_crossings)
+{
+    // The limiter input crosses 30 ps after the pad (the CTLE's delay), and
+    // the IBIS-AMI tick lies half a bit before the data sample, so on that
+    // crossing. The first tick would fall before the first sample, so the
+    // first block holds one fewer.
+    std::vector<std::size_t> counts;
+    std::vector<double> ticks = recovered_ticks(check::case_file("plant_linear.txt"), 20 * ps, counts);
+    CHECK(counts.front() >= 6 && counts.front() <= 7);
+    for (std::size_t i = 1; i < counts.size(); ++i)
+        CHECK(counts[i] >= 7 && counts[i] <= 8);
     CHECK(ticks.size() > 1000);
+    CHECK(ticks.front() >= 0.0);
     double distance = 0.0;
     for (std::size_t i = ticks.size() - 400; i < ticks.size(); ++i) {
         CHECK(ticks[i] > ticks[i - 1]);
-        distance += std::fabs(nitideye::fold_ui((ticks[i] - 50 * ps) / ui));
+        distance += std::fabs(nitideye::fold_ui((ticks[i] - 30 * ps) / ui));
     }
     CHECK(distance / 400.0 < 0.03);
 }
 
-// AGREEMENT COMMAND
-
-TEST_CASE(agreement_of_a_flat_model_is_known)
+TEST_CASE(ami_clock_ticks_are_moved_back_by_the_limiter_path)
 {
-    // Gain 2 on a flat-topped +-100 mV NRZ gives a 400 mV eye. Its 20 ps
-    // ramps close at most one of the 64 bins.
-    std::string wave = write_pad_wave("agreement.txt");
-    std::string out;
-    std::vector<std::string> args = {"agreement", "--plant", check::case_file("plant_linear.txt"),
-                                     "--wave", wave, "--pos", "v(pad_p)", "--neg", "v(pad_n)",
-                                     "--ui_ps", "666.667", "--from_ps", "20000", "--to_ps", "190000",
-                                     "--eye_mv", "500"};
-    CHECK_EQUAL(run(args, out), 0);
-    CHECK(out.find("model_eye_height_mv = 400\n") != std::string::npos);
-    CHECK(out.find("eye_model_error_pct = 20\n") != std::string::npos);
-    std::size_t width = out.find("model_eye_width_ui = ");
-    CHECK(width != std::string::npos);
-    double width_ui = std::stod(out.substr(width + 21));
-    CHECK(width_ui >= 63.0 / 64.0);
-
-    args.back() = "320";
-    CHECK_EQUAL(run(args, out), 0);
-    CHECK(out.find("eye_model_error_pct = 25\n") != std::string::npos);
+    // The CDR decides behind a 5 GHz pole and a delay of 20 or 120 ps, so
+    // its own ticks lie 52 or 152 ps after the limiter input's crossings.
+    // Slow ramps make the pole delay them by its whole time constant.
+    for (const char* delay : {"20", "120"}) {
+        std::string plant = plant_variant(std::string("plant_limiter_") + delay + ".txt",
+                                          {{"limiter_pole_hz", "5e9"}, {"limiter_delay_ps", delay}});
+        std::vector<std::size_t> counts;
+        std::vector<double> ticks = recovered_ticks(plant, 300 * ps, counts);
+        CHECK(ticks.size() > 1000);
+        double offset = 0.0;
+        for (std::size_t i = ticks.size() - 400; i < ticks.size(); ++i)
+            offset += nitideye::fold_ui((ticks[i] - 30 * ps) / ui);
+        CHECK_NEAR(offset / 400.0, 0.0, 0.01);
+    }
 }
 
-TEST_CASE(agreement_refuses_bad_input)
-{
-    std::string wave = write_pad_wave("agreement_bad.txt");
-    std::string out;
-    std::vector<std::string> args = {"agreement", "--plant", check::case_file("plant_linear.txt"),
-                                     "--wave", wave, "--pos", "v(pad_p)", "--neg", "v(pad_n)",
-                                     "--ui_ps", "666.667", "--from_ps", "20000", "--to_ps", "190000",
-                                     "--eye_mv", "500"};
-    std::vector<std::string> absent_plant = args;
-    absent_plant[2] = check::case_file("plant_absent.txt");
-    CHECK_EQUAL(run(absent_plant, out), 1);
-    CHECK(out.empty());
-    std::vector<std::string> absent_wave = args;
-    absent_wave[4] = check::case_file("absent.txt");
-    CHECK_EQUAL(run(absent_wave, out), 1);
-    std::vector<std::string> no_column = args;
-    no_column[6] = "v(pad_x)";
-    CHECK_EQUAL(run(no_column, out), 1);
-    std::vector<std::string> zero_eye = args;
-    zero_eye.back() = "0";
-    CHECK_EQUAL(run(zero_eye, out), 1);
-    std::vector<std::string> garbled = args;
-    garbled[10] = "666.667ps";
-    CHECK_EQUAL(run(garbled, out), 1);
-    std::vector<std::string> beyond = args;
-    beyond[14] = "900000";
-    CHECK_EQUAL(run(beyond, out), 1);
+// LIMITER INPUT AND UNIT STEP
 
-    std::vector<std::string> missing(args.begin(), args.end() - 2);
-    CHECK_EQUAL(run(missing, out), 2);
-    CHECK(out.empty());
-    std::vector<std::string> unknown = args;
-    unknown.push_back("--phases");
-    unknown.push_back("32");
-    CHECK_EQUAL(run(unknown, out), 2);
-    CHECK_EQUAL(run({"agreements"}, out), 2);
-    CHECK_EQUAL(run({}, out), 2);
+TEST_CASE(ami_getwave_returns_the_limiter_input)
+{
+    // A 100 mV step through a CTLE of gain 2 gives 200 mV at the limiter
+    // input, where the limiter of plant_ideal.txt would give over 600 mV.
+    std::vector<double> impulse(64, 0.0);
+    Session session(parameter_string("plant_ideal.txt"), impulse, 0, 1 * ps);
+    CHECK_EQUAL(session.status, 1L);
+    std::vector<double> wave(40000);
+    for (std::size_t n = 0; n < wave.size(); ++n)
+        wave[n] = n >= 100 ? 0.1 : 0.0;
+    std::vector<double> clock_times(wave.size());
+    CHECK_EQUAL(AMI_GetWave(wave.data(), static_cast<long>(wave.size()), clock_times.data(),
+                            &session.parameters_out, session.memory), 1L);
+    CHECK_NEAR(wave.back(), 0.2, 1e-6);
+    CHECK_EQUAL(wave[50], 0.0);
+}
+
+TEST_CASE(ami_init_takes_the_impulse_as_a_unit_step_response)
+{
+    // A delta of area A through a CTLE that passes it gives bits of +-A/2,
+    // so the eye without noise, jitter or ISI is A, whatever the limiter.
+    double step = 5 * ps;
+    std::vector<double> impulse(512, 0.0);
+    impulse[10] = 0.3 / step;
+    std::vector<double> sent = impulse;
+    std::string plant = identity_plant();
+    Session session(plant_string(plant, " (noise_mv 0) (rj_ps 0) (dj_ps 0)"), impulse, 0, step);
+    CHECK_EQUAL(session.status, 1L);
+    for (std::size_t n = 0; n < impulse.size(); ++n)
+        CHECK_NEAR(impulse[n], sent[n], 1e-4 * sent[10]);
+    CHECK_NEAR(eye_height_mv(session.parameters_out), 300.0, 1e-3);
+    CHECK(std::strstr(session.message, "at the limiter input") != nullptr);
+}
+
+TEST_CASE(ami_init_eye_of_isi_alone)
+{
+    // A second delta of area B one bit later is the only ISI, so with noise
+    // and jitter at zero the eye is A - |B|, in both signs of B.
+    double step = 5 * ps;
+    std::string plant = identity_plant();
+    for (double post : {0.05, -0.05}) {
+        std::vector<double> impulse(1024, 0.0);
+        impulse[10] = 0.3 / step;
+        impulse[10 + static_cast<std::size_t>(std::lround(ui / step))] = post / step;
+        Session session(plant_string(plant, " (noise_mv 0) (rj_ps 0) (dj_ps 0)"), impulse, 0, step);
+        CHECK_EQUAL(session.status, 1L);
+        CHECK_NEAR(eye_height_mv(session.parameters_out), 250.0, 1e-3);
+    }
+}
+
+TEST_CASE(ami_init_noise_enters_at_the_limiter_input_unscaled)
+{
+    // A lone main cursor of A/2 and noise s give 2 (A/2 - s Q^-1(2e-12)),
+    // with no trace of the limiter's gain of 5.
+    double step = 5 * ps;
+    std::vector<double> impulse(512, 0.0);
+    impulse[10] = 0.3 / step;
+    Session session(plant_string(identity_plant(), " (noise_mv 10) (rj_ps 0) (dj_ps 0)"), impulse, 0, step);
+    CHECK_EQUAL(session.status, 1L);
+    double inverse = nitideye::inverse_gaussian_tail(std::log(2e-12));
+    CHECK_NEAR(eye_height_mv(session.parameters_out), 2.0 * (150.0 - 10.0 * inverse), 1e-3);
 }

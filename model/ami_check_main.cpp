@@ -1,0 +1,52 @@
+#include "ami_check.hpp"
+#include "cli.hpp"
+#include "waveform.hpp"
+
+#include <dlfcn.h>
+
+#include <iostream>
+#include <sstream>
+
+namespace {
+
+const char* const usage_text =
+    "usage: nitideye_ami_check --library SO --plant F --impulse CSV [--bits 1270]\n";
+
+constexpr long long default_bits = 1270;      // ten PRBS7 periods
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args{"nitideye_ami_check"};
+    args.insert(args.end(), argv + 1, argv + argc);
+    try {
+        nitideye::Options options(args, {"library", "plant", "impulse", "bits"});
+        std::string library = options.text("library");
+        std::string plant = options.text("plant");
+        std::string impulse = options.text("impulse");
+        std::size_t bits = options.has("bits") ? options.count("bits", 1) : default_bits;
+
+        // LOAD AS A CHANNEL TOOL DOES
+        void* handle = dlopen(library.c_str(), RTLD_NOW | RTLD_LOCAL);
+        if (handle == nullptr)
+            throw nitideye::InputError(std::string("dlopen failed: ") + dlerror());
+        nitideye::AmiEntryPoints model;
+        model.init = reinterpret_cast<nitideye::AmiInitFunction>(dlsym(handle, "AMI_Init"));
+        model.get_wave = reinterpret_cast<nitideye::AmiGetWaveFunction>(dlsym(handle, "AMI_GetWave"));
+        model.close = reinterpret_cast<nitideye::AmiCloseFunction>(dlsym(handle, "AMI_Close"));
+        if (model.init == nullptr || model.get_wave == nullptr || model.close == nullptr)
+            throw nitideye::InputError(library + " lacks one of AMI_Init, AMI_GetWave, AMI_Close");
+
+        std::ostringstream figures;
+        nitideye::run_ami_check(model, library, plant, impulse, bits, figures);
+        std::cout << figures.str();
+        return 0;
+    } catch (const nitideye::UsageError& error) {
+        std::cerr << "nitideye_ami_check: " << error.what() << '\n' << usage_text;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "nitideye_ami_check: " << error.what() << '\n';
+        return 1;
+    }
+}

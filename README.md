@@ -174,23 +174,31 @@ the blocks on the netlists that signoff supplies (the extracted amplifier chain 
 blocks' schematics): the front end's pulse response, CTLE and limiter from one transient and one DC
 sweep (`scripts/plant_fit.py`), the chain's noise from a `.noise` run in the same session as the
 DC sweep, the ring's band and fine tables on a light fixture of ring, clock buffers and slicers,
-and one settled run on the slice's own loads (both deserialisers, the divider and the bbpd) that
-calibrates the band table and measures the proportional step and its sign with held votes from
-bench sources. The band table runs beside the front end's decks. The script writes the plant's
+and one settled run on the slice's own loads (both deserialisers, the divider and the bbpd). That
+run calibrates the band that the light table predicts and both its neighbours, so the band that
+the logic locks in is always a calibrated one, and measures the proportional step and its sign
+with held votes from bench sources. The band table runs beside the front end's decks. Every
+transient deck solves with KLU, and the limiter deck, which runs `.noise`, with the default
+solver. The script writes the plant's
 parameter file and runs the logic from reset on the model at +300 and -300 ppm in Icarus under
 cocotb (`tb/lock.py`), the two runs side by side. `lock_time_us` is the worse of the two. The +300 ppm
 run goes on after its lock with 5 µs of static input, and `relock_time_us` is the time from the
 return of the data to LOCKED again. The statistical eye, the estimated error ratio and the jitter
-tolerance at 10 MHz then come from `nitideye_model` on the same plant file. The `lane` bench runs
-the +300 ppm lock alone, without the relock, and skips the jitter tolerance.
+tolerance at 10 MHz then come from `nitideye_model` on the same plant file, with the edge shift
+of the offset loop with data (`nitideye_model edge_shift`) and the agreement of the shipped AMI
+library's Init and GetWave eyes (`nitideye_ami_check`, loaded with `dlopen`). The `lane` bench runs
+the +300 ppm lock alone, without the relock, and skips the jitter tolerance and the two checks.
 
 The `lane` bench goes on to the transistor slice at the band and fine codes that the logic held at
 lock in its +300 ppm run, with the integrator started at the model's value. A settled snapshot of
-the ring at those codes sets the TX rate 0.1 % above twice the ring frequency, and the TX start
-puts the sampling 0.15 UI late at the first preamble bit, so the clock recovery must pull in. A
-dead proportional path then ends 0.3 UI late or more. The pattern is 184 bits of PRBS7 (32
-preamble, 127 compared, 25 flush), aligned on the last 16 preamble bits seen at dout. The same
-pad waveform goes through `AMI_GetWave` for the model's eye.
+the whole slice at those codes, with the bench TX idle and `cdr_en` low, sets the TX rate 0.1 %
+above twice the ring frequency, and the lane restarts from its ring nets. The lane idles for 20 ns
+in the same way, times ck0 over the last ten periods of the idle (`tx_gap_pct`, and
+`ring_model_error_pct` against `nitideye_model ring` at the same codes), and then raises `cdr_en`.
+The TX start puts the sampling 0.15 UI late at the first preamble bit, so the clock recovery must
+pull in. The pattern is 184 bits of PRBS7 (32 preamble, 127 compared, 25 flush), aligned on the
+last 16 preamble bits seen at dout. The model's own front end (`nitideye_model agreement`) runs the
+same pad waveform and is compared with the lane at the limiter input and output.
 
 ## Tools
 

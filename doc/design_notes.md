@@ -444,3 +444,131 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
   it needs, and leaves the -300 ppm lock, the relock and the jitter tolerance to the `model` bench.
   The lane deck saves only the vectors that the lane reads, and both benches run the band table of
   the light fixture beside the front end's decks, which do not depend on it.
+
+## IBIS-AMI package at the limiter input
+
+These failures were met in unit tests and trial runs of `make test-ami`, `make test-model` and
+`nitideye_ami_check`, not in sign-off runs, so they carry no figures.
+
+- The statistical eye of `AMI_Init` stood above anything the limiter can produce at every corner.
+  Init applied the limiter linearised at 0 V, with its gain of about 3, and took a bit as ±1 of
+  its pulse, while channel tools take the impulse as a unit-step response and drive bits of ±0.5.
+  Both entry points now give the limiter input, the last linear node: Init applies the CTLE alone,
+  its eye takes half the pulse and the noise unscaled, and GetWave's clock ticks are moved back by
+  the limiter path's delay. `channel/fit.py --impulse` writes the full TX swing as the step, and
+  `nitideye_ami_check` on the committed plant files showed the two eyes in agreement.
+- The first reading of Ignore_Bits in the check took the `)` of `(Usage Info)` as the end of the
+  parameter and refused the shipped `.ami`. It now finds the parenthesis that closes the
+  parameter (`make test-ami`).
+- The package test compared GetWave's output with the bits through Init's impulse over the whole
+  pattern and failed after the first 40 ns. The CTLE's tail runs on past the end of Init's
+  window, so the comparison now covers that window, where the two agree to rounding.
+- A sign-off run sweeps the `amp` bench at tt alone, so its folder holds no slicer hysteresis at
+  ss or ff. `scripts/ami_file.tcl` takes the mean of the mismatch table for those corners.
+
+## Ring calibration and the gap timed in the lane
+
+The settled calibration on the slice's loads now covers the band that the light table predicts and
+both its neighbours in one run, so the band that the logic locks in is always a calibrated one.
+The run starts at the lower neighbour, steps to the predicted band for the windows with no vote,
+held late votes and held early votes, and ends at the upper neighbour. Each neighbour's window
+opens 15 ns after its band step, the settling of a one-band step at ss. Every other band is the
+light table scaled at the nearest calibrated band. The snapshot runs on the lane's own circuit
+(the whole slice, the bench TX idle at its common mode, `cdr_en` low, the lock codes and the
+integrator's operating point). The lane deck starts with 20 ns of the same idle, times ck0 over
+its last ten periods and raises `cdr_en` at its end, before the first bit leaves the TX. The
+`lane` bench prints `ring_lane_mhz`, `tx_gap_pct`, `ring_model_mhz` (from `nitideye_model ring`)
+and `ring_model_error_pct`, and saves the limiter input for the agreement rows.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| predicted band, lock band | 13, 12 | 11, 11 | 13, 12 |
+| calibrated below, at, above the prediction (MHz) | 748.944, 763.942, 778.290 | 735.902, 751.672, 767.268 | 751.762, 769.262, 786.765 |
+| ring in the snapshot (MHz) | 750.124 | 750.203 | 750.424 |
+| ring in the lane's idle time (MHz) | 750.294 | 750.210 | 750.447 |
+| model ring at the lock codes (MHz) | 750.180 | 750.444 | 750.372 |
+| `tx_gap_pct` (row `lane_tx_gap`, 0.07 to 0.13) | 0.0774 | 0.0990 | 0.0969 |
+| `ring_model_error_pct` (row `ring_model`, ±0.1) | 0.0151 | -0.0312 | 0.0100 |
+| `initial_phase_ui` (row `phase_initial`, at least 0.12) | 0.1269 | 0.1481 | 0.1446 |
+
+The runs are `signoff sim signoff/nitideye.toml lane --corner tt`, the same at ss and ff. Every
+other row of the `lane` bench held at all three corners, and the `model` bench at ff met all of its
+rows, with `edge_shift_ui` 0.0029 and `ami_eye_error_pct` 7.29.
+
+- KLU. Every transient deck of the script now solves with KLU, and the limiter deck, which runs
+  `.noise`, keeps the default solver. With nothing else changed, `signoff sim
+  signoff/nitideye.toml lane --corner ff` gave the same codes, calibration and snapshot as the
+  clean sign-off run at commit f0db334, and the lane's figures moved at the level of numerical
+  noise. The decks that hold little more than the ring gained least, because device evaluation
+  dominates them.
+
+  | figure at ff | default solver | KLU |
+  |---|---|---|
+  | `bit_errors`, `eye_width_ui` | 0, 0.984375 | 0, 0.984375 |
+  | `eye_height_mv` | 943.605 | 943.869 |
+  | `initial_phase_ui`, `end_phase_ui` | 0.1533, -0.0061 | 0.1533, 0.0022 |
+  | `word_setup_ns`, `word_hold_ns` | 2.6618, 1.8570 | 2.6609, 1.8570 |
+  | `energy_pj_per_bit` | 8.3954 | 8.4006 |
+  | `eye_model_error_pct` | 0.463 | 0.489 |
+  | CPU s: band table, calibration, snapshot, lane deck | 86.0, 154.0, 124.0, 586.1 | 69.0, 125.6, 92.9, 397.2 |
+  | CPU s, `lane` bench | 1018.4 | 755.0 |
+
+- The first three-band runs at ss, run by hand with signoff's ss header and netlist, read the
+  predicted band well below its settled frequency, which put row `ring_model` within a few
+  hundredths of a percent of its limit. Two causes added up. The square waves at the slicer
+  inputs beat with the clock, so a window of three periods read the ring at a different point of
+  the beat each time, and the divider's load makes alternate periods unequal, so an odd count of
+  periods is biased. The slicer inputs now toggle only over the first 10 ns, where the tap delay
+  and the word launch are read, and hold still through every window, as in the lane's idle time,
+  and each window times four periods. Row `ring_model` then read -0.0312 % at ss (the ss run
+  above).
+- In the same hand runs, the calibration at ss stopped with a time step too small at exactly its
+  stop time. Its PWL corners sit on a 10 ps grid, and a stop on that grid can leave a last step
+  far below the least step. The calibration and the snapshot now stop 5 ps off the grid, and the
+  ss run above ran through.
+- In the first sign-off runs of the new sequence, row `lane_tx_gap` missed at tt with 0.0400 % and
+  at ss with 0.1309 % (`signoff sim signoff/nitideye.toml lane --corner tt`, and the same at ss).
+  The snapshot timed four periods from 25 ns. At tt and ss the ring's frequency still creeps
+  there, and with the TX idle the slicers decide on a near-zero input, so the deserialisers'
+  activity moves single periods by a few hundredths of a percent. The snapshot now settles for
+  35 ns at tt and ss and times ten periods, as the lane's idle time does, and the rows read
+  0.0774 % and 0.0990 % (the runs above). At ff the ring settles within 12 ns, so its snapshot
+  and calibration start there.
+- At tt the ring in the lane's idle time still runs about 0.02 % faster than in the snapshot. A
+  restart from the snapshot's ring nets starts the lane's ring a few hundredths of a percent fast
+  and decays over some 10 ns, and adding the DAC and bbpd nets to the restart did not change it.
+  This is what is left of the gap's margin at tt, and of `phase_initial`, whose TX start is
+  placed from the snapshot's ring over the 20 ns of idle time.
+- At ff the decks keep ngspice's default time-step tolerance (trtol 7) instead of the loosened 20
+  that tt and ss use. At ff the loosened tolerance made the clock buffers' cross-coupled pair take
+  many more Newton iterations a time point, so it cost more than it saved. Every deck of a corner
+  keeps the same numerics.
+
+CPU of the final runs, one thread a run, with the three lane corners and the `model` bench at ff
+running side by side:
+
+| CPU s | tt | ss | ff | budget at ff |
+|---|---|---|---|---|
+| calibration of three bands | 156.8 | 142.5 | 186.7 | 140 |
+| snapshot | 102.7 | 95.3 | 105.9 | |
+| lane deck, 20 ns of idle time and 184 bits | 292.2 | 237.0 | 446.4 | 340 |
+| `lane` bench | 650.4 | 567.1 | 875.7 | 900 |
+| `model` bench | | | 332.6 | 300 |
+
+- Open: the calibration, the lane deck and the `model` bench miss their budgets at ff. The
+  calibration spends two band settlings of 15 ns, taken from ss, on the neighbours, and the lane
+  deck is 138 ns of simulated time against 119 ns before, of which the idle time is the increase.
+  The `model` bench already stood at 332.8 s in the clean sign-off run at commit f0db334, and the
+  third band adds to it what KLU and the default tolerance at ff take away. An earlier run of the
+  same `lane` bench at ff, with the snapshot timing four periods, read 811.4 s, so the 900 s of
+  the `lane` bench is met with little margin under load.
+- `word_launch_ps` now reads 4598.3, 4555.6 and 4593.2 at tt, ss and ff, against 4344.7, 4372.6
+  and 4358.9 in the clean sign-off run, because the slicers toggle over the first 10 ns only and
+  fewer word transitions are seen. Every value lies in the second half of the word period, where
+  the model captures a word one period later, so the logic's run on the model is unchanged.
+- With `cdr_en` held low through the whole lane (`NITIDEYE_CDR=off signoff sim
+  signoff/nitideye.toml lane --corner tt`), the phase walked from 0.1282 to 0.1679 UI over the
+  158 bits, a walk of 0.040 UI where the idle time's gap of 0.0774 % predicts about 0.12 UI. With
+  data at the slicers the ring runs some 0.05 % faster than in the idle time, so a dead
+  proportional path ends less late than the gap suggests. Row `phase_end` still misses in that run
+  (0.1679 UI against 0.1), and 127 bits were compared without error.

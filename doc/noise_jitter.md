@@ -59,3 +59,16 @@ The height is at the limiter input, so it is not comparable with the lane's eye 
 The sweep from 100 kHz to 100 MHz at ss (`make jtol CORNER=ss`, in the document "Jitter tolerance at ss") falls as 1/f below about 2 MHz and stays near 0.7 UIpp above it, so the loop tracks like a first-order loop of about 2 MHz. That is the bandwidth that the ring's stated jitter assumes.
 
 The estimate leaves out supply noise, crosstalk and the limiter's nonlinearity, because the statistical eye is linear on the pulse at the limiter input.
+
+## In the IBIS-AMI package
+
+The package hands a channel tool the same budget, referred to the limiter input, the node that `AMI_Init` and `AMI_GetWave` return. `scripts/ami_file.tcl` writes each term into `ibis/nitideye_rx.ami` as an IBIS reserved parameter with one value a corner (Format Corner, typ, slow, fast) from the sign-off run's figures:
+
+| reserved parameter | value | from |
+|---|---|---|
+| `Rx_GaussianNoise` | `noise_mv`, in V rms | the `model` bench |
+| `Rx_Clock_Recovery_Rj` | `rj_ring_ps`, in s rms | stated ring jitter, printed by the `model` bench |
+| `Rx_Receiver_Sensitivity` | 3 sigma of the raw slicer offset plus half the slicer hysteresis, over `limiter_gain`, in V | "Mismatch sweep of the amplifier chain" and the `amp` bench |
+| `Rx_DCD` | `edge_shift_ui` times the bit time, in s | the `model` bench |
+
+The transmitter's RJ and DJ are not the receiver's and are left to the tool's transmitter model. The Out eye of `AMI_Init` is the model's own estimate with the In parameters `noise_mv`, `rj_ps` and `dj_ps`, so a tool that adds the reserved terms itself should build its eye from the returned impulse.

@@ -58,35 +58,85 @@ A word's signal detect is 1 when the largest absolute limiter input x over the g
 
 `AMI_Init` reads the tool's parameter string, the root `nitideye_rx` followed by In parameters in the .ami syntax, for example `(nitideye_rx (corner "ss") (noise_mv 1.2))`. Every name is optional, and a missing one takes the default of `ibis/nitideye_rx.ami`. The string is refused, with the reason in `msg`, a null handle and a return of 0, when it is empty, has another root, an unknown or repeated name, a value of the wrong type (an unquoted corner, a quoted or malformed number, nan, inf or hex), a number outside its range, a name with no value or with several, unbalanced parentheses, an unterminated string or text after the closing parenthesis. No exception leaves the entry points.
 
-The plant data come from `plant_file` when it is given, which is how the benches and `nitideye_model agreement` call the model. Otherwise `plant_<corner>.txt` is read from the folder of the shared library, found with `dladdr`, which is how the shipped package finds its data. A plant file whose corner differs from a `corner` given beside it is refused.
+The plant data come from `plant_file` when it is given, which is how the benches and `nitideye_ami_check` call the model. Otherwise `plant_<corner>.txt` is read from the folder of the shared library, found with `dladdr`, which is how the shipped package finds its data. A plant file whose corner differs from a `corner` given beside it is refused.
 
-Every column of the impulse matrix, crosstalk included, then passes the CTLE
+Both entry points refer to the limiter input, the CTLE output and the last linear node. Every column of the impulse matrix, crosstalk included, passes the CTLE alone,
 
 H(s) = A (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
 
-with its delay `ctle_delay_ps`, followed by the limiter linearised at 0 V: the gain g0, the output pole and `limiter_delay_ps`. We run H as a low-pass at wp2 followed by the lead-lag k + (1 - k) / (1 + s/wp1) with k = wp1 / wz, each section discretised as the limiter pole is, so equal poles need no special case. g0 is the slope of the limiter curve at 0 V, and when a curve point lies at 0 V it is the mean of the slopes on either side.
+with its delay `ctle_delay_ps`. We run H as a low-pass at wp2 followed by the lead-lag k + (1 - k) / (1 + s/wp1) with k = wp1 / wz, each section discretised as the limiter pole is, so equal poles need no special case. The returned impulse therefore has the DC gain A.
 
-The statistical eye is taken from the pulse of the equalised through channel (`pulse_from_impulse` over one bit time, then `statistical_eye`). The crosstalk columns are equalised and returned but do not enter it. Because that pulse lies at the limiter's small-signal output, the noise, which the parameters state input-referred at the limiter input, is scaled by g0 before it enters the eye. The `stat_eye` command of `nitideye_model` takes the plant's `pulse_mv` at the limiter input instead, with the noise referred there, so its height is about g0 times smaller for the same channel. RJ and DJ are divided by the bit time. The eye comes back in `AMI_parameters_out`:
+The tool's impulse is the response to a unit step, and its stimulus drives bits of ±0.5, so a bit moves the limiter input by half the pulse of the equalised impulse. The statistical eye is taken from that pulse (`pulse_from_impulse` over one bit time, scaled by 0.5, then `statistical_eye`). The crosstalk columns are equalised and returned but do not enter it. The noise, which the parameters state at the limiter input, enters unscaled, and RJ and DJ are divided by the bit time. With noise, RJ and DJ all 0 the eye is that of ISI alone, and the noise is then taken as 1e-9 of the largest pulse sample. The plant's `pulse_mv` answers one TX bit of +400 mV with bits of ±1, so the `stat_eye` command of `nitideye_model` sees the same physical eye at the same node. The eye comes back in `AMI_parameters_out`:
 
 ```
 (nitideye_rx (eye_height_mv H) (eye_width_ui W) (ber_log10 B))
 ```
 
-with H in mV, W in UI and a log10 BER under -50 written as -50, the floor of the statistical eye. Note that the linearised limiter overstates the height once the real limiter compresses, which it does with data present, so the height is a small-signal figure and the time-domain path below is the one that shows the saturated eye.
+with H in mV at the limiter input, W in UI and a log10 BER under -50 written as -50, the floor of the statistical eye.
 
-`AMI_GetWave` takes the differential pad waveform and returns the slicer input: CTLE, limiter curve, output pole and delay, all on the tool's sample interval. The chain starts settled at the first sample of the first call, and every state carries across calls. The CDR samples the result as the plant's slicers do. Its data samples are spaced T / ((1 + I)(1 + v s)), with the vote held as in the plant, and the integral term I moves by |s| / 256 for each vote, within ±5 %. `clock_times` receives each data sample time less T / 2 (the clock tick of the IBIS-AMI convention), in seconds from the start of the first call, followed by -1. The array is taken to hold `wave_size` entries, and ticks that do not fit a short block go out with the next one. `AMI_Close` frees the memory that `AMI_Init` allocated, strings included.
+`AMI_GetWave` takes the differential pad waveform and returns the limiter input, on the tool's sample interval. Behind it the model runs the limiter curve, output pole and delay to the slicer input, and the CDR samples that node as the plant's slicers do. The chain starts settled at the first sample of the first call, and every state carries across calls. The CDR's data samples are spaced T / ((1 + I)(1 + v s)), with the vote held as in the plant, and the integral term I moves by |s| / 256 for each vote, within ±5 %. Each data sample time less T / 2 is the clock tick of the IBIS-AMI convention at the slicer input, and it is moved back by `limiter_delay_ps` plus 1/(2π f) of the limiter pole f, the pole's low-frequency group delay, so the tick is referred to the limiter input. The returned waveform sampled at tick + T / 2 is then at the eye centre of that node. `clock_times` receives the ticks in seconds from the start of the first call, followed by -1, and a tick that would fall before the first sample is dropped. The array is taken to hold `wave_size` entries, and ticks that do not fit a short block go out with the next one. `AMI_Close` frees the memory that `AMI_Init` allocated, strings included.
 
 The shipped library, `build/ami/nitideye_rx.so` from `make ami`, is linked from the same objects as `libnitideye_plant.so`. It exports only the three entry points and carries its own C++ runtime, so that a tool can load it beside models built with another compiler.
 
-## Agreement command
+### Consistency check
 
-`nitideye_model agreement` resamples the pad waveform of an ngspice wrdata file to a uniform step (2 ps unless `--step_ps` is given), runs it through `AMI_Init` and `AMI_GetWave` in blocks of 1024 samples and measures the eye of the result with 64 phase bins. It exits 0 with its figures, 1 on a bad input and 2 on a bad command line.
+`nitideye_ami_check --library SO --plant F --impulse CSV [--bits 1270]` loads a library with `dlopen`, as a channel tool does, and holds the statistical eye of `AMI_Init` against the eye of `AMI_GetWave` on the same channel (row `ami_consistency`). The impulse is a `time_s,impulse_v_per_s` file of `channel/fit.py --impulse`, on a uniform step.
+
+- `AMI_Init` is called on the impulse with `(nitideye_rx (plant_file "F") (noise_mv 0) (rj_ps 0) (dj_ps 0))`, so its eye is that of ISI alone.
+- The stimulus is PRBS7 from seed 0x7f at the plant's bit time, on the impulse's step, the bits less 0.5 convolved with the impulse, as pyibis-ami builds it. A bit boundary that falls on a sample belongs to the later bit.
+- `AMI_GetWave` runs it in blocks of 1024 samples.
+- Its output is measured with `measure_eye`, 64 phase bins folded on the bit time, from the end of Ignore_Bits over whole PRBS7 periods, at least one and at most `--bits` bits. Ignore_Bits is read from `nitideye_rx.ami` beside the library, or taken as 200 when there is none.
 
 | figure | meaning |
 |---|---|
-| `model_eye_height_mv` | eye height of the model's slicer input over the window |
-| `model_eye_width_ui` | eye width of the same, in UI |
-| `eye_model_error_pct` | 100 abs(model - H) / H, with H from `--eye_mv` |
+| `ami_init_eye_mv` | `eye_height_mv` of `AMI_Init`, mV at the limiter input |
+| `ami_getwave_eye_mv` | inner eye height of `AMI_GetWave`'s output, mV |
+| `ami_eye_error_pct` | 100 abs(init - getwave) / getwave |
+| `ami_bits_measured` | bits in the measured window |
+
+It exits 0 with its figures, 1 on a bad input or an entry point that fails (a missing library or symbol, an unreadable impulse or plant, a `.ami` whose Ignore_Bits is not a positive integer, an Init or GetWave that returns 0, output parameters without the eye height, fewer than 127 bits), and 2 on a bad command line.
+
+## Agreement command
+
+`nitideye_model agreement` runs the model's own front end on the pad waveform of a transistor lane and compares it with the lane at two nodes, the limiter input and the limiter output. The lane's wrdata file (written with `wr_singlescale` and `wr_vecnames`) must hold the pad, the limiter input (`--ctle_pos`, `--ctle_neg`) and the limiter output (`--lim_pos`, `--lim_neg`), each as two single-ended columns. The differential pad is resampled to a uniform step (2 ps unless `--step_ps` is given) and passes the chain of `model/chain.hpp`: the CTLE, the limiter curve, the output pole and `limiter_delay_ps`, with every state settled at the first sample. Every figure is taken over the window from `--from_ps` to `--to_ps`, and the eyes have 64 phase bins.
+
+| figure | meaning | row |
+|---|---|---|
+| `model_eye_height_mv` | eye height of the model's slicer input | |
+| `model_eye_width_ui` | eye width of the same, in UI | |
+| `eye_model_error_pct` | 100 abs(model - H) / H, with H from `--eye_mv` | `eye_agreement` |
+| `lane_ctle_eye_height_mv` | opening of the lane's limiter input eye at its centre | |
+| `model_ctle_eye_height_mv` | opening of the model's limiter input eye at the same phase | |
+| `ctle_eye_model_error_pct` | 100 abs(model - lane) / lane of the two openings | `ctle_eye_agreement` |
+| `crossing_model_error_ps` | rms difference of the limiter output's zero crossings, model against lane | `crossing_agreement` |
+| `crossing_mean_ps` | mean of model minus lane over the paired crossings | |
+| `crossings_compared` | paired crossings | |
+| `crossings_unmatched` | crossings of either wave without a partner | |
+
+The eye at the slicer input sees mostly the limiter's saturated swing, so it hardly moves when the CTLE is wrong. The limiter input shows the CTLE before any clipping. Both openings there are read at the centre of the lane's eye, the middle of its longest open run, interpolated linearly between bins. A model without the CTLE's peaking still opens nearly as far as the lane at some phase of the bit, so its largest opening alone could pass. Note that a pure delay only moves the model's eye in phase. The eye at the limiter input is open over most of the bit, so a 100 ps delay (0.15 UI) leaves the lane's centre inside the model's eye and its opening changes little. The crossings catch such a delay instead.
+
+Crossings are taken on the differential limiter output, linear between samples (the lane's own time points and the model's uniform step), and each has a direction. Each lane crossing is paired with the model crossing of the same direction nearest to it within half a UI, nearest pairs first, and no crossing takes part in two pairs. Crossings are looked for half a UI beyond both ends of the window, so that an edge on the window's boundary keeps its partner. A pair counts when its lane crossing lies in the window, and an unmatched crossing of either wave counts when it lies in the window. An unmatched crossing enters the rms at half a UI, so a model that loses or adds transitions fails the row instead of being skipped.
+
+The command exits 0 with its figures, 2 on a bad command line, and 1 on a bad input: a missing or garbled file or column, a number that does not parse, an empty window or one that leaves the waveform, a lane eye at the limiter input that is closed at its centre, and a lane whose limiter output does not cross 0 in the window. A model that never crosses is a miss, not a bad input, and prints its figures with every lane crossing unmatched.
+
+The unit tests run the command on an excerpt of a ff lane deck of the schematic slice with the extracted amplifier chain, with the plant of that run, with the same plant without peaking (`ctle_zero_hz` equal to `ctle_pole1_hz`) and with it 100 ps late (`ctle_delay_ps` + 100).
+
+## Edge shift command
+
+With PRBS7 present the offset loop nulls the mean of the limiter output rather than its threshold, and its integrator has an input offset of its own. `nitideye_model edge_shift --plant F --offset_mv M` gives the shift of the crossings that this leaves at the slicer (row `edge_shift`, with M = 3 mV, the integrator's 3 sigma).
+
+The model repeats one period of PRBS7 (seed 0x7f) at `bit_time_ps` and steps it as the plant does, on its grid of T / 32: `pulse_mv` at the limiter input, a DC correction c added there, then the limiter curve, the output pole and `limiter_delay_ps`. The pole is run to its periodic steady state, through at least one whole period and 40 time constants, before a period is taken. c is found by 60 bisections, starting from a bracket in which the curve clips every sample, so that the mean of the slicer input over the period is +M, and again for -M. Every zero crossing of the slicer input is then timed against its crossing with c = 0, pairing the nearest crossings of the same direction. A crossing that loses its partner counts as a shift of half a bit.
+
+| figure | meaning | row |
+|---|---|---|
+| `edge_shift_ui` | largest shift of any single crossing over both signs, over `bit_time_ps` | `edge_shift` |
+| `edge_correction_mv` | the larger abs(c) of the two signs, at the limiter input | |
+
+A period of PRBS7 holds 64 ones and 63 zeros, so the slicer's mean is not 0 with c = 0, and the two signs need corrections of different size. The command exits 1 on a bad plant file, an offset that is negative or lies outside the limiter's output range, a slicer input that never crosses 0, or a limiter pole that cannot settle within 1000 periods.
+
+## Ring command
+
+`nitideye_model ring --plant F --band B --fine F` prints `ring_mhz`, the ring frequency F[band] R(fine) of the plant's equations with no vote and a ring scale of 1, computed by the same code as the plant. The lane compares it with the transistor ring timed in its own deck (row `ring_model`). Band codes outside 0 to 31 and fine codes outside 0 to 255 exit 1.
 
 ## Parameter file checks
 

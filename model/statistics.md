@@ -1,6 +1,6 @@
 # Statistical eye and jitter tolerance
 
-The statistical eye gives the BER of a slicer from the single-bit response at the limiter input (the plant's `pulse_mv`), with Gaussian noise referred to that node and a jitter budget on the sampling clock. It is the `StatisticalEyeModel` of the model library, and the `stat_eye` and `jtol` commands of `nitideye_model` and the AMI model all use it. The jitter tolerance closes the plant's own loop around sinusoidal jitter of the transmitter and reads the BER of the tracking errors off the statistical bathtub.
+The statistical eye gives the BER of a slicer from the single-bit response at the limiter input (the plant's `pulse_mv`), with Gaussian noise referred to that node and a jitter budget on the sampling clock. It is the `StatisticalEyeModel` of the model library, and the `stat_eye` and `jtol` commands of `nitideye_model` and the AMI model all use it. The AMI model gives it the pulse of the equalised unit-step impulse times 0.5, because a tool's bits are ±0.5 of that pulse, so both see the same eye at the limiter input. The jitter tolerance closes the plant's own loop around sinusoidal jitter of the transmitter and reads the BER of the tracking errors off the statistical bathtub.
 
 ## Statistical eye
 
