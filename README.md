@@ -50,8 +50,8 @@ netlists with junction areas and estimated wire loads. Every model figure comes 
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
 the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml` and `signoff/nitideye.toml`
-(27 min 35 s on 8 cores). `signoff/amp_chain.toml` ended SIGNOFF PASS and `signoff/nitideye.toml`
-SIGNOFF OPEN, with 37 of its 46 rows met and the other nine standing in `signoff/pending`. Each lane
+(27 min 28 s on 8 cores). `signoff/amp_chain.toml` ended SIGNOFF PASS and `signoff/nitideye.toml`
+SIGNOFF OPEN, with 43 of its 46 rows met and the other three standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
 
@@ -63,26 +63,33 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | sampling phase at the last compared bit | -0.004 UI | -0.037 UI | -0.006 UI | within 0.1 UI | extracted chain, `lane` |
 | least setup of dout and eout before the falling edge of clk_div4 | 2.66 ns | 2.68 ns | 2.66 ns | 1.0 ns | extracted chain, `lane` |
 | least hold of dout and eout after it | 1.80 ns | 1.74 ns | 1.86 ns | 1.0 ns | extracted chain, `lane` |
-| model eye height against the transistors | 0.26 % | 0.46 % | 0.46 % | 20 % | model and extracted chain, `lane` |
+| model eye height at the slicer input against the transistors | 0.24 % | 0.46 % | 0.36 % | 20 % | model and extracted chain, `lane` |
+| model eye height at the limiter input against the transistors | 0.20 % | 0.11 % | 0.16 % | 20 % | model and extracted chain, `lane` |
+| rms difference of the limiter output's zero crossings, model against transistors | 1.09 ps (64 crossings) | 1.65 ps | 0.54 ps | 10 ps | model and extracted chain, `lane` |
+| TX bit rate over twice the ring, both timed in the lane's idle time | 0.077 % | 0.099 % | 0.097 % | 0.07 to 0.13 % | extracted chain, `lane` |
+| ring in the lane's idle time against the model's ring at the same codes | +0.015 % | -0.031 % | +0.010 % | ±0.1 % | model and extracted chain, `lane` |
 | energy, whole slice supply | 7.84 pJ/bit (11.8 mW) | 7.37 pJ/bit | 8.40 pJ/bit | 28 pJ/bit at tt | extracted chain, `lane` |
 | signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain, `lane` |
-| lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.20 µs | 22.26 µs | 40 µs | model with the RTL, bench `model` |
-| relock from the return of data after 5 µs of static input | 22.07 µs | 22.02 µs | 22.00 µs | 40 µs | model with the RTL, `model` |
-| codes held at lock (+300 ppm), band and fine | 12, 131 | 11, 126 | 12, 122 | | model with the RTL, `model` |
-| ring at those codes on the slice's loads | 750.55 MHz | 750.23 MHz | 747.90 MHz | | schematic, `lane` |
-| proportional step, held votes, with its sign | +0.546 % | +0.532 % | +0.584 % | | schematic, `model` |
+| lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.32 µs | 22.25 µs | 40 µs | model with the RTL, bench `model` |
+| relock from the return of data after 5 µs of static input | 21.99 µs | 21.96 µs | 21.91 µs | 40 µs | model with the RTL, `model` |
+| codes held at lock (+300 ppm), band and fine | 12, 130 | 11, 126 | 12, 126 | | model with the RTL, `model` |
+| bands calibrated settled before the logic | 12, 13, 14 | 10, 11, 12 | 12, 13, 14 | | schematic, `model` |
+| ring at those codes in the lane's idle time | 750.29 MHz | 750.21 MHz | 750.45 MHz | | schematic, `lane` |
+| proportional step, held votes, with its sign | +0.536 % | +0.485 % | +0.571 % | | schematic, `model` |
+| edge shift of the limited output, PRBS7 and the integrator at ±3 mV | 0.0033 UI | 0.0036 UI | 0.0029 UI | 0.04 UI | model, `model` |
+| shipped AMI library, Init's eye against GetWave's at the limiter input | 5.67 % (451 against 478 mV) | 5.44 % | 7.29 % | 10 % | model through `dlopen`, `model` |
 | noise at the limiter input, chain simulated and slicer stated | 0.66 mV rms | 0.73 mV rms | 0.63 mV rms | | extracted chain `.noise`, `model` |
 | statistical eye at the limiter input at 1e-12 | 450 mV, 0.88 UI | 522 mV, 0.87 UI | 385 mV, 0.89 UI | | model estimate, `model` |
 | estimated BER at the eye centre | below 1e-50 | below 1e-50 | below 1e-50 | 1e-12 (stretch) | model estimate, `model` |
-| sinusoidal jitter tolerance at 10 MHz | 0.714 UIpp | 0.724 UIpp | 0.744 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
+| sinusoidal jitter tolerance at 10 MHz | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
 | closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
 | phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
 | CTLE peaking at 750 MHz against DC | 5.20 dB | 5.88 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
 | least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
 | signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread | 215.1 s | 202.0 s | 361.0 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 639.5 s | 592.7 s | 1080.9 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 250.5 s | 233.4 s | 302.0 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 611.4 s | 539.5 s | 833.1 s | 900 s (plan) | `lane` |
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -104,16 +111,18 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | fine margin of the best ring band, -40 and 125 °C | at least 8.22 % (ss, -40 °C) | 3 % | schematic, bench `ring` |
 | deserialiser held levels, -40 and 125 °C | margin at least 0.698 V (ff, 125 °C), 0 word errors | 0.5 V, 0 errors (own rows) | schematic, bench `deser_hold` |
 
-The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 98 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse and statistical eye agree with the model library's own functions, `AMI_GetWave` returns increasing clock times, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers read the .ibs and .ami files (57 checks).
+The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` and `model` benches took 1080.9 and 361.0 CPU s in this run, over the plan's budgets of 900 and 300 s, and they stand in `signoff/pending` as `cpu_budget_ff`. The figures move with the machine's load: the clean-clone run before the signal detect and the link modes read 734.9 and 228.4 s on a lane deck with fewer devices, and the transistor lane deck alone, its largest step, took 590.1 s here.
+At ff the `lane` bench took 833.1 CPU s in this run, within the plan's 900 s, after KLU took over every transient deck but the limiter's and paid for the lane's 20 ns of idle time. The `model` bench took 302.0 s against its 300 s, the settled calibration of three bands 183.7 s in the `lane` bench against 140 s and the transistor lane deck 410.1 s against 340 s, and these stand in `signoff/pending` as `cpu_budget_ff`. The figures move with the machine's load.
 
 The 60-sample sweep of `make mismatch` (extracted chain, recorded in `doc/mismatch.md`) gives a
 raw chain offset of 6.90 mV sigma at ss and 6.60 mV at ff, so the injector range of ±60.1 and
 ±41.9 mV covers 8.7 and 6.3 sigma, and a worst residual of 0.79 mV. The raw slicer offset there
 has a sigma of 14.2 and 18.1 mV. The lane with `cdr_en` held low ended 0.19, 0.30 and 0.27 UI late
-at tt, ss and ff on the schematic chain (`make lane-open`, in `doc/design_notes.md`), so the
-proportional path is what holds the phase.
+at tt, ss and ff on the schematic chain, before the lane had its idle time (`make lane-open`, in
+`doc/design_notes.md`). With the idle time, the same run at tt ended 0.168 UI late and missed row
+`phase_end`, a walk of only 0.040 UI, because with data at the slicers the ring runs about 0.05 %
+faster than in the idle time. The proportional path is what holds the phase in both.
 
 The plots were drawn by make targets in runs of their own outside CI:
 
@@ -134,8 +143,8 @@ end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It now
-holds the nine rows of the model's comparison, the slicer and bbpd repairs and the ring's regulator,
-which are not built yet, and the CPU budget at ff.
+holds the rows of the slicer and bbpd repairs and of the ring's regulator, which are not built yet,
+and the CPU budgets at ff.
 
 ## From a fresh clone
 

@@ -88,9 +88,9 @@ The logic captures `dout` and `eout` on the falling edge of `clk_div4`. At the s
 
 | corner | least setup | least hold | word bit transitions measured |
 |---|---|---|---|
-| tt | 2.664 ns | 1.797 ns | 157 |
-| ss | 2.682 ns | 1.745 ns | 157 |
-| ff | 2.662 ns | 1.857 ns | 151 |
+| tt | 2.67 ns | 1.802 ns | 160 |
+| ss | 2.68 ns | 1.743 ns | 160 |
+| ff | 2.655 ns | 1.852 ns | 160 |
 
 ## Results
 
@@ -104,16 +104,16 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `prbs_bits` | bits compared after the 32-bit preamble | 127 bits | tt | at least 127 bits | met | extracted layout (amp_chain) | `lane` |
 | `eye_height` | inner eye height at the slicer input | 1312 mVppd | ss | at least 160 mVppd | met | extracted layout (amp_chain) | `lane` |
 | `eye_width` | eye width at the slicer input | 0.9688 UI | ss | at least 0.5 UI | met | extracted layout (amp_chain) | `lane` |
-| `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 7.842 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain) | `lane` |
-| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.4626 % | ff | at most 20 % | met | model against extracted layout (amp_chain) | `lane` |
-| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1405 UI | tt | at least 0.12 UI | met | extracted layout (amp_chain) | `lane` |
-| `phase_end` | sampling phase against the eye centre at the last compared bit | -0.03674 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain) | `lane` |
-| `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.662 ns | ff | at least 1 ns | met | extracted layout (amp_chain) | `lane` |
-| `word_hold` | least hold of dout and eout after the capture edge of clk_div4 at the slice's pins, over every word of the lane | 1.745 ns | ss | at least 1 ns | met | extracted layout (amp_chain) | `lane` |
-| `lane_tx_gap` | TX bit rate over twice the ring frequency, both timed in the lane's own deck with the proportional path off through the idle time | not measured |  | 0.07 to 0.13 % | open, pending | extracted layout (amp_chain) | `lane` |
-| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | not measured |  | -0.1 to 0.1 % | open, pending | model against extracted layout (amp_chain) | `lane` |
-| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | not measured |  | at most 20 % | open, pending | model against extracted layout (amp_chain) | `lane` |
-| `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | not measured |  | at most 10 ps rms | open, pending | model against extracted layout (amp_chain) | `lane` |
+| `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 7.841 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain) | `lane` |
+| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.4573 % | ss | at most 20 % | met | model against extracted layout (amp_chain) | `lane` |
+| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1269 UI | tt | at least 0.12 UI | met | extracted layout (amp_chain) | `lane` |
+| `phase_end` | sampling phase against the eye centre at the last compared bit | -0.03571 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain) | `lane` |
+| `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.655 ns | ff | at least 1 ns | met | extracted layout (amp_chain) | `lane` |
+| `word_hold` | least hold of dout and eout after the capture edge of clk_div4 at the slice's pins, over every word of the lane | 1.743 ns | ss | at least 1 ns | met | extracted layout (amp_chain) | `lane` |
+| `lane_tx_gap` | TX bit rate over twice the ring frequency, both timed in the lane's own deck with the proportional path off through the idle time | 0.0774 % | tt | 0.07 to 0.13 % | met | extracted layout (amp_chain) | `lane` |
+| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.0312 % | ss | -0.1 to 0.1 % | met | model against extracted layout (amp_chain) | `lane` |
+| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2 % | tt | at most 20 % | met | model against extracted layout (amp_chain) | `lane` |
+| `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | 1.649 ps rms | ss | at most 10 ps rms | met | model against extracted layout (amp_chain) | `lane` |
 | `offset_corner` | closed-loop high-pass corner of the offset cancellation, from its loop gain at the corner | 30.46 kHz | ff | at most 100 kHz | met | extracted layout (amp_chain) | `loop` |
 | `offset_phase_margin` | phase margin of the offset cancellation loop at its crossover | 84.71 degrees | ff | at least 60 degrees | met | extracted layout (amp_chain) | `loop` |
 | `offset_residual` | input-referred offset of the amplifier chain after the offset loop settles, mismatch run | 0.5431 mV | tt sample 4 | at most 5 mV | met | extracted layout (amp_chain) | `amp` |
@@ -124,12 +124,12 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `bbpd_pattern` | net ring frequency step of alternating early and late votes, in either order, on the slice's loads; a held vote steps about 0.5 % | not built |  | -0.05 to 0.05 % | not built | not built | `bbpd` |
 | `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes | not built |  | at most 0.25 % per 100 mV | not built | not built | `ring_supply` |
 | `signal_detect` | least PRBS7 amplitude at the limiter input that asserts the signal detect; an idle line with the chain's residual offset sits far below it | 56.88 mVppd | ff | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
-| `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.26 us | tt | at most 40 us | met | model | `model` |
-| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 22.07 us | tt | at most 40 us | met | model | `model` |
-| `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | not measured |  | at most 0.04 UI | open, pending | model | `model` |
-| `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | not measured |  | at most 10 % | open, pending | model | `model` |
+| `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.32 us | ss | at most 40 us | met | model | `model` |
+| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 21.99 us | tt | at most 40 us | met | model | `model` |
+| `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | 0.003642 UI | ss | at most 0.04 UI | met | model | `model` |
+| `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | 7.287 % | ff | at most 10 % | met | model | `model` |
 | `ber` | estimated bit error ratio with the noise and jitter that the model states | -50 log10 | tt | at most -12 log10 | stretch, gates nothing | model | `model` |
-| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7141 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
+| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7336 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
 | `logic_bench` | failed cases of the self-checking logic bench around the model | 0 cases | tt | at most 0 cases | met | RTL | `logic` |
 | `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 18 cases | tt | at least 4 cases | met | RTL | `logic` |
 | `reset_unknown` | output bits unknown after reset | 0 bits | tt | at most 0 bits | met | RTL | `reset` |
@@ -208,16 +208,10 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 
 These rows of the run are not met yet and stand pending:
 
-- `spec:lane_tx_gap`: the lane does not yet idle its TX with cdr_en low after the snapshot start and time ck0 in its own deck; built with the model's comparison.
-- `spec:ring_model`: the lane does not yet print the transistor ring at the lock codes against the model's ring; built with the model's comparison.
-- `spec:ctle_eye_agreement`: the lane does not yet save the limiter input or compare its eye with the model's; built with the model's comparison.
-- `spec:crossing_agreement`: the lane does not yet compare the limiter output's zero crossings with the model's; built with the model's comparison.
 - `spec:slicer_hysteresis`: the StrongARM still takes its output pull-up gates from the regeneration nodes, and the bench slicer is not built; built with the slicer repair.
 - `spec:bbpd_pattern`: the bbpd has no dummy switches or held idle branches yet, and the bench bbpd is not built; built with the slicer repair.
 - `spec:ring_supply`: the ring has no regulator yet, and the bench ring_supply is not built; built with the ring's regulator.
-- `spec:edge_shift`: the model bench does not yet print the edge shift of the limited output with the integrator at its 3 sigma offset (design review, item 2); built with the model's comparison.
-- `spec:ami_consistency`: the shipped AMI_Init and AMI_GetWave are not yet referred to the limiter input, and the model bench does not yet compare them; built with the model's comparison.
 
 These parts of the project are also open:
 
-- `cpu_budget_ff`: at ff the lane bench took 1080.9 CPU s and the model bench 361.0 s in the clean-clone sign-off run, over the plan's budgets of 900 s and 300 s; the lane deck alone took 590.1 s of the lane bench under the run's load.
+- `cpu_budget_ff`: at ff the model bench took 302.0 CPU s against the plan's 300 s in the clean-clone sign-off run, and inside the lane bench (833.1 s, within its 900 s) the settled calibration of three bands took 183.7 s against 140 s and the transistor lane deck 410.1 s against 340 s; the calibration waits the 15 ns band settling of ss at both neighbours.

@@ -572,3 +572,9 @@ running side by side:
   data at the slicers the ring runs some 0.05 % faster than in the idle time, so a dead
   proportional path ends less late than the gap suggests. Row `phase_end` still misses in that run
   (0.1679 UI against 0.1), and 127 bits were compared without error.
+- In the clean-clone sign-off run of commit 0610a29 (`.ci/run`, 27 min 28 s on 8 cores) every row
+  above read as in the single-bench runs. The `lane` bench took 611.4, 539.5 and 833.1 CPU s at
+  tt, ss and ff and the `model` bench 250.5, 233.4 and 302.0 s. At ff the calibration of three
+  bands took 183.7 s of the `lane` bench, the snapshot 98.3 s and the lane deck 410.1 s, so the
+  `model` bench, the calibration and the lane deck stay over their budgets in `signoff/pending`
+  (`cpu_budget_ff`), while the `lane` bench keeps within its 900 s.

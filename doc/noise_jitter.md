@@ -49,12 +49,12 @@ The bench TX in the lane is an ideal PWL source with 100 ps edges, so it has no 
 
 | estimate | tt | ss | ff | limit |
 |---|---|---|---|---|
-| statistical eye height at 1e-12 (`stat_eye_height_mv`) | 449.6 mV | 521.2 mV | 384.7 mV | |
-| statistical eye width at 1e-12 (`stat_eye_width_ui`) | 0.882 UI | 0.873 UI | 0.886 UI | |
+| statistical eye height at 1e-12 (`stat_eye_height_mv`) | 450.0 mV | 521.9 mV | 384.6 mV | |
+| statistical eye width at 1e-12 (`stat_eye_width_ui`) | 0.881 UI | 0.872 UI | 0.886 UI | |
 | log10 BER at the centre (`ber_log10`) | -50 | -50 | -50 | at most -12 |
-| jitter tolerance at 10 MHz (`jtol_10mhz_uipp`) | 0.714 UIpp | 0.724 UIpp | 0.744 UIpp | at least 0.3 UIpp |
+| jitter tolerance at 10 MHz (`jtol_10mhz_uipp`) | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | at least 0.3 UIpp |
 
-The height is at the limiter input, so it is not comparable with the lane's eye at the slicer input, which the limiter has amplified and clipped. A log10 BER of -50 is the floor of the model's figures, reached because the noise is several hundred times smaller than the main cursor. The search moves in steps of 1.35 %, so the ss and ff tolerances lie one and three steps above the one at tt. Far above the loop bandwidth the tolerance is bounded by the eye width, and the three widths differ by under 2 %.
+The height is at the limiter input, so it is not comparable with the lane's eye at the slicer input, which the limiter has amplified and clipped. A log10 BER of -50 is the floor of the model's figures, reached because the noise is several hundred times smaller than the main cursor. The search moves in steps of 1.35 %, so the ff tolerance lies one step above those at tt and ss. Far above the loop bandwidth the tolerance is bounded by the eye width, and the three widths differ by under 2 %.
 
 The sweep from 100 kHz to 100 MHz at ss (`make jtol CORNER=ss`, in the document "Jitter tolerance at ss") falls as 1/f below about 2 MHz and stays near 0.7 UIpp above it, so the loop tracks like a first-order loop of about 2 MHz. That is the bandwidth that the ring's stated jitter assumes.
 
