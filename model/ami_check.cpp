@@ -10,6 +10,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
+#include <dlfcn.h>
 #include <filesystem>
 #include <fstream>
 #include <limits>
@@ -90,6 +91,20 @@ std::size_t bit_start(std::size_t bit, double bit_time, double step)
 }  // namespace
 
 // INPUTS
+
+AmiEntryPoints load_ami_library(const std::string& path)
+{
+    void* handle = dlopen(path.c_str(), RTLD_NOW | RTLD_LOCAL);
+    if (handle == nullptr)
+        throw InputError(std::string("dlopen failed: ") + dlerror());
+    AmiEntryPoints model;
+    model.init = reinterpret_cast<AmiInitFunction>(dlsym(handle, "AMI_Init"));
+    model.get_wave = reinterpret_cast<AmiGetWaveFunction>(dlsym(handle, "AMI_GetWave"));
+    model.close = reinterpret_cast<AmiCloseFunction>(dlsym(handle, "AMI_Close"));
+    if (model.init == nullptr || model.get_wave == nullptr || model.close == nullptr)
+        throw InputError(path + " lacks one of AMI_Init, AMI_GetWave, AMI_Close");
+    return model;
+}
 
 AmiImpulse read_ami_impulse(const std::string& path)
 {

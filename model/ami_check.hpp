@@ -24,6 +24,10 @@ struct AmiImpulse {
     double step = 0.0;
 };
 
+// The three entry points of a library loaded with dlopen, as a channel tool
+// loads it. The library stays loaded.
+AmiEntryPoints load_ami_library(const std::string& path);
+
 AmiImpulse read_ami_impulse(const std::string& path);
 
 // The Value of Ignore_Bits in an .ami file.

@@ -2,8 +2,6 @@
 #include "cli.hpp"
 #include "waveform.hpp"
 
-#include <dlfcn.h>
-
 #include <iostream>
 #include <sstream>
 
@@ -27,17 +25,7 @@ int main(int argc, char** argv)
         std::string impulse = options.text("impulse");
         std::size_t bits = options.has("bits") ? options.count("bits", 1) : default_bits;
 
-        // LOAD AS A CHANNEL TOOL DOES
-        void* handle = dlopen(library.c_str(), RTLD_NOW | RTLD_LOCAL);
-        if (handle == nullptr)
-            throw nitideye::InputError(std::string("dlopen failed: ") + dlerror());
-        nitideye::AmiEntryPoints model;
-        model.init = reinterpret_cast<nitideye::AmiInitFunction>(dlsym(handle, "AMI_Init"));
-        model.get_wave = reinterpret_cast<nitideye::AmiGetWaveFunction>(dlsym(handle, "AMI_GetWave"));
-        model.close = reinterpret_cast<nitideye::AmiCloseFunction>(dlsym(handle, "AMI_Close"));
-        if (model.init == nullptr || model.get_wave == nullptr || model.close == nullptr)
-            throw nitideye::InputError(library + " lacks one of AMI_Init, AMI_GetWave, AMI_Close");
-
+        nitideye::AmiEntryPoints model = nitideye::load_ami_library(library);
         std::ostringstream figures;
         nitideye::run_ami_check(model, library, plant, impulse, bits, figures);
         std::cout << figures.str();

@@ -148,17 +148,28 @@ void edge_shift_command(const Options& options, std::ostream& out)
     print(out, "edge_correction_mv", shift.correction / millivolt);
 }
 
-void ring_command(const Options& options, std::ostream& out)
+struct RingCodes {
+    int band;
+    int fine;
+};
+
+RingCodes ring_codes(const Options& options)
 {
-    std::string plant_file = options.text("plant");
     long long band = options.integer("band");
     long long fine = options.integer("fine");
     if (band < 0 || band >= ring_bands)
         throw InputError("--band must lie between 0 and 31");
     if (fine < 0 || fine >= fine_codes)
         throw InputError("--fine must lie between 0 and 255");
+    return {static_cast<int>(band), static_cast<int>(fine)};
+}
+
+void ring_command(const Options& options, std::ostream& out)
+{
+    std::string plant_file = options.text("plant");
+    RingCodes codes = ring_codes(options);
     RingOscillator ring(read_plant_parameters(plant_file));
-    print(out, "ring_mhz", ring.frequency(static_cast<int>(band), static_cast<int>(fine), none) / megahertz);
+    print(out, "ring_mhz", ring.frequency(codes.band, codes.fine, none) / megahertz);
 }
 
 std::string csv_number(double value)
@@ -254,14 +265,9 @@ void jtol_command(const Options& options, std::ostream& out)
     PlantParameters plant = read_plant_parameters(options.text("plant"));
     JitterToleranceSettings settings;
     settings.eye = eye_settings(options, plant.bit_time);
-    long long band = options.integer("band");
-    long long fine = options.integer("fine");
-    if (band < 0 || band >= ring_bands)
-        throw InputError("--band must lie between 0 and 31");
-    if (fine < 0 || fine >= fine_codes)
-        throw InputError("--fine must lie between 0 and 255");
-    settings.band = static_cast<int>(band);
-    settings.fine = static_cast<int>(fine);
+    RingCodes codes = ring_codes(options);
+    settings.band = codes.band;
+    settings.fine = codes.fine;
     if (options.has("bits")) {
         settings.counted_bits = options.count("bits", 8);
         if (settings.counted_bits > 10000000)

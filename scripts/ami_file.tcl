@@ -1,5 +1,4 @@
 namespace eval ami_file {
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable corners {tt ss ff}
     variable figures {noise_mv limiter_gain rj_ring_ps edge_shift_ui}
 }
@@ -8,25 +7,7 @@ proc ami_file::fail {message} {
     return -code error -errorcode AMI_FILE $message
 }
 
-proc ami_file::number {text where} {
-    variable number_pattern
-    set text [string trim $text]
-    if {![regexp $number_pattern $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    return [expr {double($text)}]
-}
-
-proc ami_file::read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval ami_file [list source [file join [file dirname [info script]] text_input.tcl]]
 
 # INPUTS
 # The value of each wanted "name = number" line of a log. A wanted name that is missing, does

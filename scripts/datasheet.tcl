@@ -1,8 +1,6 @@
 package require json
 
 namespace eval datasheet {
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
     # sources that no cell list shows
     variable bench_kinds {model model flow {routed logic}}
 
@@ -52,25 +50,7 @@ proc datasheet::fail {message} {
     return -code error -errorcode DATASHEET $message
 }
 
-proc datasheet::read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc datasheet::number {text where} {
-    variable number_pattern
-    set text [string trim $text]
-    if {![regexp $number_pattern $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    return [expr {double($text)}]
-}
+namespace eval datasheet [list source [file join [file dirname [info script]] text_input.tcl]]
 
 # TOML
 # Only the subset that the sign-off configurations use is read. Arrays of tables become lists of

@@ -1,29 +1,7 @@
-namespace eval mismatch {
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+namespace eval mismatch [list source [file join [file dirname [info script]] text_input.tcl]]
 
 proc mismatch::fail {message} {
     return -code error -errorcode MISMATCH $message
-}
-
-proc mismatch::number {text where} {
-    variable number_pattern
-    set text [string trim $text]
-    if {![regexp $number_pattern $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    return [expr {double($text)}]
-}
-
-proc mismatch::read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # STATISTICS

@@ -1,10 +1,10 @@
 #include "model/ami.hpp"
+#include "model/ami_check.hpp"
 #include "model/plant.hpp"
 #include "model/prbs.hpp"
 #include "model/stat_eye.hpp"
 #include "model/waveform.hpp"
 
-#include <dlfcn.h>
 
 #include <algorithm>
 #include <cmath>
@@ -22,27 +22,12 @@
 
 namespace {
 
-using InitFunction = long (*)(double*, long, long, double, double, char*, char**, void**, char**);
-using GetWaveFunction = long (*)(double*, long, double*, char**, void*);
-using CloseFunction = long (*)(void*);
-
-struct Model {
-    InitFunction init = nullptr;
-    GetWaveFunction get_wave = nullptr;
-    CloseFunction close = nullptr;
-};
-
 struct Options {
     std::string library;
     std::string impulse;
     std::string cases;
     std::string corner;
     std::size_t bits = 2000;
-};
-
-struct Impulse {
-    std::vector<double> values;
-    double step = 0.0;
 };
 
 constexpr double picosecond = 1e-12;
@@ -121,62 +106,6 @@ Options parse_options(int argc, char** argv)
     return options;
 }
 
-Impulse read_impulse(const std::string& path)
-{
-    std::istringstream lines(text_of(path));
-    std::string line;
-    if (!std::getline(lines, line) || line != "time_s,impulse_v_per_s")
-        cannot_run(path + ": expected the header time_s,impulse_v_per_s");
-    std::vector<double> times;
-    Impulse impulse;
-    while (std::getline(lines, line)) {
-        double time = 0.0;
-        double value = 0.0;
-        int used = 0;
-        if (std::sscanf(line.c_str(), "%lf,%lf%n", &time, &value, &used) != 2
-            || used != static_cast<int>(line.size()) || !std::isfinite(time) || !std::isfinite(value))
-            cannot_run(path + ": garbled row \"" + line + "\"");
-        times.push_back(time);
-        impulse.values.push_back(value);
-    }
-    if (times.size() < 2)
-        cannot_run(path + ": fewer than 2 rows");
-    impulse.step = times[1] - times[0];
-    for (std::size_t n = 1; n < times.size(); ++n)
-        if (!(impulse.step > 0.0) || std::fabs(times[n] - times[n - 1] - impulse.step) > 1e-3 * impulse.step)
-            cannot_run(path + ": the time step is not uniform at row " + std::to_string(n + 1));
-    return impulse;
-}
-
-Model load(const std::string& path)
-{
-    if (!std::filesystem::exists(path))
-        cannot_run("no model library at " + path);
-    void* handle = dlopen(path.c_str(), RTLD_NOW | RTLD_LOCAL);
-    if (handle == nullptr)
-        cannot_run(std::string("dlopen failed: ") + dlerror());
-    Model model;
-    model.init = reinterpret_cast<InitFunction>(dlsym(handle, "AMI_Init"));
-    model.get_wave = reinterpret_cast<GetWaveFunction>(dlsym(handle, "AMI_GetWave"));
-    model.close = reinterpret_cast<CloseFunction>(dlsym(handle, "AMI_Close"));
-    if (model.init == nullptr || model.get_wave == nullptr || model.close == nullptr)
-        cannot_run(path + " lacks one of AMI_Init, AMI_GetWave, AMI_Close");
-    return model;
-}
-
-long ignore_bits(const std::string& ami_path)
-{
-    std::string text = text_of(ami_path);
-    std::size_t name = text.find("(Ignore_Bits");
-    std::size_t value = name == std::string::npos ? name : text.find("(Value", name);
-    if (value == std::string::npos)
-        cannot_run(ami_path + ": no Ignore_Bits value");
-    long bits = std::strtol(text.c_str() + value + 6, nullptr, 10);
-    if (bits <= 0)
-        cannot_run(ami_path + ": Ignore_Bits is not a positive integer");
-    return bits;
-}
-
 // EXPECTED RESPONSES
 
 std::vector<double> expected_column(const nitideye::PlantParameters& plant, const double* channel,
@@ -240,12 +169,12 @@ double sample(const std::vector<double>& wave, double step, double t)
 
 // CHECKS
 
-void check_model(const Model& model, const Options& options, const Impulse& impulse)
+void check_model(const nitideye::AmiEntryPoints& model, const Options& options, const nitideye::AmiImpulse& impulse)
 {
     std::string folder = std::filesystem::path(options.library).parent_path().string();
     nitideye::PlantParameters plant =
         nitideye::read_plant_parameters(folder + "/plant_" + options.corner + ".txt");
-    long ignored = ignore_bits(folder + "/nitideye_rx.ami");
+    long ignored = nitideye::read_ignore_bits(folder + "/nitideye_rx.ami");
     double step = impulse.step;
     double bit_time = plant.bit_time;
     std::size_t rows = impulse.values.size();
@@ -447,7 +376,7 @@ std::string identity_plant(const Options& options)
 
 // A unit step answered by a step of area A, through a CTLE that passes it
 // unchanged, gives bits of +-A/2 and so an ISI-free eye of exactly A.
-void check_unit_step(const Model& model, const Options& options, double step, double bit_time)
+void check_unit_step(const nitideye::AmiEntryPoints& model, const Options& options, double step, double bit_time)
 {
     std::string plant = identity_plant(options);
     constexpr double area = 0.3;
@@ -481,7 +410,7 @@ void check_unit_step(const Model& model, const Options& options, double step, do
     std::filesystem::remove(plant);
 }
 
-void check_refusals(const Model& model, const Options& options, double step, double bit_time)
+void check_refusals(const nitideye::AmiEntryPoints& model, const Options& options, double step, double bit_time)
 {
     std::string listing = options.cases + "/expected_messages.txt";
     std::istringstream lines(text_of(listing));
@@ -534,8 +463,8 @@ int main(int argc, char** argv)
 {
     try {
         Options options = parse_options(argc, argv);
-        Impulse impulse = read_impulse(options.impulse);
-        Model model = load(options.library);
+        nitideye::AmiImpulse impulse = nitideye::read_ami_impulse(options.impulse);
+        nitideye::AmiEntryPoints model = nitideye::load_ami_library(options.library);
         std::cout << "corner = " << options.corner << "\n";
         check_model(model, options, impulse);
         check_unit_step(model, options, impulse.step, 666.6667 * picosecond);
