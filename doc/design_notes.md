@@ -491,7 +491,8 @@ and `ring_model_error_pct`, and saves the limiter input for the agreement rows.
 | `ring_model_error_pct` (row `ring_model`, ±0.1) | 0.0151 | -0.0312 | 0.0100 |
 | `initial_phase_ui` (row `phase_initial`, at least 0.12) | 0.1269 | 0.1481 | 0.1446 |
 
-The runs are `signoff sim signoff/nitideye.toml lane --corner tt`, the same at ss and ff. Every
+The runs are `signoff sim signoff/nitideye.toml lane --corner tt`, the same at ss and ff, on the
+extracted amp_chain and the other cells' schematics, as every run in this section. Every
 other row of the `lane` bench held at all three corners, and the `model` bench at ff met all of its
 rows, with `edge_shift_ui` 0.0029 and `ami_eye_error_pct` 7.29.
 
