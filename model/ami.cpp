@@ -76,10 +76,11 @@ double CtleFilter::step(double input)
 
 // CLOCK RECOVERY
 
-BangBangCdr::BangBangCdr(double bit_time, double vote_step)
+BangBangCdr::BangBangCdr(double bit_time, double vote_late, double vote_early)
     : bit_time_(bit_time),
-      vote_step_(vote_step),
-      integral_gain_(std::fabs(vote_step) / 256.0),
+      vote_late_(vote_late),
+      vote_early_(vote_early),
+      integral_gain_(0.5 * (std::fabs(vote_late) + std::fabs(vote_early)) / 256.0),
       next_time_(0.5 * bit_time)
 {
     if (!(bit_time > 0.0))
@@ -115,7 +116,8 @@ void BangBangCdr::run(const double* values, std::size_t size, double start, doub
         } else {
             last_edge_ = bit;
         }
-        next_time_ += 0.5 * bit_time_ / ((1.0 + integral_) * (1.0 + held_vote_ * vote_step_));
+        double step = held_vote_ == late ? vote_late_ : held_vote_ == early ? vote_early_ : 0.0;
+        next_time_ += 0.5 * bit_time_ / ((1.0 + integral_) * (1.0 + step));
         next_is_data_ = !next_is_data_;
     }
     last_value_ = values[size - 1];
@@ -350,7 +352,7 @@ AmiReceiver::AmiReceiver(PlantParameters parameters, double sample_interval, dou
       pole_(parameters_.limiter_pole, sample_interval),
       limiter_delay_(parameters_.limiter_delay, sample_interval),
       clock_shift_(parameters_.limiter_delay + 1.0 / (2.0 * pi * parameters_.limiter_pole)),
-      cdr_(bit_time, parameters_.vote_step)
+      cdr_(bit_time, parameters_.vote_late, parameters_.vote_early)
 {
     if (!(bit_time >= 2.0 * sample_interval))
         throw InputError("the bit time must hold at least two samples");
@@ -457,8 +459,9 @@ std::string describe(const nitideye::PlantParameters& p, const std::string& path
     std::ostringstream text;
     text << "nitideye_rx: plant " << path << " at corner " << p.corner << ", CTLE gain "
          << p.ctle_gain << ", zero " << p.ctle_zero << " Hz, poles " << p.ctle_pole1 << " and "
-         << p.ctle_pole2 << " Hz, limiter gain " << limiter_gain << " at 0 V, proportional step "
-         << p.vote_step * 100.0 << " %, noise " << parameters.noise_mv
+         << p.ctle_pole2 << " Hz, limiter gain " << limiter_gain << " at 0 V, proportional steps "
+         << p.vote_late * 100.0 << " % late and " << p.vote_early * 100.0 << " % early, noise "
+         << parameters.noise_mv
          << " mV rms at the limiter input, RJ " << parameters.rj_ps << " ps rms, DJ "
          << parameters.dj_ps << " ps pp, target BER " << parameters.target_ber;
     return text.str();

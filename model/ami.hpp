@@ -41,11 +41,11 @@ private:
 };
 
 // Alexander bang-bang loop on a sampled slicer input. The proportional
-// step acts like the plant's (decided at a data sample, held one bit, one
+// steps act like the plant's (decided at a data sample, held one bit, one
 // bit later), and a small integral path trims the free-running frequency.
 class BangBangCdr {
 public:
-    BangBangCdr(double bit_time, double vote_step);
+    BangBangCdr(double bit_time, double vote_late, double vote_early);
 
     // Samples values[n] at start + n * step and appends, for each data
     // sample, its time less half a bit (the IBIS-AMI clock tick).
@@ -54,7 +54,8 @@ public:
 
 private:
     double bit_time_;
-    double vote_step_;
+    double vote_late_;
+    double vote_early_;
     double integral_gain_;
     double integral_ = 0.0;
     double next_time_;

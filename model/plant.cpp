@@ -95,7 +95,8 @@ const std::vector<std::string>& parameter_keys()
         "ctle_gain", "ctle_zero_hz", "ctle_pole1_hz", "ctle_pole2_hz", "ctle_delay_ps",
         "limiter_in_mv", "limiter_out_mv", "limiter_pole_hz", "limiter_delay_ps",
         "tap_to_decision_ps", "bump_to_slicer_ps", "ring_band_mhz", "ring_fine_codes",
-        "ring_fine_ratio", "ring_vote_step_pct", "word_launch_ps", "integrator_mv",
+        "ring_fine_ratio", "ring_vote_late_pct", "ring_vote_early_pct", "word_launch_ps",
+        "integrator_mv",
     };
     return keys;
 }
@@ -231,10 +232,16 @@ PlantParameters parse_plant_parameters(std::istream& input, const std::string& s
     if (!(extended.fine_ratio(0) > 0.0) || !(extended.fine_ratio(fine_codes - 1) > 0.0))
         reader.fail("ring_fine_ratio", "extends to a frequency that is not positive at code 0 or 255");
 
-    double step = reader.number("ring_vote_step_pct");
-    if (!(std::fabs(step) < 100.0))
-        reader.fail("ring_vote_step_pct", "must lie between -100 and 100");
-    p.vote_step = step / 100.0;
+    // A late step at or below the early one is read, because a detector with
+    // swapped outputs measures it and the loop must then fail to lock.
+    auto vote_step = [&](const std::string& key) {
+        double step = reader.number(key);
+        if (!(std::fabs(step) < 100.0))
+            reader.fail(key, "must lie between -100 and 100");
+        return step / 100.0;
+    };
+    p.vote_late = vote_step("ring_vote_late_pct");
+    p.vote_early = vote_step("ring_vote_early_pct");
     p.word_launch = reader.number("word_launch_ps") * picosecond;
     p.integrator = reader.number("integrator_mv") * millivolt;
     return p;
@@ -409,7 +416,8 @@ RingOscillator::RingOscillator(const PlantParameters& parameters)
     : band_(parameters.ring_band),
       codes_(parameters.ring_fine_codes),
       ratio_(parameters.ring_fine_ratio),
-      vote_step_(parameters.vote_step)
+      vote_late_(parameters.vote_late),
+      vote_early_(parameters.vote_early)
 {
     if (codes_.size() < 2 || codes_.size() != ratio_.size())
         throw InputError("the fine table needs 2 codes and a ratio for each");
@@ -431,7 +439,8 @@ double RingOscillator::frequency(int band, int fine, int vote) const
         throw InputError("band code " + std::to_string(band) + " lies outside 0 to 31");
     if (fine < 0 || fine >= fine_codes)
         throw InputError("fine code " + std::to_string(fine) + " lies outside 0 to 255");
-    return band_[band] * fine_ratio(fine) * (1.0 + vote * vote_step_) * scale_;
+    double step = vote > 0 ? vote_late_ : vote < 0 ? vote_early_ : 0.0;
+    return band_[band] * fine_ratio(fine) * (1.0 + step) * scale_;
 }
 
 Vote alexander_vote(int a, int e, int b)

@@ -35,7 +35,8 @@ struct PlantParameters {
     std::array<double, ring_bands> ring_band{};   // Hz at fine 128, no vote
     std::vector<int> ring_fine_codes;
     std::vector<double> ring_fine_ratio;
-    double vote_step = 0.0;          // relative, +0.005 for +0.5 %
+    double vote_late = 0.0;          // relative change with held late votes, +0.005 for +0.5 %
+    double vote_early = 0.0;         // the same with held early votes, negative in a working loop
     double word_launch = 0.0;
     double integrator = 0.0;
 };
@@ -138,9 +139,10 @@ double transition_centre(const PulseResponse& pulse, double bit_time, double ste
 
 // CLOCK RECOVERY
 
-// f(band, fine, vote) = F[band] * R(fine) * (1 + vote * step) * scale, with
-// R interpolated linearly in the fine table and extended beyond its ends
-// along the end segments.
+// f(band, fine, vote) = F[band] * R(fine) * (1 + step) * scale, with step
+// the late or early step of the vote (0 without one) and R interpolated
+// linearly in the fine table and extended beyond its ends along the end
+// segments.
 class RingOscillator {
 public:
     explicit RingOscillator(const PlantParameters& parameters);
@@ -154,7 +156,8 @@ private:
     std::array<double, ring_bands> band_;
     std::vector<int> codes_;
     std::vector<double> ratio_;
-    double vote_step_;
+    double vote_late_;
+    double vote_early_;
     double scale_ = 1.0;
 };
 

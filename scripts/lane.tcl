@@ -782,7 +782,8 @@ puts $handle [format "bump_to_slicer_ps = %.2f" [expr {$bump_to_slicer * 1e12}]]
 puts $handle "ring_band_mhz = [join [lmap frequency $ring_table {format %.4f [expr {$frequency / 1e6}]}] { }]"
 puts $handle "ring_fine_codes = [join $fine_codes { }]"
 puts $handle "ring_fine_ratio = [join [lmap ratio $fine_ratio {format %.6f $ratio}] { }]"
-puts $handle [format "ring_vote_step_pct = %.4f" $vote_step_pct]
+puts $handle [format "ring_vote_late_pct = %.4f" $vote_late_pct]
+puts $handle [format "ring_vote_early_pct = %.4f" $vote_early_pct]
 puts $handle [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
 puts $handle [format "integrator_mv = %.4f" [expr {($integrator_p - $integrator_n) * 1e3}]]
 close $handle

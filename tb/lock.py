@@ -61,7 +61,8 @@ def main():
                                  {"after": "lock", "delay_us": STATIC_START_US + STATIC_US,
                                   "plant": {"static_data": 0}}])
     try:
-        vote_step = parameter(arguments.plant, "ring_vote_step_pct")
+        vote_step = (parameter(arguments.plant, "ring_vote_late_pct")
+                     - parameter(arguments.plant, "ring_vote_early_pct")) / 2.0
         Plant(arguments.plant).close()
         runner = build(work)
         result = run_case(runner, work, "lock", settings)

@@ -329,6 +329,38 @@ std::vector<double> recovered_ticks(const std::string& plant, double rise, std::
     return ticks;
 }
 
+// Alternating bits whose transitions lie a quarter bit after the edge
+// samples make every vote late, and a quarter bit before them every vote
+// early. Each tick interval is then T / ((1 + I)(1 + s)), with s the step
+// of the vote held and I the integral of k votes at the mean step over 256.
+TEST_CASE(ami_cdr_takes_the_late_and_early_steps_as_given)
+{
+    const double late_step = 0.0062;
+    const double early_step = -0.0031;
+    const double gain = 0.5 * (late_step - early_step) / 256.0;
+    const double step = 1 * ps;
+    for (int sign : {1, -1}) {
+        double transition = sign > 0 ? 0.75 * ui : 0.25 * ui;
+        std::vector<double> wave(static_cast<std::size_t>(12 * ui / step));
+        for (std::size_t n = 0; n < wave.size(); ++n) {
+            double bit = std::floor((static_cast<double>(n) * step - transition) / ui);
+            wave[n] = std::fmod(std::fabs(bit), 2.0) == 0.0 ? 1.0 : -1.0;
+        }
+        nitideye::BangBangCdr cdr(ui, late_step, early_step);
+        std::vector<double> ticks;
+        cdr.run(wave.data(), wave.size(), 0.0, step, ticks);
+        CHECK(ticks.size() >= 10);
+        CHECK_NEAR(ticks[0], 0.0, 1e-21);
+        CHECK_NEAR(ticks[1] - ticks[0], ui, 1e-18);
+        double held_step = sign > 0 ? late_step : early_step;
+        for (std::size_t k = 1; k + 1 < 10; ++k) {
+            double integral = sign * gain * static_cast<double>(k);
+            double vote_factor = k >= 2 ? 1.0 + held_step : 1.0;
+            CHECK_NEAR(ticks[k + 1] - ticks[k], ui / ((1.0 + integral) * vote_factor), 1e-18);
+        }
+    }
+}
+
 TEST_CASE(ami_clock_ticks_lock_to_the_crossings)
 {
     // The limiter input crosses 30 ps after the pad (the CTLE's delay), and

@@ -5,6 +5,8 @@
 
 #include <algorithm>
 #include <cstring>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 using nitideye::FirstOrderLowPass;
@@ -62,6 +64,46 @@ void check_refused(const std::string& name, const std::string& key)
         check::fail(__FILE__, __LINE__, "message \"" + message + "\" lacks " + name + " or " + key);
 }
 
+// plant_ideal.txt with the line of one key replaced, or left out when the
+// replacement is empty
+std::string ideal_text_with(const std::string& key, const std::string& replacement)
+{
+    std::ifstream file(check::case_file("plant_ideal.txt"));
+    std::ostringstream text;
+    std::string line;
+    bool found = false;
+    while (std::getline(file, line)) {
+        if (line.rfind(key + " = ", 0) == 0) {
+            found = true;
+            line = replacement;
+        }
+        text << line << "\n";
+    }
+    if (!found)
+        check::fail(__FILE__, __LINE__, "plant_ideal.txt has no " + key);
+    return text.str();
+}
+
+PlantParameters ideal_with(const std::string& key, const std::string& replacement)
+{
+    std::istringstream text(ideal_text_with(key, replacement));
+    return nitideye::parse_plant_parameters(text, "variant");
+}
+
+void check_variant_refused(const std::string& key, const std::string& replacement, const std::string& named)
+{
+    std::istringstream text(ideal_text_with(key, replacement));
+    try {
+        nitideye::parse_plant_parameters(text, "variant");
+    } catch (const nitideye::InputError& error) {
+        std::string message = error.what();
+        if (message.find(named) == std::string::npos)
+            check::fail(__FILE__, __LINE__, "message \"" + message + "\" lacks " + named);
+        return;
+    }
+    check::fail(__FILE__, __LINE__, "no InputError for " + replacement);
+}
+
 }  // namespace
 
 // PARAMETER FILE
@@ -79,13 +121,28 @@ TEST_CASE(plant_parameters_in_si_units)
     CHECK_NEAR(p.limiter_out[0], -650 * mv, 1e-12);
     CHECK_NEAR(p.ring_band[15], 750 * mhz, 1e-3);
     CHECK_EQUAL(p.ring_fine_codes[4], 255);
-    CHECK_NEAR(p.vote_step, 0.005, 1e-15);
+    CHECK_NEAR(p.vote_late, 0.005, 1e-15);
+    CHECK_NEAR(p.vote_early, -0.005, 1e-15);
     CHECK_NEAR(p.integrator, -12.5 * mv, 1e-15);
+}
+
+TEST_CASE(plant_reads_each_vote_step_as_given)
+{
+    PlantParameters p = nitideye::read_plant_parameters(check::case_file("plant_unequal_steps.txt"));
+    CHECK_NEAR(p.vote_late, 0.0062, 1e-15);
+    CHECK_NEAR(p.vote_early, -0.0031, 1e-15);
+
+    // Swapped outputs are a measured result, so the file is still read.
+    PlantParameters swapped = nitideye::read_plant_parameters(check::case_file("plant_swapped_step.txt"));
+    CHECK_NEAR(swapped.vote_late, -0.005, 1e-15);
+    CHECK_NEAR(swapped.vote_early, 0.005, 1e-15);
+    CHECK_NEAR(ideal_with("ring_vote_early_pct", "ring_vote_early_pct = 0.5").vote_early, 0.005, 1e-15);
+    CHECK_NEAR(ideal_with("ring_vote_late_pct", "ring_vote_late_pct = -99.9").vote_late, -0.999, 1e-15);
 }
 
 TEST_CASE(plant_parameter_errors_name_file_and_key)
 {
-    check_refused("plant_missing_key.txt", "ring_vote_step_pct");
+    check_refused("plant_missing_key.txt", "ring_vote_early_pct");
     check_refused("plant_duplicate_key.txt", "ctle_gain");
     check_refused("plant_unknown_key.txt", "ctle_gian");
     check_refused("plant_not_finite.txt", "limiter_pole_hz");
@@ -100,8 +157,28 @@ TEST_CASE(plant_parameter_errors_name_file_and_key)
     check_refused("plant_band_not_positive.txt", "ring_band_mhz");
     check_refused("plant_no_equals.txt", "word_launch_ps");
     check_refused("plant_bad_corner.txt", "corner");
+    check_refused("plant_garbled_step.txt", "ring_vote_late_pct");
     CHECK_INPUT_ERROR(nitideye::read_plant_parameters(check::case_file("plant_absent.txt")));
     CHECK_INPUT_ERROR(nitideye::read_plant_parameters(check::case_file("empty.txt")));
+}
+
+TEST_CASE(plant_vote_step_errors_name_the_key)
+{
+    check_variant_refused("ring_vote_late_pct", "", "missing ring_vote_late_pct");
+    check_variant_refused("ring_vote_early_pct", "", "missing ring_vote_early_pct");
+
+    // A file of the single symmetric step is refused, not read with one step.
+    check_variant_refused("ring_vote_late_pct", "ring_vote_step_pct = 0.5", "unknown key \"ring_vote_step_pct\"");
+    check_variant_refused("ring_vote_early_pct", "ring_vote_early = -0.5", "unknown key \"ring_vote_early\"");
+
+    check_variant_refused("ring_vote_early_pct", "ring_vote_early_pct = -0.5%", "ring_vote_early_pct");
+    check_variant_refused("ring_vote_early_pct", "ring_vote_early_pct = -0.5 0.5", "ring_vote_early_pct");
+    check_variant_refused("ring_vote_late_pct", "ring_vote_late_pct = nan", "ring_vote_late_pct");
+    check_variant_refused("ring_vote_late_pct", "ring_vote_late_pct = inf", "ring_vote_late_pct");
+    check_variant_refused("ring_vote_late_pct", "ring_vote_late_pct = 100", "ring_vote_late_pct: must lie");
+    check_variant_refused("ring_vote_early_pct", "ring_vote_early_pct = -100", "ring_vote_early_pct: must lie");
+    check_variant_refused("ring_vote_early_pct",
+                          "ring_vote_early_pct = -0.5\nring_vote_early_pct = -0.4", "given twice");
 }
 
 // FRONT END
@@ -205,12 +282,26 @@ TEST_CASE(ring_frequency_at_known_codes)
     CHECK_NEAR(ring.frequency(31, 0, 0), 864.5 * mhz, 1e-3);
     CHECK_NEAR(ring.frequency(15, 128, 1), 753.75 * mhz, 1e-3);
     CHECK_NEAR(ring.frequency(15, 128, -1), 746.25 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 64, 1), 731.25 * 1.005 * mhz, 1e-3);
     ring.set_scale(0.5);
     CHECK_NEAR(ring.frequency(15, 128, 0), 375 * mhz, 1e-3);
     CHECK_INPUT_ERROR(ring.frequency(32, 128, 0));
     CHECK_INPUT_ERROR(ring.frequency(-1, 128, 0));
     CHECK_INPUT_ERROR(ring.frequency(15, 256, 0));
     CHECK_INPUT_ERROR(ring.frequency(15, -1, 0));
+}
+
+// 750 MHz at band 15 moves by +0.62 % with a late vote and -0.31 % with an
+// early one. Swapped steps or a symmetric step of either size miss by 2 MHz
+// or more.
+TEST_CASE(ring_takes_the_late_and_early_steps_as_measured)
+{
+    RingOscillator ring(nitideye::read_plant_parameters(check::case_file("plant_unequal_steps.txt")));
+    CHECK_NEAR(ring.frequency(15, 128, 0), 750 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 128, 1), 754.65 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 128, -1), 747.675 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 64, 1), 731.25 * 1.0062 * mhz, 1e-3);
+    CHECK_NEAR(ring.frequency(15, 64, -1), 731.25 * 0.9969 * mhz, 1e-3);
 }
 
 TEST_CASE(fine_table_extends_along_its_end_segments)
@@ -351,6 +442,39 @@ TEST_CASE(vote_acts_one_bit_after_its_decision_for_one_bit)
         CHECK_NEAR(periods[n], expected, 1e-18);
     }
     CHECK(votes >= 6);
+}
+
+TEST_CASE(word_periods_take_the_step_of_each_vote)
+{
+    // Sampling a quarter bit late makes every transition a late vote, and a
+    // quarter bit early an early one, so each interval after a voted bit is
+    // shortened by the late step or lengthened by the early one alone.
+    PlantParameters p = nitideye::read_plant_parameters(check::case_file("plant_unequal_steps.txt"));
+    for (double phase : {0.25, -0.25}) {
+        Plant plant(p, 0.0, 0);
+        plant.set_start_phase(phase);
+        double step = phase > 0 ? 0.0062 : -0.0031;
+        std::vector<int> data;
+        std::vector<double> periods;
+        PlantWord word;
+        for (int n = 0; n < 3; ++n) {
+            CHECK(plant.next_word(15, 128, true, word));
+            for (int i = 0; i < 8; ++i)
+                data.push_back(static_cast<int>((word.dout >> i) & 1u));
+            periods.push_back(word.period);
+        }
+        int votes = 0;
+        for (int n = 0; n < 3; ++n) {
+            double expected = 0.0;
+            for (int m = 8 * n; m < 8 * n + 8; ++m) {
+                bool voted = m >= 2 && data[m - 2] != data[m - 1];
+                votes += voted;
+                expected += (0.5 / (750 * mhz)) / (voted ? 1.0 + step : 1.0);
+            }
+            CHECK_NEAR(periods[n], expected, 1e-18);
+        }
+        CHECK(votes >= 6);
+    }
 }
 
 TEST_CASE(data_offset_moves_the_phase_with_its_sign)

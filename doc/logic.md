@@ -127,7 +127,7 @@ The benches are in `tb/` and run with `tb/build.mk`.
 
 - `make rtl-check` reads the RTL with Icarus and with Yosys (read_slang) and synthesises it, failing on any error, front-end warning or latch.
 - `make logic-bench` runs `tb/logic_bench.py`, a cocotb bench on Icarus in which `tb/closed_loop.py` drives clk_div4 from the plant library's period on every cycle and applies dout and eout at the plant's launch delay. A lock case passes when `locked` is followed by 1000 words with no error from the logic's checker and none from the bench's own PRBS7 check. Each case has a simulated-time limit, and reaching it fails the case. It prints `case NAME: pass|FAIL|MISS reason`, `cases`, `listed_misses` and `failures`.
-- `tb/lock.py` runs one lock from reset at a given offset and prints `lock_time_us`, `lock_band`, `lock_fine`, `locked`, `vote_step_pct` and `failure_code`. With `--relock` the run goes on after the lock has shown its 1000 error-free words, with 5 µs of static input, and prints `relock_time_us` from the return of the data to LOCKED and `relock_loss_code`. A run that never relocks prints the time from the return of the data to the end of the run at 120 µs, and one that never locks at all ends at 60 µs and prints 60. It writes `trace.csv` (time, band, fine, cdr_en, phase and state), which `scripts/plot_train.py` draws.
+- `tb/lock.py` runs one lock from reset at a given offset and prints `lock_time_us`, `lock_band`, `lock_fine`, `locked`, `vote_step_pct` (half the difference of the plant's late and early steps) and `failure_code`. With `--relock` the run goes on after the lock has shown its 1000 error-free words, with 5 µs of static input, and prints `relock_time_us` from the return of the data to LOCKED and `relock_loss_code`. A run that never relocks prints the time from the return of the data to the end of the run at 120 µs, and one that never locks at all ends at 60 µs and prints 60. It writes `trace.csv` (time, band, fine, cdr_en, phase and state), which `scripts/plot_train.py` draws.
 - `make reset-test` runs `tb/reset_test.sv` in Icarus with both clocks running, reads every register address after the release and prints `unknown_outputs` and `outputs_checked`.
 - `make test-logic` runs the unit tests of the lock-time measurement, the bench's checks, the reset test and the plot script.
 

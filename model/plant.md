@@ -10,7 +10,7 @@ We write T for `bit_time_ps` and T_d = T / (1 + ppm * 1e-6) for the bit time of 
 - Front end. The limiter input is x(t) = sum_k b_k p(t - t_k), where p is `pulse_mv`, linear between its samples and 0 outside them.
 - Limiter. y = curve(x), linear between the points of `limiter_in_mv` and `limiter_out_mv` and clamped beyond the ends. The output node is z' = (y - z) / tau with tau = 1 / (2 pi `limiter_pole_hz`), and the slicers see z(t - `limiter_delay_ps`).
 - Slicers. A sample reads 1 when the slicer input is above the offset of its slicer, which is 0 unless set.
-- Ring. f = F[band] R(fine) (1 + v s) `ring_scale`, where F is `ring_band_mhz`, s is `ring_vote_step_pct` / 100 and v is the vote in force (+1 late, -1 early, 0 none). R is linear between the codes of the fine table and extended along its end segments beyond them. Samples follow each other a quarter ring period apart in the order D0 E0 D1 E1, so the data samples are one bit apart.
+- Ring. f = F[band] R(fine) (1 + s) `ring_scale`, where F is `ring_band_mhz` and s is the step of the vote in force: `ring_vote_late_pct` / 100 for a late vote, `ring_vote_early_pct` / 100 for an early one and 0 without a vote. The two steps are the settled changes that the lane's calibration measures with held votes, and they need not be equal. R is linear between the codes of the fine table and extended along its end segments beyond them. Samples follow each other a quarter ring period apart in the order D0 E0 D1 E1, so the data samples are one bit apart.
 - Detector. At data sample D_m the vote on D_(m-1), E_(m-1), D_m is decided. It is in force from D_(m+1) to D_(m+2), that is one bit after the decision for one bit, and only while `cdr_en` is set.
 - Deserialiser. A word is 16 samples. dout[i] is the i-th data sample in time and eout[i] the edge sample that follows it, so eout[7] lies between dout[7] and the next word's dout[0]. The period returned is the sum of the 16 sample intervals at the codes of that call.
 
@@ -74,7 +74,7 @@ The tool's impulse is the response to a unit step, and its stimulus drives bits 
 
 with H in mV at the limiter input, W in UI and a log10 BER under -50 written as -50, the floor of the statistical eye.
 
-`AMI_GetWave` takes the differential pad waveform and returns the limiter input, on the tool's sample interval. Behind it the model runs the limiter curve, output pole and delay to the slicer input, and the CDR samples that node as the plant's slicers do. The chain starts settled at the first sample of the first call, and every state carries across calls. The CDR's data samples are spaced T / ((1 + I)(1 + v s)), with the vote held as in the plant, and the integral term I moves by |s| / 256 for each vote, within ±5 %. Each data sample time less T / 2 is the clock tick of the IBIS-AMI convention at the slicer input, and it is moved back by `limiter_delay_ps` plus 1/(2π f) of the limiter pole f, the pole's low-frequency group delay, so the tick is referred to the limiter input. The returned waveform sampled at tick + T / 2 is then at the eye centre of that node. `clock_times` receives the ticks in seconds from the start of the first call, followed by -1, and a tick that would fall before the first sample is dropped. The array is taken to hold `wave_size` entries, and ticks that do not fit a short block go out with the next one. `AMI_Close` frees the memory that `AMI_Init` allocated, strings included.
+`AMI_GetWave` takes the differential pad waveform and returns the limiter input, on the tool's sample interval. Behind it the model runs the limiter curve, output pole and delay to the slicer input, and the CDR samples that node as the plant's slicers do. The chain starts settled at the first sample of the first call, and every state carries across calls. The CDR's data samples are spaced T / ((1 + I)(1 + s)), with the vote held as in the plant and s its late or early step, and the integral term I moves by (|s_late| + |s_early|) / 512 for each vote, within ±5 %. Each data sample time less T / 2 is the clock tick of the IBIS-AMI convention at the slicer input, and it is moved back by `limiter_delay_ps` plus 1/(2π f) of the limiter pole f, the pole's low-frequency group delay, so the tick is referred to the limiter input. The returned waveform sampled at tick + T / 2 is then at the eye centre of that node. `clock_times` receives the ticks in seconds from the start of the first call, followed by -1, and a tick that would fall before the first sample is dropped. The array is taken to hold `wave_size` entries, and ticks that do not fit a short block go out with the next one. `AMI_Close` frees the memory that `AMI_Init` allocated, strings included.
 
 The shipped library, `build/ami/nitideye_rx.so` from `make ami`, is linked from the same objects as `libnitideye_plant.so`. It exports only the three entry points and carries its own C++ runtime, so that a tool can load it beside models built with another compiler.
 
@@ -140,4 +140,4 @@ A period of PRBS7 holds 64 ones and 63 zeros, so the slicer's mean is not 0 with
 
 ## Parameter file checks
 
-Reading a parameter file fails, naming the file and the key, on a missing, repeated or unknown key, a line without `=`, a number that does not parse or is not finite, a list of the wrong length, a corner other than tt, ss or ff, a limiter input that does not increase or an output that falls, a band frequency that is not positive, a fine table without code 128, a fine ratio that is not 1 at 128 or that extends to a frequency at or below 0, and a proportional step outside ±100 %.
+Reading a parameter file fails, naming the file and the key, on a missing, repeated or unknown key, a line without `=`, a number that does not parse or is not finite, a list of the wrong length, a corner other than tt, ss or ff, a limiter input that does not increase or an output that falls, a band frequency that is not positive, a fine table without code 128, a fine ratio that is not 1 at 128 or that extends to a frequency at or below 0, and a late or early step outside ±100 %. A late step at or below the early one is read, because a detector with swapped outputs measures it and the model must then fail to lock.

@@ -83,7 +83,7 @@ The search for one frequency runs as follows:
 
 An amplitude with 2 pi f A T at or above 1 fails without a run. A run also ends as soon as its errors so far exceed the target BER times the count, which does not change the verdict.
 
-Far above the loop bandwidth the recovered clock cannot follow the sinusoid, so the tracking error is the sinusoid itself and the tolerance approaches the largest sinusoidal jitter that the statistical eye takes at the lock point. The measured figure lies somewhat under it, because the jittered edges weaken the detector's gain and the loop wanders more than without jitter. Near the corner of the slew-limited proportional path, f_c = S / (2 pi A T) with S the vote step times the transition density, the loop lags the jitter by about a quarter period and the tolerance can fall under its value at higher frequencies.
+Far above the loop bandwidth the recovered clock cannot follow the sinusoid, so the tracking error is the sinusoid itself and the tolerance approaches the largest sinusoidal jitter that the statistical eye takes at the lock point. The measured figure lies somewhat under it, because the jittered edges weaken the detector's gain and the loop wanders more than without jitter. Near the corner of the slew-limited proportional path, f_c = S / (2 pi A T) with S the mean magnitude of the late and early steps times the transition density, the loop lags the jitter by about a quarter period and the tolerance can fall under its value at higher frequencies.
 
 ## Commands
 
