@@ -40,6 +40,7 @@ Rhold_p hold ctl_p 1e12
 Rhold_n hold ctl_n 1e12
 
 * LOAD
+* Four StrongARM inputs at 15 fF a side while evaluating (6.5 fF in reset), plus 20 fF of route.
 Cslicer_p out_p 0 80f
 Cslicer_n out_n 0 80f
 
@@ -59,8 +60,9 @@ Cslicer_in_n slicer_n 0 30f
 Vclk clk_src 0 PULSE(0 {vdd} 0.333n 40p 40p 626.7p 1.3333n)
 Rclk clk_src clk 50
 Xslicer slicer_p slicer_n clk slicer_q slicer_qb vdd_slicer vss strongarm
-Cslicer_q slicer_q 0 6f
-Cslicer_qb slicer_qb 0 6f
+* deserializer and bbpd data pins
+Cslicer_q slicer_q 0 16f
+Cslicer_qb slicer_qb 0 16f
 
 * MEASURES
 .control

@@ -39,7 +39,7 @@ Vtest_n test_n int_n dc 0 ac 0
 Xbuffer test_p test_n ctl_p ctl_n bias_buf vdd vss offset_buffer
 
 * LOAD
-* Four StrongARM input pairs at about 15 fF a side each, plus 20 fF of route.
+* Four StrongARM inputs at 15 fF a side while evaluating (6.5 fF in reset), plus 20 fF of route.
 Cslicer_p out_p 0 80f
 Cslicer_n out_n 0 80f
 

@@ -31,6 +31,7 @@ Xchain pad_p pad_n out_p out_n ctle_p ctle_n ctl ctl bias_ctle bias_lim bias_inj
 .include $ROOT/spice/amp_chain.spice
 
 * SLICER INPUTS
+* Four StrongARM inputs at 15 fF a side while evaluating (6.5 fF in reset), plus 20 fF of route.
 Cslicer_p out_p vss 80f
 Cslicer_n out_n vss 80f
 

@@ -29,6 +29,7 @@ Rterm in_p in_n 100
 Vctl_p ctl_p 0 {0.65*vdd}
 Vctl_n ctl_n 0 {0.65*vdd}
 Xchain in_p in_n out_p out_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd vss amp_chain
+* Four StrongARM inputs at 15 fF a side while evaluating (6.5 fF in reset), plus 20 fF of route.
 Cslicer_p out_p 0 80f
 Cslicer_n out_n 0 80f
 

@@ -4,143 +4,358 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=in_p}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=in_n}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=clk}
-C {opin.sym} -400 180 0 0 {name=p4 lab=q}
-C {opin.sym} -400 240 0 0 {name=p5 lab=qb}
-C {iopin.sym} -400 300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT L=0.15 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail sized so the input pair, not the tail, sets the integration current} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MIp L=0.15 W=3.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {3 um input pair, about 4.5 fF a side while evaluating, low kickback} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MIn L=0.15 W=3.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MLp L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {latch nfets, regeneration gm} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MKp L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {latch pfets restore the losing side to vdd} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MKn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MRop L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l30 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 630 0 0 {name=l31 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 20 600 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {reset of the outputs while clk is low} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MRon L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 420 630 0 0 {name=l35 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 420 600 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MRxp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 600 0 0 {name=l38 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 820 630 0 0 {name=l39 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 820 600 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {reset of the input drains removes memory of the last decision} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MRxn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 600 0 0 {name=l42 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1220 630 0 0 {name=l43 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 1220 600 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNBp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l45 sig_type=std_logic lab=r_p}
-C {lab_pin.sym} -20 900 0 0 {name=l46 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 20 930 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 900 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {inverted latch node for the pull-down of qb} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPBp L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 900 0 0 {name=l50 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 420 930 0 0 {name=l51 sig_type=std_logic lab=r_p}
-C {lab_pin.sym} 420 900 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MNBn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=l53 sig_type=std_logic lab=r_n}
-C {lab_pin.sym} 780 900 0 0 {name=l54 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 820 930 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 900 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MPBn L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 900 0 0 {name=l58 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 1220 930 0 0 {name=l59 sig_type=std_logic lab=r_n}
-C {lab_pin.sym} 1220 900 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MUq L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l62 sig_type=std_logic lab=o_p}
-C {lab_pin.sym} 20 1230 0 0 {name=l63 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 1200 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {q pull-up, one stage after o_p falls} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MDq L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l65 sig_type=std_logic lab=q}
-C {lab_pin.sym} 380 1200 0 0 {name=l66 sig_type=std_logic lab=r_n}
-C {lab_pin.sym} 420 1230 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 1200 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {q pull-down} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MUqb L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 1200 0 0 {name=l70 sig_type=std_logic lab=o_n}
-C {lab_pin.sym} 820 1230 0 0 {name=l71 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 820 1200 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MDqb L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l73 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1180 1200 0 0 {name=l74 sig_type=std_logic lab=r_p}
-C {lab_pin.sym} 1220 1230 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNHq L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l77 sig_type=std_logic lab=qb}
-C {lab_pin.sym} -20 1500 0 0 {name=l78 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 1530 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1500 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {weak keeper holds q through the reset phase} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPHq L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 1500 0 0 {name=l82 sig_type=std_logic lab=q}
-C {lab_pin.sym} 420 1530 0 0 {name=l83 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 420 1500 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNHqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l85 sig_type=std_logic lab=q}
-C {lab_pin.sym} 780 1500 0 0 {name=l86 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 820 1530 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 1500 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPHqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 1500 0 0 {name=l90 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1220 1530 0 0 {name=l91 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1220 1500 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {capa.sym} 0 1800 0 0 {name=Cw1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 0 1770 0 0 {name=l93 sig_type=std_logic lab=q}
-C {lab_pin.sym} 0 1830 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {q route to the deserializer and bbpd} 40 1840 0 0 0.2 0.2 {}
-C {capa.sym} 400 1800 0 0 {name=Cw2 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 400 1770 0 0 {name=l95 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 400 1830 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {qb route, balancing q} 440 1840 0 0 0.2 0.2 {}
+N -760 -500 -630 -500 {lab=vdd}
+N -630 -500 -600 -500 {lab=vdd}
+N -600 -500 -430 -500 {lab=vdd}
+N -430 -500 -400 -500 {lab=vdd}
+N -400 -500 -40 -500 {lab=vdd}
+N -40 -500 -10 -500 {lab=vdd}
+N -10 -500 120 -500 {lab=vdd}
+N 120 -500 150 -500 {lab=vdd}
+N 150 -500 300 -500 {lab=vdd}
+N 300 -500 340 -500 {lab=vdd}
+N 340 -500 660 -500 {lab=vdd}
+N 660 -500 700 -500 {lab=vdd}
+N 700 -500 850 -500 {lab=vdd}
+N 850 -500 880 -500 {lab=vdd}
+N 880 -500 1010 -500 {lab=vdd}
+N 1010 -500 1040 -500 {lab=vdd}
+N 1040 -500 1400 -500 {lab=vdd}
+N 1400 -500 1430 -500 {lab=vdd}
+N 1430 -500 1600 -500 {lab=vdd}
+N 1600 -500 1630 -500 {lab=vdd}
+N -760 -500 -760 800 {lab=vdd}
+N -760 800 200 800 {lab=vdd}
+N 200 800 230 800 {lab=vdd}
+N 230 800 400 800 {lab=vdd}
+N 400 800 430 800 {lab=vdd}
+N 430 800 570 800 {lab=vdd}
+N 570 800 600 800 {lab=vdd}
+N 600 800 770 800 {lab=vdd}
+N 770 800 800 800 {lab=vdd}
+N -700 700 -640 700 {lab=vss}
+N -640 700 -630 700 {lab=vss}
+N -630 700 -600 700 {lab=vss}
+N -600 700 -520 700 {lab=vss}
+N -520 700 -430 700 {lab=vss}
+N -430 700 -400 700 {lab=vss}
+N -400 700 -120 700 {lab=vss}
+N -120 700 100 700 {lab=vss}
+N 100 700 330 700 {lab=vss}
+N 330 700 500 700 {lab=vss}
+N 500 700 540 700 {lab=vss}
+N 540 700 670 700 {lab=vss}
+N 670 700 900 700 {lab=vss}
+N 900 700 1120 700 {lab=vss}
+N 1120 700 1400 700 {lab=vss}
+N 1400 700 1430 700 {lab=vss}
+N 1430 700 1520 700 {lab=vss}
+N 1520 700 1600 700 {lab=vss}
+N 1600 700 1630 700 {lab=vss}
+N 1630 700 1640 700 {lab=vss}
+N 1640 700 1760 700 {lab=vss}
+N 1760 700 1760 1400 {lab=vss}
+N 0 1400 200 1400 {lab=vss}
+N 200 1400 230 1400 {lab=vss}
+N 230 1400 400 1400 {lab=vss}
+N 400 1400 430 1400 {lab=vss}
+N 430 1400 570 1400 {lab=vss}
+N 570 1400 600 1400 {lab=vss}
+N 600 1400 770 1400 {lab=vss}
+N 770 1400 800 1400 {lab=vss}
+N 800 1400 1000 1400 {lab=vss}
+N 1000 1400 1760 1400 {lab=vss}
+N -260 300 -200 300 {lab=clk}
+N -200 300 460 300 {lab=clk}
+N -200 300 -200 -420 {lab=clk}
+N -200 -420 -100 -420 {lab=clk}
+N -100 -420 60 -420 {lab=clk}
+N 60 -420 940 -420 {lab=clk}
+N 940 -420 1100 -420 {lab=clk}
+N -100 -420 -100 -300 {lab=clk}
+N -100 -300 -80 -300 {lab=clk}
+N 60 -420 60 -300 {lab=clk}
+N 60 -300 80 -300 {lab=clk}
+N 940 -420 940 -300 {lab=clk}
+N 940 -300 920 -300 {lab=clk}
+N 1100 -420 1100 -300 {lab=clk}
+N 1100 -300 1080 -300 {lab=clk}
+N -260 100 260 100 {lab=in_p}
+N 740 100 1260 100 {lab=in_n}
+N 300 130 300 200 {lab=tail}
+N 300 200 500 200 {lab=tail}
+N 700 130 700 200 {lab=tail}
+N 700 200 500 200 {lab=tail}
+N 500 200 500 270 {lab=tail}
+N 500 330 500 700 {lab=vss}
+N 500 300 540 300 {lab=vss}
+N 540 300 540 700 {lab=vss}
+N 300 -100 330 -100 {lab=vss}
+N 330 -100 330 100 {lab=vss}
+N 300 100 330 100 {lab=vss}
+N 330 100 330 700 {lab=vss}
+N 700 -100 670 -100 {lab=vss}
+N 670 -100 670 100 {lab=vss}
+N 700 100 670 100 {lab=vss}
+N 670 100 670 700 {lab=vss}
+N 300 -70 300 0 {lab=x_p}
+N 300 0 300 70 {lab=x_p}
+N 300 0 100 0 {lab=x_p}
+N 100 0 -40 0 {lab=x_p}
+N -40 -270 -40 0 {lab=x_p}
+N 700 -70 700 0 {lab=x_n}
+N 700 0 700 70 {lab=x_n}
+N 700 0 900 0 {lab=x_n}
+N 900 0 1040 0 {lab=x_n}
+N 1040 -270 1040 0 {lab=x_n}
+N 300 -270 300 -200 {lab=o_p}
+N 300 -200 300 -170 {lab=o_p}
+N 300 -170 300 -130 {lab=o_p}
+N 300 -170 740 -170 {lab=o_p}
+N 740 -300 740 -170 {lab=o_p}
+N 740 -170 740 -100 {lab=o_p}
+N 120 -270 120 -200 {lab=o_p}
+N 120 -200 300 -200 {lab=o_p}
+N 120 -200 -120 -200 {lab=o_p}
+N -120 -200 -360 -200 {lab=o_p}
+N 700 -270 700 -230 {lab=o_n}
+N 700 -230 700 -200 {lab=o_n}
+N 700 -200 700 -130 {lab=o_n}
+N 260 -230 700 -230 {lab=o_n}
+N 260 -300 260 -230 {lab=o_n}
+N 260 -230 260 -100 {lab=o_n}
+N 880 -270 880 -200 {lab=o_n}
+N 880 -200 700 -200 {lab=o_n}
+N 880 -200 1120 -200 {lab=o_n}
+N 1120 -200 1360 -200 {lab=o_n}
+N 300 -330 300 -500 {lab=vdd}
+N 300 -300 340 -300 {lab=vdd}
+N 340 -300 340 -500 {lab=vdd}
+N 700 -330 700 -500 {lab=vdd}
+N 700 -300 660 -300 {lab=vdd}
+N 660 -300 660 -500 {lab=vdd}
+N 120 -330 120 -500 {lab=vdd}
+N 120 -300 150 -300 {lab=vdd}
+N 150 -300 150 -500 {lab=vdd}
+N -40 -330 -40 -500 {lab=vdd}
+N -40 -300 -10 -300 {lab=vdd}
+N -10 -300 -10 -500 {lab=vdd}
+N 880 -330 880 -500 {lab=vdd}
+N 880 -300 850 -300 {lab=vdd}
+N 850 -300 850 -500 {lab=vdd}
+N 1040 -330 1040 -500 {lab=vdd}
+N 1040 -300 1010 -300 {lab=vdd}
+N 1010 -300 1010 -500 {lab=vdd}
+N 100 0 100 120 {lab=x_p}
+N 100 180 100 700 {lab=vss}
+N 900 0 900 120 {lab=x_n}
+N 900 180 900 700 {lab=vss}
+N -120 -200 -120 -130 {lab=o_p}
+N -120 -70 -120 700 {lab=vss}
+N 1120 -200 1120 -130 {lab=o_n}
+N 1120 -70 1120 700 {lab=vss}
+N -360 -300 -360 -200 {lab=o_p}
+N -360 -200 -360 0 {lab=o_p}
+N -400 -270 -400 -150 {lab=r_p}
+N -400 -150 -400 -30 {lab=r_p}
+N -400 -330 -400 -500 {lab=vdd}
+N -400 30 -400 700 {lab=vss}
+N -400 -300 -430 -300 {lab=vdd}
+N -430 -300 -430 -500 {lab=vdd}
+N -400 0 -430 0 {lab=vss}
+N -430 0 -430 700 {lab=vss}
+N -400 -150 -480 -150 {lab=r_p}
+N -480 -150 -560 -150 {lab=r_p}
+N -480 -150 -480 400 {lab=r_p}
+N -480 400 -480 1330 {lab=r_p}
+N -480 400 -520 400 {lab=r_p}
+N -520 400 -520 430 {lab=r_p}
+N -520 490 -520 700 {lab=vss}
+N -480 1330 880 1330 {lab=r_p}
+N 880 1330 880 1250 {lab=r_p}
+N 880 1250 840 1250 {lab=r_p}
+N -560 -300 -560 -150 {lab=r_p}
+N -560 -150 -560 0 {lab=r_p}
+N -600 -270 -600 -150 {lab=u_p}
+N -600 -150 -600 -30 {lab=u_p}
+N -600 -330 -600 -500 {lab=vdd}
+N -600 30 -600 700 {lab=vss}
+N -600 -300 -630 -300 {lab=vdd}
+N -630 -300 -630 -500 {lab=vdd}
+N -600 0 -630 0 {lab=vss}
+N -630 0 -630 700 {lab=vss}
+N -600 -150 -680 -150 {lab=u_p}
+N -680 -150 -680 400 {lab=u_p}
+N -680 400 -680 950 {lab=u_p}
+N -680 400 -640 400 {lab=u_p}
+N -640 400 -640 430 {lab=u_p}
+N -640 490 -640 700 {lab=vss}
+N -680 950 160 950 {lab=u_p}
+N 1360 -300 1360 -200 {lab=o_n}
+N 1360 -200 1360 0 {lab=o_n}
+N 1400 -270 1400 -150 {lab=r_n}
+N 1400 -150 1400 -30 {lab=r_n}
+N 1400 -330 1400 -500 {lab=vdd}
+N 1400 30 1400 700 {lab=vss}
+N 1400 -300 1430 -300 {lab=vdd}
+N 1430 -300 1430 -500 {lab=vdd}
+N 1400 0 1430 0 {lab=vss}
+N 1430 0 1430 700 {lab=vss}
+N 1400 -150 1480 -150 {lab=r_n}
+N 1480 -150 1560 -150 {lab=r_n}
+N 1480 -150 1480 400 {lab=r_n}
+N 1480 400 1480 1170 {lab=r_n}
+N 1480 400 1520 400 {lab=r_n}
+N 1520 400 1520 430 {lab=r_n}
+N 1520 490 1520 700 {lab=vss}
+N 1480 1170 120 1170 {lab=r_n}
+N 120 1170 120 1250 {lab=r_n}
+N 120 1250 160 1250 {lab=r_n}
+N 1560 -300 1560 -150 {lab=r_n}
+N 1560 -150 1560 0 {lab=r_n}
+N 1600 -270 1600 -150 {lab=u_n}
+N 1600 -150 1600 -30 {lab=u_n}
+N 1600 -330 1600 -500 {lab=vdd}
+N 1600 30 1600 700 {lab=vss}
+N 1600 -300 1630 -300 {lab=vdd}
+N 1630 -300 1630 -500 {lab=vdd}
+N 1600 0 1630 0 {lab=vss}
+N 1630 0 1630 700 {lab=vss}
+N 1600 -150 1680 -150 {lab=u_n}
+N 1680 -150 1680 400 {lab=u_n}
+N 1680 400 1680 950 {lab=u_n}
+N 1680 400 1640 400 {lab=u_n}
+N 1640 400 1640 430 {lab=u_n}
+N 1640 490 1640 700 {lab=vss}
+N 1680 950 840 950 {lab=u_n}
+N 200 920 200 800 {lab=vdd}
+N 200 950 230 950 {lab=vdd}
+N 230 950 230 800 {lab=vdd}
+N 200 980 200 1100 {lab=q}
+N 200 1100 200 1140 {lab=q}
+N 200 1140 200 1220 {lab=q}
+N 200 1280 200 1400 {lab=vss}
+N 200 1250 230 1250 {lab=vss}
+N 230 1250 230 1400 {lab=vss}
+N 200 1100 360 1100 {lab=q}
+N 200 1100 0 1100 {lab=q}
+N 0 1100 -200 1100 {lab=q}
+N 0 1100 0 1220 {lab=q}
+N 0 1280 0 1400 {lab=vss}
+N 360 950 360 1100 {lab=q}
+N 360 1100 360 1250 {lab=q}
+N 400 920 400 800 {lab=vdd}
+N 400 950 430 950 {lab=vdd}
+N 430 950 430 800 {lab=vdd}
+N 400 980 400 1060 {lab=qb}
+N 400 1060 400 1220 {lab=qb}
+N 400 1280 400 1400 {lab=vss}
+N 400 1250 430 1250 {lab=vss}
+N 430 1250 430 1400 {lab=vss}
+N 400 1060 800 1060 {lab=qb}
+N 640 950 640 1100 {lab=qb}
+N 640 1100 640 1250 {lab=qb}
+N 600 920 600 800 {lab=vdd}
+N 600 950 570 950 {lab=vdd}
+N 570 950 570 800 {lab=vdd}
+N 600 980 600 1140 {lab=q}
+N 600 1140 600 1220 {lab=q}
+N 600 1280 600 1400 {lab=vss}
+N 600 1250 570 1250 {lab=vss}
+N 570 1250 570 1400 {lab=vss}
+N 600 1140 200 1140 {lab=q}
+N 800 920 800 800 {lab=vdd}
+N 800 950 770 950 {lab=vdd}
+N 770 950 770 800 {lab=vdd}
+N 800 980 800 1060 {lab=qb}
+N 800 1060 800 1100 {lab=qb}
+N 800 1100 800 1220 {lab=qb}
+N 800 1280 800 1400 {lab=vss}
+N 800 1250 770 1250 {lab=vss}
+N 770 1250 770 1400 {lab=vss}
+N 800 1100 640 1100 {lab=qb}
+N 800 1100 1000 1100 {lab=qb}
+N 1000 1100 1100 1100 {lab=qb}
+N 1000 1100 1000 1220 {lab=qb}
+N 1000 1280 1000 1400 {lab=vss}
+C {ipin.sym} -260 100 0 0 {name=p1 lab=in_p}
+C {ipin.sym} 1260 100 0 1 {name=p2 lab=in_n}
+C {ipin.sym} -260 300 0 0 {name=p3 lab=clk}
+C {opin.sym} -200 1100 0 1 {name=p4 lab=q}
+C {opin.sym} 1100 1100 0 0 {name=p5 lab=qb}
+C {iopin.sym} -760 -500 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -700 700 0 1 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=MT L=0.15 W=10.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 100 0 0 {name=MIp L=0.2 W=8.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 1 {name=MIn L=0.2 W=8.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -100 0 0 {name=MLp L=0.2 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 1 {name=MLn L=0.2 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -300 0 0 {name=MKp L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -300 0 1 {name=MKn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MRop L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 1 {name=MRon L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -300 0 0 {name=MRxp L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -300 0 1 {name=MRxn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -380 -300 0 1 {name=MPBp L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 0 0 1 {name=MNBp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -580 -300 0 1 {name=MPCp L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 0 0 1 {name=MNCp L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -300 0 0 {name=MPBn L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 0 0 0 {name=MNBn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -300 0 0 {name=MPCn L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 0 0 0 {name=MNCn L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 180 950 0 0 {name=MUq L=0.15 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 1250 0 0 {name=MDq L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 950 0 1 {name=MUqb L=0.15 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1250 0 1 {name=MDqb L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 950 0 0 {name=MPHq L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 1250 0 0 {name=MNHq L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 950 0 1 {name=MPHqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1250 0 1 {name=MNHqb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} 100 150 0 0 {name=Cw1 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 900 150 0 0 {name=Cw2 m=1 value=1f lvs_ignore=open}
+C {capa.sym} -120 -100 0 0 {name=Cw3 m=1 value=2f lvs_ignore=open}
+C {capa.sym} 1120 -100 0 0 {name=Cw4 m=1 value=2f lvs_ignore=open}
+C {capa.sym} -520 460 0 0 {name=Cw5 m=1 value=1.5f lvs_ignore=open}
+C {capa.sym} 1520 460 0 0 {name=Cw6 m=1 value=1.5f lvs_ignore=open}
+C {capa.sym} -640 460 0 0 {name=Cw7 m=1 value=1.5f lvs_ignore=open}
+C {capa.sym} 1640 460 0 0 {name=Cw8 m=1 value=1.5f lvs_ignore=open}
+C {capa.sym} 0 1250 0 0 {name=Cw9 m=1 value=5f lvs_ignore=open}
+C {capa.sym} 1000 1250 0 0 {name=Cw10 m=1 value=5f lvs_ignore=open}
+T {MT tail 10/0.15 in 2 fingers, on hard at the clock edge
+so the input pair sets the integration current,
+18 ps faster at ss than 6 um} 560 320 0 0 0.2 0.2 {}
+T {MIp, MIn input pair 8/0.2 in 4 fingers for a
+common-centroid row, Vt sigma 3.6 mV a device,
+15 fF a side while evaluating} 360 380 0 0 0.2 0.2 {}
+T {MLp, MLn latch 4/0.2 in 2 fingers, Vt sigma 5.4 mV,
+of which 0.3 (ss) to 0.6 (ff) reaches the input,
+0.25 um length cost 24 ps at ss} 360 -60 0 0 0.2 0.2 {}
+T {MKp, MKn latch pfets 1.5/0.15, on only once o falls,
+at most 0.02 of their Vt shift reaches the input} 360 -340 0 0 0.2 0.2 {}
+T {MRop, MRon 2/0.15 reset o within the 0.66 ns
+low phase at ss, 1 um left 2 mV of hysteresis} -20 -620 0 0 0.2 0.2 {}
+T {MRxp, MRxn 1.5/0.15 reset the input drains
+with o, so no charge of the last decision is left} 780 -620 0 0 0.2 0.2 {}
+T {MPBp, MNBp first inverter 1.68/0.84,
+the only load on o_p besides the latch} -520 -420 0 0 0.2 0.2 {}
+T {MPCp, MNCp second inverter 2.5/1.2,
+drives the 4 um pull-up of q} -760 -620 0 0 0.2 0.2 {}
+T {MPBn, MNBn first inverter 1.68/0.84,
+the only load on o_n besides the latch} 1300 -420 0 0 0.2 0.2 {}
+T {MPCn, MNCn second inverter 2.5/1.2,
+drives the 4 um pull-up of qb} 1500 -620 0 0 0.2 0.2 {}
+T {The output stage takes its gates from the inverters, never from o_p and o_n,
+so the regeneration nodes carry equal loads whatever the last decision.} -400 -720 0 0 0.2 0.2 {}
+T {MUq 4/0.15 in 2 fingers pulls q up into
+21 fF (deserializer, bbpd, route) one
+inverter after MDq, MDq 2/0.15 from r_n} -100 820 0 0 0.2 0.2 {}
+T {MUqb 4/0.15, MDqb 2/0.15 mirror q} 860 820 0 0 0.2 0.2 {}
+T {MPHq, MNHq, MPHqb, MNHqb keepers 0.42/0.15,
+one tenth of the output stage, hold q and qb
+through reset} 300 1440 0 0 0.2 0.2 {}
+T {Cw1, Cw2 route on x_p, x_n} 130 200 0 0 0.2 0.2 {}
+T {Cw3, Cw4 route on o_p, o_n} -100 -50 0 0 0.2 0.2 {}
+T {Cw5 to Cw8 route on r and u} -560 520 0 0 0.2 0.2 {}
+T {Cw9, Cw10 q and qb route
+to the deserializer and bbpd} 1020 1300 0 0 0.2 0.2 {}
