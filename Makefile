@@ -58,8 +58,10 @@ channel-plot: $(VENV_STAMP)
 
 # MODEL AND LANE
 # signoff sim also exits non-zero for rows that stand pending, so a bench counts as run when its
-# figures were printed. signoff takes the merged amp_chain netlist as it is, so it is rebuilt here.
-BENCH_DEPS := netlists build/extracted/amp_chain_merged.spice measure plant-lib model-front-end $(VENV_STAMP) \
+# figures were printed. signoff takes the merged netlists of the drawn blocks as they are, so they
+# are rebuilt here.
+BENCH_DEPS := netlists build/extracted/amp_chain_merged.spice build/extracted/strongarm_merged.spice measure \
+              plant-lib model-front-end $(VENV_STAMP) \
               $(MODEL_AMI_CHECK) $(AMI_PACKAGE) $(AMI_IMPULSE)
 
 model: $(BENCH_DEPS)
@@ -105,7 +107,8 @@ train: model
 # sign-off runs, which use every core themselves.
 TEST_JOBS ?= 8
 TEST_PARTS := netlists build/layout/amp_chain.gds build/lvs/amp_chain.spice \
-              build/extracted/amp_chain_merged.spice measure plant-lib model-front-end \
+              build/extracted/amp_chain_merged.spice build/layout/strongarm.gds build/lvs/strongarm.spice \
+              build/extracted/strongarm_merged.spice measure plant-lib model-front-end \
               test-model test-fit test-logic test-mismatch test-merge test-datasheet test-ami test-noise test-flow rtl-check check-channel
 
 test:
@@ -117,5 +120,5 @@ test:
 
 clean:
 	rm -rf build/xschem build/obj build/bin build/lib build/signoff build/channel build/rtl build/logic \
-	  build/layout build/lvs build/extracted build/layout.log build/tests \
+	  build/layout build/lvs build/extracted build/tests \
 	  build/ami build/ami_test

@@ -382,18 +382,19 @@ run. Lines marked "not built yet" stand in ``signoff/pending`` under the row nam
      - The StrongARM's threshold follows its last decision (18.1 mV of hysteresis at ff).
      - medium
      - The output pull-ups are driven through inverters.
-     - Not built yet: row ``slicer_hysteresis``.
+     - Row ``slicer_hysteresis`` (bench ``slicer``), on the drawn slicer; its speed on the drawn
+       cell is row ``slicer_decision`` of ``signoff/strongarm.toml``.
    * - V12
      - The raw slicer offset comes from the latch nfets as much as from the input pair.
      - low
      - Longer latch devices and a larger input pair.
-     - Not built yet: it comes with the slicer repair under row ``slicer_hysteresis``; the stretch
-       row ``slicer_offset`` reports the offset.
+     - The stretch row ``slicer_offset`` (bench ``amp``) and the sweep of ``make mismatch``
+       (``doc/mismatch.md``) report the offset.
    * - V13
      - The bbpd's charge a vote depends on the vote pattern.
      - medium
-     - Dummy switches, idle branches held at the ``ictl`` level, a duty-corrected clock.
-     - Not built yet: row ``bbpd_pattern``.
+     - Dummy switches, idle branches held at the ``ictl`` level, votes of one period each.
+     - Row ``bbpd_pattern`` (bench ``bbpd``).
    * - V14
      - The ring moves 2.3 % per 100 mV of supply.
      - medium

@@ -773,7 +773,7 @@ set handle [open $front_fit]
 set fragment [read $handle]
 close $handle
 set handle [open $plant_file w]
-puts $handle "# Written by scripts/lane.tcl at corner $corner from the netlists that signoff supplied (the drawn amp_chain extracted, the other cells schematic)."
+puts $handle "# Written by scripts/lane.tcl at corner $corner from the netlists that signoff supplied (the drawn amp_chain and strongarm extracted, the other cells schematic)."
 puts $handle "corner = $corner"
 puts $handle [format "bit_time_ps = %.4f" [expr {$ui * 1e12}]]
 puts -nonewline $handle $fragment

@@ -37,14 +37,14 @@ TEST_CASE(ring_at_the_table_codes)
 }
 
 // plant_tt.txt has a fine table of codes 128 and 192 only, so codes below
-// and above follow that one segment, 0.052772 a 64 codes.
+// and above follow that one segment, 0.052606 a 64 codes.
 TEST_CASE(ring_beyond_the_fine_table)
 {
-    double band = 747.9543;
+    double band = 749.0735;
     CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "128"), band, 1e-3);
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "255"), band * (1.0 + 127.0 / 64.0 * 0.052772), 1e-3);
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "0"), band * (1.0 - 2.0 * 0.052772), 1e-3);
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "122"), band * (1.0 - 6.0 / 64.0 * 0.052772), 1e-3);
+    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "255"), band * (1.0 + 127.0 / 64.0 * 0.052606), 1e-3);
+    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "0"), band * (1.0 - 2.0 * 0.052606), 1e-3);
+    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "122"), band * (1.0 - 6.0 / 64.0 * 0.052606), 1e-3);
 }
 
 TEST_CASE(ring_refuses_codes_out_of_range)

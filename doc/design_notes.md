@@ -579,3 +579,165 @@ running side by side:
   bands took 183.7 s of the `lane` bench, the snapshot 98.3 s and the lane deck 410.1 s, so the
   `model` bench, the calibration and the lane deck stay over their budgets in `signoff/pending`
   (`cpu_budget_ff`), while the `lane` bench keeps within its 900 s.
+
+## StrongARM repair
+
+All figures in this section come from the slicer's schematic netlist. Runs marked "scratch" used
+copies of `signoff/nitideye.toml` with the `slicer_timing` and `slicer_input_cap` benches added
+and, while sizing, the `strongarm` cell pointed at a candidate netlist.
+
+- The threshold followed the last decision (18.1 mV at ff, 7.5 at tt, 1.7 at ss) because the
+  output pull-ups took their gates from o_p and o_n. Each regeneration node now drives one
+  inverter and nothing else, and a second inverter drives the pull-up of q and qb. The `slicer`
+  bench reads 0.05 mV of hysteresis at tt, ss and ff, which is one step of its search
+  (`signoff sim signoff/nitideye.toml slicer --corner tt,ss,ff -j 3`).
+- The first sizes against the kit's mismatch (input pair 6/0.3, latch nfets 3/0.3, reset pfets
+  1.0 and 0.84 µm as before) resolved 10 mV in 434 ps at ss in `slicer_timing`, over the 400 ps
+  target, and left 2.1 mV of hysteresis at ss behind a clock buffer (scratch). The 3/0.3 latch
+  nfets put four times the old gate capacitance on o, and the old reset pfets no longer brought o
+  back to vdd within the 0.66 ns low phase at ss (o_p and o_n were still 2.8 mV apart at the next
+  edge). Reset pfets of 2.0 and 1.5 µm brought the hysteresis to 0.6 mV. With latch nfets of
+  4/0.2, an input pair of 8/0.2, a 10 µm tail, second inverters of 2.5/1.2 and a 4/2 µm output
+  stage, `slicer_timing` read 322 ps at ss, 256 at tt and 203 at ff (scratch).
+- Longer latch nfets did not pay. At 4/0.25 the 10 mV decision at ss took 346 ps against 322 ps,
+  and on the same 20 mismatch samples at ff the slicer offsets moved by 0.8 mV at most, because
+  the input pair dominates the offset at the lane's common mode (scratch).
+- The slicer offset sigma is now 5.75 mV at ss and 6.61 mV at ff over 60 samples (`make mismatch
+  MISMATCH_JOBS=3`, `doc/mismatch.md`), against 14.2 and 18.1 mV before. A 20 mV shift on one
+  latch nfet gate moves the threshold by 11.1 mV at ff at the chain's common mode of 1.48 V,
+  where a scratch bench at 1.2 V read 2.6 mV for a 10 mV shift. The latch's share of the offset
+  grows with the common mode, so offset runs must use the chain's own output level.
+- Open: with the other three slicers clocked on ck90, ck180 and ck270 on the same inputs, the
+  `slicer` bench read 1.81 mV of hysteresis at tt, 2.59 at ss and 0.54 at ff on the final sizes
+  (scratch), against 0.05 mV without them. The d1 slicer resets as ck0 rises, and the two input
+  drains of a slicer recover at different rates after its decision, so its kickback into the
+  shared input lands in this slicer's aperture with the sign of the previous bit. An input pair
+  of 6/0.25 gave 0.34 mV at ss but 2.49 mV at tt, so the effect follows the timing of the kick
+  rather than one device size. The bench models the three neighbours as their input capacitance
+  (30 fF), because row `slicer_hysteresis` is the slicer's own memory. In the lane the neighbours'
+  kick acts like a small ISI term at the slicer input, and it is not yet in the statistical eye.
+- The `slicer` bench first read its decision 0.6 periods after the third edge. A trial near the
+  threshold at ss had not reached q by then and counted as the previous decision, which showed
+  5.9 mV of false hysteresis on the first sizes. The decision is now read after the evaluation
+  phase, while the keepers hold it.
+- With the deserializer and the bbpd as instances and the chain in every transient, the `slicer`
+  bench took 115 CPU s at tt. Their data pins measured 1.6 fF (deserializer) and 13.4 to 14.4 fF
+  (the old bbpd) as charge over a full swing, so q and qb carry 16 fF in `slicer`,
+  `slicer_timing` and `amp`, where 6 fF had been assumed. The bench takes 36 to 40 CPU s a corner.
+- The redrawn schematic first netlisted its ports as vdd vss in_p in_n clk q qb, because xschem
+  orders ports as the pin symbols appear in the file. netgen matched it with the label-drawn
+  netlist all the same, since it pairs pins by name, while every slicer bench lost its
+  decisions. The pin symbols are now in port order. The wired schematic matches the label-drawn
+  one in netgen ("Circuits match uniquely", 27 devices and 16 nets on the LVS netlists).
+- The input capacitance is 15.1 fF a side while evaluating and 6.5 fF in reset at tt (scratch),
+  so the 80 fF slicer load of the chain benches (four slicers at 15 fF and 20 fF of route) stands.
+- Open: in `make mismatch` the closed-loop operating point of the `amp` bench at ff settled on a
+  non-physical solution for sample 36 (ctl_p at 155.1 V, a residual of 40.8 mV), which
+  `doc/mismatch.md` lists as a failed sample. Holding the slicer's supply at 0 V during the
+  chain's operating points cleared sample 36 but failed sample 16 in the same way. Sample 16 gave
+  0.07 mV with the slicer removed from the deck and 0.28 mV with the old slicer, so the solution
+  depends on unrelated devices in the deck through gmin stepping. The bench was left as it was.
+
+## Phase detector repair
+
+The bbpd forms each half-period vote in a C2MOS master at the clk_late edge that ends its half
+period, and a slave holds it for one whole period. Each half (D0 E0 D1, and D1 E1 D0) has its own
+cell of 3.4 iscale units of source and sink, steered between `ictl` and an idle node, so a vote
+carries 3.4 units for exactly one period whatever the clock duty. The idle node is driven to the
+`ictl` level by an nfet-input follower (20 µA tail) with 200 fF on it, every switch that faces
+`ictl` has a half-size shorted dummy driven against it, and each slicer output sees one 1.26/0.64
+inverter instead of 11.8 µm of gate. All figures below come from the schematic.
+
+- On the new `bbpd` bench the old bbpd failed the alternating row at every corner: -0.086 % at
+  tt, -0.107 % at ss and -0.076 % at ff (plain ngspice runs of the bench deck with the old netlist
+  and signoff's start-up file). The new one reads -0.0144, -0.0058 and -0.0059 % (`signoff sim
+  signoff/nitideye.toml bbpd --corner C`), with held steps of +0.585/-0.597, +0.526/-0.516 and
+  +0.633/-0.643 % at tt, ss and ff.
+- The first idle follower had a pfet input pair. At ss its tail sat 75 mV below vdd, and with held
+  late votes the idle node fell 34 mV below `ictl`. An nfet pair of 40/1 in weak inversion keeps
+  the tail above 0.1 V at every corner, and a 20 µA tail holds the idle node within 8.1 mV of
+  `ictl` in every held state (an exploration deck of the bbpd alone).
+- With dummies in place, late and early votes in alternate whole periods still lost 14 % of a
+  held vote's charge at tt, because an inverter after the vote gate let both switches of a pair
+  open for some 40 ps, so the current source's node ran towards the rail and dumped into `ictl`.
+  Cross-coupled NOR pairs now drive every steering pair so that it makes before it breaks, and
+  the pattern error fell to +0.8 %.
+- A cross-coupled NAND pair on the nfet side then left early votes 3 to 7 % weaker than late ones
+  (worst at ss), because the NAND pair shortens its window by about as much as the NOR pair
+  stretches it. The sinks now take the same NOR pair through two inverters, and votes in
+  alternate periods carry within 1 % of half a held vote at every corner, where the old bbpd gave
+  -6.9 % and +9.4 % at tt.
+- Once the votes stopped switching inside a held vote, 6 units in two cells stepped the ring only
+  0.455 % at ss. Each cell now has 3.4 units.
+- The bench first timed windows of six periods, which do not average out the eight-period pattern
+  in which the deserialisers and the divider load ck0. The window with no vote now times eight
+  periods and the others four. At tt the ring still creeps by 0.05 % between 25 and 40 ns after
+  its kick, so the alternating windows open from 36 ns on, and the held votes come last because
+  they leave a tail of a few hundredths of a percent for some 10 ns.
+- A 103 ns deck took 127 CPU s at ff. The deck is now 87 ns and took 82 CPU s at ff.
+- The wired schematic first netlisted with vdd and vss as its first ports, as the slicer's did.
+  It matches the label-drawn repair in netgen ("Circuits match uniquely", 184 devices after
+  merging, 104 nets).
+- The model applies a vote at its full step for one UI, one UI after it forms, while the new
+  bbpd applies half the current for two UI, about half a period later. The charge a vote is the
+  same, and the held steps that the plant takes are measured on the slice's loads.
+- The bbpd has 183 transistors against 98 before. In the tt lane deck of the same run (plain
+  ngspice with `rusage`), the new bbpd took 116.8 s of analysis against 100.3 s with the old one,
+  at the same 7554 time points, because the time step sits at the lane's 20 ps maximum almost
+  everywhere and the device evaluation grows with the count. A 30 ps or 40 ps maximum step gave
+  5459 and 4835 time points and 102.8 and 95.0 s, and was not taken, because a step near a fifth
+  of a clock edge moves the ring's frequency.
+
+## Slicer layout
+
+`layout/strongarm.tcl` draws the slicer from the kit's Magic generators in three rows, each in its
+own tap ring: the input pair with the tail between its halves, the latch nfets with the nfets of
+the inverter chain, and in the nwell the latch and reset pfets with the chain's pfets. The pfet row
+is turned over, so that its gates face the latch nfets. The script draws the left half and paints
+every shape again in the mirror, so that the right half is its exact image with each net replaced
+by its partner. The input pair (A B tail A B) and the latch nfets (A B | A B) are interdigitated
+with a dummy at each end, and the latch pfets sit side by side at the axis between dummies. A net
+joins its partner's image only at the axis, where the two tracks cross on two layers; the o nets
+cross twice with the layers swapped. The paint, via, tap-strip, device and place procedures of the
+chain's script moved into `layout/primitives.tcl`, which both scripts source. The chain's GDS is
+unchanged (`strmcmp` against the GDS built before the move) and its extracted and merged netlists
+are identical.
+
+- The first drawing had the pairs as common-centroid rows (A B B A) with full-width tracks at
+  different heights for the two nets of a pair. Its extracted netlist never decided 10 mV at tt:
+  tail to x_n took 1.52 fF against 0.85 fF to x_p, and in_p to x_p 0.78 fF against 0.27 fF from
+  in_n to x_n. The halves are now mirror images.
+- The first mirrored drawing failed LVS with 31 nets against 16, because Magic writes no via3 cut
+  for a contact under 0.32 µm, so every metal4 bridge floated. Narrower 0.34 µm tracks likewise
+  left via2 without cuts. Contacts and tracks keep the sizes that Magic cuts.
+- Metal3 columns at a 0.65 µm pitch gave 356 Magic `met3.2` and 24 KLayout `m3.2` markers, the
+  crossings' end pads 6 `m3.2` and 10 `m3.6` in KLayout and 60 `met3.2` and 30 `met3.6` in Magic,
+  and a diffusion-to-ring clearance of 0.15 µm failed `difftap.3` and `poly.5`. The columns are at
+  0.75 µm, only the crossing ends that change layer have a via2, and the ring keeps 0.3 µm on the
+  diffusion side.
+- The first drawing (every net in a full-height m3 column, stub columns and m4 bridges, 21.1 by
+  18.7 µm) carried 97.7 fF of wiring, 11.3 fF on o_p and 11.7 fF on x_p against the schematic's
+  estimates of 2 and 1 fF, and decided 10 mV in 462.5 ps at ss (`signoff run
+  signoff/strongarm.toml`). Removing single couplings from a copy of signoff's ss deck showed that
+  o_p to o_n and each inverter's input to output cost two to three times a capacitance to ground.
+  The redrawn floorplan cut the wiring to 79.7 fF (o_p 7.9, x_p 9.6, q 7.9 fF) and the decision to
+  412.8 ps, still over 400 ps. Inverter B, which drives the r node from o and lies after the latch,
+  so that it leaves the offset alone, went from 1.68/0.84 to 3.36/1.68, and the slicer decides in
+  306.7, 391.8 and 235.5 ps at tt, ss and ff (`signoff run signoff/strongarm.toml`, 84.2 fF of
+  wiring, 537.7 µm²).
+- Stripes of bare li on every device looked faster with capacitance only (392.8 ps at ss) but took
+  480.2 ps with resistance extracted (`parasitics = "rc"`), against 469.6 ps with the generator's
+  metal on every stripe. Every device that carries the decision's current keeps its metal; bare li
+  stays only on dummies, reset pfets and keepers, which is better either way. Open: with
+  resistance the drawn slicer decided in about 466 ps at ss before inverter B grew, so the
+  capacitance-only extraction that signoff simulates flatters its speed by some 50 ps.
+- The drawn slicer first showed thresholds of -1.59 mV at tt on the `slicer` bench, because the
+  inputs' m3 crossing saw the x crossing's m3 path below it. The inputs now cross on m1 and m2.
+  What is left, about +0.4 mV, is the x crossing over the tail's stripes, where x_p takes 0.1 fF
+  more from the tail than x_n. Crossing the x nets on m3 and m4 failed DRC and moved the offset to
+  -1.0 mV, and turning the tail round moved it to +0.54 mV.
+- Trimming the stripes' metal first failed LVS and `met1.2`, because the dummies' gates were tied
+  through stripe metal that had gone. A dummy is now tied by a short contact at its gate end.
+- The fault `tests/faults/strongarm_latch_gates.patch` swaps the gates of the two latch nfets and
+  gives the o_n gate track a band of its own, because it then overlaps the o_p track. The patched
+  script draws, and LVS reports o_p and o_n wired differently.
