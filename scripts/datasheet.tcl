@@ -1105,7 +1105,20 @@ proc datasheet::fault_lines {reports} {
     return $lines
 }
 
-proc datasheet::chain_lines {config report values run_dir} {
+# Heading and subject of each drawn block's section
+proc datasheet::drawn_title {config} {
+    set titles {
+        amp_chain {{amplifier chain} {The amplifier chain}}
+        strongarm {slicer {The StrongARM slicer, one cell for all four slicers of the slice,}}
+    }
+    set name [dict get $config name]
+    if {![dict exists $titles $name]} {
+        fail "no section title for the drawn block $name of [dict get $config path]"
+    }
+    return [dict get $titles $name]
+}
+
+proc datasheet::drawn_lines {config report values run_dir} {
     set name [dict get $config name]
     set lines {}
     lappend lines "| check | result | status |" "|---|---|---|"
@@ -1147,15 +1160,19 @@ proc datasheet::verdict_sentence {reports} {
 proc datasheet::document {options} {
     set run_dir [dict get $options --run]
     set slice [read_config [dict get $options --slice]]
-    set chain [read_config [dict get $options --chain]]
     set slice_dir [file join $run_dir [dict get $slice name]]
-    set chain_dir [file join $run_dir [dict get $chain name]]
     set slice_report [read_report [file join $slice_dir report.json] [dict get $slice name]]
-    set chain_report [read_report [file join $chain_dir report.json] [dict get $chain name]]
     set slice_values [read_values [file join $slice_dir spec values.csv]]
-    set chain_values [read_values [file join $chain_dir spec values.csv]]
     set corners [lmap corner [dict get $slice corner] {dict get $corner name}]
-    set reports [list $slice $slice_report $chain $chain_report]
+    set reports [list $slice $slice_report]
+    set blocks {}
+    foreach path [dict get $options --drawn] {
+        set block [read_config $path]
+        set block_dir [file join $run_dir [dict get $block name]]
+        set block_report [read_report [file join $block_dir report.json] [dict get $block name]]
+        lappend blocks [list $block $block_report [read_values [file join $block_dir spec values.csv]]]
+        lappend reports $block $block_report
+    }
 
     foreach entry [dict get $slice bench] {
         check_source $slice $slice_dir [dict get $entry name]
@@ -1204,10 +1221,14 @@ proc datasheet::document {options} {
         lappend out "The lane compares [figure [lindex $least 1]] bits at its fewest (row `prbs_bits`), so the bit error rows prove no low error rate." ""
     }
 
-    lappend out "## Drawn amplifier chain" ""
-    lappend out "The amplifier chain is drawn in Magic and judged as a block of its own."
-    lappend out ""
-    lappend out {*}[chain_lines $chain $chain_report $chain_values $run_dir] ""
+    foreach entry $blocks {
+        lassign $entry block block_report block_values
+        set title [drawn_title $block]
+        lappend out "## Drawn [lindex $title 0]" ""
+        lappend out "[lindex $title 1] is drawn in Magic and judged as a block of its own."
+        lappend out ""
+        lappend out {*}[drawn_lines $block $block_report $block_values $run_dir] ""
+    }
 
     lappend out "## Planted faults" ""
     lappend out "Each fault is a patch applied to a copy of the project, and the check named below must fail on that copy." ""
@@ -1217,7 +1238,10 @@ proc datasheet::document {options} {
     lappend out {*}[plot_lines doc README.md] ""
 
     lappend out "## Open items" ""
-    set open [concat [report_pending $slice_report] [report_pending $chain_report]]
+    set open {}
+    foreach {config report} $reports {
+        lappend open {*}[report_pending $report]
+    }
     if {[llength $open] == 0} {
         lappend out "No row of the run stands pending." ""
     } else {
@@ -1235,9 +1259,9 @@ proc datasheet::document {options} {
 # MAIN
 proc datasheet::main {argv} {
     set options [dict create --run build/signoff --out doc/datasheet.md \
-        --slice signoff/nitideye.toml --chain signoff/amp_chain.toml]
+        --slice signoff/nitideye.toml --drawn {signoff/amp_chain.toml signoff/strongarm.toml}]
     if {[llength $argv] % 2 != 0} {
-        fail "usage: tclsh scripts/datasheet.tcl \[--run DIR\] \[--out FILE\] \[--slice CONFIG\] \[--chain CONFIG\]"
+        fail "usage: tclsh scripts/datasheet.tcl \[--run DIR\] \[--out FILE\] \[--slice CONFIG\] \[--drawn \"CONFIG ...\"\]"
     }
     foreach {name value} $argv {
         if {![dict exists $options $name]} {

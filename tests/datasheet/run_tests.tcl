@@ -50,7 +50,7 @@ proc run_copy {name {file ""} {replacement ""}} {
 
 proc options {base out} {
     list --run $base --out $out --slice [file join $::cases nitideye.toml] \
-        --chain [file join $::cases amp_chain.toml]
+        --drawn [list [file join $::cases amp_chain.toml]]
 }
 
 proc slice_config {} {
@@ -188,6 +188,12 @@ test refused-1 {a missing report of either configuration} -body {
     file delete [file join $base amp_chain report.json]
     list $slice [refused {sheet $base}]
 } -result {refused refused}
+
+test drawn-title {each drawn block's heading, and none for a block the sheet does not know} -body {
+    list [lindex [datasheet::drawn_title [dict create name amp_chain path a.toml]] 0] \
+        [lindex [datasheet::drawn_title [dict create name strongarm path s.toml]] 0] \
+        [refused {datasheet::drawn_title [dict create name untitled path u.toml]}]
+} -result {{amplifier chain} slicer refused}
 
 test refused-2 {garbled JSON, a report that is not an object and one of another design} -body {
     lmap file {report_garbled.json report_list.json report_foreign.json report_no_items.json} {

@@ -416,12 +416,13 @@ TEST_CASE(proportional_path_acts_only_while_enabled)
     CHECK_NEAR(run_words(plant, 60, false), 0.15, 1e-3);
 }
 
-TEST_CASE(vote_acts_one_bit_after_its_decision_for_one_bit)
+// Runs three words from a start phase and checks each word period against the
+// bits: the vote on bits m - 2 and m - 1, decided at bit m - 1, sets the
+// interval from bit m to m + 1 with the given step. Returns the votes counted.
+int check_vote_periods(const PlantParameters& p, double phase, double step)
 {
-    // Sampling late, every transition is a late vote. The vote on bits
-    // m - 2 and m - 1, decided at bit m - 1, sets the interval from bit m to m + 1.
-    Plant plant(ideal(), 0.0, 0);
-    plant.set_start_phase(0.25);
+    Plant plant(p, 0.0, 0);
+    plant.set_start_phase(phase);
     std::vector<int> data;
     std::vector<double> periods;
     PlantWord word;
@@ -435,13 +436,19 @@ TEST_CASE(vote_acts_one_bit_after_its_decision_for_one_bit)
     for (int n = 0; n < 3; ++n) {
         double expected = 0.0;
         for (int m = 8 * n; m < 8 * n + 8; ++m) {
-            bool late = m >= 2 && data[m - 2] != data[m - 1];
-            votes += late;
-            expected += (0.5 / (750 * mhz)) / (late ? 1.005 : 1.0);
+            bool voted = m >= 2 && data[m - 2] != data[m - 1];
+            votes += voted;
+            expected += (0.5 / (750 * mhz)) / (voted ? 1.0 + step : 1.0);
         }
         CHECK_NEAR(periods[n], expected, 1e-18);
     }
-    CHECK(votes >= 6);
+    return votes;
+}
+
+TEST_CASE(vote_acts_one_bit_after_its_decision_for_one_bit)
+{
+    // Sampling late, every transition is a late vote.
+    CHECK(check_vote_periods(ideal(), 0.25, 0.005) >= 6);
 }
 
 TEST_CASE(word_periods_take_the_step_of_each_vote)
@@ -450,31 +457,8 @@ TEST_CASE(word_periods_take_the_step_of_each_vote)
     // quarter bit early an early one, so each interval after a voted bit is
     // shortened by the late step or lengthened by the early one alone.
     PlantParameters p = nitideye::read_plant_parameters(check::case_file("plant_unequal_steps.txt"));
-    for (double phase : {0.25, -0.25}) {
-        Plant plant(p, 0.0, 0);
-        plant.set_start_phase(phase);
-        double step = phase > 0 ? 0.0062 : -0.0031;
-        std::vector<int> data;
-        std::vector<double> periods;
-        PlantWord word;
-        for (int n = 0; n < 3; ++n) {
-            CHECK(plant.next_word(15, 128, true, word));
-            for (int i = 0; i < 8; ++i)
-                data.push_back(static_cast<int>((word.dout >> i) & 1u));
-            periods.push_back(word.period);
-        }
-        int votes = 0;
-        for (int n = 0; n < 3; ++n) {
-            double expected = 0.0;
-            for (int m = 8 * n; m < 8 * n + 8; ++m) {
-                bool voted = m >= 2 && data[m - 2] != data[m - 1];
-                votes += voted;
-                expected += (0.5 / (750 * mhz)) / (voted ? 1.0 + step : 1.0);
-            }
-            CHECK_NEAR(periods[n], expected, 1e-18);
-        }
-        CHECK(votes >= 6);
-    }
+    CHECK(check_vote_periods(p, 0.25, 0.0062) >= 6);
+    CHECK(check_vote_periods(p, -0.25, -0.0031) >= 6);
 }
 
 TEST_CASE(data_offset_moves_the_phase_with_its_sign)
