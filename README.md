@@ -43,43 +43,46 @@ that the model assumes in `doc/noise_jitter.md`. The IBIS-AMI package is describ
 
 ## Results
 
-The amplifier chain (ctle, limiter and offset injector) is drawn in Magic (`layout/amp_chain.tcl`,
-`doc/amp_chain_layout.png`). Every bench and the lane simulate its extracted netlist, capacitance
-only, with Magic's parallel fingers merged into counted devices. The other blocks are schematic
-netlists with junction areas and estimated wire loads. Every model figure comes from the C++ plant
+The amplifier chain (ctle, limiter and offset injector) and the StrongARM slicer are drawn in
+Magic (`layout/amp_chain.tcl` and `layout/strongarm.tcl`, `doc/amp_chain_layout.png` and
+`doc/strongarm_layout.png`). Every bench and the lane simulate their extracted netlists,
+capacitance only, with Magic's parallel fingers merged into counted devices, so the four slicers
+of every lane are the drawn cell. The other blocks are schematic netlists with junction areas and
+estimated wire loads. Every model figure comes from the C++ plant
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
-the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone with
-an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml` and `signoff/nitideye.toml`
-(27 min 28 s on 8 cores). `signoff/amp_chain.toml` ended SIGNOFF PASS and `signoff/nitideye.toml`
-SIGNOFF OPEN, with 43 of its 46 rows met and the other three standing in `signoff/pending`. Each lane
+the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit 302da88 with
+an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml`, `signoff/nitideye.toml` and
+`signoff/strongarm.toml` (18 min 2 s on 8 cores). `signoff/amp_chain.toml` and
+`signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 45 of its
+46 rows met and the other one standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | extracted chain, bench `lane` |
-| inner eye at the slicer input | 1112 mVppd, 0.97 UI | 1312 mVppd, 0.97 UI | 944 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain, `lane` |
-| sampling phase at the first preamble bit | 0.141 UI late | 0.144 UI late | 0.153 UI late | at least 0.12 UI late | extracted chain, `lane` |
-| sampling phase at the last compared bit | -0.004 UI | -0.037 UI | -0.006 UI | within 0.1 UI | extracted chain, `lane` |
-| least setup of dout and eout before the falling edge of clk_div4 | 2.66 ns | 2.68 ns | 2.66 ns | 1.0 ns | extracted chain, `lane` |
-| least hold of dout and eout after it | 1.80 ns | 1.74 ns | 1.86 ns | 1.0 ns | extracted chain, `lane` |
-| model eye height at the slicer input against the transistors | 0.24 % | 0.46 % | 0.36 % | 20 % | model and extracted chain, `lane` |
-| model eye height at the limiter input against the transistors | 0.20 % | 0.11 % | 0.16 % | 20 % | model and extracted chain, `lane` |
-| rms difference of the limiter output's zero crossings, model against transistors | 1.09 ps (64 crossings) | 1.65 ps | 0.54 ps | 10 ps | model and extracted chain, `lane` |
-| TX bit rate over twice the ring, both timed in the lane's idle time | 0.077 % | 0.099 % | 0.097 % | 0.07 to 0.13 % | extracted chain, `lane` |
-| ring in the lane's idle time against the model's ring at the same codes | +0.015 % | -0.031 % | +0.010 % | ±0.1 % | model and extracted chain, `lane` |
-| energy, whole slice supply | 7.84 pJ/bit (11.8 mW) | 7.37 pJ/bit | 8.40 pJ/bit | 28 pJ/bit at tt | extracted chain, `lane` |
-| signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain, `lane` |
-| lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.32 µs | 22.25 µs | 40 µs | model with the RTL, bench `model` |
-| relock from the return of data after 5 µs of static input | 21.99 µs | 21.96 µs | 21.91 µs | 40 µs | model with the RTL, `model` |
-| codes held at lock (+300 ppm), band and fine | 12, 130 | 11, 126 | 12, 126 | | model with the RTL, `model` |
-| bands calibrated settled before the logic | 12, 13, 14 | 10, 11, 12 | 12, 13, 14 | | schematic, `model` |
-| ring at those codes in the lane's idle time | 750.29 MHz | 750.21 MHz | 750.45 MHz | | schematic, `lane` |
-| proportional step, held votes, with its sign | +0.536 % | +0.485 % | +0.571 % | | schematic, `model` |
-| edge shift of the limited output, PRBS7 and the integrator at ±3 mV | 0.0033 UI | 0.0036 UI | 0.0029 UI | 0.04 UI | model, `model` |
-| shipped AMI library, Init's eye against GetWave's at the limiter input | 5.67 % (451 against 478 mV) | 5.44 % | 7.29 % | 10 % | model through `dlopen`, `model` |
-| noise at the limiter input, chain simulated and slicer stated | 0.66 mV rms | 0.73 mV rms | 0.63 mV rms | | extracted chain `.noise`, `model` |
-| statistical eye at the limiter input at 1e-12 | 450 mV, 0.88 UI | 522 mV, 0.87 UI | 385 mV, 0.89 UI | | model estimate, `model` |
+| bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | extracted chain and slicers, bench `lane` |
+| inner eye at the slicer input | 1124 mVppd, 0.98 UI | 1316 mVppd, 0.98 UI | 951 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain and slicers, `lane` |
+| sampling phase at the first preamble bit | 0.127 UI late | 0.141 UI late | 0.140 UI late | at least 0.12 UI late | extracted chain and slicers, `lane` |
+| sampling phase at the last compared bit | -0.034 UI | -0.065 UI | -0.002 UI | within 0.1 UI | extracted chain and slicers, `lane` |
+| least setup of dout and eout before the falling edge of clk_div4 | 2.67 ns | 2.68 ns | 2.66 ns | 1.0 ns | extracted chain and slicers, `lane` |
+| least hold of dout and eout after it | 1.80 ns | 1.75 ns | 1.84 ns | 1.0 ns | extracted chain and slicers, `lane` |
+| model eye height at the slicer input against the transistors | 0.78 % | 0.16 % | 1.19 % | 20 % | model and extracted chain and slicers, `lane` |
+| model eye height at the limiter input against the transistors | 0.15 % | 0.21 % | 0.21 % | 20 % | model and extracted chain and slicers, `lane` |
+| rms difference of the limiter output's zero crossings, model against transistors | 3.96 ps (64 crossings) | 5.62 ps | 2.84 ps | 10 ps | model and extracted chain and slicers, `lane` |
+| TX bit rate over twice the ring, both timed in the lane's idle time | 0.078 % | 0.102 % | 0.092 % | 0.07 to 0.13 % | extracted chain and slicers, `lane` |
+| ring in the lane's idle time against the model's ring at the same codes | +0.011 % | -0.022 % | -0.013 % | ±0.1 % | model and extracted chain and slicers, `lane` |
+| energy, whole slice supply | 8.62 pJ/bit (12.9 mW) | 8.08 pJ/bit | 9.23 pJ/bit | 28 pJ/bit at tt | extracted chain and slicers, `lane` |
+| signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain and slicers, `lane` |
+| lock from reset, worse of +300 and -300 ppm | 22.21 µs | 22.26 µs | 22.32 µs | 40 µs | model with the RTL, bench `model` |
+| relock from the return of data after 5 µs of static input | 22.11 µs | 21.90 µs | 21.90 µs | 40 µs | model with the RTL, `model` |
+| codes held at lock (+300 ppm), band and fine | 12, 130 | 11, 125 | 12, 126 | | model with the RTL, `model` |
+| bands calibrated settled before the logic | 12, 13, 14 | 10, 11, 12 | 12, 13, 14 | | extracted slicers, `model` |
+| ring at those codes in the lane's idle time | 750.39 MHz | 749.59 MHz | 750.69 MHz | | extracted chain and slicers, `lane` |
+| ring step with held late and held early votes | +0.556 %, -0.616 % | +0.504 %, -0.522 % | +0.563 %, -0.678 % | | extracted slicers, `model` |
+| edge shift of the limited output, PRBS7 and the integrator at ±3 mV | 0.0033 UI | 0.0037 UI | 0.0030 UI | 0.04 UI | model, `model` |
+| shipped AMI library, Init's eye against GetWave's at the limiter input | 5.58 % (452 against 478 mV) | 5.41 % | 7.34 % | 10 % | model through `dlopen`, `model` |
+| noise at the limiter input, chain simulated and slicer stated | 0.65 mV rms | 0.71 mV rms | 0.62 mV rms | | extracted chain `.noise`, `model` |
+| statistical eye at the limiter input at 1e-12 | 450 mV, 0.88 UI | 523 mV, 0.87 UI | 385 mV, 0.89 UI | | model estimate, `model` |
 | estimated BER at the eye centre | below 1e-50 | below 1e-50 | below 1e-50 | 1e-12 (stretch) | model estimate, `model` |
 | sinusoidal jitter tolerance at 10 MHz | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
 | closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
@@ -88,14 +91,22 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
 | least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
 | signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread | 250.5 s | 233.4 s | 302.0 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 611.4 s | 539.5 s | 833.1 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 126.1 s | 107.5 s | 161.4 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 355.7 s | 321.3 s | 526.3 s | 900 s (plan) | `lane` |
+| slicer hysteresis, two decisions of one sign before a bisected threshold | 0.05 mV | 0.20 mV | 0.05 mV | 2 mV | extracted slicer, bench `slicer` |
+| slicer decision at 10 mV and 1 mV behind the lane's clock buffer | 311 ps, 423 ps | 418 ps, 547 ps | 238 ps, 320 ps | 400 ps at 10 mV at ss (plan, pending) | extracted slicer, `slicer` |
+| slicer decision at 10 mV with a 40 ps clock edge | 307 ps | 392 ps | 236 ps | 400 ps (own row) | extracted slicer, `signoff/strongarm.toml` |
+| ring step of alternating late and early votes, the worse order | -0.009 % | -0.014 % | -0.024 % | ±0.05 % | schematic bbpd with extracted slicers, bench `bbpd` |
+| ring step with held late and held early votes on the same bench | +0.582 %, -0.601 % | +0.512 %, -0.524 % | +0.637 %, -0.606 % | | schematic bbpd with extracted slicers, `bbpd` |
 
 | figure | value | limit | source |
 |---|---|---|---|
 | DRC of the drawn chain, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | layout, `signoff/amp_chain.toml` |
 | LVS of the drawn chain | match, 13 ports | match | layout, `signoff/amp_chain.toml` |
 | area of the drawn chain | 10,171 µm² | | layout |
+| DRC of the drawn slicer, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | layout, `signoff/strongarm.toml` |
+| LVS of the drawn slicer | match, 7 ports | match | layout, `signoff/strongarm.toml` |
+| area and extracted wiring of the drawn slicer | 537.7 µm², 84.2 fF | | layout |
 | logic bench around the plant at tt | 18 cases, 0 failures, no listed miss | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
 | reset test | 0 unknown of 52 output bits | 0 unknown | RTL in Icarus, bench `reset` |
 | worst setup slack, slow and fast corners, 5 % derate | 0.159 ns, 0.842 ns | 0 | routed logic, bench `flow` |
@@ -104,21 +115,26 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | detailed-route DRC markers, derate applied | 0, 5.00 % | 0, at least 5 % | routed logic, `flow` |
 | reset test on the routed netlist with the kit's cell models | 0 unknown of 52 output bits | 0 unknown (own row) | routed logic in Icarus, `flow` |
 | routed logic: cells without fill and tap, flip-flops, area | 4,119, 751, 43,759 µm² at 46 % | | routed logic, `flow` |
-| planted faults caught | 5 of 5 (2 in the circuits, 2 in the logic, 1 in the layout) | every one | `signoff run`, faults |
-| residual offset after the loop settles, 10 mismatch samples at tt | at most 0.54 mV | 5 mV | extracted chain, bench `amp` |
-| raw slicer offset in the same samples (reported) | -45.9 to 25.8 mV | none (stretch row) | schematic slicer, `amp` |
+| planted faults caught | 6 of 6 (2 in the circuits, 2 in the logic, 2 in the layouts) | every one | `signoff run`, faults |
+| residual offset after the loop settles, 10 mismatch samples at tt | at most 0.45 mV | 5 mV | extracted chain and slicer, bench `amp` |
+| raw slicer offset in the same samples (reported) | -11.1 to 8.0 mV | none (stretch row) | extracted slicer, `amp` |
 | differential return loss, 10 to 750 MHz | at least 22.1 dB (ss) | 12 dB | extracted chain, bench `rl` |
 | fine margin of the best ring band, -40 and 125 °C | at least 8.22 % (ss, -40 °C) | 3 % | schematic, bench `ring` |
 | deserialiser held levels, -40 and 125 °C | margin at least 0.698 V (ff, 125 °C), 0 word errors | 0.5 V, 0 errors (own rows) | schematic, bench `deser_hold` |
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` bench took 833.1 CPU s in this run, within the plan's 900 s, after KLU took over every transient deck but the limiter's and paid for the lane's 20 ns of idle time. The `model` bench took 302.0 s against its 300 s, the settled calibration of three bands 183.7 s in the `lane` bench against 140 s and the transistor lane deck 410.1 s against 340 s, and these stand in `signoff/pending` as `cpu_budget_ff`. The figures move with the machine's load.
+At ff the `lane` bench took 526.3 CPU s in this run against the plan's 900 s, with 112.4 s for the settled calibration of three bands (140 s) and 282.2 s for the transistor lane deck (340 s), and the `model` bench took 161.4 s (300 s). The same decks took 1.5 to 2 times as many CPU seconds in the clean-clone runs of the earlier design, so the figures move with the machine's load. The drawn slicers and the repaired bbpd (183 transistors against 98) made the lane deck about a sixth dearer a simulated ns on an otherwise idle machine (`doc/design_notes.md`).
 
-The 60-sample sweep of `make mismatch` (extracted chain, recorded in `doc/mismatch.md`) gives a
-raw chain offset of 6.90 mV sigma at ss and 6.60 mV at ff, so the injector range of ±60.1 and
-±41.9 mV covers 8.7 and 6.3 sigma, and a worst residual of 0.79 mV. The raw slicer offset there
-has a sigma of 14.2 and 18.1 mV. The lane with `cdr_en` held low ended 0.19, 0.30 and 0.27 UI late
+The slicer's 10 mV decision at ss takes 392 ps with the 40 ps clock edge of `benches/slicer_timing.sp`, within the 400 ps of its own row, but 418 ps behind the lane's clock buffer in the `slicer` bench, so the plan's 400 ps stands in `signoff/pending` (`slicer_decision_lane`). With resistance extracted as well, the drawn slicer is some 50 ps slower again, which the capacitance-only extraction that signoff simulates leaves out.
+
+The 60-sample sweep of `make mismatch` (extracted chain and slicer, recorded in `doc/mismatch.md`,
+run outside CI on the design of commit 302da88) gives a raw chain offset of 6.91 mV sigma at ss and
+6.61 mV at ff, so the injector range of ±60.1 and ±41.9 mV covers 8.7 and 6.3 sigma. The raw slicer
+offset there has a sigma of 6.24 and 7.62 mV, against 14.2 and 18.1 mV before the slicer's repair.
+The worst residual is 1.79 mV at ss, and three samples at ff (34, 36 and 57) settle on an operating
+point with the integrator at a rail, which the sweep lists as failed samples; the design notes say
+what is known of them. The lane with `cdr_en` held low ended 0.19, 0.30 and 0.27 UI late
 at tt, ss and ff on the schematic chain, before the lane had its idle time (`make lane-open`, in
 `doc/design_notes.md`). With the idle time, the same run at tt ended 0.168 UI late and missed row
 `phase_end`, a walk of only 0.040 UI, because with data at the slicers the ring runs about 0.05 %
@@ -134,7 +150,7 @@ The plots were drawn by make targets in runs of their own outside CI:
 - `doc/jtol_ss.png` and `doc/jtol_ss.md`, the jitter tolerance at ss (`make jtol CORNER=ss`, model
   estimate),
 - `doc/train_tt.png`, band, fine code and phase against time at tt (`make train CORNER=tt`),
-- `doc/amp_chain_layout.png` (`make layout`), `doc/logic_layout.png` (`make logic-layout` settings,
+- `doc/amp_chain_layout.png` and `doc/strongarm_layout.png` (`make layout`), `doc/logic_layout.png` (`make logic-layout` settings,
   see `doc/flow.md`) and `doc/channel_loss.png` (`make channel-plot`, `channel/fit.py`).
 
 The channel model loses 5.0 dB at 750 MHz. The CTLE that the `model` bench fits from the front
@@ -143,8 +159,8 @@ end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It now
-holds the rows of the slicer and bbpd repairs and of the ring's regulator, which are not built yet,
-and the CPU budgets at ff.
+holds the row of the ring's regulator, which is not built yet, and the slicer's decision time
+behind the lane's clock buffer.
 
 ## From a fresh clone
 
@@ -157,7 +173,7 @@ runs `make setup` and `make test`.
 | `make lane CORNER=ss` | the `model` bench's characterisation and the logic's +300 ppm lock on the model, then the transistor lane from the logic's codes through pads and channel | `bit_errors`, `bits_compared`, the level of `sd`, the eye at the slicer input, the phases, the word setup and hold, the model's eye error and the energy, each as `name = value`; the run is in `build/signoff/nitideye.sim.lane/` |
 | `make eye CORNER=ss` | `make lane`, then the plot | `doc/eye_ss.png`: the lane's eye beside the model's statistical eye and bathtub at the same corner |
 | `make ami` | the IBIS-AMI library from the model's C++ sources | `build/ami/` with `nitideye.ibs`, `nitideye_rx.ami`, `nitideye_rx.so` and the plant data of tt, ss and ff; `make test-ami` loads it with `dlopen` as a channel tool does |
-| `make layout` | the amp_chain layout script in Magic, its extraction and the merge of its fingers | `build/layout/amp_chain.gds`, `build/extracted/`, and `doc/amp_chain_layout.png` |
+| `make layout` | the amp_chain and strongarm layout scripts in Magic, their extraction and the merge of their fingers | `build/layout/amp_chain.gds`, `build/layout/strongarm.gds`, `build/extracted/`, `doc/amp_chain_layout.png` and `doc/strongarm_layout.png` |
 | `make datasheet` | the datasheet generator on the reports that the last sign-off run left in `build/signoff/` | `doc/datasheet.md`; it refuses a partial or missing run |
 | `make jtol CORNER=ss` | the `model` bench, then a sweep of sinusoidal jitter from 100 kHz to 100 MHz on the model's loop | `doc/jtol_ss.md` (the table, with every point that ran or failed) and `doc/jtol_ss.png` |
 | `make test` | the builds and every unit test in parallel, then `signoff run` on each configuration in `signoff/` | the sign-off tables, the verdict of each run as its last line, and `signoff/pending` |

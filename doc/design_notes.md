@@ -637,6 +637,10 @@ and, while sizing, the `strongarm` cell pointed at a candidate netlist.
   chain's operating points cleared sample 36 but failed sample 16 in the same way. Sample 16 gave
   0.07 mV with the slicer removed from the deck and 0.28 mV with the old slicer, so the solution
   depends on unrelated devices in the deck through gmin stepping. The bench was left as it was.
+  With the drawn slicer in the same sweep (`make mismatch MISMATCH_JOBS=8`) samples 34 and 57 at ff
+  land on such solutions as well (1.0 V and 0.56 V across int_p and int_n, residuals of 20.3 and
+  17.3 mV), and `doc/mismatch.md` lists the three. The slicer offset sigma there is 6.24 mV at ss
+  and 7.62 mV at ff on the extracted slicer.
 
 ## Phase detector repair
 
@@ -741,3 +745,37 @@ are identical.
 - The fault `tests/faults/strongarm_latch_gates.patch` swaps the gates of the two latch nfets and
   gives the o_n gate track a band of its own, because it then overlaps the o_p track. The patched
   script draws, and LVS reports o_p and o_n wired differently.
+
+## Lane with the drawn slicers and the repaired bbpd
+
+- With the repaired schematic slicer and the old bbpd, the lane at tt read `lane_tx_gap` 0.0944 %
+  and `phase_initial` 0.141 UI (`signoff sim signoff/nitideye.toml lane --corner tt`), against
+  0.0774 % and 0.127 UI before. With the new bbpd as well they read 0.0781 % and 0.140 UI, and
+  with the drawn slicers 0.0779 % and 0.127 UI, so the thin margins at tt are back where they were.
+- The planted fault that swaps the bbpd's early and late outputs, rewritten for the new bbpd, still
+  fails `lock_time` on the model at tt (60 µs against 40 µs, `signoff sim signoff/nitideye.toml
+  model --corner tt` on a patched copy), because the measured late step is then negative
+  (-0.590 %) and the early step positive (+0.567 %).
+- With the drawn slicers the model's crossings of the limiter output lie 3.96, 5.62 and 2.84 ps rms
+  from the transistors' at tt, ss and ff, against 1.09, 1.65 and 0.54 ps with the old schematic
+  slicer, within the 10 ps of row `crossing_agreement`. The larger input pair kicks back harder
+  into the limiter output (about 34 mVpp at 300 mV), which the model leaves out.
+- Two trials on the CPU budgets at ff, each a `signoff sim signoff/nitideye.toml lane --corner ff`
+  on a copy of the tree beside one other lane run, before the slicer and bbpd changes:
+  - `reltol=2e-3` in every deck cut the lane deck from 239.9 to 227.4 CPU s and gave the
+    calibration no gain (67.0 against 62.3 s), and it moved `initial_phase_ui` from 0.1446 to
+    0.1557 and `end_phase_ui` from -0.0014 to 0.0109. It was not kept.
+  - A band settling of 8 ns at ff in place of 15 ns cut the calibration from 62.3 to 50.3 CPU s,
+    but the held vote steps read +0.528 % and -0.638 % against +0.557 % and -0.585 %, because
+    the predicted band was still settling from its lower neighbour when its windows were read. It
+    was not kept.
+  - On that lightly loaded machine the whole `lane` bench at ff took 390.4 CPU s, with 62.3 s of
+    calibration, 42.7 s of snapshot and 239.9 s of lane deck, against 833.1, 183.7, 98.3 and
+    410.1 s in the clean-clone sign-off run of commit 0610a29. The CPU seconds of the same decks
+    move by a factor of about two with the machine's load.
+- In the clean-clone sign-off run of commit 302da88 (`.ci/run`, 18 min 2 s on 8 cores) the `lane`
+  bench took 355.7, 321.3 and 526.3 CPU s at tt, ss and ff, and at ff the calibration of three
+  bands 112.4 s, the snapshot 68.9 s and the lane deck 282.2 s, while the `model` bench took
+  126.1, 107.5 and 161.4 s, so the budgets of both benches and of the calibration and the lane deck
+  were met at ff in that run. The `slicer` and `bbpd` benches took 36 to 40 s and 77 to 90 s a
+  corner in the single-bench runs of their design (`signoff sim`), within their 60 s and 120 s.

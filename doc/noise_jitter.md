@@ -1,22 +1,22 @@
 # Noise and jitter budget
 
-The model's bit error ratio and jitter tolerance rest on one Gaussian noise figure and two jitter figures. The noise is referred to the limiter input, the node of the plant's pulse response (`pulse_mv`), and is simulated at each corner. The jitter is stated at the sampling clock, because neither the ring's phase noise nor the bench transmitter's jitter is simulated. Every figure below was printed by the model bench of the clean-clone sign-off run (`signoff run signoff/nitideye.toml`, bench `model`) with the extracted amp_chain (capacitance only) and the other cells as schematics. Earlier single-bench runs (`signoff sim signoff/nitideye.toml model --corner C`) printed the same noise figures.
+The model's bit error ratio and jitter tolerance rest on one Gaussian noise figure and two jitter figures. The noise is referred to the limiter input, the node of the plant's pulse response (`pulse_mv`), and is simulated at each corner. The jitter is stated at the sampling clock, because neither the ring's phase noise nor the bench transmitter's jitter is simulated. Every figure below was printed by the model bench of the clean-clone sign-off run of commit 302da88 (`signoff run signoff/nitideye.toml`, bench `model`) with the extracted amp_chain and strongarm (capacitance only) and the other cells as schematics. Earlier single-bench runs (`signoff sim signoff/nitideye.toml model --corner C`) printed the same noise figures.
 
 ## Budget
 
 | term | tt | ss | ff | source |
 |---|---|---|---|---|
-| chain noise at the slicer input, 100 kHz to 10 GHz (`noise_slicer_input_mv`) | 1.596 mV | 2.009 mV | 1.367 mV | simulation, `.noise` in the model bench |
-| limiter small-signal gain at 750 MHz (`limiter_gain`) | 2.859 | 3.090 | 2.700 | simulation, `.ac` in the same session |
-| chain noise referred to the limiter input (`noise_chain_mv`) | 0.558 mV | 0.650 mV | 0.506 mV | the two rows above |
-| slicer input noise, 1 mV rms referred to the limiter input (`noise_slicer_mv`) | 0.350 mV | 0.324 mV | 0.370 mV | stated, see below |
-| total noise at the limiter input (`noise_mv`) | 0.659 mV | 0.726 mV | 0.627 mV | root-sum-square of the two terms |
+| chain noise at the slicer input, 100 kHz to 10 GHz (`noise_slicer_input_mv`) | 1.538 mV | 1.919 mV | 1.328 mV | simulation, `.noise` in the model bench |
+| limiter small-signal gain at 750 MHz (`limiter_gain`) | 2.844 | 3.062 | 2.691 | simulation, `.ac` in the same session |
+| chain noise referred to the limiter input (`noise_chain_mv`) | 0.541 mV | 0.627 mV | 0.494 mV | the two rows above |
+| slicer input noise, 1 mV rms referred to the limiter input (`noise_slicer_mv`) | 0.352 mV | 0.327 mV | 0.372 mV | stated, see below |
+| total noise at the limiter input (`noise_mv`) | 0.645 mV | 0.707 mV | 0.618 mV | root-sum-square of the two terms |
 | ring random jitter at the sampling clock (`rj_ring_ps`) | 2.0 ps rms | 2.0 ps rms | 2.0 ps rms | stated, see below |
 | TX random jitter (`rj_tx_ps`) | 2.0 ps rms | 2.0 ps rms | 2.0 ps rms | stated for the bench TX |
 | total random jitter (`rj_ps`) | 2.83 ps rms | 2.83 ps rms | 2.83 ps rms | root-sum-square, 0.0042 UI |
 | TX deterministic jitter, dual-Dirac (`dj_ps`) | 30 ps pp | 30 ps pp | 30 ps pp | stated for the bench TX, 0.045 UI |
 
-As a check the bench also prints ngspice's integral at the limiter input itself (`noise_ctle_mv`: 0.547, 0.650 and 0.490 mV at tt, ss and ff). It agrees with the referred chain noise within 2 %.
+As a check the bench also prints ngspice's integral at the limiter input itself (`noise_ctle_mv`: 0.549, 0.654 and 0.491 mV at tt, ss and ff). It agrees with the referred chain noise within 1.6, 4.3 and 0.5 %, because the referral takes the limiter's gain at 750 MHz alone.
 
 ## Noise
 
@@ -49,7 +49,7 @@ The bench TX in the lane is an ideal PWL source with 100 ps edges, so it has no 
 
 | estimate | tt | ss | ff | limit |
 |---|---|---|---|---|
-| statistical eye height at 1e-12 (`stat_eye_height_mv`) | 450.0 mV | 521.9 mV | 384.6 mV | |
+| statistical eye height at 1e-12 (`stat_eye_height_mv`) | 450.5 mV | 522.7 mV | 384.8 mV | |
 | statistical eye width at 1e-12 (`stat_eye_width_ui`) | 0.881 UI | 0.872 UI | 0.886 UI | |
 | log10 BER at the centre (`ber_log10`) | -50 | -50 | -50 | at most -12 |
 | jitter tolerance at 10 MHz (`jtol_10mhz_uipp`) | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | at least 0.3 UIpp |

@@ -90,11 +90,11 @@ Routh-Hurwitz shows stability only. The margin is 180° - Σ atan(ω_c τ_k) at 
 
 ## Residual offset and range
 
-The residual input-referred offset is V_os,int / A_chain + V_os,raw / (1 + T_DC). The `amp` bench reads it with the loop settled and both inputs at the TX common mode, then holds `ctl` at the settled common mode with the loop open and reads the raw chain offset. Both are referred to the ctle pins. The sign-off rows run it on 10 mismatch samples a corner (`signoff sim signoff/nitideye.toml loop amp --corner tt,ss,ff -j 8`, extracted chain).
+The residual input-referred offset is V_os,int / A_chain + V_os,raw / (1 + T_DC). The `amp` bench reads it with the loop settled and both inputs at the TX common mode, then holds `ctl` at the settled common mode with the loop open and reads the raw chain offset. Both are referred to the ctle pins. The sign-off rows run it on 10 mismatch samples a corner. The figures below come from `signoff sim signoff/nitideye.toml amp --corner tt,ss,ff --samples 10` (extracted chain and slicer) and the `loop` bench.
 
 | figure | tt | ss | ff | printed as |
 |---|---|---|---|---|
-| residual offset, worst of 10 samples | 0.54 mV | 0.50 mV | 0.55 mV | `offset_residual_mv` |
+| residual offset, worst of 10 samples | 0.45 mV | 0.41 mV | 0.45 mV | `offset_residual_mv` |
 | raw chain offset, worst of 10 samples | -11.3 mV | -11.5 mV | -11.1 mV | `raw_offset_mv` |
 | raw chain offset, sigma of 10 samples | 6.16 mV | 6.23 mV | 6.03 mV | `raw_offset_mv` |
 | injector range at the ctle pins | ±51.0 mV | ±60.1 mV | ±41.9 mV | `injector_range_mv` (`loop` bench) |
@@ -105,16 +105,16 @@ The injector range is the offset at the ctle pins where the input-referred resid
 
 ## Slicer offset
 
-The `amp` bench also measures the raw offset of one StrongARM in each mismatch sample. The slicer is driven from bench sources at the limiter's output common mode, read from the settled operating point (`slicer_cm_v`), through 400 Ω and 30 fF a side like the limiter's output. Its clock is a 750 MHz source with 40 ps edges behind 50 Ω. The threshold is found by bisection on the differential input to within 0.2 mV, with one decision from a known previous decision in each trial. The StrongARM's threshold follows its last decision, so the bench searches twice, after a decision at -100 mV and after one at +100 mV. It prints the centre of the two thresholds as `slicer_offset_mv` (positive when the slicer needs a positive input to flip) and their distance as `slicer_hysteresis_mv`. The row `slicer_offset` is a stretch row and only reports.
+The `amp` bench also measures the raw offset of one StrongARM in each mismatch sample. The slicer is driven from bench sources at the limiter's output common mode, read from the settled operating point (`slicer_cm_v`), through 400 Ω and 30 fF a side like the limiter's output, and its outputs carry the 16 fF of a deserializer and the bbpd. Its clock is a 750 MHz source with 40 ps edges behind 50 Ω. The threshold is found by bisection on the differential input to within 0.2 mV, with one decision from a known previous decision in each trial. The bench searches twice, after a decision at -100 mV and after one at +100 mV, so that a threshold that follows the last decision shows. It prints the centre of the two thresholds as `slicer_offset_mv` (positive when the slicer needs a positive input to flip) and their distance as `slicer_hysteresis_mv`. The row `slicer_offset` is a stretch row and only reports.
 
 | figure (10 samples a corner, same run as above) | tt | ss | ff |
 |---|---|---|---|
-| slicer offset, mean | -4.79 mV | -4.30 mV | -5.00 mV |
-| slicer offset, sigma | 19.8 mV | 17.9 mV | 21.3 mV |
-| slicer offset, worst | -45.9 mV | -42.0 mV | -48.4 mV |
-| slicer hysteresis, least to greatest | 7.0 to 8.2 mV | 1.6 to 2.0 mV | 16.4 to 18.0 mV |
+| slicer offset, mean | -1.68 mV | -1.41 mV | -2.05 mV |
+| slicer offset, sigma | 6.17 mV | 5.77 mV | 6.83 mV |
+| slicer offset, worst | -11.1 mV | -10.9 mV | -11.5 mV |
+| slicer hysteresis, least to greatest | 0 mV | 0 to 0.39 mV | 0 to 0.39 mV |
 
-Over 60 samples the slicer offset has a sigma of 14.2 mV at ss and 18.1 mV at ff, with a worst sample at -48.4 mV (ff). The review of the first lane (finding L8) estimated about 7 mV of sigma for the input pair alone. The hysteresis grows from ss to ff. Both lie outside the offset loop and come straight off the eye at the slicer input.
+The hysteresis is within one step of the search. Over 60 samples the slicer offset has the sigma that "Mismatch sweep of the amplifier chain" records. Before the slicer's repair it was 14.2 mV at ss and 18.1 mV at ff, with 7.0 to 18.0 mV of hysteresis, because the output pull-ups took their gates from the regeneration nodes and the 1.5/0.15 latch nfets added their own mismatch. Both the offset and the hysteresis lie outside the offset loop and come straight off the eye at the slicer input.
 
 ## Data present
 

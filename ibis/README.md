@@ -78,4 +78,4 @@ The eye of `AMI_Init` rests on these assumptions:
 
 ## Plant data
 
-The committed plant files are those that the model bench wrote in the clean-clone sign-off run of commit 0610a29, from the extracted amp_chain and the other cells' schematics, and `nitideye_rx.ami` was written from the same run by `make ami-file RUN=build/signoff/nitideye/spec`. `make ami-plant CORNER=ss` reruns the model bench at a corner and copies its plant file into this folder.
+The committed plant files are those that the model bench wrote in the clean-clone sign-off run of commit 302da88, from the extracted amp_chain and strongarm and the other cells' schematics, and `nitideye_rx.ami` was written from the same run by `make ami-file RUN=build/signoff/nitideye/spec`. `make ami-plant CORNER=ss` reruns the model bench at a corner and copies its plant file into this folder.
