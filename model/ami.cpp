@@ -116,7 +116,7 @@ void BangBangCdr::run(const double* values, std::size_t size, double start, doub
         } else {
             last_edge_ = bit;
         }
-        double step = held_vote_ == late ? vote_late_ : held_vote_ == early ? vote_early_ : 0.0;
+        double step = vote_step(held_vote_, vote_late_, vote_early_);
         next_time_ += 0.5 * bit_time_ / ((1.0 + integral_) * (1.0 + step));
         next_is_data_ = !next_is_data_;
     }

@@ -234,14 +234,14 @@ PlantParameters parse_plant_parameters(std::istream& input, const std::string& s
 
     // A late step at or below the early one is read, because a detector with
     // swapped outputs measures it and the loop must then fail to lock.
-    auto vote_step = [&](const std::string& key) {
+    auto read_step = [&](const std::string& key) {
         double step = reader.number(key);
         if (!(std::fabs(step) < 100.0))
             reader.fail(key, "must lie between -100 and 100");
         return step / 100.0;
     };
-    p.vote_late = vote_step("ring_vote_late_pct");
-    p.vote_early = vote_step("ring_vote_early_pct");
+    p.vote_late = read_step("ring_vote_late_pct");
+    p.vote_early = read_step("ring_vote_early_pct");
     p.word_launch = reader.number("word_launch_ps") * picosecond;
     p.integrator = reader.number("integrator_mv") * millivolt;
     return p;
@@ -439,8 +439,7 @@ double RingOscillator::frequency(int band, int fine, int vote) const
         throw InputError("band code " + std::to_string(band) + " lies outside 0 to 31");
     if (fine < 0 || fine >= fine_codes)
         throw InputError("fine code " + std::to_string(fine) + " lies outside 0 to 255");
-    double step = vote > 0 ? vote_late_ : vote < 0 ? vote_early_ : 0.0;
-    return band_[band] * fine_ratio(fine) * (1.0 + step) * scale_;
+    return band_[band] * fine_ratio(fine) * (1.0 + vote_step(vote, vote_late_, vote_early_)) * scale_;
 }
 
 Vote alexander_vote(int a, int e, int b)

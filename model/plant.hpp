@@ -44,6 +44,12 @@ struct PlantParameters {
 PlantParameters read_plant_parameters(const std::string& path);
 PlantParameters parse_plant_parameters(std::istream& input, const std::string& source);
 
+// Relative ring step that a vote (+1 late, -1 early, 0 none) asks for
+inline double vote_step(int vote, double late, double early)
+{
+    return vote > 0 ? late : vote < 0 ? early : 0.0;
+}
+
 // FRONT END
 
 // Samples of a response at start + j * step, linear between samples and 0
