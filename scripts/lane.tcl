@@ -773,7 +773,14 @@ set handle [open $front_fit]
 set fragment [read $handle]
 close $handle
 set handle [open $plant_file w]
-puts $handle "# Written by scripts/lane.tcl at corner $corner from the netlists that signoff supplied (the drawn amp_chain and strongarm extracted, the other cells schematic)."
+# signoff heads each extracted cell of the netlist with "NAME, extracted by".
+set extracted_cells [lmap {line cell} [regexp -all -inline -line {^\* (\S+), extracted by} $netlist_text] {set cell}]
+if {[llength $extracted_cells] > 0} {
+    set sources "the drawn [join $extracted_cells { and }] extracted, the other cells schematic"
+} else {
+    set sources "every cell schematic"
+}
+puts $handle "# Written by scripts/lane.tcl at corner $corner from the netlists that signoff supplied ($sources)."
 puts $handle "corner = $corner"
 puts $handle [format "bit_time_ps = %.4f" [expr {$ui * 1e12}]]
 puts -nonewline $handle $fragment
