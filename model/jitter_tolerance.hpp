@@ -34,7 +34,7 @@ private:
 };
 
 struct JitterToleranceSettings {
-    StatisticalEyeSettings eye;          // noise, RJ, DJ and target; its sinusoid is not used
+    StatisticalEyeSettings eye;          // noise, RJ, DJ, threshold bound and target; its sinusoid is not used
     int band = 0;
     int fine = fine_mid_code;
     std::size_t settle_bits = 8192;

@@ -26,6 +26,7 @@ constexpr double megahertz = 1e6;
 constexpr int contour_levels = 81;
 constexpr int eye_phases = 64;
 constexpr double most_samples = 5e7;
+constexpr double plotted_lowest_log10 = -50.0;   // the bathtub and contour files hold no BER under this
 
 const char* const usage_text =
     "usage: nitideye_model COMMAND OPTIONS\n"
@@ -34,10 +35,10 @@ const char* const usage_text =
     "            [--step_ps 2]\n"
     "  edge_shift --plant F --offset_mv M\n"
     "  ring --plant F --band B --fine F\n"
-    "  stat_eye --plant F --noise_mv N --rj_ps R --dj_ps D [--ber 1e-12] [--bathtub FILE]\n"
-    "           [--contour FILE]\n"
+    "  stat_eye --plant F --noise_mv N --rj_ps R --dj_ps D [--threshold_mv 0] [--ber 1e-12]\n"
+    "           [--bathtub FILE] [--contour FILE]\n"
     "  jtol --plant F --noise_mv N --rj_ps R --dj_ps D --band B --fine F --mhz F1[,F2,...]\n"
-    "       [--ber 1e-12] [--bits 16384] [--table FILE]\n";
+    "       [--threshold_mv 0] [--ber 1e-12] [--bits 16384] [--table FILE]\n";
 
 // SUB-COMMANDS
 
@@ -201,6 +202,10 @@ StatisticalEyeSettings eye_settings(const Options& options, double bit_time)
     settings.jitter.random_rms_ui = options.number("rj_ps") * picosecond / bit_time;
     settings.jitter.deterministic_pp_ui = options.number("dj_ps") * picosecond / bit_time;
     settings.target_ber = options.number("ber", 1e-12);
+    double bound = options.number("threshold_mv", 0.0);
+    if (!(bound >= 0.0))
+        throw InputError("--threshold_mv must not be negative");
+    settings.threshold_bound = bound * millivolt;
     return settings;
 }
 
@@ -216,7 +221,8 @@ void stat_eye_command(const Options& options, std::ostream& out)
         std::ofstream file = open_output(path);
         file << "phase_ui,ber_log10\n";
         for (std::size_t i = 0; i < eye.phase_ui.size(); ++i)
-            file << csv_number(eye.phase_ui[i]) << ',' << csv_number(eye.bathtub_log10[i]) << '\n';
+            file << csv_number(eye.phase_ui[i]) << ','
+                 << csv_number(std::max(eye.bathtub_log10[i], plotted_lowest_log10)) << '\n';
         close_output(file, path);
     }
 
@@ -238,7 +244,7 @@ void stat_eye_command(const Options& options, std::ostream& out)
         for (std::size_t row = 0; row < levels.size(); ++row)
             for (std::size_t i = 0; i < eye.phase_ui.size(); ++i)
                 file << csv_number(eye.phase_ui[i]) << ',' << csv_number(levels[row] / millivolt) << ','
-                     << csv_number(map[row][i]) << '\n';
+                     << csv_number(std::max(map[row][i], plotted_lowest_log10)) << '\n';
         close_output(file, path);
     }
 
@@ -310,8 +316,10 @@ const CommandTable& commands()
                        agreement_command}},
         {"edge_shift", {{"plant", "offset_mv"}, edge_shift_command}},
         {"ring", {{"plant", "band", "fine"}, ring_command}},
-        {"stat_eye", {{"plant", "noise_mv", "rj_ps", "dj_ps", "ber", "bathtub", "contour"}, stat_eye_command}},
-        {"jtol", {{"plant", "noise_mv", "rj_ps", "dj_ps", "band", "fine", "mhz", "ber", "bits", "table"},
+        {"stat_eye", {{"plant", "noise_mv", "rj_ps", "dj_ps", "threshold_mv", "ber", "bathtub", "contour"},
+                      stat_eye_command}},
+        {"jtol", {{"plant", "noise_mv", "rj_ps", "dj_ps", "threshold_mv", "band", "fine", "mhz", "ber", "bits",
+                   "table"},
                   jtol_command}},
     };
     return table;

@@ -19,10 +19,19 @@ constexpr double largest_ui = 0.75;          // phase reach of the bathtub on ea
 constexpr int grid_points_a_ui = 512;
 constexpr int level_bins = 1024;             // ISI bins across the larger of peak and ISI sum
 constexpr double centre_search_ui = 0.5;     // best phase sought this far from the peak
-constexpr int random_nodes_a_sigma = 32;
-constexpr int random_sigmas = 16;
+constexpr double fewest_random_sigmas = 16.0; // grid reach beyond every phase read
 constexpr int sinusoid_nodes = 256;
 constexpr double negligible = 120.0;         // nats below the largest term of a sum
+constexpr double root_two = 1.41421356237309504880;
+
+// Pieces of the random jitter integral are cut so that the part of ln Q(t)
+// taken as linear in t is off by at most interpolation_nats. That part is
+// ln Q(t) + t^2/2 for t >= 0, whose second derivative is under
+// min(largest_bend, 1 / t^2), and ln Q(t) below 0, whose second derivative is
+// under 2 / pi and under 1e-7 below t = -6.
+constexpr double interpolation_nats = 1e-3;
+constexpr double largest_bend = 0.37;
+constexpr double flat_below = -6.0;
 
 void require(bool condition, const std::string& message)
 {
@@ -48,37 +57,45 @@ double log_sum(const std::vector<double>& terms)
     return largest + std::log(sum);
 }
 
+double mills_series(double x)
+{
+    double r = 1.0 / (x * x);
+    return 1.0 - r * (1.0 - 3.0 * r * (1.0 - 5.0 * r * (1.0 - 7.0 * r)));
+}
+
+// ln (Q(x) / phi(x)) for x >= 0, the Mills ratio, without the cancellation of
+// ln Q(x) + x^2/2 far out.
+double log_mills_ratio(double x)
+{
+    if (x < 30.0)
+        return std::log(0.5 * std::erfc(x / root_two)) + 0.5 * x * x + 0.5 * log_two_pi;
+    return std::log(mills_series(x) / x);
+}
+
 struct JitterPass {
+    double sigma = 0.0;                  // grid steps, set for the random pass only
     std::vector<double> offsets;         // grid steps
     std::vector<double> log_weights;
     std::size_t margin = 0;              // grid steps lost at each end
 };
 
 // Random, then dual-Dirac, then sinusoidal averaging of the sampling phase.
-std::vector<JitterPass> jitter_passes(const JitterBudget& jitter, double grid_step_ui)
+std::vector<JitterPass> jitter_passes(const JitterBudget& jitter, double grid_step_ui, double random_sigmas)
 {
     std::vector<JitterPass> passes;
 
     // RANDOM
     if (jitter.random_rms_ui > 0.0) {
         JitterPass pass;
-        int nodes = random_nodes_a_sigma * random_sigmas;
-        double spacing = jitter.random_rms_ui / random_nodes_a_sigma / grid_step_ui;
-        for (int m = -nodes; m <= nodes; ++m) {
-            double z = static_cast<double>(m) / random_nodes_a_sigma;
-            pass.offsets.push_back(m * spacing);
-            pass.log_weights.push_back(-0.5 * z * z);
-        }
-        double norm = log_sum(pass.log_weights);
-        for (double& weight : pass.log_weights)
-            weight -= norm;
+        pass.sigma = jitter.random_rms_ui / grid_step_ui;
+        pass.margin = static_cast<std::size_t>(std::ceil(random_sigmas * pass.sigma)) + 1;
         passes.push_back(std::move(pass));
     }
 
     // DETERMINISTIC
     if (jitter.deterministic_pp_ui > 0.0) {
         double half = 0.5 * jitter.deterministic_pp_ui / grid_step_ui;
-        passes.push_back({{-half, half}, {std::log(0.5), std::log(0.5)}, 0});
+        passes.push_back({0.0, {-half, half}, {std::log(0.5), std::log(0.5)}, 0});
     }
 
     // SINUSOIDAL
@@ -93,6 +110,8 @@ std::vector<JitterPass> jitter_passes(const JitterBudget& jitter, double grid_st
     }
 
     for (JitterPass& pass : passes) {
+        if (pass.sigma > 0.0)
+            continue;
         double reach = 0.0;
         for (double offset : pass.offsets)
             reach = std::max(reach, std::fabs(offset));
@@ -103,6 +122,7 @@ std::vector<JitterPass> jitter_passes(const JitterBudget& jitter, double grid_st
 
 // needed[k] marks the grid points that pass k reads, worked back from the
 // last pass. Everything is needed when nothing is asked for in particular.
+// The random pass reads the whole grid for any point.
 std::vector<std::vector<char>> needed_points(const std::vector<JitterPass>& passes, std::size_t size,
                                              const std::vector<char>* wanted)
 {
@@ -112,6 +132,11 @@ std::vector<std::vector<char>> needed_points(const std::vector<JitterPass>& pass
     needed.back() = *wanted;
     for (std::size_t k = passes.size(); k-- > 0;) {
         std::vector<char>& inputs = needed[k];
+        if (passes[k].sigma > 0.0) {
+            bool any = std::find(needed[k + 1].begin(), needed[k + 1].end(), 1) != needed[k + 1].end();
+            std::fill(inputs.begin(), inputs.end(), any ? 1 : 0);
+            continue;
+        }
         std::fill(inputs.begin(), inputs.end(), 0);
         for (std::size_t i = 0; i < size; ++i) {
             if (!needed[k + 1][i])
@@ -128,6 +153,142 @@ std::vector<std::vector<char>> needed_points(const std::vector<JitterPass>& pass
         }
     }
     return needed;
+}
+
+// RANDOM JITTER INTEGRAL
+
+// A stretch of the grid where t = Q^-1(BER) is linear in phase. When split,
+// the -t^2/2 of ln Q(t) stays exact and only the rest is taken as linear,
+// so that a steep tail costs few pieces.
+struct Piece {
+    double start = 0.0;                  // grid steps
+    double width = 0.0;
+    double tail = 0.0;                   // t at the start
+    double slope = 0.0;                  // of t, per grid step
+    bool split = false;
+    double rest = 0.0;                   // at the start
+    double rest_slope = 0.0;
+    double reach_log = 0.0;              // bound on ln of the piece's share of any Gaussian average
+};
+
+double rest_of_tail(double t, bool split)
+{
+    return split ? log_mills_ratio(t) - 0.5 * log_two_pi : log_gaussian_tail(t);
+}
+
+double next_break(double t, double top)
+{
+    if (t < flat_below)
+        return std::min(flat_below, top);
+    if (t < 0.0)
+        return std::min({t + std::sqrt(4.0 * pi * interpolation_nats), 0.0, top});
+    double span = std::sqrt(8.0 * interpolation_nats) * std::max(1.0 / std::sqrt(largest_bend), t);
+    return std::min(t + span, top);
+}
+
+std::vector<Piece> linear_pieces(const std::vector<double>& tail, std::size_t first, std::size_t last, double sigma)
+{
+    double log_density = -std::log(sigma) - 0.5 * log_two_pi;
+    std::vector<Piece> pieces;
+    for (std::size_t j = first; j < last; ++j) {
+        double from = tail[j];
+        double slope = tail[j + 1] - from;
+        double low = std::min(from, tail[j + 1]);
+        double high = std::max(from, tail[j + 1]);
+        for (double t = low; ;) {
+            double next = slope == 0.0 ? high : next_break(t, high);
+            double begin = slope == 0.0 ? 0.0 : (t - from) / slope;
+            double end = slope == 0.0 ? 1.0 : (next - from) / slope;
+            Piece piece;
+            piece.start = static_cast<double>(j) + std::min(begin, end);
+            piece.width = std::fabs(end - begin);
+            piece.tail = slope >= 0.0 ? t : next;
+            piece.slope = slope;
+            piece.split = t >= 0.0;
+            if (piece.width > 0.0) {
+                double rest_low = rest_of_tail(t, piece.split);
+                double rest_high = rest_of_tail(next, piece.split);
+                piece.rest = slope >= 0.0 ? rest_low : rest_high;
+                piece.rest_slope = (slope >= 0.0 ? rest_high - rest_low : rest_low - rest_high) / piece.width;
+                piece.reach_log = log_gaussian_tail(t) + std::min(std::log(piece.width) + log_density, 0.0);
+                pieces.push_back(piece);
+            }
+            if (next >= high)
+                break;
+            t = next;
+        }
+    }
+    return pieces;
+}
+
+// ln of the integral over the piece of the Gaussian density about `centre`
+// times Q(t). The exponent is quadratic in phase, so the integral is a
+// Gaussian mass taken from the point of the piece where the exponent peaks.
+double log_piece(const Piece& piece, double centre, double sigma)
+{
+    double offset = piece.start - centre;
+    double split = piece.split ? 1.0 : 0.0;
+    double inverse_variance = 1.0 / (sigma * sigma);
+    auto exponent = [&](double y) {
+        double u = offset + y;
+        double t = piece.tail + piece.slope * y;
+        return -0.5 * u * u * inverse_variance - 0.5 * split * t * t + piece.rest + piece.rest_slope * y
+               - std::log(sigma) - 0.5 * log_two_pi;
+    };
+    double curvature = 0.5 * inverse_variance + 0.5 * split * piece.slope * piece.slope;
+    double rise = -offset * inverse_variance - split * piece.tail * piece.slope + piece.rest_slope;
+    double peak = 0.5 * rise / curvature;
+    double width = piece.width;
+    double scale = std::sqrt(2.0 * curvature);
+
+    // PEAK WITHIN THE PIECE
+    if (peak > 0.0 && peak < width) {
+        double mass = 0.5 * (std::erf(peak * scale / root_two) + std::erf((width - peak) * scale / root_two));
+        return exponent(peak) + 0.5 * std::log(pi / curvature) + std::log(mass);
+    }
+
+    // FALLING AWAY FROM ONE END
+    // A piece too narrow for the tail difference to hold any digits is flat.
+    double end = peak <= 0.0 ? 0.0 : width;
+    double distance = peak <= 0.0 ? -peak : peak - width;
+    double near = distance * scale;
+    double far = (distance + width) * scale;
+    double ratio = log_mills_ratio(far) - log_mills_ratio(near) - curvature * width * (width + 2.0 * distance);
+    if (ratio > -1e-9)
+        return exponent(0.5 * width) + std::log(width);
+    return exponent(end) - 0.5 * std::log(2.0 * curvature) + log_mills_ratio(near) + std::log(-std::expm1(ratio));
+}
+
+// ln of the mean of Q(t) over a Gaussian phase about `centre`. Pieces whose
+// bound lies `negligible` under the term of the best bound are skipped.
+double log_gaussian_average(const std::vector<Piece>& pieces, double centre, double sigma,
+                            std::vector<double>& bounds)
+{
+    double inverse_variance = 1.0 / (sigma * sigma);
+    bounds.resize(pieces.size());
+    std::size_t best = 0;
+    for (std::size_t k = 0; k < pieces.size(); ++k) {
+        const Piece& piece = pieces[k];
+        double gap = std::max({piece.start - centre, centre - piece.start - piece.width, 0.0});
+        bounds[k] = piece.reach_log - 0.5 * gap * gap * inverse_variance;
+        if (bounds[k] > bounds[best])
+            best = k;
+    }
+    double lowest = log_piece(pieces[best], centre, sigma) - negligible;
+    double largest = -std::numeric_limits<double>::infinity();
+    double sum = 0.0;
+    for (std::size_t k = 0; k < pieces.size(); ++k) {
+        if (bounds[k] < lowest)
+            continue;
+        double term = log_piece(pieces[k], centre, sigma);
+        if (term > largest) {
+            sum = sum * std::exp(largest - term) + 1.0;
+            largest = term;
+        } else {
+            sum += std::exp(term - largest);
+        }
+    }
+    return largest + std::log(sum);
 }
 
 }  // namespace
@@ -229,6 +390,8 @@ StatisticalEyeModel::StatisticalEyeModel(const std::vector<double>& pulse, doubl
             "the target BER must lie between 0 and 0.5");
     require(settings_.phase_points >= 2 && settings_.phase_points <= 4096,
             "the phase points must lie between 2 and 4096");
+    require(std::isfinite(settings_.threshold_bound) && settings_.threshold_bound >= 0.0,
+            "the threshold bound must be finite and not negative");
 
     // GRID ABOUT THE PEAK
     double peak = 0.0;
@@ -239,10 +402,15 @@ StatisticalEyeModel::StatisticalEyeModel(const std::vector<double>& pulse, doubl
 
     int points = std::max(grid_points_a_ui, static_cast<int>(std::ceil(bit_time_ / step_)));
     grid_step_ui_ = 1.0 / std::min(points, 8 * grid_points_a_ui);
+
+    // The grid reaches far enough beyond every phase read that the random
+    // jitter beyond it is negligible against the target BER.
+    random_sigmas_ = std::max(fewest_random_sigmas,
+                              inverse_gaussian_tail(std::log(settings_.target_ber) - negligible));
     long long random_reach = 0;
     if (jitter.random_rms_ui > 0.0)
         random_reach = static_cast<long long>(
-                           std::ceil(random_sigmas * jitter.random_rms_ui / grid_step_ui_)) + 1;
+                           std::ceil(random_sigmas_ * jitter.random_rms_ui / grid_step_ui_)) + 1;
     long long deterministic_reach = static_cast<long long>(
                                         std::ceil(0.5 * jitter.deterministic_pp_ui / grid_step_ui_)) + 1;
     long long sinusoid_reach = static_cast<long long>(
@@ -255,7 +423,7 @@ StatisticalEyeModel::StatisticalEyeModel(const std::vector<double>& pulse, doubl
     std::size_t size = static_cast<std::size_t>(2 * grid_half_ + 1);
     std::vector<double> tail(size);
     for (std::size_t i = 0; i < size; ++i)
-        tail[i] = inverse_gaussian_tail(log_ber(histogram(grid_time(static_cast<long long>(i))), 0.0));
+        tail[i] = inverse_gaussian_tail(bounded_log_ber(histogram(grid_time(static_cast<long long>(i))), 0.0));
     std::size_t first = 0;
     std::size_t last = size - 1;
     bathtub_tail_ = jitter_average(std::move(tail), first, last);
@@ -425,6 +593,15 @@ double StatisticalEyeModel::log_ber(const Histogram& found, double threshold) co
     return std::log(0.5) + log_sum(side(true), side(false));
 }
 
+// The threshold sits at +bound or -bound with equal weight.
+double StatisticalEyeModel::bounded_log_ber(const Histogram& found, double threshold) const
+{
+    double bound = settings_.threshold_bound;
+    if (bound == 0.0)
+        return log_ber(found, threshold);
+    return std::log(0.5) + log_sum(log_ber(found, threshold + bound), log_ber(found, threshold - bound));
+}
+
 // The tail array holds Q^-1 of the BER on the grid, which is close to linear
 // in phase, so it is what gets interpolated. Each pass averages over one
 // jitter component and narrows the valid range [first, last]. With `wanted`
@@ -433,13 +610,25 @@ std::vector<double> StatisticalEyeModel::jitter_average(std::vector<double> tail
                                                         std::size_t& last,
                                                         const std::vector<char>* wanted) const
 {
-    std::vector<JitterPass> passes = jitter_passes(settings_.jitter, grid_step_ui_);
+    std::vector<JitterPass> passes = jitter_passes(settings_.jitter, grid_step_ui_, random_sigmas_);
     std::size_t size = tail.size();
     std::vector<std::vector<char>> needed = needed_points(passes, size, wanted);
     std::vector<double> terms;
     for (std::size_t k = 0; k < passes.size(); ++k) {
         const JitterPass& pass = passes[k];
         std::vector<double> result(size, std::numeric_limits<double>::quiet_NaN());
+        if (pass.sigma > 0.0) {
+            std::vector<Piece> pieces = linear_pieces(tail, first, last, pass.sigma);
+            std::vector<double> bounds;
+            for (std::size_t i = first + pass.margin; i + pass.margin <= last; ++i)
+                if (needed[k + 1][i])
+                    result[i] = inverse_gaussian_tail(std::min(
+                        log_gaussian_average(pieces, static_cast<double>(i), pass.sigma, bounds), 0.0));
+            first += pass.margin;
+            last -= pass.margin;
+            tail = std::move(result);
+            continue;
+        }
         terms.resize(pass.offsets.size());
         for (std::size_t i = first + pass.margin; i + pass.margin <= last; ++i) {
             if (!needed[k + 1][i])
@@ -475,14 +664,14 @@ double StatisticalEyeModel::tail_at(const std::vector<double>& tail, double phas
 
 double StatisticalEyeModel::bathtub_log10(double phase_ui) const
 {
-    return std::max(log_gaussian_tail(tail_at(bathtub_tail_, phase_ui)) / ln10, lowest_ber_log10);
+    return log_gaussian_tail(tail_at(bathtub_tail_, phase_ui)) / ln10;
 }
 
 double StatisticalEyeModel::centre_log_ber(double threshold) const
 {
     std::vector<double> tail;
     for (const Histogram& found : centre_histograms_)
-        tail.push_back(inverse_gaussian_tail(log_ber(found, threshold)));
+        tail.push_back(inverse_gaussian_tail(bounded_log_ber(found, threshold)));
     std::size_t first = 0;
     std::size_t last = tail.size() - 1;
     std::vector<char> wanted(tail.size(), 0);
@@ -511,15 +700,15 @@ std::vector<std::vector<double>> StatisticalEyeModel::map_log10(const std::vecto
         magnitudes.push_back(std::fabs(level));
     std::sort(magnitudes.begin(), magnitudes.end());
     magnitudes.erase(std::unique(magnitudes.begin(), magnitudes.end()), magnitudes.end());
-    std::vector<char> inputs = needed_points(jitter_passes(settings_.jitter, grid_step_ui_), size, &wanted)
-                                   .front();
+    std::vector<char> inputs =
+        needed_points(jitter_passes(settings_.jitter, grid_step_ui_, random_sigmas_), size, &wanted).front();
     std::vector<std::vector<double>> tails(magnitudes.size(), std::vector<double>(size, 0.0));
     for (std::size_t i = 0; i < size; ++i) {
         if (!inputs[i])
             continue;
         Histogram found = histogram(grid_time(static_cast<long long>(i)));
         for (std::size_t row = 0; row < magnitudes.size(); ++row)
-            tails[row][i] = inverse_gaussian_tail(log_ber(found, magnitudes[row]));
+            tails[row][i] = inverse_gaussian_tail(bounded_log_ber(found, magnitudes[row]));
     }
     std::vector<std::vector<double>> averaged;
     for (std::vector<double>& tail : tails) {
@@ -534,7 +723,7 @@ std::vector<std::vector<double>> StatisticalEyeModel::map_log10(const std::vecto
             std::lower_bound(magnitudes.begin(), magnitudes.end(), std::fabs(level)) - magnitudes.begin());
         std::vector<double> values;
         for (double phase : phases_ui)
-            values.push_back(std::max(log_gaussian_tail(tail_at(averaged[row], phase)) / ln10, lowest_ber_log10));
+            values.push_back(log_gaussian_tail(tail_at(averaged[row], phase)) / ln10);
         map.push_back(std::move(values));
     }
     return map;
@@ -578,7 +767,7 @@ StatisticalEye StatisticalEyeModel::eye() const
         for (double level : found.level)
             spread = std::max(spread, std::fabs(level));
         double low = 0.0;
-        double high = std::fabs(found.main) + spread + 40.0 * noise_;
+        double high = std::fabs(found.main) + spread + 40.0 * noise_ + settings_.threshold_bound;
         for (int iteration = 0; iteration < 48; ++iteration) {
             double middle = 0.5 * (low + high);
             if (centre_log_ber(middle) <= log_target)

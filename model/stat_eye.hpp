@@ -16,6 +16,7 @@ struct StatisticalEyeSettings {
     JitterBudget jitter;
     double target_ber = 1e-12;
     int phase_points = 64;               // across one UI
+    double threshold_bound = 0.0;        // V, static threshold offset of either sign up to this, dual-Dirac
 };
 
 struct StatisticalEye {
@@ -42,8 +43,8 @@ double log_gaussian_tail(double x);
 // The x at which log Q(x) equals log_probability (at most 0).
 double inverse_gaussian_tail(double log_probability);
 
-// Every log10 BER handed out is floored here. The jitter tails reach 16
-// sigma, so figures below this are not resolved.
+// The AMI model floors the log10 BER that it reports here. The statistical
+// eye itself hands out every figure unfloored.
 constexpr double lowest_ber_log10 = -50.0;
 
 // The statistical eye kept for evaluation at any phase and threshold. Phases
@@ -57,7 +58,7 @@ public:
     double centre_ui() const { return centre_time_ / bit_time_; }
     double main_cursor(double phase_ui) const { return cursor(centre_time_ + phase_ui * bit_time_); }
 
-    // Threshold 0, jitter included. Phases beyond +-0.75 UI read as the end values.
+    // Threshold 0 with its bound, jitter included. Phases beyond +-0.75 UI read as the end values.
     double bathtub_log10(double phase_ui) const;
 
     // log10 BER at each level (rows) and phase (columns), jitter included.
@@ -79,6 +80,7 @@ private:
     double grid_time(long long index) const;
     Histogram histogram(double main_time) const;
     double log_ber(const Histogram& histogram, double threshold) const;
+    double bounded_log_ber(const Histogram& histogram, double threshold) const;
     std::vector<double> jitter_average(std::vector<double> tail, std::size_t& first, std::size_t& last,
                                        const std::vector<char>* wanted = nullptr) const;
     double tail_at(const std::vector<double>& tail, double phase_ui) const;
@@ -92,6 +94,7 @@ private:
     double peak_time_;                   // main cursor peak, the origin of the grid
     double centre_time_;
     double grid_step_ui_;
+    double random_sigmas_;               // reach of the grid beyond every phase read, in random jitter sigmas
     long long grid_half_;                // grid index runs from -grid_half_ to grid_half_ about the peak
     long long centre_index_;             // grid index of the centre, counted from the first point
     long long jitter_reach_;             // grid steps the jitter averaging needs on each side

@@ -13,7 +13,6 @@ LANE_FIGURES = ("ui_tx_ps", "eye_from_ps", "eye_to_ps", "eye_centre_ps", "eye_he
 MODEL_FIGURES = ("noise_mv", "rj_ps", "dj_ps", "stat_eye_height_mv", "stat_eye_width_ui", "ber_log10")
 CONTOURS = (-15, -12, -9, -6, -3)
 TARGET_LOG10 = -12
-FLOOR_LOG10 = -50                 # the model floors every log10 BER that it prints here
 
 
 class InputError(Exception):
@@ -152,9 +151,8 @@ def bathtub_panel(axes, figures, phases, values):
     axes.set_ylim(bottom, 0)
     axes.set_xlabel("phase from eye centre (UI)")
     axes.set_ylabel("log10 BER")
+    # The bathtub file stops at the model's display floor, the printed centre figure does not.
     centre = f"{figures['ber_log10']:.1f}"
-    if figures["ber_log10"] <= FLOOR_LOG10:
-        centre = f"at most {FLOOR_LOG10}"
     axes.set_title(f"bathtub, an estimate (model)\nlog10 BER {centre} at the centre", fontsize=8)
 
 

@@ -207,6 +207,15 @@ TEST_CASE(without_jitter_the_loop_holds_the_lock_point)
     double centre = bench.bathtub().bathtub_log10(bench.lock_phase_ui());
     CHECK(centre > -20.0 && centre < -10.0);
     CHECK_NEAR(bench.ber_log10(errors), centre, 0.1);
+
+    // The bench's bathtub carries the threshold bound of its settings.
+    settings.eye.threshold_bound = 0.03;
+    JitterToleranceBench bounded(ideal(), settings);
+    PlantParameters plant = ideal();
+    nitideye::StatisticalEyeSettings eye = settings.eye;
+    nitideye::StatisticalEyeModel model(plant.pulse, plant.pulse_step, plant.bit_time, eye);
+    CHECK_NEAR(bounded.bathtub().bathtub_log10(0.1), model.bathtub_log10(0.1), 1e-12);
+    CHECK(bounded.ber_log10(errors) > bench.ber_log10(errors) + 1.0);
 }
 
 TEST_CASE(tolerance_across_frequency)
@@ -320,6 +329,13 @@ TEST_CASE(jtol_command_prints_one_or_several_frequencies)
     CHECK_EQUAL(rows[1], std::string("0.1,20,1"));
     CHECK_EQUAL(rows[2].substr(0, 4), std::string("100,"));
     CHECK_EQUAL(rows[2].substr(rows[2].size() - 2), std::string(",0"));
+
+    // The threshold bound reaches the tracking errors' BER, so it costs tolerance.
+    args = jtol_args("100");
+    args.insert(args.end(), {"--threshold_mv", "20"});
+    Run bounded = run_model(args);
+    CHECK_EQUAL(bounded.status, 0);
+    CHECK(bounded.figures["jtol_uipp"] < one.figures["jtol_uipp"] / search_resolution(JitterToleranceSettings()));
 }
 
 TEST_CASE(jtol_command_refuses_bad_options)
@@ -345,6 +361,8 @@ TEST_CASE(jtol_command_refuses_bad_options)
     CHECK_EQUAL(with("bits", "4"), 1);
     CHECK_EQUAL(with("noise_mv", "-1"), 1);
     CHECK_EQUAL(with("ber", "1"), 1);
+    CHECK_EQUAL(with("threshold_mv", "-2"), 1);
+    CHECK_EQUAL(with("threshold_mv", "2 mV"), 1);
     CHECK_EQUAL(with("plant", check::case_file("plant_missing_key.txt")), 1);
     CHECK_EQUAL(with("sj_ui", "0.1"), 2);
     std::vector<std::string> no_band = jtol_args("10");

@@ -41,6 +41,22 @@ StatisticalEyeSettings noise_only(double noise)
     return settings;
 }
 
+double log_q(double x) { return nitideye::log_gaussian_tail(x); }
+
+double log_mean(double a, double b)
+{
+    double larger = std::max(a, b);
+    return larger + std::log(0.5 * (std::exp(a - larger) + std::exp(b - larger)));
+}
+
+// ln BER of a main cursor alone at threshold v, with the threshold at v + bound
+// and v - bound half the time each.
+double single_cursor_log_ber(double main, double noise, double threshold, double bound)
+{
+    auto at = [&](double v) { return log_mean(log_q((main - v) / noise), log_q((main + v) / noise)); };
+    return log_mean(at(threshold + bound), at(threshold - bound));
+}
+
 }  // namespace
 
 TEST_CASE(tail_and_inverse_agree_far_into_the_tail)
@@ -166,6 +182,115 @@ TEST_CASE(bathtub_is_symmetric_for_a_symmetric_pulse)
     CHECK(eye.ber_log10 < -30.0);
 }
 
+// THRESHOLD BOUND
+
+TEST_CASE(threshold_bound_averages_the_two_shifted_thresholds)
+{
+    double main = 0.4;
+    double noise = 0.05;
+    double bound = 0.01;
+    StatisticalEyeSettings settings = noise_only(noise);
+    settings.threshold_bound = bound;
+    nitideye::StatisticalEyeModel model(cursor_pulse({main}), step, bit_time, settings);
+    StatisticalEye eye = model.eye();
+
+    // At the centre the two tails differ by a factor of about 25.
+    double expected = log_mean(log_q((main - bound) / noise), log_q((main + bound) / noise));
+    CHECK_NEAR(eye.ber_log10 * std::log(10.0), expected, 1e-9);
+    CHECK(log_q((main - bound) / noise) > log_q((main + bound) / noise) + 3.0);
+    CHECK(eye.ber_log10 > nitideye::statistical_eye(cursor_pulse({main}), step, bit_time, noise_only(noise))
+                              .ber_log10 + 0.3);
+
+    // Away from 0 the two thresholds give unequal terms, the larger one
+    // first for a positive level and second for a negative one.
+    std::vector<double> levels = {-0.25, -0.05, 0.005, 0.05, 0.25};
+    std::vector<std::vector<double>> map = model.map_log10({0.0}, levels);
+    for (std::size_t row = 0; row < levels.size(); ++row)
+        CHECK_NEAR(map[row][0] * std::log(10.0), single_cursor_log_ber(main, noise, levels[row], bound), 1e-8);
+    CHECK_NEAR(map[0][0], map[4][0], 1e-12);
+}
+
+TEST_CASE(threshold_bound_narrows_the_height_by_twice_the_bound)
+{
+    double main = 0.4;
+    double noise = 1e-4;
+    double bound = 0.02;
+    StatisticalEye plain = nitideye::statistical_eye(cursor_pulse({main}), step, bit_time, noise_only(noise));
+    StatisticalEyeSettings settings = noise_only(noise);
+    settings.threshold_bound = bound;
+    StatisticalEye bounded = nitideye::statistical_eye(cursor_pulse({main}), step, bit_time, settings);
+
+    // Only the nearer of the two thresholds counts at the height, and with
+    // half the weight, so the narrowing falls short of 2 b by
+    // 2 sigma (Q^-1(2 BER) - Q^-1(4 BER)), 0.23 sigma at 1e-12.
+    double low = 0.0;
+    double high = main;
+    for (int iteration = 0; iteration < 100; ++iteration) {
+        double middle = 0.5 * (low + high);
+        if (single_cursor_log_ber(main, noise, middle, bound) <= std::log(settings.target_ber))
+            low = middle;
+        else
+            high = middle;
+    }
+    CHECK_NEAR(bounded.height, 2.0 * low, 1e-9);
+    double shortfall = 2.0 * noise * (nitideye::inverse_gaussian_tail(std::log(2.0 * settings.target_ber))
+                                      - nitideye::inverse_gaussian_tail(std::log(4.0 * settings.target_ber)));
+    CHECK_NEAR(plain.height - bounded.height, 2.0 * bound - shortfall, 1e-9);
+    CHECK_NEAR(plain.height - bounded.height, 2.0 * bound, 0.25 * noise);
+
+    // The centre BER is the nearer tail at half weight, far below any floor.
+    double nearer = std::log(0.5) + log_q((main - bound) / noise);
+    CHECK_NEAR(bounded.ber_log10 * std::log(10.0), nearer, 1e-9 * std::fabs(nearer));
+    CHECK(bounded.ber_log10 < -1e5);
+}
+
+// DEEP TAILS
+
+TEST_CASE(deep_random_jitter_tails_follow_the_closed_form)
+{
+    // The triangle one bit wide with almost no noise is read right inside
+    // (-0.5, 0.5) UI and as a coin toss outside, so BER = Q(0.5 / sigma_J).
+    std::vector<double> pulse = {0.0, 0.1, 0.2, 0.3, 0.4, 0.3, 0.2, 0.1, 0.0};
+    for (double ratio : {12.0, 40.0, 200.0}) {
+        StatisticalEyeSettings settings = noise_only(1e-8);
+        settings.jitter.random_rms_ui = 0.5 / ratio;
+        StatisticalEye eye = nitideye::statistical_eye(pulse, step, bit_time, settings);
+        CHECK_NEAR(eye.ber_log10, log_q(ratio) / std::log(10.0), 0.05);
+    }
+
+    // A sharper edge from less noise can only lower the BER.
+    StatisticalEyeSettings settings = noise_only(1e-4);
+    settings.jitter.random_rms_ui = 0.5 / 200.0;
+    double soft = nitideye::statistical_eye(pulse, step, bit_time, settings).ber_log10;
+    settings.noise_rms = 1e-6;
+    double sharp = nitideye::statistical_eye(pulse, step, bit_time, settings).ber_log10;
+    CHECK(sharp < soft - 10.0);
+}
+
+TEST_CASE(mirrored_pulse_gives_the_mirrored_eye)
+{
+    // A fast rise and a slow fall leave the bathtub lopsided, so the deep
+    // tail at the centre comes mostly from one wall, then from the other.
+    std::vector<double> pulse = {0.0, 0.2, 0.4, 0.35, 0.3, 0.25, 0.2, 0.1, 0.0};
+    std::vector<double> mirror(pulse.rbegin(), pulse.rend());
+    StatisticalEyeSettings settings = noise_only(0.01);
+    settings.jitter.random_rms_ui = 0.01;
+    settings.jitter.deterministic_pp_ui = 0.05;
+    settings.threshold_bound = 0.01;
+    nitideye::StatisticalEyeModel model(pulse, step, bit_time, settings);
+    nitideye::StatisticalEyeModel mirrored(mirror, step, bit_time, settings);
+    StatisticalEye eye = model.eye();
+    StatisticalEye other = mirrored.eye();
+    CHECK(eye.ber_log10 < -100.0);
+    CHECK_NEAR(other.ber_log10, eye.ber_log10, 1e-6);
+    CHECK_NEAR(other.height, eye.height, 1e-9);
+    CHECK_NEAR(other.width_ui, eye.width_ui, 1e-9);
+    CHECK_NEAR(1.0 - other.centre_ui, eye.centre_ui, 1e-9);
+    CHECK(model.bathtub_log10(0.1) > model.bathtub_log10(-0.1) + 50.0);
+    for (double phase : {-0.3, -0.1, 0.1, 0.3})
+        CHECK_NEAR(mirrored.bathtub_log10(-phase), model.bathtub_log10(phase), 1e-6);
+}
+
 TEST_CASE(pulse_of_a_known_impulse)
 {
     double impulse_step = 1 * ps;
@@ -213,6 +338,11 @@ TEST_CASE(statistical_eye_refuses_bad_inputs)
     bad = good;
     bad.jitter.sinusoidal_pp_ui = std::numeric_limits<double>::quiet_NaN();
     CHECK_INPUT_ERROR(nitideye::statistical_eye(pulse, step, bit_time, bad));
+    for (double bound : {-1e-3, std::numeric_limits<double>::infinity(), std::numeric_limits<double>::quiet_NaN()}) {
+        bad = good;
+        bad.threshold_bound = bound;
+        CHECK_INPUT_ERROR(nitideye::statistical_eye(pulse, step, bit_time, bad));
+    }
     for (double target : {0.0, 0.5, 0.7, -1e-12, std::numeric_limits<double>::quiet_NaN()}) {
         bad = good;
         bad.target_ber = target;
@@ -254,6 +384,21 @@ std::vector<std::string> csv_lines(const std::string& path)
     return lines;
 }
 
+double lowest_in_last_column(const std::string& path)
+{
+    std::vector<std::string> rows = csv_lines(path);
+    double lowest = std::numeric_limits<double>::infinity();
+    for (std::size_t i = 1; i < rows.size(); ++i)
+        lowest = std::min(lowest, std::stod(rows[i].substr(rows[i].rfind(',') + 1)));
+    return lowest;
+}
+
+std::vector<std::string> eye_args(const std::string& plant, const std::string& noise, const std::string& rj,
+                                  const std::string& dj)
+{
+    return {"stat_eye", "--plant", check::case_file(plant), "--noise_mv", noise, "--rj_ps", rj, "--dj_ps", dj};
+}
+
 }  // namespace
 
 TEST_CASE(stat_eye_command_prints_the_eye_of_the_plant_pulse)
@@ -273,7 +418,7 @@ TEST_CASE(stat_eye_command_prints_the_eye_of_the_plant_pulse)
     StatisticalEye eye = nitideye::statistical_eye(plant.pulse, plant.pulse_step, plant.bit_time, settings);
     CHECK_NEAR(figure(run, "stat_eye_height_mv"), eye.height * 1e3, 1e-3);
     CHECK_NEAR(figure(run, "stat_eye_width_ui"), eye.width_ui, 1e-5);
-    CHECK_NEAR(figure(run, "ber_log10"), eye.ber_log10, 1e-4);
+    CHECK_NEAR(figure(run, "ber_log10"), eye.ber_log10, 1e-5 * std::fabs(eye.ber_log10));
     CHECK_NEAR(figure(run, "centre_ps"), (plant.pulse_start + eye.centre_ui * plant.bit_time) / ps, 1e-3);
     CHECK(eye.height > 0.3 && eye.width_ui > 0.8);
 
@@ -284,6 +429,11 @@ TEST_CASE(stat_eye_command_prints_the_eye_of_the_plant_pulse)
     rows = csv_lines(contour);
     CHECK_EQUAL(rows.size(), 81 * eye.phase_ui.size() + 1);
     CHECK_EQUAL(rows.front(), std::string("phase_ui,level_mv,ber_log10"));
+
+    // The printed BER lies far below the files' display floor of -50.
+    CHECK(eye.ber_log10 < -1000.0);
+    CHECK(lowest_in_last_column(bathtub) == -50.0);
+    CHECK(lowest_in_last_column(contour) == -50.0);
 
     // More noise closes the eye a little.
     Run noisy = run_model({"stat_eye", "--plant", plant_file, "--noise_mv", "10", "--rj_ps", "3", "--dj_ps", "20",
@@ -318,4 +468,63 @@ TEST_CASE(stat_eye_command_refuses_bad_options)
     CHECK(with("ber", "2").figures.empty());
     CHECK_EQUAL(run_model({"stat_eye", "--plant", plant_file, "--noise_mv", "1", "--rj_ps", "3"}).status, 2);
     CHECK_EQUAL(with("sj_ps", "3").status, 2);
+
+    // The threshold bound
+    for (const char* value : {"-1", "-1e-9", "7mv", "seven", "nan", "inf", ""}) {
+        Run run = with("threshold_mv", value);
+        CHECK_EQUAL(run.status, 1);
+        CHECK(run.figures.empty());
+        CHECK(run.err.find("--threshold_mv") != std::string::npos);
+    }
+    std::vector<std::string> missing = good;
+    missing.push_back("--threshold_mv");
+    Run run = run_model(missing);
+    CHECK_EQUAL(run.status, 2);
+    CHECK(run.err.find("--threshold_mv has no value") != std::string::npos);
+    CHECK_EQUAL(with("threshold_mv", "0").status, 0);
+}
+
+TEST_CASE(stat_eye_command_prints_deep_noise_tails)
+{
+    // The ideal pulse has no ISI at its 300 mV peak, so the centre BER with
+    // noise alone is Q(300 mV / noise).
+    for (double ratio : {12.0, 40.0, 200.0}) {
+        Run run = run_model(eye_args("plant_ideal.txt", std::to_string(300.0 / ratio), "0", "0"));
+        CHECK_EQUAL(run.status, 0);
+        CHECK_NEAR(figure(run, "ber_log10"), log_q(ratio) / std::log(10.0), 0.05);
+    }
+}
+
+TEST_CASE(stat_eye_command_moves_deep_ber_with_noise_and_jitter)
+{
+    // Figures of the tt plant with the lane's budget, and with each term
+    // scaled up and down.
+    auto ber = [](const std::string& noise, const std::string& rj, const std::string& dj) {
+        Run run = run_model(eye_args("plant_tt.txt", noise, rj, dj));
+        CHECK_EQUAL(run.status, 0);
+        return figure(run, "ber_log10");
+    };
+    double budget = ber("0.645", "2.83", "30");
+    CHECK(budget < -1000.0);
+    CHECK(ber("0.645", "3.54", "30") > budget + 100.0);
+    CHECK(ber("0.645", "2.26", "30") < budget - 100.0);
+    CHECK(ber("0.645", "2.83", "60") > budget + 100.0);
+    CHECK(ber("1.29", "2.83", "30") > budget + 1.0);
+    CHECK(ber("0.32", "2.83", "30") < budget - 1.0);
+
+    // Noise alone
+    double quiet = ber("0.645", "0", "0");
+    CHECK(quiet < -10000.0);
+    CHECK_NEAR(ber("1.29", "0", "0") / quiet, 0.25, 0.01);
+
+    // A bound of 7 mV takes about 14 mV off the height and raises the BER.
+    std::vector<std::string> args = eye_args("plant_tt.txt", "0.645", "2.83", "30");
+    Run plain = run_model(args);
+    args.insert(args.end(), {"--threshold_mv", "7"});
+    Run bounded = run_model(args);
+    CHECK_EQUAL(bounded.status, 0);
+    CHECK_NEAR(figure(plain, "stat_eye_height_mv") - figure(bounded, "stat_eye_height_mv"), 14.0, 0.3);
+    CHECK(figure(bounded, "stat_eye_width_ui") < figure(plain, "stat_eye_width_ui"));
+    CHECK(figure(bounded, "ber_log10") > figure(plain, "ber_log10") + 1.0);
+    CHECK(figure(bounded, "ber_log10") < -1000.0);
 }

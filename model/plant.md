@@ -72,7 +72,7 @@ The tool's impulse is the response to a unit step, and its stimulus drives bits 
 (nitideye_rx (eye_height_mv H) (eye_width_ui W) (ber_log10 B))
 ```
 
-with H in mV at the limiter input, W in UI and a log10 BER under -50 written as -50, the floor of the statistical eye.
+with H in mV at the limiter input, W in UI and a log10 BER under -50 written as -50, the floor of this report (the model's own figure has none).
 
 `AMI_GetWave` takes the differential pad waveform and returns the limiter input, on the tool's sample interval. Behind it the model runs the limiter curve, output pole and delay to the slicer input, and the CDR samples that node as the plant's slicers do. The chain starts settled at the first sample of the first call, and every state carries across calls. The CDR's data samples are spaced T / ((1 + I)(1 + s)), with the vote held as in the plant and s its late or early step, and the integral term I moves by (|s_late| + |s_early|) / 512 for each vote, within ±5 %. Each data sample time less T / 2 is the clock tick of the IBIS-AMI convention at the slicer input, and it is moved back by `limiter_delay_ps` plus 1/(2π f) of the limiter pole f, the pole's low-frequency group delay, so the tick is referred to the limiter input. The returned waveform sampled at tick + T / 2 is then at the eye centre of that node. `clock_times` receives the ticks in seconds from the start of the first call, followed by -1, and a tick that would fall before the first sample is dropped. The array is taken to hold `wave_size` entries, and ticks that do not fit a short block go out with the next one. `AMI_Close` frees the memory that `AMI_Init` allocated, strings included.
 

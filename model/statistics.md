@@ -14,7 +14,10 @@ where n is Gaussian with the rms noise sigma. We call p_0 = p(t_0) the main curs
 - BER at threshold v. The slicer errs when a +1 falls under v or a -1 above it, so
   BER_0(t_0, v) = 0.5 sum over bins i of w_i [Q((p_0 + I_i - v) / s_i) + Q((p_0 - I_i + v) / s_i)].
   At v = 0 this is the usual 0.5 [Q((p_0 + I)/sigma) + Q((p_0 - I)/sigma)] averaged over I. A main cursor alone gives Q(p_0 / sigma).
-- Tails. Q is kept as ln Q(x), from erfc below x = 30 and from the asymptotic series of the Mills ratio (four terms) above it, so a BER of 1e-300 is still finite. Terms more than 120 nats under the largest term of a sum are dropped. A noise of 0 is replaced by 1e-9 of P so that every tail stays finite.
+- Threshold bound. The slicer's static offset is of unknown sign and size up to b (`threshold_bound`, the raw offset at 3 sigma plus half the hysteresis, referred to the limiter input by the caller). It enters as a dual-Dirac threshold,
+  BER_b(t_0, v) = 0.5 [BER_0(t_0, v + b) + BER_0(t_0, v - b)],
+  and BER_b takes the place of BER_0 in everything below: the bathtub, the centre, the width, the height and the contour. Because BER_0 is even in v, the centre BER of a main cursor alone is 0.5 [Q((p_0 - b) / sigma) + Q((p_0 + b) / sigma)].
+- Tails. Q is kept as ln Q(x), from erfc below x = 30 and from the asymptotic series of the Mills ratio (four terms) above it, so ln Q stays finite to the range of a double (ln Q(1e9) is about -5e17). Terms more than 120 nats under the largest term of a sum are dropped. A noise under 1e-9 of P is replaced by 1e-9 of P so that every tail stays finite.
 
 ## Jitter
 
@@ -24,15 +27,35 @@ BER(phi, v) = E[BER_0(phi + J, v)], with J = J_R + J_D + J_S independent,
 
 where J_R is Gaussian with the rms `random_rms_ui`, J_D is dual-Dirac at +-`deterministic_pp_ui` / 2 with weight 0.5 each and J_S is the arcsine density of a sinusoid of peak-to-peak `sinusoidal_pp_ui`.
 
-BER_0 is worked out on a phase grid of T / 512 (T / ceil(T / step) when the pulse step is finer, down to T / 4096). Between grid points we interpolate Q^-1(BER) linearly, because it is close to linear in phase and exact for a main cursor on a linear segment of the pulse. The three components are applied as averaging passes in ln BER:
+BER_0 is worked out on a phase grid of T / 512 (T / ceil(T / step) when the pulse step is finer, down to T / 4096). Between grid points we interpolate t = Q^-1(BER) linearly, because it is close to linear in phase and exact for a main cursor on a linear segment of the pulse. The three components are applied as averaging passes in ln BER:
 
-| component | nodes |
+| component | treatment |
 |---|---|
-| random | 1025 nodes at sigma_J / 32, out to +-16 sigma_J, Gaussian weights |
+| random | integral of the Gaussian density over the whole grid, in closed form on each piece |
 | deterministic | -DJ/2 and +DJ/2, weight 0.5 each |
 | sinusoidal | 256 nodes at A cos(pi (m + 0.5) / 256), equal weights |
 
-The Gaussian nodes stop at 16 sigma_J (a tail of about 1e-57), so every log10 BER handed out is floored at -50.
+## Deep tails
+
+With a small noise the BER at the centre is set by the random jitter that reaches the eye walls, often 100 sigma_J away or more. The random pass therefore has no nodes and no cut-off. At a phase phi it works out
+
+BER_R(phi) = integral of g(u) Q(t(phi + u)) du, with g the Gaussian density of rms sigma_J,
+
+over the grid, where t is linear between grid points. The grid is cut into pieces on which ln Q(t) is replaced by a quadratic in u that is exact to within 1e-3 nats:
+
+- For t >= 0 we write ln Q(t) = -t^2 / 2 + r(t), keep -t^2 / 2 exactly and take r as linear across the piece. Since 0 < r''(t) < min(0.37, 1 / t^2), a piece may span max(0.147, 0.089 t) in t, so a wall from t = 0 to 1000 needs 87 pieces.
+- For t < 0 ln Q(t) itself is taken as linear. Its second derivative is under 2 / pi, so a piece spans 0.11 in t, and below t = -6 it bends by under 1e-7, so one piece reaches -6.
+- Pieces are also cut at t = 0.
+
+The integrand of a piece is then exp(E(u)) with E(u) = -a u^2 + c u + d, whose integral is a Gaussian mass. It is taken in logs from the point of the piece where E peaks. When that point lies inside the piece the mass comes from erf. When E falls away from one end e of the piece, the Mills ratio M(z) = Q(z) / phi(z) gives
+
+ln (integral) = E(e) - 0.5 ln(2 a) + ln M(z_0) + ln(1 - exp(ln M(z_1) - ln M(z_0) - delta)),
+
+with z_0 and z_1 the distances of the two ends from the peak of the quadratic, in units of 1 / sqrt(2 a), and delta = (z_1^2 - z_0^2) / 2. Every factor stays in logs, so the result holds at any depth. A piece is skipped when a bound on its share (the Gaussian density at its nearest point times its width, at most 1, times its largest Q) lies 120 nats under the exact share of the piece with the best bound.
+
+The grid reaches z_R sigma_J beyond every phase that is read, where Q(z_R) = e^-120 BER_target and z_R is at least 16 (17.0 at 1e-12). The random pass leaves out the jitter beyond the grid, whose weight is under Q(z_R). At the centre it is under Q(z_R + 0.75 / sigma_J), because the grid ends lie at least 0.75 UI + z_R sigma_J away, while the walls of an eye, which cannot be open over a whole UI, lie within about 0.5 UI. The centre BER used for the height is worked out on the histograms within z_R sigma_J plus the DJ and SJ reach of the centre, so what it leaves out is under e^-120 BER_target and its comparison with the target is exact.
+
+The ISI bins are the one approximation that remains at depth. A bin's levels are taken as a Gaussian of the bin's variance, which is right in mean and variance but not far out in the tail, so a BER that the noise alone sets hundreds of sigma deep moves when the bins are made finer. At tt with 0.645 mV of noise and no jitter, 4096 bins instead of 1024 move `ber_log10` from -27186 to -27344 (0.6 %). With the lane's jitter (2.83 ps RJ, 30 ps DJ) it stays at -2598.44 for 1024, 4096 and 16384 bins, because the walls that set it lie in the shallow part of the tails.
 
 ## Figures of the eye
 
@@ -42,11 +65,13 @@ The Gaussian nodes stop at 16 sigma_J (a tail of about 1e-57), so every log10 BE
 | `phase_ui`, `bathtub_log10` | `phase_points` + 1 phases from -0.5 to 0.5 UI against the centre, log10 BER at threshold 0 |
 | `width_ui` | phases around the centre where the bathtub lies at or under the target, crossings interpolated in Q^-1, at most 1 UI |
 | `height` | 2 v, where v > 0 is the threshold at which BER(centre, v) reaches the target |
-| `ber_log10` | log10 BER at the centre, threshold 0 |
+| `ber_log10` | log10 BER at the centre, threshold 0, not floored |
 
 We centre the eye on the opening rather than on the cursor peak because a pulse with a slow tail has its eye well after the peak, and a bathtub centred on the peak then loses one wall.
 
 For noise alone the height is 2 (p_0 - sigma Q^-1(2 BER_target)), less the far tail Q((p_0 + v)/sigma), which is negligible. With Gaussian jitter alone on a pulse that opens the eye over exactly one UI, the width is 1 - 2 sigma_J Q^-1(2 BER_target), and a dual-Dirac DJ makes it 1 - DJ - 2 sigma_J Q^-1(4 BER_target).
+
+A threshold bound b well above sigma acts on the height as DJ does on the width. Only the nearer of the two thresholds counts, with half the weight, so the noise-only height becomes 2 (p_0 - b - sigma Q^-1(4 BER_target)). That is 2 b less than without the bound, short by 2 sigma (Q^-1(2 BER_target) - Q^-1(4 BER_target)), which is 0.23 sigma at 1e-12.
 
 `pulse_from_impulse` turns an impulse response h (in 1/s, on a grid of step dt) into the pulse of one bit, p[n] = dt sum over j of w_j h[n - j], with w_j = 1 for the whole steps of one bit time and the fraction of the last step as its weight.
 
@@ -73,7 +98,7 @@ e = (t - t_k - c) / T_d,
 
 with c the plant's eye centre after the start of a bit. The first counted sample belongs to the bit whose jittered centre lies nearest, and every later sample to the bit after, so a slip counts as errors.
 
-The BER at an amplitude is the mean of the statistical bathtub (noise, RJ and DJ, no SJ) over the counted errors, read at phi_L + e. The lock point phi_L places c on the bathtub's axis. It is the transition centre of the limiter-input pulse, the same construction as c without the output pole and delay, less the centre of the statistical eye.
+The BER at an amplitude is the mean of the statistical bathtub (noise, RJ, DJ and the threshold bound, no SJ) over the counted errors, read at phi_L + e. The lock point phi_L places c on the bathtub's axis. It is the transition centre of the limiter-input pulse, the same construction as c without the output pole and delay, less the centre of the statistical eye.
 
 The search for one frequency runs as follows:
 
@@ -87,15 +112,15 @@ Far above the loop bandwidth the recovered clock cannot follow the sinusoid, so 
 
 ## Commands
 
-`nitideye_model stat_eye` takes the plant file's `pulse_mv`, `pulse_step_ps` and `bit_time_ps`, the noise in mV rms at the limiter input and RJ (rms) and DJ (peak to peak) in ps. It exits 0 with its figures, 1 on a bad input and 2 on a bad command line, as `agreement` does.
+`nitideye_model stat_eye` takes the plant file's `pulse_mv`, `pulse_step_ps` and `bit_time_ps`, the noise in mV rms at the limiter input, RJ (rms) and DJ (peak to peak) in ps, and the threshold bound `--threshold_mv` in mV at the limiter input (0 unless given, and refused when negative). It exits 0 with its figures, 1 on a bad input and 2 on a bad command line, as `agreement` does.
 
 | figure | meaning |
 |---|---|
 | `stat_eye_height_mv` | height at the target BER (`--ber`, 1e-12 unless given) |
 | `stat_eye_width_ui` | width at the target BER |
-| `ber_log10` | log10 BER at the centre |
+| `ber_log10` | log10 BER at the centre, printed to six significant digits and never floored |
 | `centre_ps` | eye centre after the start edge of the TX bit, on the same axis as `pulse_start_ps` |
 
-`--bathtub FILE` writes `phase_ui,ber_log10` rows, and `--contour FILE` writes `phase_ui,level_mv,ber_log10` rows over the bathtub phases and 81 thresholds across 1.1 times the largest signal at the centre.
+`--bathtub FILE` writes `phase_ui,ber_log10` rows, and `--contour FILE` writes `phase_ui,level_mv,ber_log10` rows over the bathtub phases and 81 thresholds across 1.1 times the largest signal at the centre. Both files write a log10 BER under -50 as -50, which keeps the plots on a readable scale, so the centre of a deep eye reads -50 there and only `ber_log10` gives its depth.
 
 `nitideye_model jtol` takes the same options and the lock codes `--band` and `--fine`, with `--mhz` a list of frequencies. For one frequency it prints `jtol_uipp` and `jtol_capped`, for several `jtol_<i>_mhz` and `jtol_<i>_uipp` with i from 0, and `--table FILE` writes `mhz,uipp,capped` rows.
