@@ -92,7 +92,9 @@ rd1 vd1_src vd1 1k
 re1 ve1_src ve1 1k
 
 * START
-.ic v(ck_p0)={vdd} v(ck_n0)=0
+* Stage 0 is held apart at 1.45 V, within vring at every corner. A start at vdd, above vring,
+* perturbed the regulator's operating point and the ring crept for some 100 ns.
+.ic v(ck_p0)=1.45 v(ck_n0)=0
 
 .control
 set num_threads=1

@@ -56,7 +56,8 @@ cslicer135 ck135 0 60f
 cslicer315 ck315 0 60f
 
 * START
-.ic v(ck_p0)={vdd} v(ck_n0)=0
+* Stage 0 is held apart at 1.45 V, within vring at every corner.
+.ic v(ck_p0)=1.45 v(ck_n0)=0
 
 .control
 set num_threads=1

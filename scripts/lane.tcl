@@ -29,9 +29,12 @@ set tx_edge 100e-12
 set idle_time 20e-9                 ;# TX at its common mode and cdr_en low from the lane's start
 set idle_periods 10                 ;# ck0 periods timed at the end of the idle time
 set iref_bench 20e-6
-# The ring's bias nets settle after the start kick within 12 ns at ff. At tt and ss its frequency
-# still creeps by about 0.01 % in 5 ns at 25 ns, which the lane's gap cannot afford.
-set settle_times {tt 35e-9 ss 35e-9 ff 12e-9}
+# On its regulator the ring settles after the start kick within about 55 ns at every corner. At
+# 35 ns (12 ns at ff) it still crept by 0.13 to 0.4 %, which the lane's gap cannot afford.
+set settle_times {tt 55e-9 ss 55e-9 ff 55e-9}
+# The ring starts from a level within vring at every corner. At vdd, above vring, the start
+# perturbed the regulator's operating point and the ring crept for some 100 ns.
+set ring_start_level 1.45
 set lock_ppm {300 -300}
 
 # NOISE AND JITTER
@@ -372,11 +375,11 @@ proc clock_path {} {
 }
 
 proc clock_fixture {control} {
-    global vdd
+    global ring_start_level
     set text [deck_head "nitideye ring table on the light fixture"]
     append text [fixture_supplies 0 128]
     append text [clock_path]
-    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+    append text "* RING START\n.ic v(ck_p0)=$ring_start_level v(ck_n0)=0\n"
     append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
     return $text
 }
@@ -713,7 +716,7 @@ append votes [vote_source ve1 {1 0 0} $vote_times]
 
 set text [deck_head "nitideye ring calibration on the slice's loads"]
 append text [loaded_ring $band_steps $drive_periods $votes]
-append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+append text "* RING START\n.ic v(ck_p0)=$ring_start_level v(ck_n0)=0\n"
 set cal_wave [file join $work calibration.txt]
 set control ""
 foreach entry $windows {
@@ -1044,10 +1047,9 @@ set integrator_ic "v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
 set snap_time [expr {$settle_time + ($idle_periods + 1) / $ring_target}]
 set text [deck_head "nitideye ring snapshot in the lane's circuit" " noopiter"]
 append text [lane_circuit {} "dc 0"]
-# The start level lies within the regulated supply at every corner. At vdd, above vring, the whole
-# slice's operating point failed at ff after gmin and source stepping, and its transient operating
-# point ran for over 20 CPU minutes.
-append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=1.45 v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
+# With the ring started at vdd, above vring, the whole slice's operating point failed at ff after
+# gmin and source stepping, and its transient operating point ran for over 20 CPU minutes.
+append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=$ring_start_level v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
 append text ".nodeset v(xs.xsamp.vring)=1.5\n"
 set control ""
 foreach net $snapshot_nets {

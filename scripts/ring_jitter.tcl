@@ -214,7 +214,7 @@ proc ring_jitter::transient_deck {band fine sigma supply noise} {
             append text ")\n"
         }
     }
-    append text [format "* RING START\n.ic v(ck_p0)=%.6f v(ck_n0)=0\n" $supply]
+    append text [format "* RING START\n.ic v(ck_p0)=%.6f v(ck_n0)=0\n" $::ring_start_level]
     set vectors [list v(ck0) v(ck180)]
     foreach stage $taps {
         lappend vectors v(ck_p$stage) v(ck_n$stage)

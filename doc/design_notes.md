@@ -779,3 +779,92 @@ are identical.
   126.1, 107.5 and 161.4 s, so the budgets of both benches and of the calibration and the lane deck
   were met at ff in that run. The `slicer` and `bbpd` benches took 36 to 40 s and 77 to 90 s a
   corner in the single-bench runs of their design (`signoff sim`), within their 60 s and 120 s.
+
+## Ring regulator and the ring's jitter
+
+The ring stages, the band and fine DACs and the bbpd's current sources run from `vring`, which
+`ring_regulator` makes from vdd: an lvt nfet pair that compares a divided vring with the band
+DAC's reference diode (the bias block's 20 µA), a pfet mirror load on vdd, so that the pass gate
+follows vdd, and an 800/0.35 pfet pass device. vring is about 2.26 times the diode's gate voltage,
+less 0.046 of vdd through a feed-forward resistor into the divider.
+
+- The ring is far more sensitive to its supply below vdd. Its pfet mirrors need about 1.15 V of
+  gate drive, so with the stages on a forced supply their frequency rose several percent per
+  100 mV below 1.6 V at tt, against 2.3 % at 1.8 V. vring is therefore as high as the pass device
+  allows at 1.71 V, 1.47 to 1.55 V over the corners, and the regulator must reject vdd by about
+  30 dB.
+- With the regulator alone the clock still rose 0.17 to 0.41 % per 100 mV of vdd, because the bias
+  block's `ib_dac` output rises about 1 % per 100 mV and the clock buffers on vdd pull the other
+  way. The feed-forward resistor (4 x 220 µm of res_high_po) takes 0.046 of vdd off vring and
+  cancels the rest with one ratio. If the bias block or the clock buffers change, it must be sized
+  again.
+- Kit devices given `mult` without `m` were not multiplied, so early sweeps ran a tail of one unit
+  and a tenth of the decoupling. Every instance carries both, as xschem writes them.
+- MOS capacitors wired with their gates on vss gave no capacitance. The gate is on the net.
+- A standard-Vt input pair with the 0.7 V reference as its common mode left the tail at 57 mV,
+  in triode, and the loop was slow. An lvt pair near weak inversion leaves 0.18 to 0.21 V.
+- A native pair sat in triode and latched vring at vdd, and a pfet level-shift reference either
+  put vring at the rail or left 5 to 19° of phase margin. Both were dropped for the divider.
+- A res_xhigh_po divider let a fixture's operating point land at -324 V on the feedback node with
+  vring above vdd, the false root of known-traps. The divider is res_high_po.
+- The loop showed 66° of phase margin at the ring's DC operating point but rang at about 28 MHz
+  once the ring ran. The margin is now found by `.ac` of the loop broken at the input pair's
+  feedback gate, with the ring replaced by its running load measured with vring forced (0.45 mS
+  and 2 pF), from 0.45 to 1.4 mA and 1.71 to 1.89 V at every corner: 63 to 69°, loop gain 47 to
+  55 dB, crossover 18 to 50 MHz, with the output damped by 1 kΩ in series with 15.5 pF and a
+  76 fF phase lead across the divider's upper resistor. These are scratch `.ac` runs, not a bench
+  of the configuration, because the loop can only be broken inside the cell.
+- The `ring_supply` bench read 0.49 % per 100 mV at ff with a 20 ps step, a numerical error. It
+  steps at 15 ps, within 0.03 % of a 5 ps run, and each vdd point starts from its own operating
+  point, because the bias block's mirror gate takes about 100 ns to settle after a vdd step.
+  `signoff sim signoff/nitideye.toml ring_supply` printed 0.085, 0.149 and 0.151 % per 100 mV at
+  tt, ss and ff, and 29.4 to 30.1 dB of rejection at 1 MHz, 15.2 to 20.5 dB at 10 MHz and 10.5
+  to 12.4 dB at 100 MHz.
+- On its regulator the ring creeps for longer after its kick: with no vote it slowed by about
+  0.5 % between 20 and 55 ns at ss while the damping capacitor charged, and the `bbpd` bench,
+  whose windows opened at 36 ns, read the alternating votes as +0.20 % and -0.08 % in the two
+  orders (row `bbpd_pattern` missed at every corner). More decoupling or a faster damper did not
+  help. The windows now open at 76 ns, and the bench printed -0.038, -0.021 and -0.028 % at tt, ss
+  and ff (`signoff sim signoff/nitideye.toml bbpd`), for 40 ns more of transient.
+- Open: the held votes now step +0.362/-0.383, +0.264/-0.268 and +0.460/-0.460 % at tt, ss and ff
+  on the same bench, against about ±0.5 to 0.6 % on vdd, because at 1.5 V the ring's frequency
+  follows its current less steeply. The proportional path is correspondingly weaker, and the new
+  row `bbpd_late_step` (at least 0.35 %) would miss at ss.
+- The whole slice's operating point failed at ff in the lane's snapshot deck, after gmin and
+  source stepping, and its transient operating point ran for over 20 CPU minutes. Its `.ic` held
+  ck_p0 at vdd, above vring. The snapshot now starts the ring at 1.45 V with a node set on vring,
+  and the operating point converges by gmin stepping.
+- Open: with the ring's swing at vring the clock buffers on vdd see a lower input swing, and the
+  overlap check of `ring_kick` rose from 3 % to 7.5 to 12.1 % of the period against its 15 %.
+
+The ring's random jitter is simulated in the model bench (`scripts/ring_jitter.tcl`). `.noise`
+of the ring with every stage's inputs and outputs held at the crossing level gives the
+short-circuit noise current of a stage output, a seeded transient of the light fixture carries a
+Gaussian current of that density on each of the eight ring outputs, and `scripts/ring_jitter.py`
+turns the taps' periods into the diffusion constant c and the jitter behind the loop.
+
+- `trrandom` with a delay never started, because it draws a new value only at time points that
+  land on its steps. The sources are seeded PWL, as known-traps allows.
+- A noise step that divided the slicer drive's 0.1 ns corners put two breakpoints a rounding
+  error apart, and ngspice stopped with a time step too small. The step is 58.2 ps, and the slicer
+  drive stops after two periods, because its beat with the ring showed as jitter.
+- Buffered ck0 edges are too sharp to time at 20 ps steps (a floor of 0.24 to 1.05 ps), so the
+  ring's differential taps are timed instead, every tap's periods pooled, because a slow mode
+  moves alternate stages against each other.
+- The injected density is twice the simulated one and the result is divided back, so that the
+  simulator's own timing error, measured in a quiet window of the same run, stays under a third
+  of the noisy figure at ff too.
+- The crossing level's DC sweep in 2 mV steps cost about 100 CPU s under the sign-off's ngspice
+  settings (4 s without them). It steps 10 mV.
+- Open: the row `ring_jitter` missed at tt, 2.80 ps against 2 ps (`signoff sim
+  signoff/nitideye.toml model --corner tt`), with the ring's jitter taken behind a first-order loop
+  of 2 MHz, the bandwidth that the jitter tolerance sweep shows for large sinusoids. A bang-bang
+  loop follows a small random walk far faster. A trial on the plant, which added the ring's walk
+  to each sample interval and ran the loop of `jtol` with and without it, was not kept: the
+  difference of the two runs' sample times is mostly the loop's own dither on another trajectory
+  (about 4.3 ps whatever c), and the growth of the rms tracking error gave 0.3 to 0.6 ps over three
+  seeds, too scattered to sign off (scratch runs of the plant at tt, band 12, fine 130, with the
+  tt value of c).
+- Left out of the ring's jitter: flicker noise, which raises the stage's density several times at
+  2 MHz over its value at 750 MHz, the noise of the DACs and the regulator, and the clock buffers'
+  and slicers' own noise.
