@@ -5,7 +5,9 @@ nitideye is a 1.5 Gb/s NRZ receiver slice for chiplets on an organic package. It
 package bump through a 100 Ω res_high_po termination, one CML CTLE stage and a resistor-loaded CML
 limiter into four StrongARM slicers, which sample data and edge at half rate. A four-stage ring at
 750 MHz, tuned by a band DAC, a fine DAC and the proportional current of an Alexander bang-bang
-phase detector, recovers the clock. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits to
+phase detector, recovers the clock. The ring stages and every current source on its control node
+run from their own regulated supply (`ring_regulator`), so that vdd reaches the clock only through
+the regulator's rejection. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits to
 the logic on clk_div4 (187.5 MHz), which captures them on its falling edge, gears them into 16-bit
 words at 93.75 MHz, closes the integral path of the clock recovery and brings the slice up from
 reset. Continuous offset cancellation closes a loop around the amplifier chain: an RC network
@@ -29,7 +31,8 @@ bench TX 50 ohm/side, 800 mVppd, 100 ps edges
           ^                   -> sd -> logic  |
    offset_buffer <- offset_integrator <-------+
 
-  ring (4 x ring_stage, shared start net) <- band_dac + fine_dac + bbpd
+  ring_regulator: vdd -> vring, referenced to the band DAC's bias diode
+  ring (4 x ring_stage, shared start net, on vring) <- band_dac + fine_dac + bbpd (sources on vring)
     -> clock_buffer x4 -> ck0..ck270 -> divider
 
   logic (rtl/): gearbox, cdr_integral, freq_acquire, clock_watchdog, sequencer, prbs7_checker,

@@ -834,6 +834,15 @@ less 0.046 of vdd through a feed-forward resistor into the divider.
   source stepping, and its transient operating point ran for over 20 CPU minutes. Its `.ic` held
   ck_p0 at vdd, above vring. The snapshot now starts the ring at 1.45 V with a node set on vring,
   and the operating point converges by gmin stepping.
+- In the first clean-clone run on the regulator the lane missed `lane_tx_gap` (0.20, 0.18 and
+  0.45 % at tt, ss and ff), `ring_model` (-0.46, -0.35 and -0.78 %) and, at ss and ff, `phase_end`
+  (0.122 and 0.250 UI). Every deck started the ring with ck_p0 at vdd, above vring, which shifted
+  the regulator's operating point, and the ring then crept for some 100 ns, far beyond the 35 ns
+  (12 ns at ff) that the decks allowed it to settle, so the snapshot, the calibration and the
+  lane's idle time each timed a different ring. From 1.45 V the ring at ss settles within 0.02 %
+  by about 55 ns in a scratch run of the bbpd bench's circuit (0.37 % of creep from 27 to 105 ns
+  from vdd, 0.13 % from 27 to 61 ns and then flat from 1.45 V). Every ring deck now starts at
+  1.45 V, and the lane script lets the ring settle 55 ns at every corner.
 - Open: with the ring's swing at vring the clock buffers on vdd see a lower input swing, and the
   overlap check of `ring_kick` rose from 3 % to 7.5 to 12.1 % of the period against its 15 %.
 
