@@ -692,7 +692,9 @@ if {$cal_low != $cal_band} {
     lappend band_steps $t_band $cal_band
     set opening [expr {$t_band + $band_settle}]
 }
-set t_late [expr {$opening + $window}]
+# The vote edges lie off the band step's grid: at 84.0 ns, with the 55 ns settling, the deck at ss
+# stopped with a time step too small on the edge of ve1.
+set t_late [expr {$opening + $window + 0.37e-9}]
 set t_early [expr {$t_late + $vote_settle + $window}]
 set t_quiet [expr {$t_early + $vote_settle + $window}]
 lappend windows [list none $cal_band $opening] [list late $cal_band [expr {$t_late + $vote_settle}]] \

@@ -22,7 +22,8 @@ namespace eval ring_jitter {
     variable noisy_periods 24
     variable max_error 0.15
     variable supply_step 0.05           ;# V above the corner's vdd
-    variable supply_periods 4
+    # Twelve periods, because four left the two halves of the window 0.09 % per 100 mV apart at ff.
+    variable supply_periods 12
     variable supply_noise 2e-3          ;# V rms, white up to the band's end
     variable supply_band 100e6
     variable taps {0 1 2 3}

@@ -161,9 +161,25 @@ end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within
 0.64 mV rms of the extracted chain. The offset loop is written up in `doc/offset_loop.md` from the
 `loop` and `amp` benches.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It now
-holds the row of the ring's regulator, which is not built yet, and the slicer's decision time
-behind the lane's clock buffer.
+Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It
+holds the rows of the locked limits that no bench builds yet (the phase detector's held steps and
+switching patterns, the signal detect's release and mismatch rows, the clock's phase error), the
+two jitter rows of the ring, missed at their first attempt, and the slicer's decision time and
+hysteresis in the lane's context.
+
+### Ring on its regulator
+
+The ring stages, the band and fine DACs and the bbpd's current sources now run from `vring`, which
+`ring_regulator` (`xschem/ring_regulator.sch`) makes from vdd, referenced to the band DAC's bias
+diode. The bench `ring_supply` steps vdd over 1.71, 1.80 and 1.89 V on the ring, DACs, bias block
+and regulator together and prints the row `ring_supply` and the regulator's rejection at 1, 10
+and 100 MHz. The model bench simulates the ring's random jitter from its device noise and its
+share of 2 mV rms of supply noise (rows `ring_jitter` and `ring_supply_jitter`), and the
+statistical eye carries the slicer's raw offset and hysteresis as a bounded threshold, with a BER
+that is no longer floored (`doc/noise_jitter.md`). The table above is still that of the clean-clone
+run of commit 302da88, on the ring before its regulator. A clean-clone `.ci/run` of the regulated
+ring has not completed yet, so its figures are not quoted here; the runs made on the way, and what
+failed in them, are in `doc/design_notes.md` (section "Ring regulator and the ring's jitter").
 
 ## From a fresh clone
 

@@ -819,13 +819,14 @@ less 0.046 of vdd through a feed-forward resistor into the divider.
   point, because the bias block's mirror gate takes about 100 ns to settle after a vdd step.
   `signoff sim signoff/nitideye.toml ring_supply` printed 0.085, 0.149 and 0.151 % per 100 mV at
   tt, ss and ff, and 29.4 to 30.1 dB of rejection at 1 MHz, 15.2 to 20.5 dB at 10 MHz and 10.5
-  to 12.4 dB at 100 MHz.
+  to 12.4 dB at 100 MHz, with the ring still started at vdd (see below).
 - On its regulator the ring creeps for longer after its kick: with no vote it slowed by about
   0.5 % between 20 and 55 ns at ss while the damping capacitor charged, and the `bbpd` bench,
   whose windows opened at 36 ns, read the alternating votes as +0.20 % and -0.08 % in the two
   orders (row `bbpd_pattern` missed at every corner). More decoupling or a faster damper did not
   help. The windows now open at 76 ns, and the bench printed -0.038, -0.021 and -0.028 % at tt, ss
-  and ff (`signoff sim signoff/nitideye.toml bbpd`), for 40 ns more of transient.
+  and ff (`signoff sim signoff/nitideye.toml bbpd`, with the ring still started at vdd), for 40 ns
+  more of transient.
 - Open: the held votes now step +0.362/-0.383, +0.264/-0.268 and +0.460/-0.460 % at tt, ss and ff
   on the same bench, against about ±0.5 to 0.6 % on vdd, because at 1.5 V the ring's frequency
   follows its current less steeply. The proportional path is correspondingly weaker, and the new
@@ -842,7 +843,15 @@ less 0.046 of vdd through a feed-forward resistor into the divider.
   lane's idle time each timed a different ring. From 1.45 V the ring at ss settles within 0.02 %
   by about 55 ns in a scratch run of the bbpd bench's circuit (0.37 % of creep from 27 to 105 ns
   from vdd, 0.13 % from 27 to 61 ns and then flat from 1.45 V). Every ring deck now starts at
-  1.45 V, and the lane script lets the ring settle 55 ns at every corner.
+  1.45 V, and the lane script lets the ring settle 55 ns at every corner. In the clean-clone
+  `.ci/run` of commit 0602b32 the tt lane then met `lane_tx_gap` (0.0706 %), `ring_model`
+  (-0.093 %), `phase_initial` (0.128 UI) and `phase_end` (-0.009 UI), all thin, with 0 bit errors
+  of 127. The `model` and `lane` benches took 430.6 and 935.0 CPU s at tt against the plan's 360 and
+  900 s.
+- In that run the calibration deck at ss stopped with a time step too small on the edge of a vote
+  source at 84.0 ns, and the ring's supply runs at ff failed the jitter script's own settling test
+  (the two halves of a four-period window read -0.005 and 0.086 % per 100 mV). The vote edges now lie
+  0.37 ns off the band step's grid, and the supply runs are timed over twelve periods.
 - Open: with the ring's swing at vring the clock buffers on vdd see a lower input swing, and the
   overlap check of `ring_kick` rose from 3 % to 7.5 to 12.1 % of the period against its 15 %.
 
