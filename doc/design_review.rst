@@ -399,8 +399,7 @@ run. Lines marked "not built yet" stand in ``signoff/pending`` under the row nam
      - The ring moves 2.3 % per 100 mV of supply.
      - medium
      - A regulator for the ring and a supply line in the jitter budget.
-     - Row ``ring_supply`` (bench ``ring_supply``, ring, DACs, bias and regulator together) and
-       row ``ring_supply_jitter`` (bench ``model``).
+     - Not built yet: row ``ring_supply``.
    * - V15
      - The generated documents are garbled outside a UTF-8 locale.
      - low
@@ -433,8 +432,7 @@ Review of the plan revised for the link modes, the model's comparison and the ri
        ``ictl`` path.
      - high
      - The regulator supplies, or the design cascodes, every current source on that path.
-     - Row ``ring_supply`` (bench ``ring_supply``): the band DAC, the fine DAC and the bbpd's
-       sources run from ``vring``.
+     - Not built yet: row ``ring_supply``.
    * - R8
      - The automatic restart erases the evidence of a loss.
      - medium

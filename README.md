@@ -5,9 +5,7 @@ nitideye is a 1.5 Gb/s NRZ receiver slice for chiplets on an organic package. It
 package bump through a 100 Ω res_high_po termination, one CML CTLE stage and a resistor-loaded CML
 limiter into four StrongARM slicers, which sample data and edge at half rate. A four-stage ring at
 750 MHz, tuned by a band DAC, a fine DAC and the proportional current of an Alexander bang-bang
-phase detector, recovers the clock. The ring stages and every current source on its control node
-run from their own regulated supply (`ring_regulator`), so that vdd reaches the clock only through
-the regulator's rejection. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits to
+phase detector, recovers the clock. Two 1:4 latch deserialisers deliver 8 data and 8 edge bits to
 the logic on clk_div4 (187.5 MHz), which captures them on its falling edge, gears them into 16-bit
 words at 93.75 MHz, closes the integral path of the clock recovery and brings the slice up from
 reset. Continuous offset cancellation closes a loop around the amplifier chain: an RC network
@@ -31,8 +29,7 @@ bench TX 50 ohm/side, 800 mVppd, 100 ps edges
           ^                   -> sd -> logic  |
    offset_buffer <- offset_integrator <-------+
 
-  ring_regulator: vdd -> vring, referenced to the band DAC's bias diode
-  ring (4 x ring_stage, shared start net, on vring) <- band_dac + fine_dac + bbpd (sources on vring)
+  ring (4 x ring_stage, shared start net) <- band_dac + fine_dac + bbpd
     -> clock_buffer x4 -> ck0..ck270 -> divider
 
   logic (rtl/): gearbox, cdr_integral, freq_acquire, clock_watchdog, sequencer, prbs7_checker,
@@ -162,24 +159,12 @@ end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It
-holds the rows of the locked limits that no bench builds yet (the phase detector's held steps and
-switching patterns, the signal detect's release and mismatch rows, the clock's phase error), the
-two jitter rows of the ring, missed at their first attempt, and the slicer's decision time and
-hysteresis in the lane's context.
-
-### Ring on its regulator
-
-The ring stages, the band and fine DACs and the bbpd's current sources now run from `vring`, which
-`ring_regulator` (`xschem/ring_regulator.sch`) makes from vdd, referenced to the band DAC's bias
-diode. The bench `ring_supply` steps vdd over 1.71, 1.80 and 1.89 V on the ring, DACs, bias block
-and regulator together and prints the row `ring_supply` and the regulator's rejection at 1, 10
-and 100 MHz. The model bench simulates the ring's random jitter from its device noise and its
-share of 2 mV rms of supply noise (rows `ring_jitter` and `ring_supply_jitter`), and the
-statistical eye carries the slicer's raw offset and hysteresis as a bounded threshold, with a BER
-that is no longer floored (`doc/noise_jitter.md`). The table above is still that of the clean-clone
-run of commit 302da88, on the ring before its regulator. A clean-clone `.ci/run` of the regulated
-ring has not completed yet, so its figures are not quoted here; the runs made on the way, and what
-failed in them, are in `doc/design_notes.md` (section "Ring regulator and the ring's jitter").
+holds the rows of the locked limits that no bench builds yet (the ring's regulator and its jitter
+rows, the phase detector's held steps and switching patterns, the signal detect's release and
+mismatch rows, the clock's phase error) and the slicer's decision time and hysteresis in the
+lane's context. A first ring regulator was built and taken out again
+(`doc/design_notes.md`, section "First ring regulator"). Since that run the model prints its BER
+without the -50 floor of the table above (`model/statistics.md`).
 
 ## From a fresh clone
 

@@ -780,109 +780,55 @@ are identical.
   were met at ff in that run. The `slicer` and `bbpd` benches took 36 to 40 s and 77 to 90 s a
   corner in the single-bench runs of their design (`signoff sim`), within their 60 s and 120 s.
 
-## Ring regulator and the ring's jitter
 
-The ring stages, the band and fine DACs and the bbpd's current sources run from `vring`, which
-`ring_regulator` makes from vdd: an lvt nfet pair that compares a divided vring with the band
-DAC's reference diode (the bias block's 20 µA), a pfet mirror load on vdd, so that the pass gate
-follows vdd, and an 800/0.35 pfet pass device. vring is about 2.26 times the diode's gate voltage,
-less 0.046 of vdd through a feed-forward resistor into the divider.
+## First ring regulator
 
-- The ring is far more sensitive to its supply below vdd. Its pfet mirrors need about 1.15 V of
-  gate drive, so with the stages on a forced supply their frequency rose several percent per
-  100 mV below 1.6 V at tt, against 2.3 % at 1.8 V. vring is therefore as high as the pass device
-  allows at 1.71 V, 1.47 to 1.55 V over the corners, and the regulator must reject vdd by about
-  30 dB.
-- With the regulator alone the clock still rose 0.17 to 0.41 % per 100 mV of vdd, because the bias
-  block's `ib_dac` output rises about 1 % per 100 mV and the clock buffers on vdd pull the other
-  way. The feed-forward resistor (4 x 220 µm of res_high_po) takes 0.046 of vdd off vring and
-  cancels the rest with one ratio. If the bias block or the clock buffers change, it must be sized
-  again.
-- Kit devices given `mult` without `m` were not multiplied, so early sweeps ran a tail of one unit
-  and a tenth of the decoupling. Every instance carries both, as xschem writes them.
-- MOS capacitors wired with their gates on vss gave no capacitance. The gate is on the net.
-- A standard-Vt input pair with the 0.7 V reference as its common mode left the tail at 57 mV,
-  in triode, and the loop was slow. An lvt pair near weak inversion leaves 0.18 to 0.21 V.
-- A native pair sat in triode and latched vring at vdd, and a pfet level-shift reference either
-  put vring at the rail or left 5 to 19° of phase margin. Both were dropped for the divider.
-- A res_xhigh_po divider let a fixture's operating point land at -324 V on the feedback node with
-  vring above vdd, the false root of known-traps. The divider is res_high_po.
-- The loop showed 66° of phase margin at the ring's DC operating point but rang at about 28 MHz
-  once the ring ran. The margin is now found by `.ac` of the loop broken at the input pair's
-  feedback gate, with the ring replaced by its running load measured with vring forced (0.45 mS
-  and 2 pF), from 0.45 to 1.4 mA and 1.71 to 1.89 V at every corner: 63 to 69°, loop gain 47 to
-  55 dB, crossover 18 to 50 MHz, with the output damped by 1 kΩ in series with 15.5 pF and a
-  76 fF phase lead across the divider's upper resistor. These are scratch `.ac` runs, not a bench
-  of the configuration, because the loop can only be broken inside the cell.
-- The `ring_supply` bench read 0.49 % per 100 mV at ff with a 20 ps step, a numerical error. It
-  steps at 15 ps, within 0.03 % of a 5 ps run, and each vdd point starts from its own operating
-  point, because the bias block's mirror gate takes about 100 ns to settle after a vdd step.
-  `signoff sim signoff/nitideye.toml ring_supply` printed 0.085, 0.149 and 0.151 % per 100 mV at
-  tt, ss and ff, and 29.4 to 30.1 dB of rejection at 1 MHz, 15.2 to 20.5 dB at 10 MHz and 10.5
-  to 12.4 dB at 100 MHz, with the ring still started at vdd (see below).
-- On its regulator the ring creeps for longer after its kick: with no vote it slowed by about
-  0.5 % between 20 and 55 ns at ss while the damping capacitor charged, and the `bbpd` bench,
-  whose windows opened at 36 ns, read the alternating votes as +0.20 % and -0.08 % in the two
-  orders (row `bbpd_pattern` missed at every corner). More decoupling or a faster damper did not
-  help. The windows now open at 76 ns, and the bench printed -0.038, -0.021 and -0.028 % at tt, ss
-  and ff (`signoff sim signoff/nitideye.toml bbpd`, with the ring still started at vdd), for 40 ns
-  more of transient.
-- Open: the held votes now step +0.362/-0.383, +0.264/-0.268 and +0.460/-0.460 % at tt, ss and ff
-  on the same bench, against about ±0.5 to 0.6 % on vdd, because at 1.5 V the ring's frequency
-  follows its current less steeply. The proportional path is correspondingly weaker, and the new
-  row `bbpd_late_step` (at least 0.35 %) would miss at ss.
-- The whole slice's operating point failed at ff in the lane's snapshot deck, after gmin and
-  source stepping, and its transient operating point ran for over 20 CPU minutes. Its `.ic` held
-  ck_p0 at vdd, above vring. The snapshot now starts the ring at 1.45 V with a node set on vring,
-  and the operating point converges by gmin stepping.
-- In the first clean-clone run on the regulator the lane missed `lane_tx_gap` (0.20, 0.18 and
-  0.45 % at tt, ss and ff), `ring_model` (-0.46, -0.35 and -0.78 %) and, at ss and ff, `phase_end`
-  (0.122 and 0.250 UI). Every deck started the ring with ck_p0 at vdd, above vring, which shifted
-  the regulator's operating point, and the ring then crept for some 100 ns, far beyond the 35 ns
-  (12 ns at ff) that the decks allowed it to settle, so the snapshot, the calibration and the
-  lane's idle time each timed a different ring. From 1.45 V the ring at ss settles within 0.02 %
-  by about 55 ns in a scratch run of the bbpd bench's circuit (0.37 % of creep from 27 to 105 ns
-  from vdd, 0.13 % from 27 to 61 ns and then flat from 1.45 V). Every ring deck now starts at
-  1.45 V, and the lane script lets the ring settle 55 ns at every corner. In the clean-clone
-  `.ci/run` of commit 0602b32 the tt lane then met `lane_tx_gap` (0.0706 %), `ring_model`
-  (-0.093 %), `phase_initial` (0.128 UI) and `phase_end` (-0.009 UI), all thin, with 0 bit errors
-  of 127. The `model` and `lane` benches took 430.6 and 935.0 CPU s at tt against the plan's 360 and
-  900 s.
-- In that run the calibration deck at ss stopped with a time step too small on the edge of a vote
-  source at 84.0 ns, and the ring's supply runs at ff failed the jitter script's own settling test
-  (the two halves of a four-period window read -0.005 and 0.086 % per 100 mV). The vote edges now lie
-  0.37 ns off the band step's grid, and the supply runs are timed over twelve periods.
-- Open: with the ring's swing at vring the clock buffers on vdd see a lower input swing, and the
-  overlap check of `ring_kick` rose from 3 % to 7.5 to 12.1 % of the period against its 15 %.
+A first regulator for the ring was drawn and tried in commits a8790ed to d1d7a60 and then taken out
+of the ring again, because the slice did not pass with it yet. Its design and what failed on the
+way are kept here for the next attempt. The same commits hold the model bench's simulation of the
+ring's jitter, which needs the regulated ring and left with it.
 
-The ring's random jitter is simulated in the model bench (`scripts/ring_jitter.tcl`). `.noise`
-of the ring with every stage's inputs and outputs held at the crossing level gives the
-short-circuit noise current of a stage output, a seeded transient of the light fixture carries a
-Gaussian current of that density on each of the eight ring outputs, and `scripts/ring_jitter.py`
-turns the taps' periods into the diffusion constant c and the jitter behind the loop.
-
-- `trrandom` with a delay never started, because it draws a new value only at time points that
-  land on its steps. The sources are seeded PWL, as known-traps allows.
-- A noise step that divided the slicer drive's 0.1 ns corners put two breakpoints a rounding
-  error apart, and ngspice stopped with a time step too small. The step is 58.2 ps, and the slicer
-  drive stops after two periods, because its beat with the ring showed as jitter.
-- Buffered ck0 edges are too sharp to time at 20 ps steps (a floor of 0.24 to 1.05 ps), so the
-  ring's differential taps are timed instead, every tap's periods pooled, because a slow mode
-  moves alternate stages against each other.
-- The injected density is twice the simulated one and the result is divided back, so that the
-  simulator's own timing error, measured in a quiet window of the same run, stays under a third
-  of the noisy figure at ff too.
-- The crossing level's DC sweep in 2 mV steps cost about 100 CPU s under the sign-off's ngspice
-  settings (4 s without them). It steps 10 mV.
-- Open: the row `ring_jitter` missed at tt, 2.80 ps against 2 ps (`signoff sim
-  signoff/nitideye.toml model --corner tt`), with the ring's jitter taken behind a first-order loop
-  of 2 MHz, the bandwidth that the jitter tolerance sweep shows for large sinusoids. A bang-bang
-  loop follows a small random walk far faster. A trial on the plant, which added the ring's walk
-  to each sample interval and ran the loop of `jtol` with and without it, was not kept: the
-  difference of the two runs' sample times is mostly the loop's own dither on another trajectory
-  (about 4.3 ps whatever c), and the growth of the rms tracking error gave 0.3 to 0.6 ps over three
-  seeds, too scattered to sign off (scratch runs of the plant at tt, band 12, fine 130, with the
-  tt value of c).
-- Left out of the ring's jitter: flicker noise, which raises the stage's density several times at
-  2 MHz over its value at 750 MHz, the noise of the DACs and the regulator, and the clock buffers'
-  and slicers' own noise.
+- The circuit: an lvt nfet pair (20/0.5 in 4 fingers, 11.7 µA tail from the band DAC's reference
+  diode) compares a divided vring with that diode's gate voltage, a pfet mirror load on vdd lets
+  the pass gate follow vdd, and an 800/0.35 pfet passes 0.6 to 1.4 mA. vring was 1.47, 1.53 and
+  1.55 V at ss, tt and ff, about 2.26 times the diode's gate voltage less 0.046 of vdd, which a
+  0.88 MΩ feed-forward resistor takes off to cancel the bias block's and the clock buffers' own
+  vdd dependence. The output was damped by 1 kΩ in series with 15.5 pF, with 0.77 pF of local
+  decoupling and a 76 fF phase lead across the divider.
+- `signoff sim signoff/nitideye.toml ring_supply` printed 0.085, 0.149 and 0.151 % per 100 mV of
+  vdd at tt, ss and ff (row `ring_supply`, 0.25 %), and 29.4 to 30.1 dB of rejection at 1 MHz,
+  15.2 to 20.5 dB at 10 MHz and 10.5 to 12.4 dB at 100 MHz. Scratch `.ac` runs of the loop broken at
+  the pair's feedback gate, with the ring replaced by its running load, gave 63 to 69° of phase
+  margin over every corner, 0.45 to 1.4 mA and 1.71 to 1.89 V.
+- The ring is far more supply sensitive below vdd, because its pfet mirrors need about 1.15 V of
+  gate drive, and at 1.5 V its frequency follows its current less steeply. The bbpd's held votes
+  fell to +0.36/-0.38, +0.26/-0.27 and +0.46/-0.46 % at tt, ss and ff (`bbpd` bench), under the
+  0.35 % of the new row `bbpd_late_step` at ss. A ring stage with wider pfet mirrors, or a higher
+  vring, should come first in the next attempt.
+- Every deck started the ring with ck_p0 at vdd, above vring. That shifted the regulator's
+  operating point, and the ring crept by 0.13 to 0.4 % for some 100 ns, far past the 35 ns (12 ns at
+  ff) that the decks let it settle. In the first clean-clone run on the regulator the lane missed
+  `lane_tx_gap`, `ring_model` and, at ss and ff, `phase_end`, the `bbpd` bench missed
+  `bbpd_pattern`, and the whole slice's operating point at ff failed after gmin and source stepping
+  until the ring started at 1.45 V with a node set on vring. From 1.45 V the ring settled within
+  0.02 % by about 55 ns at ss. With every ring started at 1.45 V and 55 ns of settling, the second
+  clean-clone run (commit 0602b32) met those rows at tt, thinly (0.0706 %, -0.093 % and -0.009 UI),
+  but its calibration deck at ss stopped with a time step too small on a vote edge, and the
+  supply runs of the jitter measurement failed their own settling test at ff. The `model` and
+  `lane` benches took 430.6 and 935.0 CPU s at tt there, against the plan's 360 and 900 s.
+- The simulated ring jitter behind a first-order loop of 2 MHz read 2.80 ps at tt in the first
+  run and 4.55 ps in the second, against 2 ps, from 24 ring periods, too few for a stable figure.
+  A bang-bang loop follows a small random walk far faster than that bound. A trial on the plant
+  that added the walk to each sample interval and compared runs with and without it read mostly
+  the loop's own dither on another trajectory, and was not kept.
+- Failures met in drawing the regulator: kit devices given `mult` without `m` were not multiplied;
+  MOS capacitors need their gate on the net; a standard-Vt pair on the 0.7 V reference left its
+  tail in triode; a native pair and a pfet level-shift reference were dropped; a res_xhigh_po
+  divider let a fixture land on the false root of known-traps (-324 V); 66° of margin at the
+  ring's DC operating point still rang at 28 MHz with the ring running, which the damper fixed; a
+  20 ps step gave a false 0.49 % per 100 mV at ff in `ring_supply`, fixed by 15 ps.
+- Failures met in the jitter measurement: `trrandom` with a delay never started, so the sources
+  were seeded PWL; a noise step that divided the slicer drive's corners stopped ngspice with a time
+  step too small; buffered ck0 edges were too sharp to time at 20 ps, so the ring's taps were
+  timed; the crossing level's DC sweep in 2 mV steps cost about 100 CPU s under the sign-off's
+  ngspice settings, 19 s in 10 mV steps.

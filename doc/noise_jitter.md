@@ -54,7 +54,7 @@ The bench TX in the lane is an ideal PWL source with 100 ps edges, so it has no 
 | log10 BER at the centre (`ber_log10`) | -50 | -50 | -50 | at most -12 |
 | jitter tolerance at 10 MHz (`jtol_10mhz_uipp`) | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | at least 0.3 UIpp |
 
-The height is at the limiter input, so it is not comparable with the lane's eye at the slicer input, which the limiter has amplified and clipped. A log10 BER of -50 is the floor of the model's figures, reached because the noise is several hundred times smaller than the main cursor. The search moves in steps of 1.35 %, so the ff tolerance lies one step above those at tt and ss. Far above the loop bandwidth the tolerance is bounded by the eye width, and the three widths differ by under 2 %.
+The height is at the limiter input, so it is not comparable with the lane's eye at the slicer input, which the limiter has amplified and clipped. A log10 BER of -50 was the floor of the model's figures in that run, reached because the noise is several hundred times smaller than the main cursor. The model now integrates the random jitter's Gaussian over the whole phase grid in logarithms and prints the BER without a floor (model/statistics.md), thousands of decades below the limit with these terms, a figure of the Gaussian assumptions rather than of the silicon. It also takes a bounded threshold term (`--threshold_mv`), which the model bench does not pass yet. The search moves in steps of 1.35 %, so the ff tolerance lies one step above those at tt and ss. Far above the loop bandwidth the tolerance is bounded by the eye width, and the three widths differ by under 2 %.
 
 The sweep from 100 kHz to 100 MHz at ss (`make jtol CORNER=ss`, in the document "Jitter tolerance at ss") falls as 1/f below about 2 MHz and stays near 0.7 UIpp above it, so the loop tracks like a first-order loop of about 2 MHz. That is the bandwidth that the ring's stated jitter assumes.
 
