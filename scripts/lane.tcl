@@ -29,9 +29,12 @@ set tx_edge 100e-12
 set idle_time 20e-9                 ;# TX at its common mode and cdr_en low from the lane's start
 set idle_periods 10                 ;# ck0 periods timed at the end of the idle time
 set iref_bench 20e-6
-# The ring's bias nets settle after the start kick within 12 ns at ff. At tt and ss its frequency
-# still creeps by about 0.01 % in 5 ns at 25 ns, which the lane's gap cannot afford.
-set settle_times {tt 35e-9 ss 35e-9 ff 12e-9}
+# On its regulator the ring settles after the start kick within about 55 ns at every corner. At
+# 35 ns (12 ns at ff) it still crept by 0.13 to 0.4 %, which the lane's gap cannot afford.
+set settle_times {tt 55e-9 ss 55e-9 ff 55e-9}
+# The ring starts from a level within vring at every corner. At vdd, above vring, the start
+# perturbed the regulator's operating point and the ring crept for some 100 ns.
+set ring_start_level 1.45
 set lock_ppm {300 -300}
 
 # NOISE AND JITTER
@@ -39,12 +42,13 @@ set pad_cap 200e-15
 set noise_band {1e5 1e10}           ;# Hz, from above the offset loop's corner to the slicer's aperture
 set nyquist 750e6
 set slicer_noise 1e-3               ;# V rms at the slicer input, stated
-set ring_rj 2e-12                   ;# s rms at the sampling clock, stated
 set tx_rj 2e-12                     ;# s rms, stated for the bench TX
 set tx_dj 30e-12                    ;# s pp dual-Dirac, stated for the bench TX, ISI excluded
 set target_ber 1e-12
 set jtol_mhz 10
 set integrator_offset 3e-3          ;# V, 3 sigma input offset of the offset integrator
+set slicer_hysteresis 2e-3          ;# V, the bound of row slicer_hysteresis, stated
+set mismatch_table [file join $root doc mismatch.md]
 
 proc fail {message} {
     puts stderr "$::mode: $message"
@@ -69,8 +73,9 @@ if {[info exists env(NITIDEYE_CDR)] && $env(NITIDEYE_CDR) eq "off"} {
     set cdr_on 0
 }
 
-set inputs [list $header $netlist $measure_tool $model_tool $python \
-    [file join $root scripts plant_fit.py] [file join $root tb lock.py]]
+set inputs [list $header $netlist $measure_tool $model_tool $python $mismatch_table \
+    [file join $root scripts plant_fit.py] [file join $root tb lock.py] \
+    [file join $root scripts ring_jitter.tcl] [file join $root scripts ring_jitter.py]]
 if {$mode eq "model"} {
     lappend inputs $ami_check_tool $ami_library $ami_impulse
 }
@@ -359,7 +364,7 @@ proc fixture_supplies {band fine {drive_periods ""}} {
 # Ring, clock buffers and slicers, on nets named as in the sampler
 proc clock_path {} {
     set text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
-    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
+    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vring vdd 0 ring\n"
     foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
         append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
     }
@@ -370,11 +375,11 @@ proc clock_path {} {
 }
 
 proc clock_fixture {control} {
-    global vdd
+    global ring_start_level
     set text [deck_head "nitideye ring table on the light fixture"]
     append text [fixture_supplies 0 128]
     append text [clock_path]
-    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+    append text "* RING START\n.ic v(ck_p0)=$ring_start_level v(ck_n0)=0\n"
     append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
     return $text
 }
@@ -388,15 +393,19 @@ proc set_code {prefix width code} {
     return $text
 }
 
+# On its regulator the ring runs some 4.5 % slow over the first 5 ns while vring recovers from the
+# start, which put the predicted band three codes above the one that the logic locked in at tt.
+# The band table is timed from 10 ns, within about 0.5 % of the settled ring, and the fine table,
+# whose ratio the plant takes, from 18 ns.
 proc frequency_point {label band fine long} {
     if {$long} {
-        lassign {20p 16n 6 10} step stop first last
+        lassign {20p 26n 1 5 18n} step stop first last from
     } else {
-        lassign {25p 10n 2 5} step stop first last
+        lassign {25p 18n 1 4 10n} step stop first last from
     }
     return "[set_code band 5 $band][set_code fine 8 $fine]tran $step $stop 0 $step
-meas tran t_first when v(ck0)=$::half rise=$first
-meas tran t_last when v(ck0)=$::half rise=$last
+meas tran t_first when v(ck0)=$::half rise=$first td=$from
+meas tran t_last when v(ck0)=$::half rise=$last td=$from
 let frequency = [expr {$last - $first}] / (t_last - t_first)
 echo \"$label band $band fine $fine frequency = \$&frequency\"
 "
@@ -608,6 +617,10 @@ proc nearest_band {table target} {
 }
 set cal_band [nearest_band $light_table $ring_target]
 
+# The ring's jitter decks run beside the rest of the characterisation.
+source [file join $root scripts ring_jitter.tcl]
+start_ring_jitter $cal_band 128
+
 # Relative fine table at that band, in long runs. The plant extends it along its end segments,
 # and the fine DAC is linear within 0.3 % over the whole code range at ss.
 set fine_codes {128 192}
@@ -635,7 +648,7 @@ proc loaded_ring {band drive_periods votes} {
     append text "xdiv ck0 clk_div2 clk_div4 vdd 0 divider
 xdeven d0 e0 ck0 clk_div2 clk_div4 dout6 dout4 dout2 dout0 eout6 eout4 eout2 eout0 vdd 0 deserializer
 xdodd d1 e1 ck180 clk_div2 clk_div4 dout7 dout5 dout3 dout1 eout7 eout5 eout3 eout1 vdd 0 deserializer
-xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vdd 0 bbpd
+xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vring vdd 0 bbpd
 $votes"
     return $text
 }
@@ -651,8 +664,8 @@ proc tap_to_decision {t_tap t_clock t_decision period} {
 # CALIBRATION ON THE SLICE'S LOADS
 # One settled run at fine 128 covers the predicted band and both its neighbours, so the band that
 # the logic locks in is calibrated whichever of the three it is. It starts at the lower neighbour,
-# steps to the predicted band for no vote, held late votes and held early votes, and ends at the
-# upper neighbour. Held levels stand for alternating data: late has each edge sample equal to the
+# steps to the predicted band for no vote, held late votes, a rest and held early votes, and ends
+# at the upper neighbour. Held levels stand for alternating data: late has each edge sample equal to the
 # bit after it (D0 1, E0 0, D1 0, E1 1), early equal to the bit before it (D0 1, E0 1, D1 0, E1 0).
 # A held vote settles over about 4 ns, so each vote window opens 3 ns after the change. A band
 # step settles far slower, because the band DAC's reference node and the stages' bias nets follow
@@ -666,6 +679,10 @@ proc tap_to_decision {t_tap t_clock t_decision period} {
 # about 5 % and settles over some 20 ns at ss, while the light fixture's step from 128 to 192
 # agreed with the settled one within 0.1 % there.
 set vote_settle 3e-9
+# A held late vote leaves a tail of about 0.1 % at ss on the regulator, which decays over some
+# 10 ns, so the votes rest at none for 20 ns before the early window. Right after the late votes
+# the ss early step read -0.21 % against +0.34 % late, and -0.33 % after a rest of 10 ns.
+set vote_rest 20e-9
 set band_settle 15e-9
 set window 7e-9
 set drive_periods 6
@@ -683,8 +700,11 @@ if {$cal_low != $cal_band} {
     lappend band_steps $t_band $cal_band
     set opening [expr {$t_band + $band_settle}]
 }
-set t_late [expr {$opening + $window}]
-set t_early [expr {$t_late + $vote_settle + $window}]
+# The vote edges lie off the band step's grid: at 84.0 ns, with the 55 ns settling, the deck at ss
+# stopped with a time step too small on the edge of ve1.
+set t_late [expr {$opening + $window + 0.37e-9}]
+set t_rest [expr {$t_late + $vote_settle + $window}]
+set t_early [expr {$t_rest + $vote_rest}]
 set t_quiet [expr {$t_early + $vote_settle + $window}]
 lappend windows [list none $cal_band $opening] [list late $cal_band [expr {$t_late + $vote_settle}]] \
     [list early $cal_band [expr {$t_early + $vote_settle}]]
@@ -698,16 +718,16 @@ if {$cal_high != $cal_band} {
 proc vote_source {name levels times} {
     return "v$name ${name}_src 0 [logic_pwl [list 0 {*}$levels] [list 0 {*}$times]]\nr$name ${name}_src $name 1k\n"
 }
-set vote_times [list $t_late $t_early $t_quiet]
+set vote_times [list $t_late $t_rest $t_early $t_quiet]
 set votes ""
-append votes [vote_source vd0 {1 1 0} $vote_times]
-append votes [vote_source ve0 {0 1 0} $vote_times]
-append votes [vote_source vd1 {0 0 0} $vote_times]
-append votes [vote_source ve1 {1 0 0} $vote_times]
+append votes [vote_source vd0 {1 0 1 0} $vote_times]
+append votes [vote_source ve0 {0 0 1 0} $vote_times]
+append votes [vote_source vd1 {0 0 0 0} $vote_times]
+append votes [vote_source ve1 {1 0 0 0} $vote_times]
 
 set text [deck_head "nitideye ring calibration on the slice's loads"]
 append text [loaded_ring $band_steps $drive_periods $votes]
-append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+append text "* RING START\n.ic v(ck_p0)=$ring_start_level v(ck_n0)=0\n"
 set cal_wave [file join $work calibration.txt]
 set control ""
 foreach entry $windows {
@@ -832,11 +852,43 @@ set lock_time [tcl::mathfunc::max {*}$lock_times]
 set lock_band [expr {int([dict get $locks 300 lock_band])}]
 set lock_fine [expr {int([dict get $locks 300 lock_fine])}]
 
+# RING JITTER
+# Behind the loop's small-signal error transfer at the lock codes
+set transfer_table [file join $work jitter_transfer.csv]
+set transfer [figures [tool $model_tool jitter_transfer --plant $plant_file --band $lock_band --fine $lock_fine \
+    --table $transfer_table]]
+need $transfer {transfer_points transfer_bits} "jitter transfer"
+cpu_mark jitter_transfer
+set ring_jitter [finish_ring_jitter $transfer_table]
+need $ring_jitter {ring_rj_ps ring_supply_jitter_ps ring_period_jitter_fs ring_diffusion_s ring_noise_density
+    supply_sensitivity_pct psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} "ring jitter"
+set ring_rj [expr {[dict get $ring_jitter ring_rj_ps] * 1e-12}]
+set ring_supply_rj [expr {[dict get $ring_jitter ring_supply_jitter_ps] * 1e-12}]
+cpu_mark ring_jitter
+
+# SLICER THRESHOLD
+# The raw slicer offset at 3 sigma of the mismatch sweep, which runs at ss and ff (tt takes the
+# larger), plus half the hysteresis bound, referred to the limiter input through the same gain as
+# the noise. It enters the statistical eye as a bounded threshold, not as noise.
+source [file join $root scripts ami_file.tcl]
+if {[catch {ami_file::mismatch_rows $mismatch_table [list "slicer offset, sigma"]} sigmas]} {
+    fail $sigmas
+}
+if {[dict exists $sigmas "slicer offset, sigma" $corner]} {
+    set slicer_sigma [dict get $sigmas "slicer offset, sigma" $corner]
+} else {
+    set slicer_sigma [expr {max([dict get $sigmas "slicer offset, sigma" ss], [dict get $sigmas "slicer offset, sigma" ff])}]
+}
+set slicer_sigma [expr {$slicer_sigma * 1e-3}]
+set threshold_bound [expr {(3.0 * $slicer_sigma + 0.5 * $slicer_hysteresis) / $limiter_gain}]
+
 # STATISTICAL EYE AND JITTER TOLERANCE
-# At the plant's pulse with the noise above and the stated jitter, from the lock codes at +300 ppm
-set rj [expr {hypot($ring_rj, $tx_rj)}]
+# At the plant's pulse with the noise above, the simulated ring jitter, its supply share and the
+# stated TX jitter, from the lock codes at +300 ppm
+set rj [expr {sqrt($ring_rj ** 2 + $ring_supply_rj ** 2 + $tx_rj ** 2)}]
 set jitter [list --noise_mv [dict get $noise noise_mv] --rj_ps [format %.4f [expr {$rj * 1e12}]] \
-    --dj_ps [format %.4f [expr {$tx_dj * 1e12}]] --ber [format %g $target_ber]]
+    --dj_ps [format %.4f [expr {$tx_dj * 1e12}]] --threshold_mv [format %.4f [expr {$threshold_bound * 1e3}]] \
+    --ber [format %g $target_ber]]
 set stat [figures [tool $model_tool stat_eye --plant $plant_file {*}$jitter \
     --bathtub [file join $work stat_bathtub.csv] --contour [file join $work stat_contour.csv]]]
 need $stat {stat_eye_height_mv stat_eye_width_ui ber_log10 centre_ps} "statistical eye"
@@ -863,7 +915,8 @@ if {$mode eq "model"} {
 proc model_figures {} {
     global lock_time locks relock vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
-        noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
+        noise noise_ctle limiter_gain ring_rj ring_supply_rj ring_jitter tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
+        slicer_sigma slicer_hysteresis threshold_bound \
         calibrated cal_low cal_high
     # The lane runs the +300 ppm lock alone, so the lock times are the model bench's figures.
     if {$mode eq "model"} {
@@ -901,10 +954,20 @@ proc model_figures {} {
     }
     puts [format "noise_ctle_mv = %.4f" [expr {$noise_ctle * 1e3}]]
     puts [format "limiter_gain = %.4f" $limiter_gain]
-    puts [format "rj_ring_ps = %.2f" [expr {$ring_rj * 1e12}]]
+    puts [format "ring_rj_ps = %.3f" [expr {$ring_rj * 1e12}]]
+    puts [format "ring_supply_jitter_ps = %.3f" [expr {$ring_supply_rj * 1e12}]]
+    foreach name {ring_period_jitter_fs ring_diffusion_s ring_noise_density supply_sensitivity_pct
+                  psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} {
+        puts "$name = [dict get $ring_jitter $name]"
+    }
+    # The ring's random jitter as the AMI package declares it, device and supply shares together
+    puts [format "rj_ring_ps = %.3f" [expr {hypot($ring_rj, $ring_supply_rj) * 1e12}]]
     puts [format "rj_tx_ps = %.2f" [expr {$tx_rj * 1e12}]]
     puts [format "rj_ps = %.2f" [expr {$rj * 1e12}]]
     puts [format "dj_ps = %.2f" [expr {$tx_dj * 1e12}]]
+    puts [format "slicer_offset_sigma_mv = %.3f" [expr {$slicer_sigma * 1e3}]]
+    puts [format "slicer_hysteresis_bound_mv = %.3f" [expr {$slicer_hysteresis * 1e3}]]
+    puts [format "threshold_bound_mv = %.4f" [expr {$threshold_bound * 1e3}]]
     foreach name {stat_eye_height_mv stat_eye_width_ui ber_log10} {
         puts "$name = [dict get $stat $name]"
     }
@@ -938,18 +1001,23 @@ if {$mode eq "model"} {
 # A settled run of the lane's own circuit and numerics: the whole slice with the bench TX idle at
 # its common mode, cdr_en low, the lock codes and the integrator at its operating point. Its ring
 # frequency sets the TX rate, and the lane restarts from every ring net at the snapshot time. The
-# stage bias nets settle over about five periods, so they are part of the snapshot.
-proc ring_stage_nets {} {
-    set handle [open [file join $::root build xschem ring_stage.spice]]
+# stage bias nets, the regulator's nets and the DACs' nets settle over about five periods, so they
+# are part of the snapshot.
+proc cell_nets {cell} {
+    set handle [open [file join $::root build xschem $cell.spice]]
     set text [read $handle]
     close $handle
     set nets {}
     set ports {}
     foreach line [split $text "\n"] {
-        if {[regexp {^\.subckt\s+ring_stage\s+(.*)$} $line -> names]} {
+        if {[regexp "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> names]} {
             set ports $names
-        } elseif {[regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b c d]} {
-            foreach net [list $a $b $c $d] {
+        } elseif {[regexp -nocase {^x\S+\s+(.*)$} $line -> fields]} {
+            # A device's nets stand before its model name.
+            foreach net $fields {
+                if {[string match sky130_* $net] || [string first = $net] >= 0} {
+                    break
+                }
                 if {$net ni $ports && $net ni $nets} {
                     lappend nets $net
                 }
@@ -957,17 +1025,26 @@ proc ring_stage_nets {} {
         }
     }
     if {$ports eq "" || $nets eq ""} {
-        fail "no internal nets found in the ring_stage netlist"
+        fail "no internal nets found in the $cell netlist"
     }
     return $nets
 }
-# The stages' shared start net is part of the ring too.
-set snapshot_nets {ictl xring.start}
-set stage_nets [ring_stage_nets]
+# The stages' shared start net, the regulated supply and the DACs' scaled reference line are part
+# of the ring too.
+set snapshot_nets {ictl vring iscale xring.start}
+set stage_nets [cell_nets ring_stage]
 foreach stage {0 1 2 3} {
     lappend snapshot_nets ck_p$stage ck_n$stage
     foreach net $stage_nets {
         lappend snapshot_nets xring.xstage$stage.$net
+    }
+}
+foreach net [cell_nets ring_regulator] {
+    lappend snapshot_nets xring.xreg.$net
+}
+foreach cell {band_dac fine_dac} instance {xband xfine} {
+    foreach net [cell_nets $cell] {
+        lappend snapshot_nets xring.$instance.$net
     }
 }
 
@@ -993,7 +1070,10 @@ set integrator_ic "v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
 set snap_time [expr {$settle_time + ($idle_periods + 1) / $ring_target}]
 set text [deck_head "nitideye ring snapshot in the lane's circuit" " noopiter"]
 append text [lane_circuit {} "dc 0"]
-append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=$vdd v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
+# With the ring started at vdd, above vring, the whole slice's operating point failed at ff after
+# gmin and source stepping, and its transient operating point ran for over 20 CPU minutes.
+append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=$ring_start_level v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
+append text ".nodeset v(xs.xsamp.vring)=1.5\n"
 set control ""
 foreach net $snapshot_nets {
     append control "meas tran snap_[string map {. _} $net] find v(xs.xsamp.$net) at=$snap_time\n"

@@ -832,3 +832,40 @@ ring's jitter, which needs the regulated ring and left with it.
   step too small; buffered ck0 edges were too sharp to time at 20 ps, so the ring's taps were
   timed; the crossing level's DC sweep in 2 mV steps cost about 100 CPU s under the sign-off's
   ngspice settings, 19 s in 10 mV steps.
+
+## Ring regulator, second attempt
+
+The second attempt starts from the first regulator (above) and keeps its circuit, bench and
+jitter decks. What changed, and why:
+
+- vring was raised by about 2 % (RTOP from 40 to 41.5 µm) to 1.50, 1.56 and 1.58 V at ss, tt and
+  ff. A 5 % rise (RTOP 43.6 µm) put vring at 1.62 V at ff, where the ff ring at vdd = 1.71 V
+  moved 0.48 % per 100 mV (`signoff sim signoff/nitideye.toml ring_supply --corner ff`), so the
+  headroom at the bottom of the supply range sets the ceiling. With 41.5 µm the bench printed
+  0.084, 0.156 and 0.170 % per 100 mV at ss, tt and ff.
+- Wider pfet mirrors in the ring stage (MPDIODE and MSTARVEP at 1.5 and 2 times) did not raise the
+  bbpd's held steps at ss (+0.40/-0.33 and +0.35/-0.34 % against +0.38/-0.33 % with the 5 % rise
+  of vring alone, each with the old bbpd sources), so the stage is unchanged.
+- The bbpd's sources and sinks grew from 3.4 to 4.4 iscale units a cell. At 5.2 units the ff held
+  steps reached +0.70/-0.75 %, too near the 0.8 % of rows `bbpd_late_step` and `bbpd_early_step`.
+- A decoupling capacitor of 10 pF on vring (CDEC 65 units) raised the ss held steps by about 10 %
+  but slowed the regulator's settling, and `ring_supply` then read 0.32 % per 100 mV at tt in its
+  window, so CDEC stays at 0.77 pF.
+- A held late vote leaves a tail of about 0.1 % at ss on the regulator for more than 10 ns. The
+  `bbpd` bench and the lane's calibration both timed the held early votes right after the held
+  late ones, which read -0.31 % (bench) and -0.21 % (calibration) against +0.40 and +0.34 % late.
+  With 10 ns of no vote in between, the bench's early step read -0.40 %. Both decks now rest for
+  10 ns between the two. The plant had taken the biased steps, and its jitter transfer at ss
+  peaked at 1.4 near 2 MHz.
+- The light fixture's band table was timed from the second to the fifth rise after the start.
+  On the regulator the ring runs some 4.5 % slow there while vring recovers from the start, so the
+  predicted band at tt was 19 while the logic locked at 16, outside the three calibrated bands,
+  and the lane missed `ring_model` (-0.131 %). The table is now timed from 18 ns.
+- The ring jitter decks timed the supply sensitivity over 13 periods from the settling time, but
+  the device noise of the nominal run started after 7, so the second half of the window compared
+  a noisy ring with a quiet one and the settling test failed at tt (0.109 and 0.319 % per 100 mV).
+  The noise now starts after the supply window.
+- The first-order loop of 2 MHz, the corner of the large-signal jitter tolerance, is far slower
+  than the bang-bang loop's tracking of jitter below its own dither. The model now measures the
+  loop's error transfer at the lock codes (`nitideye_model jitter_transfer`, 18 frequencies from
+  0.3 to 200 MHz, 0.01 UI pp) and the ring's jitter is integrated against it.
