@@ -79,8 +79,8 @@ void IntegralPath::clock(unsigned data_group, unsigned edge_group)
 
 // TRACKING
 
-// Runs the loop and hands each counted tracking error to `visit`, which
-// returns false to end the run early.
+// Runs the loop and hands each counted tracking error and its bit to
+// `visit`, which returns false to end the run early.
 template <typename Visit>
 void run_loop(const PlantParameters& parameters, const JitterToleranceSettings& settings, double amplitude_ui,
               double frequency, Visit visit)
@@ -142,7 +142,7 @@ void run_loop(const PlantParameters& parameters, const JitterToleranceSettings& 
                 --bit;
         }
         for (double t : times) {
-            if (counted == settings.counted_bits || !visit((t - plant.bit_start(bit) - centre) / bit_time))
+            if (counted == settings.counted_bits || !visit((t - plant.bit_start(bit) - centre) / bit_time, bit))
                 return;
             ++counted;
             ++bit;
@@ -154,11 +154,116 @@ std::vector<double> tracking_errors(const PlantParameters& parameters, const Jit
                                     double amplitude_ui, double frequency)
 {
     std::vector<double> errors;
-    run_loop(parameters, settings, amplitude_ui, frequency, [&](double error) {
+    run_loop(parameters, settings, amplitude_ui, frequency, [&](double error, long long) {
         errors.push_back(error);
         return true;
     });
     return errors;
+}
+
+// ERROR TRANSFER
+
+Tone fit_tone(const std::vector<double>& values, double first_angle, double angle_step)
+{
+    constexpr int terms = 4;
+    if (values.size() < terms + 1)
+        throw InputError("a tone fit needs at least five values");
+    if (!std::isfinite(first_angle) || !std::isfinite(angle_step))
+        throw InputError("the tone's angles must be finite");
+
+    // NORMAL EQUATIONS
+    // Columns sin, cos, 1 and the index from the middle, in units of the count.
+    double count = static_cast<double>(values.size());
+    double middle = 0.5 * (count - 1.0);
+    double gram[terms][terms] = {};
+    double right[terms] = {};
+    for (std::size_t n = 0; n < values.size(); ++n) {
+        double angle = first_angle + static_cast<double>(n) * angle_step;
+        double column[terms] = {std::sin(angle), std::cos(angle), 1.0, (static_cast<double>(n) - middle) / count};
+        for (int i = 0; i < terms; ++i) {
+            right[i] += column[i] * values[n];
+            for (int j = 0; j < terms; ++j)
+                gram[i][j] += column[i] * column[j];
+        }
+    }
+
+    // ELIMINATION
+    // The Gram matrix is symmetric and positive definite unless the angles
+    // repeat over the values, so no pivoting is needed, and a pivot that
+    // vanishes means a tone that the values cannot tell from the trend.
+    for (int k = 0; k < terms; ++k) {
+        if (!(gram[k][k] > 1e-9 * count))
+            throw InputError("the tone's angles do not determine its amplitude");
+        for (int i = k + 1; i < terms; ++i) {
+            double factor = gram[i][k] / gram[k][k];
+            for (int j = k; j < terms; ++j)
+                gram[i][j] -= factor * gram[k][j];
+            right[i] -= factor * right[k];
+        }
+    }
+    double solution[terms];
+    for (int i = terms - 1; i >= 0; --i) {
+        double sum = right[i];
+        for (int j = i + 1; j < terms; ++j)
+            sum -= gram[i][j] * solution[j];
+        solution[i] = sum / gram[i][i];
+    }
+
+    Tone tone;
+    tone.amplitude = std::hypot(solution[0], solution[1]);
+    tone.phase = std::atan2(solution[1], solution[0]);
+    tone.offset = solution[2];
+    tone.slope = solution[3] / count;
+    return tone;
+}
+
+JitterTransfer jitter_transfer(const PlantParameters& parameters, const JitterTransferSettings& settings,
+                               double frequency)
+{
+    double bit_time = parameters.bit_time;
+    if (!std::isfinite(frequency) || !(frequency > 0.0))
+        throw InputError("the jitter frequency must be positive");
+    if (!(frequency * bit_time < 0.5))
+        throw InputError("the jitter frequency must lie under half the bit rate");
+    if (!std::isfinite(settings.uipp) || !(settings.uipp > 0.0) || !(settings.uipp <= 1.0))
+        throw InputError("the jitter amplitude must lie above 0 and at most 1 UIpp");
+
+    // WHOLE PERIODS
+    double cycles = frequency * bit_time;
+    double periods = std::ceil(static_cast<double>(settings.counted_bits) * cycles - 1e-9);
+    double bits = std::round(periods / cycles);
+    if (!(bits <= 1e7))
+        throw InputError("a whole number of modulation periods needs more than 1e7 bits");
+
+    JitterToleranceSettings loop;
+    loop.band = settings.band;
+    loop.fine = settings.fine;
+    loop.settle_bits = settings.settle_bits;
+    loop.counted_bits = static_cast<std::size_t>(bits);
+    loop.seed = settings.seed;
+
+    // The tracking error is the clock less the data, so the data's jitter
+    // less the clock's is its negative.
+    double amplitude = 0.5 * settings.uipp;
+    std::vector<double> errors;
+    errors.reserve(loop.counted_bits);
+    long long first_bit = 0;
+    run_loop(parameters, loop, amplitude, frequency, [&](double error, long long bit) {
+        if (errors.empty())
+            first_bit = bit;
+        errors.push_back(-error);
+        return true;
+    });
+
+    double step = 2.0 * pi * cycles;
+    Tone tone = fit_tone(errors, std::fmod(static_cast<double>(first_bit) * step, 2.0 * pi), step);
+    JitterTransfer result;
+    result.frequency = frequency;
+    result.magnitude = tone.amplitude / amplitude;
+    result.phase = tone.phase;
+    result.bits = loop.counted_bits;
+    result.periods = static_cast<std::size_t>(periods);
+    return result;
 }
 
 // BENCH
@@ -207,7 +312,7 @@ bool JitterToleranceBench::passes(double uipp, double frequency) const
     double allowed = settings_.eye.target_ber * static_cast<double>(settings_.counted_bits);
     double sum = 0.0;
     bool failed = false;
-    run_loop(parameters_, settings_, amplitude, frequency, [&](double error) {
+    run_loop(parameters_, settings_, amplitude, frequency, [&](double error, long long) {
         sum += std::pow(10.0, bathtub_.bathtub_log10(lock_phase_ui_ + error));
         failed = sum > allowed;
         return !failed;

@@ -57,6 +57,40 @@ struct JitterTolerance {
 std::vector<double> tracking_errors(const PlantParameters& parameters, const JitterToleranceSettings& settings,
                                     double amplitude_ui, double frequency);
 
+// The least-squares fit a sin(angle + phase) + c + d (n - m) to values n = 0
+// to N - 1 about their middle m, whose angles run from first_angle in steps
+// of angle_step. The trend keeps a slow drift of the values out of the tone.
+struct Tone {
+    double amplitude = 0.0;              // a, peak, never negative
+    double phase = 0.0;                  // rad, within [-pi, pi]
+    double offset = 0.0;                 // c
+    double slope = 0.0;                  // d, a value
+};
+
+Tone fit_tone(const std::vector<double>& values, double first_angle, double angle_step);
+
+struct JitterTransferSettings {
+    int band = 0;
+    int fine = fine_mid_code;
+    std::size_t settle_bits = 8192;
+    std::size_t counted_bits = 32768;    // at least, rounded up to whole modulation periods
+    double uipp = 0.01;
+    unsigned seed = 0x7f;
+};
+
+struct JitterTransfer {
+    double frequency = 0.0;
+    double magnitude = 0.0;              // tracking error over the data's jitter, 1 without tracking
+    double phase = 0.0;                  // rad
+    std::size_t bits = 0;
+    std::size_t periods = 0;
+};
+
+// The loop's error transfer at one frequency, from the tracking errors of a
+// small sinusoid on the data.
+JitterTransfer jitter_transfer(const PlantParameters& parameters, const JitterTransferSettings& settings,
+                               double frequency);
+
 // The statistical bathtub of the plant pulse (noise, RJ and DJ) and the
 // jitter tolerance search on it.
 class JitterToleranceBench {

@@ -27,6 +27,11 @@ constexpr int contour_levels = 81;
 constexpr int eye_phases = 64;
 constexpr double most_samples = 5e7;
 constexpr double plotted_lowest_log10 = -50.0;   // the bathtub and contour files hold no BER under this
+constexpr double degree = 3.14159265358979323846 / 180.0;
+
+// The loop's resonances are narrow, so the default frequencies lie about a
+// factor 1.4 apart from 1 MHz on.
+const char* const transfer_mhz = "0.3,0.5,1,1.4,2,2.8,4,5.6,8,11,16,22,32,45,64,90,130,200";
 
 const char* const usage_text =
     "usage: nitideye_model COMMAND OPTIONS\n"
@@ -38,7 +43,9 @@ const char* const usage_text =
     "  stat_eye --plant F --noise_mv N --rj_ps R --dj_ps D [--threshold_mv 0] [--ber 1e-12]\n"
     "           [--bathtub FILE] [--contour FILE]\n"
     "  jtol --plant F --noise_mv N --rj_ps R --dj_ps D --band B --fine F --mhz F1[,F2,...]\n"
-    "       [--threshold_mv 0] [--ber 1e-12] [--bits 16384] [--table FILE]\n";
+    "       [--threshold_mv 0] [--ber 1e-12] [--bits 16384] [--table FILE]\n"
+    "  jitter_transfer --plant F --band B --fine F [--mhz F1,F2,...] [--uipp 0.01] [--bits 32768]\n"
+    "                  [--table FILE]\n";
 
 // SUB-COMMANDS
 
@@ -308,6 +315,50 @@ void jtol_command(const Options& options, std::ostream& out)
     }
 }
 
+void jitter_transfer_command(const Options& options, std::ostream& out)
+{
+    PlantParameters plant = read_plant_parameters(options.text("plant"));
+    JitterTransferSettings settings;
+    RingCodes codes = ring_codes(options);
+    settings.band = codes.band;
+    settings.fine = codes.fine;
+    settings.uipp = options.number("uipp", settings.uipp);
+    if (options.has("bits")) {
+        settings.counted_bits = options.count("bits", 8);
+        if (settings.counted_bits > 10000000)
+            throw InputError("--bits must not exceed 10000000");
+    }
+    std::vector<double> frequencies = frequency_list(options.has("mhz") ? options.text("mhz") : transfer_mhz);
+    for (std::size_t i = 1; i < frequencies.size(); ++i)
+        if (!(frequencies[i] > frequencies[i - 1]))
+            throw InputError("--mhz: the frequencies must increase");
+
+    std::vector<JitterTransfer> results;
+    for (double frequency : frequencies)
+        results.push_back(jitter_transfer(plant, settings, frequency * megahertz));
+
+    if (options.has("table")) {
+        const std::string& path = options.text("table");
+        std::ofstream file = open_output(path);
+        file << "mhz,magnitude,phase_deg,bits\n";
+        for (const JitterTransfer& result : results)
+            file << csv_number(result.frequency / megahertz) << ',' << csv_number(result.magnitude) << ','
+                 << csv_number(result.phase / degree) << ',' << result.bits << '\n';
+        close_output(file, path);
+    }
+
+    std::size_t bits = 0;
+    for (std::size_t i = 0; i < results.size(); ++i) {
+        std::string prefix = "transfer_" + std::to_string(i);
+        print(out, (prefix + "_mhz").c_str(), results[i].frequency / megahertz);
+        print(out, (prefix + "_magnitude").c_str(), results[i].magnitude);
+        print(out, (prefix + "_phase_deg").c_str(), results[i].phase / degree);
+        bits += results[i].bits + settings.settle_bits;
+    }
+    print(out, "transfer_points", results.size());
+    print(out, "transfer_bits", bits);
+}
+
 const CommandTable& commands()
 {
     static const CommandTable table = {
@@ -321,6 +372,7 @@ const CommandTable& commands()
         {"jtol", {{"plant", "noise_mv", "rj_ps", "dj_ps", "threshold_mv", "band", "fine", "mhz", "ber", "bits",
                    "table"},
                   jtol_command}},
+        {"jitter_transfer", {{"plant", "band", "fine", "mhz", "uipp", "bits", "table"}, jitter_transfer_command}},
     };
     return table;
 }

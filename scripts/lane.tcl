@@ -39,12 +39,13 @@ set pad_cap 200e-15
 set noise_band {1e5 1e10}           ;# Hz, from above the offset loop's corner to the slicer's aperture
 set nyquist 750e6
 set slicer_noise 1e-3               ;# V rms at the slicer input, stated
-set ring_rj 2e-12                   ;# s rms at the sampling clock, stated
 set tx_rj 2e-12                     ;# s rms, stated for the bench TX
 set tx_dj 30e-12                    ;# s pp dual-Dirac, stated for the bench TX, ISI excluded
 set target_ber 1e-12
 set jtol_mhz 10
 set integrator_offset 3e-3          ;# V, 3 sigma input offset of the offset integrator
+set slicer_hysteresis 2e-3          ;# V, the bound of row slicer_hysteresis, stated
+set mismatch_table [file join $root doc mismatch.md]
 
 proc fail {message} {
     puts stderr "$::mode: $message"
@@ -69,8 +70,9 @@ if {[info exists env(NITIDEYE_CDR)] && $env(NITIDEYE_CDR) eq "off"} {
     set cdr_on 0
 }
 
-set inputs [list $header $netlist $measure_tool $model_tool $python \
-    [file join $root scripts plant_fit.py] [file join $root tb lock.py]]
+set inputs [list $header $netlist $measure_tool $model_tool $python $mismatch_table \
+    [file join $root scripts plant_fit.py] [file join $root tb lock.py] \
+    [file join $root scripts ring_jitter.tcl] [file join $root scripts ring_jitter.py]]
 if {$mode eq "model"} {
     lappend inputs $ami_check_tool $ami_library $ami_impulse
 }
@@ -608,6 +610,10 @@ proc nearest_band {table target} {
 }
 set cal_band [nearest_band $light_table $ring_target]
 
+# The ring's jitter decks run beside the rest of the characterisation.
+source [file join $root scripts ring_jitter.tcl]
+start_ring_jitter $cal_band 128
+
 # Relative fine table at that band, in long runs. The plant extends it along its end segments,
 # and the fine DAC is linear within 0.3 % over the whole code range at ss.
 set fine_codes {128 192}
@@ -832,11 +838,43 @@ set lock_time [tcl::mathfunc::max {*}$lock_times]
 set lock_band [expr {int([dict get $locks 300 lock_band])}]
 set lock_fine [expr {int([dict get $locks 300 lock_fine])}]
 
+# RING JITTER
+# Behind the loop's small-signal error transfer at the lock codes
+set transfer_table [file join $work jitter_transfer.csv]
+set transfer [figures [tool $model_tool jitter_transfer --plant $plant_file --band $lock_band --fine $lock_fine \
+    --table $transfer_table]]
+need $transfer {transfer_points transfer_bits} "jitter transfer"
+cpu_mark jitter_transfer
+set ring_jitter [finish_ring_jitter $transfer_table]
+need $ring_jitter {ring_rj_ps ring_supply_jitter_ps ring_period_jitter_fs ring_diffusion_s ring_noise_density
+    supply_sensitivity_pct psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} "ring jitter"
+set ring_rj [expr {[dict get $ring_jitter ring_rj_ps] * 1e-12}]
+set ring_supply_rj [expr {[dict get $ring_jitter ring_supply_jitter_ps] * 1e-12}]
+cpu_mark ring_jitter
+
+# SLICER THRESHOLD
+# The raw slicer offset at 3 sigma of the mismatch sweep, which runs at ss and ff (tt takes the
+# larger), plus half the hysteresis bound, referred to the limiter input through the same gain as
+# the noise. It enters the statistical eye as a bounded threshold, not as noise.
+source [file join $root scripts ami_file.tcl]
+if {[catch {ami_file::mismatch_rows $mismatch_table [list "slicer offset, sigma"]} sigmas]} {
+    fail $sigmas
+}
+if {[dict exists $sigmas "slicer offset, sigma" $corner]} {
+    set slicer_sigma [dict get $sigmas "slicer offset, sigma" $corner]
+} else {
+    set slicer_sigma [expr {max([dict get $sigmas "slicer offset, sigma" ss], [dict get $sigmas "slicer offset, sigma" ff])}]
+}
+set slicer_sigma [expr {$slicer_sigma * 1e-3}]
+set threshold_bound [expr {(3.0 * $slicer_sigma + 0.5 * $slicer_hysteresis) / $limiter_gain}]
+
 # STATISTICAL EYE AND JITTER TOLERANCE
-# At the plant's pulse with the noise above and the stated jitter, from the lock codes at +300 ppm
-set rj [expr {hypot($ring_rj, $tx_rj)}]
+# At the plant's pulse with the noise above, the simulated ring jitter, its supply share and the
+# stated TX jitter, from the lock codes at +300 ppm
+set rj [expr {sqrt($ring_rj ** 2 + $ring_supply_rj ** 2 + $tx_rj ** 2)}]
 set jitter [list --noise_mv [dict get $noise noise_mv] --rj_ps [format %.4f [expr {$rj * 1e12}]] \
-    --dj_ps [format %.4f [expr {$tx_dj * 1e12}]] --ber [format %g $target_ber]]
+    --dj_ps [format %.4f [expr {$tx_dj * 1e12}]] --threshold_mv [format %.4f [expr {$threshold_bound * 1e3}]] \
+    --ber [format %g $target_ber]]
 set stat [figures [tool $model_tool stat_eye --plant $plant_file {*}$jitter \
     --bathtub [file join $work stat_bathtub.csv] --contour [file join $work stat_contour.csv]]]
 need $stat {stat_eye_height_mv stat_eye_width_ui ber_log10 centre_ps} "statistical eye"
@@ -863,7 +901,8 @@ if {$mode eq "model"} {
 proc model_figures {} {
     global lock_time locks relock vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
-        noise noise_ctle limiter_gain ring_rj tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
+        noise noise_ctle limiter_gain ring_rj ring_supply_rj ring_jitter tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
+        slicer_sigma slicer_hysteresis threshold_bound \
         calibrated cal_low cal_high
     # The lane runs the +300 ppm lock alone, so the lock times are the model bench's figures.
     if {$mode eq "model"} {
@@ -901,10 +940,20 @@ proc model_figures {} {
     }
     puts [format "noise_ctle_mv = %.4f" [expr {$noise_ctle * 1e3}]]
     puts [format "limiter_gain = %.4f" $limiter_gain]
-    puts [format "rj_ring_ps = %.2f" [expr {$ring_rj * 1e12}]]
+    puts [format "ring_rj_ps = %.3f" [expr {$ring_rj * 1e12}]]
+    puts [format "ring_supply_jitter_ps = %.3f" [expr {$ring_supply_rj * 1e12}]]
+    foreach name {ring_period_jitter_fs ring_diffusion_s ring_noise_density supply_sensitivity_pct
+                  psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} {
+        puts "$name = [dict get $ring_jitter $name]"
+    }
+    # The ring's random jitter as the AMI package declares it, device and supply shares together
+    puts [format "rj_ring_ps = %.3f" [expr {hypot($ring_rj, $ring_supply_rj) * 1e12}]]
     puts [format "rj_tx_ps = %.2f" [expr {$tx_rj * 1e12}]]
     puts [format "rj_ps = %.2f" [expr {$rj * 1e12}]]
     puts [format "dj_ps = %.2f" [expr {$tx_dj * 1e12}]]
+    puts [format "slicer_offset_sigma_mv = %.3f" [expr {$slicer_sigma * 1e3}]]
+    puts [format "slicer_hysteresis_bound_mv = %.3f" [expr {$slicer_hysteresis * 1e3}]]
+    puts [format "threshold_bound_mv = %.4f" [expr {$threshold_bound * 1e3}]]
     foreach name {stat_eye_height_mv stat_eye_width_ui ber_log10} {
         puts "$name = [dict get $stat $name]"
     }

@@ -10,13 +10,17 @@
 #include <fstream>
 #include <limits>
 #include <map>
+#include <random>
 #include <sstream>
 
 using nitideye::IntegralPath;
 using nitideye::JitterTolerance;
 using nitideye::JitterToleranceBench;
 using nitideye::JitterToleranceSettings;
+using nitideye::JitterTransfer;
+using nitideye::JitterTransferSettings;
 using nitideye::PlantParameters;
+using nitideye::Tone;
 
 namespace {
 
@@ -368,4 +372,242 @@ TEST_CASE(jtol_command_refuses_bad_options)
     std::vector<std::string> no_band = jtol_args("10");
     no_band.erase(std::find(no_band.begin(), no_band.end(), "--band"), std::find(no_band.begin(), no_band.end(), "--fine"));
     CHECK_EQUAL(run_model(no_band).status, 2);
+}
+
+// ERROR TRANSFER
+
+namespace {
+
+// Gaussian values of unit variance by Box-Muller on mt19937, whose output the
+// standard fixes, unlike that of its normal distribution.
+std::vector<double> gaussian(std::size_t count, unsigned seed)
+{
+    std::mt19937 generator(seed);
+    auto uniform = [&]() { return (static_cast<double>(generator()) + 0.5) / 4294967296.0; };
+    std::vector<double> values;
+    while (values.size() < count) {
+        double radius = std::sqrt(-2.0 * std::log(uniform()));
+        double angle = 2.0 * pi * uniform();
+        values.push_back(radius * std::cos(angle));
+        values.push_back(radius * std::sin(angle));
+    }
+    values.resize(count);
+    return values;
+}
+
+// 0.4 + a sin(angle + phase) with a slow drift and noise of 0.02 rms, over
+// a count that holds no whole number of periods.
+std::vector<double> noisy_tone(double amplitude, double phase, double first, double step, std::size_t count)
+{
+    std::vector<double> noise = gaussian(count, 3);
+    std::vector<double> values(count);
+    for (std::size_t n = 0; n < count; ++n)
+        values[n] = 0.4 + 1e-6 * static_cast<double>(n) + amplitude * std::sin(first + step * n + phase)
+                    + 0.02 * noise[n];
+    return values;
+}
+
+JitterTransferSettings transfer_settings(int band, int fine, std::size_t bits)
+{
+    JitterTransferSettings settings;
+    settings.band = band;
+    settings.fine = fine;
+    settings.counted_bits = bits;
+    return settings;
+}
+
+constexpr double degree = pi / 180.0;
+
+}  // namespace
+
+TEST_CASE(tone_fit_returns_amplitude_phase_and_trend)
+{
+    // With 20000 values the amplitude's standard error is 0.02 sqrt(2 / 20000) = 2e-4.
+    double step = 2.0 * pi * 0.01371;
+    Tone tone = nitideye::fit_tone(noisy_tone(0.03, 0.6, 1.1, step, 20000), 1.1, step);
+    CHECK_NEAR(tone.amplitude, 0.03, 1e-3);
+    CHECK_NEAR(tone.phase, 0.6, 0.03);
+    CHECK_NEAR(tone.offset, 0.4 + 1e-6 * 9999.5, 1e-3);
+    CHECK_NEAR(tone.slope, 1e-6, 2e-7);
+
+    // A negative sine is half a turn away, and a cosine a quarter turn ahead.
+    Tone negative = nitideye::fit_tone(noisy_tone(-0.03, 0.0, 0.0, step, 20000), 0.0, step);
+    CHECK_NEAR(negative.amplitude, 0.03, 1e-3);
+    CHECK(std::fabs(std::fabs(negative.phase) - pi) < 0.03);
+    Tone cosine = nitideye::fit_tone(noisy_tone(0.03, 0.5 * pi, 0.0, step, 20000), 0.0, step);
+    CHECK_NEAR(cosine.phase, 0.5 * pi, 0.03);
+
+    // The first angle is the angle of the first value.
+    Tone late = nitideye::fit_tone(noisy_tone(0.03, 0.6, 1.1, step, 20000), 1.1 + 0.25 * pi, step);
+    CHECK_NEAR(late.phase, 0.6 - 0.25 * pi, 0.03);
+
+    // Without noise the fit is exact.
+    std::vector<double> clean(500);
+    for (std::size_t n = 0; n < clean.size(); ++n)
+        clean[n] = -0.1 + 0.002 * static_cast<double>(n) + 0.25 * std::sin(0.3 * n - 1.0);
+    Tone exact = nitideye::fit_tone(clean, 0.0, 0.3);
+    CHECK_NEAR(exact.amplitude, 0.25, 1e-12);
+    CHECK_NEAR(exact.phase, -1.0, 1e-12);
+    CHECK_NEAR(exact.slope, 0.002, 1e-14);
+
+    CHECK_INPUT_ERROR(nitideye::fit_tone(std::vector<double>(4, 1.0), 0.0, 0.3));
+    CHECK_INPUT_ERROR(nitideye::fit_tone(std::vector<double>(100, 1.0), 0.0, 0.0));
+    CHECK_INPUT_ERROR(nitideye::fit_tone(std::vector<double>(100, 1.0), 0.0, 2.0 * pi));
+    CHECK_INPUT_ERROR(nitideye::fit_tone(std::vector<double>(100, 1.0), std::numeric_limits<double>::quiet_NaN(), 0.3));
+}
+
+TEST_CASE(a_ring_that_cannot_move_passes_the_whole_jitter)
+{
+    PlantParameters fixed = nitideye::read_plant_parameters(check::case_file("plant_fixed_ring.txt"));
+    JitterTransferSettings settings = transfer_settings(15, 128, 8192);
+    for (double frequency : {0.3 * mhz, 30 * mhz, 300 * mhz}) {
+        JitterTransfer transfer = nitideye::jitter_transfer(fixed, settings, frequency);
+        CHECK_NEAR(transfer.magnitude, 1.0, 0.01);
+        CHECK_NEAR(transfer.phase, 0.0, 1 * degree);
+
+        // A whole number of periods, within one bit
+        CHECK(transfer.bits >= settings.counted_bits);
+        CHECK_NEAR(transfer.bits * fixed.bit_time * frequency, static_cast<double>(transfer.periods), frequency * fixed.bit_time);
+    }
+    settings.uipp = 0.2;
+    CHECK_NEAR(nitideye::jitter_transfer(fixed, settings, 10 * mhz).magnitude, 1.0, 0.01);
+}
+
+TEST_CASE(tt_loop_tracks_slow_jitter_and_passes_fast_jitter)
+{
+    PlantParameters tt = nitideye::read_plant_parameters(check::case_file("plant_tt.txt"));
+    JitterTransferSettings settings = transfer_settings(12, 130, 16384);
+    std::vector<JitterTransfer> transfers;
+    for (double frequency : {1 * mhz, 10 * mhz, 45 * mhz, 200 * mhz})
+        transfers.push_back(nitideye::jitter_transfer(tt, settings, frequency));
+    for (std::size_t i = 1; i < transfers.size(); ++i)
+        CHECK(transfers[i].magnitude > transfers[i - 1].magnitude);
+    CHECK(transfers[0].magnitude < 0.1);
+    CHECK(transfers[2].magnitude > 0.6 && transfers[2].magnitude < 1.0);
+    CHECK(transfers[2].phase > 30 * degree && transfers[2].phase < 90 * degree);
+    CHECK(transfers[3].magnitude > 1.1 && transfers[3].magnitude < 1.6);
+    CHECK(std::fabs(transfers[3].phase) < 10 * degree);
+}
+
+TEST_CASE(jitter_transfer_refuses_bad_settings)
+{
+    PlantParameters plant = ideal();
+    JitterTransferSettings settings = transfer_settings(15, 128, 8192);
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, settings, 0.0));
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, settings, -1 * mhz));
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, settings, std::numeric_limits<double>::infinity()));
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, settings, 0.5 / plant.bit_time));
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, settings, 1e-3));    // a period is over 1e7 bits
+
+    JitterTransferSettings bad = settings;
+    bad.uipp = 0.0;
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, bad, 10 * mhz));
+    bad.uipp = 1.5;
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, bad, 10 * mhz));
+    bad.uipp = std::numeric_limits<double>::quiet_NaN();
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, bad, 10 * mhz));
+    bad = settings;
+    bad.band = 32;
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, bad, 10 * mhz));
+    bad = settings;
+    bad.fine = -1;
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, bad, 10 * mhz));
+    bad = settings;
+    bad.settle_bits = 4;
+    CHECK_INPUT_ERROR(nitideye::jitter_transfer(plant, bad, 10 * mhz));
+}
+
+namespace {
+
+std::vector<std::string> transfer_args(const std::string& mhz_list)
+{
+    return {"jitter_transfer", "--plant", check::case_file("plant_fixed_ring.txt"), "--band", "15", "--fine", "128",
+            "--bits", "8192", "--mhz", mhz_list};
+}
+
+}  // namespace
+
+TEST_CASE(jitter_transfer_command_prints_and_writes_its_table)
+{
+    std::vector<std::string> args = transfer_args("2,200");
+    std::string table = check::scratch_file("transfer_table.csv");
+    args.insert(args.end(), {"--table", table, "--uipp", "0.02"});
+    Run run = run_model(args);
+    CHECK_EQUAL(run.status, 0);
+    CHECK_EQUAL(run.figures.size(), static_cast<std::size_t>(8));
+    CHECK_EQUAL(run.figures["transfer_0_mhz"], 2.0);
+    CHECK_EQUAL(run.figures["transfer_1_mhz"], 200.0);
+    CHECK_NEAR(run.figures["transfer_0_magnitude"], 1.0, 0.01);
+    CHECK_NEAR(run.figures["transfer_1_magnitude"], 1.0, 0.01);
+    CHECK_NEAR(run.figures["transfer_1_phase_deg"], 0.0, 1.0);
+    CHECK_EQUAL(run.figures["transfer_points"], 2.0);
+
+    std::ifstream file(table);
+    std::vector<std::string> rows;
+    std::string line;
+    while (std::getline(file, line))
+        rows.push_back(line);
+    CHECK_EQUAL(rows.size(), static_cast<std::size_t>(3));
+    CHECK_EQUAL(rows[0], std::string("mhz,magnitude,phase_deg,bits"));
+    CHECK_EQUAL(rows[1].substr(0, 2), std::string("2,"));
+    CHECK_EQUAL(rows[1].substr(rows[1].size() - 5), std::string(",8250"));
+    CHECK_EQUAL(rows[2].substr(0, 4), std::string("200,"));
+
+    // The total counts every frequency's settling and counted bits.
+    double counted = std::stod(rows[1].substr(rows[1].rfind(',') + 1)) + std::stod(rows[2].substr(rows[2].rfind(',') + 1));
+    CHECK(counted >= 2 * 8192.0);
+    CHECK_EQUAL(run.figures["transfer_bits"], counted + 2 * 8192.0);
+
+    // The default frequencies reach 200 MHz.
+    std::vector<std::string> defaults = transfer_args("1");
+    defaults.erase(defaults.end() - 2, defaults.end());
+    Run all = run_model(defaults);
+    CHECK_EQUAL(all.status, 0);
+    std::size_t points = static_cast<std::size_t>(all.figures["transfer_points"]);
+    CHECK(points >= 9);
+    CHECK_EQUAL(all.figures["transfer_0_mhz"], 0.3);
+    CHECK_EQUAL(all.figures["transfer_" + std::to_string(points - 1) + "_mhz"], 200.0);
+}
+
+TEST_CASE(jitter_transfer_command_refuses_bad_options)
+{
+    auto with = [](const std::string& name, const std::string& value) {
+        std::vector<std::string> args = transfer_args("10");
+        auto found = std::find(args.begin(), args.end(), "--" + name);
+        if (found != args.end()) {
+            *(found + 1) = value;
+        } else {
+            args.push_back("--" + name);
+            args.push_back(value);
+        }
+        return run_model(args).status;
+    };
+    CHECK_EQUAL(with("mhz", "0"), 1);
+    CHECK_EQUAL(with("mhz", "10,-1"), 1);
+    CHECK_EQUAL(with("mhz", "10,5"), 1);
+    CHECK_EQUAL(with("mhz", "10,10"), 1);
+    CHECK_EQUAL(with("mhz", "10,"), 1);
+    CHECK_EQUAL(with("mhz", "ten"), 1);
+    CHECK_EQUAL(with("mhz", "750"), 1);
+    CHECK_EQUAL(with("uipp", "0"), 1);
+    CHECK_EQUAL(with("uipp", "-0.01"), 1);
+    CHECK_EQUAL(with("uipp", "2"), 1);
+    CHECK_EQUAL(with("uipp", "nan"), 1);
+    CHECK_EQUAL(with("uipp", "0.01 UI"), 1);
+    CHECK_EQUAL(with("bits", "4"), 1);
+    CHECK_EQUAL(with("bits", "8192.5"), 1);
+    CHECK_EQUAL(with("bits", "20000000"), 1);
+    CHECK_EQUAL(with("band", "32"), 1);
+    CHECK_EQUAL(with("fine", "256"), 1);
+    CHECK_EQUAL(with("plant", check::case_file("plant_missing_key.txt")), 1);
+    CHECK_EQUAL(with("plant", check::case_file("plant_garbled_number.txt")), 1);
+    CHECK_EQUAL(with("plant", check::case_file("no_such_plant.txt")), 1);
+    CHECK_EQUAL(with("table", check::scratch_file("no_folder/transfer.csv")), 1);
+    CHECK_EQUAL(with("noise_mv", "1"), 2);
+    std::vector<std::string> no_fine = transfer_args("10");
+    no_fine.erase(std::find(no_fine.begin(), no_fine.end(), "--fine"), std::find(no_fine.begin(), no_fine.end(), "--bits"));
+    CHECK_EQUAL(run_model(no_fine).status, 2);
+    std::vector<std::string> no_plant = transfer_args("10");
+    no_plant.erase(no_plant.begin() + 1, no_plant.begin() + 3);
+    CHECK_EQUAL(run_model(no_plant).status, 2);
 }

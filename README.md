@@ -159,12 +159,12 @@ end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It
-holds the rows of the locked limits that no bench builds yet (the ring's regulator and its jitter
-rows, the phase detector's held steps and switching patterns, the signal detect's release and
-mismatch rows, the clock's phase error) and the slicer's decision time and hysteresis in the
-lane's context. A first ring regulator was built and taken out again
-(`doc/design_notes.md`, section "First ring regulator"). Since that run the model prints its BER
-without the -50 floor of the table above (`model/statistics.md`).
+holds the rows of the locked limits that no bench builds yet (the ring's regulator, the phase
+detector's held steps and switching patterns, the signal detect's release and mismatch rows, the
+clock's phase error), the ring's simulated jitter and its supply share, which the ring from vdd
+misses, and the slicer's decision time and hysteresis in the lane's context. Two ring regulators
+were built and left out of the ring (`doc/design_notes.md`, sections "First ring regulator" and
+"Ring regulator, second attempt").
 
 ## From a fresh clone
 
@@ -212,8 +212,13 @@ solver. The script writes the plant's
 parameter file and runs the logic from reset on the model at +300 and -300 ppm in Icarus under
 cocotb (`tb/lock.py`), the two runs side by side. `lock_time_us` is the worse of the two. The +300 ppm
 run goes on after its lock with 5 µs of static input, and `relock_time_us` is the time from the
-return of the data to LOCKED again. The statistical eye, the estimated error ratio and the jitter
-tolerance at 10 MHz then come from `nitideye_model` on the same plant file, with the edge shift
+return of the data to LOCKED again. Beside the settled run, two seeded transients of the light
+fixture give the ring's period jitter from its device noise and its supply sensitivity, and
+`nitideye_model jitter_transfer` measures the loop's error transfer at the lock codes, behind
+which both are integrated (`doc/noise_jitter.md`). The statistical eye, the estimated error ratio
+and the jitter tolerance at 10 MHz then come from `nitideye_model` on the same plant file, with
+that jitter, the stated TX jitter and the slicer's offset and hysteresis as a bounded threshold,
+and with the edge shift
 of the offset loop with data (`nitideye_model edge_shift`) and the agreement of the shipped AMI
 library's Init and GetWave eyes (`nitideye_ami_check`, loaded with `dlopen`). The `lane` bench runs
 the +300 ppm lock alone, without the relock, and skips the jitter tolerance and the two checks.

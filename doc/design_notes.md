@@ -832,3 +832,67 @@ ring's jitter, which needs the regulated ring and left with it.
   step too small; buffered ck0 edges were too sharp to time at 20 ps, so the ring's taps were
   timed; the crossing level's DC sweep in 2 mV steps cost about 100 CPU s under the sign-off's
   ngspice settings, 19 s in 10 mV steps.
+
+## Ring regulator, second attempt
+
+The second attempt (commit 5f0783c) started from the first regulator and kept its circuit,
+bench and jitter decks. It was again left out of the ring, because the lane missed two rows that
+the ring on vdd meets. Every figure below is from single-bench runs (`signoff sim
+signoff/nitideye.toml BENCH --corner C`) of the schematic cells with the extracted chain and
+slicers.
+
+- vring was raised by about 2 % (RTOP from 40 to 41.5 µm) to 1.50, 1.56 and 1.58 V at ss, tt and
+  ff, and `ring_supply` printed 0.084, 0.156 and 0.170 % per 100 mV. With RTOP at 43.6 µm vring
+  reached 1.62 V at ff, and the ff ring at vdd = 1.71 V moved 0.48 % per 100 mV, so the headroom
+  at the bottom of the supply range sets the ceiling.
+- Wider pfet mirrors in the ring stage (MPDIODE and MSTARVEP at 1.5 and 2 times) left the bbpd's
+  held steps at ss where they were (+0.40/-0.33 and +0.35/-0.34 % against +0.38/-0.33 % with
+  vring alone), so the stage was not changed.
+- The bbpd's sources and sinks grew from 3.4 to 4.4 iscale units a cell. At 5.2 units the ff held
+  steps reached +0.70/-0.75 %, too near the 0.8 % of rows `bbpd_late_step` and `bbpd_early_step`.
+  At 4.4 units the `bbpd` bench printed +0.40/-0.35, +0.48/-0.61 and +0.57/-0.66 % at ss, tt and
+  ff, and an alternating step of -0.046 % at tt, against the ±0.05 % of `bbpd_pattern`.
+- A 10 pF decoupling capacitor on vring (CDEC at 65 units) raised the ss held steps by about 10 %
+  but slowed the regulator's settling, and `ring_supply` then read 0.32 % per 100 mV at tt.
+- A held late vote leaves a tail of about 0.1 % at ss on the regulator, which decays over some
+  10 ns. Both the `bbpd` bench and the lane's calibration timed the held early votes right after
+  the held late ones, and read -0.31 % and -0.21 % early against +0.40 % and +0.34 % late. The
+  plant took the biased steps, and its jitter transfer at ss peaked at 1.4 near 2 MHz. After
+  10 ns with no vote the bench read -0.35 % and the calibration -0.33 %. A rest of 20 ns stopped
+  the ss calibration deck with a time step too small on a vote edge.
+- The light fixture's band table was timed from the second to the fifth rise after the start.
+  On the regulator the ring runs some 4.5 % slow there while vring recovers, so the predicted
+  band at tt was 19 and the logic locked at 16, outside the three calibrated bands, and the lane
+  missed `ring_model` (-0.131 %). Timed from 10 ns, the prediction was right.
+- The jitter decks timed the supply sensitivity over 13 periods, but the noise of the nominal run
+  started after 7, and the settling test failed at tt. With the noise after the window, the ff
+  test still failed (0.065 and 0.190 % per 100 mV in the window's halves), because the noise
+  sources' time grid began at the window and moved the ring by 0.05 to 0.1 %, unequally in the two
+  runs. A grid from 15 ns before the window removed it.
+- With all of the above the lane met every row at ff, but missed `ring_model` at tt (-0.164 %,
+  lock at fine 120, eight codes from the calibrated fine 128, with the fine slope taken from the
+  light fixture) and `lane_tx_gap` at ss (0.1455 %). The ss ring in the lane ran flat at 0.035 %
+  below the snapshot's figure from its first period on, so no slow net was missing from the
+  snapshot (the bbpd's 94 nets added changed the lane's ring by 0.0007 %). The same snapshot deck
+  run with the lane's stop time read the ring 0.10 % lower, so on the regulator the ring's
+  simulated frequency moves by 0.05 to 0.1 % with the time points, against the ±0.03 % of the
+  gap. A third attempt should calibrate the fine slope on the slice's loads, as the plan says, and
+  first bring the ring's numerical spread under 0.01 % (local decoupling on vring, or the decks'
+  time step), before it adds anything else.
+- The lane on the regulator took 950, 840 and 1330 CPU s at tt, ss and ff and the model bench 640
+  to 780 s, against 717 and 653 s for the lane at tt and ss and 372 to 526 s for the model bench
+  on vdd with the same jitter decks, mostly from the 55 ns settling and the later tables.
+
+## Ring jitter on the ring from vdd
+
+The jitter decks of the second attempt were moved onto the ring as it stands, from vdd, so that
+the model bench prints simulated figures while the regulator waits for its third attempt.
+
+- The noise deck holds every stage's outputs at the crossing level. On vdd that level is about
+  0.85 V, where both start sensors of a stage conduct, the kick pulled out_n down, and out_n drew
+  158 µA at tt while out_p drew none. A running ring never holds both outputs high for long, so
+  the deck now holds the start net high and both outputs draw under 5 nA.
+- The ring from vdd shows about three times the period jitter of the regulated ring at tt (1879
+  against 625 fs, `signoff sim signoff/nitideye.toml model --corner tt`), and its supply share has
+  no rejection, so rows `ring_jitter` and `ring_supply_jitter` are listed misses until the
+  regulator is in.

@@ -39,9 +39,17 @@ Static offsets are not part of the noise. The offset loop leaves under 1 mV at t
 
 ## Jitter
 
-The ring's random jitter is stated as 2 ps rms at the sampling clock. A differential ring's figure of merit is commonly between -150 and -165 dBc/Hz. Taking -155 dBc/Hz, with the 4.5 mW that the energy budget of "nitideye receiver slice: architecture" (section Budgets) gives the ring and DACs, at 750 MHz gives -104 dBc/Hz at 1 MHz offset. A first-order tracking loop of bandwidth f leaves sqrt(c / 4πf) of it, where c is the ring's jitter diffusion constant (7.0e-17 s here). This is 1.7 ps rms for a loop of 2 MHz. The stated 2 ps adds a margin for supply and bias noise.
+The ring's random jitter is simulated at every corner in the model bench (`scripts/ring_jitter.tcl` and `scripts/ring_jitter.py`), on the light fixture of ring, clock buffers and slicers at the calibrated band and fine 128:
 
-The bench TX in the lane is an ideal PWL source with 100 ps edges, so it has no jitter. For the estimates it stands for a transmitter that the slice must receive from: 2 ps rms of random jitter, the same order as our own ring, and 30 ps pp of deterministic jitter from duty cycle and supply. Intersymbol interference is excluded from the DJ, because the plant's pulse response carries the channel and the chain. The random terms are combined root-sum-square.
+- A `.noise` run of the ring with every stage's inputs and outputs held at the crossing level, where a stage's output needs no current, gives the short-circuit noise current of one stage's outputs at 750 MHz (`ring_noise_density`, 3.9 to 4.3 pA/√Hz). The stages' start net is held high, as in a running ring.
+- Each ring node then carries a Gaussian current from a seeded PWL of its own, white up to its 58.2 ps step and sized from that density, at twice its amplitude so that the simulator's own timing error stays well below the noisy window's. A second transient with no noise and vdd 50 mV higher gives the ring's supply sensitivity (`supply_sensitivity_pct`).
+- The period jitter of the ring's taps over 48 periods, less the noiseless window's and halved, gives the diffusion constant D = σ_T² / T of the free ring (`ring_period_jitter_fs`, `ring_diffusion_s`).
+- The loop's error transfer |E(f)| is measured on the plant with the logic's integral path at the lock codes (`nitideye_model jitter_transfer`, 0.01 UIpp of sinusoidal jitter at 18 frequencies from 0.3 to 200 MHz, demodulated over a whole number of periods, `model/statistics.md`). The ring's timing noise behind the loop is the integral of D / (2π² f²) |E(f)|², with |E| taken proportional to f below the table and held above it. The transfer reaches 0.707 near 41 and 47 MHz at tt and ff, far above the 2 MHz corner of the large-signal tolerance, because a bang-bang loop tracks jitter below its own dither with a high gain. At ss it peaks near 4 MHz (`loop_bandwidth_mhz` 3.5).
+- The supply share takes 2 mV rms of white noise up to 100 MHz on vdd, through the transfer from vdd to the stages' supply (none today, because the stages run from vdd) and the same |E(f)|².
+
+The bench TX in the lane is an ideal PWL source with 100 ps edges, so it has no jitter. For the estimates it stands for a transmitter that the slice must receive from: 2 ps rms of random jitter, stated, and 30 ps pp of deterministic jitter from duty cycle and supply, stated. Intersymbol interference is excluded from the DJ, because the plant's pulse response carries the channel and the chain. The random terms are combined root-sum-square.
+
+The slicer's raw offset (3σ of "Mismatch sweep of the amplifier chain", the larger of ss and ff at tt) and half of the 2 mV bound of row `slicer_hysteresis`, referred to the limiter input through `limiter_gain`, enter the statistical eye as a bounded threshold (`threshold_bound_mv`, 8.4, 6.4 and 8.9 mV at tt, ss and ff), not as Gaussian noise.
 
 ## Estimates
 
@@ -67,7 +75,7 @@ The package hands a channel tool the same budget, referred to the limiter input,
 | reserved parameter | value | from |
 |---|---|---|
 | `Rx_GaussianNoise` | `noise_mv`, in V rms | the `model` bench |
-| `Rx_Clock_Recovery_Rj` | `rj_ring_ps`, in s rms | stated ring jitter, printed by the `model` bench |
+| `Rx_Clock_Recovery_Rj` | `rj_ring_ps`, in s rms | the ring's simulated jitter behind the loop, device and supply shares root-sum-square, printed by the `model` bench |
 | `Rx_Receiver_Sensitivity` | 3 sigma of the raw slicer offset plus half the slicer hysteresis, over `limiter_gain`, in V | "Mismatch sweep of the amplifier chain" and the `amp` bench |
 | `Rx_DCD` | `edge_shift_ui` times the bit time, in s | the `model` bench |
 

@@ -35,7 +35,7 @@ The .ami declares the receiver's own impairments with the IBIS reserved paramete
 |---|---|---|
 | `Rx_Receiver_Sensitivity` | V | 3 sigma of the raw slicer offset plus half the slicer hysteresis, divided by the limiter's small-signal gain `limiter_gain` |
 | `Rx_GaussianNoise` | V rms | the model bench's `noise_mv`, the chain and slicer noise at the limiter input |
-| `Rx_Clock_Recovery_Rj` | s rms | the ring's stated jitter `rj_ring_ps` |
+| `Rx_Clock_Recovery_Rj` | s rms | the ring's simulated jitter behind the loop, device and supply shares together (`rj_ring_ps`) |
 | `Rx_DCD` | s | the edge shift of the offset loop with data present, `edge_shift_ui` times the bit time |
 
 `make ami-file RUN=<folder>` writes `nitideye_rx.ami` with `scripts/ami_file.tcl` from the spec folder of a sign-off run (`build/signoff/nitideye/spec`) and from `doc/mismatch.md`. The file's first line names both. The script reads:

@@ -1,6 +1,6 @@
 # Statistical eye and jitter tolerance
 
-The statistical eye gives the BER of a slicer from the single-bit response at the limiter input (the plant's `pulse_mv`), with Gaussian noise referred to that node and a jitter budget on the sampling clock. It is the `StatisticalEyeModel` of the model library, and the `stat_eye` and `jtol` commands of `nitideye_model` and the AMI model all use it. The AMI model gives it the pulse of the equalised unit-step impulse times 0.5, because a tool's bits are ±0.5 of that pulse, so both see the same eye at the limiter input. The jitter tolerance closes the plant's own loop around sinusoidal jitter of the transmitter and reads the BER of the tracking errors off the statistical bathtub.
+The statistical eye gives the BER of a slicer from the single-bit response at the limiter input (the plant's `pulse_mv`), with Gaussian noise referred to that node and a jitter budget on the sampling clock. It is the `StatisticalEyeModel` of the model library, and the `stat_eye` and `jtol` commands of `nitideye_model` and the AMI model all use it. The AMI model gives it the pulse of the equalised unit-step impulse times 0.5, because a tool's bits are ±0.5 of that pulse, so both see the same eye at the limiter input. The jitter tolerance closes the plant's own loop around sinusoidal jitter of the transmitter and reads the BER of the tracking errors off the statistical bathtub. The jitter transfer runs the same loop with a small sinusoid and gives the loop's error transfer, which the ring's jitter budget needs.
 
 ## Statistical eye
 
@@ -110,6 +110,23 @@ An amplitude with 2 pi f A T at or above 1 fails without a run. A run also ends 
 
 Far above the loop bandwidth the recovered clock cannot follow the sinusoid, so the tracking error is the sinusoid itself and the tolerance approaches the largest sinusoidal jitter that the statistical eye takes at the lock point. The measured figure lies somewhat under it, because the jittered edges weaken the detector's gain and the loop wanders more than without jitter. Near the corner of the slew-limited proportional path, f_c = S / (2 pi A T) with S the mean magnitude of the late and early steps times the transition density, the loop lags the jitter by about a quarter period and the tolerance can fall under its value at higher frequencies.
 
+## Jitter transfer
+
+The error transfer E(f) is the share of the data's jitter at frequency f that the recovered clock does not follow. With x_d the data's jitter and x_c the clock's, E = (x_d - x_c) / x_d, so |E| is 1 when the clock holds still and 0 when it tracks exactly. Jitter of the ring, which the loop corrects like data jitter of the opposite sign, reaches the samples through the same E.
+
+The loop and its start are those of the jitter tolerance, with one sinusoid of `--uipp` (0.01 UIpp unless given) on the TX bits. That amplitude lies well under the loop's own dither, so the bang-bang detector works on its linearised gain, as it does for the ring's small random walk. The large-amplitude corner that the jitter tolerance shows is the slew limit of the proportional path and is far lower.
+
+For each frequency:
+
+1. The first 8192 bits settle the loop.
+2. The counted bits are the smallest whole number of modulation periods that holds at least `--bits` bits (32768 unless given), rounded to the nearest bit.
+3. The negated tracking errors -e_k of the counted bits k are fitted by least squares with a sin(2 pi f k T + phi) + c + d (k - k_m), where k_m is the middle of the count. The trend d keeps a slow wander of the integral path out of the tone.
+4. |E| is a over the injected peak amplitude, and the phase is phi.
+
+The dither is not correlated with the sinusoid, so it averages out of a and phi over the count. It still leaves a floor of a few hundredths in |E| where the loop tracks well, which errs on the high side. A ring that no vote and no fine code can move gives |E| = 1 and a phase of 0 exactly, which is the test case `plant_fixed_ring.txt`.
+
+The default frequencies run from 0.3 to 200 MHz, about a factor 1.4 apart from 1 MHz on, because the tt test plant (`plant_tt.txt`) has peaks of |E| narrower than a factor 1.5 in frequency. At the defaults the command steps about 0.74 million bits. A frequency must be positive, under half the bit rate, and of a period shorter than 1e7 bits, and the list must increase.
+
 ## Commands
 
 `nitideye_model stat_eye` takes the plant file's `pulse_mv`, `pulse_step_ps` and `bit_time_ps`, the noise in mV rms at the limiter input, RJ (rms) and DJ (peak to peak) in ps, and the threshold bound `--threshold_mv` in mV at the limiter input (0 unless given, and refused when negative). It exits 0 with its figures, 1 on a bad input and 2 on a bad command line, as `agreement` does.
@@ -124,3 +141,15 @@ Far above the loop bandwidth the recovered clock cannot follow the sinusoid, so 
 `--bathtub FILE` writes `phase_ui,ber_log10` rows, and `--contour FILE` writes `phase_ui,level_mv,ber_log10` rows over the bathtub phases and 81 thresholds across 1.1 times the largest signal at the centre. Both files write a log10 BER under -50 as -50, which keeps the plots on a readable scale, so the centre of a deep eye reads -50 there and only `ber_log10` gives its depth.
 
 `nitideye_model jtol` takes the same options and the lock codes `--band` and `--fine`, with `--mhz` a list of frequencies. For one frequency it prints `jtol_uipp` and `jtol_capped`, for several `jtol_<i>_mhz` and `jtol_<i>_uipp` with i from 0, and `--table FILE` writes `mhz,uipp,capped` rows.
+
+`nitideye_model jitter_transfer --plant F --band B --fine F` takes `--mhz` (the default list unless given), `--uipp` (0.01), `--bits` (32768) and `--table FILE`. It exits 0, 1 or 2 as the other commands do.
+
+| figure | meaning |
+|---|---|
+| `transfer_<i>_mhz` | frequency i, from 0 |
+| `transfer_<i>_magnitude` | \|E\| at that frequency |
+| `transfer_<i>_phase_deg` | phase of E in degrees, positive when the error leads the data's jitter |
+| `transfer_points` | frequencies measured |
+| `transfer_bits` | bits stepped over every frequency, settling included |
+
+`--table FILE` writes `mhz,magnitude,phase_deg,bits` rows, one a frequency, with the counted bits of each. The model bench writes it as `jitter_transfer.csv`, and `scripts/ring_jitter.py` reads it.
