@@ -839,17 +839,26 @@ set lock_band [expr {int([dict get $locks 300 lock_band])}]
 set lock_fine [expr {int([dict get $locks 300 lock_fine])}]
 
 # RING JITTER
-# Behind the loop's small-signal error transfer at the lock codes
-set transfer_table [file join $work jitter_transfer.csv]
-set transfer [figures [tool $model_tool jitter_transfer --plant $plant_file --band $lock_band --fine $lock_fine \
-    --table $transfer_table]]
-need $transfer {transfer_points transfer_bits} "jitter transfer"
-cpu_mark jitter_transfer
-set ring_jitter [finish_ring_jitter $transfer_table]
-need $ring_jitter {ring_rj_ps ring_supply_jitter_ps ring_period_jitter_fs ring_diffusion_s ring_noise_density
-    supply_sensitivity_pct psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} "ring jitter"
-set ring_rj [expr {[dict get $ring_jitter ring_rj_ps] * 1e-12}]
-set ring_supply_rj [expr {[dict get $ring_jitter ring_supply_jitter_ps] * 1e-12}]
+# Behind the loop's small-signal error transfer at the lock codes. A loop that never locked has no
+# transfer to stand behind: with the bbpd's votes swapped the table read 125 at 0.3 MHz, and the
+# statistical eye on the 2 ns of jitter that followed took over 600 CPU s. Its ring jitter and the
+# estimates on it are then left out, so their rows are not measured.
+set tracking [expr {[dict get $locks 300 locked] == 1}]
+if {$tracking} {
+    set transfer_table [file join $work jitter_transfer.csv]
+    set transfer [figures [tool $model_tool jitter_transfer --plant $plant_file --band $lock_band \
+        --fine $lock_fine --table $transfer_table]]
+    need $transfer {transfer_points transfer_bits} "jitter transfer"
+    cpu_mark jitter_transfer
+    set ring_jitter [finish_ring_jitter $transfer_table]
+    need $ring_jitter {ring_rj_ps ring_supply_jitter_ps ring_period_jitter_fs ring_diffusion_s ring_noise_density
+        supply_sensitivity_pct psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} "ring jitter"
+    set ring_rj [expr {[dict get $ring_jitter ring_rj_ps] * 1e-12}]
+    set ring_supply_rj [expr {[dict get $ring_jitter ring_supply_jitter_ps] * 1e-12}]
+} else {
+    finish_spice jitter_tran
+    finish_spice jitter_supply
+}
 cpu_mark ring_jitter
 
 # SLICER THRESHOLD
@@ -871,21 +880,25 @@ set threshold_bound [expr {(3.0 * $slicer_sigma + 0.5 * $slicer_hysteresis) / $l
 # STATISTICAL EYE AND JITTER TOLERANCE
 # At the plant's pulse with the noise above, the simulated ring jitter, its supply share and the
 # stated TX jitter, from the lock codes at +300 ppm
-set rj [expr {sqrt($ring_rj ** 2 + $ring_supply_rj ** 2 + $tx_rj ** 2)}]
-set jitter [list --noise_mv [dict get $noise noise_mv] --rj_ps [format %.4f [expr {$rj * 1e12}]] \
-    --dj_ps [format %.4f [expr {$tx_dj * 1e12}]] --threshold_mv [format %.4f [expr {$threshold_bound * 1e3}]] \
-    --ber [format %g $target_ber]]
-set stat [figures [tool $model_tool stat_eye --plant $plant_file {*}$jitter \
-    --bathtub [file join $work stat_bathtub.csv] --contour [file join $work stat_contour.csv]]]
-need $stat {stat_eye_height_mv stat_eye_width_ui ber_log10 centre_ps} "statistical eye"
-cpu_mark stat_eye
+if {$tracking} {
+    set rj [expr {sqrt($ring_rj ** 2 + $ring_supply_rj ** 2 + $tx_rj ** 2)}]
+    set jitter [list --noise_mv [dict get $noise noise_mv] --rj_ps [format %.4f [expr {$rj * 1e12}]] \
+        --dj_ps [format %.4f [expr {$tx_dj * 1e12}]] --threshold_mv [format %.4f [expr {$threshold_bound * 1e3}]] \
+        --ber [format %g $target_ber]]
+    set stat [figures [tool $model_tool stat_eye --plant $plant_file {*}$jitter \
+        --bathtub [file join $work stat_bathtub.csv] --contour [file join $work stat_contour.csv]]]
+    need $stat {stat_eye_height_mv stat_eye_width_ui ber_log10 centre_ps} "statistical eye"
+    cpu_mark stat_eye
+}
 
 # The lane keeps the statistical eye for its plot, and the jitter tolerance is a model figure.
 if {$mode eq "model"} {
-    set tolerance [figures [tool $model_tool jtol --plant $plant_file {*}$jitter --band $lock_band \
-        --fine $lock_fine --mhz $jtol_mhz]]
-    need $tolerance {jtol_uipp jtol_capped} "jitter tolerance at $jtol_mhz MHz"
-    cpu_mark jtol
+    if {$tracking} {
+        set tolerance [figures [tool $model_tool jtol --plant $plant_file {*}$jitter --band $lock_band \
+            --fine $lock_fine --mhz $jtol_mhz]]
+        need $tolerance {jtol_uipp jtol_capped} "jitter tolerance at $jtol_mhz MHz"
+        cpu_mark jtol
+    }
 
     # Crossings of the limited output with data present and the integrator at its input offset
     set shift [figures [tool $model_tool edge_shift --plant $plant_file \
@@ -902,7 +915,7 @@ proc model_figures {} {
     global lock_time locks relock vote_step_pct vote_late_pct vote_early_pct ring_table cal_band f_none fine_ratio \
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
         noise noise_ctle limiter_gain ring_rj ring_supply_rj ring_jitter tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
-        slicer_sigma slicer_hysteresis threshold_bound \
+        slicer_sigma slicer_hysteresis threshold_bound tracking \
         calibrated cal_low cal_high
     # The lane runs the +300 ppm lock alone, so the lock times are the model bench's figures.
     if {$mode eq "model"} {
@@ -940,27 +953,33 @@ proc model_figures {} {
     }
     puts [format "noise_ctle_mv = %.4f" [expr {$noise_ctle * 1e3}]]
     puts [format "limiter_gain = %.4f" $limiter_gain]
-    puts [format "ring_rj_ps = %.3f" [expr {$ring_rj * 1e12}]]
-    puts [format "ring_supply_jitter_ps = %.3f" [expr {$ring_supply_rj * 1e12}]]
-    foreach name {ring_period_jitter_fs ring_diffusion_s ring_noise_density supply_sensitivity_pct
-                  psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} {
-        puts "$name = [dict get $ring_jitter $name]"
+    if {$tracking} {
+        puts [format "ring_rj_ps = %.3f" [expr {$ring_rj * 1e12}]]
+        puts [format "ring_supply_jitter_ps = %.3f" [expr {$ring_supply_rj * 1e12}]]
+        foreach name {ring_period_jitter_fs ring_diffusion_s ring_noise_density supply_sensitivity_pct
+                      psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} {
+            puts "$name = [dict get $ring_jitter $name]"
+        }
+        # The ring's random jitter as the AMI package declares it, device and supply shares together
+        puts [format "rj_ring_ps = %.3f" [expr {hypot($ring_rj, $ring_supply_rj) * 1e12}]]
+        puts [format "rj_ps = %.2f" [expr {$rj * 1e12}]]
     }
-    # The ring's random jitter as the AMI package declares it, device and supply shares together
-    puts [format "rj_ring_ps = %.3f" [expr {hypot($ring_rj, $ring_supply_rj) * 1e12}]]
     puts [format "rj_tx_ps = %.2f" [expr {$tx_rj * 1e12}]]
-    puts [format "rj_ps = %.2f" [expr {$rj * 1e12}]]
     puts [format "dj_ps = %.2f" [expr {$tx_dj * 1e12}]]
     puts [format "slicer_offset_sigma_mv = %.3f" [expr {$slicer_sigma * 1e3}]]
     puts [format "slicer_hysteresis_bound_mv = %.3f" [expr {$slicer_hysteresis * 1e3}]]
     puts [format "threshold_bound_mv = %.4f" [expr {$threshold_bound * 1e3}]]
-    foreach name {stat_eye_height_mv stat_eye_width_ui ber_log10} {
-        puts "$name = [dict get $stat $name]"
+    if {$tracking} {
+        foreach name {stat_eye_height_mv stat_eye_width_ui ber_log10} {
+            puts "$name = [dict get $stat $name]"
+        }
+        puts "stat_centre_ps = [dict get $stat centre_ps]"
     }
-    puts "stat_centre_ps = [dict get $stat centre_ps]"
     if {$mode eq "model"} {
-        puts "jtol_${jtol_mhz}mhz_uipp = [dict get $tolerance jtol_uipp]"
-        puts "jtol_${jtol_mhz}mhz_capped = [dict get $tolerance jtol_capped]"
+        if {$tracking} {
+            puts "jtol_${jtol_mhz}mhz_uipp = [dict get $tolerance jtol_uipp]"
+            puts "jtol_${jtol_mhz}mhz_capped = [dict get $tolerance jtol_capped]"
+        }
         puts "edge_shift_ui = [dict get $shift edge_shift_ui]"
         puts "edge_correction_mv = [dict get $shift edge_correction_mv]"
         foreach name {ami_eye_error_pct ami_init_eye_mv ami_getwave_eye_mv} {

@@ -876,9 +876,11 @@ slicers.
   snapshot (the bbpd's 94 nets added changed the lane's ring by 0.0007 %). The same snapshot deck
   run with the lane's stop time read the ring 0.10 % lower, so on the regulator the ring's
   simulated frequency moves by 0.05 to 0.1 % with the time points, against the ±0.03 % of the
-  gap. A third attempt should calibrate the fine slope on the slice's loads, as the plan says, and
-  first bring the ring's numerical spread under 0.01 % (local decoupling on vring, or the decks'
-  time step), before it adds anything else.
+  gap. With CDEC at 3.1 pF in place of 0.77 pF, the two stop times gave the same ring frequency
+  to seven digits (749.67 MHz, scratch runs of the lane's ss snapshot deck with the netlist
+  edited), one pair only. A third attempt should calibrate the fine slope on the slice's loads,
+  as the plan says, and first bring the ring's numerical spread under 0.01 % (local decoupling on
+  vring, or the decks' time step), before it adds anything else.
 - The lane on the regulator took 950, 840 and 1330 CPU s at tt, ss and ff and the model bench 640
   to 780 s, against 717 and 653 s for the lane at tt and ss and 372 to 526 s for the model bench
   on vdd with the same jitter decks, mostly from the 55 ns settling and the later tables.
@@ -896,3 +898,9 @@ the model bench prints simulated figures while the regulator waits for its third
   against 625 fs, `signoff sim signoff/nitideye.toml model --corner tt`), and its supply share has
   no rejection, so rows `ring_jitter` and `ring_supply_jitter` are listed misses until the
   regulator is in.
+- In the clean-clone run the planted fault with the bbpd's votes swapped ran the model bench to
+  its end, as it must, but the loop that never locked gave an error transfer of 125 at 0.3 MHz, a
+  ring jitter of 1.9 ns, and a statistical eye that took 626 CPU s at ss. The bench now leaves the
+  ring jitter, the statistical eye and the jitter tolerance out when the logic did not lock, so
+  their rows are not measured (401.6 CPU s for the same fault at ss, `signoff sim` on a patched
+  copy), and a locked run prints the same figures as before.
