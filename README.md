@@ -50,11 +50,11 @@ capacitance only, with Magic's parallel fingers merged into counted devices, so 
 of every lane are the drawn cell. The other blocks are schematic netlists with junction areas and
 estimated wire loads. Every model figure comes from the C++ plant
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
-the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit 302da88 with
+the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit 285366b with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml`, `signoff/nitideye.toml` and
-`signoff/strongarm.toml` (18 min 2 s on 8 cores). `signoff/amp_chain.toml` and
+`signoff/strongarm.toml` (33 min 19 s on 8 cores). `signoff/amp_chain.toml` and
 `signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 45 of its
-46 rows met and the other one standing in `signoff/pending`. Each lane
+54 rows met and the other nine standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
 
@@ -82,17 +82,22 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | edge shift of the limited output, PRBS7 and the integrator at ±3 mV | 0.0033 UI | 0.0037 UI | 0.0030 UI | 0.04 UI | model, `model` |
 | shipped AMI library, Init's eye against GetWave's at the limiter input | 5.58 % (452 against 478 mV) | 5.41 % | 7.34 % | 10 % | model through `dlopen`, `model` |
 | noise at the limiter input, chain simulated and slicer stated | 0.65 mV rms | 0.71 mV rms | 0.62 mV rms | | extracted chain `.noise`, `model` |
-| statistical eye at the limiter input at 1e-12 | 450 mV, 0.88 UI | 523 mV, 0.87 UI | 385 mV, 0.89 UI | | model estimate, `model` |
-| estimated BER at the eye centre | below 1e-50 | below 1e-50 | below 1e-50 | 1e-12 (stretch) | model estimate, `model` |
-| sinusoidal jitter tolerance at 10 MHz | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
+| ring random jitter from its device noise, behind the loop (row `ring_jitter`) | 2.85 ps rms, missed | 3.17 ps rms, missed | 1.13 ps rms | 2 ps rms (pending) | schematic ring on the extracted slicers, `model` |
+| ring jitter from 2 mV rms of supply noise, behind the loop (row `ring_supply_jitter`) | 1.55 ps rms, missed | 1.85 ps rms, missed | 0.60 ps rms | 1 ps rms (pending) | schematic ring on the extracted slicers, `model` |
+| period jitter of the free ring | 1879 fs | 1187 fs | 719 fs | | schematic ring on the extracted slicers, `model` |
+| small-signal corner of the clock recovery, where its error transfer reaches 0.707 | 40.9 MHz | 3.51 MHz | 46.6 MHz | | model estimate, `model` |
+| slicer offset and hysteresis as a bounded threshold at the limiter input | 8.39 mV | 6.44 mV | 8.87 mV | | offset sigma of `doc/mismatch.md` and the 2 mV hysteresis bound, `model` |
+| statistical eye at the limiter input at 1e-12 | 434 mV, 0.86 UI | 510 mV, 0.84 UI | 367 mV, 0.89 UI | | model estimate, `model` |
+| estimated BER at the eye centre | 1e-1417 | 1e-1168 | 1e-3676 | 1e-12 (stretch) | model estimate, `model` |
+| sinusoidal jitter tolerance at 10 MHz | 0.695 UIpp | 0.734 UIpp | 0.754 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
 | closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
 | phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
-| CTLE peaking at 750 MHz against DC | 5.20 dB | 5.88 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
+| CTLE peaking at 750 MHz against DC | 5.20 dB | 5.87 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
 | ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
 | least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
 | signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread | 126.1 s | 107.5 s | 161.4 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 355.7 s | 321.3 s | 526.3 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 375.0 s | 348.1 s | 458.1 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 836.7 s | 762.8 s | 1115.0 s | 900 s (plan) | `lane` |
 | slicer hysteresis, two decisions of one sign before a bisected threshold | 0.05 mV | 0.20 mV | 0.05 mV | 2 mV | extracted slicer, bench `slicer` |
 | slicer decision at 10 mV and 1 mV behind the lane's clock buffer | 311 ps, 423 ps | 418 ps, 547 ps | 238 ps, 320 ps | 400 ps at 10 mV at ss (plan, pending) | extracted slicer, `slicer` |
 | slicer decision at 10 mV with a 40 ps clock edge | 307 ps | 392 ps | 236 ps | 400 ps (own row) | extracted slicer, `signoff/strongarm.toml` |
@@ -124,9 +129,9 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` bench took 526.3 CPU s in this run against the plan's 900 s, with 112.4 s for the settled calibration of three bands (140 s) and 282.2 s for the transistor lane deck (340 s), and the `model` bench took 161.4 s (300 s). The same decks took 1.5 to 2 times as many CPU seconds in the clean-clone runs of the earlier design, so the figures move with the machine's load. The drawn slicers and the repaired bbpd (183 transistors against 98) made the lane deck about a sixth dearer a simulated ns on an otherwise idle machine (`doc/design_notes.md`).
+At ff the `lane` bench took 1115.0 CPU s in this run against the plan's 900 s, with 202.0 s for the settled calibration of three bands (140 s) and 401.8 s for the transistor lane deck (340 s), and the `model` bench took 458.1 s (300 s). The model bench is over its plan at every corner and the lane bench at ff. Both now run the ring's jitter transients beside the calibration, which took 108.0 s (noise) and 44.5 s (supply) of the model bench at ff and 159.9 s and 69.6 s of the lane bench. The whole CI run took 33 min 19 s, against 33 min 30 s for the landing run of the commit before, because the planted bbpd fault no longer builds a statistical eye on the jitter of a loop that never locked. The clean-clone run of commit 302da88 printed 526.3 s for the lane and 161.4 s for the model at ff, and CPU seconds also move with the machine's load. The drawn slicers and the repaired bbpd (183 transistors against 98) made the lane deck about a sixth dearer a simulated ns on an otherwise idle machine (`doc/design_notes.md`).
 
-The slicer's 10 mV decision at ss takes 392 ps with the 40 ps clock edge of `benches/slicer_timing.sp`, within the 400 ps of its own row, but 418 ps behind the lane's clock buffer in the `slicer` bench, so the plan's 400 ps stands in `signoff/pending` (`slicer_decision_lane`). With resistance extracted as well, the drawn slicer is some 50 ps slower again, which the capacitance-only extraction that signoff simulates leaves out.
+The slicer's 10 mV decision at ss takes 392 ps with the 40 ps clock edge of `benches/slicer_timing.sp`, within the 400 ps of its own row, but 418 ps behind the lane's clock buffer in the `slicer` bench, so the plan's 400 ps stands in `signoff/pending` (`slicer_decision_lane`). With resistance extracted as well, the drawn slicer was some 50 ps slower again in runs outside CI (`doc/design_notes.md`), which the capacitance-only extraction that signoff simulates leaves out.
 
 The 60-sample sweep of `make mismatch` (extracted chain and slicer, recorded in `doc/mismatch.md`,
 run outside CI on the design of commit 302da88) gives a raw chain offset of 6.91 mV sigma at ss and
@@ -136,7 +141,7 @@ The worst residual is 1.79 mV at ss, and three samples at ff (34, 36 and 57) set
 point with the integrator at a rail, which the sweep lists as failed samples; the design notes say
 what is known of them. The lane with `cdr_en` held low ended 0.19, 0.30 and 0.27 UI late
 at tt, ss and ff on the schematic chain, before the lane had its idle time (`make lane-open`, in
-`doc/design_notes.md`). With the idle time, the same run at tt ended 0.168 UI late and missed row
+`doc/design_notes.md`). With the idle time, the same run outside CI at tt ended 0.168 UI late and missed row
 `phase_end`, a walk of only 0.040 UI, because with data at the slicers the ring runs about 0.05 %
 faster than in the idle time. The proportional path is what holds the phase in both.
 
@@ -154,8 +159,8 @@ The plots were drawn by make targets in runs of their own outside CI:
   see `doc/flow.md`) and `doc/channel_loss.png` (`make channel-plot`, `channel/fit.py`).
 
 The channel model loses 5.0 dB at 750 MHz. The CTLE that the `model` bench fits from the front
-end's transient peaks 4.91, 5.49 and 4.21 dB at 750 MHz at tt, ss and ff, within 0.90, 1.28 and
-0.64 mV rms of the extracted chain. The offset loop is written up in `doc/offset_loop.md` from the
+end's transient peaks 4.89, 5.47 and 4.21 dB at 750 MHz at tt, ss and ff, within 1.00, 1.44 and
+0.73 mV rms of the extracted chain. The offset loop is written up in `doc/offset_loop.md` from the
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It

@@ -120,16 +120,24 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `slicer_offset` | raw slicer offset in the same mismatch run, reported | -11.13 to 8.008 mV | 10 values | none | stretch, gates nothing | extracted layout (amp_chain, strongarm) | `amp` |
 | `return_loss` | worst differential return loss from 10 MHz to 750 MHz into the die pad, its 200 fF included | 22.12 dB | ss | at least 12 dB | met | extracted layout (amp_chain) | `rl` |
 | `ring_band` | fine range left on both sides of 750 MHz in the best band | 8.215 % | ss, -40 °C | at least 3 % | met | schematic | `ring` |
-| `slicer_hysteresis` | shift of the StrongARM threshold between a preceding decision of each sign, at the lane's input common mode | 0.1953 mV | ss | at most 2 mV | met | extracted layout (amp_chain, strongarm) | `slicer` |
-| `bbpd_pattern` | net ring frequency step of alternating early and late votes, in either order, on the slice's loads; a held vote steps about 0.5 % | -0.02369 % | ff | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd` |
+| `slicer_hysteresis` | shift of the StrongARM threshold between a preceding decision of each sign, worst of a ck0 and a ck180 slicer behind the extracted limiter with the three neighbour slicers clocked at the lane's phases and duty, over prior levels from 30 to 650 mV at the slicer | 0.1953 mV | ss | at most 2 mV | met | extracted layout (amp_chain, strongarm) | `slicer` |
+| `bbpd_pattern` | worst net ring frequency step of early and late votes that balance, in patterns whose votes switch every period and in votes derived from PRBS7, on the slice's loads; a held vote steps about 0.5 % | -0.02369 % | ff | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd` |
 | `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes | not built |  | at most 0.25 % per 100 mV | not built | not built | `ring_supply` |
 | `signal_detect` | least PRBS7 amplitude at the limiter input that asserts the signal detect; an idle line with the chain's residual offset sits far below it | 56.88 mVppd | ff | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
+| `bbpd_late_step` | ring frequency step of a held late vote on the slice's loads: the proportional path's sign and size; above 0.8 % the bang-bang dither passes the budget's 0.05 UI pp | not measured |  | 0.35 to 0.8 % | open, pending | extracted layout (strongarm) | `bbpd` |
+| `bbpd_early_step` | ring frequency step of a held early vote on the slice's loads | not measured |  | -0.8 to -0.35 % | open, pending | extracted layout (strongarm) | `bbpd` |
+| `signal_detect_release` | level of sd 1 us after a PRBS7 burst of 600 mVppd at the limiter input, the lane's level, ends on an idle line carrying 20 mV of DC at the limiter input, the bound of the limiter's own offset that the offset loop leaves there: the detector releases and never holds on | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
+| `signal_detect_release_mismatch` | the same release in every mismatch sample | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
+| `signal_detect_mismatch` | least PRBS7 amplitude at the limiter input that asserts the signal detect, every mismatch sample | 10.94 mVppd | ff sample 8 | 30 to 150 mVppd | open, pending | extracted layout (amp_chain) | `signal_detect` |
+| `clock_quadrature` | largest offset of a data clock (ck0, ck180) from the midpoint of the edge clocks on either side of it (ck270 and ck90, ck90 and ck270), where the loop centres it, at the slicers' clock pins, ring and clock buffers on the slice's loads at codes within 2 % of 750 MHz, mismatch run; a static offset narrows the eye by twice its size, so 13.3 ps is the budget's 0.04 UI | not built |  | at most 13.3 ps | not built | not built | `clock` |
+| `ring_jitter` | random jitter of the sampling clock from the ring's own device noise behind the clock recovery, from a seeded transient with noise sources sized from .noise | 3.17 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
+| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz | 1.851 ps rms | ss | at most 1 ps rms | open, pending | model | `model` |
 | `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.32 us | ff | at most 40 us | met | model | `model` |
 | `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 22.11 us | tt | at most 40 us | met | model | `model` |
 | `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | 0.003712 UI | ss | at most 0.04 UI | met | model | `model` |
 | `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | 7.345 % | ff | at most 10 % | met | model | `model` |
-| `ber` | estimated bit error ratio with the noise and jitter that the model states | -50 log10 | tt | at most -12 log10 | stretch, gates nothing | model | `model` |
-| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7336 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
+| `ber` | estimated bit error ratio with the noise and jitter that the model states | -1168 log10 | ss | at most -12 log10 | stretch, gates nothing | model | `model` |
+| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.6951 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
 | `logic_bench` | failed cases of the self-checking logic bench around the model | 0 cases | tt | at most 0 cases | met | RTL | `logic` |
 | `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 18 cases | tt | at least 4 cases | met | RTL | `logic` |
 | `reset_unknown` | output bits unknown after reset | 0 bits | tt | at most 0 bits | met | RTL | `reset` |
@@ -154,12 +162,14 @@ These rows are judged at fewer corners:
 - `prbs_tt_bits` (tt only: the lane is first closed at the typical corner; row prbs_bits holds it at every corner)
 - `eye_height`, `eye_width` (ss only: the specification sets the eye at the slow corner)
 - `energy` (tt only: the specification sets energy at the typical corner)
+- `signal_detect_release_mismatch`, `signal_detect_mismatch` (ss, ff only: mismatch is run at the corners of the highest and the lowest threshold)
+- `clock_quadrature` (ss, ff only: mismatch is run at the corners of the slowest and the fastest clock edges)
 - `logic_bench`, `logic_cases` (tt only: the RTL bench runs once; no process corner bears on it)
 - `reset_unknown`, `reset_checked` (tt only: the reset test runs once in Icarus; no process corner bears on it)
 - `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`, `flow_violations`, `flow_derate`, `flow_crossing_slow`, `flow_crossing_fast` (tt only: the flow times its own slow and fast corners)
 - `routed_reset_unknown`, `routed_reset_checked` (tt only: the reset test of the routed netlist runs once in Icarus with the kit's functional cell models)
 
-The rows `offset_residual`, `slicer_offset` run on 10 mismatch samples with fixed seeds, and the place of the worst names its sample.
+The rows `offset_residual`, `slicer_offset`, `signal_detect_release_mismatch`, `signal_detect_mismatch`, `clock_quadrature` run on 10 mismatch samples with fixed seeds, and the place of the worst names its sample.
 
 The lane compares 127 bits at its fewest (row `prbs_bits`), so the bit error rows prove no low error rate.
 
@@ -227,8 +237,18 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 
 These rows of the run are not met yet and stand pending:
 
-- `spec:ring_supply`: the ring has no regulator yet, and the bench ring_supply is not built; built with the ring's regulator.
+- `spec:ring_supply`: the ring has no regulator on main, and the bench ring_supply is not in the configuration; two regulators met the row (second attempt 0.084, 0.156 and 0.170 % per 100 mV at ss, tt and ff) but were left out of the ring, because the lane then missed ring_model at tt and lane_tx_gap at ss (doc/design_notes.md, "Ring regulator, second attempt"); built with the ring's regulator.
+- `spec:bbpd_late_step`: the bbpd bench prints the held late step as held_late_pct, not yet as late_step_pct with the switching and PRBS7 windows that the row's bench holds; built with the phase detector's pattern bench.
+- `spec:bbpd_early_step`: the bbpd bench prints the held early step as held_early_pct, not yet as early_step_pct; built with the phase detector's pattern bench.
+- `spec:signal_detect_release`: the signal_detect bench does not yet print idle_after_burst_v (sd 1 us after a 600 mVppd burst on an idle line with 20 mV of DC); built with the detector's redesign.
+- `spec:signal_detect_release_mismatch`: the same figure in 10 mismatch samples at ss and ff; built with the detector's redesign.
+- `spec:signal_detect_mismatch`: missed at ff: sample 8 asserts at 10.9 mVppd (10 samples at ff from 10.9 to 70.9 mVppd, 10 at ss from 89.7 to 122.5 mVppd, signoff sim signoff/nitideye.toml signal_detect), the die whose comparison node is clamped near the first inverter's threshold (mode review M1); met with the detector's redesign.
+- `spec:clock_quadrature`: no bench yet prints clock.data_offset_ps (the ring, clock buffers and slicer loads at their own codes, 10 mismatch samples at ss and ff); built with the clock's phase-error bench.
+- `spec:ring_jitter`: missed on the ring from vdd: 2.854, 3.170 and 1.126 ps rms at tt, ss and ff (signoff sim signoff/nitideye.toml model), from a period jitter of 1879, 1187 and 719 fs behind the loop's measured error transfer; the second regulator's ring read 0.625 ps of period jitter at tt and 1.34 to 1.61 ps rms; met with the ring's regulator.
+- `spec:ring_supply_jitter`: missed on the ring from vdd: 1.553, 1.851 and 0.602 ps rms at tt, ss and ff from 2.36, 1.37 and 0.96 % per 100 mV with no rejection (signoff sim signoff/nitideye.toml model); the second regulator's ring read 0.44 to 0.65 ps; met with the ring's regulator.
 
 These parts of the project are also open:
 
 - `slicer_decision_lane`: the drawn slicer decides 10 mV in 418.3 ps at ss behind the lane's clock buffer (bench slicer) against the plan's 400 ps, and in 391.8 ps with the 40 ps clock edge of row strongarm:slicer_decision; the regeneration nodes carry 8 to 10 fF of drawn wiring against the schematic's 1 to 2 fF estimates.
+- `slicer_hysteresis_lane_context`: the locked row slicer_hysteresis now reads the threshold behind the extracted limiter with the three neighbour slicers clocked at the lane's phases, over prior levels of 30 to 650 mV; the slicer bench still reads it on the slicer alone at the lane's input common mode (0.05 to 0.20 mV), and a trial behind the limiter with its neighbours gave 2.32 mV at ss (mode review M11); built with the slicer among its neighbours.
+- `bbpd_pattern_switching`: the locked row bbpd_pattern now reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.

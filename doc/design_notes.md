@@ -903,4 +903,8 @@ the model bench prints simulated figures while the regulator waits for its third
   ring jitter of 1.9 ns, and a statistical eye that took 626 CPU s at ss. The bench now leaves the
   ring jitter, the statistical eye and the jitter tolerance out when the logic did not lock, so
   their rows are not measured (401.6 CPU s for the same fault at ss, `signoff sim` on a patched
-  copy), and a locked run prints the same figures as before.
+  copy), and a locked run prints the same figures as before. The clean-clone run then took
+  33 min 19 s against 33 min 30 s before the jitter decks.
+- The flow bench was moved ahead of the logic and reset benches in the configuration, so that it
+  would start beside the model and lane benches, but signoff still started it after those two,
+  and the move was taken back.

@@ -1,20 +1,25 @@
 # Noise and jitter budget
 
-The model's bit error ratio and jitter tolerance rest on one Gaussian noise figure and two jitter figures. The noise is referred to the limiter input, the node of the plant's pulse response (`pulse_mv`), and is simulated at each corner. The jitter is stated at the sampling clock, because neither the ring's phase noise nor the bench transmitter's jitter is simulated. Every figure below was printed by the model bench of the clean-clone sign-off run of commit 302da88 (`signoff run signoff/nitideye.toml`, bench `model`) with the extracted amp_chain and strongarm (capacitance only) and the other cells as schematics. Earlier single-bench runs (`signoff sim signoff/nitideye.toml model --corner C`) printed the same noise figures.
+The model's bit error ratio and jitter tolerance rest on one Gaussian noise figure, one random jitter figure, the transmitter's deterministic jitter and a bounded slicer threshold. The noise is referred to the limiter input, the node of the plant's pulse response (`pulse_mv`), and is simulated at each corner. The ring's random jitter and its supply share are simulated at each corner on the ring from vdd and taken behind the clock recovery's error transfer, which is measured on the plant. The slicer's own noise, its offset and hysteresis, and the bench transmitter's jitter are stated. Every figure below was printed by the model bench of the clean-clone CI run of commit 285366b (`.ci/run`, which calls `signoff run signoff/nitideye.toml`, bench `model`), with the extracted amp_chain and strongarm (capacitance only) and the other cells as schematics.
 
 ## Budget
 
-| term | tt | ss | ff | source |
-|---|---|---|---|---|
-| chain noise at the slicer input, 100 kHz to 10 GHz (`noise_slicer_input_mv`) | 1.538 mV | 1.919 mV | 1.328 mV | simulation, `.noise` in the model bench |
-| limiter small-signal gain at 750 MHz (`limiter_gain`) | 2.844 | 3.062 | 2.691 | simulation, `.ac` in the same session |
-| chain noise referred to the limiter input (`noise_chain_mv`) | 0.541 mV | 0.627 mV | 0.494 mV | the two rows above |
-| slicer input noise, 1 mV rms referred to the limiter input (`noise_slicer_mv`) | 0.352 mV | 0.327 mV | 0.372 mV | stated, see below |
-| total noise at the limiter input (`noise_mv`) | 0.645 mV | 0.707 mV | 0.618 mV | root-sum-square of the two terms |
-| ring random jitter at the sampling clock (`rj_ring_ps`) | 2.0 ps rms | 2.0 ps rms | 2.0 ps rms | stated, see below |
-| TX random jitter (`rj_tx_ps`) | 2.0 ps rms | 2.0 ps rms | 2.0 ps rms | stated for the bench TX |
-| total random jitter (`rj_ps`) | 2.83 ps rms | 2.83 ps rms | 2.83 ps rms | root-sum-square, 0.0042 UI |
-| TX deterministic jitter, dual-Dirac (`dj_ps`) | 30 ps pp | 30 ps pp | 30 ps pp | stated for the bench TX, 0.045 UI |
+| term | tt | ss | ff | source | printed by |
+|---|---|---|---|---|---|
+| chain noise at the slicer input, 100 kHz to 10 GHz (`noise_slicer_input_mv`) | 1.538 mV | 1.919 mV | 1.328 mV | simulated, `.noise` in the model bench | CI run of 285366b, `model` |
+| limiter small-signal gain at 750 MHz (`limiter_gain`) | 2.844 | 3.062 | 2.691 | simulated, `.ac` in the same session | CI run of 285366b, `model` |
+| chain noise referred to the limiter input (`noise_chain_mv`) | 0.541 mV | 0.627 mV | 0.494 mV | simulated, the two lines above | CI run of 285366b, `model` |
+| slicer input noise, 1 mV rms at the slicer input referred to the limiter input (`noise_slicer_mv`) | 0.352 mV | 0.327 mV | 0.372 mV | stated, see "Noise" | CI run of 285366b, `model` |
+| total noise at the limiter input (`noise_mv`) | 0.645 mV | 0.707 mV | 0.618 mV | root-sum-square of the two terms | CI run of 285366b, `model` |
+| ring random jitter from its device noise, behind the loop (`ring_rj_ps`) | 2.854 ps rms | 3.170 ps rms | 1.126 ps rms | simulated, seeded transient of the ring in the model bench, see "Jitter" | CI run of 285366b, `model` |
+| ring jitter from 2 mV rms of supply noise, behind the loop (`ring_supply_jitter_ps`) | 1.553 ps rms | 1.851 ps rms | 0.602 ps rms | simulated, supply sensitivity of the ring in the model bench, see "Jitter" | CI run of 285366b, `model` |
+| ring jitter at the sampling clock (`rj_ring_ps`) | 3.249 ps rms | 3.670 ps rms | 1.276 ps rms | root-sum-square of the two ring terms | CI run of 285366b, `model` |
+| TX random jitter (`rj_tx_ps`) | 2.0 ps rms | 2.0 ps rms | 2.0 ps rms | stated for the bench TX | CI run of 285366b, `model` |
+| total random jitter (`rj_ps`) | 3.82 ps rms | 4.18 ps rms | 2.37 ps rms | root-sum-square, 0.0057, 0.0063 and 0.0036 UI | CI run of 285366b, `model` |
+| TX deterministic jitter, dual-Dirac (`dj_ps`) | 30 ps pp | 30 ps pp | 30 ps pp | stated for the bench TX, 0.045 UI | CI run of 285366b, `model` |
+| slicer threshold bound at the limiter input (`threshold_bound_mv`) | 8.391 mV | 6.441 mV | 8.865 mV | stated offset and hysteresis over the simulated `limiter_gain`, see "Jitter" | CI run of 285366b, `model` |
+
+Both ring lines miss their rows at tt and ss (`ring_jitter`, at most 2 ps rms, and `ring_supply_jitter`, at most 1 ps rms), and both rows stand in `signoff/pending`.
 
 As a check the bench also prints ngspice's integral at the limiter input itself (`noise_ctle_mv`: 0.549, 0.654 and 0.491 mV at tt, ss and ff). It agrees with the referred chain noise within 1.6, 4.3 and 0.5 %, because the referral takes the limiter's gain at 750 MHz alone.
 
@@ -35,7 +40,7 @@ The band ends at 10 GHz, about the noise bandwidth, 1/(2T), of a StrongARM apert
 
 The slicer's own input noise is stated as 1 mV rms at the slicer input and referred through the same gain. That is about twice the kT/C noise of a 20 fF integrating node (0.45 mV rms at 25 °C), to cover the input pair's noise while it integrates. It is not simulated, because a transient noise estimate of the latch needs many seeded decisions at each corner.
 
-Static offsets are not part of the noise. The offset loop leaves under 1 mV at the chain input, and the raw slicer offset (sigma 14 to 18 mV at the slicer input in "Mismatch sweep of the amplifier chain", about 5 to 6 mV at the limiter input) is a shift of the threshold, not a Gaussian term.
+Static offsets are not part of the noise. The offset loop leaves at most 0.45 mV at the chain input in the CI run's 10 samples at tt (1.79 mV at ss in "Mismatch sweep of the amplifier chain"), and the raw slicer offset (sigma 6.24 and 7.62 mV at the slicer input at ss and ff in that sweep, about 2 to 3 mV at the limiter input) is a shift of the threshold, not a Gaussian term. It enters the estimates as the bounded threshold of "Jitter".
 
 ## Jitter
 
@@ -53,20 +58,22 @@ The slicer's raw offset (3σ of "Mismatch sweep of the amplifier chain", the lar
 
 ## Estimates
 
-`nitideye_model stat_eye` builds the statistical eye from the corner's `plant.txt` with the noise and jitter above, and the bench prints its height and width at 1e-12 and the log10 BER at the eye centre. `nitideye_model jtol` runs the plant's loop with a C++ copy of the logic's integral path (`rtl/cdr_integral.sv`), started from the lock codes of the +300 ppm run, and searches the largest sinusoidal TX jitter at 10 MHz that keeps the BER at 1e-12. These are estimates with the stated noise and jitter, not measurements. The estimates in the table below were printed by the same sign-off run. No transistor run is long enough to show a low error rate, and ngspice's devices are silent in transient.
+`nitideye_model stat_eye` builds the statistical eye from the corner's `plant.txt` with the noise, the random and deterministic jitter and the threshold bound of the budget, and the bench prints its height and width at 1e-12 and the log10 BER at the eye centre. `nitideye_model jtol` runs the plant's loop with a C++ copy of the logic's integral path (`rtl/cdr_integral.sv`), started from the lock codes of the +300 ppm run, and searches the largest sinusoidal TX jitter at 10 MHz that keeps the BER at 1e-12. The figures below were printed by the same CI run of 285366b (bench `model`).
 
 | estimate | tt | ss | ff | limit |
 |---|---|---|---|---|
-| statistical eye height at 1e-12 (`stat_eye_height_mv`) | 450.5 mV | 522.7 mV | 384.8 mV | |
-| statistical eye width at 1e-12 (`stat_eye_width_ui`) | 0.881 UI | 0.872 UI | 0.886 UI | |
-| log10 BER at the centre (`ber_log10`) | -50 | -50 | -50 | at most -12 |
-| jitter tolerance at 10 MHz (`jtol_10mhz_uipp`) | 0.734 UIpp | 0.734 UIpp | 0.744 UIpp | at least 0.3 UIpp |
+| statistical eye height at 1e-12 (`stat_eye_height_mv`) | 433.9 mV | 510.0 mV | 367.3 mV | |
+| statistical eye width at 1e-12 (`stat_eye_width_ui`) | 0.858 UI | 0.843 UI | 0.888 UI | |
+| log10 BER at the centre (`ber_log10`) | -1417.4 | -1168.0 | -3675.5 | at most -12 |
+| jitter tolerance at 10 MHz (`jtol_10mhz_uipp`) | 0.695 UIpp | 0.734 UIpp | 0.754 UIpp | at least 0.3 UIpp |
 
-The height is at the limiter input, so it is not comparable with the lane's eye at the slicer input, which the limiter has amplified and clipped. A log10 BER of -50 was the floor of the model's figures in that run, reached because the noise is several hundred times smaller than the main cursor. The model now integrates the random jitter's Gaussian over the whole phase grid in logarithms and prints the BER without a floor (model/statistics.md), thousands of decades below the limit with these terms, a figure of the Gaussian assumptions rather than of the silicon. It also takes a bounded threshold term (`--threshold_mv`), which the model bench does not pass yet. The search moves in steps of 1.35 %, so the ff tolerance lies one step above those at tt and ss. Far above the loop bandwidth the tolerance is bounded by the eye width, and the three widths differ by under 2 %.
+The BER is an estimate of the model with the terms of the budget, Gaussian noise and random jitter, dual-Dirac deterministic jitter and a bounded threshold, and not a measurement. The model integrates the Gaussians in logarithms and prints the BER without a floor (`model/statistics.md`). It lands a thousand decades and more below the limit because the noise is several hundred times smaller than the main cursor, so the figure says more about the Gaussian assumptions than about the silicon. No transistor run proves a low error rate, because each lane compares 127 bits and the lane's devices are silent in its transient.
 
-The sweep from 100 kHz to 100 MHz at ss (`make jtol CORNER=ss`, in the document "Jitter tolerance at ss") falls as 1/f below about 2 MHz and stays near 0.7 UIpp above it, so the loop tracks like a first-order loop of about 2 MHz. That is the bandwidth that the ring's stated jitter assumes.
+The height is at the limiter input, so it is not comparable with the lane's eye at the slicer input, which the limiter has amplified and clipped. The search for the tolerance moves in steps of 1.35 %, so ss lies four steps above tt and ff two steps above ss.
 
-The estimate leaves out supply noise, crosstalk and the limiter's nonlinearity, because the statistical eye is linear on the pulse at the limiter input.
+The sweep from 100 kHz to 100 MHz at ss (`make jtol CORNER=ss`, in the document "Jitter tolerance at ss", run outside CI with the earlier stated 2.83 ps rms of random jitter) falls as 1/f below about 2 MHz and stays near 0.7 UIpp above it, so the loop tracks large jitter like a first-order loop of about 2 MHz. The ring's jitter is taken behind the small-signal error transfer of "Jitter", not behind that corner.
+
+The estimate leaves out crosstalk, supply noise on the chain and the transmitter, and the limiter's nonlinearity, which a statistical eye that is linear on the pulse at the limiter input cannot carry.
 
 ## In the IBIS-AMI package
 
