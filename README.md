@@ -129,7 +129,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` bench took 1115.0 CPU s in this run against the plan's 900 s, with 202.0 s for the settled calibration of three bands (140 s) and 401.8 s for the transistor lane deck (340 s), and the `model` bench took 458.1 s (300 s). The model bench is over its plan at every corner and the lane bench at ff. Both now run the ring's jitter transients beside the calibration, which took 108.0 s (noise) and 44.5 s (supply) of the model bench at ff and 159.9 s and 69.6 s of the lane bench. The whole CI run took 33 min 19 s, against 33 min 30 s for the landing run of the commit before, because the planted bbpd fault no longer builds a statistical eye on the jitter of a loop that never locked. The clean-clone run of commit 302da88 printed 526.3 s for the lane and 161.4 s for the model at ff, and CPU seconds also move with the machine's load. The drawn slicers and the repaired bbpd (183 transistors against 98) made the lane deck about a sixth dearer a simulated ns on an otherwise idle machine (`doc/design_notes.md`).
+At ff the `lane` bench took 1115.0 CPU s in this run against the plan's 900 s, with 202.0 s for the settled calibration of three bands (140 s) and 401.8 s for the transistor lane deck (340 s), and the `model` bench took 458.1 s (300 s). The model bench is over its plan at every corner and the lane bench at ff. Both now run the ring's jitter transients beside the calibration, which took 108.0 s (noise) and 44.5 s (supply) of the model bench at ff and 159.9 s and 69.6 s of the lane bench. The whole CI run took 33 min 19 s, against 33 min 30 s for the landing run of the commit before, because the planted bbpd fault no longer builds a statistical eye on the jitter of a loop that never locked. A second clean-clone run, of commit ae7e55c, which changes only the documents, the AMI file's clock recovery jitter and the place of the flow bench in the configuration, ended with the same verdicts in 37 min 49 s, of which the flow bench took 900 s against 745 s. The clean-clone run of commit 302da88 printed 526.3 s for the lane and 161.4 s for the model at ff, and CPU seconds also move with the machine's load. The drawn slicers and the repaired bbpd (183 transistors against 98) made the lane deck about a sixth dearer a simulated ns on an otherwise idle machine (`doc/design_notes.md`).
 
 The slicer's 10 mV decision at ss takes 392 ps with the 40 ps clock edge of `benches/slicer_timing.sp`, within the 400 ps of its own row, but 418 ps behind the lane's clock buffer in the `slicer` bench, so the plan's 400 ps stands in `signoff/pending` (`slicer_decision_lane`). With resistance extracted as well, the drawn slicer was some 50 ps slower again in runs outside CI (`doc/design_notes.md`), which the capacitance-only extraction that signoff simulates leaves out.
 

@@ -904,7 +904,8 @@ the model bench prints simulated figures while the regulator waits for its third
   ring jitter, the statistical eye and the jitter tolerance out when the logic did not lock, so
   their rows are not measured (401.6 CPU s for the same fault at ss, `signoff sim` on a patched
   copy), and a locked run prints the same figures as before. The clean-clone run then took
-  33 min 19 s against 33 min 30 s before the jitter decks.
+  33 min 19 s against 33 min 30 s before the jitter decks, and a second one 37 min 49 s, because
+  its flow bench took 900 s against 745 s.
 - The flow bench was moved ahead of the logic and reset benches in the configuration, so that it
   would start beside the model and lane benches, but signoff still started it after those two,
   and the move was taken back.
