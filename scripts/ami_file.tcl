@@ -104,9 +104,27 @@ proc ami_file::not_negative {value what} {
     return $value
 }
 
+# The raw slicer offset sigma at a corner, from the table of mismatch_rows, and where it came from.
+# The table may hold the slow and fast corners only, and the typical corner then takes the larger
+# of those two.
+proc ami_file::slicer_sigma {table mismatch corner} {
+    set label "slicer offset, sigma"
+    if {[dict exists $table $label $corner]} {
+        return [list [dict get $table $label $corner] "its own"]
+    }
+    if {$corner ne "tt"} {
+        fail "$mismatch has no '$label' at $corner"
+    }
+    foreach other {ss ff} {
+        if {![dict exists $table $label $other]} {
+            fail "$mismatch has no '$label' at $other to stand in for tt"
+        }
+    }
+    return [list [expr {max([dict get $table $label ss], [dict get $table $label ff])}] "the larger of ss and ff"]
+}
+
 # FIGURES OF EACH CORNER
-# The raw slicer offset sigma comes from the mismatch table. It may hold the slow and fast
-# corners only, and the typical corner then takes the larger of those two. The hysteresis is
+# The raw slicer offset sigma comes from slicer_sigma. The hysteresis is
 # the mean over the amp bench's logs of the corner in the run, or the table's mean where the
 # run did not sweep that corner.
 proc ami_file::corner_figures {run mismatch} {
@@ -121,20 +139,7 @@ proc ami_file::corner_figures {run mismatch} {
         set logged [log_figures [file join $folder command.log] $figures]
         set bit_time_ps [dict get [log_figures [file join $folder plant.txt] bit_time_ps] bit_time_ps]
 
-        if {[dict exists $table $sigma_label $corner]} {
-            set sigma [dict get $table $sigma_label $corner]
-            set sigma_source "its own"
-        } elseif {$corner eq "tt"} {
-            foreach other {ss ff} {
-                if {![dict exists $table $sigma_label $other]} {
-                    fail "$mismatch has no '$sigma_label' at $other to stand in for tt"
-                }
-            }
-            set sigma [expr {max([dict get $table $sigma_label ss], [dict get $table $sigma_label ff])}]
-            set sigma_source "the larger of ss and ff"
-        } else {
-            fail "$mismatch has no '$sigma_label' at $corner"
-        }
+        lassign [slicer_sigma $table $mismatch $corner] sigma sigma_source
 
         set logs [amp_logs $run $corner]
         if {[llength $logs] > 0} {

@@ -866,15 +866,13 @@ cpu_mark ring_jitter
 # larger), plus half the hysteresis bound, referred to the limiter input through the same gain as
 # the noise. It enters the statistical eye as a bounded threshold, not as noise.
 source [file join $root scripts ami_file.tcl]
-if {[catch {ami_file::mismatch_rows $mismatch_table [list "slicer offset, sigma"]} sigmas]} {
-    fail $sigmas
+if {[catch {
+    ami_file::slicer_sigma [ami_file::mismatch_rows $mismatch_table [list "slicer offset, sigma"]] \
+        $mismatch_table $corner
+} found]} {
+    fail $found
 }
-if {[dict exists $sigmas "slicer offset, sigma" $corner]} {
-    set slicer_sigma [dict get $sigmas "slicer offset, sigma" $corner]
-} else {
-    set slicer_sigma [expr {max([dict get $sigmas "slicer offset, sigma" ss], [dict get $sigmas "slicer offset, sigma" ff])}]
-}
-set slicer_sigma [expr {$slicer_sigma * 1e-3}]
+set slicer_sigma [expr {[lindex $found 0] * 1e-3}]
 set threshold_bound [expr {(3.0 * $slicer_sigma + 0.5 * $slicer_hysteresis) / $limiter_gain}]
 
 # STATISTICAL EYE AND JITTER TOLERANCE
