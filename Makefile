@@ -9,7 +9,7 @@ PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := termination ctle limiter offset_integrator offset_buffer offset_injector \
          strongarm deserializer divider bbpd ring_stage band_dac fine_dac clock_buffer bias \
-         signal_detect
+         signal_detect ring_regulator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -19,11 +19,11 @@ xload_inj ib_inj ib_inj 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xload_sd ib_sd ib_sd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * CODES
-* Band 12 and fine 128. The control section moves ss to band 11, so that every corner runs at the
-* band nearest 750 MHz in the lane's settled table. Static levels through 1 kohm.
-vband4 band_src4 0 0
-vband3 band_src3 0 {vdd}
-vband2 band_src2 0 {vdd}
+* Band 16 and fine 128. The control section moves ss to band 14, so that every corner runs at the
+* band nearest 750 MHz on the slice's loads. Static levels through 1 kohm.
+vband4 band_src4 0 {vdd}
+vband3 band_src3 0 0
+vband2 band_src2 0 0
 vband1 band_src1 0 0
 vband0 band_src0 0 0
 rband4 band_src4 band4 1k
@@ -50,7 +50,7 @@ rfine0 fine_src0 fine0 1k
 
 * RING AND CLOCK PATH
 xring band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ictl
-+ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring
++ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vring vdd 0 ring
 xck0 ck_p0 ck_n0 ck0 ck180 vdd 0 clock_buffer
 xck1 ck_p1 ck_n1 ck45 ck225 vdd 0 clock_buffer
 xck2 ck_p2 ck_n2 ck90 ck270 vdd 0 clock_buffer
@@ -76,41 +76,48 @@ xdodd d1 e1 ck180 clk_div2 clk_div4 dout7 dout5 dout3 dout1 eout7 eout5 eout3 eo
 * cdr_en high, the vote inputs from bench sources instead of the slicers
 ven en_src 0 {vdd}
 ren en_src cdr_en 1k
-xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vdd 0 bbpd
+xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vring vdd 0 bbpd
 
 * VOTES
-* Levels of D0 E0 D1 E1 in turn: late first 1000, none 0000, early first 1101, late 1001, early 1100.
+* Levels of D0 E0 D1 E1 in turn: late first 1000, none 0000, early first 1101, late 1001, none 0000,
+* early 1100.
 * Late first has a late first half vote (D0 E0 D1) and an early second one (D1 E1 D0). Every level
 * changes in the settling time before a window opens, so no window holds a vote of mixed levels.
-vd0 vd0_src 0 pwl(0 {vdd} 42.8n {vdd} 42.85n 0 57.4n 0 57.45n {vdd})
-ve0 ve0_src 0 pwl(0 0 57.4n 0 57.45n {vdd} 66.7n {vdd} 66.75n 0 76.3n 0 76.35n {vdd})
+vd0 vd0_src 0 pwl(0 {vdd} 82.8n {vdd} 82.85n 0 97.4n 0 97.45n {vdd} 116.3n {vdd} 116.35n 0 126.3n 0
++ 126.35n {vdd})
+ve0 ve0_src 0 pwl(0 0 97.4n 0 97.45n {vdd} 106.7n {vdd} 106.75n 0 126.3n 0 126.35n {vdd})
 vd1 vd1_src 0 dc 0
-ve1 ve1_src 0 pwl(0 0 57.4n 0 57.45n {vdd} 76.3n {vdd} 76.35n 0)
+ve1 ve1_src 0 pwl(0 0 97.4n 0 97.45n {vdd} 116.3n {vdd} 116.35n 0)
 rd0 vd0_src vd0 1k
 re0 ve0_src ve0 1k
 rd1 vd1_src vd1 1k
 re1 ve1_src ve1 1k
 
 * START
-.ic v(ck_p0)={vdd} v(ck_n0)=0
+* Stage 0 is held apart at 1.45 V, within vring at every corner. A start at vdd, above vring,
+* perturbed the regulator's operating point and the ring crept for some 100 ns.
+.ic v(ck_p0)=1.45 v(ck_n0)=0
 
 .control
 set num_threads=1
 let vd = @vslice[dc]
 let half = vd / 2
 if vd < 1.75
-  alter vband2 dc=0
+  alter vband4 dc=0
+  alter vband3 dc=$&vd
+  alter vband2 dc=$&vd
   alter vband1 dc=$&vd
-  alter vband0 dc=$&vd
 end
-tran 10p 87.305n 0 20p
+tran 10p 137.305n 0 20p
 
 * WINDOWS
 * The deserialisers and the divider load ck0 in a pattern that repeats every eight periods, so the
-* window with no vote, which both alternating figures share, times eight and the others four. At
-* tt the ring still creeps by 0.05 % between 25 and 40 ns after its kick, and a held vote leaves a
-* tail of a few hundredths of a percent for some 10 ns after it ends, so the alternating windows
-* open from 36 ns, either side of the one with no vote, and the held votes come last.
+* window with no vote, which both alternating figures share, times eight and the others four. On
+* its regulator the ring still creeps by about 0.5 % between 20 and 55 ns after its kick at ss,
+* while the regulator's damping capacitor charges, so the alternating windows open from 76 ns,
+* either side of the one with no vote, and the held votes come last. A held vote leaves a tail of
+* about 0.1 % at ss for over 10 ns, so 10 ns with no vote separate the held late votes from the
+* held early ones, which read -0.31 % right after them and -0.40 % after no vote.
 let late_first_start = 0
 let late_first_end = 0
 let none_start = 0
@@ -121,16 +128,16 @@ let late_start = 0
 let late_end = 0
 let early_start = 0
 let early_end = 0
-meas tran late_first_start when v(ck0)=$&half rise=1 td=36n
-meas tran late_first_end when v(ck0)=$&half rise=5 td=36n
-meas tran none_start when v(ck0)=$&half rise=1 td=45.3n
-meas tran none_end when v(ck0)=$&half rise=9 td=45.3n
-meas tran early_first_start when v(ck0)=$&half rise=1 td=59.9n
-meas tran early_first_end when v(ck0)=$&half rise=5 td=59.9n
-meas tran late_start when v(ck0)=$&half rise=1 td=69.5n
-meas tran late_end when v(ck0)=$&half rise=5 td=69.5n
-meas tran early_start when v(ck0)=$&half rise=1 td=80.5n
-meas tran early_end when v(ck0)=$&half rise=5 td=80.5n
+meas tran late_first_start when v(ck0)=$&half rise=1 td=76n
+meas tran late_first_end when v(ck0)=$&half rise=5 td=76n
+meas tran none_start when v(ck0)=$&half rise=1 td=85.3n
+meas tran none_end when v(ck0)=$&half rise=9 td=85.3n
+meas tran early_first_start when v(ck0)=$&half rise=1 td=99.9n
+meas tran early_first_end when v(ck0)=$&half rise=5 td=99.9n
+meas tran late_start when v(ck0)=$&half rise=1 td=109.5n
+meas tran late_end when v(ck0)=$&half rise=5 td=109.5n
+meas tran early_start when v(ck0)=$&half rise=1 td=130.5n
+meas tran early_end when v(ck0)=$&half rise=5 td=130.5n
 
 * FIGURES
 * A measure that failed keeps its starting zero, and its figures are not printed.
@@ -157,12 +164,12 @@ if none_start > 0 and none_end > none_start
     print alternating_step_pct
   end
   if late_start > 0 and late_end > late_start
-    let held_late_pct = 100 * (4 * period_none / (late_end - late_start) - 1)
-    print held_late_pct
+    let late_step_pct = 100 * (4 * period_none / (late_end - late_start) - 1)
+    print late_step_pct
   end
   if early_start > 0 and early_end > early_start
-    let held_early_pct = 100 * (4 * period_none / (early_end - early_start) - 1)
-    print held_early_pct
+    let early_step_pct = 100 * (4 * period_none / (early_end - early_start) - 1)
+    print early_step_pct
   end
 end
 .endc

@@ -41,7 +41,7 @@ rfine0 sfine0 fine0 1k
 
 * RING
 xring band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ictl
-+ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vdd 0 ring
++ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vring vdd 0 ring
 
 * LOADS
 * clock_buffer on every stage as in the slice, stages 1 and 3 as dummies. Their own supply keeps them
@@ -61,8 +61,9 @@ cslicer135 ck135 0 60f
 cslicer315 ck315 0 60f
 
 * START
-* Stage 0 is held apart at the operating point, so the ring leaves the metastable point at once.
-.ic v(ck_p0)={vdd} v(ck_n0)=0
+* Stage 0 is held apart at the operating point, so the ring leaves the metastable point at once,
+* at 1.45 V, within vring at every corner.
+.ic v(ck_p0)=1.45 v(ck_n0)=0
 
 .control
 set num_threads=1

@@ -11,11 +11,11 @@ iref vdd iref 20u
 rref vdd iref 10meg
 
 * CODES
-* Band 10 and fine 128, the band nearest 750 MHz at tt. Static CMOS levels through 1 kohm.
-vband4 sband4 0 0
-vband3 sband3 0 {vdd}
+* Band 16 and fine 128, the band nearest 750 MHz at tt on the regulator. Static CMOS levels through 1 kohm.
+vband4 sband4 0 {vdd}
+vband3 sband3 0 0
 vband2 sband2 0 0
-vband1 sband1 0 {vdd}
+vband1 sband1 0 0
 vband0 sband0 0 0
 rband4 sband4 band4 1k
 rband3 sband3 band3 1k
@@ -41,7 +41,7 @@ rfine0 sfine0 fine0 1k
 
 * RING
 xring band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ictl
-+ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vdd 0 ring
++ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vring vdd 0 ring
 
 * LOADS
 * clock_buffer on every stage as in the slice, stages 1 and 3 as dummies. Their own supply keeps them

@@ -399,7 +399,8 @@ run. Lines marked "not built yet" stand in ``signoff/pending`` under the row nam
      - The ring moves 2.3 % per 100 mV of supply.
      - medium
      - A regulator for the ring and a supply line in the jitter budget.
-     - Not built yet: row ``ring_supply``.
+     - Row ``ring_supply`` (bench ``ring_supply``, ring, DACs, bias and regulator together) and
+       row ``ring_supply_jitter`` (bench ``model``).
    * - V15
      - The generated documents are garbled outside a UTF-8 locale.
      - low
@@ -432,7 +433,8 @@ Review of the plan revised for the link modes, the model's comparison and the ri
        ``ictl`` path.
      - high
      - The regulator supplies, or the design cascodes, every current source on that path.
-     - Not built yet: row ``ring_supply``.
+     - Row ``ring_supply`` (bench ``ring_supply``): the band DAC, the fine DAC and the bbpd's
+       sources run from ``vring``.
    * - R8
      - The automatic restart erases the evidence of a loss.
      - medium

@@ -29,9 +29,12 @@ set tx_edge 100e-12
 set idle_time 20e-9                 ;# TX at its common mode and cdr_en low from the lane's start
 set idle_periods 10                 ;# ck0 periods timed at the end of the idle time
 set iref_bench 20e-6
-# The ring's bias nets settle after the start kick within 12 ns at ff. At tt and ss its frequency
-# still creeps by about 0.01 % in 5 ns at 25 ns, which the lane's gap cannot afford.
-set settle_times {tt 35e-9 ss 35e-9 ff 12e-9}
+# On its regulator the ring settles after the start kick within about 55 ns at every corner. At
+# 35 ns (12 ns at ff) it still crept by 0.13 to 0.4 %, which the lane's gap cannot afford.
+set settle_times {tt 55e-9 ss 55e-9 ff 55e-9}
+# The ring starts from a level within vring at every corner. At vdd, above vring, the start
+# perturbed the regulator's operating point and the ring crept for some 100 ns.
+set ring_start_level 1.45
 set lock_ppm {300 -300}
 
 # NOISE AND JITTER
@@ -224,13 +227,13 @@ proc measure {args} {
 
 # Logic levels that change at the given times with 50 ps edges, as the points of a PWL source.
 # The first level holds from time 0.
-proc logic_pwl {levels times} {
+proc logic_pwl {levels times {edge 50e-12}} {
     set previous [expr {[lindex $levels 0] ? $::vdd : 0}]
     set points "0 $previous"
     foreach level [lrange $levels 1 end] time [lrange $times 1 end] {
         set value [expr {$level ? $::vdd : 0}]
         if {$value != $previous} {
-            append points [format " %.4e %g %.4e %g" $time $previous [expr {$time + 50e-12}] $value]
+            append points [format " %.4e %g %.4e %g" $time $previous [expr {$time + $edge}] $value]
             set previous $value
         }
     }
@@ -361,7 +364,7 @@ proc fixture_supplies {band fine {drive_periods ""}} {
 # Ring, clock buffers and slicers, on nets named as in the sampler
 proc clock_path {} {
     set text "xring [code_nets band 5] [code_nets fine 8] ictl ck_p3 ck_p2 ck_p1 ck_p0"
-    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vdd 0 ring\n"
+    append text " ck_n3 ck_n2 ck_n1 ck_n0 ib_dac iscale vring vdd 0 ring\n"
     foreach stage {0 1 2 3} clock {ck0 ck45 ck90 ck135} complement {ck180 ck225 ck270 ck315} {
         append text "xck$stage ck_p$stage ck_n$stage $clock $complement vdd 0 clock_buffer\n"
     }
@@ -372,11 +375,11 @@ proc clock_path {} {
 }
 
 proc clock_fixture {control} {
-    global vdd
+    global ring_start_level
     set text [deck_head "nitideye ring table on the light fixture"]
     append text [fixture_supplies 0 128]
     append text [clock_path]
-    append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+    append text "* RING START\n.ic v(ck_p0)=$ring_start_level v(ck_n0)=0\n"
     append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
     return $text
 }
@@ -390,15 +393,19 @@ proc set_code {prefix width code} {
     return $text
 }
 
+# On its regulator the ring runs some 4.5 % slow over the first 5 ns while vring recovers from the
+# start, which put the predicted band three codes above the one that the logic locked in at tt.
+# The band table is timed from 10 ns, within about 0.5 % of the settled ring, and the fine table,
+# whose ratio the plant takes, from 18 ns.
 proc frequency_point {label band fine long} {
     if {$long} {
-        lassign {20p 16n 6 10} step stop first last
+        lassign {20p 26n 1 5 18n} step stop first last from
     } else {
-        lassign {25p 10n 2 5} step stop first last
+        lassign {25p 18n 1 4 10n} step stop first last from
     }
     return "[set_code band 5 $band][set_code fine 8 $fine]tran $step $stop 0 $step
-meas tran t_first when v(ck0)=$::half rise=$first
-meas tran t_last when v(ck0)=$::half rise=$last
+meas tran t_first when v(ck0)=$::half rise=$first td=$from
+meas tran t_last when v(ck0)=$::half rise=$last td=$from
 let frequency = [expr {$last - $first}] / (t_last - t_first)
 echo \"$label band $band fine $fine frequency = \$&frequency\"
 "
@@ -641,7 +648,7 @@ proc loaded_ring {band drive_periods votes} {
     append text "xdiv ck0 clk_div2 clk_div4 vdd 0 divider
 xdeven d0 e0 ck0 clk_div2 clk_div4 dout6 dout4 dout2 dout0 eout6 eout4 eout2 eout0 vdd 0 deserializer
 xdodd d1 e1 ck180 clk_div2 clk_div4 dout7 dout5 dout3 dout1 eout7 eout5 eout3 eout1 vdd 0 deserializer
-xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vdd 0 bbpd
+xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vring vdd 0 bbpd
 $votes"
     return $text
 }
@@ -657,12 +664,12 @@ proc tap_to_decision {t_tap t_clock t_decision period} {
 # CALIBRATION ON THE SLICE'S LOADS
 # One settled run at fine 128 covers the predicted band and both its neighbours, so the band that
 # the logic locks in is calibrated whichever of the three it is. It starts at the lower neighbour,
-# steps to the predicted band for no vote, held late votes and held early votes, and ends at the
-# upper neighbour. Held levels stand for alternating data: late has each edge sample equal to the
+# steps to the predicted band for no vote, held late votes, a rest and held early votes, and ends
+# at the upper neighbour. Held levels stand for alternating data: late has each edge sample equal to the
 # bit after it (D0 1, E0 0, D1 0, E1 1), early equal to the bit before it (D0 1, E0 1, D1 0, E1 0).
 # A held vote settles over about 4 ns, so each vote window opens 3 ns after the change. A band
 # step settles far slower, because the band DAC's reference node and the stages' bias nets follow
-# it, slowest at ss, so a neighbour's window opens 15 ns after its step.
+# it, slowest at ss, so a neighbour's window opens 15 ns after its step (30 ns for the upper one).
 # The slicer inputs toggle only over the first 10 ns, where the tap delay and the word launch are
 # read, and hold still through every window, as in the lane's idle time. While they toggle, the
 # ring's period beats with the square wave, and a window of a few periods reads it off by up to
@@ -672,7 +679,16 @@ proc tap_to_decision {t_tap t_clock t_decision period} {
 # about 5 % and settles over some 20 ns at ss, while the light fixture's step from 128 to 192
 # agreed with the settled one within 0.1 % there.
 set vote_settle 3e-9
+# A held late vote leaves a tail of about 0.1 % at ss on the regulator, which decays over some
+# 10 ns, so the votes rest at none for 20 ns before the early window. Right after the late votes
+# the ss early step read -0.21 % against +0.34 % late, and -0.33 % after a rest of 10 ns.
+set vote_rest 20e-9
 set band_settle 15e-9
+# The upper neighbour's step comes as the held early votes end, and on the regulator the two
+# together overshot by about 3 % at tt and decayed with a time constant of about 5 ns. After
+# 15 ns that window read band 16 0.16 % fast, the band that the logic locked in, and the lane
+# missed ring_model. Its window opens 30 ns after the step.
+set high_settle 30e-9
 set window 7e-9
 set drive_periods 6
 set early_reads {5e-9 25e-9}        ;# tap delay from its start, word launch over it
@@ -689,31 +705,37 @@ if {$cal_low != $cal_band} {
     lappend band_steps $t_band $cal_band
     set opening [expr {$t_band + $band_settle}]
 }
-set t_late [expr {$opening + $window}]
-set t_early [expr {$t_late + $vote_settle + $window}]
+# The vote edges lie off the band step's grid: at 84.0 ns, with the 55 ns settling, the deck at ss
+# stopped with a time step too small on the edge of ve1.
+set t_late [expr {$opening + $window + 0.37e-9}]
+set t_rest [expr {$t_late + $vote_settle + $window}]
+set t_early [expr {$t_rest + $vote_rest}]
 set t_quiet [expr {$t_early + $vote_settle + $window}]
 lappend windows [list none $cal_band $opening] [list late $cal_band [expr {$t_late + $vote_settle}]] \
     [list early $cal_band [expr {$t_early + $vote_settle}]]
 set cal_stop $t_quiet
 if {$cal_high != $cal_band} {
     lappend band_steps $t_quiet $cal_high
-    lappend windows [list high $cal_high [expr {$t_quiet + $band_settle}]]
-    set cal_stop [expr {$t_quiet + $band_settle + $window}]
+    lappend windows [list high $cal_high [expr {$t_quiet + $high_settle}]]
+    set cal_stop [expr {$t_quiet + $high_settle + $window}]
 }
 
+# The votes change in 0.2 ns. With 50 ps edges the calibration deck at ss stopped with a time step
+# too small on the edge of the held early votes; with 0.2 ns the held late step there read
+# +0.439 % against +0.441 % with 50 ps edges and a shorter rest (scratch runs of that deck).
 proc vote_source {name levels times} {
-    return "v$name ${name}_src 0 [logic_pwl [list 0 {*}$levels] [list 0 {*}$times]]\nr$name ${name}_src $name 1k\n"
+    return "v$name ${name}_src 0 [logic_pwl [list 0 {*}$levels] [list 0 {*}$times] 0.2e-9]\nr$name ${name}_src $name 1k\n"
 }
-set vote_times [list $t_late $t_early $t_quiet]
+set vote_times [list $t_late $t_rest $t_early $t_quiet]
 set votes ""
-append votes [vote_source vd0 {1 1 0} $vote_times]
-append votes [vote_source ve0 {0 1 0} $vote_times]
-append votes [vote_source vd1 {0 0 0} $vote_times]
-append votes [vote_source ve1 {1 0 0} $vote_times]
+append votes [vote_source vd0 {1 0 1 0} $vote_times]
+append votes [vote_source ve0 {0 0 1 0} $vote_times]
+append votes [vote_source vd1 {0 0 0 0} $vote_times]
+append votes [vote_source ve1 {1 0 0 0} $vote_times]
 
 set text [deck_head "nitideye ring calibration on the slice's loads"]
 append text [loaded_ring $band_steps $drive_periods $votes]
-append text "* RING START\n.ic v(ck_p0)=$vdd v(ck_n0)=0\n"
+append text "* RING START\n.ic v(ck_p0)=$ring_start_level v(ck_n0)=0\n"
 set cal_wave [file join $work calibration.txt]
 set control ""
 foreach entry $windows {
@@ -1004,18 +1026,23 @@ if {$mode eq "model"} {
 # A settled run of the lane's own circuit and numerics: the whole slice with the bench TX idle at
 # its common mode, cdr_en low, the lock codes and the integrator at its operating point. Its ring
 # frequency sets the TX rate, and the lane restarts from every ring net at the snapshot time. The
-# stage bias nets settle over about five periods, so they are part of the snapshot.
-proc ring_stage_nets {} {
-    set handle [open [file join $::root build xschem ring_stage.spice]]
+# stage bias nets, the regulator's nets and the DACs' nets settle over about five periods, so they
+# are part of the snapshot.
+proc cell_nets {cell} {
+    set handle [open [file join $::root build xschem $cell.spice]]
     set text [read $handle]
     close $handle
     set nets {}
     set ports {}
     foreach line [split $text "\n"] {
-        if {[regexp {^\.subckt\s+ring_stage\s+(.*)$} $line -> names]} {
+        if {[regexp "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> names]} {
             set ports $names
-        } elseif {[regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b c d]} {
-            foreach net [list $a $b $c $d] {
+        } elseif {[regexp -nocase {^x\S+\s+(.*)$} $line -> fields]} {
+            # A device's nets stand before its model name.
+            foreach net $fields {
+                if {[string match sky130_* $net] || [string first = $net] >= 0} {
+                    break
+                }
                 if {$net ni $ports && $net ni $nets} {
                     lappend nets $net
                 }
@@ -1023,17 +1050,26 @@ proc ring_stage_nets {} {
         }
     }
     if {$ports eq "" || $nets eq ""} {
-        fail "no internal nets found in the ring_stage netlist"
+        fail "no internal nets found in the $cell netlist"
     }
     return $nets
 }
-# The stages' shared start net is part of the ring too.
-set snapshot_nets {ictl xring.start}
-set stage_nets [ring_stage_nets]
+# The stages' shared start net, the regulated supply and the DACs' scaled reference line are part
+# of the ring too.
+set snapshot_nets {ictl vring iscale xring.start}
+set stage_nets [cell_nets ring_stage]
 foreach stage {0 1 2 3} {
     lappend snapshot_nets ck_p$stage ck_n$stage
     foreach net $stage_nets {
         lappend snapshot_nets xring.xstage$stage.$net
+    }
+}
+foreach net [cell_nets ring_regulator] {
+    lappend snapshot_nets xring.xreg.$net
+}
+foreach cell {band_dac fine_dac} instance {xband xfine} {
+    foreach net [cell_nets $cell] {
+        lappend snapshot_nets xring.$instance.$net
     }
 }
 
@@ -1059,7 +1095,10 @@ set integrator_ic "v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
 set snap_time [expr {$settle_time + ($idle_periods + 1) / $ring_target}]
 set text [deck_head "nitideye ring snapshot in the lane's circuit" " noopiter"]
 append text [lane_circuit {} "dc 0"]
-append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=$vdd v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
+# With the ring started at vdd, above vring, the whole slice's operating point failed at ff after
+# gmin and source stepping, and its transient operating point ran for over 20 CPU minutes.
+append text "* RING START AND INTEGRATOR\n.ic v(xs.xsamp.ck_p0)=$ring_start_level v(xs.xsamp.ck_n0)=0 $integrator_ic\n"
+append text ".nodeset v(xs.xsamp.vring)=1.5\n"
 set control ""
 foreach net $snapshot_nets {
     append control "meas tran snap_[string map {. _} $net] find v(xs.xsamp.$net) at=$snap_time\n"
@@ -1082,29 +1121,52 @@ foreach net $snapshot_nets {
 }
 append snapshot_ic " $integrator_ic"
 
-# The lane starts from the snapshot, so its ck0 rises come where this run's came after the
-# snapshot time.
+if {$cdr_on} {
+    set cdr_source [logic_pwl {0 1} [list 0 $idle_time]]
+} else {
+    set cdr_source "dc 0"
+}
+
+# IDLE TIME FROM THE SNAPSHOT
+# The lane's own deck up to the end of its idle time: the snapshot's restart, the TX at its common
+# mode and cdr_en as in the lane. Up to there the lane repeats this run, so the TX rate and the
+# clock phase are taken from the ring that the lane will time. On the regulator the restarted
+# ring ran 0.035 % below the snapshot's own ring at ss from its first period on, in a run whose
+# slicers decided on the idle input in another order, and the lane missed lane_tx_gap at ss.
+set idle_from [expr {$idle_time - ($idle_periods + 1) / $frequency}]
+set text [deck_head "nitideye lane's idle time, restarted from the ring snapshot" " noopiter"]
+append text [lane_circuit {} $cdr_source]
+append text "* RING SNAPSHOT AND INTEGRATOR\n$snapshot_ic\n"
+append text ".save v(xs.xsamp.ck0)
+.control
+set num_threads=1
+tran 10p [format %.5e [expr {$idle_time + 1e-9 + $grid_offset}]] 0 20p
+meas tran idle_first when v(xs.xsamp.ck0)=$half rise=1 td=[format %.6e $idle_from]
+meas tran idle_last when v(xs.xsamp.ck0)=$half rise=[expr {$idle_periods + 1}] td=[format %.6e $idle_from]
+.endc
+.end
+"
+set idle_values [figures [run_spice idle $text]]
+need $idle_values {idle_first idle_last} "idle run"
+set snapshot_frequency $frequency
+set frequency [expr {$idle_periods / ([dict get $idle_values idle_last] - [dict get $idle_values idle_first])}]
 set period [expr {1.0 / $frequency}]
-set clock_phase [expr {[dict get $values t_clock] - $snap_time}]
 
 # TX RATE AND START
 # The TX runs a known step faster than the ring. It idles at its common mode with cdr_en low
 # while the lane times its own ring over the last periods of the idle time, and cdr_en rises at
 # the end of it, before the first bit leaves the TX. The centre of the first preamble bit reaches
-# the slicer a set fraction of a UI before a data clock, so the clock recovery must pull in.
+# the slicer a set fraction of a UI before a data clock, so the clock recovery must pull in. The
+# data clocks come every half period from the idle run's last timed ck0 rise.
 set ui_tx [expr {1.0 / (2.0 * $frequency * (1.0 + $tx_fast))}]
 set data_clock [expr {$period / 2.0}]
+set clock_phase [dict get $idle_values idle_last]
 set first_clock [expr {$clock_phase + $data_clock * ceil(($idle_time + $latency + $late_start_ui * $ui_tx - $clock_phase) / $data_clock)}]
 set preamble_centre [expr {$first_clock - $late_start_ui * $ui_tx}]
 set tx_start [expr {$preamble_centre - $latency}]
 set first_centre [expr {$preamble_centre + $preamble_bits * $ui_tx}]
 set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
 set idle_from [expr {$idle_time - ($idle_periods + 1) * $period}]
-if {$cdr_on} {
-    set cdr_source [logic_pwl {0 1} [list 0 $idle_time]]
-} else {
-    set cdr_source "dc 0"
-}
 
 # LANE
 # The run ends once the last compared bit has been read at dout: a word period and the retiming
@@ -1210,6 +1272,8 @@ puts "ring_fine_code = $lock_fine"
 puts [format "ring_freq_mhz = %.3f" [expr {$frequency / 1e6}]]
 puts [format "ring_lane_mhz = %.4f" [expr {$ring_lane / 1e6}]]
 puts [format "tx_gap_pct = %.4f" $tx_gap_pct]
+# The restarted ring against the snapshot's own, for the record
+puts [format "restart_ring_pct = %.4f" [expr {100.0 * ($frequency / $snapshot_frequency - 1.0)}]]
 puts "ring_model_mhz = [dict get $model_ring ring_mhz]"
 puts [format "ring_model_error_pct = %.4f" $ring_model_error_pct]
 puts [format "tap_to_decision_ps = %.1f" [expr {$lane_tap_delay * 1e12}]]

@@ -13,8 +13,9 @@ namespace eval ring_jitter {
     variable step 58.2e-12
     # The lane's settling time at tt and ss
     variable settle 35e-9
-    # The ring stages run from vdd, so the supply noise reaches them without rejection.
-    variable supply_net vdd
+    # The ring stages and the current sources on ictl run from the regulated vring, so the supply
+    # noise reaches them through the regulator's rejection.
+    variable supply_net vring
     variable seed 11
     variable state 11
     # The injected noise is twice the simulated density's, so that the simulator's own timing
@@ -66,8 +67,9 @@ proc ring_jitter::held_ring {} {
             if {$stages == 0} {
                 # A running ring never holds both outputs high for long, so its start net stays
                 # high. With every output at the crossing level the kick would pull out_n down.
+                # The start net is tied to the stage's own supply.
                 set start [lindex $words 8]
-                append text "vhold_start $start [lindex $words 7] dc [format %.6f $::vdd]\n"
+                append text "vhold_start $start [lindex $words 6] dc 0\n"
             }
             incr stages
         } else {
@@ -81,11 +83,11 @@ proc ring_jitter::held_ring {} {
 }
 
 # NOISE DECK
-# The tuning path as in the ring, every stage with its inputs and outputs held at the crossing
-# level, on the corner's vdd and ictl at the codes. The crossing level is where a stage's output
-# needs no current. The noiseless CCVS turns the short-circuit current of one stage's outputs into
-# the voltage that .noise reports. The open-circuit noise of ictl is kept for the record, and the
-# same operating point gives the transfer from vdd to the stages' supply.
+# The tuning path and regulator as in the ring, every stage with its inputs and outputs held at
+# the crossing level, on the corner's vring and ictl at the codes. The crossing level is where a
+# stage's output needs no current. The noiseless CCVS turns the short-circuit current of one
+# stage's outputs into the voltage that .noise reports. The open-circuit noise of ictl and vring
+# is kept for the record, and the same operating point gives the regulator's rejection.
 proc ring_jitter::noise_deck {band fine} {
     global vdd half work
     variable taps
@@ -125,7 +127,7 @@ set wr_singlescale
 set wr_vecnames
 "
     set plot 1
-    foreach {output file} {sense_p out_p sense_n out_n ictl ictl} {
+    foreach {output file} {sense_p out_p sense_n out_n ictl ictl vring vring} {
         append text "noise v($output) vcross $sweep\nsetplot noise$plot\n"
         append text "wrdata [file join $work jitter_noise_$file.txt] onoise_spectrum\n"
         incr plot 2
@@ -234,7 +236,7 @@ proc ring_jitter::transient_deck {band fine sigma supply noise} {
             append text ")\n"
         }
     }
-    append text [format "* RING START\n.ic v(ck_p0)=%.6f v(ck_n0)=0\n" $::vdd]
+    append text [format "* RING START\n.ic v(ck_p0)=%.6f v(ck_n0)=0\n" $::ring_start_level]
     set vectors [list v(ck0) v(ck180)]
     foreach stage $taps {
         lappend vectors v(ck_p$stage) v(ck_n$stage)
@@ -267,12 +269,12 @@ proc start_ring_jitter {band fine} {
     }
     set arguments [list densities --stage_hz $ring_jitter::stage_hz --bias_hz $ring_jitter::loop_hz \
         --step_s $ring_jitter::step]
-    foreach name {out_p out_n ictl} {
+    foreach name {out_p out_n ictl vring} {
         lappend arguments --$name [file join $work jitter_noise_$name.txt]
     }
     set sources [figures [tool $python [file join $root scripts ring_jitter.py] {*}$arguments]]
-    need $sources {ring_noise_density ring_noise_sigma ring_noise_low_ratio ictl_noise_v_density} \
-        "ring noise densities"
+    need $sources {ring_noise_density ring_noise_sigma ring_noise_low_ratio ictl_noise_v_density
+        vring_noise_v_density} "ring noise densities"
     set ring_jitter::densities [dict merge $values $sources]
     set sigma [dict get $sources ring_noise_sigma]
     start_spice jitter_tran [ring_jitter::transient_deck $band $fine $sigma $::vdd 1]

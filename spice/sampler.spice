@@ -3,7 +3,7 @@
 + fine1 fine0 cdr_en dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout7 eout6 eout5 eout4
 + eout3 eout2 eout1 eout0 clk_div4 iref vdd vss
 xring band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ictl
-+ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vdd vss ring
++ ck_p3 ck_p2 ck_p1 ck_p0 ck_n3 ck_n2 ck_n1 ck_n0 iref iscale vring vdd vss ring
 
 * CLOCK BUFFERS
 * Stages 1 and 3 carry dummy buffers so that every ring stage sees the same load.
@@ -26,5 +26,5 @@ xdodd d1 e1 ck180 clk_div2 clk_div4 dout7 dout5 dout3 dout1 eout7 eout5 eout3 eo
 + deserializer
 
 * PHASE DETECTOR
-xpd d0 e0 d1 e1 ck0 cdr_en ictl iscale vdd vss bbpd
+xpd d0 e0 d1 e1 ck0 cdr_en ictl iscale vring vdd vss bbpd
 .ends sampler

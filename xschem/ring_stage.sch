@@ -9,7 +9,7 @@ C {ipin.sym} -300 140 0 0 {name=p2 lab=in_n}
 C {opin.sym} -300 180 0 0 {name=p3 lab=out_p}
 C {opin.sym} -300 220 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -300 260 0 0 {name=p5 lab=ictl}
-C {iopin.sym} -300 300 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 300 0 0 {name=p6 lab=vring}
 C {iopin.sym} -300 340 0 0 {name=p7 lab=vss}
 C {iopin.sym} -300 380 0 0 {name=p8 lab=start}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MDIODE L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -33,20 +33,20 @@ T {leg into the pfet mirror, ratio 1} 980 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=MPDIODE L=0.5 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 0 {name=l13 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1340 200 0 0 {name=l14 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1380 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 170 0 0 {name=l15 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 1380 200 0 0 {name=l16 sig_type=std_logic lab=vring}
 T {pfet mirror diode} 1400 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 200 0 0 {name=MSTARVEP L=0.5 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 230 0 0 {name=l17 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 1760 200 0 0 {name=l18 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1800 170 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 170 0 0 {name=l19 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 1800 200 0 0 {name=l20 sig_type=std_logic lab=vring}
 T {pfet starver, ratio 2 to the pfet diode} 1820 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MPA L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 230 0 0 {name=l21 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 2180 200 0 0 {name=l22 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 2220 170 0 0 {name=l23 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 2220 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 200 0 0 {name=l24 sig_type=std_logic lab=vring}
 T {main inverter, wide against the starvers so the delay follows ictl (f goes as I to the 0.63 at ss)} 2240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MNA L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l25 sig_type=std_logic lab=out_n}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MPB L=0.15 W=6 nf=1 mult=1 ad="
 C {lab_pin.sym} 540 430 0 0 {name=l29 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 500 400 0 0 {name=l30 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 540 370 0 0 {name=l31 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 540 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 400 0 0 {name=l32 sig_type=std_logic lab=vring}
 C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MNB L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 370 0 0 {name=l33 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 920 400 0 0 {name=l34 sig_type=std_logic lab=in_n}
@@ -67,7 +67,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1360 400 0 0 {name=MPC L=0.15 W=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 1380 430 0 0 {name=l37 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1340 400 0 0 {name=l38 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1380 370 0 0 {name=l39 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 1380 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 400 0 0 {name=l40 sig_type=std_logic lab=vring}
 T {latch at a sixth of the main inverter, on the starved rails so its strength follows ictl} 1400 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MNC L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=l41 sig_type=std_logic lab=out_n}
@@ -78,7 +78,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 2220 430 0 0 {name=l45 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2180 400 0 0 {name=l46 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 2220 370 0 0 {name=l47 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 2220 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 400 0 0 {name=l48 sig_type=std_logic lab=vring}
 C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l49 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 80 600 0 0 {name=l50 sig_type=std_logic lab=out_n}
@@ -121,8 +121,8 @@ C {lab_pin.sym} 1380 800 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 800 0 0 {name=MPULL L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 830 0 0 {name=l75 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1760 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 770 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 800 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 770 0 0 {name=l77 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 1800 800 0 0 {name=l78 sig_type=std_logic lab=vring}
 T {weak pull-up of about 5 uA, a seventh of one stack with both gates high, so the short overlaps of a running ring never pull start down} 1820 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MCAP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -139,8 +139,8 @@ T {kick inverter} 140 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MINVP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1030 0 0 {name=l87 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 500 1000 0 0 {name=l88 sig_type=std_logic lab=start}
-C {lab_pin.sym} 540 970 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1000 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 970 0 0 {name=l89 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 540 1000 0 0 {name=l90 sig_type=std_logic lab=vring}
 C {sky130_fd_pr/nfet_01v8.sym} 940 1000 0 0 {name=MKICKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 970 0 0 {name=l91 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 920 1000 0 0 {name=l92 sig_type=std_logic lab=kick}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 960 1030 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 1000 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {holds out_n low during the kick, stronger than the starved pull-up} 980 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1000 0 0 {name=MKICKP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 970 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 970 0 0 {name=l95 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 1340 1000 0 0 {name=l96 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1380 1030 0 0 {name=l97 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1380 1000 0 0 {name=l98 sig_type=std_logic lab=vss}

@@ -885,6 +885,68 @@ slicers.
   to 780 s, against 717 and 653 s for the lane at tt and ss and 372 to 526 s for the model bench
   on vdd with the same jitter decks, mostly from the 55 ns settling and the later tables.
 
+## Ring regulator, third attempt
+
+The third attempt put the second attempt's regulator, ring stage and bbpd (commit 5f0783c) back
+into the ring, on the jitter decks that had been moved onto the ring from vdd, and this time the
+slice passes with it. Figures below are from single-bench runs (`signoff sim
+signoff/nitideye.toml BENCH --corner C`) of the schematic ring, DACs, bias and regulator with the
+extracted chain and slicers, unless a scratch run is named.
+
+- The second attempt's guess that the ring's frequency moved with the deck's stop time was not
+  reproduced. The lane's ss snapshot deck run to its own stop time and to the lane's read the same
+  ring to seven digits, with the decoupling at 0.77 pF and at 3.1 pF (scratch runs). The
+  decoupling stays at 0.77 pF; at 3.1 pF `ring_supply` read 0.153, 0.082 and 0.159 % per 100 mV
+  at tt, ss and ff against 0.156, 0.084 and 0.170 % at 0.77 pF.
+- What does move is the regulator's start. Every deck starts the ring with one stage held apart,
+  and with that start the operating point leaves vring near 1.48 V at ss, against 1.50 V for the
+  running ring and 1.5017 V for an operating point with all outputs at mid rail. The 15.5 pF
+  damping capacitor behind 1 kohm then charges over some 15 ns, and the ring at ss moved by
+  -0.14 % from 27 to 68 ns after its start and by +0.05 % more up to 180 ns, the latter with vring,
+  ictl and the DACs' reference steady to 10 µV (scratch runs of the `ring_supply` circuit at
+  1.71 V). A start with the held stage at 0.9 and 0.6 V gave the same creep.
+- The lane restarts from the ring's nets at the snapshot time, and at ss the restarted ring ran
+  0.045 % below the snapshot's own from its first period on, with the same deck and stop time,
+  while at tt it agreed to 0.0001 %. The lane now runs its own deck once more up to the end of the
+  idle time from the snapshot, and takes the TX rate and the data clocks' phase from the ring that
+  the lane repeats. `lane_tx_gap` then reads 0.1000 % at every corner, and the lane prints the
+  restart's offset as `restart_ring_pct` (-0.0001, -0.0454 and +0.0084 % at tt, ss and ff). The
+  run costs 50 CPU s at tt and 117 s at ff.
+- `ring_model` at tt in the second attempt missed because the upper neighbour's window in the
+  calibration read its band 0.16 % fast. The band step to it comes as the held early votes end,
+  and the two together overshot by about 3 % and decayed with a time constant of about 5 ns (the
+  ring's frequency from clk_div4 in that run's calibration wave). That window now opens 30 ns
+  after the step. With the rest of the calibration unchanged the band table predicted the band
+  that the logic locked in at tt, and `ring_model` read +0.016, +0.012 and -0.068 % at tt, ss and
+  ff.
+- A 20 ns settling for the lower neighbour moved the vote edges, and the calibration deck at ss
+  stopped with a time step too small on the edge of the held early votes, at 119.37 ns, and again
+  at 114.37 ns with the 15 ns settling and the longer upper window. The votes now change in 0.2 ns
+  instead of 50 ps; the held late step at ss read +0.439 % against +0.441 % with 50 ps edges and a
+  shorter rest (scratch runs of that deck).
+- With the bbpd's sources on vring the `bbpd` bench printed held steps of +0.484/-0.607,
+  +0.399/-0.354 and +0.573/-0.658 % at tt, ss and ff and an alternating step of -0.0455, -0.0046
+  and -0.0156 %. It now prints the held steps as `late_step_pct` and `early_step_pct`, the figures
+  of rows `bbpd_late_step` and `bbpd_early_step`; the ss early step meets its -0.35 % by 0.004 %.
+  The planted fault with the votes swapped is aimed at `bbpd_late_step` and read -0.534 % on a
+  patched copy at tt, so the faults phase runs the bbpd bench at three corners and not the model
+  bench.
+- On the regulator the model bench printed a ring jitter of 2.024, 2.483 and 1.830 ps rms at tt,
+  ss and ff (row `ring_jitter`, 2 ps, missed at tt and ss) and a supply share of 0.416, 0.400 and
+  0.552 ps rms (row `ring_supply_jitter`, 1 ps, met). The second attempt's 1.34 to 1.61 ps came
+  from noise sources whose time grid started at zero, which moved the ring by 0.05 to 0.1 %. The
+  ss figure is the largest although its period jitter is the smallest (718 fs against 1408 fs at
+  tt), because the loop's corner is lowest there. A quieter ring stage (more current for the same
+  swing) or a wider loop would bring it under 2 ps; neither is tried yet.
+- The lane bench on the regulator took 1044, 660 and 1475 CPU s at tt, ss and ff, against 921,
+  821 and 1210 s on vdd in the clean-clone run of 66acd87, mostly from the 55 ns settling at ff
+  (12 ns on vdd), the longer upper window and the idle run.
+- The regulator's phase margin was found in the first attempt by scratch `.ac` runs of the loop
+  broken at the pair's feedback gate, with the ring replaced by its running load: 63 to 69° over
+  every corner, 0.45 to 1.4 mA and 1.71 to 1.89 V. The divider was lengthened by 4 % since, and
+  no bench breaks the loop yet, because the feedback gate is inside the cell. The `ring_supply`
+  bench fails a run whose vring leaves the rails.
+
 ## Ring jitter on the ring from vdd
 
 The jitter decks of the second attempt were moved onto the ring as it stands, from vdd, so that
