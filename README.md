@@ -31,6 +31,8 @@ bench TX 50 ohm/side, 800 mVppd, 100 ps edges
 
   ring (4 x ring_stage, shared start net) <- band_dac + fine_dac + bbpd
     -> clock_buffer x4 -> ck0..ck270 -> divider
+  ring_regulator: vdd -> vring for the stages, both DACs and the bbpd's sources,
+    referenced to the bias block's DAC current
 
   logic (rtl/): gearbox, cdr_integral, freq_acquire, clock_watchdog, sequencer, prbs7_checker,
     registers -> word[15:0] @ 93.75 MHz, and band[4:0] fine[7:0] cdr_en back to the ring and bbpd
@@ -50,59 +52,62 @@ capacitance only, with Magic's parallel fingers merged into counted devices, so 
 of every lane are the drawn cell. The other blocks are schematic netlists with junction areas and
 estimated wire loads. Every model figure comes from the C++ plant
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
-the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit 285366b with
+the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit 7d61a03 with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml`, `signoff/nitideye.toml` and
-`signoff/strongarm.toml` (33 min 19 s on 8 cores). `signoff/amp_chain.toml` and
-`signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 45 of its
-54 rows met and the other nine standing in `signoff/pending`. Each lane
+`signoff/strongarm.toml` (32 min 45 s on 8 cores). `signoff/amp_chain.toml` and
+`signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 49 of its
+54 rows met and the other five standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | extracted chain and slicers, bench `lane` |
-| inner eye at the slicer input | 1124 mVppd, 0.98 UI | 1316 mVppd, 0.98 UI | 951 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain and slicers, `lane` |
-| sampling phase at the first preamble bit | 0.127 UI late | 0.141 UI late | 0.140 UI late | at least 0.12 UI late | extracted chain and slicers, `lane` |
-| sampling phase at the last compared bit | -0.034 UI | -0.065 UI | -0.002 UI | within 0.1 UI | extracted chain and slicers, `lane` |
-| least setup of dout and eout before the falling edge of clk_div4 | 2.67 ns | 2.68 ns | 2.66 ns | 1.0 ns | extracted chain and slicers, `lane` |
-| least hold of dout and eout after it | 1.80 ns | 1.75 ns | 1.84 ns | 1.0 ns | extracted chain and slicers, `lane` |
-| model eye height at the slicer input against the transistors | 0.78 % | 0.16 % | 1.19 % | 20 % | model and extracted chain and slicers, `lane` |
-| model eye height at the limiter input against the transistors | 0.15 % | 0.21 % | 0.21 % | 20 % | model and extracted chain and slicers, `lane` |
-| rms difference of the limiter output's zero crossings, model against transistors | 3.96 ps (64 crossings) | 5.62 ps | 2.84 ps | 10 ps | model and extracted chain and slicers, `lane` |
-| TX bit rate over twice the ring, both timed in the lane's idle time | 0.078 % | 0.102 % | 0.092 % | 0.07 to 0.13 % | extracted chain and slicers, `lane` |
-| ring in the lane's idle time against the model's ring at the same codes | +0.011 % | -0.022 % | -0.013 % | ±0.1 % | model and extracted chain and slicers, `lane` |
-| energy, whole slice supply | 8.62 pJ/bit (12.9 mW) | 8.08 pJ/bit | 9.23 pJ/bit | 28 pJ/bit at tt | extracted chain and slicers, `lane` |
+| inner eye at the slicer input | 1118 mVppd, 0.98 UI | 1316 mVppd, 0.97 UI | 947 mVppd, 1.00 UI | 160 mVppd and 0.5 UI at ss | extracted chain and slicers, `lane` |
+| sampling phase at the first preamble bit | 0.142 UI late | 0.138 UI late | 0.132 UI late | at least 0.12 UI late | extracted chain and slicers, `lane` |
+| sampling phase at the last compared bit | -0.042 UI | -0.059 UI | -0.015 UI | within 0.1 UI | extracted chain and slicers, `lane` |
+| least setup of dout and eout before the falling edge of clk_div4 | 2.71 ns | 2.68 ns | 2.73 ns | 1.0 ns | extracted chain and slicers, `lane` |
+| least hold of dout and eout after it | 1.76 ns | 1.75 ns | 1.78 ns | 1.0 ns | extracted chain and slicers, `lane` |
+| model eye height at the slicer input against the transistors | 0.30 % | 0.16 % | 0.84 % | 20 % | model and extracted chain and slicers, `lane` |
+| model eye height at the limiter input against the transistors | 0.20 % | 0.19 % | 0.20 % | 20 % | model and extracted chain and slicers, `lane` |
+| rms difference of the limiter output's zero crossings, model against transistors | 3.85 ps (64 crossings) | 5.54 ps | 2.40 ps | 10 ps | model and extracted chain and slicers, `lane` |
+| TX bit rate over twice the ring, both timed in the lane's idle time | 0.100 % | 0.100 % | 0.100 % | 0.07 to 0.13 % | extracted chain and slicers, `lane` |
+| ring in the lane's idle time against the model's ring at the same codes | +0.016 % | +0.012 % | -0.068 % | ±0.1 % | model and extracted chain and slicers, `lane` |
+| energy, whole slice supply, the ring's regulator included | 8.63 pJ/bit (12.97 mW) | 8.07 pJ/bit | 9.24 pJ/bit | 28 pJ/bit at tt | extracted chain and slicers, `lane` |
+| ring frequency per 100 mV of vdd from 1.71 to 1.89 V, ring on its regulator at band 16 and fine 128 (row `ring_supply`) | 0.156 % | 0.084 % | 0.170 % | 0.25 % | schematic ring, DACs, bias and regulator, bench `ring_supply` |
+| regulated ring supply at the corner's vdd | 1.557 V | 1.500 V | 1.581 V | | schematic, `ring_supply` |
+| regulator's supply rejection at 1, 10 and 100 MHz | 29.5, 17.6, 11.2 dB | 28.6, 13.6, 9.5 dB | 29.7, 20.0, 12.2 dB | | schematic, `ring_supply` |
 | signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain and slicers, `lane` |
-| lock from reset, worse of +300 and -300 ppm | 22.21 µs | 22.26 µs | 22.32 µs | 40 µs | model with the RTL, bench `model` |
-| relock from the return of data after 5 µs of static input | 22.11 µs | 21.90 µs | 21.90 µs | 40 µs | model with the RTL, `model` |
-| codes held at lock (+300 ppm), band and fine | 12, 130 | 11, 125 | 12, 126 | | model with the RTL, `model` |
-| bands calibrated settled before the logic | 12, 13, 14 | 10, 11, 12 | 12, 13, 14 | | extracted slicers, `model` |
-| ring at those codes in the lane's idle time | 750.39 MHz | 749.59 MHz | 750.69 MHz | | extracted chain and slicers, `lane` |
-| ring step with held late and held early votes | +0.556 %, -0.616 % | +0.504 %, -0.522 % | +0.563 %, -0.678 % | | extracted slicers, `model` |
+| lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.26 µs | 22.20 µs | 40 µs | model with the RTL, bench `model` |
+| relock from the return of data after 5 µs of static input | 22.34 µs | 22.16 µs | 21.90 µs | 40 µs | model with the RTL, `model` |
+| codes held at lock (+300 ppm), band and fine | 15, 146 | 13, 137 | 16, 126 | | model with the RTL, `model` |
+| bands calibrated settled before the logic | 15, 16, 17 | 13, 14, 15 | 15, 16, 17 | | extracted slicers, `model` |
+| ring at those codes in the lane's idle time | 750.75 MHz | 750.07 MHz | 750.08 MHz | | extracted chain and slicers, `lane` |
+| ring step with held late and held early votes | +0.401 %, -0.659 % | +0.439 %, -0.340 % | +0.455 %, -0.682 % | | extracted slicers, `model` |
 | edge shift of the limited output, PRBS7 and the integrator at ±3 mV | 0.0033 UI | 0.0037 UI | 0.0030 UI | 0.04 UI | model, `model` |
 | shipped AMI library, Init's eye against GetWave's at the limiter input | 5.58 % (452 against 478 mV) | 5.41 % | 7.34 % | 10 % | model through `dlopen`, `model` |
 | noise at the limiter input, chain simulated and slicer stated | 0.65 mV rms | 0.71 mV rms | 0.62 mV rms | | extracted chain `.noise`, `model` |
-| ring random jitter from its device noise, behind the loop (row `ring_jitter`) | 2.85 ps rms, missed | 3.17 ps rms, missed | 1.13 ps rms | 2 ps rms (pending) | schematic ring on the extracted slicers, `model` |
-| ring jitter from 2 mV rms of supply noise, behind the loop (row `ring_supply_jitter`) | 1.55 ps rms, missed | 1.85 ps rms, missed | 0.60 ps rms | 1 ps rms (pending) | schematic ring on the extracted slicers, `model` |
-| period jitter of the free ring | 1879 fs | 1187 fs | 719 fs | | schematic ring on the extracted slicers, `model` |
-| small-signal corner of the clock recovery, where its error transfer reaches 0.707 | 40.9 MHz | 3.51 MHz | 46.6 MHz | | model estimate, `model` |
+| ring random jitter from its device noise, behind the loop (row `ring_jitter`) | 2.12 ps rms, missed | 2.48 ps rms, missed | 1.75 ps rms | 2 ps rms (pending) | schematic ring and regulator on the extracted slicers, `model` |
+| ring jitter from 2 mV rms of supply noise, behind the loop (row `ring_supply_jitter`) | 0.42 ps rms | 0.40 ps rms | 0.55 ps rms | 1 ps rms | schematic ring and regulator on the extracted slicers, `model` |
+| period jitter of the free ring | 1408 fs | 718 fs | 1202 fs | | schematic ring and regulator on the extracted slicers, `model` |
+| small-signal corner of the clock recovery, where its error transfer reaches 0.707 | 39.5 MHz | 2.82 MHz | 45.9 MHz | | model estimate, `model` |
 | slicer offset and hysteresis as a bounded threshold at the limiter input | 8.39 mV | 6.44 mV | 8.87 mV | | offset sigma of `doc/mismatch.md` and the 2 mV hysteresis bound, `model` |
-| statistical eye at the limiter input at 1e-12 | 434 mV, 0.86 UI | 510 mV, 0.84 UI | 367 mV, 0.89 UI | | model estimate, `model` |
-| estimated BER at the eye centre | 1e-1417 | 1e-1168 | 1e-3676 | 1e-12 (stretch) | model estimate, `model` |
-| sinusoidal jitter tolerance at 10 MHz | 0.695 UIpp | 0.734 UIpp | 0.754 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
+| statistical eye at the limiter input at 1e-12 | 434 mV, 0.87 UI | 510 mV, 0.86 UI | 367 mV, 0.88 UI | | model estimate, `model` |
+| estimated BER at the eye centre | 1e-2372 | 1e-1970 | 1e-2820 | 1e-12 (stretch) | model estimate, `model` |
+| sinusoidal jitter tolerance at 10 MHz | 0.734 UIpp | 0.744 UIpp | 0.734 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
 | closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
 | phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
 | CTLE peaking at 750 MHz against DC | 5.20 dB | 5.87 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
-| ring start from p equal to n with a 10 mV kick | 4.07 ns | 4.81 ns | 3.60 ns | 20 ns (own row) | schematic, bench `ring_kick` |
+| ring start from p equal to n with a 10 mV kick, on the regulator | 5.67 ns | 4.70 ns | 5.79 ns | 20 ns (own row) | schematic, bench `ring_kick` |
 | least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
 | signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread | 375.0 s | 348.1 s | 458.1 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 836.7 s | 762.8 s | 1115.0 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 527.7 s | 472.8 s | 664.5 s | 300 s (plan) | `model` |
+| CPU of the `lane` bench, one thread | 944.4 s | 855.7 s | 1388.8 s | 900 s (plan) | `lane` |
 | slicer hysteresis, two decisions of one sign before a bisected threshold | 0.05 mV | 0.20 mV | 0.05 mV | 2 mV | extracted slicer, bench `slicer` |
 | slicer decision at 10 mV and 1 mV behind the lane's clock buffer | 311 ps, 423 ps | 418 ps, 547 ps | 238 ps, 320 ps | 400 ps at 10 mV at ss (plan, pending) | extracted slicer, `slicer` |
 | slicer decision at 10 mV with a 40 ps clock edge | 307 ps | 392 ps | 236 ps | 400 ps (own row) | extracted slicer, `signoff/strongarm.toml` |
-| ring step of alternating late and early votes, the worse order | -0.009 % | -0.014 % | -0.024 % | ±0.05 % | schematic bbpd with extracted slicers, bench `bbpd` |
-| ring step with held late and held early votes on the same bench | +0.582 %, -0.601 % | +0.512 %, -0.524 % | +0.637 %, -0.606 % | | schematic bbpd with extracted slicers, `bbpd` |
+| ring step of alternating late and early votes, the worse order | -0.046 % | -0.005 % | -0.016 % | ±0.05 % | schematic bbpd with extracted slicers, bench `bbpd` |
+| ring step with held late and held early votes on the same bench (rows `bbpd_late_step`, `bbpd_early_step`) | +0.484 %, -0.607 % | +0.399 %, -0.354 % | +0.573 %, -0.658 % | +0.35 to +0.8 %, -0.8 to -0.35 % | schematic bbpd with extracted slicers, `bbpd` |
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -124,12 +129,14 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | residual offset after the loop settles, 10 mismatch samples at tt | at most 0.45 mV | 5 mV | extracted chain and slicer, bench `amp` |
 | raw slicer offset in the same samples (reported) | -11.1 to 8.0 mV | none (stretch row) | extracted slicer, `amp` |
 | differential return loss, 10 to 750 MHz | at least 22.1 dB (ss) | 12 dB | extracted chain, bench `rl` |
-| fine margin of the best ring band, -40 and 125 °C | at least 8.22 % (ss, -40 °C) | 3 % | schematic, bench `ring` |
+| fine margin of the best ring band, -40 and 125 °C | at least 7.04 % (ff, 125 °C) | 3 % | schematic ring and regulator, bench `ring` |
 | deserialiser held levels, -40 and 125 °C | margin at least 0.698 V (ff, 125 °C), 0 word errors | 0.5 V, 0 errors (own rows) | schematic, bench `deser_hold` |
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` bench took 1115.0 CPU s in this run against the plan's 900 s, with 202.0 s for the settled calibration of three bands (140 s) and 401.8 s for the transistor lane deck (340 s), and the `model` bench took 458.1 s (300 s). The model bench is over its plan at every corner and the lane bench at ff. Both now run the ring's jitter transients beside the calibration, which took 108.0 s (noise) and 44.5 s (supply) of the model bench at ff and 159.9 s and 69.6 s of the lane bench. The whole CI run took 33 min 19 s, against 33 min 30 s for the landing run of the commit before, because the planted bbpd fault no longer builds a statistical eye on the jitter of a loop that never locked. A second clean-clone run, of commit ae7e55c, which changes only the documents, the AMI file's clock recovery jitter and the place of the flow bench in the configuration, ended with the same verdicts in 37 min 49 s, of which the flow bench took 900 s against 745 s. The clean-clone run of commit 302da88 printed 526.3 s for the lane and 161.4 s for the model at ff, and CPU seconds also move with the machine's load. The drawn slicers and the repaired bbpd (183 transistors against 98) made the lane deck about a sixth dearer a simulated ns on an otherwise idle machine (`doc/design_notes.md`).
+At ff the `lane` bench took 1388.8 CPU s in this run against the plan's 900 s, with 310.1 s for the settled calibration of three bands (140 s), 222.7 s for the ring's snapshot, 94.2 s for the idle time restarted from it and 375.7 s for the transistor lane deck (340 s), and the `model` bench took 664.5 s (300 s). The model bench is over its plan at every corner and the lane bench at tt and ff: on the regulator every deck lets the ring settle for 55 ns, against 12 ns at ff on vdd, and both benches run the ring's jitter transients beside the calibration (117.4 s of noise and 59.8 s of supply runs in the lane bench at ff). The whole CI run took 32 min 45 s, over the 30 minutes that CI aims at, against 33 min 19 s for the run of 285366b with the ring on vdd. The lane bench at ff ended last, 1383 s into the 1386 s of the nitideye spec check, and the flow bench, which signoff starts after the logic and reset benches at 587 s, ended at 1310 s. The planted bbpd fault now runs the `bbpd` bench (404 s for three corners) instead of the model bench. CPU seconds also move with the machine's load.
+
+The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.557, 1.500 and 1.581 V at tt, ss and ff (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. Its phase margin, 63 to 69° over every corner, load from 0.45 to 1.4 mA and vdd from 1.71 to 1.89 V, was found in scratch `.ac` runs of the first regulator attempt with the loop broken at the pair's feedback gate and the ring replaced by its running load; the divider has been lengthened by about 4 % since, and no bench breaks the loop yet (`doc/design_notes.md`, "First ring regulator" and "Ring regulator, third attempt").
 
 The slicer's 10 mV decision at ss takes 392 ps with the 40 ps clock edge of `benches/slicer_timing.sp`, within the 400 ps of its own row, but 418 ps behind the lane's clock buffer in the `slicer` bench, so the plan's 400 ps stands in `signoff/pending` (`slicer_decision_lane`). With resistance extracted as well, the drawn slicer was some 50 ps slower again in runs outside CI (`doc/design_notes.md`), which the capacitance-only extraction that signoff simulates leaves out.
 
@@ -164,12 +171,13 @@ end's transient peaks 4.89, 5.47 and 4.21 dB at 750 MHz at tt, ss and ff, within
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It
-holds the rows of the locked limits that no bench builds yet (the ring's regulator, the phase
-detector's held steps and switching patterns, the signal detect's release and mismatch rows, the
-clock's phase error), the ring's simulated jitter and its supply share, which the ring from vdd
-misses, and the slicer's decision time and hysteresis in the lane's context. Two ring regulators
-were built and left out of the ring (`doc/design_notes.md`, sections "First ring regulator" and
-"Ring regulator, second attempt").
+holds the rows of the locked limits that no bench builds yet (the signal detect's release rows and
+the clock's phase error), two measured misses (the signal detect's threshold in one mismatch sample
+at ff, and the ring's simulated random jitter, which the ring on its regulator misses at tt and ss),
+and three lines of the project's own (the phase detector's switching patterns, and the slicer's
+decision time and hysteresis in the lane's context). The ring runs on its regulator since the third
+attempt; the first two were built and left out of the ring (`doc/design_notes.md`, sections "First
+ring regulator", "Ring regulator, second attempt" and "Ring regulator, third attempt").
 
 ## From a fresh clone
 

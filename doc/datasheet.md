@@ -88,9 +88,9 @@ The logic captures `dout` and `eout` on the falling edge of `clk_div4`. At the s
 
 | corner | least setup | least hold | word bit transitions measured |
 |---|---|---|---|
-| tt | 2.672 ns | 1.797 ns | 162 |
-| ss | 2.682 ns | 1.75 ns | 168 |
-| ff | 2.655 ns | 1.845 ns | 156 |
+| tt | 2.709 ns | 1.758 ns | 164 |
+| ss | 2.684 ns | 1.75 ns | 172 |
+| ff | 2.731 ns | 1.782 ns | 168 |
 
 ## Results
 
@@ -103,41 +103,41 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `prbs` | PRBS7 bit errors at 1.5 Gb/s through pads and channel, extracted amplifier chain | 0 bits | tt | at most 0 bits | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `prbs_bits` | bits compared after the 32-bit preamble | 127 bits | tt | at least 127 bits | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `eye_height` | inner eye height at the slicer input | 1316 mVppd | ss | at least 160 mVppd | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `eye_width` | eye width at the slicer input | 0.9844 UI | ss | at least 0.5 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 8.618 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `eye_agreement` | model eye height against the transistor lane on the same pattern | 1.188 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.127 UI | tt | at least 0.12 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `phase_end` | sampling phase against the eye centre at the last compared bit | -0.06496 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.655 ns | ff | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `eye_width` | eye width at the slicer input | 0.9688 UI | ss | at least 0.5 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 8.629 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.8417 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1315 UI | ff | at least 0.12 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `phase_end` | sampling phase against the eye centre at the last compared bit | -0.05875 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.684 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `word_hold` | least hold of dout and eout after the capture edge of clk_div4 at the slice's pins, over every word of the lane | 1.75 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `lane_tx_gap` | TX bit rate over twice the ring frequency, both timed in the lane's own deck with the proportional path off through the idle time | 0.0779 % | tt | 0.07 to 0.13 % | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.0222 % | ss | -0.1 to 0.1 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2115 % | ss | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | 5.623 ps rms | ss | at most 10 ps rms | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `lane_tx_gap` | TX bit rate over twice the ring frequency, both timed in the lane's own deck with the proportional path off through the idle time | 0.1 % | tt | 0.07 to 0.13 % | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.068 % | ff | -0.1 to 0.1 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2048 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | 5.54 ps rms | ss | at most 10 ps rms | met | model against extracted layout (amp_chain, strongarm) | `lane` |
 | `offset_corner` | closed-loop high-pass corner of the offset cancellation, from its loop gain at the corner | 30.46 kHz | ff | at most 100 kHz | met | extracted layout (amp_chain) | `loop` |
 | `offset_phase_margin` | phase margin of the offset cancellation loop at its crossover | 84.71 degrees | ff | at least 60 degrees | met | extracted layout (amp_chain) | `loop` |
 | `offset_residual` | input-referred offset of the amplifier chain after the offset loop settles, mismatch run | 0.4453 mV | tt sample 4 | at most 5 mV | met | extracted layout (amp_chain, strongarm) | `amp` |
 | `slicer_offset` | raw slicer offset in the same mismatch run, reported | -11.13 to 8.008 mV | 10 values | none | stretch, gates nothing | extracted layout (amp_chain, strongarm) | `amp` |
 | `return_loss` | worst differential return loss from 10 MHz to 750 MHz into the die pad, its 200 fF included | 22.12 dB | ss | at least 12 dB | met | extracted layout (amp_chain) | `rl` |
-| `ring_band` | fine range left on both sides of 750 MHz in the best band | 8.215 % | ss, -40 °C | at least 3 % | met | schematic | `ring` |
+| `ring_band` | fine range left on both sides of 750 MHz in the best band | 7.036 % | ff, 125 °C | at least 3 % | met | schematic | `ring` |
 | `slicer_hysteresis` | shift of the StrongARM threshold between a preceding decision of each sign, worst of a ck0 and a ck180 slicer behind the extracted limiter with the three neighbour slicers clocked at the lane's phases and duty, over prior levels from 30 to 650 mV at the slicer | 0.1953 mV | ss | at most 2 mV | met | extracted layout (amp_chain, strongarm) | `slicer` |
-| `bbpd_pattern` | worst net ring frequency step of early and late votes that balance, in patterns whose votes switch every period and in votes derived from PRBS7, on the slice's loads; a held vote steps about 0.5 % | -0.02369 % | ff | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd` |
-| `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes | not built |  | at most 0.25 % per 100 mV | not built | not built | `ring_supply` |
+| `bbpd_pattern` | worst net ring frequency step of early and late votes that balance, in patterns whose votes switch every period and in votes derived from PRBS7, on the slice's loads; a held vote steps about 0.5 % | -0.0455 % | tt | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd` |
+| `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes | 0.17 % per 100 mV | ff | at most 0.25 % per 100 mV | met | schematic | `ring_supply` |
 | `signal_detect` | least PRBS7 amplitude at the limiter input that asserts the signal detect; an idle line with the chain's residual offset sits far below it | 56.88 mVppd | ff | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
-| `bbpd_late_step` | ring frequency step of a held late vote on the slice's loads: the proportional path's sign and size; above 0.8 % the bang-bang dither passes the budget's 0.05 UI pp | not measured |  | 0.35 to 0.8 % | open, pending | extracted layout (strongarm) | `bbpd` |
-| `bbpd_early_step` | ring frequency step of a held early vote on the slice's loads | not measured |  | -0.8 to -0.35 % | open, pending | extracted layout (strongarm) | `bbpd` |
+| `bbpd_late_step` | ring frequency step of a held late vote on the slice's loads: the proportional path's sign and size; above 0.8 % the bang-bang dither passes the budget's 0.05 UI pp | 0.399 % | ss | 0.35 to 0.8 % | met | extracted layout (strongarm) | `bbpd` |
+| `bbpd_early_step` | ring frequency step of a held early vote on the slice's loads | -0.3541 % | ss | -0.8 to -0.35 % | met | extracted layout (strongarm) | `bbpd` |
 | `signal_detect_release` | level of sd 1 us after a PRBS7 burst of 600 mVppd at the limiter input, the lane's level, ends on an idle line carrying 20 mV of DC at the limiter input, the bound of the limiter's own offset that the offset loop leaves there: the detector releases and never holds on | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
 | `signal_detect_release_mismatch` | the same release in every mismatch sample | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
 | `signal_detect_mismatch` | least PRBS7 amplitude at the limiter input that asserts the signal detect, every mismatch sample | 10.94 mVppd | ff sample 8 | 30 to 150 mVppd | open, pending | extracted layout (amp_chain) | `signal_detect` |
 | `clock_quadrature` | largest offset of a data clock (ck0, ck180) from the midpoint of the edge clocks on either side of it (ck270 and ck90, ck90 and ck270), where the loop centres it, at the slicers' clock pins, ring and clock buffers on the slice's loads at codes within 2 % of 750 MHz, mismatch run; a static offset narrows the eye by twice its size, so 13.3 ps is the budget's 0.04 UI | not built |  | at most 13.3 ps | not built | not built | `clock` |
-| `ring_jitter` | random jitter of the sampling clock from the ring's own device noise behind the clock recovery, from a seeded transient with noise sources sized from .noise | 3.17 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
-| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz | 1.851 ps rms | ss | at most 1 ps rms | open, pending | model | `model` |
-| `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.32 us | ff | at most 40 us | met | model | `model` |
-| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 22.11 us | tt | at most 40 us | met | model | `model` |
+| `ring_jitter` | random jitter of the sampling clock from the ring's own device noise behind the clock recovery, from a seeded transient with noise sources sized from .noise | 2.483 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
+| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz | 0.545 ps rms | ff | at most 1 ps rms | met | model | `model` |
+| `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.26 us | tt | at most 40 us | met | model | `model` |
+| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 22.34 us | tt | at most 40 us | met | model | `model` |
 | `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | 0.003712 UI | ss | at most 0.04 UI | met | model | `model` |
 | `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | 7.345 % | ff | at most 10 % | met | model | `model` |
-| `ber` | estimated bit error ratio with the noise and jitter that the model states | -1168 log10 | ss | at most -12 log10 | stretch, gates nothing | model | `model` |
-| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.6951 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
+| `ber` | estimated bit error ratio with the noise and jitter that the model states | -1970 log10 | ss | at most -12 log10 | stretch, gates nothing | model | `model` |
+| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7336 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
 | `logic_bench` | failed cases of the self-checking logic bench around the model | 0 cases | tt | at most 0 cases | met | RTL | `logic` |
 | `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 18 cases | tt | at least 4 cases | met | RTL | `logic` |
 | `reset_unknown` | output bits unknown after reset | 0 bits | tt | at most 0 bits | met | RTL | `reset` |
@@ -148,7 +148,7 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `flow_hold_fast` | worst hold slack at the fast corner with 5 % derate | 0.138 ns | tt | at least 0 ns | met | routed logic | `flow` |
 | `flow_violations` | detailed-route DRC markers of the routed logic | 0 markers | tt | at most 0 markers | met | routed logic | `flow` |
 | `flow_derate` | on-chip variation derate applied in the flow's timing | 5 % | tt | at least 5 % | met | routed logic | `flow` |
-| `ring_start` | time from every stage at p equal to n, with a 10 mV kick on one stage, to full swing | 4.807 ns | ss | at most 20 ns | met | schematic | `ring_kick` |
+| `ring_start` | time from every stage at p equal to n, with a 10 mV kick on one stage, to full swing | 5.789 ns | ff | at most 20 ns | met | schematic | `ring_kick` |
 | `deser_word_errors` | word bits read wrong at the falling edge of clk_div4 while every dynamic node holds for its longest float | 0 bits | tt, -40 °C | at most 0 bits | met | schematic | `deser_hold` |
 | `deser_held_margin` | least distance from vdd/2 of any held level on the deserialiser's dynamic nodes | 0.6977 V | ff, 125 °C | at least 0.5 V | met | schematic | `deser_hold` |
 | `routed_reset_unknown` | output bits of the routed gate netlist not known after reset | 0 bits | tt | at most 0 bits | met | routed logic | `flow` |
@@ -216,7 +216,7 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 | `termination_leg_differential` | `signoff/nitideye.toml` | `spec:return_loss` | 7.997706 dB (at least 12) at ss |
 | `watchdog_any_count` | `signoff/nitideye.toml` | `spec:logic_bench` | 3 cases (at most 0) at tt |
 | `sequencer_timeout` | `signoff/nitideye.toml` | `spec:logic_bench` | 2 cases (at most 0) at tt |
-| `bbpd_early_late_swapped` | `signoff/nitideye.toml` | `spec:lock_time` | 60 us (at most 40) at tt |
+| `bbpd_early_late_swapped` | `signoff/nitideye.toml` | `spec:bbpd_late_step` | -0.5923348 % (at least 0.35, at most 0.8) at ff |
 | `amp_chain_contact` | `signoff/amp_chain.toml` | `lvs:amp_chain` | 20 nets in the layout, 19 in the schematic |
 | `strongarm_latch_gates` | `signoff/strongarm.toml` | `lvs:strongarm` | nets wired differently in the layout: o_p@(-5.3,12.99), o_n@(5.3,12.99) |
 
@@ -237,15 +237,11 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 
 These rows of the run are not met yet and stand pending:
 
-- `spec:ring_supply`: the ring has no regulator on main, and the bench ring_supply is not in the configuration; two regulators met the row (second attempt 0.084, 0.156 and 0.170 % per 100 mV at ss, tt and ff) but were left out of the ring, because the lane then missed ring_model at tt and lane_tx_gap at ss (doc/design_notes.md, "Ring regulator, second attempt"); built with the ring's regulator.
-- `spec:bbpd_late_step`: the bbpd bench prints the held late step as held_late_pct, not yet as late_step_pct with the switching and PRBS7 windows that the row's bench holds; built with the phase detector's pattern bench.
-- `spec:bbpd_early_step`: the bbpd bench prints the held early step as held_early_pct, not yet as early_step_pct; built with the phase detector's pattern bench.
 - `spec:signal_detect_release`: the signal_detect bench does not yet print idle_after_burst_v (sd 1 us after a 600 mVppd burst on an idle line with 20 mV of DC); built with the detector's redesign.
 - `spec:signal_detect_release_mismatch`: the same figure in 10 mismatch samples at ss and ff; built with the detector's redesign.
 - `spec:signal_detect_mismatch`: missed at ff: sample 8 asserts at 10.9 mVppd (10 samples at ff from 10.9 to 70.9 mVppd, 10 at ss from 89.7 to 122.5 mVppd, signoff sim signoff/nitideye.toml signal_detect), the die whose comparison node is clamped near the first inverter's threshold (mode review M1); met with the detector's redesign.
 - `spec:clock_quadrature`: no bench yet prints clock.data_offset_ps (the ring, clock buffers and slicer loads at their own codes, 10 mismatch samples at ss and ff); built with the clock's phase-error bench.
-- `spec:ring_jitter`: missed on the ring from vdd: 2.854, 3.170 and 1.126 ps rms at tt, ss and ff (signoff sim signoff/nitideye.toml model), from a period jitter of 1879, 1187 and 719 fs behind the loop's measured error transfer; the second regulator's ring read 0.625 ps of period jitter at tt and 1.34 to 1.61 ps rms; met with the ring's regulator.
-- `spec:ring_supply_jitter`: missed on the ring from vdd: 1.553, 1.851 and 0.602 ps rms at tt, ss and ff from 2.36, 1.37 and 0.96 % per 100 mV with no rejection (signoff sim signoff/nitideye.toml model); the second regulator's ring read 0.44 to 0.65 ps; met with the ring's regulator.
+- `spec:ring_jitter`: missed at tt and ss on the ring's regulator: 2.024, 2.483 and 1.830 ps rms at tt, ss and ff (signoff sim signoff/nitideye.toml model), from a period jitter of 1408, 718 and 1202 fs behind the loop's measured error transfer, whose corner at ss is the lowest; three regulator attempts are recorded (doc/design_notes.md, "Ring regulator, third attempt"), and the row waits for a quieter ring stage or a wider loop.
 
 These parts of the project are also open:
 

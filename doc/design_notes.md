@@ -889,9 +889,10 @@ slicers.
 
 The third attempt put the second attempt's regulator, ring stage and bbpd (commit 5f0783c) back
 into the ring, on the jitter decks that had been moved onto the ring from vdd, and this time the
-slice passes with it. Figures below are from single-bench runs (`signoff sim
-signoff/nitideye.toml BENCH --corner C`) of the schematic ring, DACs, bias and regulator with the
-extracted chain and slicers, unless a scratch run is named.
+slice passes with it. Figures below are from the clean-clone CI run of commit 7d61a03 where they
+say so, and otherwise from single-bench runs (`signoff sim signoff/nitideye.toml BENCH --corner C`),
+all of the schematic ring, DACs, bias and regulator with the extracted chain and slicers, unless a
+scratch run is named.
 
 - The second attempt's guess that the ring's frequency moved with the deck's stop time was not
   reproduced. The lane's ss snapshot deck run to its own stop time and to the lane's read the same
@@ -910,15 +911,15 @@ extracted chain and slicers, unless a scratch run is named.
   while at tt it agreed to 0.0001 %. The lane now runs its own deck once more up to the end of the
   idle time from the snapshot, and takes the TX rate and the data clocks' phase from the ring that
   the lane repeats. `lane_tx_gap` then reads 0.1000 % at every corner, and the lane prints the
-  restart's offset as `restart_ring_pct` (-0.0001, -0.0454 and +0.0084 % at tt, ss and ff). The
-  run costs 50 CPU s at tt and 117 s at ff.
+  restart's offset as `restart_ring_pct` (-0.0001, -0.0454 and +0.0084 % at tt, ss and ff in the
+  CI run). The run cost 49.6, 42.3 and 94.2 CPU s there.
 - `ring_model` at tt in the second attempt missed because the upper neighbour's window in the
   calibration read its band 0.16 % fast. The band step to it comes as the held early votes end,
   and the two together overshot by about 3 % and decayed with a time constant of about 5 ns (the
   ring's frequency from clk_div4 in that run's calibration wave). That window now opens 30 ns
   after the step. With the rest of the calibration unchanged the band table predicted the band
   that the logic locked in at tt, and `ring_model` read +0.016, +0.012 and -0.068 % at tt, ss and
-  ff.
+  ff in the CI run.
 - A 20 ns settling for the lower neighbour moved the vote edges, and the calibration deck at ss
   stopped with a time step too small on the edge of the held early votes, at 119.37 ns, and again
   at 114.37 ns with the 15 ns settling and the longer upper window. The votes now change in 0.2 ns
@@ -929,18 +930,23 @@ extracted chain and slicers, unless a scratch run is named.
   and -0.0156 %. It now prints the held steps as `late_step_pct` and `early_step_pct`, the figures
   of rows `bbpd_late_step` and `bbpd_early_step`; the ss early step meets its -0.35 % by 0.004 %.
   The planted fault with the votes swapped is aimed at `bbpd_late_step` and read -0.534 % on a
-  patched copy at tt, so the faults phase runs the bbpd bench at three corners and not the model
-  bench.
-- On the regulator the model bench printed a ring jitter of 2.024, 2.483 and 1.830 ps rms at tt,
-  ss and ff (row `ring_jitter`, 2 ps, missed at tt and ss) and a supply share of 0.416, 0.400 and
-  0.552 ps rms (row `ring_supply_jitter`, 1 ps, met). The second attempt's 1.34 to 1.61 ps came
+  patched copy at tt and -0.592 % at ff in the CI run's faults check, which now runs the bbpd bench
+  at three corners (404 s) and not the model bench.
+- On the regulator the model bench of the CI run printed a ring jitter of 2.118, 2.483 and
+  1.747 ps rms at tt, ss and ff (row `ring_jitter`, 2 ps, missed at tt and ss) and a supply share
+  of 0.420, 0.400 and 0.545 ps rms (row `ring_supply_jitter`, 1 ps, met). A single-bench run with
+  50 ps vote edges in the calibration read 2.024 ps at tt on the same lock codes, because the
+  plant's held vote steps differ slightly. The second attempt's 1.34 to 1.61 ps came
   from noise sources whose time grid started at zero, which moved the ring by 0.05 to 0.1 %. The
   ss figure is the largest although its period jitter is the smallest (718 fs against 1408 fs at
   tt), because the loop's corner is lowest there. A quieter ring stage (more current for the same
   swing) or a wider loop would bring it under 2 ps; neither is tried yet.
-- The lane bench on the regulator took 1044, 660 and 1475 CPU s at tt, ss and ff, against 921,
-  821 and 1210 s on vdd in the clean-clone run of 66acd87, mostly from the 55 ns settling at ff
-  (12 ns on vdd), the longer upper window and the idle run.
+- The lane bench on the regulator took 944.4, 855.7 and 1388.8 CPU s at tt, ss and ff in the CI
+  run, against 920.9, 820.9 and 1209.7 s on vdd in the clean-clone run of 66acd87, mostly from the
+  55 ns settling at ff (12 ns on vdd), the longer upper window and the idle run. The whole CI run
+  took 32 min 45 s against 33 min 19 s for 285366b, over the 30 minutes that CI aims at: the lane
+  bench at ff ends the spec check, and the flow bench, which signoff starts after the logic and
+  reset benches, ends some 70 s before it.
 - The regulator's phase margin was found in the first attempt by scratch `.ac` runs of the loop
   broken at the pair's feedback gate, with the ring replaced by its running load: 63 to 69° over
   every corner, 0.45 to 1.4 mA and 1.71 to 1.89 V. The divider was lengthened by 4 % since, and
