@@ -685,7 +685,8 @@ set vote_settle 3e-9
 set vote_rest 20e-9
 set band_settle 15e-9
 # The upper neighbour's step comes as the held early votes end, and on the regulator the two
-# together overshot by about 3 % at tt and decayed with a time constant of about 5 ns. After
+# together overshot the settled band by about 1.7 % at tt and decayed with a time constant of
+# about 5 ns. After
 # 15 ns that window read band 16 0.16 % fast, the band that the logic locked in, and the lane
 # missed ring_model. Its window opens 30 ns after the step.
 set high_settle 30e-9
@@ -1103,16 +1104,13 @@ set control ""
 foreach net $snapshot_nets {
     append control "meas tran snap_[string map {. _} $net] find v(xs.xsamp.$net) at=$snap_time\n"
 }
-append control "let tap = v(xs.xsamp.ck_p0) - v(xs.xsamp.ck_n0)
-meas tran t_first when v(xs.xsamp.ck0)=$half rise=1 td=$settle_time
+append control "meas tran t_first when v(xs.xsamp.ck0)=$half rise=1 td=$settle_time
 meas tran t_last when v(xs.xsamp.ck0)=$half rise=[expr {$idle_periods + 1}] td=$settle_time
-meas tran t_clock when v(xs.xsamp.ck0)=$half rise=1 td=$snap_time
-meas tran t_tap when tap=0 rise=1 td=$snap_time
 "
 append text ".save v(xs.xsamp.ck0) [join [lmap net $snapshot_nets {string cat v(xs.xsamp.$net)}] { }]\n"
-append text ".control\nset num_threads=1\ntran 10p [format %.5e [expr {$snap_time + 2e-9 + $grid_offset}]] 0 20p\n$control.endc\n.end\n"
+append text ".control\nset num_threads=1\ntran 10p [format %.5e [expr {$snap_time + 0.5e-9 + $grid_offset}]] 0 20p\n$control.endc\n.end\n"
 set values [figures [run_spice snapshot $text]]
-need $values [concat t_first t_last t_clock t_tap \
+need $values [concat t_first t_last \
     [lmap net $snapshot_nets {string cat snap_ [string map {. _} $net]}]] "ring snapshot"
 set frequency [expr {$idle_periods / ([dict get $values t_last] - [dict get $values t_first])}]
 set snapshot_ic ".ic"
@@ -1133,6 +1131,7 @@ if {$cdr_on} {
 # clock phase are taken from the ring that the lane will time. On the regulator the restarted
 # ring ran 0.035 % below the snapshot's own ring at ss from its first period on, in a run whose
 # slicers decided on the idle input in another order, and the lane missed lane_tx_gap at ss.
+# The lane times the same ck0 rises from the same start.
 set idle_from [expr {$idle_time - ($idle_periods + 1) / $frequency}]
 set text [deck_head "nitideye lane's idle time, restarted from the ring snapshot" " noopiter"]
 append text [lane_circuit {} $cdr_source]
@@ -1166,7 +1165,6 @@ set preamble_centre [expr {$first_clock - $late_start_ui * $ui_tx}]
 set tx_start [expr {$preamble_centre - $latency}]
 set first_centre [expr {$preamble_centre + $preamble_bits * $ui_tx}]
 set last_centre [expr {$first_centre + ($compared_bits - 1) * $ui_tx}]
-set idle_from [expr {$idle_time - ($idle_periods + 1) * $period}]
 
 # LANE
 # The run ends once the last compared bit has been read at dout: a word period and the retiming

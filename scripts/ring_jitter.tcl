@@ -11,7 +11,10 @@ namespace eval ring_jitter {
     # of 0.1 ns put two breakpoints a rounding error apart, and ngspice stopped with a time step
     # too small.
     variable step 58.2e-12
-    # The lane's settling time at tt and ss
+    # The jitter decks' own settling time, shorter than the lane's 55 ns on the regulator. The
+    # quiet and noisy windows follow it in one run, the two supply runs are timed at the same time
+    # after their kick so that their settling cancels, and the supply measure fails when its
+    # window's halves disagree.
     variable settle 35e-9
     # The ring stages and the current sources on ictl run from the regulated vring, so the supply
     # noise reaches them through the regulator's rejection.

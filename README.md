@@ -101,8 +101,8 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | ring start from p equal to n with a 10 mV kick, on the regulator | 5.67 ns | 4.70 ns | 5.79 ns | 20 ns (own row) | schematic, bench `ring_kick` |
 | least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
 | signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread | 527.7 s | 472.8 s | 664.5 s | 300 s (plan) | `model` |
-| CPU of the `lane` bench, one thread | 944.4 s | 855.7 s | 1388.8 s | 900 s (plan) | `lane` |
+| CPU of the `model` bench, one thread | 527.7 s | 472.8 s | 664.5 s | 360 s (plan, pending) | `model` |
+| CPU of the `lane` bench, one thread | 944.4 s | 855.7 s | 1388.8 s | 900 s (plan, pending) | `lane` |
 | slicer hysteresis, two decisions of one sign before a bisected threshold | 0.05 mV | 0.20 mV | 0.05 mV | 2 mV | extracted slicer, bench `slicer` |
 | slicer decision at 10 mV and 1 mV behind the lane's clock buffer | 311 ps, 423 ps | 418 ps, 547 ps | 238 ps, 320 ps | 400 ps at 10 mV at ss (plan, pending) | extracted slicer, `slicer` |
 | slicer decision at 10 mV with a 40 ps clock edge | 307 ps | 392 ps | 236 ps | 400 ps (own row) | extracted slicer, `signoff/strongarm.toml` |
@@ -134,9 +134,9 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` bench took 1388.8 CPU s in this run against the plan's 900 s, with 310.1 s for the settled calibration of three bands (140 s), 222.7 s for the ring's snapshot, 94.2 s for the idle time restarted from it and 375.7 s for the transistor lane deck (340 s), and the `model` bench took 664.5 s (300 s). The model bench is over its plan at every corner and the lane bench at tt and ff: on the regulator every deck lets the ring settle for 55 ns, against 12 ns at ff on vdd, and both benches run the ring's jitter transients beside the calibration (117.4 s of noise and 59.8 s of supply runs in the lane bench at ff). The whole CI run took 32 min 45 s, over the 30 minutes that CI aims at, against 33 min 19 s for the run of 285366b with the ring on vdd. The lane bench at ff ended last, 1383 s into the 1386 s of the nitideye spec check, and the flow bench, which signoff starts after the logic and reset benches at 587 s, ended at 1310 s. The planted bbpd fault now runs the `bbpd` bench (404 s for three corners) instead of the model bench. CPU seconds also move with the machine's load.
+At ff the `lane` bench took 1388.8 CPU s in this run against the plan's 900 s, with 310.1 s for the settled calibration of three bands (140 s), 222.7 s for the ring's snapshot, 94.2 s for the idle time restarted from it and 375.7 s for the transistor lane deck (340 s), and the `model` bench took 664.5 s (360 s). The model bench is over its plan at every corner and the lane bench at tt and ff: on the regulator every deck lets the ring settle for 55 ns, against 12 ns at ff on vdd, and both benches run the ring's jitter transients beside the calibration (117.4 s of noise and 59.8 s of supply runs in the lane bench at ff). The whole CI run took 32 min 45 s, over the 30 minutes that CI aims at, against 33 min 19 s for the run of 285366b with the ring on vdd. The lane bench at ff ended last, 1383 s into the 1386 s of the nitideye spec check, and the flow bench, which signoff starts after the logic and reset benches at 587 s, ended at 1310 s. The planted bbpd fault now runs the `bbpd` bench at three corners instead of the model bench, and the faults check took 404 s, the bbpd fault last. The budgets that this run misses stand in `signoff/pending` (`cpu_budget`). CPU seconds also move with the machine's load.
 
-The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.557, 1.500 and 1.581 V at tt, ss and ff (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. Its phase margin, 63 to 69° over every corner, load from 0.45 to 1.4 mA and vdd from 1.71 to 1.89 V, was found in scratch `.ac` runs of the first regulator attempt with the loop broken at the pair's feedback gate and the ring replaced by its running load; the divider has been lengthened by about 4 % since, and no bench breaks the loop yet (`doc/design_notes.md`, "First ring regulator" and "Ring regulator, third attempt").
+The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.557, 1.500 and 1.581 V at tt, ss and ff (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. No bench through signoff measures its phase margin yet, because the loop closes inside the cell; only scratch runs of the first regulator attempt, on a divider about 4 % shorter, broke it, so the margin stands in `signoff/pending` (`ring_regulator_phase_margin`, and `doc/design_notes.md`, "First ring regulator").
 
 The slicer's 10 mV decision at ss takes 392 ps with the 40 ps clock edge of `benches/slicer_timing.sp`, within the 400 ps of its own row, but 418 ps behind the lane's clock buffer in the `slicer` bench, so the plan's 400 ps stands in `signoff/pending` (`slicer_decision_lane`). With resistance extracted as well, the drawn slicer was some 50 ps slower again in runs outside CI (`doc/design_notes.md`), which the capacitance-only extraction that signoff simulates leaves out.
 
@@ -174,8 +174,9 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 holds the rows of the locked limits that no bench builds yet (the signal detect's release rows and
 the clock's phase error), two measured misses (the signal detect's threshold in one mismatch sample
 at ff, and the ring's simulated random jitter, which the ring on its regulator misses at tt and ss),
-and three lines of the project's own (the phase detector's switching patterns, and the slicer's
-decision time and hysteresis in the lane's context). The ring runs on its regulator since the third
+and six lines of the project's own (the phase detector's switching patterns, the slicer's decision
+time and hysteresis in the lane's context, the plan's CPU budgets, the regulator's phase margin,
+which no bench measures yet, and the `ring_supply` bench's loads). The ring runs on its regulator since the third
 attempt; the first two were built and left out of the ring (`doc/design_notes.md`, sections "First
 ring regulator", "Ring regulator, second attempt" and "Ring regulator, third attempt").
 

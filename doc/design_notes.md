@@ -915,14 +915,15 @@ scratch run is named.
   CI run). The run cost 49.6, 42.3 and 94.2 CPU s there.
 - `ring_model` at tt in the second attempt missed because the upper neighbour's window in the
   calibration read its band 0.16 % fast. The band step to it comes as the held early votes end,
-  and the two together overshot by about 3 % and decayed with a time constant of about 5 ns (the
-  ring's frequency from clk_div4 in that run's calibration wave). That window now opens 30 ns
+  and the two together overshot the settled band by about 1.7 % and decayed with a time constant
+  of about 5 ns (the ring's frequency from clk_div4 in that run's calibration wave). That window now opens 30 ns
   after the step. With the rest of the calibration unchanged the band table predicted the band
   that the logic locked in at tt, and `ring_model` read +0.016, +0.012 and -0.068 % at tt, ss and
   ff in the CI run.
-- A 20 ns settling for the lower neighbour moved the vote edges, and the calibration deck at ss
-  stopped with a time step too small on the edge of the held early votes, at 119.37 ns, and again
-  at 114.37 ns with the 15 ns settling and the longer upper window. The votes now change in 0.2 ns
+- A 20 ns settling for the lower neighbour moved the vote edges, and on the edge of the held early
+  votes at 119.37 ns the calibration deck at ss wrote time points equal to ten digits, which the
+  word-timing measure refuses. With the 15 ns settling and the longer upper window the same deck
+  stopped with a time step too small on that edge, at 114.37 ns. The votes now change in 0.2 ns
   instead of 50 ps; the held late step at ss read +0.439 % against +0.441 % with 50 ps edges and a
   shorter rest (scratch runs of that deck).
 - With the bbpd's sources on vring the `bbpd` bench printed held steps of +0.484/-0.607,
@@ -931,7 +932,7 @@ scratch run is named.
   of rows `bbpd_late_step` and `bbpd_early_step`; the ss early step meets its -0.35 % by 0.004 %.
   The planted fault with the votes swapped is aimed at `bbpd_late_step` and read -0.534 % on a
   patched copy at tt and -0.592 % at ff in the CI run's faults check, which now runs the bbpd bench
-  at three corners (404 s) and not the model bench.
+  at three corners and not the model bench (the faults check took 404 s, the bbpd fault last).
 - On the regulator the model bench of the CI run printed a ring jitter of 2.118, 2.483 and
   1.747 ps rms at tt, ss and ff (row `ring_jitter`, 2 ps, missed at tt and ss) and a supply share
   of 0.420, 0.400 and 0.545 ps rms (row `ring_supply_jitter`, 1 ps, met). A single-bench run with
@@ -947,11 +948,10 @@ scratch run is named.
   took 32 min 45 s against 33 min 19 s for 285366b, over the 30 minutes that CI aims at: the lane
   bench at ff ends the spec check, and the flow bench, which signoff starts after the logic and
   reset benches, ends some 70 s before it.
-- The regulator's phase margin was found in the first attempt by scratch `.ac` runs of the loop
-  broken at the pair's feedback gate, with the ring replaced by its running load: 63 to 69° over
-  every corner, 0.45 to 1.4 mA and 1.71 to 1.89 V. The divider was lengthened by 4 % since, and
-  no bench breaks the loop yet, because the feedback gate is inside the cell. The `ring_supply`
-  bench fails a run whose vring leaves the rails.
+- The regulator's phase margin has only the first attempt's scratch `.ac` runs behind it (section
+  "First ring regulator"), on a divider about 4 % shorter. No bench breaks the loop yet, because
+  the feedback gate is inside the cell, so the margin stands in `signoff/pending`. The
+  `ring_supply` bench fails a run whose vring leaves the rails.
 
 ## Ring jitter on the ring from vdd
 
