@@ -21,8 +21,8 @@ xload_inj ib_inj ib_inj 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xload_sd ib_sd ib_sd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * CODES
-* Band 16 and fine 128, the band nearest 750 MHz at tt on the regulator (746 MHz, band 17 runs
-* at 758 MHz). Each code is driven from vdd or ground through 1 kohm.
+* Band 16 and fine 128, the band nearest 750 MHz at tt on the regulator (754.65 MHz here at tt in
+* the clean-clone CI run of 7d61a03). Each code is driven from vdd or ground through 1 kohm.
 rband4 vdd band4 1k
 rband3 0 band3 1k
 rband2 0 band2 1k

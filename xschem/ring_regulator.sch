@@ -139,13 +139,14 @@ inversion at 6 uA, so with iref (0.69 to 0.72 V) as
 common mode the tail keeps 0.18 V at ff} -180 -300 0 0 0.2 0.2 {}
 T {MTAIL 10 units of 1/2 on iref, 11.7 uA at tt,
 slews the 1.4 pF pass gate at about 5 mV/ns} 300 360 0 0 0.2 0.2 {}
-T {MPASS 800/0.35 in 80 fingers, 0.6 to 0.8 mA in saturation
-at 0.18 V of dropout (tt, 1.71 V), gm 8.8 mS; its 1.4 pF
-of gate sets the dominant pole} 560 -820 0 0 0.2 0.2 {}
-T {RTOP 40 um, RBOT 32.7 um of high_po, 20 uA, set vring to
-2.26 v(iref) less the feed-forward: 1.47 (ss) to 1.55 V (ff).
-xhigh_po is avoided, because its voltage coefficient
-gives the operating point false roots} 820 240 0 0 0.2 0.2 {}
+T {MPASS 800/0.35 in 80 fingers, 0.6 to 0.8 mA with 0.21 V
+from vdd to vring at ss (1.71 V, 125 C) and 0.15 V at tt
+at 1.71 V; its 1.4 pF of gate sets the dominant pole} 560 -820 0 0 0.2 0.2 {}
+T {RTOP 41.5 um, RBOT 32.7 um of high_po, 20 uA, set vring to
+(RTOP + RBOT) / RBOT of v(iref) less the feed-forward: 1.50 (ss)
+to 1.58 V (ff). 43.6 um reached 1.62 V at ff and left the ff
+ring 0.48 %/100 mV at 1.71 V. xhigh_po is avoided, because its
+voltage coefficient gives the operating point false roots} 820 240 0 0 0.2 0.2 {}
 T {CFF MIM 6x6, 76 fF across RTOP, zero at 50 MHz,
 about 14 degrees more phase margin} 860 -80 0 0 0.2 0.2 {}
 T {RFF1 to RFF4 4 x 220 um, 0.88 Mohm from vdd into fb, take
