@@ -134,7 +134,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-At ff the `lane` bench took 1388.8 CPU s in this run against the plan's 900 s, with 310.1 s for the settled calibration of three bands (140 s), 222.7 s for the ring's snapshot, 94.2 s for the idle time restarted from it and 375.7 s for the transistor lane deck (340 s), and the `model` bench took 664.5 s (360 s). The model bench is over its plan at every corner and the lane bench at tt and ff: on the regulator every deck lets the ring settle for 55 ns, against 12 ns at ff on vdd, and both benches run the ring's jitter transients beside the calibration (117.4 s of noise and 59.8 s of supply runs in the lane bench at ff). The whole CI run took 32 min 45 s, over the 30 minutes that CI aims at, against 33 min 19 s for the run of 285366b with the ring on vdd. The lane bench at ff ended last, 1383 s into the 1386 s of the nitideye spec check, and the flow bench, which signoff starts after the logic and reset benches at 587 s, ended at 1310 s. The planted bbpd fault now runs the `bbpd` bench at three corners instead of the model bench, and the faults check took 404 s, the bbpd fault last. The budgets that this run misses stand in `signoff/pending` (`cpu_budget`). CPU seconds also move with the machine's load.
+At ff the `lane` bench took 1388.8 CPU s in this run against the plan's 900 s, with 310.1 s for the settled calibration of three bands (140 s), 222.7 s for the ring's snapshot, 94.2 s for the idle time restarted from it and 375.7 s for the transistor lane deck (340 s), and the `model` bench took 664.5 s (360 s). The model bench is over its plan at every corner and the lane bench at tt and ff: on the regulator every deck lets the ring settle for 55 ns, against 12 ns at ff on vdd, and both benches run the ring's jitter transients beside the calibration (117.4 s of noise and 59.8 s of supply runs in the lane bench at ff). The whole CI run took 32 min 45 s, over the 30 minutes that CI aims at, against 33 min 19 s for the run of 285366b with the ring on vdd. The lane bench at ff ended last, 1383 s into the 1386 s of the nitideye spec check, and the flow bench, which signoff starts after the logic and reset benches at 587 s, ended at 1310 s. The planted bbpd fault now runs the `bbpd` bench at three corners instead of the model bench, and the faults check took 404 s, the bbpd fault last. The budgets that this run misses stand in `signoff/pending` (`cpu_budget`). A second clean-clone run, of commit 5a54e9a, which drops two dead measures and 1.5 ns of the snapshot deck and corrects comments, printed the same value for every row and ended CI_RC=0 in 32 min 53 s. Its lane bench took 951.3, 843.7 and 1373.8 CPU s and its model bench 517.7, 474.3 and 719.4 s at tt, ss and ff, its faults check 439 s, and there the flow bench ended last, 1378 s into the 1381 s of the spec check; `doc/datasheet.md` is generated from that run. CPU seconds also move with the machine's load.
 
 The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.557, 1.500 and 1.581 V at tt, ss and ff (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. No bench through signoff measures its phase margin yet, because the loop closes inside the cell; only scratch runs of the first regulator attempt, on a divider about 4 % shorter, broke it, so the margin stands in `signoff/pending` (`ring_regulator_phase_margin`, and `doc/design_notes.md`, "First ring regulator").
 

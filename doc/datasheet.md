@@ -241,10 +241,13 @@ These rows of the run are not met yet and stand pending:
 - `spec:signal_detect_release_mismatch`: the same figure in 10 mismatch samples at ss and ff; built with the detector's redesign.
 - `spec:signal_detect_mismatch`: missed at ff: sample 8 asserts at 10.9 mVppd (10 samples at ff from 10.9 to 70.9 mVppd, 10 at ss from 89.7 to 122.5 mVppd, signoff sim signoff/nitideye.toml signal_detect), the die whose comparison node is clamped near the first inverter's threshold (mode review M1); met with the detector's redesign.
 - `spec:clock_quadrature`: no bench yet prints clock.data_offset_ps (the ring, clock buffers and slicer loads at their own codes, 10 mismatch samples at ss and ff); built with the clock's phase-error bench.
-- `spec:ring_jitter`: missed at tt and ss on the ring's regulator: 2.024, 2.483 and 1.830 ps rms at tt, ss and ff (signoff sim signoff/nitideye.toml model), from a period jitter of 1408, 718 and 1202 fs behind the loop's measured error transfer, whose corner at ss is the lowest; three regulator attempts are recorded (doc/design_notes.md, "Ring regulator, third attempt"), and the row waits for a quieter ring stage or a wider loop.
+- `spec:ring_jitter`: missed at tt and ss on the ring's regulator: 2.118, 2.483 and 1.747 ps rms at tt, ss and ff (clean-clone CI run of 7d61a03, bench model), from a period jitter of 1408, 718 and 1202 fs behind the loop's measured error transfer, whose corner at ss is the lowest; three regulator attempts are recorded (doc/design_notes.md, "Ring regulator, third attempt"), and the row waits for a quieter ring stage or a wider loop.
 
 These parts of the project are also open:
 
 - `slicer_decision_lane`: the drawn slicer decides 10 mV in 418.3 ps at ss behind the lane's clock buffer (bench slicer) against the plan's 400 ps, and in 391.8 ps with the 40 ps clock edge of row strongarm:slicer_decision; the regeneration nodes carry 8 to 10 fF of drawn wiring against the schematic's 1 to 2 fF estimates.
 - `slicer_hysteresis_lane_context`: the locked row slicer_hysteresis now reads the threshold behind the extracted limiter with the three neighbour slicers clocked at the lane's phases, over prior levels of 30 to 650 mV; the slicer bench still reads it on the slicer alone at the lane's input common mode (0.05 to 0.20 mV), and a trial behind the limiter with its neighbours gave 2.32 mV at ss (mode review M11); built with the slicer among its neighbours.
 - `bbpd_pattern_switching`: the locked row bbpd_pattern now reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.
+- `cpu_budget`: the CPU budgets of the plan (nitideye receiver slice: architecture, section Budgets) are missed in the clean-clone CI run of 7d61a03: the model bench took 527.7, 472.8 and 664.5 CPU s at tt, ss and ff against 360 s; the lane bench 944.4 and 1388.8 s at tt and ff against 900 s (855.7 s at ss), inside it the settled calibration of three bands 208.0, 193.6 and 310.1 s against 140 s and the transistor lane deck 375.7 s at ff against 340 s; the nitideye sign-off 1386 s of spec and 404 s of faults against 25 minutes, and CI 32 min 45 s against 30; on the regulator every deck lets the ring settle for 55 ns (12 ns at ff on vdd).
+- `ring_regulator_phase_margin`: no bench through signoff measures the regulator's phase margin, because its loop closes at a gate inside the cell; the only figures are scratch .ac runs of the first attempt on a divider about 4 % shorter (doc/design_notes.md, "First ring regulator"); built with a loop-gain bench that breaks the loop at a test port of the cell.
+- `ring_supply_lane_loads`: the ring_supply bench loads the clock buffers with 60 fF each in place of the extracted slicers, and leaves out the divider, the deserialisers and the bbpd, whose sources draw from vring in the lane; built with a ring_supply bench on the slice's loads.
