@@ -87,9 +87,9 @@ lane-open: $(BENCH_DEPS)
 LANE_RUN := build/signoff/nitideye.sim.lane/spec/lane/$(CORNER)
 MODEL_RUN := build/signoff/nitideye.sim.model/spec/model/$(CORNER)
 
-# The lane bench runs the model stage too, so its run folder holds the statistical eye.
-eye: lane
-	$(PY) scripts/plot_eye.py --run $(LANE_RUN) --out doc/eye_$(CORNER).png \
+# The statistical eye comes from the model bench, because the lane runs no ring jitter.
+eye: lane model
+	$(PY) scripts/plot_eye.py --run $(LANE_RUN) --model_run $(MODEL_RUN) --out doc/eye_$(CORNER).png \
 	  --title "slicer input at $(CORNER), lane with the extracted chain, beside the model's statistical eye, make eye CORNER=$(CORNER)"
 
 jtol: model
@@ -111,10 +111,21 @@ TEST_PARTS := netlists build/layout/amp_chain.gds build/lvs/amp_chain.spice \
               build/extracted/strongarm_merged.spice measure plant-lib model-front-end \
               test-model test-fit test-logic test-mismatch test-merge test-datasheet test-ami test-noise test-flow rtl-check check-channel
 
+# The sign-off runs of the three configurations go side by side, each into its own log, because
+# the drawn blocks' runs are short and would otherwise wait for the slice's. Each log is printed
+# whole once every run has ended, behind a line with the run's wall time, so that each run still
+# ends on its verdict.
 test:
 	$(MAKE) --no-print-directory -j $(TEST_JOBS) $(TEST_PARTS)
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/test; pids=""; for config in $(CONFIGS); do \
+	  name=build/test/$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > $$name.log 2>&1; code=$$?; \
+	    echo "$$config: signoff run took $$(( $$(date +%s) - start )) s" > $$name.time; exit $$code ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=build/test/$$(basename $$config .toml); cat $$name.time $$name.log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

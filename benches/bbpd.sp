@@ -1,4 +1,4 @@
-bbpd charge a vote against the vote pattern, on the ring with the slice's loads
+bbpd held late and early votes against no vote, on the ring with the slice's loads
 
 .include $ROOT/spice/ring.spice
 .options klu
@@ -83,6 +83,9 @@ xpd vd0 ve0 vd1 ve1 ck0 cdr_en ictl iscale vring vdd 0 bbpd
 * early 1100.
 * Late first has a late first half vote (D0 E0 D1) and an early second one (D1 E1 D0). Every level
 * changes in the settling time before a window opens, so no window holds a vote of mixed levels.
+* The alternating votes are timed by the bbpd_pattern bench. They stay here ahead of the held votes,
+* because a held window opens 3 to 4 ns after its vote, before the regulator has recovered from the
+* change, and its figure depends on the votes before it.
 vd0 vd0_src 0 pwl(0 {vdd} 82.8n {vdd} 82.85n 0 97.4n 0 97.45n {vdd} 116.3n {vdd} 116.35n 0 126.3n 0
 + 126.35n {vdd})
 ve0 ve0_src 0 pwl(0 0 97.4n 0 97.45n {vdd} 106.7n {vdd} 106.75n 0 126.3n 0 126.35n {vdd})
@@ -112,28 +115,17 @@ tran 10p 137.305n 0 20p
 
 * WINDOWS
 * The deserialisers and the divider load ck0 in a pattern that repeats every eight periods, so the
-* window with no vote, which both alternating figures share, times eight and the others four. On
-* its regulator the ring still creeps by about 0.5 % between 20 and 55 ns after its kick at ss,
-* while the regulator's damping capacitor charges, so the alternating windows open from 76 ns,
-* either side of the one with no vote, and the held votes come last. A held vote leaves a tail of
-* about 0.1 % at ss for over 10 ns, so 10 ns with no vote separate the held late votes from the
-* held early ones, which read -0.31 % right after them and -0.40 % after no vote.
-let late_first_start = 0
-let late_first_end = 0
+* window with no vote times eight and the others four. A held vote leaves a tail of about 0.1 % at
+* ss for over 10 ns, so 10 ns with no vote separate the held late votes from the held early ones,
+* which read -0.31 % right after them and -0.40 % after no vote.
 let none_start = 0
 let none_end = 0
-let early_first_start = 0
-let early_first_end = 0
 let late_start = 0
 let late_end = 0
 let early_start = 0
 let early_end = 0
-meas tran late_first_start when v(ck0)=$&half rise=1 td=76n
-meas tran late_first_end when v(ck0)=$&half rise=5 td=76n
 meas tran none_start when v(ck0)=$&half rise=1 td=85.3n
 meas tran none_end when v(ck0)=$&half rise=9 td=85.3n
-meas tran early_first_start when v(ck0)=$&half rise=1 td=99.9n
-meas tran early_first_end when v(ck0)=$&half rise=5 td=99.9n
 meas tran late_start when v(ck0)=$&half rise=1 td=109.5n
 meas tran late_end when v(ck0)=$&half rise=5 td=109.5n
 meas tran early_start when v(ck0)=$&half rise=1 td=130.5n
@@ -146,30 +138,19 @@ if none_start > 0 and none_end > none_start
   let ring_mhz = 1e-6 / period_none
   print ring_mhz
   let both = 0
-  if late_first_start > 0 and late_first_end > late_first_start
-    let alternating_late_first_pct = 100 * (4 * period_none / (late_first_end - late_first_start) - 1)
-    print alternating_late_first_pct
-    let both = both + 1
-  end
-  if early_first_start > 0 and early_first_end > early_first_start
-    let alternating_early_first_pct = 100 * (4 * period_none / (early_first_end - early_first_start) - 1)
-    print alternating_early_first_pct
-    let both = both + 1
-  end
-  if both = 2
-    let alternating_step_pct = alternating_late_first_pct
-    if abs(alternating_early_first_pct) > abs(alternating_late_first_pct)
-      let alternating_step_pct = alternating_early_first_pct
-    end
-    print alternating_step_pct
-  end
   if late_start > 0 and late_end > late_start
     let late_step_pct = 100 * (4 * period_none / (late_end - late_start) - 1)
     print late_step_pct
+    let both = both + 1
   end
   if early_start > 0 and early_end > early_start
     let early_step_pct = 100 * (4 * period_none / (early_end - early_start) - 1)
     print early_step_pct
+    let both = both + 1
+  end
+  if both = 2
+    let vote_step_balance = late_step_pct / abs(early_step_pct)
+    print vote_step_balance
   end
 end
 .endc

@@ -80,6 +80,7 @@ alter vfine7 dc=$vd
 * above the kept code is always among the rejected trials, so the nearest band is among the points run.
 * Shell variables carry the search, because every tran starts a new plot. Each point is read over
 * rises 7 to 9, because the stage bias nodes take about five periods to settle after the kick.
+* The nearest point's own run gives f_mid and the power, so that band is not run again.
 set nearest = 1e12
 set below = 0
 set above = 1e12
@@ -93,11 +94,15 @@ foreach bit 4 3 2 1 0
   tran 10p 15n
   meas tran t1 when v(ck_p0)=$half rise=7
   meas tran t2 when v(ck_p0)=$half rise=9
+  meas tran supply avg i(vdd) from=8n to=15n
   let f = 2 / (t2 - t1)
   let error = abs(f - $target)
   set l$bit = $vd
   if error < $nearest
     set nearest = "$&error"
+    set fmid = "$&f"
+    let power = -supply * $vd
+    set power = "$&power"
     set best4 = $l4
     set best3 = $l3
     set best2 = $l2
@@ -120,10 +125,14 @@ if $below = 0
   tran 10p 15n
   meas tran t1 when v(ck_p0)=$half rise=7
   meas tran t2 when v(ck_p0)=$half rise=9
+  meas tran supply avg i(vdd) from=8n to=15n
   let f = 2 / (t2 - t1)
   let error = abs(f - $target)
   set below = "$&f"
   if error < $nearest
+    set fmid = "$&f"
+    let power = -supply * $vd
+    set power = "$&power"
     set best4 = 0
     set best3 = 0
     set best2 = 0
@@ -138,14 +147,6 @@ alter vband3 dc=$best3
 alter vband2 dc=$best2
 alter vband1 dc=$best1
 alter vband0 dc=$best0
-tran 10p 15n
-meas tran t1 when v(ck_p0)=$half rise=7
-meas tran t2 when v(ck_p0)=$half rise=9
-meas tran supply avg i(vdd) from=8n to=15n
-let f = 2 / (t2 - t1)
-set fmid = "$&f"
-let power = -supply * $vd
-set power = "$&power"
 
 * FINE ENDS
 alter vfine7 dc=0

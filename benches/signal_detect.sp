@@ -81,6 +81,11 @@ Vburst burst_pattern 0 pwl(0 0 1.0000n 0 1.1000n 1 1.6667n 1 1.7667n -1 2.3333n 
 Rprbs prbs_pattern 0 1meg
 Rburst burst_pattern 0 1meg
 
+* READ WINDOWS
+* High from 61 ns, where a threshold trial reads sd, and from the end of the burst
+Vwindow window 0 pwl(0 0 61n 0 61.01n 1)
+Vrelease release 0 pwl(0 0 89.67n 0 89.68n 1)
+
 * MEASURES
 .control
 set num_threads=1
@@ -111,13 +116,21 @@ alterparam drive_ohm = $&drive
 * THRESHOLD
 * Bisection on the amplitude, 8 steps from 10 to 250 mVppd, so the least asserting amplitude is
 * found within 1 mVppd. A trial asserts when sd stays above vdd/2 over a whole pattern period
-* from 60 ns after the data starts.
+* from 60 ns after the data starts. A trial stops at its first point under vdd/2 in that period,
+* because it has failed there. The stop is set after each reset, which clears it.
+* Every transient steps at 60 ps. Against 10 ps it moved no threshold at tt, ss or ff, and the
+* assert and release times by at most 0.11 ns, where 20 ps moved a release by 0.12 ns.
 while step lt 8
   let trial = (low + high) / 2
   alterparam amplitude = $&trial
   reset
-  tran 20p 146n
-  meas tran sd_least min v(sd) from=61n to=146n
+  stop when v(window) > 0.5 when v(sd) < $&half
+  tran 60p 146n
+  delete all
+  let sd_least = 0
+  if time[length(time) - 1] gt 145.9e-9
+    meas tran sd_least min v(sd) from=61n to=146n
+  end
   if sd_least gt half
     let high = trial
   else
@@ -134,7 +147,7 @@ print threshold_mvppd
 alterparam amplitude = 0
 alterparam offset = 0.02
 reset
-tran 20p 100n
+tran 60p 100n
 meas tran idle_sd_v max v(sd) from=1n to=100n
 let idle_line = v(ctle_p) - v(ctle_n)
 meas tran idle_input avg idle_line from=1n to=100n
@@ -144,11 +157,14 @@ print idle_input_mv idle_asserted
 
 * BURST
 * At the row's upper limit, 150 mVppd, on the idle line's offset. Each time measure is checked
-* against its old value, so a detector that never switches prints flags, not stale times.
+* against its old value, so a detector that never switches prints flags, not stale times. The
+* run stops once sd is under vdd/2 after the burst, because nothing later is read.
 alterparam amplitude = 0.15
 alterparam burst = 1
 reset
-tran 20p 250n
+stop when v(release) > 0.5 when v(sd) < $&half
+tran 60p 250n
+delete all
 let sd_rise = 0
 let sd_fall = 0
 meas tran sd_rise when v(sd)=$&half rise=1

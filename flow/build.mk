@@ -13,6 +13,7 @@ flow: $(VENV_STAMP)
 # UNIT TESTS
 test-flow:
 	tclsh tests/flow/test_report_reader.tcl
+	tclsh tests/flow/test_cpu_time.tcl
 
 # PLOT
 # Draws the layout that the last `make flow` left.

@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root flow report_reader.tcl]
+source [file join $root scripts cpu_time.tcl]
 
 proc fail {message} {
   puts stderr "flow: $message"
@@ -120,6 +121,11 @@ foreach name {unknown_outputs outputs_checked} {
   }
   lappend figures routed_$name $value
 }
+
+if {[catch {process_cpu} cpu_seconds]} {
+  fail $cpu_seconds
+}
+lappend figures cpu_seconds [format %.1f $cpu_seconds]
 
 foreach {name value} $figures {
   puts "$name = $value"

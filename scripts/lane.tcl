@@ -29,8 +29,12 @@ set tx_edge 100e-12
 set idle_time 20e-9                 ;# TX at its common mode and cdr_en low from the lane's start
 set idle_periods 10                 ;# ck0 periods timed at the end of the idle time
 set iref_bench 20e-6
-# On its regulator the ring settles after the start kick within about 55 ns at every corner. At
-# 35 ns (12 ns at ff) it still crept by 0.13 to 0.4 %, which the lane's gap cannot afford.
+# On its regulator the ring creeps after the start kick while the damping capacitor charges. In
+# windows of eight periods on the calibration's loads at one band it reads within 0.02 % of its
+# frequency at 130 ns from 45, 55 and 40 ns on at tt, ss and ff, and the whole slice at ss still
+# reads 0.03 % fast at 55 ns. The calibration's band steps start a creep of their own, and with
+# 45 ns at tt its held vote steps moved by 0.1 % and the logic locked in another band, so every
+# corner keeps 55 ns.
 set settle_times {tt 55e-9 ss 55e-9 ff 55e-9}
 # The ring starts from a level within vring at every corner. At vdd, above vring, the start
 # perturbed the regulator's operating point and the ring crept for some 100 ns.
@@ -73,11 +77,11 @@ if {[info exists env(NITIDEYE_CDR)] && $env(NITIDEYE_CDR) eq "off"} {
     set cdr_on 0
 }
 
-set inputs [list $header $netlist $measure_tool $model_tool $python $mismatch_table \
-    [file join $root scripts plant_fit.py] [file join $root tb lock.py] \
-    [file join $root scripts ring_jitter.tcl] [file join $root scripts ring_jitter.py]]
+set inputs [list $header $netlist $measure_tool $model_tool $python \
+    [file join $root scripts plant_fit.py] [file join $root tb lock.py] [file join $root scripts cpu_time.tcl]]
 if {$mode eq "model"} {
-    lappend inputs $ami_check_tool $ami_library $ami_impulse
+    lappend inputs $ami_check_tool $ami_library $ami_impulse $mismatch_table \
+        [file join $root scripts ring_jitter.tcl] [file join $root scripts ring_jitter.py]
 }
 foreach path $inputs {
     if {![file exists $path]} {
@@ -103,14 +107,7 @@ foreach level {spice/amp_chain.spice spice/ring.spice spice/front_end.spice spic
 }
 
 # CPU TIME OF CHILDREN
-# Fields 16 and 17 of /proc/self/stat are the CPU ticks of waited-for children.
-proc children_cpu {} {
-    set handle [open /proc/self/stat]
-    set fields [split [lindex [split [read $handle] ")"] end]]
-    close $handle
-    set fields [lsearch -all -inline -not $fields {}]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
+source [file join $root scripts cpu_time.tcl]
 
 set cpu_start [children_cpu]
 set cpu_last $cpu_start
@@ -498,9 +495,10 @@ set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latenc
 # LIMITER CURVE AND NOISE
 # The chain swept at DC with the offset loop opened: the injector is held by the buffer at the
 # integrator voltage of the operating point, so the loop does not cancel the swept input.
-# The same session runs .noise at that operating point. The loop stays open there, which only
-# matters below its corner, under the band's start. The channel and bench TX are a matched
-# passive source, so their noise is that of their 50 ohm a side, and the pads carry their 200 fF.
+# In the model bench the same session runs .noise at that operating point. The loop stays open
+# there, which only matters below its corner, under the band's start. The channel and bench TX are
+# a matched passive source, so their noise is that of their 50 ohm a side, and the pads carry their
+# 200 fF. The noise feeds only the statistical eye, which the lane leaves to the model bench.
 set text [deck_head "nitideye limiter transfer curve" "" ""]
 append text [supplies]
 append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
@@ -533,7 +531,9 @@ let lim = v(lim_p) - v(lim_n)
 set wr_singlescale
 set wr_vecnames
 wrdata $limiter_wave ctle lim
-noise v(lim_p, lim_n) vdm $sweep
+"
+if {$mode eq "model"} {
+    append text "noise v(lim_p, lim_n) vdm $sweep
 echo \"noise_total_slicer = \$&onoise_total\"
 setplot noise1
 wrdata $noise_spectrum onoise_spectrum
@@ -542,30 +542,32 @@ echo \"noise_total_ctle = \$&onoise_total\"
 ac $sweep
 let gain = mag(v(lim_p) - v(lim_n)) / mag(v(ctle_p) - v(ctle_n))
 meas ac limiter_gain find gain at=[format %g $nyquist]
-.endc
-.end
 "
-set limiter_log [run_spice limiter_dc $text]
-# ngspice's .noise gives wrong spectra under KLU, so a run that used it is refused.
-if {[regexp -nocase {using klu} $limiter_log]} {
-    fail "the limiter deck ran on KLU, under which .noise is not trusted"
 }
-set values [figures $limiter_log]
-need $values {noise_total_slicer noise_total_ctle limiter_gain} "limiter noise"
-set limiter_gain [dict get $values limiter_gain]
-set noise_ctle [dict get $values noise_total_ctle]
+append text ".endc\n.end\n"
+set limiter_log [run_spice limiter_dc $text]
 
 # NOISE BUDGET
 # Referred to the limiter input, where the plant's pulse lives, through the limiter's gain at the
 # Nyquist frequency. ngspice's own band total must agree with the integral of the written spectrum.
-set noise [figures [tool $python [file join $root scripts noise_budget.py] --spectrum $noise_spectrum \
-    --from_hz $band_low --to_hz $band_high --gain $limiter_gain --slicer_mv [expr {$slicer_noise * 1e3}]]]
-need $noise {noise_slicer_input_mv noise_chain_mv noise_slicer_mv noise_mv} "noise budget"
-set total_ngspice [expr {[dict get $values noise_total_slicer] * 1e3}]
-if {abs([dict get $noise noise_slicer_input_mv] - $total_ngspice) > 0.02 * $total_ngspice} {
-    fail "the integrated spectrum gives [dict get $noise noise_slicer_input_mv] mV, ngspice $total_ngspice mV"
+# ngspice's .noise gives wrong spectra under KLU, so a run that used it is refused.
+if {$mode eq "model"} {
+    if {[regexp -nocase {using klu} $limiter_log]} {
+        fail "the limiter deck ran on KLU, under which .noise is not trusted"
+    }
+    set values [figures $limiter_log]
+    need $values {noise_total_slicer noise_total_ctle limiter_gain} "limiter noise"
+    set limiter_gain [dict get $values limiter_gain]
+    set noise_ctle [dict get $values noise_total_ctle]
+    set noise [figures [tool $python [file join $root scripts noise_budget.py] --spectrum $noise_spectrum \
+        --from_hz $band_low --to_hz $band_high --gain $limiter_gain --slicer_mv [expr {$slicer_noise * 1e3}]]]
+    need $noise {noise_slicer_input_mv noise_chain_mv noise_slicer_mv noise_mv} "noise budget"
+    set total_ngspice [expr {[dict get $values noise_total_slicer] * 1e3}]
+    if {abs([dict get $noise noise_slicer_input_mv] - $total_ngspice) > 0.02 * $total_ngspice} {
+        fail "the integrated spectrum gives [dict get $noise noise_slicer_input_mv] mV, ngspice $total_ngspice mV"
+    }
+    cpu_mark noise
 }
-cpu_mark noise
 
 # FRONT-END FIT
 set front_fit [file join $work front_fit.txt]
@@ -617,9 +619,12 @@ proc nearest_band {table target} {
 }
 set cal_band [nearest_band $light_table $ring_target]
 
-# The ring's jitter decks run beside the rest of the characterisation.
-source [file join $root scripts ring_jitter.tcl]
-start_ring_jitter $cal_band 128
+# The ring's jitter decks run beside the rest of the characterisation. Only the model bench prints
+# the jitter rows, so the lane runs none of them.
+if {$mode eq "model"} {
+    source [file join $root scripts ring_jitter.tcl]
+    start_ring_jitter $cal_band 128
+}
 
 # Relative fine table at that band, in long runs. The plant extends it along its end segments,
 # and the fine DAC is linear within 0.3 % over the whole code range at ss.
@@ -865,8 +870,9 @@ set lock_fine [expr {int([dict get $locks 300 lock_fine])}]
 # Behind the loop's small-signal error transfer at the lock codes. A loop that never locked has no
 # transfer to stand behind: with the bbpd's votes swapped the table read 125 at 0.3 MHz, and the
 # statistical eye on the 2 ns of jitter that followed took over 600 CPU s. Its ring jitter and the
-# estimates on it are then left out, so their rows are not measured.
-set tracking [expr {[dict get $locks 300 locked] == 1}]
+# estimates on it are then left out, so their rows are not measured. The lane leaves them to the
+# model bench.
+set tracking [expr {$mode eq "model" && [dict get $locks 300 locked] == 1}]
 if {$tracking} {
     set transfer_table [file join $work jitter_transfer.csv]
     set transfer [figures [tool $model_tool jitter_transfer --plant $plant_file --band $lock_band \
@@ -878,25 +884,28 @@ if {$tracking} {
         supply_sensitivity_pct psrr_1mhz_db psrr_10mhz_db psrr_100mhz_db loop_bandwidth_mhz} "ring jitter"
     set ring_rj [expr {[dict get $ring_jitter ring_rj_ps] * 1e-12}]
     set ring_supply_rj [expr {[dict get $ring_jitter ring_supply_jitter_ps] * 1e-12}]
-} else {
+    cpu_mark ring_jitter
+} elseif {$mode eq "model"} {
     finish_spice jitter_tran
     finish_spice jitter_supply
+    cpu_mark ring_jitter
 }
-cpu_mark ring_jitter
 
 # SLICER THRESHOLD
 # The raw slicer offset at 3 sigma of the mismatch sweep, which runs at ss and ff (tt takes the
 # larger), plus half the hysteresis bound, referred to the limiter input through the same gain as
 # the noise. It enters the statistical eye as a bounded threshold, not as noise.
-source [file join $root scripts ami_file.tcl]
-if {[catch {
-    ami_file::slicer_sigma [ami_file::mismatch_rows $mismatch_table [list "slicer offset, sigma"]] \
-        $mismatch_table $corner
-} found]} {
-    fail $found
+if {$mode eq "model"} {
+    source [file join $root scripts ami_file.tcl]
+    if {[catch {
+        ami_file::slicer_sigma [ami_file::mismatch_rows $mismatch_table [list "slicer offset, sigma"]] \
+            $mismatch_table $corner
+    } found]} {
+        fail $found
+    }
+    set slicer_sigma [expr {[lindex $found 0] * 1e-3}]
+    set threshold_bound [expr {(3.0 * $slicer_sigma + 0.5 * $slicer_hysteresis) / $limiter_gain}]
 }
-set slicer_sigma [expr {[lindex $found 0] * 1e-3}]
-set threshold_bound [expr {(3.0 * $slicer_sigma + 0.5 * $slicer_hysteresis) / $limiter_gain}]
 
 # STATISTICAL EYE AND JITTER TOLERANCE
 # At the plant's pulse with the noise above, the simulated ring jitter, its supply share and the
@@ -912,7 +921,6 @@ if {$tracking} {
     cpu_mark stat_eye
 }
 
-# The lane keeps the statistical eye for its plot, and the jitter tolerance is a model figure.
 if {$mode eq "model"} {
     if {$tracking} {
         set tolerance [figures [tool $model_tool jtol --plant $plant_file {*}$jitter --band $lock_band \
@@ -953,6 +961,10 @@ proc model_figures {} {
     puts [format "vote_step_pct = %.4f" $vote_step_pct]
     puts [format "vote_late_pct = %.4f" $vote_late_pct]
     puts [format "vote_early_pct = %.4f" $vote_early_pct]
+    # Late step over the size of the early one; a zero early step has no ratio and leaves the row unmeasured
+    if {$vote_early_pct != 0.0} {
+        puts [format "vote_step_balance = %.4f" [expr {$vote_late_pct / abs($vote_early_pct)}]]
+    }
     puts "calibration_band = $cal_band"
     puts [format "calibration_freq_mhz = %.3f" [expr {$f_none / 1e6}]]
     puts "calibration_band_below = $cal_low"
@@ -969,11 +981,13 @@ proc model_figures {} {
     puts [format "slicer_latency_ps = %.1f" [expr {$latency * 1e12}]]
     puts [format "integrator_mv = %.3f" [expr {($integrator_p - $integrator_n) * 1e3}]]
     puts [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
-    foreach name {noise_mv noise_chain_mv noise_slicer_mv noise_slicer_input_mv} {
-        puts [format "%s = %.4f" $name [dict get $noise $name]]
+    if {$mode eq "model"} {
+        foreach name {noise_mv noise_chain_mv noise_slicer_mv noise_slicer_input_mv} {
+            puts [format "%s = %.4f" $name [dict get $noise $name]]
+        }
+        puts [format "noise_ctle_mv = %.4f" [expr {$noise_ctle * 1e3}]]
+        puts [format "limiter_gain = %.4f" $limiter_gain]
     }
-    puts [format "noise_ctle_mv = %.4f" [expr {$noise_ctle * 1e3}]]
-    puts [format "limiter_gain = %.4f" $limiter_gain]
     if {$tracking} {
         puts [format "ring_rj_ps = %.3f" [expr {$ring_rj * 1e12}]]
         puts [format "ring_supply_jitter_ps = %.3f" [expr {$ring_supply_rj * 1e12}]]
@@ -985,11 +999,13 @@ proc model_figures {} {
         puts [format "rj_ring_ps = %.3f" [expr {hypot($ring_rj, $ring_supply_rj) * 1e12}]]
         puts [format "rj_ps = %.2f" [expr {$rj * 1e12}]]
     }
-    puts [format "rj_tx_ps = %.2f" [expr {$tx_rj * 1e12}]]
-    puts [format "dj_ps = %.2f" [expr {$tx_dj * 1e12}]]
-    puts [format "slicer_offset_sigma_mv = %.3f" [expr {$slicer_sigma * 1e3}]]
-    puts [format "slicer_hysteresis_bound_mv = %.3f" [expr {$slicer_hysteresis * 1e3}]]
-    puts [format "threshold_bound_mv = %.4f" [expr {$threshold_bound * 1e3}]]
+    if {$mode eq "model"} {
+        puts [format "rj_tx_ps = %.2f" [expr {$tx_rj * 1e12}]]
+        puts [format "dj_ps = %.2f" [expr {$tx_dj * 1e12}]]
+        puts [format "slicer_offset_sigma_mv = %.3f" [expr {$slicer_sigma * 1e3}]]
+        puts [format "slicer_hysteresis_bound_mv = %.3f" [expr {$slicer_hysteresis * 1e3}]]
+        puts [format "threshold_bound_mv = %.4f" [expr {$threshold_bound * 1e3}]]
+    }
     if {$tracking} {
         foreach name {stat_eye_height_mv stat_eye_width_ui ber_log10} {
             puts "$name = [dict get $stat $name]"

@@ -158,8 +158,9 @@ def bathtub_panel(axes, figures, phases, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_eye.py")
-    parser.add_argument("--run", required=True,
-                        help="lane run folder with lane.txt, command.log and the statistical eye's CSV files")
+    parser.add_argument("--run", required=True, help="lane run folder with lane.txt and command.log")
+    parser.add_argument("--model_run", required=True,
+                        help="model run folder of the same corner, with command.log and the statistical eye's CSV files")
     parser.add_argument("--pos", default="v(xs.lim_p)")
     parser.add_argument("--neg", default="v(xs.lim_n)")
     parser.add_argument("--title", required=True)
@@ -167,13 +168,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        figures = read_figures(f"{arguments.run}/command.log", LANE_FIGURES + MODEL_FIGURES)
+        figures = read_figures(f"{arguments.run}/command.log", LANE_FIGURES)
+        figures.update(read_figures(f"{arguments.model_run}/command.log", MODEL_FIGURES))
         wave = read_wave(f"{arguments.run}/lane.txt")
         for name in ("time", arguments.pos, arguments.neg):
             if name not in wave:
                 raise InputError(f"no column {name} in {arguments.run}/lane.txt")
-        phases, levels, grid = read_contour(f"{arguments.run}/stat_contour.csv")
-        bathtub = read_bathtub(f"{arguments.run}/stat_bathtub.csv")
+        phases, levels, grid = read_contour(f"{arguments.model_run}/stat_contour.csv")
+        bathtub = read_bathtub(f"{arguments.model_run}/stat_bathtub.csv")
     except InputError as error:
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import SimulationError, build, run_case   # noqa: E402
 from lock_time import lock_time_us                   # noqa: E402
 from plant import Plant, PlantError                  # noqa: E402
+from reset_test import cpu_seconds                   # noqa: E402
 
 RING_TARGET_HZ = 750e6
 STATE_LOCKED = 6
@@ -387,7 +388,10 @@ def main():
     print(f"cases = {len(verdicts)}")
     print(f"listed_misses = {misses}")
     print(f"failures = {failures}")
-    return 1 if crashed else 0
+    if crashed:
+        return 1
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    return 0
 
 
 if __name__ == "__main__":

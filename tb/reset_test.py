@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,15 @@ SIMULATION_LIMIT_S = 300
 # The models' flops switch one unit (1 ns) after the clock edge and their gates have no delay, so
 # the clock tree of a routed netlist adds no race against the data.
 NETLIST_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+
+
+def cpu_seconds():
+    """User and system seconds of this process and every child that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def design_sources():
@@ -95,6 +105,7 @@ def main():
         return 1
     print(f"unknown_outputs = {figures['unknown_outputs']}")
     print(f"outputs_checked = {figures['outputs_checked']}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

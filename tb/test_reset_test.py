@@ -1,4 +1,7 @@
+import subprocess
+import sys
 import tempfile
+import time
 import unittest
 from pathlib import Path
 
@@ -44,6 +47,28 @@ class ResetTest(unittest.TestCase):
         sources, defines = reset_test.netlist_sources(FLOW_CASES / "no_such_netlist.v")
         with self.assertRaises(RuntimeError):
             reset_test.run(sources, self.work, defines)
+
+
+class CpuSeconds(unittest.TestCase):
+
+    # Each test burns 0.5 s by the process clock, plus two ticks because the kernel can round user
+    # and system time down to a tick each.
+    def test_waited_for_child_is_counted(self):
+        before = reset_test.cpu_seconds()
+        subprocess.run([sys.executable, "-c", "import time\nwhile time.process_time() < 0.52:\n    pass"],
+                       check=True)
+        burnt = reset_test.cpu_seconds() - before
+        self.assertGreaterEqual(burnt, 0.5)
+        self.assertLess(burnt, 1.5)
+
+    def test_own_time_is_counted(self):
+        before = reset_test.cpu_seconds()
+        start = time.process_time()
+        while time.process_time() - start < 0.52:
+            pass
+        burnt = reset_test.cpu_seconds() - before
+        self.assertGreaterEqual(burnt, 0.5)
+        self.assertLess(burnt, 1.5)
 
 
 if __name__ == "__main__":

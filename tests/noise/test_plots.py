@@ -133,13 +133,15 @@ class StatisticalEyeFiles(Folder):
         with self.assertRaisesRegex(plot_eye.InputError, "has no rj_ps"):
             plot_eye.read_figures(path, ("noise_mv", "rj_ps"))
 
-    def test_plot_refuses_a_run_without_the_statistical_eye(self):
-        self.write("run/command.log", "")
+    def test_plot_refuses_a_model_run_without_the_statistical_eye(self):
+        self.write("lane/command.log", "".join(f"{name} = 1\n" for name in plot_eye.LANE_FIGURES))
+        self.write("model/command.log", "")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "plot_eye.py"), "--run",
-                                 os.path.join(self.folder.name, "run"), "--title", "t", "--out",
+                                 os.path.join(self.folder.name, "lane"), "--model_run",
+                                 os.path.join(self.folder.name, "model"), "--title", "t", "--out",
                                  os.path.join(self.folder.name, "eye.png")], capture_output=True, text=True)
         self.assertEqual(result.returncode, 1)
-        self.assertIn("has no", result.stderr)
+        self.assertIn("model/command.log has no noise_mv", result.stderr)
         self.assertFalse(os.path.exists(os.path.join(self.folder.name, "eye.png")))
 
 
