@@ -33,9 +33,12 @@ set iref_bench 20e-6
 # windows of eight periods on the calibration's loads at one band it reads within 0.02 % of its
 # frequency at 130 ns from 45, 55 and 40 ns on at tt, ss and ff, and the whole slice at ss still
 # reads 0.03 % fast at 55 ns. The calibration's band steps start a creep of their own, and with
-# 45 ns at tt its held vote steps moved by 0.1 % and the logic locked in another band, so every
-# corner keeps 55 ns.
+# 45 ns at tt its held vote steps moved by 0.1 % and the logic locked in another band, so the
+# calibration keeps 55 ns at every corner. The snapshot holds the lock codes throughout, and at ff
+# the whole slice reads within 0.02 % of its later frequency from 39 ns on, which is the spread of
+# its windows with the slicers deciding on the idle line.
 set settle_times {tt 55e-9 ss 55e-9 ff 55e-9}
+set snapshot_settle_times {tt 55e-9 ss 55e-9 ff 40e-9}
 # The ring starts from a level within vring at every corner. At vdd, above vring, the start
 # perturbed the regulator's operating point and the ring crept for some 100 ns.
 set ring_start_level 1.45
@@ -127,10 +130,12 @@ proc cpu_mark {name} {
 # point that the light fixture ran about a third slower and the slice's decks a tenth slower.
 # Every deck of one corner shares the same numerics, which the ring's frequency depends on.
 set trtols {tt 20 ss 20 ff 7}
-if {![dict exists $settle_times $corner] || ![dict exists $trtols $corner]} {
+if {![dict exists $settle_times $corner] || ![dict exists $snapshot_settle_times $corner]
+        || ![dict exists $trtols $corner]} {
     fail "no settle time or time-step tolerance for corner $corner"
 }
 set settle_time [dict get $settle_times $corner]
+set snapshot_settle [dict get $snapshot_settle_times $corner]
 set trtol [dict get $trtols $corner]
 
 # A deck that holds the signal detect starts its operating point with gmin stepping. At ss the
@@ -626,21 +631,14 @@ if {$mode eq "model"} {
     start_ring_jitter $cal_band 128
 }
 
-# Relative fine table at that band, in long runs. The plant extends it along its end segments,
-# and the fine DAC is linear within 0.3 % over the whole code range at ss.
+# Relative fine table at that band, in long runs, beside the calibration. The plant extends it
+# along its end segments, and the fine DAC is linear within 0.3 % over the whole code range at ss.
 set fine_codes {128 192}
 set control ""
 foreach fine $fine_codes {
     append control [frequency_point fine $cal_band $fine 1]
 }
-set fine_points [read_points [run_spice ring_fine [clock_fixture $control]] fine]
-set light_128 [dict get $fine_points [list $cal_band 128]]
-set fine_ratio [lmap fine $fine_codes {expr {[dict get $fine_points [list $cal_band $fine]] / $light_128}}]
-for {set i 1} {$i < [llength $fine_ratio]} {incr i} {
-    if {[lindex $fine_ratio $i] <= [lindex $fine_ratio [expr {$i - 1}]]} {
-        fail "the ring frequency does not rise with the fine code at band $cal_band: $fine_ratio"
-    }
-}
+start_spice ring_fine [clock_fixture $control]
 
 # SLICE'S LOADS
 # Ring, clock buffers, slicers, both deserialisers, the divider and the bbpd, as in the sampler,
@@ -782,6 +780,15 @@ set tap_delay [tap_to_decision [dict get $values t_tap] [dict get $values t_cloc
 set vote_late_pct [expr {100.0 * ($f_late / $f_none - 1.0)}]
 set vote_early_pct [expr {100.0 * ($f_early / $f_none - 1.0)}]
 set vote_step_pct [expr {($vote_late_pct - $vote_early_pct) / 2.0}]
+
+set fine_points [read_points [finish_spice ring_fine] fine]
+set light_128 [dict get $fine_points [list $cal_band 128]]
+set fine_ratio [lmap fine $fine_codes {expr {[dict get $fine_points [list $cal_band $fine]] / $light_128}}]
+for {set i 1} {$i < [llength $fine_ratio]} {incr i} {
+    if {[lindex $fine_ratio $i] <= [lindex $fine_ratio [expr {$i - 1}]]} {
+        fail "the ring frequency does not rise with the fine code at band $cal_band: $fine_ratio"
+    }
+}
 
 # Each band takes the settled frequency of the nearest calibrated band, scaled along the light
 # table, so the three calibrated bands keep their own.
@@ -1109,7 +1116,7 @@ set integrator_ic "v(xs.xfe.int_p)=$integrator_p v(xs.xfe.int_n)=$integrator_n"
 # With the TX idle the slicers decide on a near-zero input, and the deserialisers' activity that
 # follows moves single periods by a few hundredths of a percent, so the ring is timed over as many
 # periods as in the lane's idle time.
-set snap_time [expr {$settle_time + ($idle_periods + 1) / $ring_target}]
+set snap_time [expr {$snapshot_settle + ($idle_periods + 1) / $ring_target}]
 set text [deck_head "nitideye ring snapshot in the lane's circuit" " noopiter"]
 append text [lane_circuit {} "dc 0"]
 # With the ring started at vdd, above vring, the whole slice's operating point failed at ff after
@@ -1120,8 +1127,8 @@ set control ""
 foreach net $snapshot_nets {
     append control "meas tran snap_[string map {. _} $net] find v(xs.xsamp.$net) at=$snap_time\n"
 }
-append control "meas tran t_first when v(xs.xsamp.ck0)=$half rise=1 td=$settle_time
-meas tran t_last when v(xs.xsamp.ck0)=$half rise=[expr {$idle_periods + 1}] td=$settle_time
+append control "meas tran t_first when v(xs.xsamp.ck0)=$half rise=1 td=$snapshot_settle
+meas tran t_last when v(xs.xsamp.ck0)=$half rise=[expr {$idle_periods + 1}] td=$snapshot_settle
 "
 append text ".save v(xs.xsamp.ck0) [join [lmap net $snapshot_nets {string cat v(xs.xsamp.$net)}] { }]\n"
 append text ".control\nset num_threads=1\ntran 10p [format %.5e [expr {$snap_time + 0.5e-9 + $grid_offset}]] 0 20p\n$control.endc\n.end\n"

@@ -189,12 +189,12 @@ runs `make setup` and `make test`.
 | command | what it runs | what it prints or writes |
 |---|---|---|
 | `make lane CORNER=ss` | the `model` bench's characterisation and the logic's +300 ppm lock on the model, then the transistor lane from the logic's codes through pads and channel | `bit_errors`, `bits_compared`, the level of `sd`, the eye at the slicer input, the phases, the word setup and hold, the model's eye error and the energy, each as `name = value`; the run is in `build/signoff/nitideye.sim.lane/` |
-| `make eye CORNER=ss` | `make lane`, then the plot | `doc/eye_ss.png`: the lane's eye beside the model's statistical eye and bathtub at the same corner |
+| `make eye CORNER=ss` | `make lane` and `make model`, then the plot | `doc/eye_ss.png`: the lane's eye beside the model bench's statistical eye and bathtub at the same corner |
 | `make ami` | the IBIS-AMI library from the model's C++ sources | `build/ami/` with `nitideye.ibs`, `nitideye_rx.ami`, `nitideye_rx.so` and the plant data of tt, ss and ff; `make test-ami` loads it with `dlopen` as a channel tool does |
 | `make layout` | the amp_chain and strongarm layout scripts in Magic, their extraction and the merge of their fingers | `build/layout/amp_chain.gds`, `build/layout/strongarm.gds`, `build/extracted/`, `doc/amp_chain_layout.png` and `doc/strongarm_layout.png` |
 | `make datasheet` | the datasheet generator on the reports that the last sign-off run left in `build/signoff/` | `doc/datasheet.md`; it refuses a partial or missing run |
 | `make jtol CORNER=ss` | the `model` bench, then a sweep of sinusoidal jitter from 100 kHz to 100 MHz on the model's loop | `doc/jtol_ss.md` (the table, with every point that ran or failed) and `doc/jtol_ss.png` |
-| `make test` | the builds and every unit test in parallel, then `signoff run` on each configuration in `signoff/` | the sign-off tables, the verdict of each run as its last line, and `signoff/pending` |
+| `make test` | the builds and every unit test in parallel, then `signoff run` on each configuration in `signoff/`, the three side by side | each run's wall time, then its sign-off tables and its verdict as its last line, and `signoff/pending`; `.ci/run` then prints its own wall time and user and system CPU |
 
 Other targets:
 
@@ -235,7 +235,9 @@ that jitter, the stated TX jitter and the slicer's offset and hysteresis as a bo
 and with the edge shift
 of the offset loop with data (`nitideye_model edge_shift`) and the agreement of the shipped AMI
 library's Init and GetWave eyes (`nitideye_ami_check`, loaded with `dlopen`). The `lane` bench runs
-the +300 ppm lock alone, without the relock, and skips the jitter tolerance and the two checks.
+the +300 ppm lock alone, without the relock, and leaves the ring's jitter decks, the chain's noise,
+the statistical eye, the jitter tolerance and the two checks to the `model` bench, because it prints
+none of their rows.
 
 The `lane` bench goes on to the transistor slice at the band and fine codes that the logic held at
 lock in its +300 ppm run, with the integrator started at the model's value. A settled snapshot of

@@ -977,3 +977,71 @@ the model bench prints simulated figures while the regulator waits for its third
 - The flow bench was moved ahead of the logic and reset benches in the configuration, so that it
   would start beside the model and lane benches, but signoff still started it after those two,
   and the move was taken back.
+
+## Cost of the proof
+
+The proof must fit a machine of two cores, so every bench was brought to its line of the plan's CPU
+table (nitideye receiver slice: architecture, section Budgets) without changing what its rows judge.
+Figures below are user plus system seconds of single-bench runs (`signoff sim
+signoff/nitideye.toml BENCH --corner C -j 1`) with four to seven other simulations on the machine,
+unless a CI run is named.
+
+- A bench's CPU seconds depend on what else runs. In those runs the `lane` bench took 609.5 CPU s at
+  tt and 703.0 s at ff and the `model` bench 397.6 s at ff, against 944.4, 1388.8 and 664.5 s in the
+  clean-clone CI run of 7d61a03, where every core ran a simulation and each lane or model bench ran
+  two or three decks at once. The plan's lines hold for the quiet figures, and the CI run's own
+  figures are in the README.
+- The `lane` bench ran the ring's jitter decks although only the `model` bench prints a jitter row
+  (83.4 CPU s at tt and 72.8 s at ff), and the `.noise` and `.ac` runs and the statistical eye that
+  only feed the model's estimates. It now runs none of them. Every figure of a lane row stayed the
+  same at tt, and the bench took 455.6 CPU s against 609.5 s. `make eye` takes the statistical
+  panels from the `model` bench of the same corner.
+- We measured the ring's settling after its start kick instead of assuming 55 ns, in scratch runs
+  of the calibration deck held at one band with no votes and of the snapshot deck, 130 and 110 ns
+  long, timing every window of eight periods. On the calibration's loads the ring read within
+  0.02 % of its frequency at the end of the run from 45, 55 and 40 ns on at tt, ss and ff. The whole
+  slice at ss still read 0.028 % fast at 55 ns and settled to 0.005 % by 65 ns. A model bench with 45
+  ns at tt then read the held vote steps as +0.301 and -0.747 % against +0.401 and -0.659 %, band 16
+  0.066 % faster, and the logic locked in band 16 instead of 15, because the
+  calibration's band step restarts the creep, so the calibration keeps 55 ns at every corner.
+- The snapshot holds the lock codes and steps no band. At ff the whole slice read within 0.02 % of
+  its later frequency from 39 ns on, the spread of its windows while the slicers decide on the idle
+  line, so the ff snapshot settles for 40 ns. Against 55 ns the lane's ring read 0.0225 % faster
+  (750.250 against 750.081 MHz), so `ring_model` moved from -0.068 to -0.046 %, `phase_initial` from
+  0.132 to 0.129 UI and `phase_end` from -0.015 to -0.026 UI, and every lane row held
+  (`signoff sim signoff/nitideye.toml lane --corner ff` against the CI run of the change before).
+- The light fixture's fine table at the predicted band now runs beside the calibration instead of
+  before it, which takes its 15 to 30 CPU s off the lane's chain of decks and changes no figure.
+- The alternating windows of the `bbpd` bench moved to a bench of their own, `bbpd_pattern`, which
+  runs the old deck up to the end of its early-first window (106.9 ns), so that the planted bbpd
+  fault reruns only the held steps. Both benches print the old figures to the last digit at tt, ss
+  and ff. The held-step bench keeps the whole 137 ns deck, because its held windows open 3 to 4 ns
+  after their votes, before the regulator has recovered from the change, and each figure depends
+  on the votes before it. A held-step deck that started on a held late vote and read each window
+  22 ns after its change read +0.952 % at tt and +0.818 % at ff (row `bbpd_late_step`, 0.8 %),
+  because its first window lay in the start creep, and 380 ns runs put the settled steps at
+  +0.69/-0.64, +0.53/-0.56 and +0.66/-0.67 % at tt, ss and ff. The held bench therefore took 132.9,
+  126.5 and 175.9 CPU s at tt, ss and ff in runs beside five others (114.2 s at ss for the whole deck
+  before the split), against its 60 s line, until the phase detector's pattern work times its
+  windows after the regulator's recovery.
+- `ring_kick` runs each of its three dead states for 50 ns instead of 100 ns, 30 ns past the row's
+  20 ns limit. In 100 ns runs at tt, ss and ff the start net was within 20 mV of its running level by
+  20 ns and the kick stayed off, and the skew of ck0 against ck180 at 40 ns was within 1 ps of its
+  value at 90 ns, so a start that the row fails still prints its own late time or the run's length.
+  The start figures did not move, and the bench took 18 to 27 CPU s against 43 to 54 s. The overlap
+  figure, which only has to stay under 15 %, moved from 12.1 to 10.7 % at tt, because it is sampled
+  on the solver's time points.
+- The `signal_detect` bench steps at 60 ps. Against 10 ps no threshold moved at any corner, and the
+  assert and release times moved by at most 0.11 ns, where the old 20 ps step already moved a release
+  by 0.12 ns. A threshold trial stops at its first point under vdd/2 inside its read window, because
+  it has failed there, and the burst run stops at the release. The bench took 12 to 17 CPU s a run
+  against about 32 s, with the same thresholds in every sample that was run.
+- The `ring` band bench ran the nearest band a second time only to read its frequency and power. It
+  now keeps them from the search's own trial of that band, and prints the same figures at every
+  point (26 to 33 CPU s a temperature against 30 to 41 s).
+- The logic's command benches print their CPU seconds as the lane and model benches do. The logic
+  bench took 50 to 60 CPU s against its 250 s line and the flow 984 to 1091 s against 1800 s, of which
+  routing is about 86 %, so neither was changed.
+- `make test` runs the three sign-off configurations side by side, because the drawn blocks' runs
+  are short and waited for the slice's, and prints each log whole with its wall time once all have
+  ended. `.ci/run` prints its own wall time and its user and system CPU as its last line.
