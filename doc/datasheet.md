@@ -16,7 +16,7 @@ The slice runs from a single supply of 1.71 to 1.89 V (1.8 V ±5 %) over a junct
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | -40 °C | low |
 
-The rows `ring_band`, `deser_word_errors`, `deser_held_margin` run at -40 and 125 °C at every corner, in place of the corner's own temperature.
+The rows `ring_band`, `ring_supply`, `regulator_phase_margin`, `regulator_rejection`, `deser_word_errors`, `deser_held_margin` run at -40 and 125 °C at every corner, in place of the corner's own temperature.
 
 ## Ports
 
@@ -90,7 +90,7 @@ The logic captures `dout` and `eout` on the falling edge of `clk_div4`. At the s
 |---|---|---|---|
 | tt | 2.709 ns | 1.758 ns | 164 |
 | ss | 2.684 ns | 1.75 ns | 172 |
-| ff | 2.731 ns | 1.782 ns | 168 |
+| ff | 2.731 ns | 1.782 ns | 164 |
 
 ## Results
 
@@ -105,14 +105,14 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `eye_height` | inner eye height at the slicer input | 1316 mVppd | ss | at least 160 mVppd | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `eye_width` | eye width at the slicer input | 0.9688 UI | ss | at least 0.5 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 8.629 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.8417 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1315 UI | ff | at least 0.12 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.7292 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1288 UI | ff | at least 0.12 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `phase_end` | sampling phase against the eye centre at the last compared bit | -0.05875 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.684 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `word_hold` | least hold of dout and eout after the capture edge of clk_div4 at the slice's pins, over every word of the lane | 1.75 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `lane_tx_gap` | TX bit rate over twice the ring frequency, both timed in the lane's own deck with the proportional path off through the idle time | 0.1 % | tt | 0.07 to 0.13 % | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.068 % | ff | -0.1 to 0.1 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2048 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.0455 % | ff | -0.1 to 0.1 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2046 % | tt | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
 | `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | 5.54 ps rms | ss | at most 10 ps rms | met | model against extracted layout (amp_chain, strongarm) | `lane` |
 | `offset_corner` | closed-loop high-pass corner of the offset cancellation, from its loop gain at the corner | 30.46 kHz | ff | at most 100 kHz | met | extracted layout (amp_chain) | `loop` |
 | `offset_phase_margin` | phase margin of the offset cancellation loop at its crossover | 84.71 degrees | ff | at least 60 degrees | met | extracted layout (amp_chain) | `loop` |
@@ -121,8 +121,9 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `return_loss` | worst differential return loss from 10 MHz to 750 MHz into the die pad, its 200 fF included | 22.12 dB | ss | at least 12 dB | met | extracted layout (amp_chain) | `rl` |
 | `ring_band` | fine range left on both sides of 750 MHz in the best band | 7.036 % | ff, 125 °C | at least 3 % | met | schematic | `ring` |
 | `slicer_hysteresis` | shift of the StrongARM threshold between a preceding decision of each sign, worst of a ck0 and a ck180 slicer behind the extracted limiter with the three neighbour slicers clocked at the lane's phases and duty, over prior levels from 30 to 650 mV at the slicer | 0.1953 mV | ss | at most 2 mV | met | extracted layout (amp_chain, strongarm) | `slicer` |
-| `bbpd_pattern` | worst net ring frequency step of early and late votes that balance, in patterns whose votes switch every period and in votes derived from PRBS7, on the slice's loads; a held vote steps about 0.5 % | -0.0455 % | tt | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd` |
-| `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes | 0.17 % per 100 mV | ff | at most 0.25 % per 100 mV | met | schematic | `ring_supply` |
+| `bbpd_pattern` | worst net ring frequency step of early and late votes that balance, in patterns whose votes switch every period and in votes derived from PRBS7, on the slice's loads; a held vote steps about 0.5 % | -0.0455 % | tt | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd_pattern` |
+| `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes, at both ends of the junction range at every process corner, so that a cool die at low supply is judged | 0.8066 % per 100 mV | ss, -40 °C | at most 0.25 % per 100 mV | open, pending | schematic | `ring_supply` |
+| `regulator_phase_margin` | phase margin of the ring regulator's loop, broken at its error amplifier's input, with the ring's load at its running current, at both ends of the junction range | not built |  | at least 60 degrees | not built | not built | `regulator` |
 | `signal_detect` | least PRBS7 amplitude at the limiter input that asserts the signal detect; an idle line with the chain's residual offset sits far below it | 56.88 mVppd | ff | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
 | `bbpd_late_step` | ring frequency step of a held late vote on the slice's loads: the proportional path's sign and size; above 0.8 % the bang-bang dither passes the budget's 0.05 UI pp | 0.399 % | ss | 0.35 to 0.8 % | met | extracted layout (strongarm) | `bbpd` |
 | `bbpd_early_step` | ring frequency step of a held early vote on the slice's loads | -0.3541 % | ss | -0.8 to -0.35 % | met | extracted layout (strongarm) | `bbpd` |
@@ -130,8 +131,11 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `signal_detect_release_mismatch` | the same release in every mismatch sample | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
 | `signal_detect_mismatch` | least PRBS7 amplitude at the limiter input that asserts the signal detect, every mismatch sample | 10.94 mVppd | ff sample 8 | 30 to 150 mVppd | open, pending | extracted layout (amp_chain) | `signal_detect` |
 | `clock_quadrature` | largest offset of a data clock (ck0, ck180) from the midpoint of the edge clocks on either side of it (ck270 and ck90, ck90 and ck270), where the loop centres it, at the slicers' clock pins, ring and clock buffers on the slice's loads at codes within 2 % of 750 MHz, mismatch run; a static offset narrows the eye by twice its size, so 13.3 ps is the budget's 0.04 UI | not built |  | at most 13.3 ps | not built | not built | `clock` |
-| `ring_jitter` | random jitter of the sampling clock from the ring's own device noise behind the clock recovery, from a seeded transient with noise sources sized from .noise | 2.483 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
-| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz | 0.545 ps rms | ff | at most 1 ps rms | met | model | `model` |
+| `ring_jitter` | random jitter of the sampling clock from the device noise of the ring's stages, its regulator, its DACs and the bias currents on its control, flicker included, behind the bang-bang clock recovery: the ring's phase noise, measured in seeded transients and .noise runs of those cells, added to the plant's sample times over at least 1e6 bits and three seeds; the figure is the square root of the variance of the sampling phase error about its mean with the noise less that without, and where a white phase noise of known rms added to the same loop does not read back within 15 %, the figure is the whole rms with the noise | 2.483 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
+| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz, taken behind the loop as row ring_jitter takes the ring's noise | 0.545 ps rms | ff | at most 1 ps rms | met | model | `model` |
+| `regulator_rejection` | rejection from vdd to vring at 10 MHz, near the clock recovery's corner where the supply share of the jitter lives, at both ends of the junction range at every process corner, so that a regulator near dropout on a cool die at low supply is judged above DC too | 0.4506 dB | ss, -40 °C | at least 12 dB | open, pending | schematic | `ring_supply` |
+| `vote_step_balance` | ring step of a held late vote over the size of the step of a held early vote, on the slice's loads in the settled calibration run; unequal steps give the bang-bang loop a limit cycle and move its lock point | 0.6091 ratio | tt | 0.9 to 1.11 ratio | open, pending | model | `model` |
+| `clock_dither` | peak-to-peak wander of the sampling phase about its mean on the plant with the logic at the lock codes, with no noise, over at least 1e6 bits of PRBS7 | not measured |  | at most 0.05 UI pp | open, pending | model | `model` |
 | `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.26 us | tt | at most 40 us | met | model | `model` |
 | `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 22.34 us | tt | at most 40 us | met | model | `model` |
 | `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | 0.003712 UI | ss | at most 0.04 UI | met | model | `model` |
@@ -237,17 +241,21 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 
 These rows of the run are not met yet and stand pending:
 
+- `spec:ring_supply`: the locked row now runs at -40 and 125 C at every corner; on a cool die at low supply the regulator's pass device leaves saturation (clock review K1), and at -40 C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss against 0.25 % (0.170 % at ff, and at most 0.084 % at 125 C; signoff sim signoff/nitideye.toml ring_supply at each corner); built with the regulator's redesign for the whole temperature range.
+- `spec:regulator_phase_margin`: no bench regulator yet breaks the regulator's loop at its error amplifier's input, because the loop closes at a gate inside the cell; built with the regulator's redesign, which adds that bench.
 - `spec:signal_detect_release`: the signal_detect bench does not yet print idle_after_burst_v (sd 1 us after a 600 mVppd burst on an idle line with 20 mV of DC); built with the detector's redesign.
 - `spec:signal_detect_release_mismatch`: the same figure in 10 mismatch samples at ss and ff; built with the detector's redesign.
 - `spec:signal_detect_mismatch`: missed at ff: sample 8 asserts at 10.9 mVppd (10 samples at ff from 10.9 to 70.9 mVppd, 10 at ss from 89.7 to 122.5 mVppd, signoff sim signoff/nitideye.toml signal_detect), the die whose comparison node is clamped near the first inverter's threshold (mode review M1); met with the detector's redesign.
 - `spec:clock_quadrature`: no bench yet prints clock.data_offset_ps (the ring, clock buffers and slicer loads at their own codes, 10 mismatch samples at ss and ff); built with the clock's phase-error bench.
-- `spec:ring_jitter`: missed at tt and ss on the ring's regulator: 2.118, 2.483 and 1.747 ps rms at tt, ss and ff (clean-clone CI run of 7d61a03, bench model), from a period jitter of 1408, 718 and 1202 fs behind the loop's measured error transfer, whose corner at ss is the lowest; three regulator attempts are recorded (doc/design_notes.md, "Ring regulator, third attempt"), and the row waits for a quieter ring stage or a wider loop.
+- `spec:ring_jitter`: the locked row now asks for the jitter of every source on the ring (stages, regulator, DACs and bias, flicker included) added to the plant's sample times over 1e6 bits and three seeds, with a read-back check; the model bench still prints the stages' white noise alone behind the loop's small-signal error transfer, 2.118, 2.483 and 1.747 ps rms at tt, ss and ff (clean-clone CI run of 7d61a03), missed at tt and ss; built with the ring's jitter from every source.
+- `spec:regulator_rejection`: vring's rejection of vdd at 10 MHz, printed by the ring_supply bench as psrr_10mhz_db, is 0.45 dB at ss and -40 C against 12 dB, where the pass device has dropped out (15.6 dB at tt and 20.0 dB at ff at -40 C, at least 13.6 dB at 125 C; signoff sim signoff/nitideye.toml ring_supply at each corner); built with the regulator's redesign for the whole temperature range.
+- `spec:vote_step_balance`: missed: the model bench's settled calibration reads a held late step over the size of the held early step of 0.609, 1.291 and 0.667 at tt, ss and ff (+0.401/-0.659, +0.439/-0.340 and +0.455/-0.682 %), because the bbpd's source and sink are not matched devices on one reference (clock review K6); built with the balanced votes of the ring's jitter work.
+- `spec:clock_dither`: no bench prints model.dither_pp_ui, the wander of the sampling phase on the plant with the logic over 1e6 bits; built with the ring's jitter from every source.
 
 These parts of the project are also open:
 
 - `slicer_decision_lane`: the drawn slicer decides 10 mV in 418.3 ps at ss behind the lane's clock buffer (bench slicer) against the plan's 400 ps, and in 391.8 ps with the 40 ps clock edge of row strongarm:slicer_decision; the regeneration nodes carry 8 to 10 fF of drawn wiring against the schematic's 1 to 2 fF estimates.
 - `slicer_hysteresis_lane_context`: the locked row slicer_hysteresis now reads the threshold behind the extracted limiter with the three neighbour slicers clocked at the lane's phases, over prior levels of 30 to 650 mV; the slicer bench still reads it on the slicer alone at the lane's input common mode (0.05 to 0.20 mV), and a trial behind the limiter with its neighbours gave 2.32 mV at ss (mode review M11); built with the slicer among its neighbours.
-- `bbpd_pattern_switching`: the locked row bbpd_pattern now reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.
-- `cpu_budget`: the CPU budgets of the plan (nitideye receiver slice: architecture, section Budgets) are missed in the clean-clone CI run of 7d61a03: the model bench took 527.7, 472.8 and 664.5 CPU s at tt, ss and ff against 360 s; the lane bench 944.4 and 1388.8 s at tt and ff against 900 s (855.7 s at ss), inside it the settled calibration of three bands 208.0, 193.6 and 310.1 s against 140 s and the transistor lane deck 375.7 s at ff against 340 s; the nitideye sign-off 1386 s of spec and 404 s of faults against 25 minutes, and CI 32 min 45 s against 30; on the regulator every deck lets the ring settle for 55 ns (12 ns at ff on vdd).
-- `ring_regulator_phase_margin`: no bench through signoff measures the regulator's phase margin, because its loop closes at a gate inside the cell; the only figures are scratch .ac runs of the first attempt on a divider about 4 % shorter (doc/design_notes.md, "First ring regulator"); built with a loop-gain bench that breaks the loop at a test port of the cell.
+- `bbpd_pattern_switching`: the locked row bbpd_pattern reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd_pattern bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.
+- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) still missed in the clean-clone CI run of ffe7114 on 8 cores: the lane bench at ff took 1045.3 CPU s against 700 s (969.3 s on two cores), inside it the settled calibration 264.4 s and the snapshot 172.6 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 132.9, 126.5 and 175.9 CPU s at tt, ss and ff against 60 s (single-bench runs); the whole run took 25 min 47 s against the 25 minutes that CI aims at on 8 cores, the bbpd fault at ff ending the faults check 325 s in, while the two-core run took 71 min 26 s against 75.
 - `ring_supply_lane_loads`: the ring_supply bench loads the clock buffers with 60 fF each in place of the extracted slicers, and leaves out the divider, the deserialisers and the bbpd, whose sources draw from vring in the lane; built with a ring_supply bench on the slice's loads.

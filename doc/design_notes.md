@@ -1045,3 +1045,10 @@ unless a CI run is named.
 - `make test` runs the three sign-off configurations side by side, because the drawn blocks' runs
   are short and waited for the slice's, and prints each log whole with its wall time once all have
   ended. `.ci/run` prints its own wall time and its user and system CPU as its last line.
+- The clean-clone CI run of ffe7114 took 25 min 47 s on 8 cores (8314 s user and 138 s system
+  CPU) and 71 min 26 s on two cores (`taskset -c 0,1 bash .ci/run`, 7844 s and 111 s), with the
+  same value for every row in both. Against the run of 7d61a03 only the lane's ff figures moved,
+  from the ff snapshot's settling above. On 8 cores the lane bench at ff ends the spec check
+  (1045.3 CPU s, 1130 s of spec check), and the bbpd fault's ff run, 325 s in, ends the faults
+  check, so the run is 47 s over the 25 minutes that CI aims at there. Re-timing the held-step
+  windows after the regulator's recovery would shorten both the `bbpd` bench and that fault.
