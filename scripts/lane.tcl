@@ -504,6 +504,8 @@ set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latenc
 # there, which only matters below its corner, under the band's start. The channel and bench TX are
 # a matched passive source, so their noise is that of their 50 ohm a side, and the pads carry their
 # 200 fF. The noise feeds only the statistical eye, which the lane leaves to the model bench.
+# The lane keeps the default solver too, so that its sweep, and the plant fitted to it, are the
+# model bench's.
 set text [deck_head "nitideye limiter transfer curve" "" ""]
 append text [supplies]
 append text "xbias iref ib_ctle ib_lim ib_int ib_buf ib_inj ib_dac ib_sd vdd 0 bias\n"
