@@ -136,7 +136,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-The whole run took 1547 s on 8 cores, with 8314 s of user and 138 s of system CPU against the plan's total of about 10,400 s, and the run on two cores took 4286 s (71 min 26 s), with 7844 s and 111 s, within the 75 minutes that the two-core proof allows. On 8 cores the nitideye sign-off took 1460 s, its spec check 1130 s and its faults check 330 s, and the drawn blocks' runs, side by side with it, took 50 and 37 s; on two cores the same took 4138, 3549, 588, 95 and 82 s. The `lane` bench at ff ends the spec check: it took 1045.3 CPU s against the plan's 700 s, with 264.4 s for the settled calibration of three bands, 172.6 s for the snapshot, 100.9 s for the idle run and 372.2 s for the transistor lane deck (969.3 s on two cores). The `model` bench took 414.9, 379.3 and 542.2 s at tt, ss and ff, within its 550 s, the flow 1353.8 s within its 1800 s and the logic bench 66.2 s within its 250 s. The lane no longer runs the ring's jitter decks, the chain's `.noise` or the statistical eye, which only the model bench prints. The planted bbpd fault reruns the `bbpd` bench, which keeps the held steps while the alternating windows have a bench of their own (`bbpd_pattern`), and its ff run, 325 s into the 330 s of the faults check, ends it. The run misses the 25 minutes that CI aims at on 8 cores by 47 s, and the lines still over (the lane at ff and the `bbpd` bench) stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from the 8-core run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost. CPU seconds also move with the machine's load.
+The whole run took 1547 s on 8 cores, with 8314 s of user and 138 s of system CPU against the plan's total of about 10,400 s, and the run on two cores took 4286 s (71 min 26 s), with 7844 s and 111 s, within the 75 minutes that the two-core proof allows. On 8 cores the nitideye sign-off took 1460 s, its spec check 1130 s and its faults check 330 s, and the drawn blocks' runs, side by side with it, took 50 and 37 s; on two cores the same took 4138, 3549, 588, 95 and 82 s. The `lane` bench at ff ends the spec check: it took 1045.3 CPU s against the plan's 700 s, with 264.4 s for the settled calibration of three bands, 172.6 s for the snapshot, 100.9 s for the idle run and 372.2 s for the transistor lane deck (969.3 s on two cores). The `model` bench took 414.9, 379.3 and 542.2 s at tt, ss and ff, within its 550 s, the flow 1353.8 s within its 1800 s and the logic bench 66.2 s within its 250 s. The lane no longer runs the ring's jitter decks, the chain's `.noise` or the statistical eye, which only the model bench prints. The planted bbpd fault reruns the `bbpd` bench, which keeps the held steps while the alternating windows have a bench of their own (`bbpd_pattern`), and its ff run, 325 s into the 330 s of the faults check, ends it. That run missed the 25 minutes that CI aims at on 8 cores by 47 s. A third clean-clone run, of fcb0691, which changes only documents and a comment, printed the same value for every row and took 1488 s (24 min 48 s) on 8 cores, with 8095 s of user and 134 s of system CPU, a spec check of 1102 s and a faults check of 283 s; there the lane bench took 660.3, 593.5 and 947.5 CPU s and the model bench 451.6, 413.3 and 567.8 s at tt, ss and ff. The lines still over (the lane at ff, the model at ff in that run, and the `bbpd` bench) stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from the 8-core run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost. CPU seconds also move with the machine's load.
 
 The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.500 V at ss and 125 °C and 1.581 V at ff and -40 °C, and at tt from 1.444 V at 125 °C to 1.635 V at -40 °C (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. The locked rows `ring_supply` and `regulator_rejection` now run at -40 and 125 °C at every corner, and on a cool die at low supply the pass device leaves saturation: at -40 °C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss, and vring's rejection at 10 MHz falls to 0.45 dB at ss, so both rows stand in `signoff/pending` until the regulator is redesigned for the whole temperature range. No bench breaks the regulator's loop yet, because it closes inside the cell, so row `regulator_phase_margin` stands there too.
 

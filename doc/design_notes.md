@@ -1051,4 +1051,7 @@ unless a CI run is named.
   from the ff snapshot's settling above. On 8 cores the lane bench at ff ends the spec check
   (1045.3 CPU s, 1130 s of spec check), and the bbpd fault's ff run, 325 s in, ends the faults
   check, so the run is 47 s over the 25 minutes that CI aims at there. Re-timing the held-step
-  windows after the regulator's recovery would shorten both the `bbpd` bench and that fault.
+  windows after the regulator's recovery would shorten both the `bbpd` bench and that fault. A
+  clean-clone run of fcb0691, which changes only documents and a comment, printed the same values
+  and took 24 min 48 s on 8 cores (8095 s user and 134 s system CPU), so the 8-core time moves by
+  about a minute between runs of the same design.
