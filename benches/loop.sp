@@ -3,19 +3,21 @@ offset loop of the amplifier chain: closed-loop corner, return ratio, poles, sta
 .include $ROOT/spice/amp_chain.spice
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+* The supply and the bias currents hold their dc values until the power-up run alters their
+* ramps in.
+Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vss vss 0 0
 
 * BIAS
-Ictle vdd bias_ctle 20u
+Ictle vdd bias_ctle dc 20u pwl(0 20u 1 20u)
 Rctle vdd bias_ctle 10meg
-Ilim vdd bias_lim 20u
+Ilim vdd bias_lim dc 20u pwl(0 20u 1 20u)
 Rlim vdd bias_lim 10meg
-Iinj vdd bias_inj 20u
+Iinj vdd bias_inj dc 20u pwl(0 20u 1 20u)
 Rinj vdd bias_inj 10meg
-Iint vdd bias_int 20u
+Iint vdd bias_int dc 20u pwl(0 20u 1 20u)
 Rint vdd bias_int 10meg
-Ibuf vdd bias_buf 20u
+Ibuf vdd bias_buf dc 20u pwl(0 20u 1 20u)
 Rbuf vdd bias_buf 10meg
 
 * STIMULUS
@@ -44,8 +46,12 @@ Cslicer_p out_p 0 80f
 Cslicer_n out_n 0 80f
 
 * SETTLING
-* The transient starts from int_p 50 mV above and int_n 50 mV below 0.6 vdd.
-.ic v(int_p)={0.6*vdd+0.05} v(int_n)={0.6*vdd-0.05}
+* The step response starts from int_p 50 mV above and int_n 50 mV below 0.6 vdd. The power-up
+* run sets kick to zero, because an .ic cannot be taken back and the integrator's caps must
+* start that run discharged. A resistor that opened the kick instead moved a gmin-stepping
+* point of the injector sweep next to its 1 mV crossing.
+.param kick=1
+.ic v(int_p)={kick*(0.6*vdd+0.05)} v(int_n)={kick*(0.6*vdd-0.05)}
 
 * MEASURES
 * Every measure has a name of its own, because a failed meas leaves an older value of the
@@ -60,6 +66,8 @@ let int_n_v = v(int_n)
 let ctl_cm_v = (v(ctl_p)+v(ctl_n))/2
 let out_cm_v = (v(out_p)+v(out_n))/2
 print int_p_v int_n_v ctl_cm_v out_cm_v
+let vdd_level = v(vdd)
+set vdd_level = "$&vdd_level"
 
 * CLOSED LOOP
 ac dec 40 0.01 1e10
@@ -67,7 +75,16 @@ let chain_db = db((v(out_p)-v(out_n))/(v(in_p)-v(in_n)))
 meas ac midband_db find chain_db at=10e6
 let corner_edge_db = midband_db - 3
 meas ac corner_hz when chain_db=corner_edge_db rise=1
+let limiter_db = db((v(out_p)-v(out_n))/(v(ctle_p)-v(ctle_n)))
+let limiter_gain_db = -1e3
+meas ac limiter_gain_db find limiter_db at=10e6
+if limiter_gain_db = -1e3
+  echo "loop: no limiter gain at 10 MHz, so the power-up band is taken as 1 mV at the limiter output"
+  let limiter_gain_db = 0
+end
 let a_chain = 10^(midband_db/20)
+let a_lim = 10^(limiter_gain_db/20)
+set a_lim = "$&a_lim"
 let corner_khz = corner_hz/1000
 print a_chain corner_khz
 set a_chain = "$&a_chain"
@@ -204,6 +221,88 @@ meas tran settle_time when int_error=0.001 fall=1
 let int_error_min_mv = 1000*int_error_least
 let settle_us = 1e6*settle_time
 print int_error_min_mv settle_us
+
+* POWER-UP
+* The supply and every bias current ramp from zero in 1 us with all nodes discharged, while the
+* TX idles at its common mode. A fast ramp is the worst case, because during a slow one the
+* integrator already charges. Vos_p stands for the chain's raw offset, 30 mV (3 sigma) at the
+* pins. The loop has settled once the limiter output stays within 1 mV at the limiter input
+* (times the limiter's gain) of its value at the end of the run. The offset at lock, 22 us after
+* the ramp, is read at the limiter input, since a larger offset saturates the limiter. A loop
+* that misses prints the window's 300 us as its settling time.
+let ramp_end = 1u
+let run_end = ramp_end + 300u
+let lock_time = ramp_end + 22u
+let tail_start = run_end - 20u
+set ramp_end = "$&ramp_end"
+set run_end = "$&run_end"
+set lock_time = "$&lock_time"
+set tail_start = "$&tail_start"
+set raw_offset = 0.03
+alterparam kick=0
+reset
+alter vos_p dc=$raw_offset
+alter @vdd[pwl] = [ 0 0 $ramp_end $vdd_level ]
+alter @ictle[pwl] = [ 0 0 $ramp_end 20u ]
+alter @ilim[pwl] = [ 0 0 $ramp_end 20u ]
+alter @iinj[pwl] = [ 0 0 $ramp_end 20u ]
+alter @iint[pwl] = [ 0 0 $ramp_end 20u ]
+alter @ibuf[pwl] = [ 0 0 $ramp_end 20u ]
+tran 0.5u $run_end
+let offset_out = v(out_p)-v(out_n)
+let offset_in = v(ctle_p)-v(ctle_n)
+let offset_end = offset_out[length(offset_out)-1]
+let offset_band = 0.001*$a_lim
+let offset_error = abs(offset_out - offset_end)
+let offset_settle_time = -1
+let offset_lock = -1e3
+let offset_tail_max = -1e3
+let offset_tail_min = 1e3
+meas tran offset_settle_time when offset_error=offset_band cross=last
+meas tran offset_lock find offset_in at=$lock_time
+meas tran offset_tail_max max offset_out from=$tail_start to=$run_end
+meas tran offset_tail_min min offset_out from=$tail_start to=$run_end
+
+* JUDGING THE POWER-UP
+* The end is the final value only if the run reached it and its last 20 us move less than a
+* quarter of the band, and only a loop that removed three quarters of the raw offset has
+* settled at all. A meas over a window past the data returns zero instead of failing.
+let offset_run_end = time[length(time)-1]
+let offset_final_mv = 1000*offset_end/$a_lim
+let offset_drift_mv = 1000*(offset_tail_max - offset_tail_min)/$a_lim
+let settled = 1
+if offset_run_end < 0.999*$run_end
+  echo "loop: the power-up run stopped before its end"
+  let settled = 0
+end
+if offset_settle_time < 0
+  echo "loop: the limiter output never crossed its settling band after power-up"
+  let settled = 0
+end
+if (offset_tail_max = -1e3) | (offset_tail_min = 1e3)
+  echo "loop: the power-up run has no offset over its last 20 us"
+  let settled = 0
+end
+if offset_drift_mv > 0.25
+  echo "loop: the limiter output still moves at the end of the power-up run"
+  let settled = 0
+end
+if abs(offset_final_mv) > 250*$raw_offset
+  echo "loop: the offset loop left more than a quarter of the raw offset after power-up"
+  let settled = 0
+end
+let offset_settle_us = 300
+if settled = 1
+  let offset_settle_us = 1e6*(offset_settle_time - $ramp_end)
+end
+let offset_settled = settled
+print offset_settled offset_settle_us offset_final_mv offset_drift_mv
+if offset_lock = -1e3
+  echo "loop: the power-up run has no offset at the lock time"
+else
+  let offset_lock_mv = 1000*offset_lock
+  print offset_lock_mv
+end
 .endc
 
 .end

@@ -40,13 +40,15 @@ Xsd ctle_p ctle_n sd bias_sd vdd_sd vss signal_detect
 * A differential current into the ctle nodes beside the CTLE's own, with the TX's 100 ps edges.
 * The deck first measures drive_ohm, the differential resistance that the current sees at DC, so
 * that amplitude is the settled PRBS7 level at the limiter input in Vppd and offset a DC level in V.
+* With burst set, the data stop at the end of the burst and the line idles on its offset.
 .param amplitude=0 offset=0 burst=0 drive_ohm=1 calibrate=0
-Bdrive ctle_n ctle_p i = ({offset} + {calibrate} + {amplitude} / 2
-+ * ((1 - {burst}) * v(prbs_pattern) + {burst} * v(burst_pattern))) / {drive_ohm}
+Bdrive ctle_n ctle_p i = ({offset} + {calibrate} + {amplitude} / 2 * v(prbs_pattern)
++ * (1 - {burst} + {burst} * v(burst_gate))) / {drive_ohm}
 
 * PATTERNS
-* PRBS7 of the lane's seed from 1 ns, repeated every 127 bits at 1.5 Gb/s, and a burst of 78 of
-* its bits, a run of 31 ones (the longest run of PRBS31) and 24 bits more, which ends at 89.67 ns.
+* PRBS7 of the lane's seed from 1 ns, repeated every 127 bits at 1.5 Gb/s. The burst is one whole
+* period and the next up to the end of its run of seven ones, at 118.33 ns, because the coupling
+* capacitors hold most charge after the longest run.
 Vprbs prbs_pattern 0 pwl(0 0 1.0000n 0 1.1000n 1 1.6667n 1 1.7667n -1 2.3333n -1 2.4333n 1
 + 3.6667n 1 3.7667n -1 4.3333n -1 4.4333n 1 7.0000n 1 7.1000n -1 7.6667n -1 7.7667n 1 9.0000n 1
 + 9.1000n -1 11.0000n -1 11.1000n 1 12.3333n 1 12.4333n -1 13.0000n -1 13.1000n 1 13.6667n 1
@@ -64,27 +66,13 @@ Vprbs prbs_pattern 0 pwl(0 0 1.0000n 0 1.1000n 1 1.6667n 1 1.7667n -1 2.3333n -1
 + 75.7667n -1 77.6667n -1 77.7667n 1 78.3333n 1 78.4333n -1 79.6667n -1 79.7667n 1 80.3333n 1
 + 80.4333n -1 81.6667n -1 81.7667n 1 83.0000n 1 83.1000n -1 83.6667n -1 83.7667n 1 85.0000n 1
 + 85.1000n -1 85.6667n -1 85.7667n 1 r=1.1n)
-Vburst burst_pattern 0 pwl(0 0 1.0000n 0 1.1000n 1 1.6667n 1 1.7667n -1 2.3333n -1 2.4333n 1
-+ 3.6667n 1 3.7667n -1 4.3333n -1 4.4333n 1 7.0000n 1 7.1000n -1 7.6667n -1 7.7667n 1 9.0000n 1
-+ 9.1000n -1 11.0000n -1 11.1000n 1 12.3333n 1 12.4333n -1 13.0000n -1 13.1000n 1 13.6667n 1
-+ 13.7667n -1 15.0000n -1 15.1000n 1 15.6667n 1 15.7667n -1 16.3333n -1 16.4333n 1 18.3333n 1
-+ 18.4333n -1 19.0000n -1 19.1000n 1 21.0000n 1 21.1000n -1 22.3333n -1 22.4333n 1 23.6667n 1
-+ 23.7667n -1 25.0000n -1 25.1000n 1 25.6667n 1 25.7667n -1 26.3333n -1 26.4333n 1 27.0000n 1
-+ 27.1000n -1 27.6667n -1 27.7667n 1 28.3333n 1 28.4333n -1 29.0000n -1 29.1000n 1 33.6667n 1
-+ 33.7667n -1 37.6667n -1 37.7667n 1 38.3333n 1 38.4333n -1 41.6667n -1 41.7667n 1 43.0000n 1
-+ 43.1000n -1 45.6667n -1 45.7667n 1 46.3333n 1 46.4333n -1 47.0000n -1 47.1000n 1 47.6667n 1
-+ 47.7667n -1 49.6667n -1 49.7667n 1 52.3333n 1 52.4333n -1 53.0000n -1 53.1000n 1 73.6667n 1
-+ 73.7667n -1 74.3333n -1 74.4333n 1 75.0000n 1 75.1000n -1 77.0000n -1 77.1000n 1 77.6667n 1
-+ 77.7667n -1 78.3333n -1 78.4333n 1 79.6667n 1 79.7667n -1 81.0000n -1 81.1000n 1 83.0000n 1
-+ 83.1000n -1 83.6667n -1 83.7667n 1 84.3333n 1 84.4333n -1 85.0000n -1 85.1000n 1 85.6667n 1
-+ 85.7667n -1 87.0000n -1 87.1000n 1 89.6667n 1 89.7667n 0)
 Rprbs prbs_pattern 0 1meg
-Rburst burst_pattern 0 1meg
+Vgate burst_gate 0 pwl(0 1 118.333n 1 118.433n 0)
+Rgate burst_gate 0 1meg
 
 * READ WINDOWS
-* High from 61 ns, where a threshold trial reads sd, and from the end of the burst
+* High from 61 ns, where a threshold trial reads sd
 Vwindow window 0 pwl(0 0 61n 0 61.01n 1)
-Vrelease release 0 pwl(0 0 89.67n 0 89.68n 1)
 
 * MEASURES
 .control
@@ -156,20 +144,20 @@ let idle_asserted = idle_sd_v gt half
 print idle_input_mv idle_asserted
 
 * BURST
-* At the row's upper limit, 150 mVppd, on the idle line's offset. Each time measure is checked
-* against its old value, so a detector that never switches prints flags, not stale times. The
-* run stops once sd is under vdd/2 after the burst, because nothing later is read.
-alterparam amplitude = 0.15
+* At the lane's level, 600 mVppd, on the idle line's offset. The figure of the release is sd 1 us
+* after the last bit. Each time measure is checked against its old value, so a detector that never
+* switches prints flags, not stale times.
+alterparam amplitude = 0.6
 alterparam burst = 1
 reset
-stop when v(release) > 0.5 when v(sd) < $&half
-tran 60p 250n
-delete all
+tran 60p 1120n
 let sd_rise = 0
 let sd_fall = 0
 meas tran sd_rise when v(sd)=$&half rise=1
-meas tran sd_fall when v(sd)=$&half fall=1 td=89.67n
-meas tran run_sd_min_v min v(sd) from=53n to=78.67n
+meas tran sd_fall when v(sd)=$&half fall=1 td=118.333n
+meas tran burst_sd_min_v min v(sd) from=61n to=118.333n
+meas tran idle_after_burst_v find v(sd) at=1118.333n
+meas tran late_sd_max_v max v(sd) from=618.333n to=1118.333n
 let flag = sd_rise gt 0
 echo "burst_asserted = $&flag"
 if sd_rise gt 0
@@ -179,7 +167,7 @@ end
 let flag = sd_fall gt 0
 echo "burst_released = $&flag"
 if sd_fall gt 0
-  let release_ns = 1e9 * sd_fall - 89.67
+  let release_ns = 1e9 * sd_fall - 118.333
   print release_ns
 end
 .endc

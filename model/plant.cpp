@@ -15,13 +15,18 @@ namespace nitideye {
 namespace {
 
 constexpr double picosecond = 1e-12;
+constexpr double nanosecond = 1e-9;
+constexpr double microsecond = 1e-6;
 constexpr double millivolt = 1e-3;
 constexpr double megahertz = 1e6;
 constexpr double pi = 3.14159265358979323846;
 constexpr int slots_a_word = 16;       // D0 E0 D1 E1 ... D7 E7
 constexpr int grid_points_a_bit = 32;
+constexpr int detector_block_points = 8 * grid_points_a_bit;
 
 // PARAMETER FILE
+
+std::string format_number(double value);
 
 struct Entry {
     std::vector<std::string> values;
@@ -75,6 +80,14 @@ public:
         return value;
     }
 
+    double within(const std::string& key, double most) const
+    {
+        double value = positive(key);
+        if (!(value < most))
+            fail(key, "must lie below " + format_number(most));
+        return value;
+    }
+
     double non_negative(const std::string& key) const
     {
         double value = number(key);
@@ -96,9 +109,17 @@ const std::vector<std::string>& parameter_keys()
         "limiter_in_mv", "limiter_out_mv", "limiter_pole_hz", "limiter_delay_ps",
         "tap_to_decision_ps", "bump_to_slicer_ps", "ring_band_mhz", "ring_fine_codes",
         "ring_fine_ratio", "ring_vote_late_pct", "ring_vote_early_pct", "word_launch_ps",
-        "integrator_mv",
+        "integrator_mv", "sd_assert_mvppd", "sd_release_mvppd", "sd_assert_ns", "sd_release_ns",
+        "offset_drift_mv_per_us", "offset_range_mv", "offset_corner_hz", "offset_average_hz",
     };
     return keys;
+}
+
+std::string format_number(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
 }
 
 std::string trim(const std::string& text)
@@ -244,6 +265,18 @@ PlantParameters parse_plant_parameters(std::istream& input, const std::string& s
     p.vote_early = read_step("ring_vote_early_pct");
     p.word_launch = reader.number("word_launch_ps") * picosecond;
     p.integrator = reader.number("integrator_mv") * millivolt;
+
+    // SIGNAL DETECT AND OFFSET LOOP
+    p.sd_assert = reader.within("sd_assert_mvppd", 2000.0) * millivolt;
+    p.sd_release = reader.within("sd_release_mvppd", 2000.0) * millivolt;
+    if (p.sd_release > p.sd_assert)
+        reader.fail("sd_release_mvppd", "must not lie above sd_assert_mvppd");
+    p.sd_assert_time = reader.within("sd_assert_ns", 1e6) * nanosecond;
+    p.sd_release_time = reader.within("sd_release_ns", 1e6) * nanosecond;
+    p.offset_drift = reader.within("offset_drift_mv_per_us", 1000.0) * millivolt / microsecond;
+    p.offset_range = reader.within("offset_range_mv", 1000.0) * millivolt;
+    p.offset_corner = reader.within("offset_corner_hz", 1e9);
+    p.offset_average = reader.within("offset_average_hz", 1e12);
     return p;
 }
 
@@ -538,6 +571,13 @@ Plant::Plant(PlantParameters parameters, double data_ppm, unsigned seed)
     preroll_bits_ = std::max<long long>(
         2, static_cast<long long>(std::ceil((settled - eye_centre_) / data_bit_time_)) + 1);
     place_first_sample(0.25);
+
+    // The loop's corner is that of an integrator behind the limiter's small-signal gain at 0.
+    double gain = (curve_(1e-6) - curve_(-1e-6)) / 2e-6;
+    if (!(gain > 0.0))
+        throw InputError("the limiter curve has no gain at 0, so the offset loop has no corner");
+    integrator_gain_ = 2.0 * pi * parameters_.offset_corner / gain;
+    average_decay_ = std::exp(-2.0 * pi * parameters_.offset_average * grid_step_);
 }
 
 void Plant::place_first_sample(double phase_ui)
@@ -596,13 +636,6 @@ void Plant::set_slicer_offset(Slicer slicer, double offset)
     slicer_offsets_[static_cast<std::size_t>(slicer)] = offset;
 }
 
-void Plant::set_signal_detect_threshold(double peak_to_peak)
-{
-    if (!std::isfinite(peak_to_peak) || peak_to_peak < 0.0)
-        throw InputError("sd_threshold_mvppd must be finite and not negative");
-    sd_threshold_ = peak_to_peak;
-}
-
 double Plant::jittered_signal(double t)
 {
     double reach = clock_.amplitude();
@@ -624,8 +657,8 @@ void Plant::advance_grid(double target)
         double time = static_cast<double>(index) * grid_step_;
         double signal = clock_.jittered() ? jittered_signal(time)
                                           : front_end_signal(pulse_, data_bit_time_, time, transmitter_);
-        word_peak_ = std::max(word_peak_, std::fabs(signal));
-        return signal;
+        detect(index, signal);
+        return signal + offset_;
     };
     if (!started_) {
         started_ = true;
@@ -638,7 +671,47 @@ void Plant::advance_grid(double target)
         ++grid_index_;
         grid_previous_ = grid_current_;
         grid_current_ = pole_.step(curve_(signal_at(grid_index_)));
+        integrate(grid_current_);
     }
+}
+
+// The detector is AC coupled, so it reads the swing of the limiter input over a block of 8 bit
+// times, and a static or zero input has none. A level holds from the start of the block that
+// first shows it.
+void Plant::detect(long long index, double signal)
+{
+    block_high_ = std::max(block_high_, signal);
+    block_low_ = std::min(block_low_, signal);
+    if ((index + 1) % detector_block_points != 0)
+        return;
+    double end = static_cast<double>(index) * grid_step_;
+    double start = end - static_cast<double>(detector_block_points - 1) * grid_step_;
+    double level = block_high_ - block_low_;
+    block_high_ = signal;
+    block_low_ = signal;
+
+    bool switching = signal_detect_ ? level < parameters_.sd_release : level >= parameters_.sd_assert;
+    if (!switching) {
+        sd_since_ = -1.0;
+        return;
+    }
+    if (sd_since_ < 0.0)
+        sd_since_ = start;
+    double needed = signal_detect_ ? parameters_.sd_release_time : parameters_.sd_assert_time;
+    if (end - sd_since_ >= needed) {
+        signal_detect_ = !signal_detect_;
+        sd_since_ = -1.0;
+    }
+}
+
+// The integrator slews at the measured drift on a static input and is linear about its null, so
+// its rate is the small-signal rate clamped at the drift.
+void Plant::integrate(double limited)
+{
+    offset_average_ = average_decay_ * offset_average_ + (1.0 - average_decay_) * limited;
+    double rate = std::clamp(-integrator_gain_ * offset_average_, -parameters_.offset_drift,
+                             parameters_.offset_drift);
+    offset_ = std::clamp(offset_ + rate * grid_step_, -parameters_.offset_range, parameters_.offset_range);
 }
 
 double Plant::slicer_input(double t)
@@ -670,7 +743,6 @@ bool Plant::next_word(int band, int fine, bool cdr_enable, PlantWord& word)
     // SAMPLES
     PlantWord result;
     double begin = next_sample_;
-    word_peak_ = 0.0;
     for (int slot = 0; slot < slots_a_word; ++slot) {
         int bit = slicer_input(next_sample_) > slicer_offsets_[static_cast<std::size_t>(slot % 4)] ? 1 : 0;
         if (slot % 2 == 0) {
@@ -687,7 +759,6 @@ bool Plant::next_word(int band, int fine, bool cdr_enable, PlantWord& word)
         next_sample_ += 0.25 / ring_.frequency(band, fine, vote);
     }
     result.period = next_sample_ - begin;
-    signal_detect_ = word_peak_ > 0.5 * sd_threshold_;
 
     // ERROR INJECTION
     if (error_spacing_ > 0) {

@@ -39,6 +39,14 @@ struct PlantParameters {
     double vote_early = 0.0;         // the same with held early votes, negative in a working loop
     double word_launch = 0.0;
     double integrator = 0.0;
+    double sd_assert = 0.0;          // V peak to peak at the limiter input
+    double sd_release = 0.0;         // the same, at or below sd_assert
+    double sd_assert_time = 0.0;
+    double sd_release_time = 0.0;
+    double offset_drift = 0.0;       // V/s at the limiter input on a static input, against it
+    double offset_range = 0.0;       // V, largest injected offset
+    double offset_corner = 0.0;      // Hz, closed-loop corner of the offset loop at small signal
+    double offset_average = 0.0;     // Hz, pole of the integrator's averaging network
 };
 
 PlantParameters read_plant_parameters(const std::string& path);
@@ -231,15 +239,18 @@ public:
     void stop_ring(double duration);
 
     void set_slicer_offset(Slicer slicer, double offset);
-    void set_signal_detect_threshold(double peak_to_peak);
+
+    // Holds sd asserted whatever the input, as a detector latched on.
+    void set_signal_detect_latched(bool latched) { sd_latched_ = latched; }
 
     // Returns false while the ring is stopped, with dout and eout unchanged
     // and the period set to the wait of one nominal word, by which the plant's
     // time advances.
     bool next_word(int band, int fine, bool cdr_enable, PlantWord& word);
 
-    // Of the last word, kept while the ring is stopped, false before the first.
-    bool signal_detect() const { return signal_detect_; }
+    // At the last grid point stepped, which the front end reaches while the ring is stopped too.
+    bool signal_detect() const { return sd_latched_ || signal_detect_; }
+    double injected_offset() const { return offset_; }      // V at the limiter input
     double stopped_wait() const { return 8.0 * parameters_.bit_time; }
 
     double phase_ui() const;
@@ -256,6 +267,8 @@ public:
 
 private:
     void advance_grid(double target);
+    void detect(long long index, double signal);
+    void integrate(double limited);
     double slicer_input(double t);
     double jittered_signal(double t);
     void place_first_sample(double phase_ui);
@@ -288,9 +301,20 @@ private:
     std::array<double, 8> data_times_{};
 
     std::array<double, 4> slicer_offsets_{};   // V, indexed by Slicer
-    double sd_threshold_ = 0.0;                // V, peak to peak differential
-    double word_peak_ = 0.0;                   // largest |limiter input| in the word so far
+
+    // SIGNAL DETECT
+    double block_high_ = -1e30;                // limiter input over the detector's block so far
+    double block_low_ = 1e30;
+    double sd_since_ = -1.0;                   // start of the level that would switch sd, or -1
     bool signal_detect_ = false;
+    bool sd_latched_ = false;
+
+    // OFFSET LOOP
+    double offset_ = 0.0;                      // V added at the limiter input
+    double offset_average_ = 0.0;              // averaged limiter output
+    double average_decay_ = 0.0;
+    double integrator_gain_ = 0.0;             // 1/s, offset rate per volt of averaged output
+
     long long errors_left_ = 0;
     int error_spacing_ = 0;                    // words to go before the next flip may fall
     long long stopped_words_ = 0;

@@ -131,8 +131,8 @@ int nitideye_plant_set(nitideye_plant* plant, const char* option, double value)
             plant->plant.stop_ring(value * microsecond);
         } else if (slicer != slicer_options().end()) {
             plant->plant.set_slicer_offset(slicer->second, value * millivolt);
-        } else if (name == "sd_threshold_mvppd") {
-            plant->plant.set_signal_detect_threshold(value * millivolt);
+        } else if (name == "sd_latched") {
+            plant->plant.set_signal_detect_latched(flag(name, value));
         } else {
             set_error("unknown option \"" + name + "\"");
             return -1;

@@ -16,7 +16,7 @@ nitideye_plant* nitideye_plant_open(const char* parameter_path, double data_ppm,
 /* Options, described in model/plant.md: "ring_scale" (0 stops the ring),
    "ring_stop_us", "static_data", "zero_input", "payload" (7 or 31),
    "inject_errors", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
-   "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_threshold_mvppd", and
+   "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_latched", and
    "start_phase_ui" (before the first nitideye_plant_word call only). 0 ok,
    -1 on error. */
 int nitideye_plant_set(nitideye_plant* plant, const char* option, double value);
@@ -27,8 +27,9 @@ int nitideye_plant_set(nitideye_plant* plant, const char* option, double value);
 int nitideye_plant_word(nitideye_plant* plant, int band, int fine, int cdr_en,
                         unsigned* dout, unsigned* eout, double* period_ps);
 
-/* Signal detect of the last word, 0 or 1, kept while the ring is stopped and
-   0 before the first word. -1 on a null plant. */
+/* Signal detect, 0 or 1, at the last point that the front end has reached,
+   which moves on while the ring is stopped, and 0 before the first word
+   unless "sd_latched" is set. -1 on a null plant. */
 int nitideye_plant_signal_detect(const nitideye_plant* plant);
 
 /* Phase of the next ck0 sample against the eye centre, in [-0.5, 0.5).

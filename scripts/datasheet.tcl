@@ -1007,6 +1007,118 @@ proc datasheet::word_timing {config run_dir values corners} {
     return $lines
 }
 
+# SIGNAL DETECT
+proc datasheet::spec_row {config name} {
+    foreach row [dict get $config spec] {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    return ""
+}
+
+proc datasheet::value_at {values name where} {
+    foreach pair [get $values $name] {
+        if {[lindex $pair 0] eq $where} {
+            return [lindex $pair 1]
+        }
+    }
+    fail "values.csv holds no $name at $where"
+}
+
+# The values of a mismatch row at one corner, in sample order, or none where it does not run there
+proc datasheet::sample_values {config values name corner} {
+    set row [spec_row $config $name]
+    if {$row eq "" || ([dict exists $row corners] && $corner ni [dict get $row corners])} {
+        return {}
+    }
+    set found {}
+    for {set sample 1} {$sample <= [dict get $row samples]} {incr sample} {
+        lappend found [value_at $values $name "$corner sample $sample"]
+    }
+    return $found
+}
+
+proc datasheet::span {numbers unit} {
+    if {[llength $numbers] == 0} {
+        return "not run"
+    }
+    set sorted [lsort -real $numbers]
+    return "[figure [lindex $sorted 0]] to [figure [lindex $sorted end]] $unit"
+}
+
+proc datasheet::signal_detect {config run_dir values corners} {
+    set threshold [spec_row $config signal_detect]
+    set release [spec_row $config signal_detect_release]
+    if {$threshold eq "" || $release eq ""} {
+        return {}
+    }
+    set counts {}
+    foreach name {signal_detect_mismatch signal_detect_release_mismatch} {
+        set row [spec_row $config $name]
+        if {$row ne ""} {
+            lappend counts [dict get $row samples]
+        }
+    }
+    set lines {}
+    lappend lines "The detector rectifies the limiter input and compares the result with a reference current, so sd goes high once PRBS7 data above its threshold reach the limiter input (row `signal_detect`, [limit_text $threshold]). After a burst at the lane's level sd must be low again 1 \u00b5s after the last bit, on an idle line that carries 20 mV of DC at the limiter input (row `signal_detect_release`, [limit_text $release]). The mismatch columns give the range over [join [lsort -unique $counts] { and }] samples with fixed seeds (rows `signal_detect_mismatch` and `signal_detect_release_mismatch`), and the fall is timed from the last bit at the nominal netlist."
+    lappend lines ""
+    lappend lines "| corner | threshold | threshold, mismatch | sd 1 \u00b5s after the burst | same, mismatch | fall after the last bit |" "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set path [file join $run_dir spec [row_bench $threshold] $corner run.log]
+        set figures [log_figures $path]
+        foreach name {threshold_mvppd idle_after_burst_v burst_released} {
+            if {![dict exists $figures $name]} {
+                fail "$path prints no $name"
+            }
+        }
+        foreach {row name} {signal_detect threshold_mvppd signal_detect_release idle_after_burst_v} {
+            set accepted [value_at $values $row $corner]
+            if {abs($accepted - [dict get $figures $name]) > 1e-6 * max(1e-9, abs($accepted))} {
+                fail "$path prints $name = [dict get $figures $name], but values.csv holds '$accepted' at $corner"
+            }
+        }
+        if {[dict get $figures burst_released] == 0} {
+            set fall "none in the run"
+        } elseif {[dict exists $figures release_ns]} {
+            set fall "[figure [dict get $figures release_ns]] ns"
+        } else {
+            fail "$path says that sd fell but prints no release_ns"
+        }
+        set mismatch [sample_values $config $values signal_detect_mismatch $corner]
+        set held [sample_values $config $values signal_detect_release_mismatch $corner]
+        lappend lines "| $corner | [figure [dict get $figures threshold_mvppd]] mVppd | [span $mismatch mVppd] | [figure [dict get $figures idle_after_burst_v]] V | [span $held V] | $fall |"
+    }
+    return $lines
+}
+
+# OFFSET LOOP START-UP
+proc datasheet::offset_startup {config run_dir corners} {
+    if {[bench $config loop] eq ""} {
+        return {}
+    }
+    set lines {}
+    lappend lines "At power-up the integrator of the offset loop starts discharged, so the chain's raw offset stands until the loop has charged it. The `loop` bench ramps the supply and the bias currents in 1 \u00b5s with 30 mV of offset at the pins on an idle line, and times the limiter output until it stays within 1 mV of its final value, referred to the limiter input. No row judges these figures, and lock is reached earlier (about 22 \u00b5s), so the first microseconds of data after power-up meet an offset that the loop has not yet removed."
+    lappend lines ""
+    lappend lines "| corner | settled after | offset at 22 \u00b5s, at the limiter input |" "|---|---|---|"
+    foreach corner $corners {
+        set path [file join $run_dir spec loop $corner run.log]
+        set figures [log_figures $path]
+        foreach name {offset_settled offset_settle_us offset_lock_mv} {
+            if {![dict exists $figures $name]} {
+                fail "$path prints no $name"
+            }
+        }
+        if {[dict get $figures offset_settled] == 1} {
+            set settled "[figure [dict get $figures offset_settle_us]] \u00b5s"
+        } else {
+            set settled "not within [figure [dict get $figures offset_settle_us]] \u00b5s"
+        }
+        lappend lines "| $corner | $settled | [figure [dict get $figures offset_lock_mv]] mV |"
+    }
+    return $lines
+}
+
 # DOCUMENT
 proc datasheet::conditions {config} {
     set corners [dict get $config corner]
@@ -1204,6 +1316,18 @@ proc datasheet::document {options} {
     if {[llength $timing] > 0} {
         lappend out "## Word timing" ""
         lappend out {*}$timing ""
+    }
+
+    set detect [signal_detect $slice $slice_dir $slice_values $corners]
+    if {[llength $detect] > 0} {
+        lappend out "## Signal detect" ""
+        lappend out {*}$detect ""
+    }
+
+    set startup [offset_startup $slice $slice_dir $corners]
+    if {[llength $startup] > 0} {
+        lappend out "## Offset loop at power-up" ""
+        lappend out {*}$startup ""
     }
 
     lappend out "## Results" ""

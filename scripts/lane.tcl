@@ -497,6 +497,215 @@ need $eye {eye_centre_ps eye_height_mv} "front-end eye"
 set latency [expr {fmod([dict get $eye eye_centre_ps] * 1e-12 - $front_start + 10.0 * $ui, $ui)}]
 set latency [expr {$latency + $ui * round(($bump_to_slicer + $ui / 2.0 - $latency) / $ui)}]
 
+# SIGNAL DETECT
+# The drawn chain idles at the TX common mode behind the termination, as in the signal_detect
+# bench, with the detector on its ctle nodes and 20 uA into its ibias. A current beside the CTLE's
+# own sets the limiter input, after two operating points that measure the differential
+# resistance it sees, so a level is the settled PRBS7 level there in Vppd, on the idle line's
+# 20 mV of DC. One transient holds four reads: data at the lane's level starting on the idle line
+# (assert time), the same data stopping (release time), then PRBS7 whose amplitude rises and
+# falls exponentially between 20 and 200 mVppd over 1.33 us each way (assert and release levels).
+# A ramp reads a level late by the detector's response near its threshold, so the assert level
+# reads high and the release level low. Longer ramps read closer to the bench's bisected
+# threshold and cost more. The ramps step at 120 ps, twice the bench's step, which in a trial at
+# 60 ps moved the levels and the times by well under 1 %.
+set sd_idle_offset 0.02
+set sd_data_level 0.5
+set sd_data_start 5e-9
+set sd_release_wait 400e-9
+set sd_ramp {0.02 0.2}
+set sd_ramp_bits 2000
+set sd_period [string range $prbs 0 126]
+
+# Bits of the repeated PRBS7 period from a running position
+proc sd_bits {position count} {
+    global sd_period
+    set bits ""
+    for {set k 0} {$k < $count} {incr k} {
+        append bits [string index $sd_period [expr {($position + $k) % 127}]]
+    }
+    return $bits
+}
+
+# Level at the limiter input as PWL points: the idle offset, and from each start a run of parts
+# {bits amplitude_from amplitude_to} whose amplitude moves exponentially bit by bit
+proc sd_level_pwl {offset segments} {
+    global ui tx_edge
+    set points [format "0 %.6f" $offset]
+    set previous $offset
+    foreach segment $segments {
+        lassign $segment time parts
+        foreach part $parts {
+            lassign $part bits from to
+            set count [string length $bits]
+            for {set k 0} {$k < $count} {incr k} {
+                set amplitude [expr {$from * pow($to / $from, double($k) / max($count - 1, 1))}]
+                set level [expr {$offset + ([string index $bits $k] ? 0.5 : -0.5) * $amplitude}]
+                if {$level != $previous} {
+                    append points [format " %.6e %.6f %.6e %.6f" $time $previous [expr {$time + $tx_edge}] $level]
+                    set previous $level
+                }
+                set time [expr {$time + $ui}]
+            }
+        }
+        append points [format " %.6e %.6f %.6e %.6f" $time $previous [expr {$time + $tx_edge}] $offset]
+        set previous $offset
+    }
+    return "pwl($points)"
+}
+
+set sd_data_stop [expr {$sd_data_start + 127 * $ui}]
+set sd_up_start [expr {$sd_data_stop + $sd_release_wait}]
+set sd_down_start [expr {$sd_up_start + $sd_ramp_bits * $ui}]
+set sd_down_stop [expr {$sd_down_start + $sd_ramp_bits * $ui}]
+lassign $sd_ramp sd_ramp_low sd_ramp_high
+set segments [list [list $sd_data_start [list [list $sd_period $sd_data_level $sd_data_level]]] \
+    [list $sd_up_start [list [list [sd_bits 0 $sd_ramp_bits] $sd_ramp_low $sd_ramp_high] \
+                             [list [sd_bits $sd_ramp_bits $sd_ramp_bits] $sd_ramp_high $sd_ramp_low]]]]
+set text [deck_head "nitideye signal detect levels and times on the chain's ctle nodes" " noopiter"]
+append text "vdd vdd 0 dc {vdd}
+ictle vdd bias_ctle 20u
+rctle vdd bias_ctle 10meg
+ilim vdd bias_lim 20u
+rlim vdd bias_lim 10meg
+iinj vdd bias_inj 20u
+rinj vdd bias_inj 10meg
+isd vdd bias_sd 20u
+rsd vdd bias_sd 10meg
+vcm cm 0 {vdd-0.4}
+rsp cm in_p 50
+rsn cm in_n 50
+rterm in_p in_n 100
+vctl_p ctl_p 0 {0.65*vdd}
+vctl_n ctl_n 0 {0.65*vdd}
+xamp in_p in_n lim_p lim_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd 0 amp_chain
+clim_p lim_p 0 80f
+clim_n lim_n 0 80f
+xsd ctle_p ctle_n sd bias_sd vdd 0 signal_detect
+* LEVEL
+.param drive_on=0 calibrate=0 drive_ohm=1
+vlevel level 0 [sd_level_pwl $sd_idle_offset $segments]
+rlevel level 0 1meg
+bdrive ctle_n ctle_p i = ({drive_on} * v(level) + {calibrate}) / {drive_ohm}
+vdown down 0 pwl(0 0 [format %.6e $sd_down_start] 0 [format %.6e [expr {$sd_down_start + 10e-12}]] 1)
+rdown down 0 1meg
+"
+# The run stops once sd has fallen on the falling amplitude, because nothing later is read.
+set sd_reads [list sd_idle_v find "at=[format %.6e [expr {$sd_data_start - 1e-9}]]" \
+    sd_t_assert when "rise=1 td=[format %.6e $sd_data_start]" \
+    sd_t_release when "fall=1 td=[format %.6e $sd_data_stop]" \
+    sd_t_up when "rise=1 td=[format %.6e $sd_up_start]" \
+    sd_t_down when "fall=1 td=[format %.6e $sd_down_start]"]
+set control ""
+foreach {name kind where} $sd_reads {
+    append control "let $name = -1\n"
+    if {$kind eq "find"} {
+        append control "meas tran $name find v(sd) $where\n"
+    } else {
+        append control "meas tran $name when v(sd)=\$&half $where\n"
+    }
+    append control "echo \"$name = \$&$name\"\n"
+}
+append text ".control
+set num_threads=1
+let half = 0
+let zero = 0
+let drive = 0
+op
+let half = v(vdd) / 2
+let zero = v(ctle_p) - v(ctle_n)
+alterparam calibrate = 1e-4
+reset
+op
+let drive = (v(ctle_p) - v(ctle_n) - zero) / 1e-4
+alterparam calibrate = 0
+alterparam drive_on = 1
+alterparam drive_ohm = \$&drive
+reset
+stop when v(down) > 0.5 when v(sd) < \$&half
+tran 120p [format %.6e [expr {$sd_down_stop + 50e-9 + $grid_offset}]]
+$control.endc
+.end
+"
+start_spice signal_detect $text
+
+# OFFSET LOOP
+# The chain, offset_integrator and offset_buffer closed as in the loop bench. The AC run at the
+# operating point on the idle line gives the closed loop's corner and the integrator's averaging
+# pole, and the transient steps the input to a static level, the TX's constant bit at the pins
+# (the channel's DC loss is left out because the limiter clips far below it). The injected
+# offset is the move of the limiter input from 20 ns after the step on, and its drift is timed
+# from 1.5 to 3 us, once the averaging network has charged. The operating point with the static
+# input held gives the offset's end of range.
+set loop_static [expr {-$tx_swing / 2.0}]
+set loop_step 10e-9
+set loop_reads {1.5e-6 3e-6}
+set text [deck_head "nitideye offset loop drift on a static input" " noopiter"]
+append text "vdd vdd 0 dc {vdd}
+ictle vdd bias_ctle 20u
+rctle vdd bias_ctle 10meg
+ilim vdd bias_lim 20u
+rlim vdd bias_lim 10meg
+iinj vdd bias_inj 20u
+rinj vdd bias_inj 10meg
+iint vdd bias_int 20u
+rint vdd bias_int 10meg
+ibuf vdd bias_buf 20u
+rbuf vdd bias_buf 10meg
+vcm cm 0 {vdd-0.4}
+vos_p src_p cm dc 0 ac 1 pwl(0 0 [format %.6e $loop_step] 0 [format %.6e [expr {$loop_step + $tx_edge}]] [format %.4f $loop_static])
+eos_n src_n cm src_p cm -1
+rsp src_p in_p 50
+rsn src_n in_n 50
+rterm in_p in_n 100
+xamp in_p in_n lim_p lim_n ctle_p ctle_n ctl_p ctl_n bias_ctle bias_lim bias_inj vdd 0 amp_chain
+xint lim_p lim_n int_p int_n bias_int vdd 0 offset_integrator
+xbuf int_p int_n ctl_p ctl_n bias_buf vdd 0 offset_buffer
+clim_p lim_p 0 80f
+clim_n lim_n 0 80f
+.nodeset v(int_p)=[format %.6f $integrator_p] v(int_n)=[format %.6f $integrator_n]
+"
+lassign $loop_reads loop_from loop_to
+append text ".control
+set num_threads=1
+op
+let loop_outside = (v(int_p) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(int_p) lt -0.05) + (v(int_n) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(int_n) lt -0.05)
+let loop_outside = loop_outside + (v(ctl_p) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(ctl_p) lt -0.05) + (v(ctl_n) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(ctl_n) lt -0.05)
+echo \"loop_outside_idle = \$&loop_outside\"
+ac dec 20 100 1e8
+let chain_db = db((v(lim_p) - v(lim_n)) / (v(in_p) - v(in_n)))
+let averaging_db = db((v(xint.avg_p) - v(xint.avg_n)) / (v(lim_p) - v(lim_n)))
+let loop_corner_hz = -1
+let loop_average_hz = -1
+meas ac loop_midband_db find chain_db at=10e6
+let corner_edge_db = loop_midband_db - 3
+meas ac loop_corner_hz when chain_db=corner_edge_db rise=1
+meas ac loop_average_hz when averaging_db=-3 fall=1
+echo \"loop_corner_hz = \$&loop_corner_hz\"
+echo \"loop_average_hz = \$&loop_average_hz\"
+tran 2n [format %.6e [expr {$loop_step + $loop_to + 0.1e-6}]] 0 2n
+let limiter_input = v(ctle_p) - v(ctle_n)
+let loop_start_v = -1e3
+let loop_from_v = -1e3
+let loop_to_v = -1e3
+meas tran loop_start_v find limiter_input at=[format %.6e [expr {$loop_step + 20e-9}]]
+meas tran loop_from_v find limiter_input at=[format %.6e [expr {$loop_step + $loop_from}]]
+meas tran loop_to_v find limiter_input at=[format %.6e [expr {$loop_step + $loop_to}]]
+echo \"loop_start_v = \$&loop_start_v\"
+echo \"loop_from_v = \$&loop_from_v\"
+echo \"loop_to_v = \$&loop_to_v\"
+alter vos_p dc = [format %.4f $loop_static]
+op
+let loop_outside = (v(int_p) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(int_p) lt -0.05) + (v(int_n) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(int_n) lt -0.05)
+let loop_outside = loop_outside + (v(ctl_p) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(ctl_p) lt -0.05) + (v(ctl_n) gt [format %.3f [expr {$vdd + 0.05}]]) + (v(ctl_n) lt -0.05)
+echo \"loop_outside_static = \$&loop_outside\"
+let loop_end_v = v(ctle_p) - v(ctle_n)
+echo \"loop_end_v = \$&loop_end_v\"
+.endc
+.end
+"
+start_spice offset_loop $text
+
 # LIMITER CURVE AND NOISE
 # The chain swept at DC with the offset loop opened: the injector is held by the buffer at the
 # integrator voltage of the operating point, so the loop does not cancel the swept input.
@@ -810,6 +1019,70 @@ set launch [figures [measure words_timing --wave $cal_wave --clock v(clk_div4) -
 need $launch {word_hold_ns} "word launch"
 set word_launch [expr {[dict get $launch word_hold_ns] * 1e-9}]
 
+# DETECTOR AND DRIFT
+set values [figures [finish_spice signal_detect]]
+need $values {sd_idle_v sd_t_assert sd_t_release sd_t_up sd_t_down} "signal detect"
+if {[dict get $values sd_idle_v] > $half} {
+    fail "signal detect: sd is high on the idle line before any data, so no plant can be built"
+}
+set sd_t_assert [dict get $values sd_t_assert]
+set sd_t_release [dict get $values sd_t_release]
+set sd_t_up [dict get $values sd_t_up]
+set sd_t_down [dict get $values sd_t_down]
+if {$sd_t_assert < 0 || $sd_t_assert > $sd_data_stop} {
+    fail "signal detect: sd never rose on data at [expr {$sd_data_level * 1e3}] mVppd"
+}
+if {$sd_t_release < 0 || $sd_t_release > $sd_up_start} {
+    fail "signal detect: sd did not fall within [expr {$sd_release_wait * 1e9}] ns of the data stopping"
+}
+if {$sd_t_up < 0 || $sd_t_up > $sd_down_start} {
+    fail "signal detect: sd never rose on an amplitude rising to [expr {$sd_ramp_high * 1e3}] mVppd"
+}
+if {$sd_t_down < 0 || $sd_t_down > $sd_down_stop} {
+    fail "signal detect: sd never fell on an amplitude falling to [expr {$sd_ramp_low * 1e3}] mVppd"
+}
+
+# Amplitude of the bit in force at a time on a ramp
+proc ramp_amplitude {time start from to} {
+    global ui sd_ramp_bits
+    set bit [expr {min(max(int(floor(($time - $start) / $ui)), 0), $sd_ramp_bits - 1)}]
+    return [expr {$from * pow($to / $from, double($bit) / ($sd_ramp_bits - 1))}]
+}
+set sd_assert_level [ramp_amplitude $sd_t_up $sd_up_start $sd_ramp_low $sd_ramp_high]
+set sd_release_level [ramp_amplitude $sd_t_down $sd_down_start $sd_ramp_high $sd_ramp_low]
+set sd_assert_time [expr {$sd_t_assert - $sd_data_start}]
+set sd_release_time [expr {$sd_t_release - $sd_data_stop}]
+
+set values [figures [finish_spice offset_loop]]
+need $values {loop_outside_idle loop_outside_static loop_corner_hz loop_average_hz loop_start_v loop_from_v
+    loop_to_v loop_end_v} "offset loop"
+foreach state {idle static} {
+    if {[dict get $values loop_outside_$state] != 0} {
+        fail "offset loop: a node of the integrator or buffer lies outside the rails at the $state operating point"
+    }
+}
+foreach name {loop_corner_hz loop_average_hz} {
+    if {[dict get $values $name] <= 0} {
+        fail "offset loop: measure $name did not run"
+    }
+}
+foreach name {loop_start_v loop_from_v loop_to_v} {
+    if {[dict get $values $name] <= -1e3} {
+        fail "offset loop: measure $name did not run"
+    }
+}
+# Positive when the injected offset moves against the static input, as the loop's feedback must
+set against [expr {$loop_static < 0 ? 1.0 : -1.0}]
+set offset_drift [expr {$against * ([dict get $values loop_to_v] - [dict get $values loop_from_v]) \
+    / ($loop_to - $loop_from)}]
+set offset_range [expr {$against * ([dict get $values loop_end_v] - [dict get $values loop_start_v])}]
+if {$offset_drift <= 0 || $offset_range <= 0} {
+    fail "offset loop: the injected offset does not move against a static input (drift [expr {$offset_drift * 1e-3}] mV/us)"
+}
+set offset_corner [dict get $values loop_corner_hz]
+set offset_average [dict get $values loop_average_hz]
+set offset_at_gap [expr {min($offset_range, $offset_drift * 5e-6)}]
+
 # PLANT FILE
 set plant_file [file join $work plant.txt]
 set handle [open $front_fit]
@@ -836,6 +1109,14 @@ puts $handle [format "ring_vote_late_pct = %.4f" $vote_late_pct]
 puts $handle [format "ring_vote_early_pct = %.4f" $vote_early_pct]
 puts $handle [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
 puts $handle [format "integrator_mv = %.4f" [expr {($integrator_p - $integrator_n) * 1e3}]]
+puts $handle [format "sd_assert_mvppd = %.2f" [expr {$sd_assert_level * 1e3}]]
+puts $handle [format "sd_release_mvppd = %.2f" [expr {$sd_release_level * 1e3}]]
+puts $handle [format "sd_assert_ns = %.2f" [expr {$sd_assert_time * 1e9}]]
+puts $handle [format "sd_release_ns = %.2f" [expr {$sd_release_time * 1e9}]]
+puts $handle [format "offset_drift_mv_per_us = %.4f" [expr {$offset_drift * 1e-3}]]
+puts $handle [format "offset_range_mv = %.3f" [expr {$offset_range * 1e3}]]
+puts $handle [format "offset_corner_hz = %.5g" $offset_corner]
+puts $handle [format "offset_average_hz = %.5g" $offset_average]
 close $handle
 
 # LOGIC ON THE MODEL
@@ -954,7 +1235,8 @@ proc model_figures {} {
         fit latency bump_to_slicer integrator_p integrator_n word_launch lock_band lock_fine \
         noise noise_ctle limiter_gain ring_rj ring_supply_rj ring_jitter tx_rj rj tx_dj stat tolerance jtol_mhz mode shift ami \
         slicer_sigma slicer_hysteresis threshold_bound tracking \
-        calibrated cal_low cal_high
+        calibrated cal_low cal_high sd_assert_level sd_release_level sd_assert_time sd_release_time \
+        offset_drift offset_range offset_at_gap offset_corner offset_average
     # The lane runs the +300 ppm lock alone, so the lock times are the model bench's figures.
     if {$mode eq "model"} {
         puts [format "lock_time_us = %.3f" $lock_time]
@@ -990,6 +1272,15 @@ proc model_figures {} {
     puts [format "slicer_latency_ps = %.1f" [expr {$latency * 1e12}]]
     puts [format "integrator_mv = %.3f" [expr {($integrator_p - $integrator_n) * 1e3}]]
     puts [format "word_launch_ps = %.1f" [expr {$word_launch * 1e12}]]
+    puts [format "sd_assert_mvppd = %.2f" [expr {$sd_assert_level * 1e3}]]
+    puts [format "sd_release_mvppd = %.2f" [expr {$sd_release_level * 1e3}]]
+    puts [format "sd_assert_ns = %.2f" [expr {$sd_assert_time * 1e9}]]
+    puts [format "sd_release_ns = %.2f" [expr {$sd_release_time * 1e9}]]
+    puts [format "offset_drift_mv_per_us = %.4f" [expr {$offset_drift * 1e-3}]]
+    puts [format "offset_range_mv = %.3f" [expr {$offset_range * 1e3}]]
+    puts [format "offset_at_gap_mv = %.3f" [expr {$offset_at_gap * 1e3}]]
+    puts [format "offset_corner_hz = %.5g" $offset_corner]
+    puts [format "offset_average_hz = %.5g" $offset_average]
     if {$mode eq "model"} {
         foreach name {noise_mv noise_chain_mv noise_slicer_mv noise_slicer_input_mv} {
             puts [format "%s = %.4f" $name [dict get $noise $name]]

@@ -20,7 +20,7 @@ STATE_LOCKED = 6
 REGISTER_COUNT = 14
 PLANT_OPTIONS = ("ring_scale", "static_data", "start_phase_ui", "payload", "zero_input",
                  "inject_errors", "ring_stop_us", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
-                 "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_threshold_mvppd")
+                 "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_latched")
 
 
 def now_ps():

@@ -18,7 +18,6 @@ from plant import Plant, PlantError                  # noqa: E402
 STATIC_START_US = 11.0
 STATIC_US = 5.0
 RELOCK_LIMIT_US = 120.0
-SD_THRESHOLD_MVPPD = 80.0
 
 
 def parameter(path, key):
@@ -52,8 +51,7 @@ def main():
 
     work = Path(arguments.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    settings = {"plant": arguments.plant, "ppm": arguments.ppm, "limit_us": arguments.limit_us,
-                "sd_threshold_mvppd": SD_THRESHOLD_MVPPD}
+    settings = {"plant": arguments.plant, "ppm": arguments.ppm, "limit_us": arguments.limit_us}
     if arguments.relock:
         settings.update(limit_us=max(arguments.limit_us, RELOCK_LIMIT_US), finish="relock_state",
                         lock_limit_us=arguments.limit_us,

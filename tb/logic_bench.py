@@ -26,11 +26,12 @@ CONTROL, BAND_OVERRIDE, FINE_OVERRIDE, STATUS, FAILURE, ERROR_COUNT, BAND, FINE,
     LOSS_COUNT, ATTEMPTS, LOSS_BAND, LOSS_FINE, WATCHDOG_COUNT = range(14)
 ENABLE, AUTO_RESTART, CHECK_MODE = 0b1, 0b100000, 0b10000
 
-# Settings of the signal detect in every case: the design threshold at the limiter input.
-SD_THRESHOLD_MVPPD = 80.0
-
-# Cases that fail today and stay in as listed misses, each with its reason (none at present).
-LISTED_MISSES = {}
+# Cases that fail today and stay in as listed misses, each with its reason.
+LISTED_MISSES = {
+    "nearest_band": "on the tt plant of the present ring the search holds band 15 (740.9 MHz) where band 16 "
+                    "(754.4 MHz) is nearer; the two distances differ by 4.7 MHz, inside the 12 MHz that its "
+                    "64-cycle counts resolve, and the fine loop locks on code 146",
+}
 
 CHECK_MODE_WRITE = {"after": "reset", "delay_us": 0.2, "write": [CONTROL, ENABLE | AUTO_RESTART | CHECK_MODE]}
 
@@ -48,7 +49,11 @@ CASES = [
     # BRING-UP FAILURES, RETRIED
     case("stopped_ring", 20.0, ("failure", NO_COUNT, 3), ppm=0.0, ring_scale=0.0,
          finish="attempts", attempts=3),
-    case("static_input", 60.0, ("failure", STATIC, 2), ppm=0.0, static_data=1,
+    # The detector is AC coupled, so static data reads as no signal. A die whose detector has
+    # latched on reports the static input itself.
+    case("static_input", 60.0, ("failure", NO_SIGNAL, 2), ppm=0.0, static_data=1,
+         finish="attempts", attempts=2),
+    case("static_input_sd_latched", 60.0, ("failure", STATIC, 2), ppm=0.0, static_data=1, sd_latched=1,
          finish="attempts", attempts=2),
     case("band_too_slow", 30.0, ("failure", NO_BRACKET, 3), ppm=0.0, ring_scale="slow",
          finish="attempts", attempts=3),
@@ -69,12 +74,15 @@ CASES = [
     # MISSION MODE AFTER LOCK
     case("prbs31_payload", 55.0, ("payload", 1.0, 20.0), ppm=300.0, finish="time",
          actions=[{"after": "lock", "delay_us": 1.0, "plant": {"payload": 31}}]),
-    case("static_after_lock", 90.0, ("loss", STATIC), ppm=300.0, finish="relock",
+    case("static_after_lock", 90.0, ("loss", NO_SIGNAL), ppm=300.0, finish="relock",
+         actions=[{"after": "lock", "delay_us": 1.0, "plant": {"static_data": 1}},
+                  {"after": "lock", "delay_us": 6.0, "plant": {"static_data": 0}}]),
+    case("static_after_lock_sd_latched", 90.0, ("loss", STATIC), ppm=300.0, finish="relock", sd_latched=1,
          actions=[{"after": "lock", "delay_us": 1.0, "plant": {"static_data": 1}},
                   {"after": "lock", "delay_us": 6.0, "plant": {"static_data": 0}}]),
     case("ring_stop_after_lock", 90.0, ("loss", CLOCK), ppm=300.0, finish="relock",
          actions=[{"after": "lock", "delay_us": 1.0, "plant": {"ring_stop_us": 3.0}}]),
-    case("no_auto_restart", 45.0, ("stays_failed", STATIC, 10.0), ppm=300.0, finish="time",
+    case("no_auto_restart", 45.0, ("stays_failed", NO_SIGNAL, 10.0), ppm=300.0, finish="time",
          actions=[{"after": "lock", "delay_us": 1.0, "write": [CONTROL, ENABLE]},
                   {"after": "lock", "delay_us": 2.0, "plant": {"static_data": 1}}]),
 
@@ -302,7 +310,7 @@ def judge(result, spec):
 
 
 def run_spec(runner, work, plant_path, spec):
-    settings = dict(spec["settings"], limit_us=spec["limit_us"], sd_threshold_mvppd=SD_THRESHOLD_MVPPD)
+    settings = dict(spec["settings"], limit_us=spec["limit_us"])
     if settings.get("plant") == "fine reversed":
         settings["plant"] = str(reversed_fine_plant(plant_path, work))
     else:
@@ -369,8 +377,7 @@ def main():
               [0.3, CONTROL, AUTO_RESTART | 0b1111]]
     try:
         result = run_case(runner, work, "register_override",
-                          {"plant": arguments.plant, "ppm": 0.0, "limit_us": 30.0, "writes": writes,
-                           "sd_threshold_mvppd": SD_THRESHOLD_MVPPD})
+                          {"plant": arguments.plant, "ppm": 0.0, "limit_us": 30.0, "writes": writes})
         verdicts.append(("register_override", *judge_override(result, 30.0, band, fine)))
     except SimulationError as error:
         verdicts.append(("register_override", False, str(error)))

@@ -24,16 +24,16 @@ class PlantBinding(unittest.TestCase):
         plant = plant or self.plant
         return [plant.word(15, 128, 1) for _ in range(count)]
 
-    def test_signal_detect_against_the_300_mv_peak(self):
+    def test_signal_detect_follows_the_data_and_can_be_latched(self):
         self.assertEqual(self.plant.signal_detect(), 0)
-        self.words(1)
-        self.assertEqual(self.plant.signal_detect(), 1)
-        self.plant.set("sd_threshold_mvppd", 606)
-        self.words(1)
-        self.assertEqual(self.plant.signal_detect(), 0)
-        self.plant.set("sd_threshold_mvppd", 0)
-        self.plant.set("zero_input", 1)
         self.words(4)
+        self.assertEqual(self.plant.signal_detect(), 1)
+        self.plant.set("zero_input", 1)
+        self.words(12)
+        self.assertEqual(self.plant.signal_detect(), 0)
+        self.plant.set("sd_latched", 1)
+        self.assertEqual(self.plant.signal_detect(), 1)
+        self.plant.set("sd_latched", 0)
         self.assertEqual(self.plant.signal_detect(), 0)
 
     def test_ring_stop_waits_one_word_a_call(self):
@@ -61,7 +61,7 @@ class PlantBinding(unittest.TestCase):
     def test_bad_settings_are_refused(self):
         for option, value in [("payload", 8), ("static_data", 2), ("inject_errors", 2.5),
                               ("inject_errors", -1), ("ring_stop_us", 0), ("ring_stop_us", math.nan),
-                              ("slicer_offset_e1_mv", math.nan), ("sd_threshold_mvppd", -1),
+                              ("slicer_offset_e1_mv", math.nan), ("sd_threshold_mvppd", 80), ("sd_latched", 2),
                               ("ring_stopped_us", 1)]:
             with self.subTest(option=option, value=value):
                 with self.assertRaisesRegex(PlantError, option):

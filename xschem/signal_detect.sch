@@ -4,272 +4,174 @@ K {}
 V {}
 S {}
 E {}
-N 40 -800 340 -800 {lab=vdd}
-N 340 -800 700 -800 {lab=vdd}
-N 700 -800 1820 -800 {lab=vdd}
-N 1820 -800 2020 -800 {lab=vdd}
-N 2020 -800 2160 -800 {lab=vdd}
-N 2160 -800 2220 -800 {lab=vdd}
-N 2220 -800 2420 -800 {lab=vdd}
-N 2420 -800 2480 -800 {lab=vdd}
-N 2480 -800 2920 -800 {lab=vdd}
-N 2920 -800 2960 -800 {lab=vdd}
-N 2960 -800 3120 -800 {lab=vdd}
-N 3120 -800 3160 -800 {lab=vdd}
-N 340 -650 340 -800 {lab=vdd}
-N 700 -650 700 -800 {lab=vdd}
-N 1820 270 1820 -800 {lab=vdd}
-N 2020 270 2020 -800 {lab=vdd}
-N 2220 -630 2220 -800 {lab=vdd}
-N 2420 -630 2420 -800 {lab=vdd}
-N 2220 -600 2160 -600 {lab=vdd}
-N 2160 -600 2160 -800 {lab=vdd}
-N 2420 -600 2480 -600 {lab=vdd}
-N 2480 -600 2480 -800 {lab=vdd}
-N 2920 -230 2920 -800 {lab=vdd}
-N 2920 -200 2960 -200 {lab=vdd}
-N 2960 -200 2960 -800 {lab=vdd}
-N 3120 -230 3120 -800 {lab=vdd}
-N 3120 -200 3160 -200 {lab=vdd}
-N 3160 -200 3160 -800 {lab=vdd}
-N 40 700 60 700 {lab=vss}
-N 60 700 160 700 {lab=vss}
-N 160 700 200 700 {lab=vss}
-N 200 700 240 700 {lab=vss}
-N 240 700 400 700 {lab=vss}
-N 400 700 520 700 {lab=vss}
-N 520 700 560 700 {lab=vss}
-N 560 700 640 700 {lab=vss}
-N 640 700 800 700 {lab=vss}
-N 800 700 1040 700 {lab=vss}
-N 1040 700 1340 700 {lab=vss}
-N 1340 700 1860 700 {lab=vss}
-N 1860 700 2060 700 {lab=vss}
-N 2060 700 2120 700 {lab=vss}
-N 2120 700 2160 700 {lab=vss}
-N 2160 700 2260 700 {lab=vss}
-N 2260 700 2320 700 {lab=vss}
-N 2320 700 2460 700 {lab=vss}
-N 2460 700 2620 700 {lab=vss}
-N 2620 700 2660 700 {lab=vss}
-N 2660 700 2920 700 {lab=vss}
-N 2920 700 2960 700 {lab=vss}
-N 2960 700 3120 700 {lab=vss}
-N 3120 700 3160 700 {lab=vss}
-N 3160 700 3200 700 {lab=vss}
-N 320 -620 320 -740 {lab=vss}
-N 320 -740 60 -740 {lab=vss}
-N 60 -740 60 700 {lab=vss}
-N 720 -620 720 -740 {lab=vss}
-N 720 -740 320 -740 {lab=vss}
-N 340 -300 400 -300 {lab=vss}
-N 400 -300 400 700 {lab=vss}
-N 700 -300 640 -300 {lab=vss}
-N 640 -300 640 700 {lab=vss}
-N 240 -210 240 700 {lab=vss}
-N 800 -210 800 700 {lab=vss}
-N 160 530 160 700 {lab=vss}
-N 160 500 200 500 {lab=vss}
-N 200 500 200 700 {lab=vss}
-N 520 530 520 700 {lab=vss}
-N 520 500 560 500 {lab=vss}
-N 560 500 560 700 {lab=vss}
-N 2120 530 2120 700 {lab=vss}
-N 2120 500 2160 500 {lab=vss}
-N 2160 500 2160 700 {lab=vss}
-N 2620 530 2620 700 {lab=vss}
-N 2620 500 2660 500 {lab=vss}
-N 2660 500 2660 700 {lab=vss}
-N 1080 -170 1040 -170 {lab=vss}
-N 1040 -170 1040 -50 {lab=vss}
-N 1040 -50 1040 700 {lab=vss}
-N 1080 -50 1040 -50 {lab=vss}
-N 1380 -170 1340 -170 {lab=vss}
-N 1340 -170 1340 70 {lab=vss}
-N 1340 70 1340 700 {lab=vss}
-N 1380 70 1340 70 {lab=vss}
-N 1820 300 1860 300 {lab=vss}
-N 1860 300 1860 700 {lab=vss}
-N 2020 300 2060 300 {lab=vss}
-N 2060 300 2060 700 {lab=vss}
-N 2220 300 2260 300 {lab=vss}
-N 2260 300 2260 700 {lab=vss}
-N 2420 300 2460 300 {lab=vss}
-N 2460 300 2460 700 {lab=vss}
-N 2420 150 2460 150 {lab=vss}
-N 2460 150 2460 300 {lab=vss}
-N 2320 -10 2320 700 {lab=vss}
-N 3200 -10 3200 700 {lab=vss}
-N 2920 30 2920 700 {lab=vss}
-N 2920 0 2960 0 {lab=vss}
-N 2960 0 2960 700 {lab=vss}
-N 3120 30 3120 700 {lab=vss}
-N 3120 0 3160 0 {lab=vss}
-N 3160 0 3160 700 {lab=vss}
-N 340 -590 340 -400 {lab=amp_n}
-N 340 -400 340 -330 {lab=amp_n}
-N 340 -400 940 -400 {lab=amp_n}
-N 940 -400 940 10 {lab=amp_n}
-N 940 10 1100 10 {lab=amp_n}
-N 1100 10 1100 -20 {lab=amp_n}
-N 1100 10 1250 10 {lab=amp_n}
-N 1250 10 1250 70 {lab=amp_n}
-N 700 -590 700 -480 {lab=amp_p}
-N 700 -480 700 -330 {lab=amp_p}
-N 700 -480 1000 -480 {lab=amp_p}
-N 1000 -480 1250 -480 {lab=amp_p}
-N 1250 -480 1250 -290 {lab=amp_p}
-N 1000 -480 1000 -200 {lab=amp_p}
-N 1000 -200 1100 -200 {lab=amp_p}
-N 340 -270 340 -200 {lab=amp_tail}
-N 340 -200 520 -200 {lab=amp_tail}
-N 520 -200 700 -200 {lab=amp_tail}
-N 700 -200 700 -270 {lab=amp_tail}
-N 520 -200 520 470 {lab=amp_tail}
-N 200 -300 240 -300 {lab=in_p}
-N 240 -300 300 -300 {lab=in_p}
-N 240 -300 240 -270 {lab=in_p}
-N 840 -300 800 -300 {lab=in_n}
-N 800 -300 740 -300 {lab=in_n}
-N 800 -300 800 -270 {lab=in_n}
-N 40 440 120 440 {lab=ibias}
-N 120 440 160 440 {lab=ibias}
-N 160 440 480 440 {lab=ibias}
-N 480 440 2080 440 {lab=ibias}
-N 2080 440 2580 440 {lab=ibias}
-N 120 440 120 500 {lab=ibias}
-N 160 440 160 470 {lab=ibias}
-N 480 440 480 500 {lab=ibias}
-N 2080 440 2080 500 {lab=ibias}
-N 2580 440 2580 500 {lab=ibias}
-N 1100 -140 1100 -110 {lab=amp_cm}
-N 1100 -110 1100 -80 {lab=amp_cm}
-N 1100 -110 1400 -110 {lab=amp_cm}
-N 1400 -140 1400 -110 {lab=amp_cm}
-N 1400 -110 1400 -20 {lab=amp_cm}
-N 1400 -20 1400 40 {lab=amp_cm}
-N 1400 -20 1500 -20 {lab=amp_cm}
-N 1500 -20 1500 220 {lab=amp_cm}
-N 1500 220 2180 220 {lab=amp_cm}
-N 2180 220 2380 220 {lab=amp_cm}
-N 2180 220 2180 300 {lab=amp_cm}
-N 2380 220 2380 300 {lab=amp_cm}
-N 1250 -230 1250 -200 {lab=rect_p}
-N 1250 -200 1400 -200 {lab=rect_p}
-N 1400 -200 1780 -200 {lab=rect_p}
-N 1780 -200 1780 300 {lab=rect_p}
-N 1250 130 1250 160 {lab=rect_n}
-N 1250 160 1400 160 {lab=rect_n}
-N 1400 160 1400 100 {lab=rect_n}
-N 1400 160 1980 160 {lab=rect_n}
-N 1980 160 1980 300 {lab=rect_n}
-N 1820 330 1820 380 {lab=peak}
-N 1820 380 2020 380 {lab=peak}
-N 2020 380 2120 380 {lab=peak}
-N 2120 380 2220 380 {lab=peak}
-N 2220 380 2420 380 {lab=peak}
-N 2420 380 2420 330 {lab=peak}
-N 2020 330 2020 380 {lab=peak}
-N 2220 330 2220 380 {lab=peak}
-N 2120 380 2120 470 {lab=peak}
-N 2420 270 2420 180 {lab=hyst}
-N 2420 120 2420 80 {lab=detect}
-N 2420 80 2220 80 {lab=detect}
-N 2220 -570 2220 -100 {lab=detect}
-N 2220 -100 2220 80 {lab=detect}
-N 2220 80 2220 270 {lab=detect}
-N 2220 -100 2320 -100 {lab=detect}
-N 2320 -100 2880 -100 {lab=detect}
-N 2320 -100 2320 -70 {lab=detect}
-N 2880 -200 2880 -100 {lab=detect}
-N 2880 -100 2880 0 {lab=detect}
-N 2260 -600 2320 -600 {lab=thresh}
-N 2320 -600 2380 -600 {lab=thresh}
-N 2420 -570 2420 -540 {lab=thresh}
-N 2420 -540 2320 -540 {lab=thresh}
-N 2320 -540 2320 -600 {lab=thresh}
-N 2420 -540 2620 -540 {lab=thresh}
-N 2620 -540 2620 470 {lab=thresh}
-N 2920 -170 2920 -100 {lab=detect_b}
-N 2920 -100 2920 -30 {lab=detect_b}
-N 2920 -100 2980 -100 {lab=detect_b}
-N 2980 -100 3080 -100 {lab=detect_b}
-N 2980 -100 2980 -300 {lab=detect_b}
-N 2980 -300 2380 -300 {lab=detect_b}
-N 2380 -300 2380 150 {lab=detect_b}
-N 3080 -200 3080 -100 {lab=detect_b}
-N 3080 -100 3080 0 {lab=detect_b}
-N 3120 -170 3120 -100 {lab=sd}
-N 3120 -100 3120 -30 {lab=sd}
-N 3120 -100 3200 -100 {lab=sd}
-N 3200 -100 3260 -100 {lab=sd}
-N 3200 -100 3200 -70 {lab=sd}
-C {ipin.sym} 200 -300 0 0 {name=p1 lab=in_p}
-C {ipin.sym} 840 -300 0 1 {name=p2 lab=in_n}
-C {opin.sym} 3260 -100 0 0 {name=p3 lab=sd}
-C {ipin.sym} 40 440 0 0 {name=p4 lab=ibias}
-C {iopin.sym} 40 -800 0 1 {name=p5 lab=vdd}
-C {iopin.sym} 40 700 0 1 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 1 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 340 -620 0 0 {name=R1 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 -620 0 1 {name=R2 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 140 500 0 0 {name=M0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 240 -240 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
-C {capa.sym} 800 -240 0 0 {name=Cw2 m=1 value=10f lvs_ignore=open}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -170 0 0 {name=R3 L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -50 0 0 {name=R4 L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -260 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 100 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -170 0 0 {name=R5 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 70 0 0 {name=R6 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M9 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MP1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -600 0 1 {name=MP2 L=0.5 W=5.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 -40 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=MP3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 3200 -40 0 0 {name=Cw3 m=1 value=20f lvs_ignore=open}
-T {R1, R2 load 29 kohm, 0.35 x 28, gain 5.5,
-output CM near 1.2 V at tt, pole near 600 MHz} 380 -700 0 0 0.2 0.2 {}
-T {M1, M2 preamplifier pair, 4/0.15,
-about 6 fF on each CTLE output} 420 -360 0 0 0.2 0.2 {}
-T {M0 bias diode, 20 uA,
-unit of every mirror} 180 560 0 0 0.2 0.2 {}
-T {M3 preamplifier tail, 2 units, 40 uA} 560 560 0 0 0.2 0.2 {}
-T {Cw1, Cw2 wire estimate,
-route from the ctle nodes} 140 -200 0 0 0.2 0.2 {}
-T {R3, R4 369 kohm, 0.35 x 50, take the common mode
-without loading the 29 kohm outputs} 960 -560 0 0 0.2 0.2 {}
-T {C2, C3 coupling 0.52 pF, 16 x 16. With R5, R6 the corner is 1.2 MHz,
-so an idle line and every DC offset read zero, and 85 % of the level
-is left after 31 equal bits} 1280 -400 0 0 0.2 0.2 {}
-T {R5, R6 bias 258 kohm, 0.35 x 35, hold the
-follower gates at the gate voltage of M6 and M7} 1440 -60 0 0 0.2 0.2 {}
-T {M4, M5 followers, 4/0.5: peak follows the
-higher gate, so the rectifier is full wave} 1560 260 0 0 0.2 0.2 {}
-T {M6 reference, as wide as M4 and M5 together,
-19 uA at zero signal against 15 uA from MP2.
-M9 rectifier tail, 2 units, 40 uA} 1900 560 0 0 0.2 0.2 {}
-T {M7 hysteresis, 2/0.5, adds a quarter to the
-reference while sd is low, so sd releases
-about 20 % below its threshold. M8 its switch} 2480 160 0 0 0.2 0.2 {}
-T {MP2 threshold current about 15 uA, 5.5/8 of the
-20 uA that M10 sinks from MP1. sd asserts once M6 and M7
-can carry less than this, at 80 mVppd of PRBS7 at tt} 2500 -700 0 0 0.2 0.2 {}
-T {C1 0.1 pF, 7 x 7, averages the M6 drain
-over many bits, release about 35 ns} 2340 -180 0 0 0.2 0.2 {}
-T {MP3, M11 inverter, trips near vdd/2, where M6 and MP2
-are both saturated. Long L limits the crossover
-current while the M6 drain slews} 2760 -400 0 0 0.2 0.2 {}
-T {MP4, M12 drive sd to the logic's synchroniser.
-Cw3 wire estimate, route to the logic} 3000 80 0 0 0.2 0.2 {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=in_p}
+C {ipin.sym} -600 -360 0 0 {name=p2 lab=in_n}
+C {opin.sym} -600 -320 0 0 {name=p3 lab=sd}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=ibias}
+C {iopin.sym} -600 -240 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
+T {PREAMPLIFIER} 0 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -800 0 0 {name=R1 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -830 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 -770 0 0 {name=l2 sig_type=std_logic lab=pre_p}
+C {lab_pin.sym} -20 -800 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {R1, R2 29 kohm, 0.35 x 28: gain 5.5, pole near 600 MHz} 40 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -800 0 0 {name=R2 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -830 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 -770 0 0 {name=l5 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 780 -800 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {} 840 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 0 {name=l7 sig_type=std_logic lab=pre_p}
+C {lab_pin.sym} 20 -470 0 0 {name=l8 sig_type=std_logic lab=pre_tail}
+C {lab_pin.sym} -20 -500 0 0 {name=l9 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 20 -500 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {M1, M2 4/0.15: about 6 fF on each CTLE output} 60 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -500 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -530 0 0 {name=l11 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 820 -470 0 0 {name=l12 sig_type=std_logic lab=pre_tail}
+C {lab_pin.sym} 780 -500 0 0 {name=l13 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 820 -500 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {} 860 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l15 sig_type=std_logic lab=pre_tail}
+C {lab_pin.sym} 20 -170 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -200 0 0 {name=l17 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 -200 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {M3 tail, 40 uA, two units of M0} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=M0 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 0 {name=l19 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 -170 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -200 0 0 {name=l21 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 -200 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {M0 20 uA diode, unit of every mirror. L = 1 um keeps the threshold, hysteresis and tail copies within about 1 %} 860 -240 0 0 0.2 0.2 {}
+C {capa.sym} -300 -500 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} -300 -530 0 0 {name=l23 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} -300 -470 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {Cw1, Cw2 wire estimate, route from the ctle nodes} -260 -540 0 0 0.2 0.2 {}
+C {capa.sym} 1200 -500 0 0 {name=Cw2 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1200 -530 0 0 {name=l25 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 1200 -470 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {} 1240 -540 0 0 0.2 0.2 {}
+T {COUPLING AND RECTIFIER BIAS} 1600 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -800 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -830 0 0 {name=l27 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 1600 -770 0 0 {name=l28 sig_type=std_logic lab=gate_p}
+T {C2, C3 0.52 pF, 16 x 16: with R5, R6 a 1.2 MHz corner, so no DC level asserts or holds sd} 1640 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -800 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -830 0 0 {name=l29 sig_type=std_logic lab=pre_p}
+C {lab_pin.sym} 2400 -770 0 0 {name=l30 sig_type=std_logic lab=gate_n}
+T {} 2440 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 -500 0 0 {name=R5 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -530 0 0 {name=l31 sig_type=std_logic lab=bias_rect}
+C {lab_pin.sym} 1600 -470 0 0 {name=l32 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1580 -500 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {R5, R6 258 kohm, 0.35 x 35: hold both follower gates at the reference gate} 1640 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 -500 0 0 {name=R6 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -530 0 0 {name=l34 sig_type=std_logic lab=bias_rect}
+C {lab_pin.sym} 2400 -470 0 0 {name=l35 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 2380 -500 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {} 2440 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 -800 0 0 {name=R3 L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 -830 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3200 -770 0 0 {name=l38 sig_type=std_logic lab=bias_rect}
+C {lab_pin.sym} 3180 -800 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {R3 74 kohm, 0.35 x 10: about 10 uA into MB} 3240 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -500 0 0 {name=MB L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -530 0 0 {name=l40 sig_type=std_logic lab=bias_rect}
+C {lab_pin.sym} 3220 -470 0 0 {name=l41 sig_type=std_logic lab=bias_foot}
+C {lab_pin.sym} 3180 -500 0 0 {name=l42 sig_type=std_logic lab=bias_rect}
+C {lab_pin.sym} 3220 -500 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {MB 10/0.5 at the current density of M6, so the common source sits at the drop across R4} 3260 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 -200 0 0 {name=R4 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 -230 0 0 {name=l44 sig_type=std_logic lab=bias_foot}
+C {lab_pin.sym} 3200 -170 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3180 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {R4 35 kohm, 0.35 x 34: common source about 0.35 V above vss, so M6 stays in saturation under the pfet diode at ff and -40 C} 3240 -240 0 0 0.2 0.2 {}
+T {RECTIFIER} 0 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M4 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 330 0 0 {name=l48 sig_type=std_logic lab=rect}
+C {lab_pin.sym} -20 300 0 0 {name=l49 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 300 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {M4, M5 followers, 8/0.5: the higher gate takes the tail, so the rectifier is full wave} 60 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 330 0 0 {name=l52 sig_type=std_logic lab=rect}
+C {lab_pin.sym} 780 300 0 0 {name=l53 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 820 300 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {} 860 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M6 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l55 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1620 330 0 0 {name=l56 sig_type=std_logic lab=rect}
+C {lab_pin.sym} 1580 300 0 0 {name=l57 sig_type=std_logic lab=bias_rect}
+C {lab_pin.sym} 1620 300 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {M6 reference, twice M4 and M5 together: two thirds of the tail on an idle line, less as the signal grows} 1660 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M9 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l59 sig_type=std_logic lab=rect}
+C {lab_pin.sym} 820 630 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 600 0 0 {name=l61 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 600 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {M9 rectifier tail, 40 uA} 860 560 0 0 0.2 0.2 {}
+T {COMPARISON} 2400 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MP1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 330 0 0 {name=l63 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2420 270 0 0 {name=l64 sig_type=std_logic lab=ref_foot}
+C {lab_pin.sym} 2380 300 0 0 {name=l65 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2420 300 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {MP1, MP2 low-Vt mirror of the reference current. A standard pfet diode takes most of the supply at ff and -40 C and would put M6 in triode} 2460 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=MP2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 0 {name=l67 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 3220 270 0 0 {name=l68 sig_type=std_logic lab=compare_foot}
+C {lab_pin.sym} 3180 300 0 0 {name=l69 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 3220 300 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {} 3260 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2400 20 0 0 {name=R7 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -10 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2400 50 0 0 {name=l72 sig_type=std_logic lab=ref_foot}
+C {lab_pin.sym} 2380 20 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {R7, R8 10 kohm, 0.69 x 24: 0.2 V of degeneration, against the low-Vt pair's threshold mismatch} 2440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3200 20 0 0 {name=R8 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 -10 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3200 50 0 0 {name=l75 sig_type=std_logic lab=compare_foot}
+C {lab_pin.sym} 3180 20 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {} 3240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 650 0 0 {name=M7 L=1 W=7.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 620 0 0 {name=l77 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 3220 680 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3180 650 0 0 {name=l79 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3220 650 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {M7 threshold sink, 18 uA: compare falls and sd asserts once the reference drops below it} 3260 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 470 0 0 {name=l81 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 4020 530 0 0 {name=l82 sig_type=std_logic lab=hyst}
+C {lab_pin.sym} 3980 500 0 0 {name=l83 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 4020 500 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {M8 closes the hysteresis while sd is high} 4060 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=M10 L=1 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 770 0 0 {name=l85 sig_type=std_logic lab=hyst}
+C {lab_pin.sym} 4020 830 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3980 800 0 0 {name=l87 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 4020 800 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {M10 hysteresis, 2 uA: sd releases once the reference is back above 20 uA} 4060 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 350 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 320 0 0 {name=l89 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 4600 380 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {C1 50 fF, 5 x 5: averages the current difference over a few bits. More lets sd assert later and raises the threshold} 4640 310 0 0 0.2 0.2 {}
+T {OUTPUT} 5200 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 250 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 280 0 0 {name=l91 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 5220 220 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5180 250 0 0 {name=l93 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 5220 250 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {MP3, M11 drive sd to the logic's synchroniser. Each edge of sd moves the hysteresis current, so sd switches cleanly} 5260 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 550 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 520 0 0 {name=l95 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 5220 580 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5180 550 0 0 {name=l97 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 5220 550 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {} 5260 510 0 0 0.2 0.2 {}
+C {capa.sym} 5700 550 0 0 {name=Cw3 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 5700 520 0 0 {name=l99 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 5700 580 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {Cw3 wire estimate, route to the logic} 5740 510 0 0 0.2 0.2 {}

@@ -250,12 +250,55 @@ test refused-9 {an unknown option} -body {
 } -result refused
 
 # CONFIGURATIONS
+test detect-1 {the detector table gives each corner's threshold, release and fall, and the mismatch range where samples run} -body {
+    set text [sheet [run_copy detect]]
+    set lines [lmap line [split $text "\n"] {expr {[string match "| ?? | *mVppd*" $line] ? $line : [continue]}}]
+    list [string match "*\n## Signal detect\n*" $text] {*}$lines
+} -result {1 {| tt | 81.25 mVppd | not run | 5.711e-05 V | not run | 24.37 ns |} {| ss | 102.8 mVppd | 100.9 to 111.2 mVppd | 0.001182 V | 0.0009015 to 0.001424 V | 26.21 ns |} {| ff | 66.25 mVppd | 65.31 to 72.81 mVppd | 1.006e-05 V | 9.738e-06 to 1.282e-05 V | 22.43 ns |}}
+
+test detect-2 {a detector that never fell says so instead of giving a time} -body {
+    set base [run_copy nofall nitideye/spec/signal_detect/ss/run.log \
+        "threshold_mvppd = 102.8125\nidle_after_burst_v = 0.001181501\nburst_released = 0\n"]
+    set text [sheet $base]
+    string match "*| ss | 102.8 mVppd |*| none in the run |*" $text
+} -result 1
+
+test detect-3 {a missing or short detector log, a figure that values.csv does not hold, a fall without its time or a missing sample is refused} -body {
+    set base [run_copy nodetect]
+    file delete [file join $base nitideye spec signal_detect tt run.log]
+    set missing [refused {sheet $base}]
+    set short [refused {sheet [run_copy shortdetect nitideye/spec/signal_detect/ff/run.log "threshold_mvppd = 66.25\n"]}]
+    set other [refused {sheet [run_copy otherdetect nitideye/spec/signal_detect/ff/run.log \
+        "threshold_mvppd = 132.5\nidle_after_burst_v = 1.006308e-05\nburst_released = 1\nrelease_ns = 22.4\n"]}]
+    set notime [refused {sheet [run_copy notime nitideye/spec/signal_detect/ff/run.log \
+        "threshold_mvppd = 66.25\nidle_after_burst_v = 1.006308e-05\nburst_released = 1\n"]}]
+    set base [run_copy nosample]
+    set path [file join $base nitideye spec values.csv]
+    set kept [lmap line [split [datasheet::read_text $path] "\n"] {expr {[string match "signal_detect_mismatch,ff sample 2,*" $line] ? [continue] : $line}}]
+    write $path [join $kept "\n"]
+    list $missing $short $other $notime [refused {sheet $base}]
+} -result {refused refused refused refused refused}
+
+test startup-1 {the offset loop's start-up gives each corner's settling and offset at lock, and a loop that never settled says so} -body {
+    set text [sheet [run_copy startup]]
+    set lines [lmap line [split $text "\n"] {expr {[string match "| ?? | * \u00b5s | * mV |" $line] ? $line : [continue]}}]
+    set base [run_copy nosettle nitideye/spec/loop/ss/run.log \
+        "offset_settled = 0\noffset_settle_us = 300\noffset_lock_mv = 26.3\n"]
+    list {*}$lines [string match "*| ss | not within 300 \u00b5s | 26.3 mV |*" [sheet $base]]
+} -result [list "| tt | 86.4 \u00b5s | 25.6 mV |" "| ss | 115 \u00b5s | 26.3 mV |" "| ff | 65.8 \u00b5s | 25.8 mV |" 1]
+
+test startup-2 {a loop log without its start-up figures is refused} -body {
+    set base [run_copy noloop]
+    file delete [file join $base nitideye spec loop ff run.log]
+    list [refused {sheet $base}] [refused {sheet [run_copy shortloop nitideye/spec/loop/tt/run.log "offset_settle_us = 86.4\n"]}]
+} -result {refused refused}
+
 test toml-1 {tables, arrays of tables, inline tables, split arrays and comments} -body {
     set config [datasheet::toml::parse [datasheet::read_text [file join $::cases nitideye.toml]] case]
     set lane [lindex [dict get $config bench] 0]
     list [dict get $lane cell] [dict get $config library bench] [llength [dict get $config bench]] \
         [dict get [row [slice_config] window] at temp] [dict get [lindex [dict get $config bench] 3] command]
-} -result {{chain ring_stage} lane 4 {-40 125} {python3 logic.py --work "$SIGNOFF_DIR"}}
+} -result {{chain ring_stage} lane 6 {-40 125} {python3 logic.py --work "$SIGNOFF_DIR"}}
 
 test toml-2 {garbled configurations are refused} -body {
     lmap text {"name = \"open\n" "a = \n" "\[\[bench\]\nname = \"x\"\n" "a = 1\na = 2\n" "a = \[1, 2\n" "a = 1 b\n"} {

@@ -475,8 +475,16 @@ TEST_CASE(a_ring_that_cannot_move_passes_the_whole_jitter)
 
 TEST_CASE(tt_loop_tracks_slow_jitter_and_passes_fast_jitter)
 {
+    // The band nearest 750 MHz, and the fine code that puts it there on the segment above code 128
     PlantParameters tt = nitideye::read_plant_parameters(check::case_file("plant_tt.txt"));
-    JitterTransferSettings settings = transfer_settings(12, 130, 16384);
+    int band = 0;
+    for (int code = 1; code < nitideye::ring_bands; ++code)
+        if (std::fabs(tt.ring_band[code] - 750 * mhz) < std::fabs(tt.ring_band[band] - 750 * mhz))
+            band = code;
+    CHECK_EQUAL(tt.ring_fine_codes[0], nitideye::fine_mid_code);
+    double slope = (tt.ring_fine_ratio[1] - tt.ring_fine_ratio[0]) / (tt.ring_fine_codes[1] - tt.ring_fine_codes[0]);
+    int fine = nitideye::fine_mid_code + static_cast<int>(std::lround((750 * mhz / tt.ring_band[band] - 1.0) / slope));
+    JitterTransferSettings settings = transfer_settings(band, fine, 16384);
     std::vector<JitterTransfer> transfers;
     for (double frequency : {1 * mhz, 10 * mhz, 45 * mhz, 200 * mhz})
         transfers.push_back(nitideye::jitter_transfer(tt, settings, frequency));

@@ -124,6 +124,34 @@ TEST_CASE(plant_parameters_in_si_units)
     CHECK_NEAR(p.vote_late, 0.005, 1e-15);
     CHECK_NEAR(p.vote_early, -0.005, 1e-15);
     CHECK_NEAR(p.integrator, -12.5 * mv, 1e-15);
+    CHECK_NEAR(p.sd_assert, 100 * mv, 1e-15);
+    CHECK_NEAR(p.sd_release, 60 * mv, 1e-15);
+    CHECK_NEAR(p.sd_assert_time, 5e-9, 1e-21);
+    CHECK_NEAR(p.sd_release_time, 40e-9, 1e-21);
+    CHECK_NEAR(p.offset_drift, 5e3, 1e-9);
+    CHECK_NEAR(p.offset_range, 40 * mv, 1e-15);
+    CHECK_NEAR(p.offset_corner, 20e3, 1e-9);
+    CHECK_NEAR(p.offset_average, 300e3, 1e-6);
+}
+
+TEST_CASE(plant_refuses_a_missing_or_bad_detector_or_drift_key)
+{
+    const char* keys[] = {"sd_assert_mvppd", "sd_release_mvppd", "sd_assert_ns", "sd_release_ns",
+                          "offset_drift_mv_per_us", "offset_range_mv", "offset_corner_hz",
+                          "offset_average_hz"};
+    for (const char* key : keys) {
+        std::string name = key;
+        check_variant_refused(name, "", name);
+        check_variant_refused(name, name + " = 1x", name);
+        check_variant_refused(name, name + " = nan", name);
+        check_variant_refused(name, name + " = inf", name);
+        check_variant_refused(name, name + " = 0", name);
+        check_variant_refused(name, name + " = -5", name);
+        check_variant_refused(name, name + " = 1 2", name);
+        check_variant_refused(name, name + " = 1e13", name);
+    }
+    check_variant_refused("sd_release_mvppd", "sd_release_mvppd = 101", "sd_release_mvppd");
+    CHECK_NEAR(ideal_with("sd_release_mvppd", "sd_release_mvppd = 100").sd_release, 100 * mv, 1e-15);
 }
 
 TEST_CASE(plant_reads_each_vote_step_as_given)

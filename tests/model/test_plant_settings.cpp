@@ -4,6 +4,7 @@
 #include "model/waveform.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstring>
 #include <limits>
 #include <string>
@@ -162,7 +163,7 @@ TEST_CASE(zero_input_idles_the_transmitter_until_released)
     long offset = find_offset(before, nitideye::prbs7(0x7f, 400), 127);
 
     plant.set_zero_input(true);
-    run(plant, 2);
+    run(plant, 12);
     for (int n = 0; n < 20; ++n) {
         run(plant, 1);
         CHECK(!plant.signal_detect());
@@ -171,17 +172,17 @@ TEST_CASE(zero_input_idles_the_transmitter_until_released)
     plant.set_zero_input(false);
     Bits after = data_bits(run(plant, 20));
     CHECK(plant.signal_detect());
-    CHECK(follows_prbs7(after, 16, offset + 42 * 8));
+    CHECK(follows_prbs7(after, 16, offset + 52 * 8));
 
-    // Static data has a signal, zero input has none.
+    // Neither static data nor zero input has a signal.
     Plant idle(ideal(), 0.0, 0);
     idle.set_static_data(true);
     idle.set_zero_input(true);
     run(idle, 3);
     CHECK(!idle.signal_detect());
     idle.set_zero_input(false);
-    run(idle, 3);
-    CHECK(idle.signal_detect());
+    run(idle, 12);
+    CHECK(!idle.signal_detect());
 }
 
 // ERROR INJECTION
@@ -298,10 +299,13 @@ TEST_CASE(setting_made_during_a_stop_acts_at_its_own_time)
     PlantWord word;
     CHECK(!plant.next_word(15, 128, false, word));
     plant.set_zero_input(true);
-    for (int n = 1; n < 40; ++n)
+    // The detector follows the input through the stop, so sd falls once the
+    // release time has passed, not when the ring restarts.
+    for (int n = 1; n < 6; ++n)
         CHECK(!plant.next_word(15, 128, false, word));
     CHECK(plant.signal_detect());
-    run(plant, 1);
+    for (int n = 6; n < 40; ++n)
+        CHECK(!plant.next_word(15, 128, false, word));
     CHECK(!plant.signal_detect());
 }
 
@@ -372,32 +376,152 @@ TEST_CASE(slicer_offset_moves_its_own_slicer_with_its_sign)
 
 // SIGNAL DETECT
 
-// The ideal pulse has no ISI at the bit centres, which lie on the grid, so
-// the limiter input peaks at exactly 300 mV in every word.
-TEST_CASE(signal_detect_compares_the_word_peak_with_half_the_threshold)
+// Plant time from now until sd reads the given level, run a word at a time,
+// or a negative time when it never does within the words given.
+double time_to_detect(Plant& plant, bool level, int most = 200)
 {
-    for (bool held : {false, true}) {
-        for (double threshold : {594.0, 606.0}) {
-            Plant plant(ideal(), 0.0, 0);
-            plant.set_static_data(held);
-            plant.set_signal_detect_threshold(threshold * mv);
-            PlantWord word;
-            for (int n = 0; n < 40; ++n) {
-                CHECK(plant.next_word(15, 128, n % 2 == 0, word));
-                CHECK_EQUAL(plant.signal_detect(), threshold < 600.0);
-            }
+    double start = plant.time();
+    PlantWord word;
+    for (int n = 0; n < most; ++n) {
+        plant.next_word(15, 128, false, word);
+        if (plant.signal_detect() == level)
+            return plant.time() - start;
+    }
+    return -1.0;
+}
+
+PlantParameters ideal_detector(double assert_mv, double release_mv, double assert_ns, double release_ns)
+{
+    PlantParameters p = ideal();
+    p.sd_assert = assert_mv * mv;
+    p.sd_release = release_mv * mv;
+    p.sd_assert_time = assert_ns * 1e-9;
+    p.sd_release_time = release_ns * 1e-9;
+    return p;
+}
+
+// A word of 8 bits lasts 5.33 ns and the detector reads blocks of 8 bits, so
+// an edge comes up to four words after its time, counted from the call that
+// changed the input, whose bits are already on their way.
+TEST_CASE(signal_detect_switches_after_its_own_assert_and_release_times)
+{
+    for (double assert_ns : {5.0, 30.0}) {
+        for (double release_ns : {40.0, 80.0}) {
+            Plant plant(ideal_detector(100.0, 60.0, assert_ns, release_ns), 0.0, 0);
+            CHECK(!plant.signal_detect());
+            run(plant, 40);
+            CHECK(plant.signal_detect());
+
+            plant.set_zero_input(true);
+            double release = time_to_detect(plant, false);
+            CHECK(release >= release_ns * 1e-9);
+            CHECK(release <= release_ns * 1e-9 + 4 * stopped_word);
+
+            plant.set_zero_input(false);
+            double rise = time_to_detect(plant, true);
+            CHECK(rise >= assert_ns * 1e-9);
+            CHECK(rise <= assert_ns * 1e-9 + 4 * stopped_word);
         }
     }
+}
 
+// The ideal pulse has no ISI at the bit centres, which lie on the grid, and
+// every 8 bits of PRBS7 hold both signs, so each block swings exactly 600 mV.
+TEST_CASE(signal_detect_compares_the_swing_with_its_levels)
+{
+    for (double level : {590.0, 610.0}) {
+        Plant plant(ideal_detector(level, 50.0, 5.0, 40.0), 0.0, 0);
+        run(plant, 40);
+        CHECK_EQUAL(plant.signal_detect(), level < 600.0);
+    }
+
+    // Asserted, it holds while the swing stays at or above the release level.
+    for (double level : {590.0, 600.0}) {
+        Plant plant(ideal_detector(600.0, level, 5.0, 40.0), 0.0, 0);
+        run(plant, 40);
+        CHECK(plant.signal_detect());
+        run(plant, 40);
+        CHECK(plant.signal_detect());
+    }
+
+    // AC coupled, so static data and zero input read no signal.
+    for (bool zero : {false, true}) {
+        Plant plant(ideal(), 0.0, 0);
+        plant.set_static_data(!zero);
+        plant.set_zero_input(zero);
+        for (int n = 0; n < 60; ++n) {
+            run(plant, 1);
+            CHECK(!plant.signal_detect());
+        }
+    }
     Plant plant(ideal(), 0.0, 0);
-    plant.set_signal_detect_threshold(606.0 * mv);
-    run(plant, 2);
-    CHECK(!plant.signal_detect());
-    plant.set_signal_detect_threshold(594.0 * mv);
-    run(plant, 1);
+    run(plant, 40);
+    plant.set_static_data(true);
+    double release = time_to_detect(plant, false);
+    CHECK(release >= 40e-9 && release <= 40e-9 + 4 * stopped_word);
+}
+
+TEST_CASE(latched_signal_detect_reads_asserted_on_any_input)
+{
+    Plant plant(ideal(), 0.0, 0);
+    plant.set_zero_input(true);
+    plant.set_signal_detect_latched(true);
     CHECK(plant.signal_detect());
-    CHECK_INPUT_ERROR(plant.set_signal_detect_threshold(-1.0 * mv));
-    CHECK_INPUT_ERROR(plant.set_signal_detect_threshold(std::nan("")));
+    for (int n = 0; n < 60; ++n) {
+        run(plant, 1);
+        CHECK(plant.signal_detect());
+    }
+    plant.set_signal_detect_latched(false);
+    CHECK(!plant.signal_detect());
+}
+
+// OFFSET LOOP
+
+// On the ideal plant the averaged limiter output reaches the drift's clamp
+// within 1 us of static data, because the integrator's small-signal rate at
+// -650 mV is 2 pi 20 kHz / 12 * 650 mV = 6.8 mV/us.
+TEST_CASE(offset_drifts_at_its_rate_against_static_data_up_to_its_range)
+{
+    Plant plant(ideal(), 0.0, 0);
+    run(plant, 40);
+    CHECK(std::fabs(plant.injected_offset()) < 0.5 * mv);
+    plant.set_static_data(true);
+    run(plant, 375);
+    double early = plant.injected_offset();
+    double early_time = plant.time();
+    run(plant, 375);
+    double rate = (plant.injected_offset() - early) / (plant.time() - early_time);
+    CHECK_NEAR(rate, 5e3, 50.0);
+    run(plant, 2000);
+    CHECK_NEAR(plant.injected_offset(), 40 * mv, 1e-12);
+
+    // The offset is added at the limiter input, so a slicer offset of -650 mV
+    // still reads the static bits as 0 while the limiter sits on its end.
+    PlantWord word;
+    plant.next_word(15, 128, false, word);
+    CHECK_EQUAL(word.dout, 0u);
+}
+
+// With zero input the loop is linear about its null: o'' tau_a + o' + w o = 0
+// with w = 2 pi 20 kHz and tau_a = 1 / (2 pi 300 kHz), whose slow root decays
+// with a time constant of 7.39 us.
+TEST_CASE(offset_returns_with_the_loop_corner_once_the_static_data_ends)
+{
+    Plant plant(ideal(), 0.0, 0);
+    plant.set_static_data(true);
+    run(plant, 2600);
+    CHECK_NEAR(plant.injected_offset(), 40 * mv, 1e-12);
+    plant.set_zero_input(true);
+    run(plant, 560);
+    double before = plant.injected_offset();
+    double start = plant.time();
+    run(plant, 750);
+    double ratio = plant.injected_offset() / before;
+    double tau = 1.0 / (2 * M_PI * 300e3);
+    double omega = 2 * M_PI * 20e3;
+    double slow = (1.0 - std::sqrt(1.0 - 4.0 * tau * omega)) / (2.0 * tau);
+    CHECK(before > 0.0 && before < 40 * mv);
+    CHECK_NEAR(ratio, std::exp(-slow * (plant.time() - start)), 0.01);
 }
 
 // C INTERFACE
@@ -414,11 +538,16 @@ TEST_CASE(c_interface_takes_the_link_settings)
     CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
     CHECK_EQUAL(nitideye_plant_signal_detect(plant), 1);
 
-    CHECK_EQUAL(set(plant, "sd_threshold_mvppd", 606.0), 0);
-    CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
+    CHECK_EQUAL(set(plant, "sd_latched", 1), 0);
+    CHECK_EQUAL(set(plant, "zero_input", 1), 0);
+    for (int n = 0; n < 20; ++n)
+        CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
+    CHECK_EQUAL(nitideye_plant_signal_detect(plant), 1);
+    CHECK_EQUAL(set(plant, "sd_latched", 0), 0);
     CHECK_EQUAL(nitideye_plant_signal_detect(plant), 0);
-    CHECK_EQUAL(set(plant, "sd_threshold_mvppd", 594.0), 0);
-    CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
+    CHECK_EQUAL(set(plant, "zero_input", 0), 0);
+    for (int n = 0; n < 4; ++n)
+        CHECK_EQUAL(nitideye_plant_word(plant, 15, 128, 1, &dout, &eout, &period), 0);
     CHECK_EQUAL(nitideye_plant_signal_detect(plant), 1);
 
     CHECK_EQUAL(set(plant, "payload", 31), 0);
@@ -489,8 +618,9 @@ TEST_CASE(c_interface_refuses_bad_settings)
     CHECK(refused(plant, "ring_stop_us", -1));
     CHECK(refused(plant, "ring_stop_us", nan));
     CHECK(refused(plant, "ring_stop_us", infinity));
-    CHECK(refused(plant, "sd_threshold_mvppd", -1));
-    CHECK(refused(plant, "sd_threshold_mvppd", nan));
+    CHECK(refused(plant, "sd_threshold_mvppd", 80));
+    CHECK(refused(plant, "sd_latched", 2));
+    CHECK(refused(plant, "sd_latched", nan));
     for (const char* option : {"slicer_offset_d0_mv", "slicer_offset_e0_mv", "slicer_offset_d1_mv",
                                "slicer_offset_e1_mv"}) {
         CHECK_EQUAL(set(plant, option, nan), -1);

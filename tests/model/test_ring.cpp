@@ -36,15 +36,16 @@ TEST_CASE(ring_at_the_table_codes)
     CHECK_NEAR(ring_mhz("plant_linear.txt", "15", "160"), 750.0 * 1.015, 1e-3);
 }
 
-// plant_tt.txt has a fine table of codes 128 and 192 only, so codes below
-// and above follow that one segment, 0.052606 a 64 codes.
+// plant_two_fine_codes.txt is plant_linear.txt with a fine table of codes
+// 128 and 192 only, as the lane measures it, so codes below and above follow
+// that one segment, 0.052606 a 64 codes.
 TEST_CASE(ring_beyond_the_fine_table)
 {
-    double band = 749.0735;
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "128"), band, 1e-3);
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "255"), band * (1.0 + 127.0 / 64.0 * 0.052606), 1e-3);
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "0"), band * (1.0 - 2.0 * 0.052606), 1e-3);
-    CHECK_NEAR(ring_mhz("plant_tt.txt", "12", "122"), band * (1.0 - 6.0 / 64.0 * 0.052606), 1e-3);
+    double band = 720.0;
+    CHECK_NEAR(ring_mhz("plant_two_fine_codes.txt", "12", "128"), band, 1e-3);
+    CHECK_NEAR(ring_mhz("plant_two_fine_codes.txt", "12", "255"), band * (1.0 + 127.0 / 64.0 * 0.052606), 1e-3);
+    CHECK_NEAR(ring_mhz("plant_two_fine_codes.txt", "12", "0"), band * (1.0 - 2.0 * 0.052606), 1e-3);
+    CHECK_NEAR(ring_mhz("plant_two_fine_codes.txt", "12", "122"), band * (1.0 - 6.0 / 64.0 * 0.052606), 1e-3);
 }
 
 TEST_CASE(ring_refuses_codes_out_of_range)

@@ -104,3 +104,39 @@ figure = "lane.word_hold_ns"
 min = 1.0
 unit = "ns"
 about = "least hold of the word bits (transistors)"
+
+[[spec]]
+name = "signal_detect"
+figure = "signal_detect.threshold_mvppd"
+min = 30
+max = 150
+unit = "mVppd"
+about = "least PRBS7 amplitude that asserts the detector (transistors)"
+
+[[spec]]
+name = "signal_detect_release"
+figure = "signal_detect.idle_after_burst_v"
+max = 0.3
+unit = "V"
+about = "sd 1 us after a burst on an idle line (transistors)"
+
+[[spec]]
+name = "signal_detect_mismatch"
+figure = "signal_detect.threshold_mvppd"
+min = 30
+max = 150
+samples = 2
+corners = ["ss", "ff"]
+reason = "the corners of the highest and the lowest threshold"
+unit = "mVppd"
+about = "the same threshold, every mismatch sample (transistors)"
+
+[[spec]]
+name = "signal_detect_release_mismatch"
+figure = "signal_detect.idle_after_burst_v"
+max = 0.3
+samples = 2
+corners = ["ss", "ff"]
+reason = "the corners of the highest and the lowest threshold"
+unit = "V"
+about = "the same release, every mismatch sample (transistors)"

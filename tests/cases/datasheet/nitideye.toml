@@ -34,3 +34,13 @@ cell = ["ring_stage"]
 name = "logic"
 command = "python3 logic.py --work \"$SIGNOFF_DIR\""
 no_corners = "the RTL bench runs once"
+
+[[bench]]
+name = "signal_detect"
+deck = "benches/signal_detect.sp"
+cell = ["chain"]
+
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
+cell = ["chain"]

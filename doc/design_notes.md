@@ -429,6 +429,32 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
   the line is idle. The burst run now goes on for 160 ns after the last bit, and sd releases 47 ns
   after it at ff, 33 ns at ss and 38 ns at tt (`signoff sim signoff/nitideye.toml signal_detect
   --corner ff`).
+- One die in 24 mismatch samples at ff latched on: after a burst it held sd high through 2.9 µs
+  of an idle line. The comparison node was the drain of the reference device, loaded by a pfet
+  current source. Once the reference carried more than that current, its drain fell to the
+  rectifier's common source and the device went into triode, so the node's low level sat at
+  about 0.6 V, a common mode less a Vgs, close to the inverter's threshold at ff and -40 °C. With
+  the hysteresis device that gave two stable states at zero input. We now mirror the reference
+  current through a pfet pair onto a comparison node that an nfet threshold sink pulls down, so
+  the node swings to a rail and the idle margin is a current difference: the reference, which
+  takes two thirds of the rectifier's 40 µA tail by width on an idle line, against 18 µA of
+  threshold and 2 µA of hysteresis. The bench now reads the release
+  1 µs after a 600 mVppd PRBS7 burst on an idle line with 20 mV of DC (row
+  `signal_detect_release`).
+- The first mirror of standard pfets latched at ff in a trial deck, for the reason of the first
+  cut above: at ff and -40 °C the pfet diode takes so much of the supply that the reference
+  device is again left in triode. The mirror is now of low-Vt pfets, and the rectifier is biased
+  from a diode of its own (MB, with R4) about 0.35 V above ground instead of the preamplifier's
+  common mode, which leaves the reference device in saturation at every corner.
+- Without degeneration the low-Vt pair left sample 8 at ff with about half the idle margin of
+  the other samples in a trial, because the low-Vt devices match worse than the standard ones.
+  About 10 kΩ under each side (0.2 V) brought that sample back among the others. Every nfet
+  mirror now runs at L = 1 µm from one 8/1 diode.
+- With the margin at 20 % of the reference the threshold moved from 80.3, 107.5 and 56.9 mVppd to
+  81.3, 102.8 and 66.3 mVppd at tt, ss and ff, and over 10 mismatch samples it spreads from 100.9
+  to 111.3 mVppd at ss and 65.3 to 72.8 mVppd at ff, against 89.7 to 122.5 and 10.9 to 70.9 before
+  (`signoff sim signoff/nitideye.toml signal_detect --corner ss`, and the same at ff). sd is at
+  most 1.4 mV 1 µs after the burst in every sample, and it falls 20.3 to 27.3 ns after the last bit.
 
 ## Link modes on the model
 
@@ -444,6 +470,48 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
   it needs, and leaves the -300 ppm lock, the relock and the jitter tolerance to the `model` bench.
   The lane deck saves only the vectors that the lane reads, and both benches run the band table of
   the light fixture beside the front end's decks, which do not depend on it.
+
+## Plant's detector and offset drift
+
+- The plant's signal detect was a peak of the limiter input against a fixed 80 mVppd, so it held
+  sd on static data, where the AC-coupled transistor detector releases within tens of ns. The
+  logic's cases that stop the data therefore expected the static-input failure code (4) where the
+  silicon reports no signal (7), and the relock row never saw the detector. The lane script now
+  measures the detector on the corner's own netlist in one transient (assert and release levels on
+  an exponential PRBS7 ramp, assert and release times on data at 500 mVppd and an idle line with
+  20 mV of DC), and the plant follows those four figures on the swing of its limiter input over
+  blocks of 8 bits, so static data and zero input read as no signal.
+- A ramp reads the levels late by the detector's slow response near its threshold, so the
+  plant's assert level sits a few percent above the bench's bisected threshold. We kept a ramp
+  of 2000 bits each way because longer ones cost more CPU than the lane bench has to spare.
+- With the new plant, `static_input`, `static_after_lock` and `no_auto_restart` report 7, which is
+  what `sequencer.sv` gives: `signal_filter` drops its signal 16 ref_clk cycles after sd, long
+  before a 256-cycle activity window is judged. The static code is kept covered by two cases on a
+  plant whose detector is held high (`sd_latched`), the die of the latched detector above.
+- While the input is static the offset integrator slews. The lane script steps a closed copy of
+  the loop to the TX's static bit and gives the plant the drift, the end of range, the loop's
+  small-signal corner and the integrator's averaging pole, so the relock after a gap starts from
+  the offset that the transistors would have.
+- The new plant moved the committed `tests/cases/model/plant_tt.txt` from an older ring table to the
+  present one. Two model tests had read band 12 of that file as a known frequency, and they now
+  take their own case file or the band nearest 750 MHz from the file.
+
+## Offset loop at power-up
+
+- The `loop` bench now ramps the supply and the bias currents from zero in 1 µs with the
+  integrator discharged and 30 mV of offset at the pins, and times the limiter output until it
+  stays within 1 mV of its final value, referred to the limiter input. That is under a quarter of
+  the residual that row `offset_residual` allows there. It takes 86 µs at tt, 115 µs at ss and 66 µs
+  at ff, and 22 µs after power-up, where the link can already be locked, 25.6 to 26.3 mV of offset
+  still stand at the limiter input (`signoff sim signoff/nitideye.toml loop --corner C`).
+- The time is set by the integrator's common-mode start-up, not by the loop's crossover. Its
+  outputs start at ground and their common mode rises slowly on the integrator's small tail
+  current, and the buffer drives the injector only once that common mode is most of the way up.
+  Bringing the integrator's outputs to their common mode at power-up would shorten it. We have not
+  tried that, and no row judges the figure, which the datasheet states.
+- The existing kick of the step response became `.param kick`, set to 0 with `alterparam` for the
+  power-up run, because a resistor that cut the kick off changed the gmin-stepping path of the
+  injector sweep and moved `injector_range_low_mv` at ss.
 
 ## IBIS-AMI package at the limiter input
 

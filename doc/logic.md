@@ -40,7 +40,7 @@ The evidence of lock depends on the mode in CONTROL:
 - mission mode (the reset mode): the filtered signal detect and vote activity above the floor, with the clock watchdog running
 - check mode: the same, and the PRBS7 checker's lock
 
-CDR_ON moves to LOCKED once the evidence has held for 128 reference cycles (1.4 µs). In mission mode the slice locks on any scrambled payload, because nothing in the evidence depends on the pattern. The PRBS7 checker runs in both modes. When evidence is missing at the CDR_ON limit, or goes in LOCKED, the first missing piece in the order signal, vote activity, checker names the failure (7, 4 or 8). A static input asserts the amplitude detector, so it ends in failure 4 on its vote activity. A far end that is idle leaves the signal detect low and ends in failure 7, even where the slicers' offsets make `dout` toggle.
+CDR_ON moves to LOCKED once the evidence has held for 128 reference cycles (1.4 µs). In mission mode the slice locks on any scrambled payload, because nothing in the evidence depends on the pattern. The PRBS7 checker runs in both modes. When evidence is missing at the CDR_ON limit, or goes in LOCKED, the first missing piece in the order signal, vote activity, checker names the failure (7, 4 or 8). The detector is AC coupled, so a static input leaves it low and ends in failure 7, as a far end that is idle does, even where the slicers' offsets make `dout` toggle. Failure 4, missing vote activity, is reached only while the detector stays asserted without transitions, as on a die whose detector has latched on.
 
 The clock watchdog counts clk_div4 against the reference in 64-cycle windows through CDR_ON and LOCKED. It reads the Gray count of the frequency acquisition, and a window outside 128 ± 4 counts ends the state with failure 6 at once. A stopped ring therefore ends the lock within two windows (1.4 µs), while the levels synchronised from its dead domain would have kept their last values.
 
@@ -135,20 +135,22 @@ The benches are in `tb/` and run with `tb/build.mk`.
 |---|---|---|
 | lock_0ppm, lock_plus300ppm, lock_minus300ppm | data at 0, +300, −300 ppm | lock, then 1000 error-free words |
 | stopped_ring | ring_scale 0 | failure 1 and 3 attempts, never locked |
-| static_input | static_data 1 | failure 4 and 2 attempts |
+| static_input | static_data 1 | failure 7 and 2 attempts, because the AC-coupled detector reads static data as no signal |
+| static_input_sd_latched | static_data 1 with sd held high, a die whose detector latched on | failure 4 and 2 attempts |
 | band_too_slow | band 31 put 5 % under 750 MHz by ring_scale | failure 2 and 3 attempts |
 | band_too_fast | band 0 put 5 % over 750 MHz by ring_scale | failure 2 and 3 attempts |
 | fine_gain_negative | every fine ratio of the plant file inverted | failure 3 and 3 attempts |
 | zero_input_split | idle far end, D0 at +20 mV and D1, E0, E1 at −20 mV, so `dout` reads 1010 | failure 7 and 2 attempts, never locked |
 | zero_input_same | idle far end, every slicer at +20 mV | failure 7 and 2 attempts, never locked |
 | prbs31_payload | PRBS31 from 1 µs after lock, +300 ppm | lock held to the end (at least 20 µs), no PRBS31 error from 1 µs after the switch, loss count 0 |
-| static_after_lock | 5 µs of static input from 1 µs after lock | failure 4 first, loss count 1, 2 attempts, band at the loss, error count held, relock and 1000 error-free words with no write |
+| static_after_lock | 5 µs of static input from 1 µs after lock | failure 7 first, loss count 1, 2 attempts, band at the loss, error count held, relock and 1000 error-free words with no write |
+| static_after_lock_sd_latched | the same with sd held high | the same with failure 4 |
 | ring_stop_after_lock | ring stopped for 3 µs from 1 µs after lock | the same with failure 6 |
-| no_auto_restart | automatic restart cleared, then a static input | FAILED with failure 4 for at least 10 µs after the loss, 1 attempt, loss count 1 |
+| no_auto_restart | automatic restart cleared, then a static input | FAILED with failure 7 for at least 10 µs after the loss, 1 attempt, loss count 1 |
 | error_count_5, error_count_8 | check mode, 5 or 8 single-bit errors after lock, then a 2 µs ring stop | ERROR_COUNT exactly 5 or 8 at the loss and after the relock, failure 6 first |
 | nearest_band | the 0 ppm run | the searched band is the one nearest 750 MHz at fine 128 in the plant |
 | register_override | codes of the 0 ppm lock written as overrides, then restart | lock on those codes, registers read back |
 
-Every case drives `sd` from the plant's signal detect at 80 mVppd at the limiter input. The cases run four at a time, each in its own Icarus process and folder. A case that fails and cannot be mended at once stays in as a listed miss: the bench prints it as `MISS` apart from `failures`, and `signoff/pending` names it. No case is listed at present.
+Every case drives `sd` from the plant's signal detect, whose assert and release levels and times the lane script measured on the transistor detector at tt (`model/plant.md`, section Signal detect). The detector drops within 30 ns of the data stopping (bench `signal_detect`) and `signal_filter` waits 16 ref_clk cycles more, long before the vote activity of a 256-cycle window is judged, so stopped data is recorded as failure 7. The cases run four at a time, each in its own Icarus process and folder. A case that fails and cannot be mended at once stays in as a listed miss: the bench prints it as `MISS` apart from `failures`, and `signoff/pending` names it. `nearest_band` is listed: on the tt plant of the present ring the search holds band 15 (740.9 MHz) where band 16 (754.4 MHz) is nearer, within the resolution of the counts that the next paragraph describes.
 
 The band cases take their scale from the plant rather than a fixed 0.6, because a plant whose band 31 runs above 1.25 GHz still brackets 750 MHz at 0.6. Note that the nearest band is decided from 64-cycle counts that each read up to one count off, so two neighbours whose distances from 750 MHz differ by less than about 12 MHz cannot be told apart for certain.

@@ -7,7 +7,8 @@ The plant is the slice as the logic sees it: the transmitter and channel, the fr
 We write T for `bit_time_ps` and T_d = T / (1 + ppm * 1e-6) for the bit time of the data.
 
 - Transmitter. Bit k starts at t_k = k T_d and has the level b_k = +1 or -1 (PRBS7, seed 0x7f unless another is given, or PRBS31). With `static_data` set every later bit is -1, and with `zero_input` set it is 0. Sinusoidal jitter, off unless set before the first word, moves the start of bit k to t_k = k T_d + A T sin(2 pi f t_k + theta), with A in UI peak (`model/statistics.md`).
-- Front end. The limiter input is x(t) = sum_k b_k p(t - t_k), where p is `pulse_mv`, linear between its samples and 0 outside them.
+- Front end. The limiter input is x(t) = sum_k b_k p(t - t_k) + o(t), where p is `pulse_mv`, linear between its samples and 0 outside them, and o is the offset that the offset loop injects.
+- Offset loop. The integrator averages the slicer input z through a pole at `offset_average_hz` into u, and o' = -clamp(k u, -r, r) with k = 2 pi `offset_corner_hz` / G, where G is the slope of the limiter curve at 0 and r is `offset_drift_mv_per_us`. o is held within ±`offset_range_mv` and starts at 0, the loop's state on the idle line. With data the averaged output is small and the loop is linear, so it closes with the measured small-signal corner behind the limiter's own gain with data. A static input saturates the average, and the integrator then slews at r against the input. Zero input is nulled with the small-signal corner.
 - Limiter. y = curve(x), linear between the points of `limiter_in_mv` and `limiter_out_mv` and clamped beyond the ends. The output node is z' = (y - z) / tau with tau = 1 / (2 pi `limiter_pole_hz`), and the slicers see z(t - `limiter_delay_ps`).
 - Slicers. A sample reads 1 when the slicer input is above the offset of its slicer, which is 0 unless set.
 - Ring. f = F[band] R(fine) (1 + s) `ring_scale`, where F is `ring_band_mhz` and s is the step of the vote in force: `ring_vote_late_pct` / 100 for a late vote, `ring_vote_early_pct` / 100 for an early one and 0 without a vote. The two steps are the settled changes that the lane's calibration measures with held votes, and they need not be equal. R is linear between the codes of the fine table and extended along its end segments beyond them. Samples follow each other a quarter ring period apart in the order D0 E0 D1 E1, so the data samples are one bit apart.
@@ -41,7 +42,7 @@ The bench changes the plant with `nitideye_plant_set` (`Plant.set` in `tb/plant.
 | `ring_stop_us` | finite, above 0 | the ring stops for ceil(value / 8 T) calls from the next one |
 | `ring_scale` | finite, 0 or above | every ring frequency is scaled, and 0 stops the ring until another scale is set |
 | `slicer_offset_d0_mv`, `slicer_offset_e0_mv`, `slicer_offset_d1_mv`, `slicer_offset_e1_mv` | finite | offset of the slicer, referred to its input (the limiter output) |
-| `sd_threshold_mvppd` | finite, 0 or above | signal detect threshold at the limiter input, peak-to-peak differential. The default is 0 |
+| `sd_latched` | 0 or 1 | the signal detect reads asserted while set |
 | `start_phase_ui` | finite | phase of the first sample, before the first call for a word only |
 
 The PRBS7 and PRBS31 generators both advance on every bit, whatever the payload. A change of payload, or the release of static data or zero input, therefore continues each sequence where it would have been had it been sent all along. Bits already generated are sent as they were, so the data at the slicers change within about two bits of the setting.
@@ -52,7 +53,17 @@ An injected error flips bit 3 of dout after the vote on that sample has been tak
 
 While the ring is stopped, `nitideye_plant_word` returns 1, leaves dout and eout as they were and sets the period to 8 T, the time the caller waits before calling again. The plant's time advances by the same 8 T on every such call, and the TX and the front end run on through the stop. The first word after the stop therefore holds bits that are later by the stopped time, and a setting made during the stop acts on the bits of its own time. The detector's last bits and votes are held across the stop, as the flops of a stopped clock hold them. A duration within 1e-9 of a whole number of words counts as that number. A stop that ends while `ring_scale` is 0 leaves the ring stopped.
 
-A word's signal detect is 1 when the largest absolute limiter input x over the grid points (T / 32 apart) stepped for that word's samples exceeds half of `sd_threshold_mvppd`. `nitideye_plant_signal_detect` returns it for the last word, 0 before the first word, and keeps it while the ring is stopped because the input is still there. With the default threshold a zero input reads 0 once the pulse of the last bit has passed, and any signal reads 1.
+## Signal detect
+
+The transistor detector is AC coupled and compares a full-wave rectified swing with a reference, with hysteresis. The plant reads the swing of x (without o) over blocks of 8 bit times on its grid, from the largest to the least sample of the block, so static data and zero input both read 0. While `sd` is low it rises once every block from the start of a block with a swing at or above `sd_assert_mvppd` has lasted `sd_assert_ns`. While `sd` is high it falls once every block below `sd_release_mvppd` has lasted `sd_release_ns`. A block that breaks the run starts the count again. The times are therefore resolved to a block (5.33 ns) and an edge can come up to a block early or two blocks late against the input's own change. The detector runs on the front end's time, so it follows the input while the ring is stopped, and `nitideye_plant_signal_detect` returns its state at the last grid point reached, 0 before the first word.
+
+The lane script measures the four figures on the corner's own netlist (`scripts/lane.tcl`, SIGNAL DETECT). The levels come from an exponential ramp of the PRBS7 amplitude, so they read late by the detector's response near its threshold. At tt the assert level read 80.3 mVppd against the 75.6 mVppd that the signal_detect bench bisects, and the release level 66.0 mVppd (`signoff sim signoff/nitideye.toml model --corner tt`, and the same for `signal_detect`).
+
+With `sd_latched` set, `sd` reads 1 whatever the input. This is the die whose detector latched on after a burst, and it is the only way in which static data reaches the logic as a signal with no transitions.
+
+## Offset loop figures
+
+The lane script closes the chain, the integrator and the buffer as the loop bench does (`scripts/lane.tcl`, OFFSET LOOP). An AC run at the operating point on the idle line gives `offset_corner_hz`, the chain's closed-loop corner, and `offset_average_hz`, the -3 dB point of the integrator's averaging network. A transient then steps the input to the TX's static bit at the pins. `offset_drift_mv_per_us` is the move of the limiter input from 1.5 to 3 µs after the step, and `offset_range_mv` is the offset at the operating point with the static input held, where the injector has reached its end. At tt the drift read 4.81 mV/µs and the range 46.2 mV (the same run), so the longest static gap of the cases (5 µs) ends at about 24 mV, short of the range.
 
 ## AMI path
 
@@ -140,4 +151,4 @@ A period of PRBS7 holds 64 ones and 63 zeros, so the slicer's mean is not 0 with
 
 ## Parameter file checks
 
-Reading a parameter file fails, naming the file and the key, on a missing, repeated or unknown key, a line without `=`, a number that does not parse or is not finite, a list of the wrong length, a corner other than tt, ss or ff, a limiter input that does not increase or an output that falls, a band frequency that is not positive, a fine table without code 128, a fine ratio that is not 1 at 128 or that extends to a frequency at or below 0, and a late or early step outside ±100 %. A late step at or below the early one is read, because a detector with swapped outputs measures it and the model must then fail to lock.
+Reading a parameter file fails, naming the file and the key, on a missing, repeated or unknown key, a line without `=`, a number that does not parse or is not finite, a list of the wrong length, a corner other than tt, ss or ff, a limiter input that does not increase or an output that falls, a band frequency that is not positive, a fine table without code 128, a fine ratio that is not 1 at 128 or that extends to a frequency at or below 0, a late or early step outside ±100 %, a detector level, detector time, drift, offset range, loop corner or averaging pole that is not positive or lies at or above its bound (2000 mVppd, 1e6 ns, 1000 mV/us, 1000 mV, 1e9 Hz and 1e12 Hz), and a release level above the assert level. A late step at or below the early one is read, because a detector with swapped outputs measures it and the model must then fail to lock.
