@@ -437,39 +437,39 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
   the hysteresis device that gave two stable states at zero input. We now mirror the reference
   current through a pfet pair onto a comparison node that an nfet threshold sink pulls down, so
   the node swings to a rail and the idle margin is a current difference: the reference, which
-  takes two thirds of the rectifier's 40 µA tail by width on an idle line, against 18 µA of
+  takes two thirds of the rectifier's 40 µA tail by width on an idle line, against 18.5 µA of
   threshold and 2 µA of hysteresis. The bench now reads the release
   1 µs after a 600 mVppd PRBS7 burst on an idle line with 20 mV of DC (row
   `signal_detect_release`).
 - The first mirror of standard pfets latched at ff in a trial deck, for the reason of the first
   cut above: at ff and -40 °C the pfet diode takes so much of the supply that the reference
-  device is again left in triode. The mirror is now of low-Vt pfets, and the rectifier is biased
-  from a diode of its own (MB, with R4) about 0.35 V above ground instead of the preamplifier's
-  common mode, which leaves the reference device in saturation at every corner.
+  device is again left in triode. The mirror is now of low-Vt pfets at L = 1 µm, which leaves the
+  reference device about 0.3 V of drain at every corner.
 - Without degeneration the low-Vt pair left sample 8 at ff with about half the idle margin of
   the other samples in a trial, because the low-Vt devices match worse than the standard ones.
   About 10 kΩ under each side (0.2 V) brought that sample back among the others. Every nfet
   mirror now runs at L = 1 µm from one 8/1 diode.
-- With the margin at 20 % of the reference the threshold moved from 80.3, 107.5 and 56.9 mVppd to
-  81.3, 102.8 and 66.3 mVppd at tt, ss and ff, and over 10 mismatch samples it spreads from 100.9
-  to 111.3 mVppd at ss and 65.3 to 72.8 mVppd at ff, against 89.7 to 122.5 and 10.9 to 70.9 before
-  (`signoff sim signoff/nitideye.toml signal_detect --corner ss`, and the same at ff). sd is at
-  most 1.4 mV 1 µs after the burst in every sample, and it falls 20.3 to 27.3 ns after the last bit.
-
-## Link modes on the model
-
-- The first model bench at ss with the signal detect in the slice stopped in its front-end deck
-  with `Error: 2.41307e+192, 2 out of range for ^` on `xfe.xsd.xr6`. The first plain Newton step of
-  the operating point, from zero, drove a coupling node of the detector so far that the voltage
-  coefficient of its res_xhigh_po body overflowed. ngspice recovered by gmin stepping, but the lane
-  script refuses every error line. The front-end deck and the lane deck, the two that hold the
-  detector, now start their operating point with gmin stepping (`.options noopiter`), and
-  `signoff sim signoff/nitideye.toml model --corner ss` ran through with a relock of 22.019 µs.
-- The signal detect adds devices to every transistor lane, so it adds CPU to the lane bench at
-  every corner, most at ff. To pay for it, the `lane` bench now runs only the +300 ppm lock, whose codes
-  it needs, and leaves the -300 ppm lock, the relock and the jitter tolerance to the `model` bench.
-  The lane deck saves only the vectors that the lane reads, and both benches run the band table of
-  the light fixture beside the front end's decks, which do not depend on it.
+- A version that biased the rectifier from a diode of its own, 0.35 V above ground, passed the
+  detector's bench but stopped the lane at ff: the snapshot deck's operating point failed gmin
+  and source stepping and ran on in ngspice's transient operating point for more than 28 CPU
+  minutes, until we stopped the CI run. With the rectifier biased from the preamplifier's common
+  mode, as before, the same deck converges by gmin stepping, and the low-Vt mirror leaves enough
+  drain without the lower bias.
+- A comparison capacitor of 0.1 pF made the detector slow to assert near its threshold, so the
+  bench's trial, which reads sd from 60 ns after the data start, needed more signal. It is now
+  50 fF.
+- The threshold moved from 80.3, 107.5 and 56.9 mVppd to 78.4, 98.1 and 64.4 mVppd at tt, ss and
+  ff, and over 10 mismatch samples it spreads from 91.6 to 106.6 mVppd at ss and 58.8 to 71.9 mVppd
+  at ff, against 89.7 to 122.5 and 10.9 to 70.9 before (`signoff sim signoff/nitideye.toml
+  signal_detect --corner ss`, and the same at ff). sd is at most 1.9 mV 1 µs after the burst in
+  every sample, and it falls 27.2 to 36.5 ns after the last bit.
+- The threshold rises with temperature, because the rectifier's swing scales with kT/q and the
+  preamplifier's gain falls. With a threshold sink of 18 µA the worst of 10 samples at ff and
+  125 °C read 147.8 mVppd (`signoff sim signoff/nitideye.toml signal_detect --corner ff --at
+  temp=125`), 2.2 mVppd inside the row's limit, so the sink went to 18.5 µA, which narrows by
+  0.5 µA the idle margin against the reference plus hysteresis. It now reads 130.9 mVppd at ff
+  and 125 °C (122.5 to 140.3 over 10 samples) and 55.9 mVppd at ss and -40 °C (51.3 to 63.4), the
+  two ends of the range (the same command with `--at temp=125` and `--at temp=-40`).
 
 ## Plant's detector and offset drift
 

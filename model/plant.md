@@ -57,7 +57,7 @@ While the ring is stopped, `nitideye_plant_word` returns 1, leaves dout and eout
 
 The transistor detector is AC coupled and compares a full-wave rectified swing with a reference, with hysteresis. The plant reads the swing of x (without o) over blocks of 8 bit times on its grid, from the largest to the least sample of the block, so static data and zero input both read 0. While `sd` is low it rises once every block from the start of a block with a swing at or above `sd_assert_mvppd` has lasted `sd_assert_ns`. While `sd` is high it falls once every block below `sd_release_mvppd` has lasted `sd_release_ns`. A block that breaks the run starts the count again. The times are therefore resolved to a block (5.33 ns) and an edge can come up to a block early or two blocks late against the input's own change. The detector runs on the front end's time, so it follows the input while the ring is stopped, and `nitideye_plant_signal_detect` returns its state at the last grid point reached, 0 before the first word.
 
-The lane script measures the four figures on the corner's own netlist (`scripts/lane.tcl`, SIGNAL DETECT). The levels come from an exponential ramp of the PRBS7 amplitude, so they read late by the detector's response near its threshold. At tt the assert level read 80.3 mVppd against the 75.6 mVppd that the signal_detect bench bisects, and the release level 66.0 mVppd (`signoff sim signoff/nitideye.toml model --corner tt`, and the same for `signal_detect`).
+The lane script measures the four figures on the corner's own netlist (`scripts/lane.tcl`, SIGNAL DETECT). The levels come from an exponential ramp of the PRBS7 amplitude, so they read late by the detector's response near its threshold. At tt the assert level read 81.5 mVppd against the 78.4 mVppd that the signal_detect bench bisects, and the release level 65.8 mVppd (`signoff sim signoff/nitideye.toml model --corner tt`, and the same for `signal_detect`).
 
 With `sd_latched` set, `sd` reads 1 whatever the input. This is the die whose detector latched on after a burst, and it is the only way in which static data reaches the logic as a signal with no transitions.
 
