@@ -52,59 +52,59 @@ capacitance only, with Magic's parallel fingers merged into counted devices, so 
 of every lane are the drawn cell. The other blocks are schematic netlists with junction areas and
 estimated wire loads. Every model figure comes from the C++ plant
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
-the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit ffe7114 with
+the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit cb3b59a with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml`, `signoff/nitideye.toml` and
-`signoff/strongarm.toml` side by side (25 min 47 s on 8 cores). `signoff/amp_chain.toml` and
-`signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 48 of its
-58 rows met and the other ten standing in `signoff/pending`. A second clean-clone run of the same
-commit on two cores (`taskset -c 0,1 bash .ci/run`) printed the same value for every row. Each lane
+`signoff/strongarm.toml` side by side (30 min 26 s on 8 cores). `signoff/amp_chain.toml` and
+`signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 51 of its
+58 rows met and the other seven standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
 `doc/noise_jitter.md`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | bit errors in the lane | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 | extracted chain and slicers, bench `lane` |
-| inner eye at the slicer input | 1118 mVppd, 0.98 UI | 1316 mVppd, 0.97 UI | 946 mVppd, 1.00 UI | 160 mVppd and 0.5 UI at ss | extracted chain and slicers, `lane` |
-| sampling phase at the first preamble bit | 0.142 UI late | 0.138 UI late | 0.129 UI late | at least 0.12 UI late | extracted chain and slicers, `lane` |
-| sampling phase at the last compared bit | -0.042 UI | -0.059 UI | -0.026 UI | within 0.1 UI | extracted chain and slicers, `lane` |
+| inner eye at the slicer input | 1118 mVppd, 0.98 UI | 1316 mVppd, 0.97 UI | 947 mVppd, 0.98 UI | 160 mVppd and 0.5 UI at ss | extracted chain and slicers, `lane` |
+| sampling phase at the first preamble bit | 0.142 UI late | 0.140 UI late | 0.133 UI late | at least 0.12 UI late | extracted chain and slicers, `lane` |
+| sampling phase at the last compared bit | -0.042 UI | -0.072 UI | -0.021 UI | within 0.1 UI | extracted chain and slicers, `lane` |
 | least setup of dout and eout before the falling edge of clk_div4 | 2.71 ns | 2.68 ns | 2.73 ns | 1.0 ns | extracted chain and slicers, `lane` |
 | least hold of dout and eout after it | 1.76 ns | 1.75 ns | 1.78 ns | 1.0 ns | extracted chain and slicers, `lane` |
-| model eye height at the slicer input against the transistors | 0.30 % | 0.16 % | 0.73 % | 20 % | model and extracted chain and slicers, `lane` |
-| model eye height at the limiter input against the transistors | 0.20 % | 0.19 % | 0.19 % | 20 % | model and extracted chain and slicers, `lane` |
-| rms difference of the limiter output's zero crossings, model against transistors | 3.85 ps (64 crossings) | 5.54 ps | 2.34 ps | 10 ps | model and extracted chain and slicers, `lane` |
+| model eye height at the slicer input against the transistors | 0.28 % | 0.19 % | 0.83 % | 20 % | model and extracted chain and slicers, `lane` |
+| model eye height at the limiter input against the transistors | 0.26 % | 0.22 % | 0.25 % | 20 % | model and extracted chain and slicers, `lane` |
+| rms difference of the limiter output's zero crossings, model against transistors | 3.86 ps (64 crossings) | 5.63 ps | 2.39 ps | 10 ps | model and extracted chain and slicers, `lane` |
 | TX bit rate over twice the ring, both timed in the lane's idle time | 0.100 % | 0.100 % | 0.100 % | 0.07 to 0.13 % | extracted chain and slicers, `lane` |
-| ring in the lane's idle time against the model's ring at the same codes | +0.016 % | +0.012 % | -0.046 % | ±0.1 % | model and extracted chain and slicers, `lane` |
-| energy, whole slice supply, the ring's regulator included | 8.63 pJ/bit (12.97 mW) | 8.07 pJ/bit | 9.24 pJ/bit | 28 pJ/bit at tt | extracted chain and slicers, `lane` |
+| ring in the lane's idle time against the model's ring at the same codes | +0.016 % | +0.012 % | -0.057 % | ±0.1 % | model and extracted chain and slicers, `lane` |
+| energy, whole slice supply, the ring's regulator included | 8.61 pJ/bit (12.94 mW) | 8.05 pJ/bit | 9.21 pJ/bit | 28 pJ/bit at tt | extracted chain and slicers, `lane` |
 | ring frequency per 100 mV of vdd from 1.71 to 1.89 V, ring on its regulator at band 16 and fine 128, at -40 and 125 °C (row `ring_supply`) | 0.501 % (missed), 0.039 % | 0.807 % (missed), 0.084 % | 0.170 %, 0.058 % | 0.25 % (pending) | schematic ring, DACs, bias and regulator, bench `ring_supply` |
 | regulated ring supply at the corner's vdd, -40 and 125 °C | 1.635 V, 1.444 V | 1.680 V, 1.500 V | 1.581 V, 1.387 V | | schematic, `ring_supply` |
 | regulator's supply rejection at 1, 10 and 100 MHz, -40 °C (the 10 MHz figure is row `regulator_rejection`) | 29.3, 15.6, 8.8 dB | 3.4, 0.45 (missed), 0.62 dB | 29.7, 20.0, 12.2 dB | 12 dB at 10 MHz (pending) | schematic, `ring_supply` |
 | the same at 125 °C | 29.3, 16.8, 10.9 dB | 28.6, 13.6, 9.5 dB | 29.2, 17.9, 13.4 dB | 12 dB at 10 MHz | schematic, `ring_supply` |
 | signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain and slicers, `lane` |
 | lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.26 µs | 22.20 µs | 40 µs | model with the RTL, bench `model` |
-| relock from the return of data after 5 µs of static input | 22.34 µs | 22.16 µs | 21.90 µs | 40 µs | model with the RTL, `model` |
+| relock from the return of data after 5 µs of static input, lost as no signal (failure 7) | 20.20 µs | 20.20 µs | 20.25 µs | 40 µs | model with the RTL, `model` |
 | codes held at lock (+300 ppm), band and fine | 15, 146 | 13, 137 | 16, 126 | | model with the RTL, `model` |
 | bands calibrated settled before the logic | 15, 16, 17 | 13, 14, 15 | 15, 16, 17 | | extracted slicers, `model` |
-| ring at those codes in the lane's idle time | 750.75 MHz | 750.07 MHz | 750.25 MHz | | extracted chain and slicers, `lane` |
+| ring at those codes in the lane's idle time | 750.75 MHz | 750.07 MHz | 750.16 MHz | | extracted chain and slicers, `lane` |
 | ring step with held late and held early votes | +0.401 %, -0.659 % | +0.439 %, -0.340 % | +0.455 %, -0.682 % | | extracted slicers, `model` |
 | edge shift of the limited output, PRBS7 and the integrator at ±3 mV | 0.0033 UI | 0.0037 UI | 0.0030 UI | 0.04 UI | model, `model` |
-| shipped AMI library, Init's eye against GetWave's at the limiter input | 5.58 % (452 against 478 mV) | 5.41 % | 7.34 % | 10 % | model through `dlopen`, `model` |
+| shipped AMI library, Init's eye against GetWave's at the limiter input | 5.58 % (452 against 478 mV) | 5.41 % | 7.35 % | 10 % | model through `dlopen`, `model` |
 | noise at the limiter input, chain simulated and slicer stated | 0.65 mV rms | 0.71 mV rms | 0.62 mV rms | | extracted chain `.noise`, `model` |
-| ring random jitter from its device noise, behind the loop (row `ring_jitter`) | 2.12 ps rms, missed | 2.48 ps rms, missed | 1.75 ps rms | 2 ps rms (pending) | schematic ring and regulator on the extracted slicers, `model` |
-| ring jitter from 2 mV rms of supply noise, behind the loop (row `ring_supply_jitter`) | 0.42 ps rms | 0.40 ps rms | 0.55 ps rms | 1 ps rms | schematic ring and regulator on the extracted slicers, `model` |
+| ring random jitter from its device noise, behind the loop (row `ring_jitter`) | 2.04 ps rms, missed | 2.41 ps rms, missed | 1.73 ps rms | 2 ps rms (pending) | schematic ring and regulator on the extracted slicers, `model` |
+| ring jitter from 2 mV rms of supply noise, behind the loop (row `ring_supply_jitter`) | 0.41 ps rms | 0.40 ps rms | 0.53 ps rms | 1 ps rms | schematic ring and regulator on the extracted slicers, `model` |
 | period jitter of the free ring | 1408 fs | 718 fs | 1202 fs | | schematic ring and regulator on the extracted slicers, `model` |
-| small-signal corner of the clock recovery, where its error transfer reaches 0.707 | 39.5 MHz | 2.82 MHz | 45.9 MHz | | model estimate, `model` |
+| small-signal corner of the clock recovery, where its error transfer reaches 0.707 | 39.1 MHz | 2.85 MHz | 47.2 MHz | | model estimate, `model` |
 | slicer offset and hysteresis as a bounded threshold at the limiter input | 8.39 mV | 6.44 mV | 8.87 mV | | offset sigma of `doc/mismatch.md` and the 2 mV hysteresis bound, `model` |
 | statistical eye at the limiter input at 1e-12 | 434 mV, 0.87 UI | 510 mV, 0.86 UI | 367 mV, 0.88 UI | | model estimate, `model` |
-| estimated BER at the eye centre | 1e-2372 | 1e-1970 | 1e-2820 | 1e-12 (stretch) | model estimate, `model` |
-| sinusoidal jitter tolerance at 10 MHz | 0.734 UIpp | 0.744 UIpp | 0.734 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
+| estimated BER at the eye centre | 1e-2469 | 1e-2043 | 1e-2853 | 1e-12 (stretch) | model estimate, `model` |
+| sinusoidal jitter tolerance at 10 MHz | 0.724 UIpp | 0.744 UIpp | 0.734 UIpp | 0.3 UIpp (stretch) | model estimate, `model` |
 | closed-loop corner of the offset loop | 21.4 kHz | 14.4 kHz | 30.5 kHz | 100 kHz | extracted chain, bench `loop` |
 | phase margin of the offset loop | 85.2° | 86.0° | 84.7° | 60° | extracted chain, `loop` |
 | CTLE peaking at 750 MHz against DC | 5.20 dB | 5.87 dB | 4.46 dB | 4 to 6 dB (own row) | extracted chain, bench `chain_ac` |
 | ring start from p equal to n with a 10 mV kick, on the regulator | 5.67 ns | 4.70 ns | 5.79 ns | 20 ns (own row) | schematic, bench `ring_kick` |
-| least PRBS7 amplitude at the limiter input that asserts the signal detect | 80.3 mVppd | 107.5 mVppd | 56.9 mVppd | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
-| signal detect on an idle line with 20 mV of DC at the limiter input | 0.36 µV | 10.8 µV | 0.06 µV | deasserted | schematic detector on the extracted chain, `signal_detect` |
-| CPU of the `model` bench, one thread a deck | 414.9 s | 379.3 s | 542.2 s | 550 s (plan) | `model` |
-| CPU of the `lane` bench, one thread a deck | 691.3 s | 621.8 s | 1045.3 s | 700 s (plan, pending at ff) | `lane` |
+| least PRBS7 amplitude at the limiter input that asserts the signal detect, and over 10 mismatch samples | 78.4 mVppd | 98.1 mVppd (91.6 to 106.6) | 64.4 mVppd (58.8 to 71.9) | 30 to 150 mVppd | schematic detector on the extracted chain, bench `signal_detect` |
+| sd 1 µs after a 600 mVppd PRBS7 burst on an idle line with 20 mV of DC, and the worst of 10 samples | 67 µV | 1.43 mV (1.89 mV) | 11 µV (15 µV) | 0.3 V | schematic detector on the extracted chain, `signal_detect` |
+| offset loop settled within 1 mV at the limiter input after power-up, 30 mV at the pins | 86.4 µs | 115.0 µs | 65.8 µs | | extracted chain, bench `loop` |
+| CPU of the `model` bench, one thread a deck | 511.6 s | 480.3 s | 671.7 s | 550 s (plan, missed at ff) | `model` |
+| CPU of the `lane` bench, one thread a deck | 775.6 s | 710.1 s | 1160.1 s | 700 s (plan, missed at ss and ff) | `lane` |
 | slicer hysteresis, two decisions of one sign before a bisected threshold | 0.05 mV | 0.20 mV | 0.05 mV | 2 mV | extracted slicer, bench `slicer` |
 | slicer decision at 10 mV and 1 mV behind the lane's clock buffer | 311 ps, 423 ps | 418 ps, 547 ps | 238 ps, 320 ps | 400 ps at 10 mV at ss (plan, pending) | extracted slicer, `slicer` |
 | slicer decision at 10 mV with a 40 ps clock edge | 307 ps | 392 ps | 236 ps | 400 ps (own row) | extracted slicer, `signoff/strongarm.toml` |
@@ -136,7 +136,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-The whole run took 1547 s on 8 cores, with 8314 s of user and 138 s of system CPU against the plan's total of about 10,400 s, and the run on two cores took 4286 s (71 min 26 s), with 7844 s and 111 s, within the 75 minutes that the two-core proof allows. On 8 cores the nitideye sign-off took 1460 s, its spec check 1130 s and its faults check 330 s, and the drawn blocks' runs, side by side with it, took 50 and 37 s; on two cores the same took 4138, 3549, 588, 95 and 82 s. The `lane` bench at ff ends the spec check: it took 1045.3 CPU s against the plan's 700 s, with 264.4 s for the settled calibration of three bands, 172.6 s for the snapshot, 100.9 s for the idle run and 372.2 s for the transistor lane deck (969.3 s on two cores). The `model` bench took 414.9, 379.3 and 542.2 s at tt, ss and ff, within its 550 s, the flow 1353.8 s within its 1800 s and the logic bench 66.2 s within its 250 s. The lane no longer runs the ring's jitter decks, the chain's `.noise` or the statistical eye, which only the model bench prints. The planted bbpd fault reruns the `bbpd` bench, which keeps the held steps while the alternating windows have a bench of their own (`bbpd_pattern`), and its ff run, 325 s into the 330 s of the faults check, ends it. That run missed the 25 minutes that CI aims at on 8 cores by 47 s. A third clean-clone run, of fcb0691, which changes only documents and a comment, printed the same value for every row and took 1488 s (24 min 48 s) on 8 cores, with 8095 s of user and 134 s of system CPU, a spec check of 1102 s and a faults check of 283 s; there the lane bench took 660.3, 593.5 and 947.5 CPU s and the model bench 451.6, 413.3 and 567.8 s at tt, ss and ff. The lines still over (the lane at ff, the model at ff in that run, and the `bbpd` bench) stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from the 8-core run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost. CPU seconds also move with the machine's load.
+The whole run took 1826 s (30 min 26 s) on 8 cores, with 9642 s of user and 149 s of system CPU against the plan's total of about 10,400 s, past both the 25 minutes that CI aims at and the 30 minutes of the plan. The nitideye sign-off took 1730 s, its spec check 1266 s and its faults check 463 s, and the drawn blocks' runs, side by side with it, took 54 and 36 s. The `lane` bench at ff ends the spec check: it took 1160.1 CPU s against the plan's 700 s, with 293.5 s for the settled calibration of three bands, 180.5 s for the snapshot, 100.4 s for the idle run and 425.1 s for the transistor lane deck. The `model` bench took 511.6, 480.3 and 671.7 s at tt, ss and ff against its 550 s, the flow 1521.0 s within its 1800 s and the logic bench, with its 20 cases, 76.7 s within its 250 s. The signal detect's own transient adds about 20 CPU s to each `model` and `lane` run, beside the calibration, and the redesigned detector adds about 30 s at tt and 53 s at ff to the transistor lane deck. The flow, which did not change, took 1521.0 CPU s where the run of ffe7114 took 1353.8 s, so part of the rise is the machine's. The planted bbpd fault reruns the `bbpd` bench, and its ff run, which started 188 s into the faults check after the tt and ss runs, ends it. No run of this commit on two cores was made; the run of ffe7114 took 71 min 26 s there. The lines still over stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from this run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost.
 
 The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.500 V at ss and 125 °C and 1.581 V at ff and -40 °C, and at tt from 1.444 V at 125 °C to 1.635 V at -40 °C (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. The locked rows `ring_supply` and `regulator_rejection` now run at -40 and 125 °C at every corner, and on a cool die at low supply the pass device leaves saturation: at -40 °C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss, and vring's rejection at 10 MHz falls to 0.45 dB at ss, so both rows stand in `signoff/pending` until the regulator is redesigned for the whole temperature range. No bench breaks the regulator's loop yet, because it closes inside the cell, so row `regulator_phase_margin` stands there too.
 
@@ -173,14 +173,14 @@ end's transient peaks 4.89, 5.47 and 4.21 dB at 750 MHz at tt, ss and ff, within
 `loop` and `amp` benches.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. It
-holds the rows of the locked limits that no bench builds yet (the signal detect's release rows, the
-clock's phase error, the regulator's phase margin and the clock recovery's dither), five measured
-misses (the signal detect's threshold in one mismatch sample at ff, the ring's random jitter, which
-the model bench still measures from the stages' noise alone and which misses at tt and ss, the
-ring's supply sensitivity and the regulator's rejection on a cool die at low supply, and the balance
-of the held late and early votes), and five lines of the project's own (the phase detector's
-switching patterns, the slicer's decision time and hysteresis in the lane's context, the plan's CPU
-budgets and the `ring_supply` bench's loads). The ring runs on its regulator since the third
+holds the rows of the locked limits that no bench builds yet (the clock's phase error, the
+regulator's phase margin and the clock recovery's dither), four measured misses (the ring's random
+jitter, which the model bench still measures from the stages' noise alone and which misses at tt
+and ss, the ring's supply sensitivity and the regulator's rejection on a cool die at low supply,
+and the balance of the held late and early votes), and six lines of the project's own (the phase
+detector's switching patterns, the slicer's decision time and hysteresis in the lane's context,
+the plan's CPU budgets, the `ring_supply` bench's loads and the logic bench's band search, listed
+as a miss on the present ring). The ring runs on its regulator since the third
 attempt; the first two were built and left out of the ring (`doc/design_notes.md`, sections "First
 ring regulator", "Ring regulator, second attempt" and "Ring regulator, third attempt").
 

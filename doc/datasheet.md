@@ -88,9 +88,29 @@ The logic captures `dout` and `eout` on the falling edge of `clk_div4`. At the s
 
 | corner | least setup | least hold | word bit transitions measured |
 |---|---|---|---|
-| tt | 2.709 ns | 1.758 ns | 164 |
-| ss | 2.684 ns | 1.75 ns | 172 |
-| ff | 2.731 ns | 1.782 ns | 164 |
+| tt | 2.709 ns | 1.757 ns | 164 |
+| ss | 2.685 ns | 1.75 ns | 165 |
+| ff | 2.733 ns | 1.782 ns | 166 |
+
+## Signal detect
+
+The detector rectifies the limiter input and compares the result with a reference current, so sd goes high once PRBS7 data above its threshold reach the limiter input (row `signal_detect`, 30 to 150 mVppd). After a burst at the lane's level sd must be low again 1 µs after the last bit, on an idle line that carries 20 mV of DC at the limiter input (row `signal_detect_release`, at most 0.3 V). The mismatch columns give the range over 10 samples with fixed seeds (rows `signal_detect_mismatch` and `signal_detect_release_mismatch`), and the fall is timed from the last bit at the nominal netlist.
+
+| corner | threshold | threshold, mismatch | sd 1 µs after the burst | same, mismatch | fall after the last bit |
+|---|---|---|---|---|---|
+| tt | 78.44 mVppd | not run | 6.668e-05 V | not run | 31.56 ns |
+| ss | 98.12 mVppd | 91.56 to 106.6 mVppd | 0.001426 V | 0.001073 to 0.001886 V | 33.16 ns |
+| ff | 64.38 mVppd | 58.75 to 71.88 mVppd | 1.135e-05 V | 6.830e-06 to 1.538e-05 V | 28.65 ns |
+
+## Offset loop at power-up
+
+At power-up the integrator of the offset loop starts discharged, so the chain's raw offset stands until the loop has charged it. The `loop` bench ramps the supply and the bias currents in 1 µs with 30 mV of offset at the pins on an idle line, and times the limiter output until it stays within 1 mV of its final value, referred to the limiter input. No row judges these figures, and lock is reached earlier (about 22 µs), so the first microseconds of data after power-up meet an offset that the loop has not yet removed.
+
+| corner | settled after | offset at 22 µs, at the limiter input |
+|---|---|---|
+| tt | 86.37 µs | 25.59 mV |
+| ss | 115 µs | 26.3 mV |
+| ff | 65.76 µs | 25.8 mV |
 
 ## Results
 
@@ -104,16 +124,16 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `prbs_bits` | bits compared after the 32-bit preamble | 127 bits | tt | at least 127 bits | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `eye_height` | inner eye height at the slicer input | 1316 mVppd | ss | at least 160 mVppd | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `eye_width` | eye width at the slicer input | 0.9688 UI | ss | at least 0.5 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 8.629 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.7292 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1288 UI | ff | at least 0.12 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `phase_end` | sampling phase against the eye centre at the last compared bit | -0.05875 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.684 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `energy` | supply energy of analog blocks, clock buffers and deserialiser over the compared bits | 8.608 pJ/bit | tt | at most 28 pJ/bit | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `eye_agreement` | model eye height against the transistor lane on the same pattern | 0.8299 % | ff | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `phase_initial` | sampling phase after the eye centre at the first preamble bit, where the lane starts late so that the clock recovery must pull in | 0.1334 UI | ff | at least 0.12 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `phase_end` | sampling phase against the eye centre at the last compared bit | -0.07205 UI | ss | -0.1 to 0.1 UI | met | extracted layout (amp_chain, strongarm) | `lane` |
+| `word_setup` | least setup of dout and eout before the capture edge of clk_div4 at the slice's pins, over every word of the lane | 2.685 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `word_hold` | least hold of dout and eout after the capture edge of clk_div4 at the slice's pins, over every word of the lane | 1.75 ns | ss | at least 1 ns | met | extracted layout (amp_chain, strongarm) | `lane` |
 | `lane_tx_gap` | TX bit rate over twice the ring frequency, both timed in the lane's own deck with the proportional path off through the idle time | 0.1 % | tt | 0.07 to 0.13 % | met | extracted layout (amp_chain, strongarm) | `lane` |
-| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.0455 % | ff | -0.1 to 0.1 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2046 % | tt | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
-| `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | 5.54 ps rms | ss | at most 10 ps rms | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `ring_model` | transistor ring frequency at the logic's lock codes against the model's ring at the same codes | -0.0569 % | ff | -0.1 to 0.1 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `ctle_eye_agreement` | model eye height at the limiter input, before any clipping, against the transistor lane on the same pattern | 0.2586 % | tt | at most 20 % | met | model against extracted layout (amp_chain, strongarm) | `lane` |
+| `crossing_agreement` | rms difference of the limiter output's zero crossings between the model and the transistor lane over the compared bits | 5.627 ps rms | ss | at most 10 ps rms | met | model against extracted layout (amp_chain, strongarm) | `lane` |
 | `offset_corner` | closed-loop high-pass corner of the offset cancellation, from its loop gain at the corner | 30.46 kHz | ff | at most 100 kHz | met | extracted layout (amp_chain) | `loop` |
 | `offset_phase_margin` | phase margin of the offset cancellation loop at its crossover | 84.71 degrees | ff | at least 60 degrees | met | extracted layout (amp_chain) | `loop` |
 | `offset_residual` | input-referred offset of the amplifier chain after the offset loop settles, mismatch run | 0.4453 mV | tt sample 4 | at most 5 mV | met | extracted layout (amp_chain, strongarm) | `amp` |
@@ -124,26 +144,26 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `bbpd_pattern` | worst net ring frequency step of early and late votes that balance, in patterns whose votes switch every period and in votes derived from PRBS7, on the slice's loads; a held vote steps about 0.5 % | -0.0455 % | tt | -0.05 to 0.05 % | met | extracted layout (strongarm) | `bbpd_pattern` |
 | `ring_supply` | largest change of the sampling clock frequency for a 100 mV change of vdd within the supply range, at fixed codes, at both ends of the junction range at every process corner, so that a cool die at low supply is judged | 0.8066 % per 100 mV | ss, -40 °C | at most 0.25 % per 100 mV | open, pending | schematic | `ring_supply` |
 | `regulator_phase_margin` | phase margin of the ring regulator's loop, broken at its error amplifier's input, with the ring's load at its running current, at both ends of the junction range | not built |  | at least 60 degrees | not built | not built | `regulator` |
-| `signal_detect` | least PRBS7 amplitude at the limiter input that asserts the signal detect; an idle line with the chain's residual offset sits far below it | 56.88 mVppd | ff | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
+| `signal_detect` | least PRBS7 amplitude at the limiter input that asserts the signal detect; an idle line with the chain's residual offset sits far below it | 64.38 mVppd | ff | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
 | `bbpd_late_step` | ring frequency step of a held late vote on the slice's loads: the proportional path's sign and size; above 0.8 % the bang-bang dither passes the budget's 0.05 UI pp | 0.399 % | ss | 0.35 to 0.8 % | met | extracted layout (strongarm) | `bbpd` |
 | `bbpd_early_step` | ring frequency step of a held early vote on the slice's loads | -0.3541 % | ss | -0.8 to -0.35 % | met | extracted layout (strongarm) | `bbpd` |
-| `signal_detect_release` | level of sd 1 us after a PRBS7 burst of 600 mVppd at the limiter input, the lane's level, ends on an idle line carrying 20 mV of DC at the limiter input, the bound of the limiter's own offset that the offset loop leaves there: the detector releases and never holds on | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
-| `signal_detect_release_mismatch` | the same release in every mismatch sample | not measured |  | at most 0.3 V | open, pending | extracted layout (amp_chain) | `signal_detect` |
-| `signal_detect_mismatch` | least PRBS7 amplitude at the limiter input that asserts the signal detect, every mismatch sample | 10.94 mVppd | ff sample 8 | 30 to 150 mVppd | open, pending | extracted layout (amp_chain) | `signal_detect` |
+| `signal_detect_release` | level of sd 1 us after a PRBS7 burst of 600 mVppd at the limiter input, the lane's level, ends on an idle line carrying 20 mV of DC at the limiter input, the bound of the limiter's own offset that the offset loop leaves there: the detector releases and never holds on | 0.001426 V | ss | at most 0.3 V | met | extracted layout (amp_chain) | `signal_detect` |
+| `signal_detect_release_mismatch` | the same release in every mismatch sample | 0.001886 V | ss sample 6 | at most 0.3 V | met | extracted layout (amp_chain) | `signal_detect` |
+| `signal_detect_mismatch` | least PRBS7 amplitude at the limiter input that asserts the signal detect, every mismatch sample | 58.75 mVppd | ff sample 8 | 30 to 150 mVppd | met | extracted layout (amp_chain) | `signal_detect` |
 | `clock_quadrature` | largest offset of a data clock (ck0, ck180) from the midpoint of the edge clocks on either side of it (ck270 and ck90, ck90 and ck270), where the loop centres it, at the slicers' clock pins, ring and clock buffers on the slice's loads at codes within 2 % of 750 MHz, mismatch run; a static offset narrows the eye by twice its size, so 13.3 ps is the budget's 0.04 UI | not built |  | at most 13.3 ps | not built | not built | `clock` |
-| `ring_jitter` | random jitter of the sampling clock from the device noise of the ring's stages, its regulator, its DACs and the bias currents on its control, flicker included, behind the bang-bang clock recovery: the ring's phase noise, measured in seeded transients and .noise runs of those cells, added to the plant's sample times over at least 1e6 bits and three seeds; the figure is the square root of the variance of the sampling phase error about its mean with the noise less that without, and where a white phase noise of known rms added to the same loop does not read back within 15 %, the figure is the whole rms with the noise | 2.483 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
-| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz, taken behind the loop as row ring_jitter takes the ring's noise | 0.545 ps rms | ff | at most 1 ps rms | met | model | `model` |
+| `ring_jitter` | random jitter of the sampling clock from the device noise of the ring's stages, its regulator, its DACs and the bias currents on its control, flicker included, behind the bang-bang clock recovery: the ring's phase noise, measured in seeded transients and .noise runs of those cells, added to the plant's sample times over at least 1e6 bits and three seeds; the figure is the square root of the variance of the sampling phase error about its mean with the noise less that without, and where a white phase noise of known rms added to the same loop does not read back within 15 %, the figure is the whole rms with the noise | 2.407 ps rms | ss | at most 2 ps rms | open, pending | model | `model` |
+| `ring_supply_jitter` | jitter of the sampling clock behind the clock recovery from 2 mV rms of white supply noise up to 100 MHz, through the regulator's rejection measured from 1 to 100 MHz, taken behind the loop as row ring_jitter takes the ring's noise | 0.53 ps rms | ff | at most 1 ps rms | met | model | `model` |
 | `regulator_rejection` | rejection from vdd to vring at 10 MHz, near the clock recovery's corner where the supply share of the jitter lives, at both ends of the junction range at every process corner, so that a regulator near dropout on a cool die at low supply is judged above DC too | 0.4506 dB | ss, -40 °C | at least 12 dB | open, pending | schematic | `ring_supply` |
 | `vote_step_balance` | ring step of a held late vote over the size of the step of a held early vote, on the slice's loads in the settled calibration run; unequal steps give the bang-bang loop a limit cycle and move its lock point | 0.6091 ratio | tt | 0.9 to 1.11 ratio | open, pending | model | `model` |
 | `clock_dither` | peak-to-peak wander of the sampling phase about its mean on the plant with the logic at the lock codes, with no noise, over at least 1e6 bits of PRBS7 | not measured |  | at most 0.05 UI pp | open, pending | model | `model` |
 | `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.26 us | tt | at most 40 us | met | model | `model` |
-| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 22.34 us | tt | at most 40 us | met | model | `model` |
+| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 20.25 us | ff | at most 40 us | met | model | `model` |
 | `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | 0.003712 UI | ss | at most 0.04 UI | met | model | `model` |
-| `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | 7.345 % | ff | at most 10 % | met | model | `model` |
-| `ber` | estimated bit error ratio with the noise and jitter that the model states | -1970 log10 | ss | at most -12 log10 | stretch, gates nothing | model | `model` |
-| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7336 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
+| `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | 7.354 % | ff | at most 10 % | met | model | `model` |
+| `ber` | estimated bit error ratio with the noise and jitter that the model states | -2043 log10 | ss | at most -12 log10 | stretch, gates nothing | model | `model` |
+| `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7238 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
 | `logic_bench` | failed cases of the self-checking logic bench around the model | 0 cases | tt | at most 0 cases | met | RTL | `logic` |
-| `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 18 cases | tt | at least 4 cases | met | RTL | `logic` |
+| `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 20 cases | tt | at least 4 cases | met | RTL | `logic` |
 | `reset_unknown` | output bits unknown after reset | 0 bits | tt | at most 0 bits | met | RTL | `reset` |
 | `reset_checked` | output bits that the reset test checked | 52 bits | tt | at least 1 bits | met | RTL | `reset` |
 | `flow_setup_slow` | worst setup slack at the slow corner with 5 % derate | 0.159 ns | tt | at least 0 ns | met | routed logic | `flow` |
@@ -218,8 +238,8 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 | fault | configuration | caught by | figure of the faulty copy |
 |---|---|---|---|
 | `termination_leg_differential` | `signoff/nitideye.toml` | `spec:return_loss` | 7.997706 dB (at least 12) at ss |
-| `watchdog_any_count` | `signoff/nitideye.toml` | `spec:logic_bench` | 3 cases (at most 0) at tt |
 | `sequencer_timeout` | `signoff/nitideye.toml` | `spec:logic_bench` | 2 cases (at most 0) at tt |
+| `watchdog_any_count` | `signoff/nitideye.toml` | `spec:logic_bench` | 3 cases (at most 0) at tt |
 | `bbpd_early_late_swapped` | `signoff/nitideye.toml` | `spec:bbpd_late_step` | -0.5923348 % (at least 0.35, at most 0.8) at ff |
 | `amp_chain_contact` | `signoff/amp_chain.toml` | `lvs:amp_chain` | 20 nets in the layout, 19 in the schematic |
 | `strongarm_latch_gates` | `signoff/strongarm.toml` | `lvs:strongarm` | nets wired differently in the layout: o_p@(-5.3,12.99), o_n@(5.3,12.99) |
@@ -243,13 +263,10 @@ These rows of the run are not met yet and stand pending:
 
 - `spec:ring_supply`: the locked row now runs at -40 and 125 C at every corner; on a cool die at low supply the regulator's pass device leaves saturation (clock review K1), and at -40 C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss against 0.25 % (0.170 % at ff, and at most 0.084 % at 125 C; signoff sim signoff/nitideye.toml ring_supply at each corner); built with the regulator's redesign for the whole temperature range.
 - `spec:regulator_phase_margin`: no bench regulator yet breaks the regulator's loop at its error amplifier's input, because the loop closes at a gate inside the cell; built with the regulator's redesign, which adds that bench.
-- `spec:signal_detect_release`: the signal_detect bench does not yet print idle_after_burst_v (sd 1 us after a 600 mVppd burst on an idle line with 20 mV of DC); built with the detector's redesign.
-- `spec:signal_detect_release_mismatch`: the same figure in 10 mismatch samples at ss and ff; built with the detector's redesign.
-- `spec:signal_detect_mismatch`: missed at ff: sample 8 asserts at 10.9 mVppd (10 samples at ff from 10.9 to 70.9 mVppd, 10 at ss from 89.7 to 122.5 mVppd, signoff sim signoff/nitideye.toml signal_detect), the die whose comparison node is clamped near the first inverter's threshold (mode review M1); met with the detector's redesign.
 - `spec:clock_quadrature`: no bench yet prints clock.data_offset_ps (the ring, clock buffers and slicer loads at their own codes, 10 mismatch samples at ss and ff); built with the clock's phase-error bench.
-- `spec:ring_jitter`: the locked row now asks for the jitter of every source on the ring (stages, regulator, DACs and bias, flicker included) added to the plant's sample times over 1e6 bits and three seeds, with a read-back check; the model bench still prints the stages' white noise alone behind the loop's small-signal error transfer, 2.118, 2.483 and 1.747 ps rms at tt, ss and ff (clean-clone CI run of 7d61a03), missed at tt and ss; built with the ring's jitter from every source.
+- `spec:ring_jitter`: the locked row now asks for the jitter of every source on the ring (stages, regulator, DACs and bias, flicker included) added to the plant's sample times over 1e6 bits and three seeds, with a read-back check; the model bench still prints the stages' white noise alone behind the loop's small-signal error transfer, 2.118, 2.483 and 1.747 ps rms at tt, ss and ff (clean-clone CI run of ffe7114), missed at tt and ss; built with the ring's jitter from every source.
 - `spec:regulator_rejection`: vring's rejection of vdd at 10 MHz, printed by the ring_supply bench as psrr_10mhz_db, is 0.45 dB at ss and -40 C against 12 dB, where the pass device has dropped out (15.6 dB at tt and 20.0 dB at ff at -40 C, at least 13.6 dB at 125 C; signoff sim signoff/nitideye.toml ring_supply at each corner); built with the regulator's redesign for the whole temperature range.
-- `spec:vote_step_balance`: missed: the model bench's settled calibration reads a held late step over the size of the held early step of 0.609, 1.291 and 0.667 at tt, ss and ff (+0.401/-0.659, +0.439/-0.340 and +0.455/-0.682 %), because the bbpd's source and sink are not matched devices on one reference (clock review K6); built with the balanced votes of the ring's jitter work.
+- `spec:vote_step_balance`: missed: the model bench's settled calibration reads a held late step over the size of the held early step of 0.609, 1.291 and 0.667 at tt, ss and ff (+0.401/-0.659, +0.439/-0.340 and +0.455/-0.682 %), because the bbpd's source and sink are not matched devices on one reference (clock review K6), and because its windows open 3 ns after each vote, before the regulator has recovered: 380 ns scratch runs of the bbpd bench's circuit settled at +0.69/-0.64, +0.53/-0.56 and +0.66/-0.67 % (doc/design_notes.md, "Cost of the proof"); built with the balanced votes of the ring's jitter work.
 - `spec:clock_dither`: no bench prints model.dither_pp_ui, the wander of the sampling phase on the plant with the logic over 1e6 bits; built with the ring's jitter from every source.
 
 These parts of the project are also open:
@@ -257,5 +274,6 @@ These parts of the project are also open:
 - `slicer_decision_lane`: the drawn slicer decides 10 mV in 418.3 ps at ss behind the lane's clock buffer (bench slicer) against the plan's 400 ps, and in 391.8 ps with the 40 ps clock edge of row strongarm:slicer_decision; the regeneration nodes carry 8 to 10 fF of drawn wiring against the schematic's 1 to 2 fF estimates.
 - `slicer_hysteresis_lane_context`: the locked row slicer_hysteresis now reads the threshold behind the extracted limiter with the three neighbour slicers clocked at the lane's phases, over prior levels of 30 to 650 mV; the slicer bench still reads it on the slicer alone at the lane's input common mode (0.05 to 0.20 mV), and a trial behind the limiter with its neighbours gave 2.32 mV at ss (mode review M11); built with the slicer among its neighbours.
 - `bbpd_pattern_switching`: the locked row bbpd_pattern reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd_pattern bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.
-- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) still missed in the clean-clone CI run of ffe7114 on 8 cores: the lane bench at ff took 1045.3 CPU s against 700 s (969.3 s on two cores), inside it the settled calibration 264.4 s and the snapshot 172.6 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 132.9, 126.5 and 175.9 CPU s at tt, ss and ff against 60 s (single-bench runs); the whole run took 25 min 47 s against the 25 minutes that CI aims at on 8 cores, the bbpd fault at ff ending the faults check 325 s in, while the two-core run took 71 min 26 s against 75.
+- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) missed in the clean-clone CI run of cb3b59a on 8 cores: the lane bench took 775.6, 710.1 and 1160.1 CPU s at tt, ss and ff against 700 s, the model bench 671.7 s at ff against 550 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 132.9, 126.5 and 175.9 CPU s at tt, ss and ff against 60 s (single-bench runs before this change); the signal detect's transient adds about 20 CPU s to each model and lane run, beside the calibration, and the detector in the transistor lane deck about 30 s at tt and 53 s at ff; the same run took 30 min 26 s against 25 minutes and the plan's 30 (ffe7114: 25 min 47 s), with 9791 CPU s against the plan's total of about 10,400 s, and the unchanged flow took 1521 CPU s against 1354 s in the run of ffe7114.
 - `ring_supply_lane_loads`: the ring_supply bench loads the clock buffers with 60 fF each in place of the extracted slicers, and leaves out the divider, the deserialisers and the bbpd, whose sources draw from vring in the lane; built with a ring_supply bench on the slice's loads.
+- `logic_nearest_band`: listed miss of the logic bench: on the tt plant of the present ring (tests/cases/model/plant_tt.txt, regenerated with the measured signal detect) the band search holds band 15 (740.92 MHz) where band 16 (754.40 MHz) is nearest 750 MHz at fine 128; the distances differ by 4.7 MHz, inside the 12 MHz that its 64-cycle counts resolve (doc/logic.md), and the fine loop locks on code 146; built with a band search that compares the two neighbours' counts over a longer window.
