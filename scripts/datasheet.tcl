@@ -968,14 +968,8 @@ proc datasheet::log_figures {path} {
 }
 
 proc datasheet::word_timing {config run_dir values corners} {
-    set setup ""
-    set hold ""
-    foreach row [dict get $config spec] {
-        switch -- [dict get $row name] {
-            word_setup {set setup $row}
-            word_hold {set hold $row}
-        }
-    }
+    set setup [spec_row $config word_setup]
+    set hold [spec_row $config word_hold]
     if {$setup eq "" || $hold eq ""} {
         return {}
     }
@@ -985,26 +979,33 @@ proc datasheet::word_timing {config run_dir values corners} {
     lappend lines "| corner | least setup | least hold | word bit transitions measured |" "|---|---|---|---|"
     foreach corner $corners {
         set path [file join $run_dir spec [row_bench $setup] $corner command.log]
-        set figures [log_figures $path]
-        foreach name {word_setup_ns word_hold_ns word_transitions} {
-            if {![dict exists $figures $name]} {
-                fail "$path prints no $name"
-            }
-        }
-        foreach {row name} {word_setup word_setup_ns word_hold word_hold_ns} {
-            set accepted ""
-            foreach pair [get $values $row] {
-                if {[lindex $pair 0] eq $corner} {
-                    set accepted [lindex $pair 1]
-                }
-            }
-            if {$accepted eq "" || abs($accepted - [dict get $figures $name]) > 1e-6 * max(1.0, abs($accepted))} {
-                fail "$path prints $name = [dict get $figures $name], but values.csv holds '$accepted' at $corner"
-            }
-        }
+        set figures [logged_figures $path {word_setup_ns word_hold_ns word_transitions}]
+        check_logged $path $figures $values {word_setup word_setup_ns word_hold word_hold_ns} $corner 1.0
         lappend lines "| $corner | [figure [dict get $figures word_setup_ns]] ns | [figure [dict get $figures word_hold_ns]] ns | [figure [dict get $figures word_transitions]] |"
     }
     return $lines
+}
+
+# The figures of a bench log that must all be there
+proc datasheet::logged_figures {path names} {
+    set figures [log_figures $path]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            fail "$path prints no $name"
+        }
+    }
+    return $figures
+}
+
+# Each logged figure must equal the row's value in values.csv at the corner, within 1e-6 of the
+# larger of its size and floor.
+proc datasheet::check_logged {path figures values pairs corner floor} {
+    foreach {row name} $pairs {
+        set accepted [value_at $values $row $corner]
+        if {abs($accepted - [dict get $figures $name]) > 1e-6 * max($floor, abs($accepted))} {
+            fail "$path prints $name = [dict get $figures $name], but values.csv holds '$accepted' at $corner"
+        }
+    }
 }
 
 # SIGNAL DETECT
@@ -1066,18 +1067,9 @@ proc datasheet::signal_detect {config run_dir values corners} {
     lappend lines "| corner | threshold | threshold, mismatch | sd 1 \u00b5s after the burst | same, mismatch | fall after the last bit |" "|---|---|---|---|---|---|"
     foreach corner $corners {
         set path [file join $run_dir spec [row_bench $threshold] $corner run.log]
-        set figures [log_figures $path]
-        foreach name {threshold_mvppd idle_after_burst_v burst_released} {
-            if {![dict exists $figures $name]} {
-                fail "$path prints no $name"
-            }
-        }
-        foreach {row name} {signal_detect threshold_mvppd signal_detect_release idle_after_burst_v} {
-            set accepted [value_at $values $row $corner]
-            if {abs($accepted - [dict get $figures $name]) > 1e-6 * max(1e-9, abs($accepted))} {
-                fail "$path prints $name = [dict get $figures $name], but values.csv holds '$accepted' at $corner"
-            }
-        }
+        set figures [logged_figures $path {threshold_mvppd idle_after_burst_v burst_released}]
+        check_logged $path $figures $values {signal_detect threshold_mvppd signal_detect_release idle_after_burst_v} \
+            $corner 1e-9
         if {[dict get $figures burst_released] == 0} {
             set fall "none in the run"
         } elseif {[dict exists $figures release_ns]} {
@@ -1103,12 +1095,7 @@ proc datasheet::offset_startup {config run_dir corners} {
     lappend lines "| corner | settled after | offset at 22 \u00b5s, at the limiter input |" "|---|---|---|"
     foreach corner $corners {
         set path [file join $run_dir spec loop $corner run.log]
-        set figures [log_figures $path]
-        foreach name {offset_settled offset_settle_us offset_lock_mv} {
-            if {![dict exists $figures $name]} {
-                fail "$path prints no $name"
-            }
-        }
+        set figures [logged_figures $path {offset_settled offset_settle_us offset_lock_mv}]
         if {[dict get $figures offset_settled] == 1} {
             set settled "[figure [dict get $figures offset_settle_us]] \u00b5s"
         } else {
