@@ -429,8 +429,8 @@ and `nitideye_model`, not in sign-off runs, so they carry no figures.
   the line is idle. The burst run now goes on for 160 ns after the last bit, and sd releases 47 ns
   after it at ff, 33 ns at ss and 38 ns at tt (`signoff sim signoff/nitideye.toml signal_detect
   --corner ff`).
-- One die in 24 mismatch samples at ff latched on: after a burst it held sd high through 2.9 µs
-  of an idle line. The comparison node was the drain of the reference device, loaded by a pfet
+- One die in 24 mismatch samples at ff latched on after a burst, holding sd high on an idle line
+  (mode review, finding M1), and sample 8 at ff asserted down to 10.9 mVppd in our own runs. The comparison node was the drain of the reference device, loaded by a pfet
   current source. Once the reference carried more than that current, its drain fell to the
   rectifier's common source and the device went into triode, so the node's low level sat at
   about 0.6 V, a common mode less a Vgs, close to the inverter's threshold at ff and -40 °C. With

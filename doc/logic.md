@@ -151,6 +151,6 @@ The benches are in `tb/` and run with `tb/build.mk`.
 | nearest_band | the 0 ppm run | the searched band is the one nearest 750 MHz at fine 128 in the plant |
 | register_override | codes of the 0 ppm lock written as overrides, then restart | lock on those codes, registers read back |
 
-Every case drives `sd` from the plant's signal detect, whose assert and release levels and times the lane script measured on the transistor detector at tt (`model/plant.md`, section Signal detect). The detector drops within 30 ns of the data stopping (bench `signal_detect`) and `signal_filter` waits 16 ref_clk cycles more, long before the vote activity of a 256-cycle window is judged, so stopped data is recorded as failure 7. The cases run four at a time, each in its own Icarus process and folder. A case that fails and cannot be mended at once stays in as a listed miss: the bench prints it as `MISS` apart from `failures`, and `signoff/pending` names it. `nearest_band` is listed: on the tt plant of the present ring the search holds band 15 (740.9 MHz) where band 16 (754.4 MHz) is nearer, within the resolution of the counts that the next paragraph describes.
+Every case drives `sd` from the plant's signal detect, whose assert and release levels and times the lane script measured on the transistor detector at tt (`model/plant.md`, section Signal detect). The detector drops within 40 ns of the data stopping (bench `signal_detect`, 27 to 37 ns over its corners and samples) and `signal_filter` waits 16 ref_clk cycles more, long before the vote activity of a 256-cycle window is judged, so stopped data is recorded as failure 7. The cases run four at a time, each in its own Icarus process and folder. A case that fails and cannot be mended at once stays in as a listed miss: the bench prints it as `MISS` apart from `failures`, and `signoff/pending` names it. `nearest_band` is listed: on the tt plant of the present ring the search holds band 15 (740.9 MHz) where band 16 (754.4 MHz) is nearer, within the resolution of the counts that the next paragraph describes.
 
 The band cases take their scale from the plant rather than a fixed 0.6, because a plant whose band 31 runs above 1.25 GHz still brackets 750 MHz at 0.6. Note that the nearest band is decided from 64-cycle counts that each read up to one count off, so two neighbours whose distances from 750 MHz differ by less than about 12 MHz cannot be told apart for certain.
