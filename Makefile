@@ -109,7 +109,7 @@ TEST_JOBS ?= 8
 TEST_PARTS := netlists build/layout/amp_chain.gds build/lvs/amp_chain.spice \
               build/extracted/amp_chain_merged.spice build/layout/strongarm.gds build/lvs/strongarm.spice \
               build/extracted/strongarm_merged.spice measure plant-lib model-front-end \
-              test-model test-fit test-logic test-mismatch test-merge test-datasheet test-ami test-noise test-flow rtl-check check-channel
+              test-model test-fit test-logic test-mismatch test-merge test-datasheet test-ami test-noise test-flow rtl-check test-rtl-check check-channel
 
 # The sign-off runs of the three configurations go side by side, each into its own log, because
 # the drawn blocks' runs are short and would otherwise wait for the slice's. Each log is printed

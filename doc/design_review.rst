@@ -456,3 +456,298 @@ Review of the plan revised for the link modes, the model's comparison and the ri
        ``model`` and ``lane`` benches in ``README.md``. The settled calibration before the logic
        covers three bands (row ``ring_model``), and KLU runs every transient deck but the
        limiter's, which pays for the lane's idle time.
+
+Review of the link modes, the model's comparison and the drawn slicers
+======================================================================
+
+The slice was reviewed again once the link modes, the model's comparison at the limiter input and
+the drawn StrongARM had landed. The reviewers read the netlists, the layout script, the RTL, the
+model and the AMI package, and ran decks of their own: the extracted chain and slicers, seeded
+mismatch samples, the logic bench on altered copies of the RTL and a pyibis-ami client on channels
+that the project never saw. Each finding was checked against the design, and no limit was eased.
+Lines marked "not built yet" name the change that will build them and, where it has one, their
+line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - One mismatch sample at ff latched its signal detect on. After a 150 mVppd burst ``sd``
+       stayed high through 2.9 us of idle line, while the same die started from rest stayed low.
+       The comparison node rested just above the first inverter's threshold, so the idle margin
+       was a DC level, and an idle far end passed for data again (R6).
+     - high
+     - A current comparison whose node swings to a rail, with the hysteresis set by a current.
+       The release after a burst is judged, nominal and in mismatch.
+     - Rows ``signal_detect_release``, ``signal_detect_release_mismatch`` and
+       ``signal_detect_mismatch`` (bench ``signal_detect``, 10 samples at ss and ff); cases
+       ``static_input_sd_latched`` and ``static_after_lock_sd_latched`` for a die that latches.
+   * - M2
+     - The detector's threshold spreads widely under mismatch (89.7 to 122.5 mVppd at ss, 48.4 to
+       70.9 mVppd at ff). It lies inside the row, but no row judged it.
+     - medium
+     - A mismatch row on the threshold.
+     - Row ``signal_detect_mismatch`` (bench ``signal_detect``, 10 samples at ss and ff).
+   * - M3
+     - Four samples of the amp bench (three at ff, one at ss) settled with an offset buffer output
+       near 160 V, a false root of the res_xhigh_po voltage coefficient. The loop has a single
+       physical state, so the quoted worst residuals (40.8 mV at ff, 1.79 mV at ss) are wrong,
+       and a false root in a 10-sample run would fail a good design.
+     - medium
+     - Settle the closed loop from a supply ramp or with ``.nodeset`` on the integrator and
+       buffer nodes, fail the bench on any node outside the rails, and rerun ``make mismatch``.
+     - Not built yet, with the clock that a channel tool sees (pending ``amp_false_root``). Row
+       ``offset_residual`` (bench ``amp``) does not check the rails yet.
+   * - M4
+     - After power-up the offset loop settles by about 90 us at ff and 150 us at ss, well after
+       the 22 us lock. After 5 us of static input the returning data meets 21 to 35 mV at the
+       input for some microseconds, at most 0.019 UI of edge shift with no errors expected.
+     - low
+     - The datasheet states the settling, and the plant's integrator drifts against a static
+       input.
+     - The power-up ramp of bench ``loop``, quoted in the datasheet's section on the offset loop
+       at power-up (``make datasheet``); the plant's ``offset_drift_mv_per_us`` from the lane
+       script and its test in ``make test-model``, under row ``relock_time`` and case
+       ``static_after_lock``.
+   * - M5
+     - In mission mode LOCKED did not show that the clock recovery tracks. Vote activity counts
+       transitions and the watchdog allows ±3 %, so with the data 1 % fast LOCKED rose before
+       the loop had pulled in and 60 locked words held errors. With the integral sign flipped,
+       LOCKED held for 38 us.
+     - high
+     - The integral path reports tracking for a 256-cycle window in which the fine code moved by
+       at most 2 steps, neither the accumulator nor the fine code reached an end, and at least
+       one adjacent vote pair in five reversed. LOCKED needs 3 such windows and every window
+       after it, else failure 9. At +3 % on PRBS7 the slipping loop's net vote and fine code
+       stand still, so the reversal floor shows the slip.
+     - Cases ``data_plus1pct``, ``data_minus1pct`` and ``data_plus3pct``, with no errored word
+       while LOCKED by the bench's own PRBS7 check (row ``logic_bench``); rows ``lock_time`` and
+       ``relock_time`` (bench ``model``, every corner).
+   * - M6
+     - With a PRBS31 payload in mission mode ERROR_COUNT read 30 on clean data, because the
+       PRBS7 checker's mismatches on a payload that it cannot know were counted.
+     - high
+     - The checker runs only in check mode, and ERROR_COUNT reads 0 in mission mode. The static
+       case is judged in check mode.
+     - Case ``prbs31_payload``, which requires ERROR_COUNT = 0 beside the bench's own clean
+       PRBS31 check; case ``static_after_lock_check``.
+   * - M7
+     - Five slips of the loss and evidence paths passed every case: a lock left only on the
+       watchdog or the activity, a first failure overwritten, a watchdog tolerance eight times
+       too wide, a detector filter that passes one glitch, and a loss fine code taken from the
+       override. Every case repeated one cause, the plant's ``sd`` was always clean, and nothing
+       read LOSS_FINE or wrote the clear bit.
+     - medium
+     - A case for each path of a loss and of the evidence.
+     - Cases ``idle_after_lock``, ``checker_lost_after_lock``, ``two_causes``,
+       ``ring_fast_after_lock``, ``sd_glitch``, ``sd_dropout``, ``loss_codes_override_away``,
+       ``two_losses``, ``clear_bit`` and ``error_count_saturation`` (row ``logic_bench``).
+   * - M8
+     - A synchroniser with one stage passed the logic bench and ``make rtl-check``. RTL
+       simulation has no metastability, and the missing stage only delays a level by a cycle.
+     - medium
+     - A structural check of the synthesised netlist: every synchroniser, the Gray count's
+       receiving stages and the reset synchronisers hold two flops in series with nothing
+       between them.
+     - ``make rtl-check`` (``scripts/sync_check.py``) and its unit tests, ``make
+       test-rtl-check``; the planted fault ``sync_bit_one_stage``
+       (``tests/faults/sync_bit_one_stage.patch``, a ``[[fault]]`` of ``signoff/nitideye.toml``).
+   * - M9
+     - A copy with nine failing cases left the logic bench's exit code at 0, so ``make
+       logic-bench`` run by hand looked green.
+     - low
+     - The bench exits non-zero when a case fails. The sign-off calls it with
+       ``--figures-only``, so that a planted fault shows as a failed row and not as a crash.
+     - ``make logic-bench``; the faults ``sequencer_timeout`` and ``watchdog_any_count``, which
+       fail row ``logic_bench``.
+   * - M10
+     - The plant's ``sd`` was a peak detector that stayed asserted on static input, while the
+       transistor detector releases 194 ns after the data stop. Case ``static_after_lock``
+       expected the static-input code where the silicon reports no signal, and the relock row
+       never saw the detector.
+     - medium
+     - The plant's detector takes the assert and release levels and times measured at each
+       corner (``model/plant.md``, Signal detect), so static data reads as no signal.
+     - Cases ``static_input`` and ``static_after_lock``, which expect failure 7 (no signal); row
+       ``relock_time`` (bench ``model``, every corner); the detector's tests in ``make
+       test-model``.
+   * - M11
+     - ``slicer_hysteresis`` passes on the slicer alone (0.05 to 0.20 mV). Four extracted slicers
+       behind the extracted chain, clocked at the lane's phases, moved d0's threshold by up to
+       2.32 mV at ss against the 2 mV row. The neighbours' kickback through the limiter's output
+       impedance sets it (1.61 mV from d1 alone), worst near the least eye of the specification.
+     - high
+     - The row reads the worst of a ck0 and a ck180 slicer behind the extracted limiter, with
+       the three neighbours clocked at the lane's phases and duty, over prior levels of 30 to
+       650 mV. The design needs less kick, for example neutralisation capacitors, drains
+       equalised before reset, or a preamplifier.
+     - Row ``slicer_hysteresis`` as locked. Not built yet, with the slicer among its
+       neighbours, pending (``slicer_hysteresis_lane_context``).
+   * - M12
+     - The drawn slicer's pairs are interdigitated, not common centroid as the schematic says.
+       The in_p and in_n centroids lie 1.7 um apart and the latch's 1.2 um apart. The input
+       crossing loads in_p 0.2 fF more than in_n, a systematic threshold of about 0.45 mV, and q
+       rises through two inverters but falls through one.
+     - medium
+     - Common-centroid placement or a true note in the schematic, a symmetric crossing, and a
+       symmetric output stage or a note of its skew.
+     - Not built yet, with the slicer among its neighbours (pending
+       ``slicer_layout_symmetry``).
+   * - M13
+     - The ``bbpd_pattern`` windows hold d0, e0, d1 and e1 static, so no switch moves, and the
+       row still read -0.018 % with every dummy removed. Votes that switch move the charge of a
+       vote by up to 7.3 % against a held vote, although PRBS7 with mixed votes nets only
+       +0.004 %.
+     - medium
+     - Windows that switch every period and votes derived from PRBS7, with the worst net step as
+       the figure.
+     - Row ``bbpd_pattern`` as locked. Not built yet, with the phase detector's pattern bench,
+       pending (``bbpd_pattern_switching``).
+   * - M14
+     - The pending line on the slicer's decision in the lane (418 ps at ss against the plan's
+       400 ps) is true, but the bbpd's capture is what binds. A d1 decision 450 ps after ck180
+       still votes and one at 500 ps votes partly. A 10 mV input keeps 60 to 80 ps of that, and
+       only inputs under about 3 mV lose the vote at ss, far below the lane's data.
+     - low
+     - The line is restated as the bbpd's capture deadline on the lane's clock.
+     - Not built yet, with the slicer among its neighbours, pending
+       (``slicer_decision_lane``).
+   * - M15
+     - The clock recovery's jitter parameters describe the wrong clock. Rx_Clock_Recovery_Rj
+       declares about 2 ps that the IBIS rules count as part of GetWave's clock times, which are
+       noiseless, while the bang-bang dither that they do carry (4.7 to 5.6 ps rms) is declared
+       nowhere. Rx_DCD holds the offset loop's crossing shift, not the sampling clock's duty.
+     - high
+     - The ring's random jitter in the clock times (seeded) or as Rx_Rj, the dither as
+       Rx_Clock_Recovery_Dj, the lock offset as Rx_Clock_Recovery_Mean, and Rx_DCD from the
+       measured clock.
+     - Not built yet, with the clock that a channel tool sees. Its figures stand pending under
+       ``nitideye:spec:clock_dither`` and ``nitideye:spec:clock_quadrature``.
+   * - M16
+     - The jitter budget left out its largest terms: the dither (4.7 ps rms, more than all the
+       random jitter), the clock's duty and quadrature error, the supply's share, and the slicer
+       offset and hysteresis. The eye width and the jitter tolerance assumed an ideal clock.
+     - high
+     - Every term of the budget with its source, the clock's phase error from a mismatch run of
+       ring and buffers, and the slicer offset as a bounded threshold.
+     - The bounded threshold (``threshold_bound_mv``) and row ``ring_supply_jitter``, both from
+       bench ``model`` (``doc/noise_jitter.md``). Not built yet: row ``clock_dither``, pending
+       (``nitideye:spec:clock_dither``), with the ring's jitter from every source, and row
+       ``clock_quadrature``, pending (``nitideye:spec:clock_quadrature``), with the clock's
+       phase-error bench.
+   * - M17
+     - A BER "below 1e-50" was the model's floor. At tt 51 of 65 bathtub phases lay on it, and
+       on the held-out sweep the BER stayed there while the eye fell from 709 to 101 mV.
+     - medium
+     - The BER at the clock recovery's lock point with the terms of M16, a floored figure
+       printed as such, and the margin at 1e-12 first.
+     - Stretch row ``ber`` (bench ``model``) prints the log10 BER at the eye centre without a
+       floor, beside the eye's height and width at 1e-12 (``model/statistics.md``). The BER at
+       the lock point is not built yet, with the clock that a channel tool sees (pending
+       ``ber_lock_point``).
+   * - M18
+     - The AMI parameter ``corner`` is a List with default tt, so a tool's slow sweep pairs the
+       slow termination with the tt plant, and the package's check takes the tt impulse at every
+       corner (479.9 mV at ss against the lane's 552.7 mV). Ignore_Bits (200) suits a model
+       started near lock, while the silicon needs about 33,000 bits from reset.
+     - medium
+     - ``corner`` as Format Corner tt ss ff, the check on each corner's own impulse, and the
+       bits from reset stated in the package's README.
+     - Not built yet, with the clock that a channel tool sees (pending ``ami_corner``).
+   * - M19
+     - The planted bbpd fault, aimed at ``lock_time``, reran the model bench at every corner and
+       took most of the faults phase (591 s).
+     - low
+     - The fault is aimed at the ``bbpd`` bench through the held vote steps, which a swapped
+       detector fails in seconds.
+     - The fault ``bbpd_early_late_swapped`` with ``fails = "spec:bbpd_late_step"``; rows
+       ``bbpd_late_step`` and ``bbpd_early_step`` (bench ``bbpd``).
+   * - M20
+     - The plots are older than the design. ``doc/eye_ss.png`` shows the eye from before the
+       slicer repair, ``doc/train_tt.png`` shows no relock, and the layout line of the README's
+       folder table names only the chain.
+     - low
+     - Each plot is redrawn on the design that the README quotes and names its run.
+     - Not built yet, with the phase detector's patterns and the clock's phase error, from
+       ``make eye CORNER=ss`` and ``make train CORNER=tt`` (pending ``plots_redrawn``).
+
+Review of the plan revised for the link's evidence and the clock a channel tool sees
+====================================================================================
+
+The plan revised for the review above was read again against the specification, that review and
+the locked limits. Each finding was fixed in the plan and the locked rows, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The release rows ended a 150 mVppd burst on an exact zero. Data drives the limiter input
+       at 479 to 553 mVppd, and on an idle line the limiter's own offset stays as DC at the
+       detector, while a 30 mVppd threshold is only 15 mV of DC. A detector that holds on after
+       full-swing data or on that DC would pass, and the slicers' 1010 would keep LOCKED (R6).
+     - high
+     - The release is read after a 600 mVppd burst, the lane's level, on an idle line that
+       carries 20 mV of DC at the limiter input, nominal and in mismatch.
+     - Rows ``signal_detect_release`` and ``signal_detect_release_mismatch`` (bench
+       ``signal_detect``, sd 1 us after the burst, 10 samples at ss and ff).
+   * - R12
+     - ``clock_quadrature`` referred to ck0 misses what the loop does. The edge clocks are
+       centred on the crossings, so D1 sits off its eye centre by its own error less the mean of
+       its edge clocks' errors. With -20 ps on ck90 and ck270 and +20 ps on ck180 the row passed
+       while D1 sat 40 ps off, and a static offset narrows the eye by twice its size. The edge
+       shift was counted once.
+     - high
+     - The row reads each data clock's offset from the midpoint of its edge clocks, at most
+       13.3 ps (the 0.04 UI line counted twice), and every static term counts twice in the
+       budget. Rx_DCD is half the ck0 to ck180 spacing error, and the common offset is declared
+       as deterministic jitter.
+     - Row ``clock_quadrature``, pending (``nitideye:spec:clock_quadrature``), built with the
+       clock's phase-error bench, which also brings the budget's static terms. Rx_DCD is built
+       with the clock that a channel tool sees.
+   * - R13
+     - A mode switch while locked counts errors on a clean link. With the link locked on PRBS31,
+       the host writes check mode and the far end moves to PRBS7 a microsecond later. Every word
+       before the checker locks miscompares, ERROR_COUNT reads about 750, only a write clears
+       it, and the checker's lock cannot be seen.
+     - high
+     - In check mode the checker counts only while its own lock holds, STATUS shows that lock,
+       and a mode write restarts its acquisition.
+     - Case ``mode_switch_prbs31``: locked on PRBS31, switched to check mode and the far end to
+       PRBS7, with ERROR_COUNT 0, no loss and the checker's lock in STATUS (row
+       ``logic_bench``).
+   * - R14
+     - ``clock_quadrature`` at the lock codes cannot be measured, because benches share no
+       results and every sample would rerun the characterisation and the logic, about
+       12,000 CPU s for 30 samples. A settled ring needs 25 to 45 s a sample, and PRBS7 windows
+       add 85 ns to the bbpd bench.
+     - high
+     - The clock bench finds its own codes within 2 % of 750 MHz, the samples run at ss and ff
+       only, and the CPU table is rewritten with the new benches and a total.
+     - Row ``clock_quadrature`` as locked (10 samples at ss and ff), pending
+       (``nitideye:spec:clock_quadrature``), built with the clock's phase-error bench. The PRBS7
+       windows are pending (``bbpd_pattern_switching``), and so are the CPU table's missed
+       lines (``cpu_budget``).
+   * - R15
+     - ``ring_supply`` is a DC row that guards a jitter line up to 100 MHz. A regulator whose
+       rejection ends at 10 MHz passes it, and the band from 10 to 100 MHz then sees the
+       unregulated 2.3 % per 100 mV, about 2.9 ps.
+     - high
+     - The supply's jitter line comes from the rejection measured at each corner from 1 to
+       100 MHz, and rows judge the simulated ring jitter and its supply share.
+     - Row ``ring_supply_jitter`` (bench ``model``, through the regulator's rejection from 1 to
+       100 MHz). Not built yet: row ``ring_jitter``, pending (``nitideye:spec:ring_jitter``),
+       with the ring's jitter from every source, and row ``regulator_rejection``, pending
+       (``nitideye:spec:regulator_rejection``), with the regulator's redesign for the whole
+       temperature range.

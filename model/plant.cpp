@@ -617,6 +617,14 @@ void Plant::inject_errors(long long count)
     errors_left_ = count;
 }
 
+void Plant::inject_error_burst(long long count)
+{
+    if (count < 0)
+        throw InputError("error_burst must not be negative");
+    burst_left_ = count;
+    burst_position_ = 0;
+}
+
 void Plant::stop_ring(double duration)
 {
     if (!std::isfinite(duration) || !(duration > 0.0))
@@ -767,6 +775,14 @@ bool Plant::next_word(int band, int fine, bool cdr_enable, PlantWord& word)
         result.dout ^= 1u << 3;
         --errors_left_;
         error_spacing_ = 7;
+    }
+    if (burst_left_ > 0) {
+        if (burst_position_ < 5) {
+            result.dout ^= 0xffu;
+            result.eout ^= 0xffu;
+        }
+        burst_position_ = (burst_position_ + 1) % 8;
+        --burst_left_;
     }
 
     word = result;

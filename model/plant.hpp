@@ -234,6 +234,11 @@ public:
     // are at least 8 words after the last flip. A new count replaces the old.
     void inject_errors(long long count);
 
+    // Over the next count words, dout and eout are inverted after their votes in the first five
+    // of every eight, so the checker sees dense errors with no four bad 16-bit words in a row,
+    // and the votes change only across the boundaries of an inverted word.
+    void inject_error_burst(long long count);
+
     // Stops the ring from the next word for the duration rounded up to whole
     // nominal words (8 bit times).
     void stop_ring(double duration);
@@ -317,6 +322,8 @@ private:
 
     long long errors_left_ = 0;
     int error_spacing_ = 0;                    // words to go before the next flip may fall
+    long long burst_left_ = 0;
+    int burst_position_ = 0;                   // word within the burst's group of eight
     long long stopped_words_ = 0;
 };
 

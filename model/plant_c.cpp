@@ -127,6 +127,8 @@ int nitideye_plant_set(nitideye_plant* plant, const char* option, double value)
             plant->plant.set_zero_input(flag(name, value));
         } else if (name == "inject_errors") {
             plant->plant.inject_errors(whole_number(name, value));
+        } else if (name == "error_burst") {
+            plant->plant.inject_error_burst(whole_number(name, value));
         } else if (name == "ring_stop_us") {
             plant->plant.stop_ring(value * microsecond);
         } else if (slicer != slicer_options().end()) {

@@ -15,7 +15,7 @@ nitideye_plant* nitideye_plant_open(const char* parameter_path, double data_ppm,
 
 /* Options, described in model/plant.md: "ring_scale" (0 stops the ring),
    "ring_stop_us", "static_data", "zero_input", "payload" (7 or 31),
-   "inject_errors", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
+   "inject_errors", "error_burst", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
    "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_latched", and
    "start_phase_ui" (before the first nitideye_plant_word call only). 0 ok,
    -1 on error. */

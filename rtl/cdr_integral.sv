@@ -3,7 +3,9 @@ module cdr_integral #(
   parameter int ACCUMULATOR_BITS = 14,
   parameter int SHIFT            = 6,     // 64 net votes move the fine code by one step
   parameter int ACTIVITY_WINDOW  = 256,   // clk_div4 cycles, 2048 bit pairs
-  parameter int ACTIVITY_FLOOR   = 64     // transitions a window, PRBS7 gives about 1000
+  parameter int ACTIVITY_FLOOR   = 64,    // transitions a window, PRBS7 gives about 1000
+  parameter int TRACK_STEPS      = 2,     // fine steps a tracked window may move, either way
+  parameter int TRACK_WINDOWS    = 3      // tracked windows in a row before tracking is reported
 ) (
   input  logic       clk,          // clk_div4
   input  logic       rst_n,
@@ -12,13 +14,17 @@ module cdr_integral #(
   input  logic [7:0] edge_group,
   input  logic [7:0] base_code,    // from the fine loop, static while enable is high
   output logic [7:0] fine,
-  output logic       activity
+  output logic       activity,
+  output logic       tracking      // the last TRACK_WINDOWS windows were all tracked
 );
 
   localparam int HIGH_BITS = ACCUMULATOR_BITS - SHIFT;
   localparam logic signed [HIGH_BITS-1:0] HIGH_MAX = {1'b0, {(HIGH_BITS-1){1'b1}}};
   localparam logic signed [HIGH_BITS-1:0] HIGH_MIN = {1'b1, {(HIGH_BITS-1){1'b0}}};
   localparam logic signed [HIGH_BITS-1:0] HIGH_ONE = 1;
+  localparam logic signed [3:0]           STEP_BOUND = TRACK_STEPS;
+  localparam int                          TRACKED_BITS = $clog2(TRACK_WINDOWS + 1);
+  localparam logic [TRACKED_BITS-1:0]     TRACKED_FULL = TRACK_WINDOWS;
 
   logic              last_data;      // dout[7] of the previous group
   logic              last_edge;      // eout[7] of the previous group
@@ -51,6 +57,33 @@ module cdr_integral #(
   logic [$clog2(ACTIVITY_FLOOR+9)-1:0]    activity_next;
   logic                                    activity_reached;  // the last window reached the floor
   logic                                    window_done;
+
+  logic              previous_transition;   // pair 7 of the previous group
+  logic              previous_late;
+  logic        [7:0] pair_reversed;         // pair and the pair before it both voted, with opposite signs
+  logic        [7:0] pair_kept;             // both voted with the same sign
+  logic        [2:0] reversed_low;
+  logic        [2:0] reversed_high;
+  logic        [2:0] kept_low;
+  logic        [2:0] kept_high;
+  logic        [3:0] reversed_group;
+  logic        [3:0] kept_group;
+  logic        [7:0] reversed_count;        // saturates
+  logic        [9:0] kept_count;            // saturates
+  logic        [1:0] high_before;           // low bits of the accumulator's high part a cycle ago
+  logic              stepped_up;
+  logic              stepped_down;
+  logic signed [3:0] step_count;            // fine steps of the window, saturates at +-7
+  logic              code_limited;          // fine code held at 0 or 255
+  logic              end_seen;              // accumulator or fine code at an end in this window
+  logic        [7:0] window_reversed;
+  logic        [9:0] window_kept;
+  logic signed [3:0] window_steps;
+  logic              window_end_seen;
+  logic              window_partial;        // enable rose inside the window
+  logic              window_judged;         // window_tracked is new
+  logic              window_tracked;
+  logic [TRACKED_BITS-1:0] tracked_windows;
 
   // VOTES
   // Pair i is (dout[i], eout[i], dout[i+1]). The last pair of a group needs the next group's
@@ -185,6 +218,10 @@ module cdr_integral #(
     else if (|code_sum[HIGH_BITS+1:8])    fine <= 8'd255;    // above 255
     else                                  fine <= code_sum[7:0];
 
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) code_limited <= 1'b0;
+    else        code_limited <= enable && (code_sum[HIGH_BITS+2] || (|code_sum[HIGH_BITS+1:8]));
+
   // VOTE ACTIVITY
   // Only the floor is ever compared, so the count stops adding once it gets there and needs no
   // more bits than the floor and one group. The window's result is taken one cycle after it ends.
@@ -208,6 +245,112 @@ module cdr_integral #(
         activity_count <= activity_next;
       end
       if (window_done) activity <= activity_reached;
+    end
+
+  // TRACKING
+  // A loop that tracks the data dithers about the crossing, so two votes in a row often differ
+  // (about a third of adjacent vote pairs on PRBS7 and PRBS31 in lock). A loop that slips holds
+  // each sign for about a quarter UI over its frequency error, and at +3 % on PRBS7 its net vote
+  // and fine code stand still while it slips, so the net vote alone cannot show it. A window is
+  // tracked when the fine code moved by at most TRACK_STEPS, neither the accumulator nor the fine
+  // code reached an end, and at least one adjacent vote pair in five reversed.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      previous_transition <= 1'b0;
+      previous_late       <= 1'b0;
+      pair_reversed       <= '0;
+      pair_kept           <= '0;
+    end else begin
+      previous_transition <= pair_transition[7];
+      previous_late       <= pair_late[7];
+      for (int i = 0; i < 8; i++) begin
+        pair_reversed[i] <= pair_transition[i] && ((i == 0) ? previous_transition : pair_transition[i-1])
+                         && (pair_late[i] != ((i == 0) ? previous_late : pair_late[i-1]));
+        pair_kept[i]     <= pair_transition[i] && ((i == 0) ? previous_transition : pair_transition[i-1])
+                         && (pair_late[i] == ((i == 0) ? previous_late : pair_late[i-1]));
+      end
+    end
+
+  // The high part moves by one step at most a cycle, so its two low bits tell a step and its
+  // sign. Reading them keeps the step count off the carry, the slow corner's longest path.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reversed_low   <= '0;
+      reversed_high  <= '0;
+      kept_low       <= '0;
+      kept_high      <= '0;
+      reversed_group <= '0;
+      kept_group     <= '0;
+      high_before    <= '0;
+      stepped_up     <= 1'b0;
+      stepped_down   <= 1'b0;
+    end else begin
+      reversed_low   <= four_count(pair_reversed[3:0]);
+      reversed_high  <= four_count(pair_reversed[7:4]);
+      kept_low       <= four_count(pair_kept[3:0]);
+      kept_high      <= four_count(pair_kept[7:4]);
+      reversed_group <= {1'b0, reversed_low} + {1'b0, reversed_high};
+      kept_group     <= {1'b0, kept_low} + {1'b0, kept_high};
+      high_before    <= accumulator_high[1:0];
+      stepped_up     <= enable && accumulator_high[1:0] == high_before + 2'd1;
+      stepped_down   <= enable && accumulator_high[1:0] == high_before - 2'd1;
+    end
+
+  // The counts are taken at the last cycle of the window and start again from zero, so the
+  // votes of that one cycle are left out.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reversed_count  <= '0;
+      kept_count      <= '0;
+      step_count      <= '0;
+      end_seen        <= 1'b0;
+      window_reversed <= '0;
+      window_kept     <= '0;
+      window_steps    <= '0;
+      window_end_seen <= 1'b0;
+    end else if (!enable || activity_cycle == '1) begin
+      reversed_count  <= '0;
+      kept_count      <= '0;
+      step_count      <= '0;
+      end_seen        <= 1'b0;
+      window_reversed <= reversed_count;
+      window_kept     <= kept_count;
+      window_steps    <= step_count;
+      window_end_seen <= end_seen;
+    end else begin
+      reversed_count <= (reversed_count > 8'd247) ? 8'd255 : reversed_count + 8'(reversed_group);
+      kept_count     <= (kept_count > 10'd1015) ? 10'd1023 : kept_count + 10'(kept_group);
+      if (stepped_up && !stepped_down && step_count != 4'sd7)       step_count <= step_count + 4'sd1;
+      else if (stepped_down && !stepped_up && step_count != -4'sd7) step_count <= step_count - 4'sd1;
+      end_seen <= end_seen || at_max || at_min || code_limited;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      window_partial  <= 1'b1;
+      window_judged   <= 1'b0;
+      window_tracked  <= 1'b0;
+      tracked_windows <= '0;
+      tracking        <= 1'b0;
+    end else if (!enable) begin
+      window_partial  <= 1'b1;
+      window_judged   <= 1'b0;
+      window_tracked  <= 1'b0;
+      tracked_windows <= '0;
+      tracking        <= 1'b0;
+    end else begin
+      window_judged <= window_done && !window_partial;
+      if (window_done) begin
+        window_partial <= 1'b0;
+        window_tracked <= !window_end_seen
+                       && (window_steps <= STEP_BOUND) && (window_steps >= -STEP_BOUND)
+                       && (window_reversed >= window_kept[9:2]);
+      end
+      if (window_judged) begin
+        if (!window_tracked)                     tracked_windows <= '0;
+        else if (tracked_windows != TRACKED_FULL) tracked_windows <= tracked_windows + 1'b1;
+      end
+      tracking <= tracked_windows == TRACKED_FULL && !(window_judged && !window_tracked);
     end
 
 endmodule

@@ -19,7 +19,8 @@ package logic_pkg;
     FAILURE_TIME_OUT   = 4'd5,
     FAILURE_CLOCK      = 4'd6,
     FAILURE_NO_SIGNAL  = 4'd7,
-    FAILURE_CHECKER    = 4'd8
+    FAILURE_CHECKER    = 4'd8,
+    FAILURE_TRACKING   = 4'd9
   } failure_t;
 
   typedef enum logic [3:0] {

@@ -31,11 +31,14 @@ module nitideye_logic
   logic        integral_enable;
   logic [7:0]  base_code;
   logic        vote_activity_div;
+  logic        tracking_div;
+  logic        check_mode_div;
   logic        checker_run;
   logic        checker_locked_div;
   logic [7:0]  error_total_div;
 
   logic        vote_activity;
+  logic        tracking;
   logic        checker_locked;
   logic [15:0] snapshot;
 
@@ -83,7 +86,7 @@ module nitideye_logic
   cdr_integral integral (
     .clk(clk_div4), .rst_n(div_rst_n), .enable(integral_enable),
     .data_group(data_group), .edge_group(edge_group), .base_code(base_code),
-    .fine(fine), .activity(vote_activity_div)
+    .fine(fine), .activity(vote_activity_div), .tracking(tracking_div)
   );
 
   prbs7_checker word_checker (
@@ -92,17 +95,24 @@ module nitideye_logic
   );
 
   // CROSSINGS
-  // cdr_en serves as the integral enable and the checker run level.
+  // cdr_en serves as the integral enable. The checker runs only with it and in check mode, so a
+  // change of mode restarts its search and a mission-mode payload is never checked.
   sync_bit cdr_enable_sync (
     .clk(clk_div4), .rst_n(div_rst_n), .level(cdr_en), .level_sync(integral_enable)
   );
-  assign checker_run = integral_enable;
+  sync_bit check_mode_sync (
+    .clk(clk_div4), .rst_n(div_rst_n), .level(check_mode), .level_sync(check_mode_div)
+  );
+  assign checker_run = integral_enable && check_mode_div;
 
   sync_bit checker_locked_sync (
     .clk(ref_clk), .rst_n(ref_rst_n), .level(checker_locked_div), .level_sync(checker_locked)
   );
   sync_bit vote_activity_sync (
     .clk(ref_clk), .rst_n(ref_rst_n), .level(vote_activity_div), .level_sync(vote_activity)
+  );
+  sync_bit tracking_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .level(tracking_div), .level_sync(tracking)
   );
 
   // The base code reaches the fine register only through the handshake, and it does not move
@@ -146,7 +156,7 @@ module nitideye_logic
     .check_mode(check_mode), .auto_restart(auto_restart), .clear(clear),
     .band_override_en(band_override_en), .fine_override_en(fine_override_en),
     .signal_present(signal_present), .checker_locked(checker_locked),
-    .vote_activity(vote_activity), .watchdog_fault(watchdog_fault),
+    .vote_activity(vote_activity), .tracking(tracking), .watchdog_fault(watchdog_fault),
     .command(command), .command_start(command_start), .abort(abort),
     .acquire_done(acquire_done), .acquire_result(acquire_result),
     .state(state), .cdr_en(cdr_en), .locked(locked), .failure(failure_code),
@@ -161,7 +171,7 @@ module nitideye_logic
     .fine_override_en(fine_override_en), .fine_override(fine_override),
     .check_mode(check_mode), .auto_restart(auto_restart), .clear(clear),
     .state(state), .locked(locked), .checker_locked(checker_locked),
-    .vote_activity(vote_activity), .signal_present(signal_present), .cdr_en(cdr_en),
+    .vote_activity(vote_activity), .tracking(tracking), .signal_present(signal_present), .cdr_en(cdr_en),
     .failure(failure_code), .first_failure(first_failure), .loss(loss),
     .loss_count(loss_count), .attempts(attempts), .error_total(snapshot[7:0]),
     .watchdog_count(watchdog_count), .band(band), .fine(snapshot[15:8])

@@ -21,6 +21,7 @@ module registers
   input  logic             locked,
   input  logic             checker_locked,
   input  logic             vote_activity,
+  input  logic             tracking,
   input  logic             signal_present,
   input  logic             cdr_en,
   input  failure_t         failure,
@@ -91,10 +92,22 @@ module registers
     end
 
   // ERROR COUNT
-  // The checker's running count crosses from clk_div4 and only its increase while LOCKED is kept,
-  // so neither a restart nor the words of a clock that resumes after a stop change the count.
+  // The checker's running count crosses from clk_div4, and its increase is kept only in check mode
+  // while LOCKED and for COUNT_TAIL cycles after, so neither a restart, the words of a clock that
+  // resumes after a stop nor a mission-mode payload change the count. The tail covers the lag of
+  // the crossing, so the errors of the words that ended the checker's own lock, and with it
+  // LOCKED, are still counted. The checker itself counts only while its lock holds.
+  localparam int COUNT_TAIL = 16;
+
+  logic [4:0] count_tail;   // cycles of the tail left
+
   assign total_delta = error_total - total_seen;
   assign error_sum   = {1'b0, error_count} + {9'd0, total_delta};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      count_tail <= '0;
+    else if (locked) count_tail <= 5'(COUNT_TAIL);
+    else if (count_tail != '0) count_tail <= count_tail - 1'b1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -102,8 +115,9 @@ module registers
       error_count <= '0;
     end else begin
       total_seen <= error_total;
-      if (clear)       error_count <= '0;
-      else if (locked) error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
+      if (clear) error_count <= '0;
+      else if (check_mode && (locked || count_tail != '0))
+        error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
     end
 
   // CODES AT THE LOSS
@@ -128,7 +142,7 @@ module registers
                                               band_override_en, 1'b0, enable};
         ADDRESS_BAND_OVERRIDE:  reg_rdata <= {11'd0, band_override};
         ADDRESS_FINE_OVERRIDE:  reg_rdata <= {8'd0, fine_override};
-        ADDRESS_STATUS:         reg_rdata <= {7'd0, signal_present, cdr_en, vote_activity,
+        ADDRESS_STATUS:         reg_rdata <= {6'd0, tracking, signal_present, cdr_en, vote_activity,
                                               checker_locked, locked, state};
         ADDRESS_FAILURE:        reg_rdata <= {12'd0, failure};
         ADDRESS_ERROR_COUNT:    reg_rdata <= error_count;

@@ -14,6 +14,7 @@ module sequencer
   input  logic             signal_present,     // filtered signal detect
   input  logic             checker_locked,     // synchronised from clk_div4
   input  logic             vote_activity,      // synchronised from clk_div4
+  input  logic             tracking,           // synchronised from clk_div4
   input  logic             watchdog_fault,     // one cycle
   output command_t         command,
   output logic             command_start,
@@ -36,24 +37,56 @@ module sequencer
   localparam int RING_CHECK_LIMIT  = 256;
   localparam int BAND_LIMIT        = 1024;
   localparam int FINE_LIMIT        = 3072;
-  localparam int CDR_LIMIT         = 1024;    // 10.9 us for phase lock and the evidence
+  localparam int CDR_LIMIT         = 1024;    // 10.9 us for the signal, activity and checker
+  localparam int TRACK_LIMIT       = 2048;    // 21.8 us for the integral path to pull in 1 %
   localparam int STABLE_CYCLES     = 128;     // evidence held for 1.4 us
   localparam int HOLD_CYCLES       = 256;     // four watchdog windows before a restart
+  localparam int MODE_SETTLE       = 15;      // cycles after a mode change before the checker's lock is read
 
   logic [11:0] state_timer;
   logic [7:0]  stable_count;
   logic        lock_evidence;
+  logic        checker_evidence;
   logic        failed_now;         // the cycle after a failure is taken
   failure_t    missing;
+  logic        evidence_missing;   // signal, activity or checker, which the CDR_ON limit judges
+  logic        mode_before;
+  logic [3:0]  mode_age;           // cycles since check_mode last changed, saturates
+  logic        checker_armed;      // the checker has locked since LOCKED began or the mode changed
 
-  assign lock_evidence = signal_present && vote_activity && (checker_locked || !check_mode);
+  // CHECKER EVIDENCE
+  // CDR_ON needs the checker's lock in check mode. A link switched to check mode while LOCKED
+  // keeps LOCKED while the checker acquires, and loses it only when a lock that the checker has
+  // reached since then goes. The synchronised lock is ignored for a few cycles after a change of
+  // mode, because it still shows the checker as it was before.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mode_before   <= 1'b0;
+      mode_age      <= '0;
+      checker_armed <= 1'b0;
+    end else begin
+      mode_before <= check_mode;
+      if (check_mode != mode_before) mode_age <= '0;
+      else if (mode_age != 4'(MODE_SETTLE)) mode_age <= mode_age + 1'b1;
+      if (!check_mode || check_mode != mode_before || state != STATE_LOCKED)
+        checker_armed <= (state == STATE_CDR_ON) && check_mode && lock_evidence;
+      else if (checker_locked && mode_age == 4'(MODE_SETTLE))
+        checker_armed <= 1'b1;
+    end
+
+  assign checker_evidence = !check_mode || checker_locked
+                         || (state == STATE_LOCKED && !checker_armed);
+  assign lock_evidence    = signal_present && vote_activity && checker_evidence && tracking;
 
   // The first piece of evidence missing names the failure.
   always_comb
-    if (!signal_present)                    missing = FAILURE_NO_SIGNAL;
-    else if (!vote_activity)                missing = FAILURE_STATIC;
-    else if (check_mode && !checker_locked) missing = FAILURE_CHECKER;
-    else                                    missing = FAILURE_NONE;
+    if (!signal_present)        missing = FAILURE_NO_SIGNAL;
+    else if (!vote_activity)    missing = FAILURE_STATIC;
+    else if (!checker_evidence) missing = FAILURE_CHECKER;
+    else if (!tracking)         missing = FAILURE_TRACKING;
+    else                        missing = FAILURE_NONE;
+
+  assign evidence_missing = !signal_present || !vote_activity || !checker_evidence;
 
   // Both levels leave the reference domain, so they come from flops and never from a state decode.
   always_ff @(posedge clk or negedge rst_n)
@@ -154,7 +187,8 @@ module sequencer
               state       <= STATE_LOCKED;
               state_timer <= '0;
               failure     <= FAILURE_NONE;
-            end else if (state_timer == 12'(CDR_LIMIT)) begin
+            end else if ((state_timer == 12'(CDR_LIMIT) && evidence_missing)
+                         || state_timer == 12'(TRACK_LIMIT)) begin
               fail(failure_t'(missing == FAILURE_NONE ? FAILURE_TIME_OUT : missing));
             end
           end

@@ -15,11 +15,12 @@ from prbs7_monitor import Prbs31Monitor, Prbs7Monitor
 
 REF_HALF_PERIOD_PS = 1e12 / 93.75e6 / 2
 RESET_RELEASE_PS = 100_000
-STATE_FINE = 4                           # sequencer state of the fine loop
+STATE_START = 1                          # sequencer states
+STATE_FINE = 4
 STATE_LOCKED = 6
 REGISTER_COUNT = 14
 PLANT_OPTIONS = ("ring_scale", "static_data", "start_phase_ui", "payload", "zero_input",
-                 "inject_errors", "ring_stop_us", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
+                 "inject_errors", "error_burst", "ring_stop_us", "slicer_offset_d0_mv", "slicer_offset_e0_mv",
                  "slicer_offset_d1_mv", "slicer_offset_e1_mv", "sd_latched")
 
 
@@ -57,6 +58,7 @@ class Run:
         self.limit_ps = RESET_RELEASE_PS + settings["limit_us"] * 1e6
         self.finish = settings.get("finish", "lock")
         self.finish_attempts = settings.get("attempts", 2)
+        self.finish_relocks = settings.get("relocks", 1)
         self.lock_limit_us = settings.get("lock_limit_us")   # a run that has not locked by then ends
         self.actions = [dict(action) for action in settings.get("actions", [])]
         self.words = []              # (time_us, locked, errors) from reset release
@@ -77,6 +79,12 @@ class Run:
         self.loss_us = None
         self.loss_snapshot = None
         self.relock_us = None
+        self.losses = []             # (time_us, snapshot) at every end of LOCKED
+        self.relocks = []            # time_us of every LOCKED after a loss
+        self.restarts = []           # (time_us, snapshot) at the first START after every loss
+        self.reads = {}              # label: registers read through the port by an action
+        self.sd_forced = None        # (level, until_ps) while an action holds sd
+        self.fine_in_lock = None     # fine output at the last sample in LOCKED
         self.band_at_fine_start = None
         self.good_words_after_lock = 0
         self.clock_periods = 0
@@ -91,6 +99,7 @@ class Run:
             "attempts": code(dut.sequencer.attempts),
             "first_failure": code(dut.sequencer.first_failure),
             "failure": code(dut.failure),
+            "fine": self.fine_in_lock,
         }
 
     def due_actions(self, time_us):
@@ -103,10 +112,14 @@ class Run:
                 start = 0.0
             elif action["after"] == "lock":
                 start = self.first_lock_us
+            elif action["after"] == "relock":
+                index = action.get("index", 1)
+                start = self.relocks[index - 1] if len(self.relocks) >= index else None
             else:
-                raise ValueError(f"action trigger {action['after']!r} is neither reset nor lock")
+                raise ValueError(f"action trigger {action['after']!r} is neither reset, lock nor relock")
             if start is not None and time_us >= start + action["delay_us"]:
                 action["done"] = True
+                action["taken_us"] = time_us
                 due.append(action)
         return due
 
@@ -116,6 +129,13 @@ class Run:
         if "write" in action:
             address, value = action["write"]
             cocotb.start_soon(register_writes(self.dut, [[time_us, address, value]]))
+        if "read" in action:
+            cocotb.start_soon(self.read_all(action["read"]))
+        if "sd" in action:
+            self.sd_forced = (action["sd"], now_ps() + action["duration_ns"] * 1e3)
+
+    async def read_all(self, label):
+        self.reads[label] = [await register_read(self.dut, address) for address in range(REGISTER_COUNT)]
 
     def sample(self):
         """Read the outputs just before a rising edge of clk_div4."""
@@ -134,13 +154,20 @@ class Run:
         if now_ps() > RESET_RELEASE_PS and (state, values["failure"]) != self.last_state:
             self.states.append((time_us, state, values["failure"]))
             if self.last_state is not None and self.last_state[0] == STATE_LOCKED \
-                    and state != STATE_LOCKED and self.loss_us is None:
-                self.loss_us = time_us
-                self.loss_snapshot = self.snapshot()
-            if state == STATE_LOCKED and self.loss_us is not None and self.relock_us is None:
-                self.relock_us = time_us
-                if self.finish == "relock_state":
-                    self.stop("relocked")
+                    and state != STATE_LOCKED:
+                self.losses.append((time_us, self.snapshot()))
+                if self.loss_us is None:
+                    self.loss_us = time_us
+                    self.loss_snapshot = self.losses[-1][1]
+            if state == STATE_START and len(self.losses) > len(self.restarts):
+                self.restarts.append((time_us, self.snapshot()))
+            if state == STATE_LOCKED and len(self.losses) > len(self.relocks) \
+                    and (self.last_state is None or self.last_state[0] != STATE_LOCKED):
+                self.relocks.append(time_us)
+                if self.relock_us is None:
+                    self.relock_us = time_us
+                    if self.finish == "relock_state":
+                        self.stop("relocked")
             self.last_state = (state, values["failure"])
 
         if values["word_valid"] and now_ps() > RESET_RELEASE_PS:
@@ -159,7 +186,8 @@ class Run:
                     self.lock_codes = (values["band"], values["fine"])
                 self.good_words_after_lock = self.good_words_after_lock + 1 if errors == 0 else 0
                 if self.good_words_after_lock >= REQUIRED_WORDS:
-                    if self.finish == "lock" or (self.finish == "relock" and self.relock_us is not None):
+                    if self.finish == "lock" or (self.finish == "relock"
+                                                 and len(self.relocks) >= self.finish_relocks):
                         self.stop("locked")
             else:
                 self.lock_codes = None
@@ -169,6 +197,9 @@ class Run:
             self.stop("attempts")
         if self.lock_limit_us is not None and self.first_lock_us is None and time_us > self.lock_limit_us:
             self.stop("limit")
+
+        if state == STATE_LOCKED:
+            self.fine_in_lock = values["fine"]
 
         if state == STATE_FINE and self.band_at_fine_start is None:
             self.band_at_fine_start = values["band"]
@@ -204,7 +235,13 @@ class Run:
             fine = values["fine"] if values["fine"] is not None else 128
             cdr_en = values["cdr_en"] or 0
             result = self.plant.word(band, fine, cdr_en)
-            dut.sd.value = self.plant.signal_detect()
+            detected = self.plant.signal_detect()
+            if self.sd_forced is not None:
+                if now_ps() < self.sd_forced[1]:
+                    detected = self.sd_forced[0]
+                else:
+                    self.sd_forced = None
+            dut.sd.value = detected
             if result is None:
                 edge_ps += self.plant.period_ps()
                 await wait_until(edge_ps)
@@ -311,6 +348,10 @@ async def closed_loop(dut):
         "loss_us": run.loss_us,
         "loss_snapshot": run.loss_snapshot,
         "relock_us": run.relock_us,
+        "losses": run.losses,
+        "relocks": run.relocks,
+        "restarts": run.restarts,
+        "reads": run.reads,
         "prbs31_words": run.words31,
         "actions": [{key: value for key, value in action.items() if key != "done"}
                     | {"taken": bool(action.get("done"))} for action in run.actions],

@@ -1,7 +1,10 @@
 import unittest
 
-from logic_bench import (CLOCK, NO_SIGNAL, STATIC, judge_errors, judge_failure, judge_lock,
-                         judge_loss, judge_nearest_band, judge_payload, judge_stays_failed)
+from logic_bench import (CHECK_MODE, CHECKER, CLOCK, ENABLE, AUTO_RESTART, NO_SIGNAL, OVERRIDE_BAND_AWAY,
+                         OVERRIDE_FINE_AWAY, STATIC, judge_clear, judge_errors, judge_failure, judge_lock,
+                         judge_loss, judge_loss_codes, judge_mode_switch, judge_nearest_band, judge_no_loss,
+                         judge_payload, judge_ring_fast, judge_saturation, judge_sequence, judge_stays_failed,
+                         judge_tracked)
 from lock import relock_figures
 from prbs7_monitor import Prbs31Monitor, Prbs7Monitor
 
@@ -50,8 +53,12 @@ def relock_result(cause, held=7, final=7, **register_values):
                     status=0x16)
     defaults.update(register_values)
     return {"loss_us": 30.0, "relock_us": 55.0, "outcome": "locked", "first_lock_band": 12,
-            "loss_snapshot": {"error_count": held}, "registers": registers(**defaults),
-            "word_record": record(300)}
+            "loss_snapshot": {"error_count": held, "fine": 140}, "registers": registers(**defaults),
+            "restarts": [(32.7, {"error_count": held})], "word_record": record(300), "final_band": 12}
+
+
+def snapshot(failure, first_failure, error_count=0):
+    return {"failure": failure, "first_failure": first_failure, "error_count": error_count}
 
 
 class Monitor(unittest.TestCase):
@@ -138,23 +145,142 @@ class Judges(unittest.TestCase):
         self.assertTrue(judge_payload(dict(result, prbs31_words=early), 1.0, 20.0)[0])
 
     def test_loss_with_its_cause_and_held_count(self):
-        self.assertTrue(judge_loss(relock_result(STATIC), STATIC)[0])
-        self.assertFalse(judge_loss(relock_result(STATIC), CLOCK)[0])
-        self.assertFalse(judge_loss(relock_result(STATIC, held=7, final=0), STATIC)[0])
-        self.assertFalse(judge_loss(relock_result(STATIC, held=0, final=0), STATIC)[0])
-        self.assertFalse(judge_loss(relock_result(STATIC, loss_count=2), STATIC)[0])
-        self.assertFalse(judge_loss(relock_result(STATIC, loss_band=13), STATIC)[0])
-        self.assertFalse(judge_loss(dict(relock_result(STATIC), relock_us=None, outcome="limit"), STATIC)[0])
-        self.assertFalse(judge_loss(dict(relock_result(STATIC), loss_us=None), STATIC)[0])
-        # a clock loss may hold no error at all
-        self.assertTrue(judge_loss(relock_result(CLOCK, held=0, final=0), CLOCK)[0])
+        # mission mode counts nothing
+        self.assertTrue(judge_loss(relock_result(STATIC, held=0, final=0), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, held=7, final=7), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, held=0, final=0), CLOCK)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, held=0, final=0, loss_count=2), STATIC)[0])
+        self.assertFalse(judge_loss(relock_result(STATIC, held=0, final=0, loss_band=13), STATIC)[0])
+        self.assertFalse(judge_loss(dict(relock_result(STATIC, held=0, final=0), relock_us=None,
+                                         outcome="limit"), STATIC)[0])
+        self.assertFalse(judge_loss(dict(relock_result(STATIC, held=0, final=0), loss_us=None), STATIC)[0])
+        self.assertFalse(judge_loss(dict(relock_result(STATIC, held=0, final=0), restarts=[]), STATIC)[0])
+        # check mode counts the words that ended the checker's lock, 4 to 64 errors, held
+        self.assertTrue(judge_loss(relock_result(CHECKER, held=34, final=34), CHECKER, "bounded")[0])
+        self.assertTrue(judge_loss(relock_result(CHECKER, held=4, final=4), CHECKER, "bounded")[0])
+        self.assertTrue(judge_loss(relock_result(CHECKER, held=64, final=64), CHECKER, "bounded")[0])
+        self.assertFalse(judge_loss(relock_result(CHECKER, held=3, final=3), CHECKER, "bounded")[0])
+        self.assertFalse(judge_loss(relock_result(CHECKER, held=65, final=65), CHECKER, "bounded")[0])
+        self.assertFalse(judge_loss(relock_result(CHECKER, held=34, final=0), CHECKER, "bounded")[0])
+        self.assertFalse(judge_loss(relock_result(CHECKER, held=34, final=68), CHECKER, "bounded")[0])
 
     def test_error_count_exact(self):
         self.assertTrue(judge_errors(relock_result(CLOCK, held=5, final=5), 5)[0])
+        self.assertFalse(judge_errors(dict(relock_result(CLOCK, held=5, final=5), restarts=[]), 5)[0])
         self.assertFalse(judge_errors(relock_result(CLOCK, held=5, final=5), 8)[0])
         self.assertFalse(judge_errors(relock_result(CLOCK, held=10, final=10), 5)[0])
         self.assertFalse(judge_errors(relock_result(CLOCK, held=5, final=0), 5)[0])
         self.assertFalse(judge_errors(relock_result(NO_SIGNAL, held=5, final=5), 5)[0])
+
+    def test_tracked(self):
+        clean = {"word_record": record(300), "first_lock_us": 3.2, "first_lock_band": 9,
+                 "first_lock_fine": 160, "simulated_us": 60.0, "failure_code": 0}
+        self.assertTrue(judge_tracked(clean)[0])
+        errored = list(clean["word_record"])
+        errored[1200] = (errored[1200][0], 1, 2)
+        self.assertFalse(judge_tracked(dict(clean, word_record=errored))[0])
+        # errors before LOCKED are not held against it, nor is a loop that never locks
+        early = list(clean["word_record"])
+        early[100] = (early[100][0], 0, 9)
+        self.assertTrue(judge_tracked(dict(clean, word_record=early))[0])
+        never = dict(clean, word_record=record(5000), first_lock_us=None, failure_code=9)
+        self.assertIn("failure code 9", judge_tracked(never)[1])
+
+    def no_loss_result(self, **changes):
+        result = {"first_lock_us": 27.0, "simulated_us": 40.0, "losses": [],
+                  "actions": [{"taken": True}], "registers": registers(attempts=1, status=0x16)}
+        return dict(result, **changes)
+
+    def test_no_loss(self):
+        self.assertTrue(judge_no_loss(self.no_loss_result(), 5.0)[0])
+        self.assertFalse(judge_no_loss(self.no_loss_result(losses=[(28.0, snapshot(7, 0))]), 5.0)[0])
+        self.assertFalse(judge_no_loss(self.no_loss_result(actions=[{"taken": False}]), 5.0)[0])
+        self.assertFalse(judge_no_loss(self.no_loss_result(simulated_us=30.0), 5.0)[0])
+        self.assertFalse(judge_no_loss(self.no_loss_result(registers=registers(attempts=1, loss_count=1,
+                                                                               status=0x16)), 5.0)[0])
+        self.assertFalse(judge_no_loss(self.no_loss_result(registers=registers(attempts=1, status=0x17)), 5.0)[0])
+        self.assertFalse(judge_no_loss(self.no_loss_result(first_lock_us=None), 5.0)[0])
+
+    def test_ring_fast_finds_another_band(self):
+        self.assertTrue(judge_ring_fast(dict(relock_result(CLOCK, held=0, final=0), final_band=6))[0])
+        self.assertFalse(judge_ring_fast(relock_result(CLOCK, held=0, final=0))[0])
+        self.assertFalse(judge_ring_fast(dict(relock_result(NO_SIGNAL, held=0, final=0), final_band=6))[0])
+
+    def sequence_result(self, causes, first_at_second):
+        losses = [(30.0, snapshot(causes[0], 0)), (60.0, snapshot(causes[1], first_at_second))]
+        return {"losses": losses, "relocks": [55.0, 85.0], "outcome": "locked",
+                "registers": registers(first_failure=first_at_second, loss_count=2, attempts=3)}
+
+    def test_sequence_keeps_the_first_cause(self):
+        self.assertTrue(judge_sequence(self.sequence_result([NO_SIGNAL, CLOCK], NO_SIGNAL), [NO_SIGNAL, CLOCK])[0])
+        self.assertTrue(judge_sequence(self.sequence_result([CLOCK, NO_SIGNAL], CLOCK), [CLOCK, NO_SIGNAL])[0])
+        # the causes in the other order, and a first failure overwritten by the second loss
+        self.assertFalse(judge_sequence(self.sequence_result([CLOCK, NO_SIGNAL], CLOCK), [NO_SIGNAL, CLOCK])[0])
+        self.assertFalse(judge_sequence(self.sequence_result([NO_SIGNAL, CLOCK], CLOCK), [NO_SIGNAL, CLOCK])[0])
+        one = dict(self.sequence_result([NO_SIGNAL, CLOCK], NO_SIGNAL), relocks=[55.0])
+        self.assertFalse(judge_sequence(one, [NO_SIGNAL, CLOCK])[0])
+
+    def test_loss_codes_are_the_codes_in_use(self):
+        overrides = dict(band_override=OVERRIDE_BAND_AWAY, fine_override=OVERRIDE_FINE_AWAY,
+                         held=0, final=0)
+        self.assertTrue(judge_loss_codes(relock_result(CLOCK, loss_fine=140, **overrides))[0])
+        self.assertTrue(judge_loss_codes(relock_result(CLOCK, loss_fine=141, **overrides))[0])
+        self.assertFalse(judge_loss_codes(relock_result(CLOCK, loss_fine=OVERRIDE_FINE_AWAY, **overrides))[0])
+        self.assertFalse(judge_loss_codes(relock_result(CLOCK, loss_fine=140, loss_band=OVERRIDE_BAND_AWAY,
+                                                        **overrides))[0])
+        self.assertFalse(judge_loss_codes(relock_result(CLOCK, loss_fine=140, held=0, final=0))[0])
+
+    def mode_switch_result(self, **register_values):
+        defaults = dict(status=0x36, control=ENABLE | AUTO_RESTART | CHECK_MODE)
+        defaults.update(register_values)
+        return {"first_lock_us": 27.0, "simulated_us": 45.0, "losses": [], "word_record": record(300),
+                "registers": registers(**defaults)}
+
+    def test_mode_switch(self):
+        self.assertTrue(judge_mode_switch(self.mode_switch_result(), 2.0)[0])
+        self.assertFalse(judge_mode_switch(self.mode_switch_result(error_count=750), 2.0)[0])
+        self.assertFalse(judge_mode_switch(self.mode_switch_result(status=0x16), 2.0)[0])
+        self.assertFalse(judge_mode_switch(self.mode_switch_result(control=ENABLE | AUTO_RESTART), 2.0)[0])
+        self.assertFalse(judge_mode_switch(self.mode_switch_result(loss_count=1), 2.0)[0])
+        self.assertFalse(judge_mode_switch(dict(self.mode_switch_result(), simulated_us=33.0), 2.0)[0])
+
+    def clear_result(self, before=None, **register_values):
+        defaults = dict(status=0x36, control=ENABLE | AUTO_RESTART | CHECK_MODE, error_count=3)
+        defaults.update(register_values)
+        if before is None:
+            before = registers(error_count=5, loss_count=1, attempts=2, first_failure=CLOCK, loss_band=12,
+                               loss_fine=140)
+        return {"first_lock_band": 12, "losses": [(30.0, snapshot(CLOCK, 0))], "reads": {"before": before},
+                "registers": registers(**defaults)}
+
+    def test_clear(self):
+        self.assertTrue(judge_clear(self.clear_result(), 5, 3)[0])
+        self.assertFalse(judge_clear(self.clear_result(), 3, 5)[0])
+        self.assertFalse(judge_clear(self.clear_result(error_count=8), 5, 3)[0])
+        self.assertFalse(judge_clear(self.clear_result(loss_count=1), 5, 3)[0])
+        self.assertFalse(judge_clear(self.clear_result(attempts=2), 5, 3)[0])
+        self.assertFalse(judge_clear(self.clear_result(loss_fine=140), 5, 3)[0])
+        self.assertFalse(judge_clear(self.clear_result(before=registers(error_count=5)), 5, 3)[0])
+        self.assertFalse(judge_clear(dict(self.clear_result(), reads={}), 5, 3)[0])
+        self.assertFalse(judge_clear(self.clear_result(before=[None] * 14), 5, 3)[0])
+
+    def saturation_result(self, mid_count, final_count):
+        burst = {"plant": {"error_burst": 14000}, "taken": True, "taken_us": 28.0}
+        read = {"read": "mid", "taken": True, "taken_us": 48.0}
+        return {"actions": [{"write": [0, 1], "taken": True, "taken_us": 0.2}, burst, read],
+                "reads": {"mid": registers(error_count=mid_count)}, "losses": [], "simulated_us": 105.0,
+                "registers": registers(error_count=final_count, status=0x36)}
+
+    def test_saturation(self):
+        # 20 us of a burst of 10 errors a word is 18750 errors
+        self.assertTrue(judge_saturation(self.saturation_result(18760, 0xFFFF))[0])
+        self.assertFalse(judge_saturation(self.saturation_result(2 * 18750, 0xFFFF))[0])
+        self.assertFalse(judge_saturation(self.saturation_result(18750 // 2, 0xFFFF))[0])
+        self.assertFalse(judge_saturation(self.saturation_result(18760, 70000 - 65536))[0])
+        short = dict(self.saturation_result(18760, 0xFFFF), simulated_us=90.0)
+        self.assertFalse(judge_saturation(short)[0])
+        unread = dict(self.saturation_result(18760, 0xFFFF), reads={})
+        self.assertFalse(judge_saturation(unread)[0])
 
     def test_stays_failed(self):
         states = [(20.0, 6, 0), (30.0, 7, STATIC)]

@@ -235,6 +235,44 @@ TEST_CASE(injected_errors_flip_bit_3_every_8th_word_only)
     CHECK_INPUT_ERROR(plant.inject_errors(-1));
 }
 
+TEST_CASE(error_burst_inverts_five_words_of_every_eight)
+{
+    Plant reference(ideal(), 0.0, 0);
+    Plant plant(ideal(), 0.0, 0);
+    std::vector<PlantWord> clean = run(reference, 60, true);
+    std::vector<PlantWord> words = run(plant, 3, true);
+    plant.inject_error_burst(20);
+    std::vector<PlantWord> more = run(plant, 57, true);
+    words.insert(words.end(), more.begin(), more.end());
+
+    std::vector<int> inverted;
+    for (std::size_t n = 0; n < words.size(); ++n) {
+        unsigned data = words[n].dout ^ clean[n].dout;
+        unsigned edge = words[n].eout ^ clean[n].eout;
+        CHECK(data == 0u || data == 0xffu);
+        CHECK_EQUAL(edge, data);
+        CHECK_EQUAL(words[n].period, clean[n].period);
+        if (data != 0u)
+            inverted.push_back(static_cast<int>(n));
+    }
+    CHECK(inverted == std::vector<int>({3, 4, 5, 6, 7, 11, 12, 13, 14, 15, 19, 20, 21, 22}));
+
+    // Never four 16-bit words with errors in a row, however the words pair up.
+    for (int pairing = 0; pairing < 2; ++pairing) {
+        int run_length = 0;
+        int longest = 0;
+        for (int pair = 0; pair < 30; ++pair) {
+            int first = 2 * pair - pairing;
+            bool bad = std::count(inverted.begin(), inverted.end(), first)
+                    || std::count(inverted.begin(), inverted.end(), first + 1);
+            run_length = bad ? run_length + 1 : 0;
+            longest = std::max(longest, run_length);
+        }
+        CHECK_EQUAL(longest, 3);
+    }
+    CHECK_INPUT_ERROR(plant.inject_error_burst(-1));
+}
+
 TEST_CASE(injected_error_count_against_a_clean_run)
 {
     Plant reference(ideal(), 0.0, 0);
@@ -557,6 +595,7 @@ TEST_CASE(c_interface_takes_the_link_settings)
     CHECK_EQUAL(set(plant, "zero_input", 1), 0);
     CHECK_EQUAL(set(plant, "zero_input", 0), 0);
     CHECK_EQUAL(set(plant, "inject_errors", 3), 0);
+    CHECK_EQUAL(set(plant, "error_burst", 0), 0);
     CHECK_EQUAL(set(plant, "slicer_offset_d0_mv", 12.5), 0);
     CHECK_EQUAL(set(plant, "slicer_offset_e0_mv", -3), 0);
     CHECK_EQUAL(set(plant, "slicer_offset_d1_mv", 0), 0);
@@ -614,6 +653,8 @@ TEST_CASE(c_interface_refuses_bad_settings)
     CHECK(refused(plant, "inject_errors", 2.5));
     CHECK(refused(plant, "inject_errors", nan));
     CHECK(refused(plant, "inject_errors", infinity));
+    CHECK(refused(plant, "error_burst", -1));
+    CHECK(refused(plant, "error_burst", 0.5));
     CHECK(refused(plant, "ring_stop_us", 0));
     CHECK(refused(plant, "ring_stop_us", -1));
     CHECK(refused(plant, "ring_stop_us", nan));

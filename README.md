@@ -211,7 +211,7 @@ Other targets:
 | `make lane-open CORNER=ss` | the lane with `cdr_en` held low, a bench control for the design notes |
 | `make mismatch` | the `amp` bench over 60 mismatch samples at ss and ff and the `loop` bench at both, then `doc/mismatch.md` |
 | `make plant-case`, `make ami-plant CORNER=ss` | the `model` bench, then the logic bench's plant `tests/cases/model/plant_tt.txt` or the package's `ibis/plant_ss.txt` |
-| `make logic-bench`, `make reset-test`, `make rtl-check` | the cocotb logic bench, the Icarus reset test, Icarus and Yosys on the RTL |
+| `make logic-bench`, `make reset-test`, `make rtl-check` | the cocotb logic bench (exits non-zero when a case fails), the Icarus reset test, Icarus and Yosys on the RTL with the structure of every synchroniser in the flattened netlist (`make test-rtl-check` for the check's own tests) |
 | `make test-ami-memory` | the AMI host under valgrind (not run in CI) |
 
 ## How the lane is run

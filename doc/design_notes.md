@@ -1123,3 +1123,70 @@ unless a CI run is named.
   clean-clone run of fcb0691, which changes only documents and a comment, printed the same values
   and took 24 min 48 s on 8 cores (8095 s user and 134 s system CPU), so the 8-core time moves by
   about a minute between runs of the same design.
+
+## Lock that tracks
+
+- In mission mode LOCKED followed 128 reference cycles after CDR_ON whatever the loop did, because
+  vote activity counts transitions and the watchdog allows ±3 %. The plan's fix was a bound on the
+  net vote of a window and an accumulator away from its ends. Before building it we drove the tt
+  plant with a Python copy of the integral path (64 votes a code, base code 146 in band 15), in a
+  scratch run outside the benches. At +1 % the code moved 345 and 530 net votes in the first two
+  windows and then held at 160, so the bound shows the pull-in. At +3 % on PRBS7 the code moved for
+  six windows and then stood at 154 with a net vote of a few votes a window while the loop slipped
+  on every word, and the accumulator stayed far from its ends. The RTL did the same in a scratch
+  run of the logic bench's harness before the change: LOCKED rose at 22.26 µs, and the bench's
+  own PRBS7 check counted 7614 disagreements in the 6414 words that followed.
+- A tracking loop dithers about the crossing, so two adjacent votes often differ, while a slipping
+  loop holds each sign for about a quarter UI over its frequency error. In the same scratch runs
+  0.27 to 0.48 of adjacent vote pairs reversed in lock at 0 and ±300 ppm on the tt, ss and ff
+  plants and on PRBS7 and PRBS31, against 0.01 to 0.11 while the loop slipped at +1 %, −1 %,
+  +2 %, +3 % and −3 % (one window of 0.15 as the +2 % loop pulled in), and 0.14 or less at +5 %. The integral path therefore also requires one reversal in five adjacent pairs, judged as
+  four reversals against each pair that kept its sign, which needs no divider.
+- The bound on the steps is two fine steps a window (128 votes). A tracking loop nets only the
+  phase it moves inside the eye and one code of dither. The noiseless plant stayed within one
+  step, and the second leaves room for the noise of a real loop.
+- Three tracked windows are required before LOCKED, so the lock from reset now takes about 6 µs
+  more (the rows `lock_time` and `relock_time` keep their 40 µs). CDR_ON still fails at 1024 cycles
+  when the signal, the activity or the checker is missing, and waits until 2048 cycles for the
+  integral path, because the pull-in at 1 % takes about five windows.
+- We checked the cases against copies of the RTL with one slip each, in scratch runs of the logic
+  bench: the lock left only on the watchdog, the activity and the tracking (failed
+  `idle_after_lock`, `sd_dropout`, `checker_lost_after_lock`), the first failure overwritten
+  (`two_causes`), a watchdog tolerance of 32 counts (`ring_fast_after_lock`), a signal filter of 2
+  cycles (`sd_glitch`) and the loss fine code taken from the override register
+  (`loss_codes_override_away`). Each slip failed the cases named.
+
+## Error count and check mode
+
+- The PRBS7 checker ran in both modes, so a PRBS31 payload counted 30 errors in mission mode. It
+  now runs only in check mode, and a change of mode restarts its search.
+- A link switched to check mode while LOCKED lost its lock at once, because the checker's lock was
+  part of the evidence and the restarted checker had none. The checker's lock is now required to
+  enter LOCKED and, once the checker has locked after a mode change, to stay there, so a host can
+  switch a running link before the far end changes its pattern.
+- With the count taken only while LOCKED, a loss on the checker counted nothing: the sequencer
+  left LOCKED two cycles after the checker's lock fell, while the errors of the words that ended
+  it reached ref_clk through the status handshake some words later (`checker_lost_after_lock`
+  read 0 in the first run). The register block now keeps adding for 16 reference cycles after
+  LOCKED ends, which covers the handshake and is far shorter than any stopped clock that comes
+  back (the words of a resumed ring stay uncounted, as `error_count_5` checks).
+- ERROR_COUNT at saturation needs 65536 counted errors, which single injected errors would take
+  milliseconds of simulation to give. The plant's option `error_burst` inverts dout and eout in
+  five of every eight words, which gives 10 errors a word with never four bad 16-bit words in a
+  row, so the checker's lock holds and the count passes 65535 about 70 µs into the burst.
+
+## Synchroniser structure
+
+RTL simulation has no metastability, so a sync_bit with its first flop removed only shifts a level
+by a cycle, and no logic case or Icarus run can notice. We therefore check the synthesised netlist
+in `make rtl-check`. The netlist is made as the flow makes it, with read_slang keeping the
+hierarchy and Yosys flattening it. This is needed because read_slang's own flattening leaves no
+record of which module an instance came from, while Yosys leaves a `$scopeinfo` cell for each one.
+From these cells we find 10 sync_bit, 2 reset_sync and the 12 Gray bits of freq_acquire. Every chain
+is two flip-flops on one clock, with the first stage loaded only by the second. Every sync_bit and
+Gray input comes straight from a port or a register of the other clock, including the top Gray
+bit, which synthesis merges with the binary counter's top flop. The check finds the chains by the
+RTL's register names, which the SDC also uses, so a renamed register fails the check rather than
+dropping out of it. The planted fault `sync_bit_one_stage` removes the first stage, and all ten
+sync_bit instances then fail with `no first stage`. The check adds about 4 s of CPU time to
+`make rtl-check`, almost all of it in the second Yosys run.

@@ -39,6 +39,7 @@ The bench changes the plant with `nitideye_plant_set` (`Plant.set` in `tb/plant.
 | `static_data` | 0 or 1 | every bit is -1 while set |
 | `zero_input` | 0 or 1 | every bit is 0, both legs at the common mode, while set. It takes precedence over `static_data` |
 | `inject_errors` | whole number, 0 to 2^53 | the next N words that may carry an error each get one. A new count replaces what is left |
+| `error_burst` | whole number, 0 to 2^53 | over the next N words, dout and eout are inverted in five of every eight. A new count replaces what is left and starts a new group of eight |
 | `ring_stop_us` | finite, above 0 | the ring stops for ceil(value / 8 T) calls from the next one |
 | `ring_scale` | finite, 0 or above | every ring frequency is scaled, and 0 stops the ring until another scale is set |
 | `slicer_offset_d0_mv`, `slicer_offset_e0_mv`, `slicer_offset_d1_mv`, `slicer_offset_e1_mv` | finite | offset of the slicer, referred to its input (the limiter output) |
@@ -50,6 +51,8 @@ The PRBS7 and PRBS31 generators both advance on every bit, whatever the payload.
 Data samples 0, 2, 4 and 6 of a word are taken by D0 and samples 1, 3, 5 and 7 by D1. The edge sample after data sample i is taken by E0 for an even i and by E1 for an odd one.
 
 An injected error flips bit 3 of dout after the vote on that sample has been taken, so the clock recovery runs exactly as it would without it. After a flip the next 7 words carry none, so two errors never fall into consecutive 16-bit words of the logic. The spacing holds across a new count, and a count of 0 cancels the errors left. Only words that the plant produces are counted.
+
+An error burst inverts both dout and eout of a word after its votes, so the bits within the word vote as they would without it, and only the votes across the inverted word's two boundaries change. Five inverted words and three clean ones make a group of eight, which gives the logic's checker 40 errors every 64 bits and never four consecutive 16-bit words with errors, however the words pair up, so its lock holds through the burst (it drops after four such words).
 
 While the ring is stopped, `nitideye_plant_word` returns 1, leaves dout and eout as they were and sets the period to 8 T, the time the caller waits before calling again. The plant's time advances by the same 8 T on every such call, and the TX and the front end run on through the stop. The first word after the stop therefore holds bits that are later by the stopped time, and a setting made during the stop acts on the bits of its own time. The detector's last bits and votes are held across the stop, as the flops of a stopped clock hold them. A duration within 1e-9 of a whole number of words counts as that number. A stop that ends while `ring_scale` is 0 leaves the ring stopped.
 
