@@ -34,10 +34,20 @@ async def wait_until(time_ps):
         await Timer(delay, "ps")
 
 
+RESOLVED = str.maketrans("LH", "01")
+OUTPUTS = ("band", "fine", "cdr_en", "word", "word_valid", "locked", "failure")
+
+
 def code(signal):
-    """Integer value of a signal, or None when any bit is x or z."""
-    value = signal.value
-    return int(value) if value.is_resolvable else None
+    """Integer value of a signal, or None when any bit is x or z.
+
+    The value is read as the simulator's bit string, because building cocotb's per-bit objects
+    for every read took most of the bench's time.
+    """
+    try:
+        return int(str(signal.value).translate(RESOLVED), 2)
+    except ValueError:
+        return None
 
 
 async def reference_clock(dut):
@@ -51,6 +61,7 @@ async def reference_clock(dut):
 class Run:
     def __init__(self, dut, settings):
         self.dut = dut
+        self.outputs = [(name, getattr(dut, name)) for name in OUTPUTS]
         self.plant = Plant(settings["plant"], settings["ppm"], settings.get("seed", 0))
         for option in PLANT_OPTIONS:
             if option in settings:
@@ -85,6 +96,7 @@ class Run:
         self.reads = {}              # label: registers read through the port by an action
         self.sd_forced = None        # (level, until_ps) while an action holds sd
         self.fine_in_lock = None     # fine output at the last sample in LOCKED
+        self.sd_driven = 0           # level on sd, which the test sets to 0 at reset
         self.band_at_fine_start = None
         self.good_words_after_lock = 0
         self.clock_periods = 0
@@ -140,8 +152,7 @@ class Run:
     def sample(self):
         """Read the outputs just before a rising edge of clk_div4."""
         dut = self.dut
-        values = {name: code(getattr(dut, name)) for name in
-                  ("band", "fine", "cdr_en", "word", "word_valid", "locked", "failure")}
+        values = {name: code(handle) for name, handle in self.outputs}
         missing = [name for name, value in values.items() if value is None]
         if missing and now_ps() > RESET_RELEASE_PS:
             self.unknown_output = f"unknown value on {', '.join(missing)} at {now_ps() / 1e6:.3f} us"
@@ -241,7 +252,9 @@ class Run:
                     detected = self.sd_forced[0]
                 else:
                     self.sd_forced = None
-            dut.sd.value = detected
+            if detected != self.sd_driven:
+                dut.sd.value = detected
+                self.sd_driven = detected
             if result is None:
                 edge_ps += self.plant.period_ps()
                 await wait_until(edge_ps)

@@ -14,11 +14,12 @@ the correction back into the CTLE loads. A signal detect on the limiter input te
 idle far end.
 
 The slice locks on any scrambled payload. In mission mode, the reset mode, the lock evidence is the
-signal detect, the vote activity and a clock watchdog that counts clk_div4 against the reference.
-PRBS7 is a check mode, in which the logic's checker must also be locked. After a loss or a failed
-bring-up the logic restarts by itself, and its registers keep the first failure code, the counts
-of losses and attempts, the codes at the loss and the errors counted while locked until the host
-clears them.
+signal detect, the vote activity, a clock watchdog that counts clk_div4 against the reference and
+the tracking of the integral path, which a loop that slips on data far off the reference fails.
+PRBS7 is a check mode, in which the logic's checker runs and must also be locked, and only there
+are errors counted. After a loss or a failed bring-up the logic restarts by itself, and its
+registers keep the first failure code, the counts of losses and attempts, the codes at the loss
+and the errors counted in check mode until the host clears them.
 
 ```
 bench TX 50 ohm/side, 800 mVppd, 100 ps edges
@@ -177,10 +178,11 @@ holds the rows of the locked limits that no bench builds yet (the clock's phase 
 regulator's phase margin and the clock recovery's dither), four measured misses (the ring's random
 jitter, which the model bench still measures from the stages' noise alone and which misses at tt
 and ss, the ring's supply sensitivity and the regulator's rejection on a cool die at low supply,
-and the balance of the held late and early votes), and six lines of the project's own (the phase
-detector's switching patterns, the slicer's decision time and hysteresis in the lane's context,
-the plan's CPU budgets, the `ring_supply` bench's loads and the logic bench's band search, listed
-as a miss on the present ring). The ring runs on its regulator since the third
+and the balance of the held late and early votes), and eleven lines of the project's own (the
+phase detector's switching patterns, the slicer's decision time, hysteresis and layout symmetry
+in the lane's context, the plan's CPU budgets, the `ring_supply` bench's loads, the logic bench's
+band search, listed as a miss on the present ring, the amp bench's false root, the BER at the lock
+point, the AMI corner and the plots that predate the design). The ring runs on its regulator since the third
 attempt; the first two were built and left out of the ring (`doc/design_notes.md`, sections "First
 ring regulator", "Ring regulator, second attempt" and "Ring regulator, third attempt").
 
