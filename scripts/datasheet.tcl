@@ -1196,6 +1196,9 @@ proc datasheet::fault_lines {reports} {
             if {[dict get $item status] eq "pass" && [regexp {^caught by (\S+?): (.*)$} $text -> check figure]} {
                 set figure [lindex [split $figure ";"] 0]
                 lappend lines "| `[dict get $item name]` | `[dict get $config path]` | `$check` | $figure |"
+            } elseif {[dict get $item status] eq "pass"
+                      && [regexp {^the command exited with (\d+) and printed '(.*)'$} $text -> code says]} {
+                lappend lines "| `[dict get $item name]` | `[dict get $config path]` | its own command | exit $code, printed `$says` |"
             } else {
                 lappend lines "| `[dict get $item name]` | `[dict get $config path]` | **not caught** | $text |"
             }

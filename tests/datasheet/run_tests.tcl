@@ -111,6 +111,18 @@ test known-4 {word timing, faults, chain checks and the open row} -body {
         [string match "*SIGNOFF OPEN for `tests/cases/datasheet/nitideye.toml` and SIGNOFF PASS for*" $text]
 } -result {1 1 1 1 1 1}
 
+test known-6 {a fault caught by its own command, and one whose command passed} -body {
+    set base [run_copy parts]
+    set report [datasheet::read_text [file join $base nitideye report.json]]
+    set first "\{\"name\": \"gain_resistor\""
+    set added "\{\"name\": \"one_stage\", \"status\": \"pass\", \"text\": \"the command exited with 2 and printed 'no first stage'\"\}, "
+    append added "\{\"name\": \"two_stage\", \"status\": \"fail\", \"text\": \"the command exited with 0 and printed 'no first stage'\"\}, "
+    write [file join $base nitideye report.json] [string map [list $first "$added$first"] $report]
+    set text [sheet $base]
+    list [string match "*| `one_stage` | `tests/cases/datasheet/nitideye.toml` | its own command | exit 2, printed `no first stage` |*" $text] \
+        [string match "*| `two_stage` | `tests/cases/datasheet/nitideye.toml` | **not caught** | the command exited with 0*" $text]
+} -result {1 1}
+
 test known-5 {a pending row that was measured is open, and a failed one without a reason is missed} -body {
     set base [run_copy open]
     set report [datasheet::read_text [file join $base nitideye report.json]]

@@ -53,9 +53,9 @@ capacitance only, with Magic's parallel fingers merged into counted devices, so 
 of every lane are the drawn cell. The other blocks are schematic netlists with junction areas and
 estimated wire loads. Every model figure comes from the C++ plant
 with the logic in Icarus, and the logic's own figures from its RTL and from its netlist routed by
-the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit cb3b59a with
+the stock OpenROAD flow on sky130hd. All figures below are from one `.ci/run` on a clean clone of commit a367f39 with
 an empty HOME, which runs `signoff run` on `signoff/amp_chain.toml`, `signoff/nitideye.toml` and
-`signoff/strongarm.toml` side by side (30 min 26 s on 8 cores). `signoff/amp_chain.toml` and
+`signoff/strongarm.toml` side by side (29 min 43 s on 8 cores). `signoff/amp_chain.toml` and
 `signoff/strongarm.toml` ended SIGNOFF PASS and `signoff/nitideye.toml` SIGNOFF OPEN, with 51 of its
 58 rows met and the other seven standing in `signoff/pending`. Each lane
 sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate. The error ratio below is an estimate of the model, with the noise and jitter of
@@ -80,8 +80,8 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | regulator's supply rejection at 1, 10 and 100 MHz, -40 °C (the 10 MHz figure is row `regulator_rejection`) | 29.3, 15.6, 8.8 dB | 3.4, 0.45 (missed), 0.62 dB | 29.7, 20.0, 12.2 dB | 12 dB at 10 MHz (pending) | schematic, `ring_supply` |
 | the same at 125 °C | 29.3, 16.8, 10.9 dB | 28.6, 13.6, 9.5 dB | 29.2, 17.9, 13.4 dB | 12 dB at 10 MHz | schematic, `ring_supply` |
 | signal detect over the compared bits, least level | 1.80 V (asserted) | 1.71 V (asserted) | 1.89 V (asserted) | | extracted chain and slicers, `lane` |
-| lock from reset, worse of +300 and -300 ppm | 22.26 µs | 22.26 µs | 22.20 µs | 40 µs | model with the RTL, bench `model` |
-| relock from the return of data after 5 µs of static input, lost as no signal (failure 7) | 20.20 µs | 20.20 µs | 20.25 µs | 40 µs | model with the RTL, `model` |
+| lock from reset, worse of +300 and -300 ppm | 27.46 µs | 27.27 µs | 26.99 µs | 40 µs | model with the RTL, bench `model` |
+| relock from the return of data after 5 µs of static input, lost as no signal (failure 7) | 24.93 µs | 24.85 µs | 24.55 µs | 40 µs | model with the RTL, `model` |
 | codes held at lock (+300 ppm), band and fine | 15, 146 | 13, 137 | 16, 126 | | model with the RTL, `model` |
 | bands calibrated settled before the logic | 15, 16, 17 | 13, 14, 15 | 15, 16, 17 | | extracted slicers, `model` |
 | ring at those codes in the lane's idle time | 750.75 MHz | 750.07 MHz | 750.16 MHz | | extracted chain and slicers, `lane` |
@@ -120,11 +120,11 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | DRC of the drawn slicer, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | layout, `signoff/strongarm.toml` |
 | LVS of the drawn slicer | match, 7 ports | match | layout, `signoff/strongarm.toml` |
 | area and extracted wiring of the drawn slicer | 537.7 µm², 84.2 fF | | layout |
-| logic bench around the plant at tt | 18 cases, 0 failures, no listed miss | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
+| logic bench around the plant at tt | 35 cases, 0 failures, 1 listed miss (`nearest_band`) | 0 failures of at least 4 cases | RTL in Icarus, bench `logic` |
 | reset test | 0 unknown of 52 output bits | 0 unknown | RTL in Icarus, bench `reset` |
-| worst setup slack, slow and fast corners, 5 % derate | 0.159 ns, 0.842 ns | 0 | routed logic, bench `flow` |
-| worst hold slack, slow and fast corners, 5 % derate | 0.281 ns, 0.138 ns | 0 | routed logic, `flow` |
-| worst slack of the 36 bounded crossings, slow and fast corners | 3.584 ns, 4.837 ns | 0 (own rows) | routed logic, `flow` |
+| worst setup slack, slow and fast corners, 5 % derate | 0.123 ns, 0.827 ns | 0 | routed logic, bench `flow` |
+| worst hold slack, slow and fast corners, 5 % derate | 0.330 ns, 0.149 ns | 0 | routed logic, `flow` |
+| worst slack of the 36 bounded crossings, slow and fast corners | 3.632 ns, 4.825 ns | 0 (own rows) | routed logic, `flow` |
 | detailed-route DRC markers, derate applied | 0, 5.00 % | 0, at least 5 % | routed logic, `flow` |
 | reset test on the routed netlist with the kit's cell models | 0 unknown of 52 output bits | 0 unknown (own row) | routed logic in Icarus, `flow` |
 | routed logic: cells without fill and tap, flip-flops, area | 4,119, 751, 43,759 µm² at 46 % | | routed logic, `flow` |
@@ -137,7 +137,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-The whole run took 1826 s (30 min 26 s) on 8 cores, with 9642 s of user and 149 s of system CPU against the plan's total of about 10,400 s, past both the 25 minutes that CI aims at and the 30 minutes of the plan. The nitideye sign-off took 1730 s, its spec check 1266 s and its faults check 463 s, and the drawn blocks' runs, side by side with it, took 54 and 36 s. The `lane` bench at ff ends the spec check: it took 1160.1 CPU s against the plan's 700 s, with 293.5 s for the settled calibration of three bands, 180.5 s for the snapshot, 100.4 s for the idle run and 425.1 s for the transistor lane deck. The `model` bench took 511.6, 480.3 and 671.7 s at tt, ss and ff against its 550 s, the flow 1521.0 s within its 1800 s and the logic bench, with its 20 cases, 76.7 s within its 250 s. The signal detect's own transient adds about 20 CPU s to each `model` and `lane` run, beside the calibration, and the redesigned detector adds about 30 s at tt and 53 s at ff to the transistor lane deck. The flow, which did not change, took 1521.0 CPU s where the run of ffe7114 took 1353.8 s, so part of the rise is the machine's. The planted bbpd fault reruns the `bbpd` bench, and its ff run, which started 188 s into the faults check after the tt and ss runs, ends it. No run of this commit on two cores was made; the run of ffe7114 took 71 min 26 s there. The lines still over stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from this run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost.
+The whole run took 1783 s (29 min 43 s) on 8 cores, with 8966 s of user and 154 s of system CPU against the plan's total of about 10,400 s, within the plan's 30 minutes and past the 25 minutes that CI aims at. The nitideye sign-off took 1689 s, its spec check 1175 s and its faults check 513 s, and the drawn blocks' runs, side by side with it, took 43 and 29 s. The `lane` bench at ff ends the spec check: it took 1000.8 CPU s against the plan's 700 s, with 221.4 s for the settled calibration of three bands, 166.8 s for the snapshot, 93.7 s for the idle run and 383.9 s for the transistor lane deck, and the lane took 657.0 and 629.3 s at tt and ss. The `model` bench took 465.3, 434.0 and 585.4 s at tt, ss and ff against its 550 s, the flow 1562.7 s within its 1800 s and the logic bench, with its 35 cases, 162.4 s within its 250 s. The planted bbpd fault reruns the `bbpd` bench at three corners and took 507 s of the faults check, and the two logic faults, which rerun the logic bench, took 66 and 76 s. The same run of the commit before it (7b9ac4d, whose logic bench read its signals more slowly and took 232.0 CPU s) took 2044 s (34 min 4 s), with 10,422 s of user CPU, and every figure of its rows was the same; its lane at ff took 1217.4 CPU s, so the machine's speed moved the whole run by about a sixth between the two. The lines still over stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from this run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost.
 
 The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.500 V at ss and 125 °C and 1.581 V at ff and -40 °C, and at tt from 1.444 V at 125 °C to 1.635 V at -40 °C (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. The locked rows `ring_supply` and `regulator_rejection` now run at -40 and 125 °C at every corner, and on a cool die at low supply the pass device leaves saturation: at -40 °C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss, and vring's rejection at 10 MHz falls to 0.45 dB at ss, so both rows stand in `signoff/pending` until the regulator is redesigned for the whole temperature range. No bench breaks the regulator's loop yet, because it closes inside the cell, so row `regulator_phase_margin` stands there too.
 

@@ -65,12 +65,12 @@ The register port is synchronous to ref_clk. A write takes effect on the clock e
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x0 | CONTROL | read, write | 0 enable (reset 1), 1 restart (write 1, reads 0), 2 band override enable, 3 fine override enable, 4 check mode (reset 0), 5 automatic restart (reset 1), 6 clear the evidence (write 1, reads 0) |
+| 0x0 | CONTROL | read, write | 0 enable (reset 1), 1 restart (write 1, reads 0), 2 band override enable, 3 fine override enable, 4 check mode (reset 0, a change restarts the checker's search), 5 automatic restart (reset 1), 6 clear the evidence (write 1, reads 0) |
 | 0x1 | BAND_OVERRIDE | read, write | 4:0 band code (reset 16) |
 | 0x2 | FINE_OVERRIDE | read, write | 7:0 fine code (reset 128) |
-| 0x3 | STATUS | read | 3:0 state, 4 locked, 5 checker locked, 6 vote activity, 7 cdr_en, 8 signal present |
+| 0x3 | STATUS | read | 3:0 state, 4 locked, 5 checker locked (0 in mission mode), 6 vote activity, 7 cdr_en, 8 signal present, 9 tracking |
 | 0x4 | FAILURE | read | 3:0 failure code of the last failure, until the next lock |
-| 0x5 | ERROR_COUNT | read | 15:0 checker errors counted while LOCKED, saturating |
+| 0x5 | ERROR_COUNT | read | 15:0 checker errors counted in check mode while LOCKED and the checker's own lock is held, saturating at 65535, 0 in mission mode |
 | 0x6 | BAND | read | 4:0 band code in use |
 | 0x7 | FINE | read | 7:0 fine code in use |
 | 0x8 | FIRST_FAILURE | read | 3:0 first failure code since the last clear |
@@ -156,20 +156,20 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `regulator_rejection` | rejection from vdd to vring at 10 MHz, near the clock recovery's corner where the supply share of the jitter lives, at both ends of the junction range at every process corner, so that a regulator near dropout on a cool die at low supply is judged above DC too | 0.4506 dB | ss, -40 °C | at least 12 dB | open, pending | schematic | `ring_supply` |
 | `vote_step_balance` | ring step of a held late vote over the size of the step of a held early vote, on the slice's loads in the settled calibration run; unequal steps give the bang-bang loop a limit cycle and move its lock point | 0.6091 ratio | tt | 0.9 to 1.11 ratio | open, pending | model | `model` |
 | `clock_dither` | peak-to-peak wander of the sampling phase about its mean on the plant with the logic at the lock codes, with no noise, over at least 1e6 bits of PRBS7 | not measured |  | at most 0.05 UI pp | open, pending | model | `model` |
-| `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 22.26 us | tt | at most 40 us | met | model | `model` |
-| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 20.25 us | ff | at most 40 us | met | model | `model` |
+| `lock_time` | lock from reset with frequency acquisition, worse of +300 and -300 ppm, logic on the model | 27.46 us | tt | at most 40 us | met | model | `model` |
+| `relock_time` | from the return of data after 5 us of static input to LOCKED again, with no register write, logic on the model | 24.93 us | tt | at most 40 us | met | model | `model` |
 | `edge_shift` | shift of the limited output's crossings with data present and the offset integrator at its 3 sigma input offset, a line of the eye-width budget | 0.003712 UI | ss | at most 0.04 UI | met | model | `model` |
 | `ami_consistency` | eye height of the shipped AMI_Init with noise and jitter set to zero against AMI_GetWave's inner eye on the same channel and PRBS7, both at the limiter input | 7.354 % | ff | at most 10 % | met | model | `model` |
 | `ber` | estimated bit error ratio with the noise and jitter that the model states | -2043 log10 | ss | at most -12 log10 | stretch, gates nothing | model | `model` |
 | `jtol` | sinusoidal jitter tolerance at 10 MHz | 0.7238 UIpp | tt | at least 0.3 UIpp | stretch, gates nothing | model | `model` |
 | `logic_bench` | failed cases of the self-checking logic bench around the model | 0 cases | tt | at most 0 cases | met | RTL | `logic` |
-| `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 20 cases | tt | at least 4 cases | met | RTL | `logic` |
+| `logic_cases` | cases run: lock at 0, +300 and -300 ppm, and a calibration that cannot succeed | 35 cases | tt | at least 4 cases | met | RTL | `logic` |
 | `reset_unknown` | output bits unknown after reset | 0 bits | tt | at most 0 bits | met | RTL | `reset` |
 | `reset_checked` | output bits that the reset test checked | 52 bits | tt | at least 1 bits | met | RTL | `reset` |
-| `flow_setup_slow` | worst setup slack at the slow corner with 5 % derate | 0.159 ns | tt | at least 0 ns | met | routed logic | `flow` |
-| `flow_hold_slow` | worst hold slack at the slow corner with 5 % derate | 0.281 ns | tt | at least 0 ns | met | routed logic | `flow` |
-| `flow_setup_fast` | worst setup slack at the fast corner with 5 % derate | 0.842 ns | tt | at least 0 ns | met | routed logic | `flow` |
-| `flow_hold_fast` | worst hold slack at the fast corner with 5 % derate | 0.138 ns | tt | at least 0 ns | met | routed logic | `flow` |
+| `flow_setup_slow` | worst setup slack at the slow corner with 5 % derate | 0.123 ns | tt | at least 0 ns | met | routed logic | `flow` |
+| `flow_hold_slow` | worst hold slack at the slow corner with 5 % derate | 0.33 ns | tt | at least 0 ns | met | routed logic | `flow` |
+| `flow_setup_fast` | worst setup slack at the fast corner with 5 % derate | 0.827 ns | tt | at least 0 ns | met | routed logic | `flow` |
+| `flow_hold_fast` | worst hold slack at the fast corner with 5 % derate | 0.149 ns | tt | at least 0 ns | met | routed logic | `flow` |
 | `flow_violations` | detailed-route DRC markers of the routed logic | 0 markers | tt | at most 0 markers | met | routed logic | `flow` |
 | `flow_derate` | on-chip variation derate applied in the flow's timing | 5 % | tt | at least 5 % | met | routed logic | `flow` |
 | `ring_start` | time from every stage at p equal to n, with a 10 mV kick on one stage, to full swing | 5.789 ns | ff | at most 20 ns | met | schematic | `ring_kick` |
@@ -177,8 +177,8 @@ Each row below was judged by `signoff run signoff/nitideye.toml` in the bench na
 | `deser_held_margin` | least distance from vdd/2 of any held level on the deserialiser's dynamic nodes | 0.6977 V | ff, 125 °C | at least 0.5 V | met | schematic | `deser_hold` |
 | `routed_reset_unknown` | output bits of the routed gate netlist not known after reset | 0 bits | tt | at most 0 bits | met | routed logic | `flow` |
 | `routed_reset_checked` | output bits checked by the reset test of the routed gate netlist | 52 bits | tt | at least 1 bits | met | routed logic | `flow` |
-| `flow_crossing_slow` | worst slack of the bounded clock crossings (Gray bits and held words) at the slow corner with 5 % derate | 3.584 ns | tt | at least 0 ns | met | routed logic | `flow` |
-| `flow_crossing_fast` | worst slack of the bounded clock crossings (Gray bits and held words) at the fast corner with 5 % derate | 4.837 ns | tt | at least 0 ns | met | routed logic | `flow` |
+| `flow_crossing_slow` | worst slack of the bounded clock crossings (Gray bits and held words) at the slow corner with 5 % derate | 3.632 ns | tt | at least 0 ns | met | routed logic | `flow` |
+| `flow_crossing_fast` | worst slack of the bounded clock crossings (Gray bits and held words) at the fast corner with 5 % derate | 4.825 ns | tt | at least 0 ns | met | routed logic | `flow` |
 
 These rows are judged at fewer corners:
 
@@ -238,8 +238,9 @@ Each fault is a patch applied to a copy of the project, and the check named belo
 | fault | configuration | caught by | figure of the faulty copy |
 |---|---|---|---|
 | `termination_leg_differential` | `signoff/nitideye.toml` | `spec:return_loss` | 7.997706 dB (at least 12) at ss |
-| `sequencer_timeout` | `signoff/nitideye.toml` | `spec:logic_bench` | 2 cases (at most 0) at tt |
-| `watchdog_any_count` | `signoff/nitideye.toml` | `spec:logic_bench` | 3 cases (at most 0) at tt |
+| `sync_bit_one_stage` | `signoff/nitideye.toml` | its own command | exit 2, printed `no first stage` |
+| `watchdog_any_count` | `signoff/nitideye.toml` | `spec:logic_bench` | 7 cases (at most 0) at tt |
+| `sequencer_timeout` | `signoff/nitideye.toml` | `spec:logic_bench` | 23 cases (at most 0) at tt |
 | `bbpd_early_late_swapped` | `signoff/nitideye.toml` | `spec:bbpd_late_step` | -0.5923348 % (at least 0.35, at most 0.8) at ff |
 | `amp_chain_contact` | `signoff/amp_chain.toml` | `lvs:amp_chain` | 20 nets in the layout, 19 in the schematic |
 | `strongarm_latch_gates` | `signoff/strongarm.toml` | `lvs:strongarm` | nets wired differently in the layout: o_p@(-5.3,12.99), o_n@(5.3,12.99) |
@@ -264,7 +265,7 @@ These rows of the run are not met yet and stand pending:
 - `spec:ring_supply`: the locked row now runs at -40 and 125 C at every corner; on a cool die at low supply the regulator's pass device leaves saturation (clock review K1), and at -40 C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss against 0.25 % (0.170 % at ff, and at most 0.084 % at 125 C; signoff sim signoff/nitideye.toml ring_supply at each corner); built with the regulator's redesign for the whole temperature range.
 - `spec:regulator_phase_margin`: no bench regulator yet breaks the regulator's loop at its error amplifier's input, because the loop closes at a gate inside the cell; built with the regulator's redesign, which adds that bench.
 - `spec:clock_quadrature`: no bench yet prints clock.data_offset_ps (the ring, clock buffers and slicer loads at their own codes, 10 mismatch samples at ss and ff); built with the clock's phase-error bench.
-- `spec:ring_jitter`: the locked row now asks for the jitter of every source on the ring (stages, regulator, DACs and bias, flicker included) added to the plant's sample times over 1e6 bits and three seeds, with a read-back check; the model bench still prints the stages' white noise alone behind the loop's small-signal error transfer, 2.118, 2.483 and 1.747 ps rms at tt, ss and ff (clean-clone CI run of ffe7114), missed at tt and ss; built with the ring's jitter from every source.
+- `spec:ring_jitter`: the locked row now asks for the jitter of every source on the ring (stages, regulator, DACs and bias, flicker included) added to the plant's sample times over 1e6 bits and three seeds, with a read-back check; the model bench still prints the stages' white noise alone behind the loop's small-signal error transfer, 2.037, 2.407 and 1.727 ps rms at tt, ss and ff (clean-clone CI run of cb3b59a), missed at tt and ss; built with the ring's jitter from every source.
 - `spec:regulator_rejection`: vring's rejection of vdd at 10 MHz, printed by the ring_supply bench as psrr_10mhz_db, is 0.45 dB at ss and -40 C against 12 dB, where the pass device has dropped out (15.6 dB at tt and 20.0 dB at ff at -40 C, at least 13.6 dB at 125 C; signoff sim signoff/nitideye.toml ring_supply at each corner); built with the regulator's redesign for the whole temperature range.
 - `spec:vote_step_balance`: missed: the model bench's settled calibration reads a held late step over the size of the held early step of 0.609, 1.291 and 0.667 at tt, ss and ff (+0.401/-0.659, +0.439/-0.340 and +0.455/-0.682 %), because the bbpd's source and sink are not matched devices on one reference (clock review K6), and because its windows open 3 ns after each vote, before the regulator has recovered: 380 ns scratch runs of the bbpd bench's circuit settled at +0.69/-0.64, +0.53/-0.56 and +0.66/-0.67 % (doc/design_notes.md, "Cost of the proof"); built with the balanced votes of the ring's jitter work.
 - `spec:clock_dither`: no bench prints model.dither_pp_ui, the wander of the sampling phase on the plant with the logic over 1e6 bits; built with the ring's jitter from every source.
@@ -274,6 +275,11 @@ These parts of the project are also open:
 - `slicer_decision_lane`: the drawn slicer decides 10 mV in 418.3 ps at ss behind the lane's clock buffer (bench slicer) against the plan's 400 ps, and in 391.8 ps with the 40 ps clock edge of row strongarm:slicer_decision; the regeneration nodes carry 8 to 10 fF of drawn wiring against the schematic's 1 to 2 fF estimates.
 - `slicer_hysteresis_lane_context`: the locked row slicer_hysteresis now reads the threshold behind the extracted limiter with the three neighbour slicers clocked at the lane's phases, over prior levels of 30 to 650 mV; the slicer bench still reads it on the slicer alone at the lane's input common mode (0.05 to 0.20 mV), and a trial behind the limiter with its neighbours gave 2.32 mV at ss (mode review M11); built with the slicer among its neighbours.
 - `bbpd_pattern_switching`: the locked row bbpd_pattern reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd_pattern bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.
-- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) missed in the clean-clone CI run of cb3b59a on 8 cores: the lane bench took 775.6, 710.1 and 1160.1 CPU s at tt, ss and ff against 700 s, the model bench 671.7 s at ff against 550 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 132.9, 126.5 and 175.9 CPU s at tt, ss and ff against 60 s (single-bench runs before this change); the signal detect's transient adds about 20 CPU s to each model and lane run, beside the calibration, and the detector in the transistor lane deck about 30 s at tt and 53 s at ff; the same run took 30 min 26 s against 25 minutes and the plan's 30 (ffe7114: 25 min 47 s), with 9791 CPU s against the plan's total of about 10,400 s, and the unchanged flow took 1521 CPU s against 1354 s in the run of ffe7114.
+- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) missed in the clean-clone CI run of a367f39 on 8 cores: the lane bench took 1000.8 CPU s at ff against 700 s (657.0 and 629.3 s at tt and ss), the model bench 585.4 s at ff against 550 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 132.9, 126.5 and 175.9 CPU s at tt, ss and ff against 60 s (single-bench runs of cb3b59a; the planted bbpd fault reruns it at three corners and took 507 s of the faults check); the same run took 29 min 43 s, past the 25 minutes that CI aims at and within the plan's 30, with 9120 CPU s against the plan's total of about 10,400 s, and the run of the commit before it (7b9ac4d) took 34 min 4 s on the same machine with the same figures, its lane at ff 1217.4 CPU s.
 - `ring_supply_lane_loads`: the ring_supply bench loads the clock buffers with 60 fF each in place of the extracted slicers, and leaves out the divider, the deserialisers and the bbpd, whose sources draw from vring in the lane; built with a ring_supply bench on the slice's loads.
 - `logic_nearest_band`: listed miss of the logic bench: on the tt plant of the present ring (tests/cases/model/plant_tt.txt, regenerated with the measured signal detect) the band search holds band 15 (740.92 MHz) where band 16 (754.40 MHz) is nearest 750 MHz at fine 128; the distances differ by 4.7 MHz, inside the 12 MHz that its 64-cycle counts resolve (doc/logic.md), and the fine loop locks on code 146; built with a band search that compares the two neighbours' counts over a longer window.
+- `amp_false_root`: the amp bench and make mismatch accept an operating point with an offset buffer output far outside the rails (mode review M3: samples 34, 36 and 57 at ff and 38 at ss near 154 to 164 V), and doc/mismatch.md and the README quote those residuals; built with a closed loop settled from a supply ramp or .nodeset and a bench that fails any node outside the rails.
+- `slicer_layout_symmetry`: the drawn slicer's pairs are interdigitated A B A B where the schematic says common centroid, the input crossing loads in_p with 3.19 fF against 2.99 fF on in_n (about 0.45 mV of systematic threshold), and q rises through two inverters but falls through one (mode review M12); built with the slicer among its neighbours.
+- `ber_lock_point`: the model bench prints the BER at the statistical eye's centre, not at the clock recovery's lock point with the dither and the clock's phase error (mode review M17); built with the clock that a channel tool sees.
+- `ami_corner`: the AMI parameter corner is a List with default tt and the package's check takes the tt impulse at every corner, and the package's README does not give the bits from reset (mode review M18); built with the clock that a channel tool sees.
+- `plots_redrawn`: doc/eye_ss.png and doc/train_tt.png predate the design of the README's table, and the README's folder table names only the chain under layout/ (mode review M20); built with the phase detector's patterns and the clock's phase error.

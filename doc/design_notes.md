@@ -1155,6 +1155,12 @@ unless a CI run is named.
   (`two_causes`), a watchdog tolerance of 32 counts (`ring_fast_after_lock`), a signal filter of 2
   cycles (`sd_glitch`) and the loss fine code taken from the override register
   (`loss_codes_override_away`). Each slip failed the cases named.
+- The first routed netlist with the tracking missed setup at the slow corner by 0.15 ns, on the
+  accumulator loop of `cdr_integral` (`accumulator_low` to `high_up`), because the step count took
+  the carry as its input and loaded it. The step count now reads the two low bits of the
+  accumulator's high part one cycle later, which moves by one step at most a cycle, and the slow
+  corner closed at 0.123 ns with the input path of dout as its worst (`signoff sim
+  signoff/nitideye.toml flow`).
 
 ## Error count and check mode
 

@@ -73,25 +73,25 @@ The flow's `make lvs` is not used, because it fails as installed.
 
 ## Results
 
-The figures below were printed by the bench `flow` in the clean-clone sign-off run (`signoff run signoff/nitideye.toml`) on the routed layout. Slack is the worst of setup, recovery and the output and input budgets (setup) or of hold and removal (hold), with the derate applied.
+The figures below were printed by the bench `flow` in the clean-clone sign-off run of commit a367f39 (`signoff run signoff/nitideye.toml`) on the routed layout. Slack is the worst of setup, recovery and the output and input budgets (setup) or of hold and removal (hold), with the derate applied.
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow | 0.159 ns | 0 |
-| worst hold slack, slow | 0.281 ns | 0 |
-| worst setup slack, fast | 0.842 ns | 0 |
-| worst hold slack, fast | 0.138 ns | 0 |
-| worst slack of the bounded crossings, slow and fast | 3.584 ns, 4.837 ns | 0 |
+| worst setup slack, slow | 0.123 ns | 0 |
+| worst hold slack, slow | 0.330 ns | 0 |
+| worst setup slack, fast | 0.827 ns | 0 |
+| worst hold slack, fast | 0.149 ns | 0 |
+| worst slack of the bounded crossings, slow and fast | 3.632 ns, 4.825 ns | 0 |
 | bounded crossing endpoints found at each corner | 36 | |
 | detailed-route DRC markers | 0 | 0 |
 | derate applied | 5.00 % | 5 % |
-| standard cells without fill and tap | 4,119 | |
-| of which flip-flops | 751 | |
-| design area, core utilisation | 43,759 µm², 46 % | |
+| standard cells without fill and tap | 4,540 | |
+| of which flip-flops | 858 | |
+| design area, core utilisation | 48,887 µm², 46 % | |
 | output bits unknown after reset, routed netlist | 0 of 52 | 0 |
-| flow wall time, four threads | 882 s | |
+| flow wall time, four threads | 708 s | |
 
-The first RTL missed setup at the slow corner by 3.92 ns in the integral path and the PRBS7 checker. Both are now pipelined, as `doc/logic.md` describes, and the design notes keep the steps that closed them. The setup slack at the slow corner is thin, and it moves by about 0.1 ns between placements of netlists that differ by a signal that synthesis removes. The link modes made the netlist larger, and the placement then cost the accumulator loop of `cdr_integral` its margin, which the design notes describe with its repair. Pin access runs twice, in global routing and again in detailed routing, and it takes most of the flow's time.
+The first RTL missed setup at the slow corner by 3.92 ns in the integral path and the PRBS7 checker. Both are now pipelined, as `doc/logic.md` describes, and the design notes keep the steps that closed them. The setup slack at the slow corner is thin, and it moves by about 0.1 ns between placements of netlists that differ by a signal that synthesis removes. The link modes made the netlist larger, and the placement then cost the accumulator loop of `cdr_integral` its margin, which the design notes describe with its repair. The lock evidence's tracking did the same once more, and its step count now stays off the accumulator's carry (design notes, "Lock that tracks"). Pin access runs twice, in global routing and again in detailed routing, and it takes most of the flow's time.
 
 ## Layout
 
