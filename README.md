@@ -128,7 +128,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 | detailed-route DRC markers, derate applied | 0, 5.00 % | 0, at least 5 % | routed logic, `flow` |
 | reset test on the routed netlist with the kit's cell models | 0 unknown of 52 output bits | 0 unknown (own row) | routed logic in Icarus, `flow` |
 | routed logic: cells without fill and tap, flip-flops, area | 4,119, 751, 43,759 µm² at 46 % | | routed logic, `flow` |
-| planted faults caught | 6 of 6 (2 in the circuits, 2 in the logic, 2 in the layouts) | every one | `signoff run`, faults |
+| planted faults caught | 7 of 7 (2 in the circuits, 3 in the logic, 2 in the layouts) | every one | `signoff run`, faults |
 | residual offset after the loop settles, 10 mismatch samples at tt | at most 0.45 mV | 5 mV | extracted chain and slicer, bench `amp` |
 | raw slicer offset in the same samples (reported) | -11.1 to 8.0 mV | none (stretch row) | extracted slicer, `amp` |
 | differential return loss, 10 to 750 MHz | at least 22.1 dB (ss) | 12 dB | extracted chain, bench `rl` |
