@@ -87,9 +87,6 @@ class Run:
         self.first_lock_us = None
         self.first_lock_band = None
         self.first_lock_fine = None
-        self.loss_us = None
-        self.loss_snapshot = None
-        self.relock_us = None
         self.losses = []             # (time_us, snapshot) at every end of LOCKED
         self.relocks = []            # time_us of every LOCKED after a loss
         self.restarts = []           # (time_us, snapshot) at the first START after every loss
@@ -118,7 +115,7 @@ class Run:
         """Actions whose time has come, each taken once."""
         due = []
         for action in self.actions:
-            if action.get("done"):
+            if "taken_us" in action:
                 continue
             if action["after"] == "reset":
                 start = 0.0
@@ -130,7 +127,6 @@ class Run:
             else:
                 raise ValueError(f"action trigger {action['after']!r} is neither reset, lock nor relock")
             if start is not None and time_us >= start + action["delay_us"]:
-                action["done"] = True
                 action["taken_us"] = time_us
                 due.append(action)
         return due
@@ -167,18 +163,12 @@ class Run:
             if self.last_state is not None and self.last_state[0] == STATE_LOCKED \
                     and state != STATE_LOCKED:
                 self.losses.append((time_us, self.snapshot()))
-                if self.loss_us is None:
-                    self.loss_us = time_us
-                    self.loss_snapshot = self.losses[-1][1]
             if state == STATE_START and len(self.losses) > len(self.restarts):
                 self.restarts.append((time_us, self.snapshot()))
-            if state == STATE_LOCKED and len(self.losses) > len(self.relocks) \
-                    and (self.last_state is None or self.last_state[0] != STATE_LOCKED):
+            if state == STATE_LOCKED and len(self.losses) > len(self.relocks):
                 self.relocks.append(time_us)
-                if self.relock_us is None:
-                    self.relock_us = time_us
-                    if self.finish == "relock_state":
-                        self.stop("relocked")
+                if self.finish == "relock_state":
+                    self.stop("relocked")
             self.last_state = (state, values["failure"])
 
         if values["word_valid"] and now_ps() > RESET_RELEASE_PS:
@@ -358,16 +348,15 @@ async def closed_loop(dut):
         "first_lock_us": run.first_lock_us,
         "first_lock_band": run.first_lock_band,
         "first_lock_fine": run.first_lock_fine,
-        "loss_us": run.loss_us,
-        "loss_snapshot": run.loss_snapshot,
-        "relock_us": run.relock_us,
+        "loss_us": run.losses[0][0] if run.losses else None,
+        "loss_snapshot": run.losses[0][1] if run.losses else None,
+        "relock_us": run.relocks[0] if run.relocks else None,
         "losses": run.losses,
         "relocks": run.relocks,
         "restarts": run.restarts,
         "reads": run.reads,
         "prbs31_words": run.words31,
-        "actions": [{key: value for key, value in action.items() if key != "done"}
-                    | {"taken": bool(action.get("done"))} for action in run.actions],
+        "actions": [action | {"taken": "taken_us" in action} for action in run.actions],
     }
     (work / "result.json").write_text(json.dumps(result, indent=1))
     run.plant.close()
