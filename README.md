@@ -137,7 +137,7 @@ sends 184 bits of PRBS7 and compares 127 of them, so it proves no low error rate
 
 The IBIS-AMI library passes its host test at tt, ss and ff (`make test-ami`, 103 checks a corner in the CI run): the library is loaded with `dlopen`, its returned impulse at the limiter input and its statistical eye agree with the model library's own functions, a unit step gives a bit of exactly ±0.5 of its pulse, `AMI_GetWave` returns increasing clock times at that node, one a bit and ended by -1, and 26 malformed or out-of-range parameter strings are each refused with a message. pyibis-ami's parsers and loader read the .ibs and .ami files, the receiver's reserved parameters included, and drive the library (74 checks).
 
-The whole run took 1783 s (29 min 43 s) on 8 cores, with 8966 s of user and 154 s of system CPU against the plan's total of about 10,400 s, within the plan's 30 minutes and past the 25 minutes that CI aims at. The nitideye sign-off took 1689 s, its spec check 1175 s and its faults check 513 s, and the drawn blocks' runs, side by side with it, took 43 and 29 s. The `lane` bench at ff ends the spec check: it took 1000.8 CPU s against the plan's 700 s, with 221.4 s for the settled calibration of three bands, 166.8 s for the snapshot, 93.7 s for the idle run and 383.9 s for the transistor lane deck, and the lane took 657.0 and 629.3 s at tt and ss. The `model` bench took 465.3, 434.0 and 585.4 s at tt, ss and ff against its 550 s, the flow 1562.7 s within its 1800 s and the logic bench, with its 35 cases, 162.4 s within its 250 s. The planted bbpd fault reruns the `bbpd` bench at three corners and took 507 s of the faults check, and the two logic faults, which rerun the logic bench, took 66 and 76 s. The same run of the commit before it (7b9ac4d, whose logic bench read its signals more slowly and took 232.0 CPU s) took 2044 s (34 min 4 s), with 10,422 s of user CPU, and every figure of its rows was the same; its lane at ff took 1217.4 CPU s, so the machine's speed moved the whole run by about a sixth between the two. On two cores (`taskset -c 0,1`) the run of a367f39 took 4770 s (79 min 30 s), with 8891 s of user and 130 s of system CPU and the same figures, within the 120 minutes that CI may take there. The lines still over stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from this run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost.
+The whole run took 1783 s (29 min 43 s) on 8 cores, with 8966 s of user and 154 s of system CPU against the plan's total of about 10,400 s, within the plan's 30 minutes and past the 25 minutes that CI aims at. The nitideye sign-off took 1689 s, its spec check 1175 s and its faults check 513 s, and the drawn blocks' runs, side by side with it, took 43 and 29 s. The `lane` bench at ff ends the spec check: it took 1000.8 CPU s against the plan's 700 s, with 221.4 s for the settled calibration of three bands, 166.8 s for the snapshot, 93.7 s for the idle run and 383.9 s for the transistor lane deck, and the lane took 657.0 and 629.3 s at tt and ss. The `model` bench took 465.3, 434.0 and 585.4 s at tt, ss and ff against its 550 s, the flow 1562.7 s within its 1800 s and the logic bench, with its 35 cases, 162.4 s within its 250 s. The planted bbpd fault reruns the `bbpd` bench at three corners, and its runs end the faults check, while the two logic faults rerun the logic bench beside them. The same run of the commit before it (7b9ac4d, whose logic bench read its signals more slowly and took 232.0 CPU s) took 2044 s (34 min 4 s), with 10,422 s of user CPU, and every figure of its rows was the same; its lane at ff took 1217.4 CPU s, so the machine's speed moved the whole run by about a sixth between the two. On two cores (`taskset -c 0,1`) the run of a367f39 took 4770 s (79 min 30 s), with 8891 s of user and 130 s of system CPU and the same figures, within the 120 minutes that CI may take there. The lines still over stand in `signoff/pending` (`cpu_budget`). `doc/datasheet.md` is generated from this run, and `doc/design_notes.md` ("Cost of the proof") says what each bench was changed to cost.
 
 The ring's regulator (`xschem/ring_regulator.sch`) feeds the four stages, both DACs and the bbpd's sources from vdd through an 800/0.35 µm pfet and holds vring at 1.500 V at ss and 125 °C and 1.581 V at ff and -40 °C, and at tt from 1.444 V at 125 °C to 1.635 V at -40 °C (bench `ring_supply`). At ss, with vdd at 1.71 V and 125 °C, 0.21 V stays across the pass device, and the ring moved -0.011 % from 1.71 to 1.80 V. The locked rows `ring_supply` and `regulator_rejection` now run at -40 and 125 °C at every corner, and on a cool die at low supply the pass device leaves saturation: at -40 °C the ring moves 0.501 % per 100 mV at tt and 0.807 % at ss, and vring's rejection at 10 MHz falls to 0.45 dB at ss, so both rows stand in `signoff/pending` until the regulator is redesigned for the whole temperature range. No bench breaks the regulator's loop yet, because it closes inside the cell, so row `regulator_phase_margin` stands there too.
 

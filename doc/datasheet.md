@@ -275,7 +275,7 @@ These parts of the project are also open:
 - `slicer_decision_lane`: the drawn slicer decides 10 mV in 418.3 ps at ss behind the lane's clock buffer (bench slicer) against the plan's 400 ps, and in 391.8 ps with the 40 ps clock edge of row strongarm:slicer_decision; the regeneration nodes carry 8 to 10 fF of drawn wiring against the schematic's 1 to 2 fF estimates.
 - `slicer_hysteresis_lane_context`: the locked row slicer_hysteresis now reads the threshold behind the extracted limiter with the three neighbour slicers clocked at the lane's phases, over prior levels of 30 to 650 mV; the slicer bench still reads it on the slicer alone at the lane's input common mode (0.05 to 0.20 mV), and a trial behind the limiter with its neighbours gave 2.32 mV at ss (mode review M11); built with the slicer among its neighbours.
 - `bbpd_pattern_switching`: the locked row bbpd_pattern reads the worst net step over windows whose votes switch every period and over PRBS7 votes; the bbpd_pattern bench still holds its inputs static in each window, so no switch moves (mode review M13); built with the phase detector's pattern bench.
-- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) missed in the clean-clone CI run of a367f39 on 8 cores: the lane bench took 1000.8 CPU s at ff against 700 s (657.0 and 629.3 s at tt and ss), the model bench 585.4 s at ff against 550 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 132.9, 126.5 and 175.9 CPU s at tt, ss and ff against 60 s (single-bench runs of cb3b59a; the planted bbpd fault reruns it at three corners and took 507 s of the faults check); the same run took 29 min 43 s, past the 25 minutes that CI aims at and within the plan's 30, with 9120 CPU s against the plan's total of about 10,400 s, and the run of the commit before it (7b9ac4d) took 34 min 4 s on the same machine with the same figures, its lane at ff 1217.4 CPU s.
+- `cpu_budget`: lines of the plan's CPU table (nitideye receiver slice: architecture, section Budgets) missed in the clean-clone CI run of a367f39 on 8 cores: the lane bench took 1000.8 CPU s at ff against 700 s (657.0 and 629.3 s at tt and ss), the model bench 585.4 s at ff against 550 s, and the bbpd bench, which keeps its held windows behind the alternating ones because each held figure depends on the votes before it, took 152.1 CPU s at tt against 60 s (user 150.8 and system 1.3 s of `signoff sim signoff/nitideye.toml bbpd --corner tt` on a367f39; earlier single-bench runs read 126.5 and 175.9 s at ss and ff), and the planted bbpd fault reruns it at three corners, which ends the faults check of 513 s; the same run took 29 min 43 s, past the 25 minutes that CI aims at and within the plan's 30, with 9120 CPU s against the plan's total of about 10,400 s, and the run of the commit before it (7b9ac4d) took 34 min 4 s on the same machine with the same figures, its lane at ff 1217.4 CPU s.
 - `ring_supply_lane_loads`: the ring_supply bench loads the clock buffers with 60 fF each in place of the extracted slicers, and leaves out the divider, the deserialisers and the bbpd, whose sources draw from vring in the lane; built with a ring_supply bench on the slice's loads.
 - `logic_nearest_band`: listed miss of the logic bench: on the tt plant of the present ring (tests/cases/model/plant_tt.txt, regenerated with the measured signal detect) the band search holds band 15 (740.92 MHz) where band 16 (754.40 MHz) is nearest 750 MHz at fine 128; the distances differ by 4.7 MHz, inside the 12 MHz that its 64-cycle counts resolve (doc/logic.md), and the fine loop locks on code 146; built with a band search that compares the two neighbours' counts over a longer window.
 - `amp_false_root`: the amp bench and make mismatch accept an operating point with an offset buffer output far outside the rails (mode review M3: samples 34, 36 and 57 at ff and 38 at ss near 154 to 164 V), and doc/mismatch.md and the README quote those residuals; built with a closed loop settled from a supply ramp or .nodeset and a bench that fails any node outside the rails.

@@ -1145,8 +1145,9 @@ unless a CI run is named.
 - The bound on the steps is two fine steps a window (128 votes). A tracking loop nets only the
   phase it moves inside the eye and one code of dither. The noiseless plant stayed within one
   step, and the second leaves room for the noise of a real loop.
-- Three tracked windows are required before LOCKED, so the lock from reset now takes about 6 µs
-  more (the rows `lock_time` and `relock_time` keep their 40 µs). CDR_ON still fails at 1024 cycles
+- Three tracked windows are required before LOCKED, so the lock from reset took 27.46 µs at tt
+  against 22.26 µs before (row `lock_time`, clean-clone runs of a367f39 and cb3b59a), and the
+  rows `lock_time` and `relock_time` keep their 40 µs. CDR_ON still fails at 1024 cycles
   when the signal, the activity or the checker is missing, and waits until 2048 cycles for the
   integral path, because the pull-in at 1 % takes about five windows.
 - We checked the cases against copies of the RTL with one slip each, in scratch runs of the logic
@@ -1194,5 +1195,5 @@ Gray input comes straight from a port or a register of the other clock, includin
 bit, which synthesis merges with the binary counter's top flop. The check finds the chains by the
 RTL's register names, which the SDC also uses, so a renamed register fails the check rather than
 dropping out of it. The planted fault `sync_bit_one_stage` removes the first stage, and all ten
-sync_bit instances then fail with `no first stage`. The check adds about 4 s of CPU time to
-`make rtl-check`, almost all of it in the second Yosys run.
+sync_bit instances then fail with `no first stage`. The check costs `make rtl-check` a second
+Yosys run.

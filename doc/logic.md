@@ -30,7 +30,7 @@ The sequencer runs on ref_clk. Every state has a limit in reference cycles, set 
 | RING_CHECK | 2 | one 64-cycle window at band 16, fine 128 | about 80 | 256 | 1 on a zero count or the limit |
 | BAND | 3 | band search, or the band override | about 450 | 1024 | 2 when 750 MHz is not bracketed, 5 at the limit |
 | FINE | 4 | fine loop, or the fine override | about 1420 | 3072 | 3 when out of range, 5 at the limit |
-| CDR_ON | 5 | cdr_en and the integral path on, wait for the lock evidence | 520 to 650 | 1024, and 2048 for tracking | 6 on a watchdog window out of range, 7, 4 or 8 at 1024 when that evidence is missing, 9 at 2048 |
+| CDR_ON | 5 | cdr_en and the integral path on, wait for the lock evidence | 512 to 640 (the window in progress, three windows and 128 cycles) | 1024, and 2048 for tracking | 6 on a watchdog window out of range, 7, 4 or 8 at 1024 when that evidence is missing, 9 at 2048 |
 | LOCKED | 6 | `locked` asserted | | none | 6 on a watchdog window out of range, else the evidence that went |
 | FAILED | 7 | codes held, `failure` set, restart after 256 cycles | 256 | | |
 | DISABLED | 0 | enable cleared | | | |
@@ -57,7 +57,7 @@ A loss of lock is recorded as follows:
 
 Only a write of CONTROL bit 6 clears these five, so neither the restart nor the next CDR_ON erases the evidence of a loss.
 
-From reset the sequence takes about 2580 reference cycles (27.5 µs on the tt plant) against the 40 µs limit of the specification, made up of 1 µs of start and ring check, 4.8 µs of band search, 15.0 µs of fine loop and 6.6 µs of CDR_ON (the window in progress, three tracked windows and the 1.4 µs of held evidence). After 5 µs of static input the relock is timed from the return of the data (row `relock_time`).
+From reset the sequence took 27.46 µs on the tt plant (case `lock_0ppm` of the logic bench in the clean-clone run of a367f39) against the 40 µs limit of the specification, made up of 1 µs of start and ring check, 4.8 µs of band search, 15.0 µs of fine loop and 5.5 to 6.8 µs of CDR_ON (the window in progress, three tracked windows and the 1.4 µs of held evidence). After 5 µs of static input the relock is timed from the return of the data (row `relock_time`).
 
 ## Frequency acquisition
 
